@@ -1,0 +1,22 @@
+# Dapod data slice
+CORNER ?= tt
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists lane test unit signoff clean
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt and .ends lines; restore them
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/cells/tmp_$* $*.sch
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/cells/tmp_$*/$*.spice > $@
+	rm -rf build/cells/tmp_$*
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
