@@ -8,6 +8,19 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 .PHONY: all netlists lane test unit signoff clean
 all: netlists
 
+# Transistor lane at one corner
+lane: netlists
+	$(PYTHON) bench/lane.py --corner $(CORNER)
+
+# Unit tests, then the whole sign-off
+test: netlists unit signoff
+
+unit: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/dapod.toml
+
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt and .ends lines; restore them

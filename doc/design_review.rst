@@ -1,0 +1,158 @@
+Design review
+=============
+
+The slice plan was reviewed before design work by working concrete cases through it, at the worst
+corner, with real loads, and by recomputing its budgets. Each row below is a fault that a case
+showed, the fix that the plan now carries, and the run that covers it. A row whose part is not built
+yet says so in the last column, and its run is on signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - Strobe insertion (0.7 UI at tt, up to 1.1 UI at ss) decides which bit a slicer sees, so bit
+       parity keyed to the delay code reads 0x55 as 0xAA and rejects the best window.
+     - serious
+     - Parity is taken from the data, and the insertion is in the timing budget.
+     - Lane at tt: the read is aligned by searching the bit offset on the data itself, with no
+       parity assumed from the code. Model training is not built yet.
+   * - DR-02
+     - A one-UI wrap handled as an even/odd swap leaves every odd bit two places old; 64 of 254
+       PRBS7 bits fail.
+     - serious
+     - rx_gearbox pairs the fall bit of cycle j with the rise bit of cycle j+1 (one-bit slip).
+     - Not built yet (logic bench).
+   * - DR-03
+     - Dividers released at random strobe phases start a strobe cycle apart; 0x55 hides it and
+       PRBS shows about 50% errors.
+     - serious
+     - Word alignment on PRBS over all sixteen offsets; dividers reset only while the gate is
+       shut.
+     - Lane at tt holds div2 in reset until the gate opens. The logic bench is not built yet.
+   * - DR-04
+     - The write strobe skipped the 2:1 stage, so DQS led the DQ centre by the mux delay.
+     - moderate
+     - DQS leaves through its own ser_mux2, predrive and legs.
+     - Lane: DQ-DQS skew and write eye at the DRAM pin.
+   * - DR-05
+     - dqs_rx characterised with one line as its load understates the byte's delay and duty
+       error.
+     - moderate
+     - The slice loads dqs_rx with seven dummy first stages and the trunk wire.
+     - Lane and delay bench, both with dqs_load on the receiver output.
+   * - DR-06
+     - 1.25 UI of range at ff clips the read window for 55% of strobe phases.
+     - serious
+     - Range of at least 2 UI at ff (160 codes), and training never centres a clipped window.
+     - Delay bench: range and largest step at tt (and at ff and ss). Logic bench not built yet.
+   * - DR-07
+     - Drift pushed trained codes below code 0.
+     - serious
+     - Re-centring wraps in both directions, the slip toggling in the same update.
+     - Not built yet (drift run, logic bench).
+   * - DR-08
+     - A failed phase ended in done, and centring from first to last pass landed in the wrong eye.
+     - serious
+     - A phase needs a whole window of at least 0.3 UI (or eight reference codes), else it keeps
+       the old codes and sets train_fail with phase and bit.
+     - Not built yet (logic bench).
+   * - DR-09
+     - The drift run left the characterised range of the model.
+     - serious
+     - The model bench characterises at 0 and 100 °C and at the nominal and low supply, and
+       fails outside that grid.
+     - Not built yet (model bench).
+   * - DR-10
+     - An idle strobe at the write-to-read turn makes dqs_rx dither and toggles div2.
+     - serious
+     - dqs_rx has a built-in offset so an idle strobe reads low, a gate opened in the preamble,
+       and div2 and the FIFO pointer stay reset while it is shut.
+     - Lane read at tt starts with the strobe undriven before the preamble.
+   * - DR-11
+     - A plain CMOS strobe path moves 1.5% per 1% of supply, 0.16 UI for a 5% step.
+     - serious
+     - dly_bias makes the starving current proportional to VDD; the strobe path must move at most
+       0.5%/%.
+     - Delay bench prints the supply sensitivity at tt. Drift run not built yet.
+   * - DR-12
+     - ZQ pull-down error reached 10 to 15%.
+     - serious
+     - 6-bit trim, a half-step finger during the search, one comparator for both searches.
+     - pod_leg has the 6-bit trim and half finger; zq_cal and the zq bench are not built yet.
+   * - DR-13
+     - 1.25 UI of range cannot find the codes per UI at ff.
+     - serious
+     - As DR-06.
+     - Delay bench range at ff. Model training not built yet.
+   * - DR-14
+     - Reference search over its time-out on a good part.
+     - serious
+     - Budget of reference codes times delay points times (flush plus compared words); time-out at
+       twice that.
+     - Not built yet (logic bench).
+   * - DR-15
+     - Top reference tap at 92.45%, under the 92.5% row.
+     - serious
+     - Ends at 44.7 and 92.8%, 73 steps of 0.659%.
+     - vref bench at both VDDQ limits; end taps at tt in the README.
+   * - DR-16
+     - CI cost undercounted.
+     - moderate
+     - Plan states about 150 CPU minutes; a slicer run is capped at 30 CPU seconds.
+     - CI duration in the README's results table.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - The first read bits are never sampled: the strobe insertion at ss outlasts bit 0, and a
+       repeating PRBS aligned at any offset still passes.
+     - serious
+     - The bench DRAM toggles DQS for two full cycles before the first data bit, the gate opens
+       before them and their samples are discarded, and the lane compares one non-repeating
+       127-bit burst from its first bit.
+     - Lane read at every corner.
+   * - SR-2
+     - The last word of a read burst is stranded when the strobe stops, and a reset at gate close
+       can drop it.
+     - serious
+     - The bench DRAM follows each burst with flush cycles of DQS; the gate and div2 reset are
+       released only after the last word is out.
+     - Lane read (flush cycles, whole burst compared). The isolated 16-bit bursts of the logic
+       bench are not built yet.
+   * - SR-3
+     - A fully loaded delay stage cannot finish its swing at 800 MHz at ss, so the first edge
+       after idle is later than the rest.
+     - serious
+     - Units are spread across the stages (unit n in stage n mod 8), and the delay bench measures
+       first and later edges of bursts from idle.
+     - Delay bench first-edge error; dly_line ordering. dly_decode is not built yet.
+   * - SR-4
+     - Re-centring loses an eye edge before the centre-based wrap triggers.
+     - serious
+     - Wrap when either tracked edge comes within 0.05 UI of a line end.
+     - Not built yet (logic bench and drift cases next to each end).
+   * - SR-5
+     - The widest window can sit far up the line, spending the drift budget.
+     - serious
+     - Take the lowest-code whole window that meets the minimum width.
+     - Lane code search takes the lowest such code. The logic test with a later, wider window is
+       not built yet.

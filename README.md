@@ -1,0 +1,57 @@
+# Dapod
+
+Dapod is one DQ bit and its DQS strobe of a DDR4-style memory-controller PHY in SKY130. It runs at
+1.6 Gb/s (625 ps UI) with pseudo-open-drain signalling to VDDQ = 1.2 V, on a 1.8 V core, each
+supply 5% either way, over 0 to 100 °C. Writes leave through a half-rate latch-mux tree and a POD
+driver of seven 240 ohm legs; reads come back edge-aligned with DQS and are sampled by two
+StrongARM slicers against a trained reference.
+
+What sets the design apart is its read strobe. Each DQ gets its own copy of the received strobe,
+delayed by its own line, so deskew moves each bit's sampling clock and no DQ delay line is needed.
+The line's delay is set by a poly resistor and MIM capacitors rather than by transistor speed:
+`dly_bias` makes a starving current proportional to the core supply, so a stage's delay
+C·(VDD/2)/I stays nearly constant when the supply steps. The transistor lane carries this strobe
+path.
+
+```
+ 16b @100M  RTL 16:8    8b @200M  ser_mux2 tree      pod_driver        pad_esd      channel        bench DRAM
+ wr_data -> tx_gearbox -> 8:4 -> 4:2 -> 2:1 -> predrive + 7 legs -> DQ pad ==== 150 mm ==== 1.0 pF, RTT 60
+                          ck200   ck400   ck800                       |                       34 ohm driver
+ DQS: ser_mux2 (1/0) on ck800 at 90 deg -> predrive + 7 legs -> DQS_T, DQS_C pads ====           |
+                                                                      | ODT: 4/2/1 pull-up legs
+ 16b @100M  RTL 8:16    8b       des_demux2 tree    slicer x2  <------+ (DQ)
+ rd_data <- rx_gearbox <- 2:4:8 <--------------- rise/fall <-- vref_ladder (VREF, decap)
+                         div2 (reset while           ^
+                         the gate is shut)     dly_line (8 x dly_stage) <- dqs_rx (gate) <- DQS pads
+                                                     ^ dly_bias (starving current proportional to VDD)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make lane` | The transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): 127 bits of PRBS7 written through the slice and channel into the bench DRAM model, read back through the receiver, and compared bit by bit. |
+| `make test` | Builds the cell netlists from the xschem sources, runs the unit tests, then `signoff run signoff/dapod.toml`, whole. |
+
+Both install nothing by themselves beyond what `.ci/run` installs (Python packages numpy, scipy,
+matplotlib and pytest). The tools the project needs are ngspice, xschem, the SKY130 kit under
+`PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line reads SIGNOFF PASS is
+signed off. While rows stay open the run ends in SIGNOFF OPEN, and `signoff/pending` lists each
+one with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells, one block each |
+| `spice/` | SPICE levels above the cells: ser_tree, pod_driver, dly_line, dqs_load, des_tree, rx_dq, slice |
+| `channel/` | our RLGC channel model, its .ac bench and the loss and pulse checks |
+| `bench/` | the bench DRAM model, block benches and the lane script |
+| `tools/` | corner header writer and the lane measurements |
+| `tests/` | unit tests; `tests/cases/` holds inputs we wrote |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | design review table, design notes and plots |
