@@ -23,11 +23,11 @@ signoff: netlists
 
 netlists: $(NETLISTS)
 
-# xschem comments out the top cell's .subckt and .ends lines; restore them
+# xschem comments out the top cell's .subckt line, its continuations and .ends; restore them
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/cells/tmp_$* $*.sch
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/cells/tmp_$*/$*.spice > $@
+	sed -e 's/^\*\*\.subckt/.subckt/' -e '/^\.subckt/,/^[^*+]/s/^\*+/+/' -e 's/^\*\*\.ends/.ends/' build/cells/tmp_$*/$*.spice > $@
 	rm -rf build/cells/tmp_$*
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
 

@@ -1,0 +1,593 @@
+#!/usr/bin/env python3
+"""Dapod transistor lane: 127 bits of PRBS7 written into the bench DRAM model and read back."""
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import corner_header  # noqa: E402
+import measure  # noqa: E402
+
+UI = 625e-12
+TCK = 2 * UI
+EDGE = 40e-12
+DRAM_EDGE = 60e-12
+SOURCE_OHM = 50
+BURST_BITS = 127
+SYNC_CYCLES = 2
+FLUSH_CYCLES = 6
+LEVELS = ["spice/ser_tree.sp", "spice/pod_driver.sp", "spice/dly_line.sp", "spice/strobe_path.sp",
+          "spice/des_tree.sp", "spice/rx_dq.sp", "spice/slice.sp"]
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+@dataclass
+class Lane:
+    corner: str
+    vdd: float
+    vddq: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    codes: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+    cpu_seconds: float = 0.0
+    bits_simulated: float = 0.0
+
+
+# Set-up
+
+def from_signoff():
+    environment = os.environ
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+              "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDDQ"]
+    missing = [name for name in needed if not environment.get(name)]
+    if missing:
+        raise LaneError("missing environment: " + ", ".join(missing))
+    lane = Lane(corner=environment["SIGNOFF_CORNER"], vdd=float(environment["SIGNOFF_VDD"]),
+                vddq=float(environment["SIGNOFF_VDDQ"]), temp=float(environment["SIGNOFF_TEMP"]),
+                header=Path(environment["SIGNOFF_HEADER"]), netlist=Path(environment["SIGNOFF_NETLIST"]),
+                folder=Path(environment["SIGNOFF_DIR"]))
+    for path in (lane.header, lane.netlist):
+        if not path.is_file():
+            raise LaneError(f"missing input file {path}")
+    return lane
+
+
+def standalone(corner):
+    try:
+        entry = corner_header.corner(corner)
+    except SystemExit as error:
+        raise LaneError(str(error)) from None
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise LaneError("PDK_ROOT is not set")
+    folder = ROOT / "build" / "lane" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corner_header.header(corner, pdk_root))
+    cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
+    expected = sorted((ROOT / "cells").glob("*.sch"))
+    built = {path.stem for path in cells}
+    absent = [path.stem for path in expected if path.stem not in built]
+    if absent or not cells:
+        raise LaneError("cell netlists missing (run make netlists): " + ", ".join(absent or ["all"]))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in cells))
+    return Lane(corner=corner, vdd=entry["vdd"], vddq=entry["params"]["vddq"], temp=entry["temp"],
+                header=header, netlist=netlist, folder=folder)
+
+
+def block_environment(lane, name):
+    folder = lane.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ)
+    environment.update(SIGNOFF_HEADER=str(lane.header), SIGNOFF_NETLIST=str(lane.netlist),
+                       SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=lane.corner, SIGNOFF_VDD=str(lane.vdd),
+                       SIGNOFF_VDDQ=str(lane.vddq), SIGNOFF_TEMP=str(lane.temp))
+    return folder, environment
+
+
+def figures_of(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def run_block(lane, name, command):
+    folder, environment = block_environment(lane, name)
+    started = time.process_time()
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    (folder / "output.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise LaneError(f"block bench {name} failed (exit {result.returncode}); see {folder}/output.log")
+    return folder, figures_of(result.stdout)
+
+
+# Code search on transistor block runs
+
+def search_leg(lane):
+    folder, found = run_block(lane, "leg", [sys.executable, "bench/leg_search.py", "--header", str(lane.header),
+                                            "--netlist", str(lane.netlist), "--vddq", str(lane.vddq),
+                                            "--dir", str(lane.folder / "leg")])
+    for name in ("pu_code", "pd_code", "leg_pu_ohm", "leg_pd_ohm"):
+        if name not in found:
+            raise LaneError(f"leg search printed no {name}")
+    return found
+
+
+def read_table(path, columns):
+    if not path.is_file():
+        raise LaneError(f"missing table {path}")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or any(column not in rows[0] for column in columns):
+        raise LaneError(f"table {path} lacks the columns {columns}")
+    try:
+        return [{column: float(row[column]) for column in columns} for row in rows]
+    except (TypeError, ValueError) as error:
+        raise LaneError(f"garbled table {path}: {error}") from None
+
+
+def search_vref(lane):
+    folder, _ = run_block(lane, "vref", [sys.executable, "bench/vref.py"])
+    return read_table(folder / "vref_table.csv", ["code", "volts"])
+
+
+def search_delay(lane):
+    folder, found = run_block(lane, "delay", [sys.executable, "bench/delay.py"])
+    table = read_table(folder / "delay_table.csv", ["code", "delay_ps"])
+    return table, found
+
+
+def pick_vref(table, target):
+    usable = [row for row in table if row["code"] <= 73]
+    best = min(usable, key=lambda row: abs(row["volts"] - target))
+    return int(best["code"]), best["volts"]
+
+
+def pick_delay(table, clock_tail_ps):
+    """Code whose sampling instant lies nearest the middle of a bit, in the lowest window that reaches it."""
+    ui_ps = UI * 1e12
+    windows = {}
+    for row in table:
+        sample = (row["delay_ps"] + clock_tail_ps) / ui_ps
+        error = abs(sample % 1.0 - 0.5)
+        best = windows.get(int(sample))
+        if best is None or error < best[0] or (error == best[0] and row["code"] < best[1]):
+            windows[int(sample)] = (error, int(row["code"]), row["delay_ps"])
+    reached = [windows[index] for index in sorted(windows) if windows[index][0] <= 0.05]
+    if not reached:
+        raise LaneError("no delay code places the sample within 0.05 UI of a bit centre")
+    _, code, delay = reached[0]
+    return code, delay
+
+
+# Stimulus
+
+def pwl(levels, t0, period, low, high, edge=EDGE, start=None):
+    """Piecewise-linear source holding levels[k] from t0 + k*period, with the given edge time."""
+    first = high if levels[0] else low
+    points = [(0.0, first if start is None else start)]
+    previous = points[0][1]
+    for index, level in enumerate(levels):
+        value = high if level else low
+        if value != previous:
+            moment = t0 + index * period
+            points.append((moment - edge / 2, previous))
+            points.append((moment + edge / 2, value))
+            previous = value
+    return "PWL(" + " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points) + ")"
+
+
+def clock(period, delay, high, edge=EDGE):
+    return f"PULSE(0 {high} {delay:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})"
+
+
+def steps(changes, edge=EDGE):
+    """Piecewise-linear control from a list of (time, value), starting at the first value."""
+    points = [(0.0, changes[0][1])]
+    for moment, value in changes[1:]:
+        points.append((moment - edge / 2, points[-1][1]))
+        points.append((moment + edge / 2, value))
+    return "PWL(" + " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points) + ")"
+
+
+def driven(name, node, waveform, ohm=SOURCE_OHM):
+    """A bench source behind a real source impedance."""
+    return [f"V{name} {name}_source 0 {waveform}", f"R{name} {name}_source {node} {ohm}"]
+
+
+# Deck
+
+def deck(lane, title, body, stop, vectors, data_file):
+    includes = [f".include {lane.header}", f".include {lane.netlist}"]
+    includes += [f".include {ROOT / level}" for level in LEVELS]
+    includes += [f".include {ROOT / 'channel' / 'channel.sp'}", f".include {ROOT / 'bench' / 'dram.sp'}"]
+    control = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "save " + " ".join(vectors),
+        f"tran 2p {stop:.6e} 0 5p",
+        f"wrdata {data_file} " + " ".join(vectors),
+        "quit",
+        ".endc",
+    ]
+    return "\n".join([title] + includes + body + control + [".end", ""])
+
+
+def simulate(lane, name, text):
+    folder = lane.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    # HSPICE-compatible model handling: the kit's binned models inside every device subcircuit
+    # otherwise cost minutes of set-up and gigabytes for the whole slice
+    (folder / ".spiceinit").write_text("set ngbehavior=hs\n")
+    started = time.time()
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+        raise LaneError(f"ngspice run {name} failed; see {log}")
+    return folder, time.time() - started
+
+
+# Bench clock plan: ck200 rises at T0 + 5k ns; the 8:4 words change at ck200 falling edges
+T0 = 5e-9
+WORD = 4 * TCK
+CK400_OFFSET = 1.25e-9
+CK800_OFFSET = 1.875e-9
+STROBE_OFFSET = CK800_OFFSET + UI / 2
+IDLE_WORDS = 1
+
+
+def code_bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def thermometer(code, size=160):
+    return [1 if unit < code else 0 for unit in range(size)]
+
+
+def supplies(lane):
+    vdd, vddq = lane.vdd, lane.vddq
+    return [
+        f"Vvdd VDD 0 {vdd}", f"Vvddq VDDQ 0 {vddq}",
+        f"Vvdd_dq vdd_dq 0 {vdd}", f"Vvddq_dq vddq_dq 0 {vddq}",
+        f"Vvdd_dqs vdd_dqs 0 {vdd}", f"Vvddq_dqs vddq_dqs 0 {vddq}",
+        f"Vterm_dq term_dq 0 {vddq}", f"Vterm_t term_t 0 {vddq}", f"Vterm_c term_c 0 {vddq}",
+    ]
+
+
+def clocks(lane):
+    vdd = lane.vdd
+    lines = []
+    for name, period, offset in (("ck200", WORD, 0.0), ("ck400", 2 * TCK, CK400_OFFSET),
+                                 ("ck800", TCK, CK800_OFFSET), ("ck800q", TCK, STROBE_OFFSET)):
+        first = (T0 + offset - EDGE / 2) % period
+        lines += driven(name, name, clock(period, first, vdd))
+        lines += driven(name + "b", name + "b", f"PULSE({vdd} 0 {first:.6e} {EDGE:.3e} {EDGE:.3e} "
+                                                f"{period / 2 - EDGE:.6e} {period:.6e})")
+    return lines
+
+
+def static(lane, name, level):
+    return driven(name, name, f"DC {lane.vdd if level else 0}")
+
+
+def switched(lane, name, before, after, moment):
+    """A control that changes once, at the write-to-read turn."""
+    return driven(name, name, steps([(0.0, lane.vdd if before else 0), (moment, lane.vdd if after else 0)]))
+
+
+def controls(lane, codes, turn):
+    lines = []
+    lines += switched(lane, "wr_en", 1, 0, turn) + switched(lane, "term4", 0, 1, turn)
+    lines += static(lane, "term2", 0) + static(lane, "term1", 0)
+    lines += static(lane, "half", 1)
+    for bit, level in enumerate(code_bits(codes["pu_code"], 6)):
+        lines += static(lane, f"pu_trim{bit}", level)
+    for bit, level in enumerate(code_bits(codes["pd_code"], 6)):
+        lines += static(lane, f"pd_trim{bit}", level)
+    for bit, level in enumerate(code_bits(codes["vref_code"], 7)):
+        lines += static(lane, f"code{bit}", level)
+    for unit, level in enumerate(thermometer(codes["delay_code"])):
+        lines.append(f"Vsel{unit} sel{unit} 0 DC {lane.vdd if level else 0}")
+    lines += static(lane, "bias_en", 1)
+    return lines
+
+
+def slice_instance():
+    sel = " ".join(f"sel{unit}" for unit in range(160))
+    return ["Xslice vdd_dq vddq_dq vdd_dqs vddq_dqs VDD VDDQ 0",
+            "+ d0 d1 d2 d3 d4 d5 d6 d7 strobe_t0 strobe_t1 strobe_c0 strobe_c1",
+            "+ ck200 ck200b ck400 ck400b ck800 ck800b ck800q ck800qb",
+            "+ wr_en term4 term2 term1 half",
+            "+ pu_trim0 pu_trim1 pu_trim2 pu_trim3 pu_trim4 pu_trim5",
+            "+ pd_trim0 pd_trim1 pd_trim2 pd_trim3 pd_trim4 pd_trim5",
+            "+ gate rx_rst bias_en code0 code1 code2 code3 code4 code5 code6",
+            f"+ {sel}",
+            "+ q0 q1 q2 q3 q4 q5 q6 q7 rx_clk",
+            "+ dq dqs_t dqs_c zq slice",
+            "Rzq zq 0 240",
+            "Cq0 q0 0 5f", "Cq1 q1 0 5f", "Cq2 q2 0 5f", "Cq3 q3 0 5f",
+            "Cq4 q4 0 5f", "Cq5 q5 0 5f", "Cq6 q6 0 5f", "Cq7 q7 0 5f", "Crx_clk rx_clk 0 5f"]
+
+
+def channels():
+    return ["Xchannel_dq dq dq_pin 0 channel",
+            "Xchannel_t dqs_t dqs_t_pin 0 channel",
+            "Xchannel_c dqs_c dqs_c_pin 0 channel"]
+
+
+def dram(odt, enable_dq, enable_strobe, sources):
+    """Bench DRAM pins; sources maps pin to its 0..VDDQ waveform."""
+    lines = []
+    for pin, term, enable in (("dq", "term_dq", enable_dq), ("dqs_t", "term_t", enable_strobe),
+                              ("dqs_c", "term_c", enable_strobe)):
+        lines += [f"Vsrc_{pin} src_{pin} 0 {sources[pin]}",
+                  f"Vodt_{pin} odt_{pin} 0 {odt}",
+                  f"Ven_{pin} en_{pin} 0 {enable}",
+                  f"Xdram_{pin} {pin}_pin src_{pin} odt_{pin} en_{pin} {term} 0 dram_pin"]
+    return lines
+
+
+# One run: PRBS7 written into the DRAM pin, then the DRAM drives its bits back after an idle strobe
+
+READ_IDLE = 4e-9
+TURN = 3e-9
+SYNC = [1, 0, 1, 1]
+
+
+def plan_of(burst):
+    stream = [1] * (8 * IDLE_WORDS) + burst + [1] * (8 - len(burst) % 8) + [1] * 8
+    words = len(stream) // 8
+    turn = T0 + WORD * words + TURN
+    preamble = turn + READ_IDLE
+    first_edge = preamble + TCK
+    bits = SYNC + burst + [1] * (len(burst) % 2 + 2 * FLUSH_CYCLES)
+    cycles = len(bits) // 2
+    end = first_edge + cycles * TCK
+    return {"stream": stream, "words": words, "turn": turn, "preamble": preamble, "first_edge": first_edge,
+            "bits": bits, "cycles": cycles, "end": end, "gate": preamble + TCK / 2, "stop": end + 4e-9}
+
+
+def lane_body(lane, codes, burst, stored):
+    plan = plan_of(burst)
+    plan["bits"] = SYNC + stored + [1] * (len(stored) % 2 + 2 * FLUSH_CYCLES)
+    lines = supplies(lane) + clocks(lane) + controls(lane, codes, plan["turn"])
+
+    # write data, eight inputs at 200 Mb/s
+    stream, words = plan["stream"], plan["words"]
+    for lane_bit in range(8):
+        levels = [stream[8 * word + lane_bit] for word in range(words)]
+        lines += driven(f"d{lane_bit}", f"d{lane_bit}", pwl(levels, T0 - WORD / 2, WORD, 0, lane.vdd))
+
+    # write strobe toggles for every burst bit, captured at ck800q rising edges
+    first_cycle = 4 * IDLE_WORDS
+    cycles = (len(burst) + 1) // 2
+    toggling = [1 if first_cycle <= cycle < first_cycle + cycles else 0 for cycle in range(first_cycle + cycles + 2)]
+    change = T0 + STROBE_OFFSET - TCK / 2
+    lines += driven("strobe_t0", "strobe_t0", pwl(toggling, change, TCK, 0, lane.vdd))
+    lines += driven("strobe_t1", "strobe_t1", "DC 0")
+    lines += driven("strobe_c0", "strobe_c0", pwl([1 - level for level in toggling], change, TCK, 0, lane.vdd))
+    lines += driven("strobe_c1", "strobe_c1", f"DC {lane.vdd}")
+
+    # read gate opens in the preamble; the dividers stay reset until then
+    lines += driven("gate", "gate", steps([(0.0, 0), (plan["gate"], lane.vdd)]))
+    lines += driven("rx_rst", "rx_rst", steps([(0.0, lane.vdd), (plan["gate"] + 0.2e-9, 0)]))
+    lines += slice_instance() + channels()
+
+    # DRAM: terminates the write, then drives the read edge-aligned after an idle strobe
+    high = lane.vddq
+    strobe = [1, 0] * plan["cycles"]
+    dqs_t = pwl([0, 0] + strobe + [0], plan["preamble"], UI, 0, high, DRAM_EDGE, start=0)
+    dqs_c = pwl([1, 1] + [1 - level for level in strobe] + [1], plan["preamble"], UI, 0, high, DRAM_EDGE,
+                start=high)
+    data = pwl([1, 1] + plan["bits"] + [1], plan["first_edge"] - 2 * UI, UI, 0, high, DRAM_EDGE, start=high)
+    odt = steps([(0.0, 1), (plan["turn"], 0)])
+    strobe_enable = steps([(0.0, 0), (plan["preamble"], 1), (plan["end"] + UI / 2, 0)])
+    data_enable = steps([(0.0, 0), (plan["first_edge"] - UI, 1), (plan["end"] + UI / 2, 0)])
+    lines += dram(odt, data_enable, strobe_enable, {"dq": data, "dqs_t": dqs_t, "dqs_c": dqs_c})
+    return lines, plan
+
+
+# Measurements
+
+DRAM_REFERENCE = 0.68
+CLOCK_TAIL_PS = {"tt": 70.0, "ss": 86.0, "ff": 57.0}
+VECTORS = ["v(dq_pin)", "v(dqs_t_pin)", "v(dqs_c_pin)", "i(vvdd_dq)", "i(vvddq_dq)", "i(vvdd_dqs)",
+           "i(vvddq_dqs)", "i(vterm_dq)", "i(vterm_t)", "i(vterm_c)",
+           "v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.dq_core)", "v(xslice.xreceiver.slicer_clk)",
+           "v(rx_clk)", "v(rx_rst)"] + [f"v(q{bit})" for bit in range(8)]
+
+
+def strobe_crossings(data, true, complement, swing, start, stop):
+    """Differential crossings in [start, stop) once the strobe has been driven low, so an idle strobe adds none."""
+    time_axis = data["time"]
+    difference = data[true] - data[complement]
+    inside = (time_axis >= start) & (time_axis < stop)
+    driven_low = time_axis[inside & (difference < -0.3 * swing)]
+    if not len(driven_low):
+        raise LaneError(f"the strobe {true} was never driven low between {start:.3g} and {stop:.3g} s")
+    found = measure.crossings(time_axis, difference, 0.0, "both")
+    return found[(found > driven_low[0]) & (found < stop)]
+
+
+def measure_write(lane, data, plan, burst):
+    time_axis = data["time"]
+    edges = strobe_crossings(data, "v(dqs_t_pin)", "v(dqs_c_pin)", lane.vddq, 0.0, plan["turn"])
+    if len(edges) < len(burst):
+        raise LaneError(f"write: {len(edges)} strobe crossings at the DRAM pin, fewer than {len(burst)} bits")
+    reference = DRAM_REFERENCE * lane.vddq
+    stored = measure.sample_bits(time_axis, data["v(dq_pin)"], edges, reference)
+    # the DRAM's first strobe edge after the preamble captures the first bit
+    errors = sum(1 for index, bit in enumerate(burst) if stored[index] != bit)
+    starts = edges[:len(burst)] - UI / 2
+    eye, centre = measure.eye_height(time_axis, data["v(dq_pin)"], starts, burst, UI, 0.55)
+    mean_skew, worst_skew = measure.skew(time_axis, data["v(dq_pin)"], data["v(dqs_t_pin)"],
+                                         data["v(dqs_c_pin)"], reference, UI,
+                                         t_start=starts[0] - UI / 4, t_end=starts[-1] + UI)
+    # controller supplies draw a flight time before the DRAM pin sees the bits
+    pad_edges = strobe_crossings(data, "v(dqs_t)", "v(dqs_c)", lane.vddq, 0.0, plan["turn"])
+    flight = edges[0] - pad_edges[0]
+    window = (starts[0], starts[0] + len(burst) * UI)
+    volts = {"i(vvdd_dq)": lane.vdd, "i(vvddq_dq)": lane.vddq, "i(vvdd_dqs)": lane.vdd,
+             "i(vvddq_dqs)": lane.vddq, "i(vterm_dq)": lane.vddq, "i(vterm_t)": lane.vddq,
+             "i(vterm_c)": lane.vddq}
+
+    def energy(names, shift):
+        return measure.energy_per_bit(time_axis, [-data[name] for name in names], [volts[name] for name in names],
+                                      window[0] - shift, window[1] - shift, len(burst))
+
+    dq_energy = energy(["i(vvdd_dq)", "i(vvddq_dq)"], flight) + energy(["i(vterm_dq)"], 0.0)
+    strobe_energy = (energy(["i(vvdd_dqs)", "i(vvddq_dqs)"], flight)
+                     + energy(["i(vterm_t)", "i(vterm_c)"], 0.0))
+    return {"stored": stored[:len(burst)], "write_errors": errors, "write_bits": len(burst),
+            "write_flight_ps": flight * 1e12,
+            "write_eye_mv": eye * 1e3, "write_eye_centre_ui": centre,
+            "dq_dqs_skew_ps": mean_skew, "dq_dqs_skew_worst_ps": worst_skew,
+            "write_energy_pj": (dq_energy + strobe_energy / 8) * 1e12,
+            "write_energy_dq_pj": dq_energy * 1e12, "write_energy_strobe_pj": strobe_energy * 1e12}
+
+
+def measure_read(lane, data, plan, sent):
+    time_axis = data["time"]
+    half = lane.vdd / 2
+    released = measure.crossings(time_axis, data["v(rx_rst)"], half, "fall")
+    if len(released) != 1:
+        raise LaneError("read: the receiver reset was not released exactly once")
+    pad_edges = strobe_crossings(data, "v(dqs_t)", "v(dqs_c)", lane.vddq, plan["turn"], plan["stop"])
+    if len(pad_edges) < len(plan["bits"]) - 1:
+        raise LaneError(f"read: {len(pad_edges)} strobe crossings at the pad for {len(plan['bits'])} bits")
+    slicer_clock = measure.crossings(time_axis, data["v(xslice.xreceiver.slicer_clk)"], half, "rise")
+    slicer_clock = slicer_clock[slicer_clock > released[0]]
+    if not len(slicer_clock):
+        raise LaneError("read: the slicer clock never rose")
+    insertion = slicer_clock[0] - pad_edges[0]
+    lost = int(insertion // UI)
+
+    # words in arrival order; the first after reset is stale
+    captures = measure.crossings(time_axis, data["v(rx_clk)"], half, "rise")
+    captures = captures[captures > released[0]]
+    received = []
+    for moment in captures:
+        for bit in range(8):
+            received += measure.sample_bits(time_axis, data[f"v(q{bit})"], [moment], half)
+    first = 8 + len(SYNC) - lost
+    if first < 0 or first + len(sent) > len(received):
+        raise LaneError(f"read: the burst is not inside the {len(received)} received bits (first at {first})")
+    errors = sum(1 for index, bit in enumerate(sent) if received[first + index] != bit)
+    search = measure.align_and_compare(sent, received, len(received) - len(sent))
+
+    # eye at the slicer input over the burst, bits starting at the pad strobe crossings
+    starts = pad_edges[len(SYNC):len(SYNC) + len(sent)]
+    eye, centre = measure.eye_height(time_axis, data["v(xslice.dq_core)"], starts, sent, UI, 0.55)
+    sample_phase = (insertion % UI) / UI
+    return {"read_errors": errors, "read_bits": len(sent), "read_eye_mv": eye * 1e3,
+            "read_eye_centre_ui": centre, "strobe_insertion_ps": insertion * 1e12,
+            "sample_phase_ui": sample_phase, "read_first_index": first, "read_best_offset": search[0],
+            "read_best_offset_errors": search[1]}
+
+
+# Lane
+
+def search(lane):
+    with ThreadPoolExecutor(3) as pool:
+        leg = pool.submit(search_leg, lane)
+        reference = pool.submit(search_vref, lane)
+        delay = pool.submit(search_delay, lane)
+        leg, reference, (delay_table, delay_figures) = leg.result(), reference.result(), delay.result()
+    termination = leg["leg_pu_ohm"] / 4
+    low = lane.vddq * 34.0 / (34.0 + termination)
+    target = (lane.vddq + low) / 2
+    vref_code, vref_volts = pick_vref(reference, target)
+    tail = CLOCK_TAIL_PS[lane.corner] if lane.corner in CLOCK_TAIL_PS else CLOCK_TAIL_PS["tt"]
+    delay_code, delay_ps = pick_delay(delay_table, tail)
+    lane.codes = {"pu_code": int(leg["pu_code"]), "pd_code": int(leg["pd_code"]), "vref_code": vref_code,
+                  "delay_code": delay_code}
+    lane.figures.update({"leg_pu_ohm": leg["leg_pu_ohm"], "leg_pd_ohm": leg["leg_pd_ohm"],
+                         "vref_target_v": target, "vref_v": vref_volts, "delay_line_ps": delay_ps})
+    for name in ("supply_sensitivity", "step_ps", "range_ui", "insertion_ps"):
+        if name in delay_figures:
+            lane.figures["delay_" + name] = delay_figures[name]
+
+
+def run_lane(lane, burst, stored, name):
+    body, plan = lane_body(lane, lane.codes, burst, stored)
+    text = deck(lane, "* Dapod lane: write, then read", body, plan["stop"], VECTORS, "lane.txt")
+    folder, _ = simulate(lane, name, text)
+    data = measure.read_wrdata(folder / "lane.txt", VECTORS)
+    return measure_write(lane, data, plan, burst), measure_read(lane, data, plan, stored), plan
+
+
+def run(lane):
+    burst = measure.prbs7(127)
+    search(lane)
+    print("codes from transistor block runs at this corner (no training logic yet): "
+          + ", ".join(f"{name} = {value}" for name, value in lane.codes.items()))
+
+    # The read drives the bits sent; where the DRAM stored other bits, a second run reads those back.
+    written, read, plan = run_lane(lane, burst, burst, "lane")
+    lane.bits_simulated = plan["stop"] / UI
+    if written["stored"] != burst:
+        print("the DRAM stored other bits than were sent: reading the stored bits in a second run")
+        _, read, plan = run_lane(lane, burst, written["stored"], "lane_stored")
+        lane.bits_simulated += plan["stop"] / UI
+    return written, read
+
+
+def report(lane, written, read):
+    usage = __import__("resource").getrusage(__import__("resource").RUSAGE_CHILDREN)
+    figures = dict(lane.figures)
+    figures.update({key: value for key, value in written.items() if key != "stored"})
+    figures.update(read)
+    figures["bit_errors"] = written["write_errors"] + read["read_errors"]
+    figures["bits_checked"] = written["write_bits"] + read["read_bits"]
+    figures["bits_simulated"] = round(lane.bits_simulated)
+    figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+    for name, value in lane.codes.items():
+        figures[name] = value
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    try:
+        lane = from_signoff() if os.environ.get("SIGNOFF_HEADER") else standalone(args.corner)
+        print(f"lane at corner {lane.corner}: VDD {lane.vdd} V, VDDQ {lane.vddq} V, {lane.temp} C, "
+              f"schematic netlists with estimated wire loads")
+        written, read = run(lane)
+        report(lane, written, read)
+    except (LaneError, measure.MeasureError, OSError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+* Byte load on the dqs_rx clock output, beside the slice's own dly_line
+* Seven dummy first stages (all units off) stand for the other lines of the byte. Each dummy output
+* carries one stage input, drawn as the switch pair of a dly_stage (MPS W=16, MNS W=6).
+* Trunk: 300 um of met3, 0.3 um wide: 46 ohm (0.046 ohm/sq) and an estimated 45 fF (0.15 fF/um
+* with coupling), as two pi sections.
+.subckt dqs_load clk bias_p bias_n VDD VSS
+Rtrunk1 clk trunk1 sky130_fd_pr__res_generic_m3 W=0.3 L=150
+Rtrunk2 trunk1 trunk2 sky130_fd_pr__res_generic_m3 W=0.3 L=150
+Ctrunk0 clk VSS 11f
+Ctrunk1 trunk1 VSS 22f
+Ctrunk2 trunk2 VSS 11f
+Xdummy1 trunk2 dummy1
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ bias_p bias_n VDD VSS dly_stage
+XMloadp1 next1 dummy1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
+XMloadn1 next1 dummy1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
+Xdummy2 trunk2 dummy2
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ bias_p bias_n VDD VSS dly_stage
+XMloadp2 next2 dummy2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
+XMloadn2 next2 dummy2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
+Xdummy3 trunk2 dummy3
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ bias_p bias_n VDD VSS dly_stage
+XMloadp3 next3 dummy3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
+XMloadn3 next3 dummy3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
+Xdummy4 trunk2 dummy4
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ bias_p bias_n VDD VSS dly_stage
+XMloadp4 next4 dummy4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
+XMloadn4 next4 dummy4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
+Xdummy5 trunk2 dummy5
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ bias_p bias_n VDD VSS dly_stage
+XMloadp5 next5 dummy5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
+XMloadn5 next5 dummy5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
+Xdummy6 trunk2 dummy6
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ bias_p bias_n VDD VSS dly_stage
+XMloadp6 next6 dummy6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
+XMloadn6 next6 dummy6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
+Xdummy7 trunk2 dummy7
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ bias_p bias_n VDD VSS dly_stage
+XMloadp7 next7 dummy7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
+XMloadn7 next7 dummy7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
+.ends dqs_load

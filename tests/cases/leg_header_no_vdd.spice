@@ -1,0 +1,2 @@
+* leg search tests: a header that sets no supply parameter
+.temp 25

@@ -1,0 +1,2 @@
+* slicer bench tests: supply parameter only, no device models
+.param vdd=1.8
