@@ -18,12 +18,13 @@ LEVELS = ("dly_line.sp", "strobe_path.sp")
 CODES = 160
 UI_PS = 625.0
 EDGE_PS = 60.0
-PREAMBLE_PS = 200.0
-FIRST_EDGE_PS = 1450.0
+SETTLE_PS = 300.0
+PREAMBLE_PS = UI_PS
 SUPPLY_STEP = 0.05
-USED_DELAY_UI = 1.5
-FIELDS = ("d_r1", "d_f1", "d_r2", "d_f2", "k_r2", "k_f2")
-VALUE = re.compile(r"^(d_r1|d_f1|d_r2|d_f2|k_r2|k_f2)\s*=\s*(\S+)\s*$")
+INPUT_BAND = 0.1
+SUPPLY_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 128, 144, 159)
+NODES = ("dqs_t", "dqs_c", "clk", "out")
+FIELDS = ("rise_first", "fall_first", "rise", "fall", "rx_rise", "rx_fall")
 
 
 class BenchError(Exception):
@@ -71,61 +72,74 @@ def line_instance():
     return "\n".join(lines)
 
 
-def stop_ps(code):
-    # generous upper bound of the path delay at the slow corner, so every edge lands in the window
-    return FIRST_EDGE_PS + 3 * UI_PS + EDGE_PS + 1500.0 + 25.0 * code
+def delay_bound_ps(code):
+    # generous bound of the path delay at the slow corner, so a burst's output edges end inside it
+    return 1200.0 + 30.0 * code
 
 
-def control(codes, vdd):
-    lines = [".control", "set num_threads=1", "set noaskquit"]
-    previous = codes[0]
-    half = vdd / 2
-    # the differential input idles at zero, so its crossings are taken only after the preamble starts
-    window = PREAMBLE_PS + 2 * EDGE_PS
+def schedule(codes):
+    """One burst per code: select change, settling, one UI of low preamble, edges r, f, r, f."""
+    bursts, start = [], 0.0
     for code in codes:
-        for unit in range(previous, code):
-            lines.append(f"alter vsel{unit} dc = {vdd}")
-        previous = code
-        lines += [
-            "destroy all",
-            f"tran 2p {stop_ps(code):.0f}p",
-            f"meas tran in_r1 when v(diff)=0 rise=1 td={window}p",
-            f"meas tran in_f1 when v(diff)=0 fall=1 td={window}p",
-            f"meas tran in_r2 when v(diff)=0 rise=2 td={window}p",
-            f"meas tran in_f2 when v(diff)=0 fall=2 td={window}p",
-            f"meas tran out_r1 when v(out)={half} rise=1",
-            f"meas tran out_f1 when v(out)={half} fall=1",
-            f"meas tran out_r2 when v(out)={half} rise=2",
-            f"meas tran out_f2 when v(out)={half} fall=2",
-            f"meas tran clk_r2 when v(clk)={half} rise=2",
-            f"meas tran clk_f2 when v(clk)={half} fall=2",
-            "let d_r1 = (out_r1 - in_r1) * 1e12",
-            "let d_f1 = (out_f1 - in_f1) * 1e12",
-            "let d_r2 = (out_r2 - in_r2) * 1e12",
-            "let d_f2 = (out_f2 - in_f2) * 1e12",
-            "let k_r2 = (clk_r2 - in_r2) * 1e12",
-            "let k_f2 = (clk_f2 - in_f2) * 1e12",
-            f"echo row {code}",
-            "print d_r1 d_f1 d_r2 d_f2 k_r2 k_f2",
-        ]
-    lines += ["quit", ".endc"]
+        first = start + SETTLE_PS + PREAMBLE_PS
+        edges = [first + n * UI_PS for n in range(4)]
+        end = edges[-1] + EDGE_PS + delay_bound_ps(code)
+        bursts.append({"code": code, "start": start, "edges": edges, "end": end})
+        start = end
+    return bursts
+
+
+def pwl(points):
+    text = " ".join(f"{t:.0f}p {v}" for t, v in points)
+    return f"PWL({text})"
+
+
+def sources(bursts, vddq):
+    true, comp = [(0, vddq)], [(0, vddq)]
+    for burst in bursts:
+        low = burst["start"] + SETTLE_PS
+        r1, f1, r2, f2 = burst["edges"]
+        true += [(low, vddq), (low + EDGE_PS, 0)]
+        for rise, fall in ((r1, f1), (r2, f2)):
+            true += [(rise, 0), (rise + EDGE_PS, vddq), (fall, vddq), (fall + EDGE_PS, 0)]
+            comp += [(rise, vddq), (rise + EDGE_PS, 0), (fall, 0), (fall + EDGE_PS, vddq)]
+        idle = f2 + UI_PS
+        true += [(idle, 0), (idle + EDGE_PS, vddq)]
+    return "\n".join([f"Vt srct 0 {pwl(true)}", f"Vc srcc 0 {pwl(comp)}"])
+
+
+def selects(bursts, vdd):
+    first = bursts[0]["code"]
+    lines = []
+    for unit in range(CODES):
+        if unit < first:
+            source = f"{vdd}"
+        else:
+            turn_on = next((b["start"] for b in bursts if b["code"] > unit), None)
+            source = "0" if turn_on is None else pwl([(0, 0), (turn_on, 0), (turn_on + 100, vdd)])
+        lines += [f"Vsel{unit} selsrc{unit} 0 {source}", f"Rsel{unit} selsrc{unit} sel{unit} 1k"]
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, vddq, codes):
-    first = codes[0]
-    selects = [f"Vsel{n} sel{n} 0 {vdd if n < first else 0}" for n in range(CODES)]
-    params = [f".param vdd_supply={vdd} vddq_supply={vddq}",
-              f".param ui={UI_PS}p edge={EDGE_PS}p t_pre={PREAMBLE_PS}p t_edge1={FIRST_EDGE_PS}p",
-              "Bdiff diff 0 V=V(dqs_t)-V(dqs_c)"]
+def control(stop_ps, data_file):
+    return "\n".join([".control", "set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+                      "save " + " ".join(f"v({node})" for node in NODES),
+                      f"tran 10p {stop_ps:.0f}p 0 20p",
+                      f"wrdata {data_file} " + " ".join(f"v({node})" for node in NODES),
+                      "quit", ".endc"])
+
+
+def deck(header, netlist, vdd, vddq, bursts, data_file):
+    params = [f".param vdd_supply={vdd} vddq_supply={vddq}"]
     includes = [f".include {netlist}"] + [f".include {ROOT / 'spice' / level}" for level in LEVELS]
     fills = {
         "* @HEADER": f".include {header}",
         "* @NETLIST": "\n".join(includes),
         "* @PARAMS": "\n".join(params),
+        "* @SOURCES": sources(bursts, vddq),
         "* @LINE": line_instance(),
-        "* @SELECTS": "\n".join(selects),
-        "* @CONTROL": control(codes, vdd),
+        "* @SELECTS": selects(bursts, vdd),
+        "* @CONTROL": control(bursts[-1]["end"], data_file),
     }
     text = TEMPLATE.read_text()
     for marker, fill in fills.items():
@@ -135,69 +149,133 @@ def deck(header, netlist, vdd, vddq, codes):
     return text
 
 
-def parse_rows(text, codes):
-    """Rows from the ngspice log: 'row N' followed by one 'name = value' line per figure."""
-    rows, code, values = {}, None, {}
-
-    def close():
-        if code is None:
-            return
-        if sorted(values) != sorted(FIELDS):
-            raise BenchError(f"measure failed for code {code}: have {sorted(values)}")
-        if not all(math.isfinite(values[name]) and values[name] > 0 for name in FIELDS):
-            raise BenchError(f"measure failed for code {code}: {values}")
-        rows[code] = [values[name] for name in FIELDS]
-
-    for line in text.splitlines():
-        marker = re.match(r"^row\s+(\S+)\s*$", line)
-        if marker:
-            close()
-            if not marker.group(1).isdigit():
-                raise BenchError(f"unparsed result line: {line!r}")
-            code, values = int(marker.group(1)), {}
+def read_waves(path):
+    """Columns of an ngspice wrdata file with one time column and a header of vector names."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"no waveform file: {error}")
+    names = lines[0].split() if lines else []
+    expected = ["time"] + [f"v({node})" for node in NODES]
+    if [name.lower() for name in names] != expected:
+        raise BenchError(f"waveform header {names} is not {expected}")
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
             continue
-        match = VALUE.match(line)
-        if match and code is not None:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"unparsed result line: {line!r}")
-    close()
-    missing = [code for code in codes if code not in rows]
-    if missing:
-        raise BenchError(f"no result for codes {missing[:8]}{'...' if len(missing) > 8 else ''}")
-    return rows
+        fields = line.split()
+        if len(fields) != len(names):
+            raise BenchError(f"waveform line {number} has {len(fields)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"unparsed waveform line {number}: {line.strip()!r}")
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"waveform line {number} is not finite")
+        if columns[0] and values[0] < columns[0][-1]:
+            raise BenchError(f"time runs back at waveform line {number}")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise BenchError("waveform file has fewer than two points")
+    return {name.lower(): column for name, column in zip(names, columns)}
 
 
-def simulate(run_dir, name, text, codes):
+def crossings(times, values, level, band, start, stop):
+    """Crossings of level inside [start, stop) as (time, +1 rise / -1 fall), linearly interpolated.
+
+    A crossing counts only once the signal has gone on to level + band (rise) or level - band (fall),
+    so a signal resting at the level (an idle strobe) gives none.
+    """
+    if len(times) != len(values) or len(times) < 2:
+        raise BenchError("crossing search needs two equal columns of at least two points")
+    if not band > 0:
+        raise BenchError("crossing band must be positive")
+    found, state, last = [], 0, None
+    for index in range(len(times)):
+        t, v = times[index], values[index] - level
+        if index and (values[index - 1] - level) * v < 0 or (index and v == 0):
+            v0 = values[index - 1] - level
+            t0 = times[index - 1]
+            last = t0 + (t - t0) * (-v0) / (v - v0) if v != v0 else t
+        if v >= band and state != 1:
+            if state == -1 and last is not None and start <= last < stop:
+                found.append((last, 1))
+            state = 1
+        elif v <= -band and state != -1:
+            if state == 1 and last is not None and start <= last < stop:
+                found.append((last, -1))
+            state = -1
+    return found
+
+
+def edges(found, wanted):
+    """The rising and falling crossings in order; exactly the wanted sequence of directions, else an error."""
+    directions = [direction for _, direction in found]
+    if directions != wanted:
+        names = {1: "r", -1: "f"}
+        raise BenchError("edges " + "".join(names[d] for d in directions) + " where "
+                         + "".join(names[d] for d in wanted) + " was expected")
+    return [t for t, _ in found]
+
+
+def burst_delays(waves, burst, vdd):
+    """Delays in ps of one burst: out and clk against the input crossings, first and second edge of each sense."""
+    time_s = waves["time"]
+    diff = [t - c for t, c in zip(waves["v(dqs_t)"], waves["v(dqs_c)"])]
+    start, stop = burst["start"] * 1e-12, burst["end"] * 1e-12
+    preamble_end = (burst["start"] + SETTLE_PS + EDGE_PS / 2 + PREAMBLE_PS / 2) * 1e-12
+    pattern = [1, -1, 1, -1]
+    source = edges(crossings(time_s, diff, 0.0, INPUT_BAND, preamble_end, stop), pattern)
+    clock = edges(crossings(time_s, waves["v(clk)"], vdd / 2, 0.2 * vdd, start, stop), pattern)
+    output = edges(crossings(time_s, waves["v(out)"], vdd / 2, 0.2 * vdd, start, stop), pattern)
+    delay = [(o - s) * 1e12 for o, s in zip(output, source)]
+    rx = [(c - s) * 1e12 for c, s in zip(clock, source)]
+    if min(delay + rx) <= 0:
+        raise BenchError(f"code {burst['code']}: an output edge comes before its input edge")
+    return [delay[0], delay[1], delay[2], delay[3], rx[2], rx[3]]
+
+
+def simulate(run_dir, name, header, netlist, vdd, vddq, codes):
+    bursts = schedule(codes)
+    data = run_dir / f"{name}.data"
+    data.unlink(missing_ok=True)
     path = run_dir / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=run_dir)
-    (run_dir / f"{name}.log").write_text(result.stdout + result.stderr)
+    path.write_text(deck(header, netlist, vdd, vddq, bursts, data.name))
+    result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=run_dir)
+    log = result.stdout + result.stderr
+    (run_dir / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {path} (exit {result.returncode})")
-    if re.search(r"measure\s+\S+\s+.*(failed|out of interval)|Error:", result.stdout + result.stderr, re.I):
-        raise BenchError(f"a measure or the simulation failed in {path}, see {name}.log")
-    return parse_rows(result.stdout, codes)
+    if re.search(r"^\s*Error|timestep too small|singular matrix", log, re.I | re.M):
+        raise BenchError(f"the simulation failed in {path}, see {name}.log")
+    waves = read_waves(data)
+    if waves["time"][-1] < bursts[-1]["end"] * 1e-12 * 0.999:
+        raise BenchError(f"{path} stopped at {waves['time'][-1] * 1e9:.2f} ns")
+    rows, failures = {}, {}
+    for burst in bursts:
+        try:
+            rows[burst["code"]] = burst_delays(waves, burst, vdd)
+        except BenchError as error:
+            failures[burst["code"]] = f"{path.name}: {error}"
+    return rows, failures
 
 
 def figures(rows, sensitivity):
-    """Figures from the table: rows[code] = [rise first, fall first, rise, fall, clk rise, clk fall]."""
+    """Figures from the table: rows[code] = [rise first, fall first, rise, fall, clk rise, clk fall] in ps."""
     codes = sorted(rows)
     if len(codes) < 2:
         raise BenchError("at least two codes are needed")
+    for code in codes:
+        if len(rows[code]) != len(FIELDS) or not all(math.isfinite(v) and v > 0 for v in rows[code]):
+            raise BenchError(f"bad row for code {code}: {rows[code]}")
     delay = {code: (rows[code][2] + rows[code][3]) / 2 for code in codes}
-    steps = []
-    for low, high in zip(codes, codes[1:]):
-        if high == low + 1:
-            for index in (2, 3):
-                steps.append(abs(rows[high][index] - rows[low][index]))
+    steps = [rows[high][index] - rows[low][index]
+             for low, high in zip(codes, codes[1:]) if high == low + 1 for index in (2, 3)]
     if not steps:
         raise BenchError("no adjacent codes to take a step from")
-    monotonic = all(rows[high][index] > rows[low][index]
-                    for low, high in zip(codes, codes[1:]) for index in (2, 3))
     return {
-        "step_ps": max(steps),
+        "step_ps": max(abs(step) for step in steps),
         "range_ui": (delay[codes[-1]] - delay[codes[0]]) / UI_PS,
         "insertion_ps": delay[codes[0]],
         "first_edge_error_ps": max(max(abs(rows[c][0] - rows[c][2]), abs(rows[c][1] - rows[c][3])) for c in codes),
@@ -205,23 +283,48 @@ def figures(rows, sensitivity):
         "supply_sensitivity": sensitivity,
         "rx_delay_ps": max(max(rows[c][4], rows[c][5]) for c in codes),
         "rx_duty_error_ps": max(abs(rows[c][5] - rows[c][4]) for c in codes),
-        "monotonic": 1 if monotonic else 0,
+        "monotonic": 1 if min(steps) > 0 else 0,
     }
 
 
-def used_code(rows):
-    target = USED_DELAY_UI * UI_PS
-    return min(rows, key=lambda code: (abs((rows[code][2] + rows[code][3]) / 2 - target), code))
-
-
 def sensitivity_figure(delay_nominal, delay_low):
-    # percent of delay per percent of VDD, for a step of VDD down by SUPPLY_STEP
+    """Percent of delay per percent of VDD, for a step of VDD down by SUPPLY_STEP."""
+    if not (delay_nominal > 0 and delay_low > 0):
+        raise BenchError(f"supply step needs two positive delays, got {delay_nominal} and {delay_low}")
     return abs((delay_low - delay_nominal) / delay_nominal) * 100 / (SUPPLY_STEP * 100)
 
 
-def chunks(codes, count):
+def used_sensitivity(rows, low_rows):
+    """Worst sensitivity over the supply codes whose delay is at most the insertion plus one UI."""
+    insertion = (rows[min(rows)][2] + rows[min(rows)][3]) / 2
+    worst = None
+    for code in sorted(low_rows):
+        if code not in rows:
+            raise BenchError(f"supply code {code} has no nominal row")
+        nominal = (rows[code][2] + rows[code][3]) / 2
+        if nominal > insertion + UI_PS and worst is not None:
+            continue
+        value = sensitivity_figure(nominal, (low_rows[code][2] + low_rows[code][3]) / 2)
+        worst = value if worst is None else max(worst, value)
+    if worst is None:
+        raise BenchError("no supply code in the used range")
+    return worst
+
+
+def split(codes, count):
     size = math.ceil(len(codes) / count)
     return [codes[i:i + size] for i in range(0, len(codes), size)]
+
+
+def parse_codes(text):
+    codes = []
+    for part in text.split(","):
+        low, _, high = part.partition("-")
+        codes += range(int(low), int(high or low) + 1)
+    codes = sorted(set(codes))
+    if not codes or codes[0] < 0 or codes[-1] >= CODES:
+        raise BenchError(f"codes out of 0..{CODES - 1}: {text}")
+    return codes
 
 
 def main():
@@ -229,61 +332,70 @@ def main():
     parser.add_argument("--corner", default="tt", help="standalone corner when SIGNOFF_HEADER is not set")
     parser.add_argument("--codes", default=f"0-{CODES - 1}", help="codes to run, e.g. 0-159 or 0,8,16")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
+    parser.add_argument("--per-run", type=int, default=20, help="codes in one transient")
+    parser.add_argument("--no-supply", action="store_true", help="skip the supply step")
     parser.add_argument("--dir", default=None, help="run folder when SIGNOFF_DIR is not set")
     args = parser.parse_args()
     start = time.time()
 
-    run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.dir or f"/tmp/dapod_delay_{args.corner}")
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.dir or f"/tmp/dapod_delay_{args.corner}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    # ngspice reads this from its working folder; it shortens model set-up with the same results
+    (run_dir / ".spiceinit").write_text("set ngbehavior=hs\n")
     try:
         if os.environ.get("SIGNOFF_HEADER"):
             header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            netlist_in = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
             netlist = run_dir / "cells.spice"
-            netlist.write_text(restore_ports(netlist_in.read_text()))
+            netlist.write_text(restore_ports(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
             vdd = float(os.environ["SIGNOFF_VDD"])
             vddq = float(os.environ.get("SIGNOFF_VDDQ") or
                          {"tt": 1.2, "ss": 1.14, "ff": 1.26}[os.environ["SIGNOFF_CORNER"]])
         else:
             header, netlist, vdd, vddq = standalone_inputs(args.corner, run_dir)
+        codes = parse_codes(args.codes)
 
-        codes = []
-        for part in args.codes.split(","):
-            low, _, high = part.partition("-")
-            codes += range(int(low), int(high or low) + 1)
-        codes = sorted(set(codes))
-        if not codes or codes[0] < 0 or codes[-1] >= CODES:
-            raise BenchError(f"codes out of 0..{CODES - 1}: {args.codes}")
-
-        groups = chunks(codes, max(1, args.jobs))
-        rows = {}
+        low_vdd = round(vdd * (1 - SUPPLY_STEP), 4)
+        runs = [(f"delay_{index}", vdd, group) for index, group in enumerate(split(codes, max(1, math.ceil(
+            len(codes) / args.per_run))))]
+        supply_codes = [code for code in SUPPLY_CODES if code in codes] if not args.no_supply else []
+        runs += [(f"supply_{index}", low_vdd, group)
+                 for index, group in enumerate(split(supply_codes, 2))] if supply_codes else []
+        rows, low_rows, failures = {}, {}, {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            jobs = [pool.submit(simulate, run_dir, f"delay_{index}", deck(header, netlist, vdd, vddq, group), group)
-                    for index, group in enumerate(groups)]
-            for job in jobs:
-                rows.update(job.result())
-
-        code = used_code(rows)
-        low_rows = simulate(run_dir, "delay_supply", deck(header, netlist, round(vdd * (1 - SUPPLY_STEP), 4), vddq,
-                                                          [code]), [code])
-        nominal = (rows[code][2] + rows[code][3]) / 2
-        low = (low_rows[code][2] + low_rows[code][3]) / 2
-        result = figures(rows, sensitivity_figure(nominal, low))
+            jobs = [(supply, pool.submit(simulate, run_dir, name, header, netlist, supply, vddq, group))
+                    for name, supply, group in runs]
+            for supply, job in jobs:
+                done, failed = job.result()
+                (rows if supply == vdd else low_rows).update(done)
+                failures.update({(code, supply): text for code, text in failed.items()})
+        # a code whose edges failed stays out of the figures, and the bench fails below
+        for (code, supply), text in sorted(failures.items()):
+            print(f"code {code} at VDD {supply}: {text}", file=sys.stderr)
+        usable = {code: value for code, value in low_rows.items() if code in rows}
+        sensitivity = used_sensitivity(rows, usable) if usable else float("nan")
+        result = figures(rows, sensitivity)
     except (BenchError, OSError, KeyError, ValueError) as error:
         print(f"delay bench failed: {error}", file=sys.stderr)
         return 1
 
     with open(run_dir / "delay_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "delay_ps", "rise_first_ps", "fall_first_ps", "rise_ps", "fall_ps"])
-        for code_row in sorted(rows):
-            values = rows[code_row]
-            writer.writerow([code_row, f"{(values[2] + values[3]) / 2:.2f}"] + [f"{v:.2f}" for v in values[:4]])
+        writer.writerow(["code", "delay_ps", "rise_first_ps", "fall_first_ps", "rise_ps", "fall_ps",
+                         "rx_rise_ps", "rx_fall_ps", "delay_low_vdd_ps"])
+        for code in sorted(rows):
+            values = rows[code]
+            low = f"{(low_rows[code][2] + low_rows[code][3]) / 2:.2f}" if code in low_rows else ""
+            writer.writerow([code, f"{(values[2] + values[3]) / 2:.2f}"] + [f"{v:.2f}" for v in values] + [low])
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
-    print(f"supply_code = {code}")
-    print(f"supply_delay_ps = {nominal:.1f} {low:.1f}")
+    print(f"failed_codes = {len(failures)}")
     print(f"runtime_s = {time.time() - start:.0f}")
+    if failures:
+        print(f"delay bench failed: {len(failures)} code runs without the expected edges", file=sys.stderr)
+        return 1
+    if not args.no_supply and not math.isfinite(result["supply_sensitivity"]):
+        print("delay bench failed: no supply sensitivity", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -209,7 +209,20 @@ def compare_pulses(times, reference, candidate, window_start, window_stop):
     }
 
 
-def pulse_check(directory, s21_path):
+def parse_time(text):
+    """Time in seconds from a SPICE-style value such as 10p, 0.5n or 1e-11."""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)\s*([fpnu]?)s?\s*",
+                         text, re.I)
+    if not match:
+        raise ChannelCheckError(f"unreadable time {text!r}")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[match[2].lower()]
+    value = float(match[1]) * scale
+    if not 0 < value <= 100e-12:
+        raise ChannelCheckError(f"maximum step {text!r} outside 0 to 100 ps")
+    return value
+
+
+def pulse_check(directory, s21_path, max_step=TRAN_MAX_STEP):
     """Transient pulse through the channel against the FFT of the ac S21."""
     directory = pathlib.Path(directory)
     t0 = PULSE_START
@@ -217,7 +230,7 @@ def pulse_check(directory, s21_path):
     deck.write_text(TRAN_DECK.format(
         channel=CHANNEL_DECK, t0=t0, t1=t0 + EDGE, t2=t0 + UNIT_INTERVAL,
         t3=t0 + UNIT_INTERVAL + EDGE, amplitude=PULSE_AMPLITUDE,
-        stop=TRAN_STOP, step=TRAN_MAX_STEP))
+        stop=TRAN_STOP, step=max_step))
     run_ngspice(deck, directory, ["pulse_tran.txt"])
 
     table = read_table(directory / "pulse_tran.txt", 2)
@@ -263,10 +276,10 @@ def run_ac(directory):
     }
 
 
-def check(directory):
+def check(directory, max_step=TRAN_MAX_STEP):
     """All channel figures and the list of failures."""
     figures = run_ac(directory)
-    figures.update(pulse_check(directory, pathlib.Path(directory) / "s21_lin.txt"))
+    figures.update(pulse_check(directory, pathlib.Path(directory) / "s21_lin.txt", max_step))
 
     failures = []
     if abs(figures["loss_800mhz_db"] - LOSS_TARGET_DB) > LOSS_TOLERANCE_DB:
@@ -284,16 +297,19 @@ def check(directory):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", help="run folder (default: a new temporary folder)")
+    parser.add_argument("--step", default="1p",
+                        help="transient maximum step, e.g. 10p (default 1p)")
     arguments = parser.parse_args(argv)
 
     if arguments.dir:
-        directory = pathlib.Path(arguments.dir)
+        directory = pathlib.Path(arguments.dir).resolve()
         directory.mkdir(parents=True, exist_ok=True)
     else:
         directory = pathlib.Path(tempfile.mkdtemp(prefix="channel_"))
 
     try:
-        figures, failures = check(directory)
+        max_step = parse_time(arguments.step)
+        figures, failures = check(directory, max_step)
     except ChannelCheckError as error:
         print(f"channel check failed: {error}", file=sys.stderr)
         return 1

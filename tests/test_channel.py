@@ -235,7 +235,7 @@ def test_element_count_without_listing():
 def test_check_fails_beyond_tolerance(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(channel_check, "run_ac", lambda directory: {
         "channel_elements": 1000, "loss_800mhz_db": 3.0})
-    monkeypatch.setattr(channel_check, "pulse_check", lambda directory, path: {
+    monkeypatch.setattr(channel_check, "pulse_check", lambda directory, path, max_step=None: {
         "flight_delay_ps": 1100.0, "flight_delay_fft_ps": 1100.0, "pulse_peak_v": 0.4,
         "pulse_peak_error_pct": 0.5, "pulse_max_difference_pct": 6.0,
         "pulse_rms_error_pct": 1.0, "pulse_tail_pct": 0.1})
@@ -246,7 +246,7 @@ def test_check_fails_beyond_tolerance(monkeypatch, tmp_path, capsys):
 def test_check_fails_on_loss(monkeypatch, tmp_path):
     monkeypatch.setattr(channel_check, "run_ac", lambda directory: {
         "channel_elements": 1000, "loss_800mhz_db": 1.5})
-    monkeypatch.setattr(channel_check, "pulse_check", lambda directory, path: {
+    monkeypatch.setattr(channel_check, "pulse_check", lambda directory, path, max_step=None: {
         "flight_delay_ps": 1100.0, "flight_delay_fft_ps": 1100.0, "pulse_peak_v": 0.4,
         "pulse_peak_error_pct": 0.5, "pulse_max_difference_pct": 1.0,
         "pulse_rms_error_pct": 1.0, "pulse_tail_pct": 0.1})

@@ -117,7 +117,7 @@ def test_table_reader_rejects_garbled_and_missing(tmp_path):
 
 def test_read_plan_keeps_sync_before_the_burst():
     burst = [0, 1] * 20
-    plan = lane.plan_of(burst)
+    plan = lane.plan_of(burst, "read")
     assert plan["first_edge"] == pytest.approx(plan["preamble"] + lane.TCK)
     assert plan["gate"] < plan["first_edge"]
     assert plan["turn"] < plan["preamble"]

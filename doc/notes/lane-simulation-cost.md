@@ -1,0 +1,14 @@
+# Lane: simulation cost
+
+A transient of the whole slice (about 4,900 kit devices, three channels of 1,387 elements each) first ran at about 0.3 ns of simulated time per CPU minute, so a 100 ns run would have taken over five hours. Three causes were found and fixed.
+
+| Cause | Seen | Fix |
+|---|---|---|
+| Netlist expansion of the kit's per-device model subcircuits | minutes of set-up, 4 GB | `set ngbehavior=hs` in the run folder's `.spiceinit` (see lane-ngspice-setup.md) |
+| Every node saved | 6.7 GB and growing | `save` of the measured vectors only |
+| Sparse 1.3 matrix factor and solve | a large share of each time point | `.option klu`; about 4 to 5 times faster per simulated ns on a 2.5 ns trial |
+| Time step held at the 5 ps cap | about 240 time points per ns | a 10 ps cap: the loaded channel stays within 2% of its S21 pulse response at that step (channel-step-size.md) |
+
+A 6 ns run of the transmit path alone (ser_tree, one DQ and two DQS drivers, about 2,000 devices) spent 29 of its 47 s of analysis in device evaluation, 9 s in matrix factoring and 4 s in solving, over 678 time points. Device evaluation is now most of the cost; it grows with the device count of the slice, and the pod_leg (118 devices, 21 in the slice) is the largest share.
+
+The write and the read are separate runs, so they run on two cores at once. Each runs the whole slice.
