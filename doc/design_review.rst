@@ -53,7 +53,8 @@ First review
      - 1.25 UI of range at ff clips the read window for 55% of strobe phases.
      - serious
      - Range of at least 2 UI at ff (160 codes), and training never centres a clipped window.
-     - Delay bench: range and largest step at tt (and at ff and ss). Logic bench not built yet.
+     - Delay bench: range and largest step at tt (1.92 UI and 26.3 ps over the codes that pass
+       a burst), ff and ss. Logic bench not built yet.
    * - DR-07
      - Drift pushed trained codes below code 0.
      - serious
@@ -82,7 +83,8 @@ First review
      - serious
      - dly_bias makes the starving current proportional to VDD; the strobe path must move at most
        0.5%/%.
-     - Delay bench prints the supply sensitivity at tt. Drift run not built yet.
+     - Delay bench prints the supply sensitivity: 1.59 %/% at tt on the first-cut line, so the
+       budget is not met yet. Drift run not built yet.
    * - DR-12
      - ZQ pull-down error reached 10 to 15%.
      - serious
@@ -129,7 +131,8 @@ Second review
      - The bench DRAM toggles DQS for two full cycles before the first data bit, the gate opens
        before them and their samples are discarded, and the lane compares one non-repeating
        127-bit burst from its first bit.
-     - Lane read at every corner.
+     - Lane read at tt in CI (ss and ff are make lane runs): the read burst is compared from its
+       first bit at the offset that the measured strobe insertion predicts.
    * - SR-2
      - The last word of a read burst is stranded when the strobe stops, and a reset at gate close
        can drop it.
@@ -144,7 +147,9 @@ Second review
      - serious
      - Units are spread across the stages (unit n in stage n mod 8), and the delay bench measures
        first and later edges of bursts from idle.
-     - Delay bench first-edge error; dly_line ordering. dly_decode is not built yet.
+     - Delay bench first-edge error; dly_line ordering. The first-cut line still shows 214 ps of
+       first-edge error at tt and swallows strobe pulses above code 81 (tt) and 44 (ss), so the
+       case stays open. dly_decode is not built yet.
    * - SR-4
      - Re-centring loses an eye edge before the centre-based wrap triggers.
      - serious

@@ -28,7 +28,29 @@ path.
 
 ## Results
 
-RESULTS_TABLE
+The table gives what has been run. Each figure names the run that made it; all are from
+schematic netlists with estimated wire loads (no block is drawn or extracted yet), and none is from
+the behavioural model, which is not built yet. A short run proves no low error rate: the lane
+compares 254 bits (127 written, 127 read), which shows the path works, not a bit error rate.
+
+| Figure | Value | Run |
+|---|---|---|
+LANE_ROWS
+| Reference ladder, lowest and highest tap (DR-15) | 44.74% and 92.76% of VDDQ at tt, 1.14 and 1.26 V | `signoff run`, bench vref |
+| Reference step, smallest and largest | 0.657 to 0.658% of VDDQ at every corner and both VDDQ limits | `signoff run`, bench vref |
+| Slicer, 20 mV overdrive resolved | 285 ps at ss, 60% of VDDQ (limit 312.5); 247 ps worst of 20 mismatch samples at tt | `signoff run`, bench slicer |
+| Strobe path insertion (dqs_rx and line at code 0) | 759 ps tt, 996 ps ss, 553 ps ff | `python3 bench/delay.py --corner C` |
+| Delay line range and largest step (DR-06) | 1.92 UI and 26.3 ps at tt over codes 0 to 81; codes above 81 swallow strobe pulses | `python3 bench/delay.py --corner tt` |
+| Strobe-path supply sensitivity (DR-11) | 1.59 %/% at tt (budget 0.5 %/%) | `python3 bench/delay.py --corner tt`, VDD 5% down |
+| Channel loss at 800 MHz | 3.00 dB | `python3 channel/channel_check.py` |
+| CI duration (DR-16) | CI_DURATION | `.ci/run` on a clean clone |
+
+The first cut misses several budgets of the architecture, and the rows they feed stay open in
+`signoff/pending`. The strobe delay line does not yet show the supply rejection that its design is
+for (1.59 %/% against 0.5 %/%), its loaded stages do not finish their swing within half a strobe
+period above about code 81 at tt and code 44 at ss, and the insertion at ss is 996 ps against
+750 ps. The slicer's offset is about 24 mV at 3 sigma against 20 mV. The notes in `doc/notes/`
+give each failure met so far with its cause and fix or its status.
 
 ## Commands
 
