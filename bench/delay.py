@@ -12,6 +12,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from netlist_text import restore_ports  # noqa: E402
 TEMPLATE = ROOT / "bench" / "delay_tb.sp"
 CELLS = ("dqs_rx", "dly_stage", "dly_bias")
 LEVELS = ("dly_line.sp", "strobe_path.sp")
@@ -29,20 +32,6 @@ FIELDS = ("rise_first", "fall_first", "rise", "fall", "rx_rise", "rx_fall")
 
 class BenchError(Exception):
     pass
-
-
-def restore_ports(text):
-    # xschem folds a long top-cell port list into commented '*+' lines; put them back
-    out, in_header = [], False
-    for line in text.splitlines():
-        if line.lower().startswith(".subckt"):
-            in_header = True
-        elif in_header and line.startswith("*+"):
-            line = line[1:]
-        else:
-            in_header = False
-        out.append(line)
-    return "\n".join(out) + "\n"
 
 
 def standalone_inputs(corner, run_dir):

@@ -7,24 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+from netlist_text import restore_ports  # noqa: E402
+
 CODES = 64
 TARGET = 240.0
 LEGS = 7
 LINE = re.compile(r"^(leg|drv)\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
-
-
-def restore_ports(text):
-    # xschem folds a long top-cell port list into commented '*+' lines; put them back
-    out, in_header = [], False
-    for line in text.splitlines():
-        if line.lower().startswith(".subckt"):
-            in_header = True
-        elif in_header and line.startswith("*+"):
-            line = line[1:]
-        else:
-            in_header = False
-        out.append(line)
-    return "\n".join(out) + "\n"
 
 
 def bits(code, prefix, vdd):

@@ -23,8 +23,9 @@ First review
        parity keyed to the delay code reads 0x55 as 0xAA and rejects the best window.
      - serious
      - Parity is taken from the data, and the insertion is in the timing budget.
-     - Lane at tt: the read is aligned by searching the bit offset on the data itself, with no
-       parity assumed from the code. Model training is not built yet.
+     - Lane at tt: the code search assumes no parity; the lane prints the bit offset found in
+       the data beside the one that the measured strobe insertion predicts, and counts errors at
+       the predicted one. Model training is not built yet.
    * - DR-02
      - A one-UI wrap handled as an even/odd swap leaves every odd bit two places old; 64 of 254
        PRBS7 bits fail.
