@@ -126,7 +126,8 @@ def run_block(lane, name, command):
 
 def search_leg(lane):
     folder, found = run_block(lane, "leg", [sys.executable, "bench/leg_search.py", "--header", str(lane.header),
-                                            "--netlist", str(lane.netlist), "--vddq", str(lane.vddq),
+                                            "--netlist", str(lane.netlist),
+                                            "--netlist", str(ROOT / "spice" / "pod_driver.sp"), "--vddq", str(lane.vddq),
                                             "--dir", str(lane.folder / "leg")])
     for name in ("pu_code", "pd_code", "leg_pu_ohm", "leg_pd_ohm"):
         if name not in found:
