@@ -4,6 +4,7 @@ import argparse
 import csv
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -23,7 +24,6 @@ EDGE = 40e-12
 DRAM_EDGE = 60e-12
 SOURCE_OHM = 50
 BURST_BITS = 127
-SYNC_CYCLES = 2
 FLUSH_CYCLES = 6
 # Trap at a 10 ps cap keeps the loaded channel within 2% of its S21 pulse response
 MAX_STEP = 10e-12
@@ -114,7 +114,6 @@ def figures_of(text):
 
 def run_block(lane, name, command):
     folder, environment = block_environment(lane, name)
-    started = time.process_time()
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     (folder / "output.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -574,7 +573,7 @@ def run_phase(lane, bits, phase, name):
 
 
 def run(lane):
-    burst = measure.prbs7(127)
+    burst = measure.prbs7(BURST_BITS)
     search(lane)
     print("codes from transistor block runs at this corner (no training logic yet): "
           + ", ".join(f"{name} = {value}" for name, value in lane.codes.items()))
@@ -594,7 +593,7 @@ def run(lane):
 
 
 def report(lane, written, read):
-    usage = __import__("resource").getrusage(__import__("resource").RUSAGE_CHILDREN)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = dict(lane.figures)
     figures.update({key: value for key, value in written.items() if key != "stored"})
     figures.update(read)
