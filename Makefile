@@ -5,20 +5,27 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists lane test unit signoff clean
+.PHONY: all setup netlists lane test unit signoff clean
 all: netlists
 
+# Python packages the benches and tests import
+setup: build/.setup
+build/.setup:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy scipy matplotlib pytest
+	@touch $@
+
 # Transistor lane at one corner
-lane: netlists
+lane: setup netlists
 	$(PYTHON) bench/lane.py --corner $(CORNER)
 
 # Unit tests, then the whole sign-off
-test: netlists unit signoff
+test: setup netlists unit signoff
 
-unit: netlists
+unit: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: setup netlists
 	signoff run signoff/dapod.toml
 
 netlists: $(NETLISTS)

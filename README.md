@@ -52,6 +52,31 @@ period above about code 81 at tt and code 44 at ss, and the insertion at ss is 9
 750 ps. The slicer's offset is about 24 mV at 3 sigma against 20 mV. The notes in `doc/notes/`
 give each failure met so far with its cause and fix or its status.
 
+## How the lane is run
+
+`bench/lane.py` serves both `make lane` and the sign-off bench `lane`. It first picks its codes
+by short searches on transistor block runs at the same corner, since the training logic is not
+built yet: the pull-up and pull-down trim by a binary search of one pod_leg at VDDQ/2
+(`bench/leg_search.py`), the reference code nearest the middle of the read swing
+(`bench/vref.py`), and the lowest delay code that puts the sample nearest the middle of a bit
+(`bench/delay.py`). It then runs the whole slice twice, on two cores at once. The write run sends
+127 bits of PRBS7 through the serialiser, driver, pad and channel into the bench DRAM model, which
+terminates them with 60 ohm and 1.0 pF and samples them at its own strobe crossings against a fixed
+mid-swing reference. The read run starts with the strobe undriven and the receiver gated, then the
+DRAM drives a one-cycle preamble, two strobe cycles of discarded bits, the stored burst and six
+flush cycles through 34 ohm with 60 ps edges. The read burst is compared from its first bit at the
+offset that the measured strobe insertion predicts, and the offset found in the data is printed
+beside it. The read drives the bits the DRAM stored; it starts with the bits sent, and a second read
+run follows if the DRAM stored anything else.
+
+Each run of the whole slice (about 4,900 kit devices and three channels) costs over an hour of one
+core at tt, so CI runs the lane at tt only, and `make lane CORNER=ss` or `CORNER=ff` runs the
+others. `doc/notes/lane-simulation-cost.md` gives the settings that made it fit.
+
+The slicer is a double-tail latch, a StrongARM variant with a separate latch stage: a plain
+StrongARM took 355 to 436 ps at ss and 60% of VDDQ against the 312.5 ps row
+(`doc/notes/rx-slicer-double-tail.md`).
+
 ## Commands
 
 | Command | What it does |
@@ -59,9 +84,9 @@ give each failure met so far with its cause and fix or its status.
 | `make lane` | The transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): 127 bits of PRBS7 written through the slice and channel into the bench DRAM model, read back through the receiver, and compared bit by bit. |
 | `make test` | Builds the cell netlists from the xschem sources, runs the unit tests, then `signoff run signoff/dapod.toml`, whole. |
 
-Both install nothing by themselves beyond what `.ci/run` installs (Python packages numpy, scipy,
-matplotlib and pytest). The tools the project needs are ngspice, xschem, the SKY130 kit under
-`PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line reads SIGNOFF PASS is
+Both do their own set-up: they install the Python packages the benches import (numpy, scipy,
+matplotlib and pytest) and build the cell netlists. The tools the project needs on the machine are
+ngspice, xschem, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line reads SIGNOFF PASS is
 signed off. While rows stay open the run ends in SIGNOFF OPEN, and `signoff/pending` lists each
 one with its reason.
 
@@ -70,10 +95,10 @@ one with its reason.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, one block each |
-| `spice/` | SPICE levels above the cells: ser_tree, pod_driver, dly_line, dqs_load, des_tree, rx_dq, slice |
+| `spice/` | SPICE levels above the cells: ser_tree, pod_driver, dly_line, strobe_path (the byte load dqs_load), des_tree, rx_dq, slice |
 | `channel/` | our RLGC channel model, its .ac bench and the loss and pulse checks |
 | `bench/` | the bench DRAM model, block benches and the lane script |
-| `tools/` | corner header writer and the lane measurements |
+| `tools/` | corner header writer, the lane measurements and the schematic writers of some cells (`tools/schematic/`) |
 | `tests/` | unit tests; `tests/cases/` holds inputs we wrote |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review table, design notes and plots |
