@@ -35,15 +35,25 @@ compares 254 bits (127 written, 127 read), which shows the path works, not a bit
 
 | Figure | Value | Run |
 |---|---|---|
-LANE_ROWS
+| Lane, PRBS7 bits compared and errors (tt) | 254 compared (127 written, 127 read), 0 errors | `signoff run` in CI, bench lane, tt |
+| Read eye at the slicer input over 0.55 UI (tt) | 432 mV, centred 0.58 UI after the strobe crossing at the pad; sampled at 0.68 UI | same run (plot: `doc/plots/read_eye_tt.png`) |
+| Write eye at the DRAM pin over 0.55 UI (tt) | 372 mV | same run |
+| DQ-DQS skew at the DRAM pin, write (DR-04) | -6.3 ps mean, -34 ps worst edge (DQS early) | same run |
+| Write energy with termination and one eighth of the strobe (tt) | 10.4 pJ/bit (DQ alone 7.9, both strobes 20.0) | same run |
+| Codes picked on block runs (tt) | pull-up 31, pull-down 29 (leg 240.6 and 239.8 ohm), reference 35 (0.813 V), delay 7 | same run |
+| Strobe insertion, pad crossing to slicer clock, in the lane (tt) | 1052 ps | same run |
+| Lane cost (tt) | 312 UI simulated in two runs, 7,971 CPU seconds | same run |
+| Write at ss: errors, write eye, DQ-DQS skew, energy | 0 of 127, 332 mV, -8.3 ps (worst -48), 9.9 pJ/bit | write run of `bench/lane.py` with codes 53, 55, 36, 26 from the ss block benches |
+| Write at ff: errors, write eye, DQ-DQS skew, energy | 0 of 127, 400 mV, -4.9 ps (worst -25), 11.0 pJ/bit | write run of `bench/lane.py` with codes 9, 9, 36, 36 from the ff block benches |
+| Read at ss and ff | not finished: the ss read ran at 0.3 to 0.6 ns a minute and was stopped at 8 ns; the ff read stopped at its first time point (timestep too small) | `doc/notes/lane-ss-ff-attempt-1.md` |
 | Reference ladder, lowest and highest tap (DR-15) | 44.74% and 92.76% of VDDQ at tt, 1.14 and 1.26 V | `signoff run`, bench vref |
 | Reference step, smallest and largest | 0.657 to 0.658% of VDDQ at every corner and both VDDQ limits | `signoff run`, bench vref |
 | Slicer, 20 mV overdrive resolved | 285 ps at ss, 60% of VDDQ (limit 312.5); 247 ps worst of 20 mismatch samples at tt | `signoff run`, bench slicer |
 | Strobe path insertion (dqs_rx and line at code 0) | 759 ps tt, 996 ps ss, 553 ps ff | `python3 bench/delay.py --corner C` |
 | Delay line range and largest step (DR-06) | 1.92 UI and 26.3 ps at tt over codes 0 to 81; codes above 81 swallow strobe pulses | `python3 bench/delay.py --corner tt` |
-| Strobe-path supply sensitivity (DR-11) | 1.59 %/% at tt (budget 0.5 %/%) | `python3 bench/delay.py --corner tt`, VDD 5% down |
+| Strobe-path supply sensitivity (DR-11) | 1.59 %/% at tt over all codes, 1.61 %/% over codes 0 to 44 (budget 0.5 %/%) | `python3 bench/delay.py --corner tt`, and the CI lane's delay search; VDD 5% down |
 | Channel loss at 800 MHz | 3.00 dB | `python3 channel/channel_check.py` |
-| CI duration (DR-16) | CI_DURATION | `.ci/run` on a clean clone |
+| CI duration (DR-16) | 78 minutes on 8 cores, most of it the tt lane's read run | `.ci/run` on a clean clone, ending in SIGNOFF OPEN |
 
 The first cut misses several budgets of the architecture, and the rows they feed stay open in
 `signoff/pending`. The strobe delay line does not yet show the supply rejection that its design is
