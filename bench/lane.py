@@ -7,7 +7,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -251,14 +250,13 @@ def simulate(lane, name, text):
     # HSPICE-compatible model handling: the kit's binned models inside every device subcircuit
     # otherwise cost minutes of set-up and gigabytes for the whole slice
     (folder / ".spiceinit").write_text("set ngbehavior=hs\n")
-    started = time.time()
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
     if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
         raise LaneError(f"ngspice run {name} failed; see {log}")
-    return folder, time.time() - started
+    return folder
 
 
 # Bench clock plan: ck200 rises at T0 + 5k ns; the 8:4 words change at ck200 falling edges
@@ -566,7 +564,7 @@ def search(lane):
 def run_phase(lane, bits, phase, name):
     body, plan = lane_body(lane, lane.codes, bits, phase)
     text = deck(lane, f"* Dapod lane: {phase}", body, plan["stop"], VECTORS, f"{name}.txt")
-    folder, _ = simulate(lane, name, text)
+    folder = simulate(lane, name, text)
     data = measure.read_wrdata(folder / f"{name}.txt", VECTORS)
     result = measure_write(lane, data, plan, bits) if phase == "write" else measure_read(lane, data, plan, bits)
     return result, plan["stop"]
