@@ -124,6 +124,9 @@ def main():
 
     folder = Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
+    # pod_driver groups its legs with m on the instance; without the HSPICE-compatible handling
+    # ngspice replaces the kit devices' own m by the instance's instead of multiplying them
+    (folder / ".spiceinit").write_text("set ngbehavior=hs\n")
     header = Path(args.header).read_text()
     match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M)
     if not match:

@@ -1,5 +1,6 @@
 * tx_tb: DQ and DQS write paths at 1.6 Gb/s into 60 ohm to VDDQ and 1 pF
 * header: python3 tools/corner_header.py CORNER > build/tx_header.spice
+* run with 'set ngbehavior=hs' in .spiceinit: pod_driver groups its legs with m
 .include ../build/tx_header.spice
 .include ../build/cells/ser_mux2.spice
 .include ../build/cells/predrive.spice

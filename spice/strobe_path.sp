@@ -9,46 +9,12 @@ Rtrunk2 trunk1 trunk2 sky130_fd_pr__res_generic_m3 W=0.3 L=150
 Ctrunk0 clk VSS 11f
 Ctrunk1 trunk1 VSS 22f
 Ctrunk2 trunk2 VSS 11f
-Xdummy1 trunk2 dummy1
+* The seven dummies share input, bias and load, so they are one instance with m=7 (run with
+* ngbehavior=hs, under which m on an instance multiplies the kit devices' own m)
+Xdummy trunk2 dummy
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ bias_p bias_n VDD VSS dly_stage
-XMloadp1 next1 dummy1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
-XMloadn1 next1 dummy1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
-Xdummy2 trunk2 dummy2
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ bias_p bias_n VDD VSS dly_stage
-XMloadp2 next2 dummy2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
-XMloadn2 next2 dummy2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
-Xdummy3 trunk2 dummy3
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ bias_p bias_n VDD VSS dly_stage
-XMloadp3 next3 dummy3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
-XMloadn3 next3 dummy3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
-Xdummy4 trunk2 dummy4
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ bias_p bias_n VDD VSS dly_stage
-XMloadp4 next4 dummy4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
-XMloadn4 next4 dummy4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
-Xdummy5 trunk2 dummy5
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ bias_p bias_n VDD VSS dly_stage
-XMloadp5 next5 dummy5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
-XMloadn5 next5 dummy5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
-Xdummy6 trunk2 dummy6
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ bias_p bias_n VDD VSS dly_stage
-XMloadp6 next6 dummy6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
-XMloadn6 next6 dummy6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
-Xdummy7 trunk2 dummy7
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ bias_p bias_n VDD VSS dly_stage
-XMloadp7 next7 dummy7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=1 m=1
-XMloadn7 next7 dummy7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=1 m=1
++ bias_p bias_n VDD VSS dly_stage m=7
+XMloadp next dummy VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0 mult=7 m=7
+XMloadn next dummy VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad='int((1+1)/2)*6/1*0.29' as='int((1+2)/2)*6/1*0.29' pd='2*int((1+1)/2)*(6/1+0.29)' ps='2*int((1+2)/2)*(6/1+0.29)' nrd='0.29/6' nrs='0.29/6' sa=0 sb=0 sd=0 mult=7 m=7
 .ends dqs_load

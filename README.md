@@ -8,10 +8,11 @@ StrongARM slicers against a trained reference.
 
 What sets the design apart is its read strobe. Each DQ gets its own copy of the received strobe,
 delayed by its own line, so deskew moves each bit's sampling clock and no DQ delay line is needed.
-The line's delay is set by a poly resistor and MIM capacitors rather than by transistor speed:
-`dly_bias` makes a starving current proportional to the core supply, so a stage's delay
-C·(VDD/2)/I stays nearly constant when the supply steps. The transistor lane carries this strobe
-path.
+Each line is eight current-starved stages loaded by switched MIM capacitors, and `dly_bias` makes
+the starving current proportional to the core supply, so that a stage's delay C·(VDD/2)/I would
+stay nearly constant when the supply steps. The first cut does not hold that premise: its switches,
+not its starving devices, set the stage current, and the strobe path moves 1.59% per 1% of supply
+(DR-18). The transistor lane carries this strobe path.
 
 ```
  16b @100M  RTL 16:8    8b @200M  ser_mux2 tree      pod_driver        pad_esd      channel        bench DRAM
@@ -28,32 +29,46 @@ path.
 
 ## Results
 
-The table gives what has been run. Each figure names the run that made it; all are from
-schematic netlists with estimated wire loads (no block is drawn or extracted yet), and none is from
-the behavioural model, which is not built yet. A short run proves no low error rate: the lane
-compares 254 bits (127 written, 127 read), which shows the path works, not a bit error rate.
+The tables give what has been run. Each figure names the run that made it. All are from schematic
+netlists with estimated wire loads (no block is drawn or extracted yet), and none is from the
+behavioural model, which is not built yet. A short run proves no low error rate: the lane compares
+254 bits at each corner (127 written, 127 read), which shows the path works, not a bit error rate.
 
-| Figure | Value | Run |
+The lane figures come from `make lane CORNER=tt`, `ss` and `ff`, run side by side on one 8-core
+machine. CI runs the same bench at the three corners as bench `lane` of `signoff run`.
+
+| Lane figure | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 bits compared, errors | 254, 0 | 254, 0 | 254, 0 |
+| Read eye at the slicer input over 0.55 UI | 432 mV | 406 mV | 454 mV |
+| Read eye centre, after the strobe crossing at the pad | 0.58 UI | 0.58 UI | 0.59 UI |
+| Sample (slicer clock rise) after the eye centre | 0.02 UI | 0.05 UI | 0.06 UI |
+| Strobe insertion, pad crossing to slicer clock | 997 ps | 1641 ps | 1025 ps |
+| Write eye at the DRAM pin over 0.55 UI | 372 mV | 333 mV | 400 mV |
+| DQ-DQS skew at the DRAM pin, mean and worst edge (DR-04) | -6.2, -34 ps | -8.3, -48 ps | -5.0, -25 ps |
+| Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | 11.0 pJ/bit |
+| Codes: pull-up, pull-down, reference, delay | 31, 29, 35, 3 | 53, 55, 36, 17 | 9, 9, 35, 32 |
+| UI simulated (probe, write, read), CPU seconds per UI | 367, 5.3 | 367, 4.8 | 367, 6.2 |
+| Wall time of the write and read runs | 721 s, 887 s | 635 s, 829 s | 996 s, 934 s |
+
+Plots: `doc/plots/read_eye_tt.png` and `doc/plots/read_eye_ss.png`, the read eyes of the tt and ss
+runs above. The sample lands after the eye centre at ss and ff because the delay pick adds the
+delay bench's code increments, taken from bursts of two strobe cycles, to an insertion measured in
+the lane, and the first-cut line is slower when it toggles without a pause
+(`doc/notes/lane-ss-ff-attempt-2.md`).
+
+| Block figure | Value | Run |
 |---|---|---|
-| Lane, PRBS7 bits compared and errors (tt) | 254 compared (127 written, 127 read), 0 errors | `signoff run` in CI, bench lane, tt |
-| Read eye at the slicer input over 0.55 UI (tt) | 432 mV, centred 0.58 UI after the strobe crossing at the pad; sampled at 0.68 UI | same run (plot: `doc/plots/read_eye_tt.png`) |
-| Write eye at the DRAM pin over 0.55 UI (tt) | 372 mV | same run |
-| DQ-DQS skew at the DRAM pin, write (DR-04) | -6.3 ps mean, -34 ps worst edge (DQS early) | same run |
-| Write energy with termination and one eighth of the strobe (tt) | 10.4 pJ/bit (DQ alone 7.9, both strobes 20.0) | same run |
-| Codes picked on block runs (tt) | pull-up 31, pull-down 29 (leg 240.6 and 239.8 ohm), reference 35 (0.813 V), delay 7 | same run |
-| Strobe insertion, pad crossing to slicer clock, in the lane (tt) | 1052 ps | same run |
-| Lane cost (tt) | 312 UI simulated in two runs, 7,971 CPU seconds | same run |
-| Write at ss: errors, write eye, DQ-DQS skew, energy | 0 of 127, 332 mV, -8.3 ps (worst -48), 9.9 pJ/bit | write run of `bench/lane.py` with codes 53, 55, 36, 26 from the ss block benches |
-| Write at ff: errors, write eye, DQ-DQS skew, energy | 0 of 127, 400 mV, -4.9 ps (worst -25), 11.0 pJ/bit | write run of `bench/lane.py` with codes 9, 9, 36, 36 from the ff block benches |
-| Read at ss and ff | not finished: the ss read ran at 0.3 to 0.6 ns a minute and was stopped at 8 ns; the ff read stopped at its first time point (timestep too small) | `doc/notes/lane-ss-ff-attempt-1.md` |
 | Reference ladder, lowest and highest tap (DR-15) | 44.74% and 92.76% of VDDQ at tt, 1.14 and 1.26 V | `signoff run`, bench vref |
 | Reference step, smallest and largest | 0.657 to 0.658% of VDDQ at every corner and both VDDQ limits | `signoff run`, bench vref |
 | Slicer, 20 mV overdrive resolved | 285 ps at ss, 60% of VDDQ (limit 312.5); 247 ps worst of 20 mismatch samples at tt | `signoff run`, bench slicer |
-| Strobe path insertion (dqs_rx and line at code 0) | 759 ps tt, 996 ps ss, 553 ps ff | `python3 bench/delay.py --corner C` |
+| Strobe path insertion (dqs_rx and line at code 0) | 759 ps tt, 996 ps ss, 553 ps ff | the lanes' delay searches above |
 | Delay line range and largest step (DR-06) | 1.92 UI and 26.3 ps at tt over codes 0 to 81; codes above 81 swallow strobe pulses | `python3 bench/delay.py --corner tt` |
-| Strobe-path supply sensitivity (DR-11) | 1.59 %/% at tt over all codes, 1.61 %/% over codes 0 to 44 (budget 0.5 %/%) | `python3 bench/delay.py --corner tt`, and the CI lane's delay search; VDD 5% down |
+| Delay line codes that pass a burst from idle | 0 to 79 at tt and ff (all asked), 0 to 44 at ss | the lanes' delay searches above |
+| Strobe-path supply sensitivity (DR-11) | 1.59 %/% at tt, 1.58 %/% at ss, 1.39 %/% at ff over the codes searched (budget 0.5 %/%) | the lanes' delay searches above; VDD 5% down |
+| Pad capacitance at VDDQ/2 | 200 fF at tt | an .ac run of one pad_esd |
 | Channel loss at 800 MHz | 3.00 dB | `python3 channel/channel_check.py` |
-| CI duration (DR-16) | 78 minutes on 8 cores, most of it the tt lane's read run | `.ci/run` on a clean clone, ending in SIGNOFF OPEN |
+| CI duration (DR-16) | 78 minutes on 8 cores with the lane at tt alone, most of it the tt read run (the lane then cost 25.5 CPU seconds per UI) | `.ci/run` on a clean clone, ending in SIGNOFF OPEN |
 
 The first cut misses several budgets of the architecture, and the rows they feed stay open in
 `signoff/pending`. The strobe delay line does not yet show the supply rejection that its design is
@@ -65,23 +80,33 @@ give each failure met so far with its cause and fix or its status.
 ## How the lane is run
 
 `bench/lane.py` serves both `make lane` and the sign-off bench `lane`. It first picks its codes
-by short searches on transistor block runs at the same corner, since the training logic is not
-built yet: the pull-up and pull-down trim by a binary search of one pod_leg at VDDQ/2
-(`bench/leg_search.py`), the reference code nearest the middle of the read swing
-(`bench/vref.py`), and the lowest delay code that puts the sample nearest the middle of a bit
-(`bench/delay.py`). It then runs the whole slice twice, on two cores at once. The write run sends
-127 bits of PRBS7 through the serialiser, driver, pad and channel into the bench DRAM model, which
-terminates them with 60 ohm and 1.0 pF and samples them at its own strobe crossings against a fixed
-mid-swing reference. The read run starts with the strobe undriven and the receiver gated, then the
-DRAM drives a one-cycle preamble, two strobe cycles of discarded bits, the stored burst and six
-flush cycles through 34 ohm with 60 ps edges. The read burst is compared from its first bit at the
-offset that the measured strobe insertion predicts, and the offset found in the data is printed
-beside it. The read drives the bits the DRAM stored; it starts with the bits sent, and a second read
-run follows if the DRAM stored anything else.
+by short searches on transistor runs at the same corner, since the training logic is not built yet:
+the pull-up and pull-down trim by a binary search of one pod_leg at VDDQ/2
+(`bench/leg_search.py`), and the reference code nearest the middle of the read swing
+(`bench/vref.py`). For the delay code it runs the delay bench over codes 0 to 79 (`bench/delay.py`,
+keeping the codes from 0 up to the first that swallows a strobe pulse) and, beside it, a short read
+of the whole slice at code 0 (24 bits), which measures the strobe insertion through the channels and
+the read eye's centre at the slicer input. The delay code is the lowest one whose delay over code 0
+puts the slicer clock nearest that centre.
 
-Each run of the whole slice (about 4,900 kit devices and three channels) costs over an hour of one
-core at tt, so CI runs the lane at tt only, and `make lane CORNER=ss` or `CORNER=ff` runs the
-others. `doc/notes/lane-simulation-cost.md` gives the settings that made it fit.
+It then runs the whole slice twice, on two cores at once. The write run sends 127 bits of PRBS7
+through the serialiser, driver, pad and channel into the bench DRAM model, which terminates them
+with 60 ohm and 1.0 pF and samples them at its own strobe crossings against a fixed mid-swing
+reference. The read run starts with the strobe undriven and the receiver gated, then the DRAM drives
+a one-cycle preamble, two strobe cycles of discarded bits, the stored burst and six flush cycles
+through 34 ohm with 60 ps edges. The read burst is compared from its first bit at the offset that
+the measured strobe insertion predicts, and the offset found in the data is printed beside it. The
+read drives the bits the DRAM stored; it starts with the bits sent, and a second read run follows
+if the DRAM stored anything else. The transmit clocks are held still in the read run.
+
+A run of the whole slice (3,950 device instances, 5,600 before grouping, and three channels)
+costs 4.8 to 6.2 CPU seconds per simulated UI, so CI runs the lane at tt, ss and ff, each in about
+30 minutes of wall time, side by side. Three changes brought it there from 25.5: the pads on the
+kit's ESD diode variants, the driver legs that share enables and the seven dummy strobe loads as
+instances with `m`, and the held clocks (`doc/notes/lane-ss-ff-attempt-2.md`). Every run folder
+sets `ngbehavior=hs`, without which `m` on an instance replaces the kit devices' own multiplier
+(`doc/notes/lane-instance-multiplier.md`). `doc/notes/lane-simulation-cost.md` gives the other
+settings.
 
 The slicer is a double-tail latch, a StrongARM variant with a separate latch stage: a plain
 StrongARM took 355 to 436 ps at ss and 60% of VDDQ against the 312.5 ps row
@@ -108,7 +133,7 @@ one with its reason.
 | `spice/` | SPICE levels above the cells: ser_tree, pod_driver, dly_line, strobe_path (the byte load dqs_load), des_tree, rx_dq, slice |
 | `channel/` | our RLGC channel model, its .ac bench and the loss and pulse checks |
 | `bench/` | the bench DRAM model, block benches and the lane script |
-| `tools/` | corner header writer, the lane measurements and the schematic writers of some cells (`tools/schematic/`) |
+| `tools/` | corner header writer, netlist repair and the lane measurements |
 | `tests/` | unit tests; `tests/cases/` holds inputs we wrote |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review table, design notes and plots |
