@@ -324,6 +324,8 @@ def main():
     parser.add_argument("--per-run", type=int, default=20, help="codes in one transient")
     parser.add_argument("--no-supply", action="store_true", help="skip the supply step")
     parser.add_argument("--dir", default=None, help="run folder when SIGNOFF_DIR is not set")
+    parser.add_argument("--partial", action="store_true",
+                        help="leave codes without the expected edges out of the table and exit 0 (lane code search)")
     args = parser.parse_args()
     start = time.time()
 
@@ -379,7 +381,7 @@ def main():
         print(f"{name} = {value:.4g}")
     print(f"failed_codes = {len(failures)}")
     print(f"runtime_s = {time.time() - start:.0f}")
-    if failures:
+    if failures and not args.partial:
         print(f"delay bench failed: {len(failures)} code runs without the expected edges", file=sys.stderr)
         return 1
     if not args.no_supply and not math.isfinite(result["supply_sensitivity"]):

@@ -5,8 +5,10 @@ import csv
 import os
 import re
 import resource
+import statistics
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -45,8 +47,8 @@ class Lane:
     folder: Path
     codes: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
-    cpu_seconds: float = 0.0
     bits_simulated: float = 0.0
+    runs: dict = field(default_factory=dict)
 
 
 # Set-up
@@ -151,14 +153,27 @@ def search_vref(lane):
     return read_table(folder / "vref_table.csv", ["code", "volts"])
 
 
-DELAY_CODES = "0-44"
+# Enough codes for one UI at every corner; codes past the first that swallows strobe pulses are dropped
+DELAY_CODES = "0-79"
 
 
 def search_delay(lane):
     # the lowest window is enough: training never centres far up the line
-    folder, found = run_block(lane, "delay", [sys.executable, "bench/delay.py", "--codes", DELAY_CODES])
-    table = read_table(folder / "delay_table.csv", ["code", "delay_ps"])
+    folder, found = run_block(lane, "delay", [sys.executable, "bench/delay.py", "--codes", DELAY_CODES,
+                                              "--partial"])
+    table = working_codes(read_table(folder / "delay_table.csv", ["code", "delay_ps"]))
     return table, found
+
+
+def working_codes(table):
+    """Rows from code 0 up to the first code missing from the table."""
+    present = {int(row["code"]) for row in table}
+    end = 0
+    while end in present:
+        end += 1
+    if end < 2:
+        raise LaneError("the delay table lacks codes 0 and 1")
+    return [row for row in table if row["code"] < end]
 
 
 def pick_vref(table, target):
@@ -167,19 +182,20 @@ def pick_vref(table, target):
     return int(best["code"]), best["volts"]
 
 
-def pick_delay(table, clock_tail_ps):
-    """Code whose sampling instant lies nearest the middle of a bit, in the lowest window that reaches it."""
+def pick_delay(table, offset_ps, target_ui):
+    """Code whose sampling instant, its table delay plus offset_ps, lies nearest target_ui of a bit,
+    in the lowest window that comes within 0.05 UI of it."""
     ui_ps = UI * 1e12
     windows = {}
     for row in table:
-        sample = (row["delay_ps"] + clock_tail_ps) / ui_ps
-        error = abs(sample % 1.0 - 0.5)
+        sample = (row["delay_ps"] + offset_ps) / ui_ps
+        error = abs(sample % 1.0 - target_ui)
         best = windows.get(int(sample))
         if best is None or error < best[0] or (error == best[0] and row["code"] < best[1]):
             windows[int(sample)] = (error, int(row["code"]), row["delay_ps"])
     reached = [windows[index] for index in sorted(windows) if windows[index][0] <= 0.05]
     if not reached:
-        raise LaneError("no delay code places the sample within 0.05 UI of a bit centre")
+        raise LaneError(f"no delay code places the sample within 0.05 UI of {target_ui:.2f} UI of a bit")
     _, code, delay = reached[0]
     return code, delay
 
@@ -251,10 +267,15 @@ def simulate(lane, name, text):
     # otherwise cost minutes of set-up and gigabytes for the whole slice
     (folder / ".spiceinit").write_text("set ngbehavior=hs\n")
     log = folder / f"{name}.log"
+    started = time.monotonic()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU time while other runs go on beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    lane.runs[name] = (usage.ru_utime + usage.ru_stime, time.monotonic() - started)
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+    if process.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
         raise LaneError(f"ngspice run {name} failed; see {log}")
     return folder
 
@@ -286,11 +307,15 @@ def supplies(lane):
     ]
 
 
-def clocks(lane):
+def clocks(lane, running):
+    """Bench clock phases; a run that sends nothing holds them still, which saves the transmitters' iterations."""
     vdd = lane.vdd
     lines = []
     for name, period, offset in (("ck200", WORD, 0.0), ("ck400", 2 * TCK, CK400_OFFSET),
                                  ("ck800", TCK, CK800_OFFSET), ("ck800q", TCK, STROBE_OFFSET)):
+        if not running:
+            lines += driven(name, name, "DC 0") + driven(name + "b", name + "b", f"DC {vdd}")
+            continue
         first = (T0 + offset - EDGE / 2) % period
         lines += driven(name, name, clock(period, first, vdd))
         lines += driven(name + "b", name + "b", f"PULSE({vdd} 0 {first:.6e} {EDGE:.3e} {EDGE:.3e} "
@@ -380,7 +405,7 @@ def plan_of(burst, phase):
 
 def lane_body(lane, codes, burst, phase):
     plan = plan_of(burst, phase)
-    lines = supplies(lane) + clocks(lane) + controls(lane, codes, phase)
+    lines = supplies(lane) + clocks(lane, phase == "write") + controls(lane, codes, phase)
 
     # write data, eight inputs at 200 Mb/s
     stream, words = plan["stream"], plan["words"]
@@ -420,7 +445,6 @@ def lane_body(lane, codes, burst, phase):
 # Measurements
 
 DRAM_REFERENCE = 0.68
-CLOCK_TAIL_PS = {"tt": 70.0, "ss": 86.0, "ff": 57.0}
 VECTORS = ["v(dq_pin)", "v(dqs_t_pin)", "v(dqs_c_pin)", "i(vvdd_dq)", "i(vvddq_dq)", "i(vvdd_dqs)",
            "i(vvddq_dqs)", "i(vterm_dq)", "i(vterm_t)", "i(vterm_c)",
            "v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.dq_core)", "v(xslice.xreceiver.slicer_clk)",
@@ -476,7 +500,8 @@ def measure_write(lane, data, plan, burst):
             "write_energy_dq_pj": dq_energy * 1e12, "write_energy_strobe_pj": strobe_energy * 1e12}
 
 
-def measure_read(lane, data, plan, sent):
+def read_timing(lane, data, plan):
+    """Receiver reset release, strobe crossings at the pad and slicer clock rises after the release."""
     time_axis = data["time"]
     half = lane.vdd / 2
     released = measure.crossings(time_axis, data["v(rx_rst)"], half, "fall")
@@ -489,8 +514,27 @@ def measure_read(lane, data, plan, sent):
     slicer_clock = slicer_clock[slicer_clock > released[0]]
     if not len(slicer_clock):
         raise LaneError("read: the slicer clock never rose")
+    return released, pad_edges, slicer_clock
+
+
+def steady_insertion(pad_edges, slicer_clock):
+    """Median delay from a rising strobe crossing at the pad to its slicer clock rise, past the first
+    edge after idle."""
+    rises = pad_edges[::2]
+    pairs = min(len(slicer_clock), len(rises))
+    if pairs < 4:
+        raise LaneError(f"{pairs} strobe edges reached the slicer clock, fewer than 4")
+    return statistics.median(float(slicer_clock[k] - rises[k]) for k in range(1, pairs))
+
+
+def measure_read(lane, data, plan, sent):
+    time_axis = data["time"]
+    half = lane.vdd / 2
+    released, pad_edges, slicer_clock = read_timing(lane, data, plan)
+    # the first edge after idle decides which bit is captured first
     insertion = slicer_clock[0] - pad_edges[0]
     lost = int(insertion // UI)
+    steady = steady_insertion(pad_edges, slicer_clock)
 
     # words in arrival order; the first after reset is stale
     captures = measure.crossings(time_axis, data["v(rx_clk)"], half, "rise")
@@ -508,12 +552,23 @@ def measure_read(lane, data, plan, sent):
     # eye at the slicer input over the burst, bits starting at the pad strobe crossings
     starts = pad_edges[len(SYNC):len(SYNC) + len(sent)]
     eye, centre = measure.eye_height(time_axis, data["v(xslice.dq_core)"], starts, sent, UI, 0.55)
-    sample_phase = (insertion % UI) / UI
+    sample_phase = (steady % UI) / UI
     plot_eye(lane, time_axis, data["v(xslice.dq_core)"], starts, sample_phase, eye)
     return {"read_errors": errors, "read_bits": len(sent), "read_eye_mv": eye * 1e3,
-            "read_eye_centre_ui": centre, "strobe_insertion_ps": insertion * 1e12,
-            "sample_phase_ui": sample_phase, "read_first_index": first, "read_best_offset": search[0],
+            "read_eye_centre_ui": centre, "strobe_insertion_first_ps": insertion * 1e12,
+            "strobe_insertion_ps": steady * 1e12, "sample_phase_ui": sample_phase,
+            "sample_after_centre_ui": sample_phase - centre,
+            "read_first_index": first, "read_best_offset": search[0],
             "read_best_offset_errors": search[1]}
+
+
+def measure_probe(lane, data, plan, sent):
+    """Strobe insertion past the first edge after idle, and the read eye's centre at the slicer input."""
+    _, pad_edges, slicer_clock = read_timing(lane, data, plan)
+    insertion = steady_insertion(pad_edges, slicer_clock)
+    starts = pad_edges[len(SYNC):len(SYNC) + len(sent)]
+    _, centre = measure.eye_height(data["time"], data["v(xslice.dq_core)"], starts, sent, UI, 0.55)
+    return insertion, centre
 
 
 def plot_eye(lane, time_axis, value, starts, sample_phase, height):
@@ -540,23 +595,47 @@ def plot_eye(lane, time_axis, value, starts, sample_phase, height):
 
 # Lane
 
+PROBE_BITS = 24
+
+
+def probe_strobe(lane, codes):
+    """Short read of the whole slice at delay code 0, so the strobe comes through the real channels."""
+    burst = measure.prbs7(BURST_BITS)[:PROBE_BITS]
+    probe_codes = dict(codes, delay_code=0)
+    body, plan = lane_body(lane, probe_codes, burst, "read")
+    text = deck(lane, "* Dapod lane: strobe probe", body, plan["stop"], VECTORS, "probe.txt")
+    folder = simulate(lane, "probe", text)
+    insertion, centre = measure_probe(lane, measure.read_wrdata(folder / "probe.txt", VECTORS), plan, burst)
+    return insertion, centre, plan["stop"]
+
+
 def search(lane):
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(2) as pool:
         leg = pool.submit(search_leg, lane)
         reference = pool.submit(search_vref, lane)
-        delay = pool.submit(search_delay, lane)
-        leg, reference, (delay_table, delay_figures) = leg.result(), reference.result(), delay.result()
+        leg, reference = leg.result(), reference.result()
     termination = leg["leg_pu_ohm"] / 4
     low = lane.vddq * 34.0 / (34.0 + termination)
     target = (lane.vddq + low) / 2
     vref_code, vref_volts = pick_vref(reference, target)
-    tail = CLOCK_TAIL_PS[lane.corner] if lane.corner in CLOCK_TAIL_PS else CLOCK_TAIL_PS["tt"]
-    delay_code, delay_ps = pick_delay(delay_table, tail)
-    lane.codes = {"pu_code": int(leg["pu_code"]), "pd_code": int(leg["pd_code"]), "vref_code": vref_code,
-                  "delay_code": delay_code}
+    codes = {"pu_code": int(leg["pu_code"]), "pd_code": int(leg["pd_code"]), "vref_code": vref_code}
+
+    # the delay table gives each code's delay over code 0; the probe places code 0 in the lane
+    with ThreadPoolExecutor(2) as pool:
+        delay = pool.submit(search_delay, lane)
+        probe = pool.submit(probe_strobe, lane, codes)
+        (delay_table, delay_figures), (insertion, centre, probe_stop) = delay.result(), probe.result()
+    lane.bits_simulated += probe_stop / UI
+    at_zero = [row["delay_ps"] for row in delay_table if row["code"] == 0]
+    if not at_zero:
+        raise LaneError("the delay table has no code 0")
+    delay_code, delay_ps = pick_delay(delay_table, insertion * 1e12 - at_zero[0], centre)
+    lane.codes = dict(codes, delay_code=delay_code)
     lane.figures.update({"leg_pu_ohm": leg["leg_pu_ohm"], "leg_pd_ohm": leg["leg_pd_ohm"],
-                         "vref_target_v": target, "vref_v": vref_volts, "delay_line_ps": delay_ps})
-    for name in ("supply_sensitivity", "step_ps", "range_ui", "insertion_ps"):
+                         "vref_target_v": target, "vref_v": vref_volts, "delay_line_ps": delay_ps,
+                         "probe_insertion_ps": insertion * 1e12, "probe_eye_centre_ui": centre})
+    lane.figures["delay_codes_searched"] = len(delay_table)
+    for name in ("supply_sensitivity", "step_ps", "range_ui", "insertion_ps", "failed_codes"):
         if name in delay_figures:
             lane.figures["delay_" + name] = delay_figures[name]
 
@@ -573,7 +652,7 @@ def run_phase(lane, bits, phase, name):
 def run(lane):
     burst = measure.prbs7(BURST_BITS)
     search(lane)
-    print("codes from transistor block runs at this corner (no training logic yet): "
+    print("codes from transistor block runs and a short lane read at this corner (no training logic yet): "
           + ", ".join(f"{name} = {value}" for name, value in lane.codes.items()))
 
     # The read run starts alongside the write with the bits sent, and is kept only if the DRAM stored
@@ -582,7 +661,7 @@ def run(lane):
         write_job = pool.submit(run_phase, lane, burst, "write", "write")
         read_job = pool.submit(run_phase, lane, burst, "read", "read")
         (written, write_stop), (read, read_stop) = write_job.result(), read_job.result()
-    lane.bits_simulated = (write_stop + read_stop) / UI
+    lane.bits_simulated += (write_stop + read_stop) / UI
     if written["stored"] != burst:
         print("the DRAM stored other bits than were sent: reading the stored bits in a second run")
         read, read_stop = run_phase(lane, written["stored"], "read", "read_stored")
@@ -599,6 +678,10 @@ def report(lane, written, read):
     figures["bits_checked"] = written["write_bits"] + read["read_bits"]
     figures["bits_simulated"] = round(lane.bits_simulated)
     figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+    for name, (cpu, wall) in lane.runs.items():
+        figures[f"{name}_cpu_seconds"] = cpu
+        figures[f"{name}_wall_seconds"] = wall
+    figures["cpu_seconds_per_ui"] = sum(cpu for cpu, _ in lane.runs.values()) / lane.bits_simulated
     for name, value in lane.codes.items():
         figures[name] = value
     for name, value in figures.items():
@@ -608,14 +691,9 @@ def report(lane, written, read):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--corners", default=None,
-                        help="comma-separated corners this run may simulate; any other corner fails at once")
     args = parser.parse_args()
     try:
         lane = from_signoff() if os.environ.get("SIGNOFF_HEADER") else standalone(args.corner)
-        if args.corners is not None and lane.corner not in args.corners.split(","):
-            raise LaneError(f"the transistor lane is not run at corner {lane.corner} here (only {args.corners}); "
-                            f"run make lane CORNER={lane.corner} on its own")
         print(f"lane at corner {lane.corner}: VDD {lane.vdd} V, VDDQ {lane.vddq} V, {lane.temp} C, "
               f"schematic netlists with estimated wire loads")
         written, read = run(lane)

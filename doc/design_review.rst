@@ -23,9 +23,9 @@ First review
        parity keyed to the delay code reads 0x55 as 0xAA and rejects the best window.
      - serious
      - Parity is taken from the data, and the insertion is in the timing budget.
-     - Lane at tt: the code search assumes no parity; the lane prints the bit offset found in
-       the data beside the one that the measured strobe insertion predicts, and counts errors at
-       the predicted one. Model training is not built yet.
+     - Lane at tt, ss and ff: the code search assumes no parity; the lane prints the bit offset
+       found in the data beside the one that the measured strobe insertion predicts, and counts
+       errors at the predicted one. Model training is not built yet.
    * - DR-02
      - A one-UI wrap handled as an even/odd swap leaves every odd bit two places old; 64 of 254
        PRBS7 bits fail.
@@ -38,7 +38,8 @@ First review
      - serious
      - Word alignment on PRBS over all sixteen offsets; dividers reset only while the gate is
        shut.
-     - Lane at tt holds div2 in reset until the gate opens. The logic bench is not built yet.
+     - Lane at every corner holds div2 in reset until the gate opens. The logic bench is not
+       built yet.
    * - DR-04
      - The write strobe skipped the 2:1 stage, so DQS led the DQ centre by the mux delay.
      - moderate
@@ -78,7 +79,7 @@ First review
      - serious
      - dqs_rx has a built-in offset so an idle strobe reads low, a gate opened in the preamble,
        and div2 and the FIFO pointer stay reset while it is shut.
-     - Lane read at tt starts with the strobe undriven before the preamble.
+     - Lane read at tt, ss and ff starts with the strobe undriven before the preamble.
    * - DR-11
      - A plain CMOS strobe path moves 1.5% per 1% of supply, 0.16 UI for a 5% step.
      - serious
@@ -132,8 +133,8 @@ Second review
      - The bench DRAM toggles DQS for two full cycles before the first data bit, the gate opens
        before them and their samples are discarded, and the lane compares one non-repeating
        127-bit burst from its first bit.
-     - Lane read at tt in CI (ss and ff are make lane runs): the read burst is compared from its
-       first bit at the offset that the measured strobe insertion predicts.
+     - Lane read at tt, ss and ff in CI: the read burst is compared from its first bit at the
+       offset that the measured strobe insertion predicts.
    * - SR-2
      - The last word of a read burst is stranded when the strobe stops, and a reset at gate close
        can drop it.
@@ -162,3 +163,96 @@ Second review
      - Take the lowest-code whole window that meets the minimum width.
      - Lane code search takes the lowest such code. The logic test with a later, wider window is
        not built yet.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as netlists, benches and waveforms, with added strobe-path runs
+at tt. DR-17 replaces the fix of DR-06 and DR-13. DR-22 to DR-26 came from one more reading of the
+revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-17
+     - Two UI of range at ff is about four at ss, which a loaded stage cannot swing within half a
+       strobe period: pulses swallowed above code 44 at ss, 214 ps first-edge error, 34 ps steps.
+     - serious
+     - dly_master, a copy of the line with every unit on, held at one clock period by dly_cal's
+       search of a 6-bit bias trim.
+     - Not built yet (dly_master, dly_cal, delay bench after the trim). The first-cut line still
+       swallows pulses from code 45 at ss; the lane's code search leaves those codes out.
+   * - DR-18
+     - The line moved 1.35 to 1.8 %/% with its supply, and 1.0 to 1.5 %/% with its bias current
+       held, so its switches and not its starving devices set the current.
+     - serious
+     - A starved stage (at least 0.8% of delay per 1% of bias current), the reference chosen from
+       the measured split, a re-trim with each short ZQ.
+     - Not built yet (stage bench, split in the delay bench, drift run). The lanes' delay searches
+       print 1.39 to 1.59 %/% on the first cut.
+   * - DR-19
+     - With about 1.6 UI of range, a fifth of the strobe phases leave no whole pass window, and
+       the logic cannot find a UI in codes.
+     - serious
+     - dly_cal measures the codes per UI on the master; read_centre falls back to the whole fail
+       window.
+     - Not built yet (logic bench, model training).
+   * - DR-20
+     - The lane cost 25.5 CPU seconds per simulated UI; the ss read crawled and the ff read did not
+       start.
+     - serious
+     - The pads on the kit's ESD diode variants, identical legs and the dummy stages as instances
+       with m, an integration method that starts at every corner. The delay-free channel fit is
+       not built; the RLGC ladder is kept.
+     - The lane prints CPU seconds per simulated UI and each run's CPU and wall time at every
+       corner: 5.3, 4.8 and 6.2 at tt, ss and ff, and the ff read starts under trap with KLU.
+   * - DR-21
+     - The lane's sample point came from the delay bench and a fixed clock tail per corner, 0.10 UI
+       after the eye's centre at tt.
+     - moderate
+     - The lane takes its codes from training by the RTL on the model.
+     - Not built yet. Meanwhile the lane measures its own strobe insertion and eye centre in a
+       short read at code 0 and prints the sample against the eye's centre: 0.02, 0.05 and
+       0.06 UI after it at tt, ss and ff.
+   * - DR-22
+     - A quarter-UI stage raises the fixed load k to 65 to 110 units, so the range falls to 1.2 to
+       1.4 UI.
+     - serious
+     - Size the stage at the master's current at ss first; range at least 1.3 UI (k ≤ 85),
+       insertion at most 0.75 ns at ss.
+     - Not built yet (stage bench at ss and ff).
+   * - DR-23
+     - A bit with no whole pass window splits the passing references around a hole, and the
+       reference lands about 200 mV off centre.
+     - serious
+     - Where no pass window is whole, a reference's width is codes per UI less its whole fail
+       window.
+     - Not built yet (logic bench, bit at 0.85 UI of phase).
+   * - DR-24
+     - An edge-triggered wrap lands with the far edge past the end, and codes per UI from
+       2 × (160 − c1.5) carry the whole trim error.
+     - serious
+     - Wrap on the sampling point within 0.1 UI of an end; codes per UI = 2 × (c1.5 − c1.0).
+     - Not built yet (logic bench, drift run).
+   * - DR-25
+     - Six bits of 3% give 2.9:1 of current against the 3:1 needed, and a binary search of the
+       trim aliases at 1, 3 and 4 UI.
+     - serious
+     - At least 3.5:1 of current; lock by stepping from the strongest end; re-trim one step at a
+       time.
+     - Not built yet (dly_bias trim, dly_cal, delay and logic benches).
+   * - DR-26
+     - Grouping alone leaves about 3,000 devices; the ss read ran at 62 to 125 CPU seconds per UI
+       once its burst began.
+     - serious
+     - The pads on the kit's ESD diodes and a clean ff start first; unused bench clocks held
+       still; bursts of 32 bits side by side where wall time needs them.
+     - The lane prints CPU seconds per UI and wall time for each run at every corner. The read
+       holds the transmit clocks still. The runs are not split into bursts: with the three corners
+       side by side, a write or read run takes 11 to 17 minutes of wall time.

@@ -12,3 +12,13 @@ A transient of the whole slice (about 4,900 kit devices, three channels of 1,387
 A 6 ns run of the transmit path alone (ser_tree, one DQ and two DQS drivers, about 2,000 devices) spent 29 of its 47 s of analysis in device evaluation, 9 s in matrix factoring and 4 s in solving, over 678 time points. Device evaluation is now most of the cost; it grows with the device count of the slice, and the pod_leg (118 devices, 21 in the slice) is the largest share.
 
 The write and the read are separate runs, so they run on two cores at once. Each runs the whole slice.
+
+## Second pass
+
+A first-cut read burst still took about ten Newton iterations a time point at every corner, and the
+ss read crawled while the ff read could not start. Three more changes (lane-ss-ff-attempt-2.md) put
+the pads on the kit's ESD diode variants, group the legs of each driver and the seven dummy strobe
+loads as instances with `m` (5,600 device instances of the slice become 3,950), and hold the
+transmit clocks still in the read run. A whole lane (a 24-bit probe read, the write and the read,
+367 UI) then cost 4.8 to 6.2 CPU seconds per simulated UI at the three corners, and each write or
+read run 11 to 17 minutes of wall time with the three corners run side by side on 8 cores.

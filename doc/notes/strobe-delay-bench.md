@@ -6,7 +6,7 @@ The delay bench (bench/delay.py with bench/delay_tb.sp) simulates the strobe pat
 
 One transient now holds twenty codes. Each code gets a burst: its selects are stepped through 1 kohm, 300 ps later the DRAM source drives one UI of low preamble, then four strobe edges (rise, fall, rise, fall) one UI apart, and the strobe returns to idle with both pins at VDDQ. The burst then waits 1200 ps + 30 ps per code, enough for the slowest corner, before the next code's selects move. The ramp of a select is placed between bursts, so no unit switches under a moving edge.
 
-Delays come from the waveforms (ngspice `wrdata` of dqs_t, dqs_c, clk and out), not from `.meas`. A crossing counts only once the signal has gone on past a band (0.1 V for the strobe difference, 0.2 VDD for clk and out), because the idle strobe rests at zero difference and its numerical noise would otherwise be counted as edges. Each burst must show exactly rise, fall, rise, fall on the input, on clk and on out. A burst with a swallowed pulse or an edge outside its window is reported as a failed code, stays out of the figures, and makes the bench exit non-zero after it has printed the figures of the codes that passed.
+Delays come from the waveforms (ngspice `wrdata` of dqs_t, dqs_c, clk and out), not from `.meas`. A crossing counts only once the signal has gone on past a band (0.1 V for the strobe difference, 0.2 VDD for clk and out), because the idle strobe rests at zero difference and its numerical noise would otherwise be counted as edges. Each burst must show exactly rise, fall, rise, fall on the input, on clk and on out. A burst with a swallowed pulse or an edge outside its window is reported as a failed code, stays out of the figures, and makes the bench exit non-zero after it has printed the figures of the codes that passed. With `--partial`, which only the lane's code search uses, such codes stay out of the table and the bench exits zero; the lane then keeps the codes from 0 up to the first that failed.
 
 | Figure | Definition |
 |---|---|
