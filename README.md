@@ -51,7 +51,9 @@ machine. CI runs the same bench at the three corners as bench `lane` of `signoff
 | UI simulated (probe, write, read), CPU seconds per UI | 367, 5.3 | 367, 4.8 | 367, 6.2 |
 | Wall time of the write and read runs | 721 s, 887 s | 635 s, 829 s | 996 s, 934 s |
 
-Plots: `doc/plots/read_eye_tt.png` and `doc/plots/read_eye_ss.png`, the read eyes of the tt and ss
+Row read_eye (at least 200 mV at ss) passes on the schematic with 406 mV. The specification holds it
+in the lane with the extracted delay cell, which is not drawn yet, so it stays listed in
+`signoff/pending`. Plots: `doc/plots/read_eye_tt.png` and `doc/plots/read_eye_ss.png`, the read eyes of the tt and ss
 runs above. The sample lands after the eye centre at ss and ff because the delay pick adds the
 delay bench's code increments, taken from bursts of two strobe cycles, to an insertion measured in
 the lane, and the first-cut line is slower when it toggles without a pause
