@@ -70,7 +70,7 @@ the lane, and the first-cut line is slower when it toggles without a pause
 | Strobe-path supply sensitivity (DR-11) | 1.59 %/% at tt, 1.58 %/% at ss, 1.39 %/% at ff over the codes searched (budget 0.5 %/%) | the lanes' delay searches above; VDD 5% down |
 | Pad capacitance at VDDQ/2 | 200 fF at tt | an .ac run of one pad_esd |
 | Channel loss at 800 MHz | 3.00 dB | `python3 channel/channel_check.py` |
-| CI duration (DR-16) | 78 minutes on 8 cores with the lane at tt alone, most of it the tt read run (the lane then cost 25.5 CPU seconds per UI) | `.ci/run` on a clean clone, ending in SIGNOFF OPEN |
+| CI duration (DR-16) | 24 minutes on 8 cores with the lane at tt, ss and ff side by side (`signoff run` 1,413 s of it); the first cut's CI took 78 minutes with the lane at tt alone | `.ci/run` on a clean clone of the commit that removed the read_eye pending row, ending in SIGNOFF OPEN |
 
 The first cut misses several budgets of the architecture, and the rows they feed stay open in
 `signoff/pending`. The strobe delay line does not yet show the supply rejection that its design is
