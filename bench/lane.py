@@ -626,10 +626,9 @@ def search(lane):
         probe = pool.submit(probe_strobe, lane, codes)
         (delay_table, delay_figures), (insertion, centre, probe_stop) = delay.result(), probe.result()
     lane.bits_simulated += probe_stop / UI
-    at_zero = [row["delay_ps"] for row in delay_table if row["code"] == 0]
-    if not at_zero:
-        raise LaneError("the delay table has no code 0")
-    delay_code, delay_ps = pick_delay(delay_table, insertion * 1e12 - at_zero[0], centre)
+    # working_codes keeps code 0 in every table it returns
+    at_zero = next(row["delay_ps"] for row in delay_table if row["code"] == 0)
+    delay_code, delay_ps = pick_delay(delay_table, insertion * 1e12 - at_zero, centre)
     lane.codes = dict(codes, delay_code=delay_code)
     lane.figures.update({"leg_pu_ohm": leg["leg_pu_ohm"], "leg_pd_ohm": leg["leg_pd_ohm"],
                          "vref_target_v": target, "vref_v": vref_volts, "delay_line_ps": delay_ps,

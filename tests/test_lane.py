@@ -95,7 +95,6 @@ def probe_waves(first_late_ps, insertion_ps, edges=12):
     time_axis = np.arange(0.0, 2e-9 + (edges + 6) * ui, 1e-12)
     first = 2e-9
     strobe = np.where(time_axis < first - ui, 0.0, np.where(((time_axis - first) // ui) % 2 == 0, 1.2, 0.0))
-    strobe[time_axis < first - ui] = 0.0
     clock = np.zeros_like(time_axis)
     for k in range(edges // 2):
         rise = first + 2 * k * ui + (insertion_ps + (first_late_ps if k == 0 else 0.0)) * 1e-12
