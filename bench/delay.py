@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Strobe path delay bench: dqs_rx at its byte load, dly_bias and dly_line over every code."""
+"""Strobe path delay bench: the trim search by rtl/dly_cal.sv on the transistor master, then dqs_rx at its
+byte load, dly_bias at the found trim, dly_line and rx_dq's clock splitters over every code."""
 import argparse
 import concurrent.futures
 import csv
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -16,32 +18,48 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from netlist_text import restore_ports  # noqa: E402
 TEMPLATE = ROOT / "bench" / "delay_tb.sp"
-CELLS = ("dqs_rx", "dly_stage", "dly_bias")
-LEVELS = ("dly_line.sp", "strobe_path.sp")
+MASTER_TEMPLATE = ROOT / "bench" / "delay_master_tb.sp"
+CAL_BENCH = ROOT / "bench" / "delay_cal_tb.sv"
+CAL_RTL = ROOT / "rtl" / "dly_cal.sv"
+CELLS = ("dqs_rx", "dly_stage", "dly_bias", "clk_split", "slicer")
+LEVELS = ("dly_line.sp", "strobe_path.sp", "dly_master.sp")
 CODES = 160
+TRIM_BITS = 6
 UI_PS = 625.0
+PERIOD_PS = 2 * UI_PS
 EDGE_PS = 60.0
 SETTLE_PS = 300.0
 PREAMBLE_PS = UI_PS
 SUPPLY_STEP = 0.05
+USED_UI = 1.3
 INPUT_BAND = 0.1
-SUPPLY_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 128, 144, 159)
-NODES = ("dqs_t", "dqs_c", "clk", "out")
-FIELDS = ("rise_first", "fall_first", "rise", "fall", "rx_rise", "rx_fall")
+SUPPLY_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 128, 144, 160)
+SPLIT_CODES = (0, 80)
+BLOCKS = ("rx", "line", "split")
+NODES = ("dqs_t", "dqs_c", "clk", "out", "sclk")
+FIELDS = ("rise_first", "fall_first", "rise", "fall", "rx_rise", "rx_fall", "clock_rise", "clock_fall")
+# master bench: ck800's first 50% rise, the code slots and their decision edges
+CLOCK_FIRST_PS = 200.0
+SLOT_PERIODS = 2
+LEAD_PERIODS = 2
+SELECT_LEAD_PS = 900.0
+MASTER_DELAY_MAX_PS = 1600.0
+CHUNK = 20
+CAL_STARTS = ("reset", "zero", "mid")
 
 
 class BenchError(Exception):
     pass
 
 
-def standalone_inputs(corner, run_dir):
+def standalone_inputs(corner, run_dir, cells=CELLS):
     header = run_dir / "header.spice"
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "corner_header.py"), corner],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"corner header failed: {result.stderr.strip()}")
     header.write_text(result.stdout)
-    targets = [f"build/cells/{cell}.spice" for cell in CELLS]
+    targets = [f"build/cells/{cell}.spice" for cell in cells]
     result = subprocess.run(["make", "-s"] + targets, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"netlisting failed: {result.stderr.strip()}")
@@ -53,17 +71,28 @@ def standalone_inputs(corner, run_dir):
     return header, netlist, float(values["SIGNOFF_VDD"]), float(values["SIGNOFF_VDDQ"])
 
 
+def select_ports():
+    return " ".join(f"sel{n}" for n in range(CODES))
+
+
 def line_instance():
-    ports = ["bias_p", "bias_n", "VDD", "VSS"] + [f"sel{n}" for n in range(CODES)]
+    ports = ["bias_p", "bias_n", "VDD_LINE", "VSS"] + [f"sel{n}" for n in range(CODES)]
     lines = ["Xline clk out"]
     lines += ["+ " + " ".join(ports[i:i + 16]) for i in range(0, len(ports), 16)]
     lines[-1] += " dly_line"
     return "\n".join(lines)
 
 
+def trim_sources(trim, vdd):
+    if not 0 <= trim < 2 ** TRIM_BITS:
+        raise BenchError(f"trim {trim} is outside 0..{2 ** TRIM_BITS - 1}")
+    return "\n".join(f"Vtrim{bit} trimsrc{bit} 0 {vdd if trim >> bit & 1 else 0}\nRtrim{bit} trimsrc{bit} trim{bit} 1k"
+                     for bit in range(TRIM_BITS))
+
+
 def delay_bound_ps(code):
-    # generous bound of the path delay at the slow corner, so a burst's output edges end inside it
-    return 1200.0 + 30.0 * code
+    # bound of the path delay after the trim, at the low supply too, so a burst's output edges end inside it
+    return 1100.0 + 9.0 * code
 
 
 def schedule(codes):
@@ -98,6 +127,7 @@ def sources(bursts, vddq):
 
 
 def selects(bursts, vdd):
+    """Units below each burst's code on; a unit turns on at the start of the first burst whose code passes it."""
     first = bursts[0]["code"]
     lines = []
     for unit in range(CODES):
@@ -110,51 +140,58 @@ def selects(bursts, vdd):
     return "\n".join(lines)
 
 
-def control(stop_ps, data_file):
+def control(stop_ps, data_file, nodes=NODES):
+    vectors = " ".join(f"v({node})" for node in nodes)
     return "\n".join([".control", "set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-                      "save " + " ".join(f"v({node})" for node in NODES),
-                      f"tran 10p {stop_ps:.0f}p 0 20p",
-                      f"wrdata {data_file} " + " ".join(f"v({node})" for node in NODES),
+                      f"save {vectors}", f"tran 10p {stop_ps:.0f}p 0 20p", f"wrdata {data_file} {vectors}",
                       "quit", ".endc"])
 
 
-def deck(header, netlist, vdd, vddq, bursts, data_file):
-    params = [f".param vdd_supply={vdd} vddq_supply={vddq}"]
-    includes = [f".include {netlist}"] + [f".include {ROOT / 'spice' / level}" for level in LEVELS]
-    fills = {
-        "* @HEADER": f".include {header}",
-        "* @NETLIST": "\n".join(includes),
-        "* @PARAMS": "\n".join(params),
-        "* @SOURCES": sources(bursts, vddq),
-        "* @LINE": line_instance(),
-        "* @SELECTS": selects(bursts, vdd),
-        "* @CONTROL": control(bursts[-1]["end"], data_file),
-    }
-    text = TEMPLATE.read_text()
-    for marker, fill in fills.items():
+def fill(template, fills):
+    text = template.read_text()
+    for marker, value in fills.items():
         if marker not in text:
-            raise BenchError(f"testbench template has no '{marker}' line")
-        text = text.replace(marker, fill)
+            raise BenchError(f"testbench template {template.name} has no '{marker}' line")
+        text = text.replace(marker, value)
     return text
 
 
-def read_waves(path):
-    """Columns of an ngspice wrdata file with one time column and a header of vector names."""
+def includes(netlist):
+    return "\n".join([f".include {netlist}"] + [f".include {ROOT / 'spice' / level}" for level in LEVELS])
+
+
+def deck(header, netlist, supplies, vddq, trim, bursts, data_file):
+    """Strobe path deck; supplies maps each of BLOCKS to its VDD."""
+    params = ".param " + " ".join(f"vdd_{block}={supplies[block]}" for block in BLOCKS) + f" vddq_supply={vddq}"
+    return fill(TEMPLATE, {
+        "* @HEADER": f".include {header}",
+        "* @NETLIST": includes(netlist),
+        "* @PARAMS": params,
+        "* @SOURCES": sources(bursts, vddq),
+        "* @TRIM": trim_sources(trim, supplies["line"]),
+        "* @LINE": line_instance(),
+        "* @SELECTS": selects(bursts, supplies["line"]),
+        "* @CONTROL": control(bursts[-1]["end"], data_file),
+    })
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file with one time column and the given vector names, all finite."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
         raise BenchError(f"no waveform file: {error}")
-    names = lines[0].split() if lines else []
-    expected = ["time"] + [f"v({node})" for node in NODES]
-    if [name.lower() for name in names] != expected:
-        raise BenchError(f"waveform header {names} is not {expected}")
-    columns = [[] for _ in names]
+    header = lines[0].split() if lines else []
+    expected = ["time"] + [name.lower() for name in names]
+    if [name.lower() for name in header] != expected:
+        raise BenchError(f"waveform header {header} is not {expected}")
+    columns = [[] for _ in expected]
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != len(names):
-            raise BenchError(f"waveform line {number} has {len(fields)} fields, not {len(names)}")
+        if len(fields) != len(expected):
+            raise BenchError(f"waveform line {number} has {len(fields)} fields, not {len(expected)}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -167,7 +204,12 @@ def read_waves(path):
             column.append(value)
     if len(columns[0]) < 2:
         raise BenchError("waveform file has fewer than two points")
-    return {name.lower(): column for name, column in zip(names, columns)}
+    return dict(zip(expected, columns))
+
+
+def read_waves(path):
+    """The strobe path deck's waveforms: time and the NODES."""
+    return read_columns(path, [f"v({node})" for node in NODES])
 
 
 def crossings(times, values, level, band, start, stop):
@@ -208,50 +250,258 @@ def edges(found, wanted):
     return [t for t, _ in found]
 
 
-def burst_delays(waves, burst, vdd):
-    """Delays in ps of one burst: out and clk against the input crossings, first and second edge of each sense."""
+def burst_delays(waves, burst, vdd, levels=None):
+    """Delays in ps of one burst: out, clk and the slicer clock against the input crossings.
+    levels maps a node to the supply it swings to, where that is not vdd."""
+    levels = levels or {}
     time_s = waves["time"]
     diff = [t - c for t, c in zip(waves["v(dqs_t)"], waves["v(dqs_c)"])]
     start, stop = burst["start"] * 1e-12, burst["end"] * 1e-12
     preamble_end = (burst["start"] + SETTLE_PS + EDGE_PS / 2 + PREAMBLE_PS / 2) * 1e-12
     pattern = [1, -1, 1, -1]
     source = edges(crossings(time_s, diff, 0.0, INPUT_BAND, preamble_end, stop), pattern)
-    clock = edges(crossings(time_s, waves["v(clk)"], vdd / 2, 0.2 * vdd, start, stop), pattern)
-    output = edges(crossings(time_s, waves["v(out)"], vdd / 2, 0.2 * vdd, start, stop), pattern)
+    swing = {node: levels.get(node, vdd) for node in ("clk", "out", "sclk")}
+    clock, output, split = (edges(crossings(time_s, waves[f"v({node})"], swing[node] / 2, 0.2 * swing[node], start, stop),
+                                  pattern) for node in ("clk", "out", "sclk"))
     delay = [(o - s) * 1e12 for o, s in zip(output, source)]
     rx = [(c - s) * 1e12 for c, s in zip(clock, source)]
-    if min(delay + rx) <= 0:
+    sampling = [(c - s) * 1e12 for c, s in zip(split, source)]
+    if min(delay + rx + sampling) <= 0:
         raise BenchError(f"code {burst['code']}: an output edge comes before its input edge")
-    return [delay[0], delay[1], delay[2], delay[3], rx[2], rx[3]]
+    return [delay[0], delay[1], delay[2], delay[3], rx[2], rx[3], sampling[2], sampling[3]]
 
 
-def simulate(run_dir, name, header, netlist, vdd, vddq, codes):
-    bursts = schedule(codes)
+def simulate(run_dir, name, header, netlist, supplies, vddq, trim, codes):
+    # a first burst at the first code warms the line and its bias up and is not measured: the first
+    # burst of a run came out up to 7 ps faster at ff than the same code later in a run
+    bursts = schedule([codes[0]] + list(codes))
     data = run_dir / f"{name}.data"
     data.unlink(missing_ok=True)
     path = run_dir / f"{name}.sp"
-    path.write_text(deck(header, netlist, vdd, vddq, bursts, data.name))
-    result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=run_dir)
-    log = result.stdout + result.stderr
-    (run_dir / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path} (exit {result.returncode})")
-    if re.search(r"^\s*Error|timestep too small|singular matrix", log, re.I | re.M):
-        raise BenchError(f"the simulation failed in {path}, see {name}.log")
+    path.write_text(deck(header, netlist, supplies, vddq, trim, bursts, data.name))
+    run_ngspice(run_dir, path)
     waves = read_waves(data)
     if waves["time"][-1] < bursts[-1]["end"] * 1e-12 * 0.999:
         raise BenchError(f"{path} stopped at {waves['time'][-1] * 1e9:.2f} ns")
     rows, failures = {}, {}
-    for burst in bursts:
+    levels = {"clk": supplies["rx"], "out": supplies["line"], "sclk": supplies["split"]}
+    for burst in bursts[1:]:
         try:
-            rows[burst["code"]] = burst_delays(waves, burst, vdd)
+            rows[burst["code"]] = burst_delays(waves, burst, supplies["line"], levels)
         except BenchError as error:
             failures[burst["code"]] = f"{path.name}: {error}"
     return rows, failures
 
 
+def run_ngspice(run_dir, path):
+    result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=run_dir)
+    log = result.stdout + result.stderr
+    (run_dir / f"{path.stem}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {path} (exit {result.returncode})")
+    if re.search(r"^\s*Error|timestep too small|singular matrix", log, re.I | re.M):
+        raise BenchError(f"the simulation failed in {path}, see {path.stem}.log")
+
+
+# Master line and the calibration loop
+
+def master_slots(codes):
+    """Code slots of a master run: each code's selects move SELECT_LEAD_PS before the ck800 rise whose
+    output edge gives its decision; that edge leaves the line before the next slot's selects move."""
+    slots = []
+    for index, code in enumerate(codes):
+        edge_number = LEAD_PERIODS + SLOT_PERIODS * index
+        edge = CLOCK_FIRST_PS + edge_number * PERIOD_PS
+        slots.append({"code": code, "start": edge - SELECT_LEAD_PS, "edge": edge, "edge_number": edge_number})
+    return slots
+
+
+def master_stop_ps(slots):
+    return slots[-1]["edge"] + MASTER_DELAY_MAX_PS + 300.0
+
+
+MASTER_NODES = ("ck800", "xmaster.slice_clk", "hit_2ui", "hit_90")
+
+
+def master_deck(header, netlist, vdd, trim, slots, data_file):
+    bursts = [{"code": slot["code"], "start": slot["start"]} for slot in slots]
+    instance = ("Xmaster VDD VSS bias_p bias_n ck800 ck800b ck800q ck800qb en hit_2ui hit_90\n+ "
+                + select_ports() + "\n+ dly_master")
+    return fill(MASTER_TEMPLATE, {
+        "* @HEADER": f".include {header}",
+        "* @NETLIST": includes(netlist),
+        "* @PARAMS": f".param vdd_supply={vdd}",
+        "* @TRIM": trim_sources(trim, vdd),
+        "* @MASTER": instance,
+        "* @SELECTS": selects(bursts, vdd),
+        "* @CONTROL": control(master_stop_ps(slots), data_file, MASTER_NODES),
+    })
+
+
+def master_decisions(waves, slots, vdd):
+    """Slicer decisions of each slot: {code: (hit_2ui, hit_90, master delay in ps)}.
+
+    The line passes edges in order, so the n-th rise of the slicer clock comes from the n-th ck800 rise;
+    each decision is the slicers' latched output after that rise."""
+    times = waves["time"]
+    stop = times[-1]
+    found = crossings(times, waves["v(xmaster.slice_clk)"], vdd / 2, 0.2 * vdd, 0.0, stop + 1.0)
+    rises = [t * 1e12 for t, direction in found if direction == 1]
+    for before, after in zip(rises, rises[1:]):
+        if not 0.5 * PERIOD_PS < after - before < 1.5 * PERIOD_PS:
+            raise BenchError(f"master clock rises {before:.0f} and {after:.0f} ps are not a period apart")
+    result = {}
+    for slot in slots:
+        if slot["edge_number"] >= len(rises):
+            raise BenchError(f"master code {slot['code']}: no slicer clock for the ck800 rise at {slot['edge']:.0f} ps")
+        rise = rises[slot["edge_number"]]
+        delay = rise - slot["edge"]
+        if not 0 < delay < MASTER_DELAY_MAX_PS:
+            raise BenchError(f"master code {slot['code']}: delay {delay:.0f} ps outside 0..{MASTER_DELAY_MAX_PS:.0f}")
+        following = rises[slot["edge_number"] + 1] if slot["edge_number"] + 1 < len(rises) else stop * 1e12
+        sample = min(rise + 500.0, following - 20.0) * 1e-12
+        index = next((n for n, t in enumerate(times) if t >= sample), None)
+        if index is None:
+            raise BenchError(f"master code {slot['code']}: the run ends before its decision")
+        result[slot["code"]] = (int(waves["v(hit_2ui)"][index] > vdd / 2), int(waves["v(hit_90)"][index] > vdd / 2),
+                                delay)
+    return result
+
+
+def simulate_master(run_dir, header, netlist, vdd, trim, codes):
+    slots = master_slots(codes)
+    name = f"master_t{trim}_c{codes[0]}"
+    data = run_dir / f"{name}.data"
+    data.unlink(missing_ok=True)
+    path = run_dir / f"{name}.sp"
+    path.write_text(master_deck(header, netlist, vdd, trim, slots, data.name))
+    run_ngspice(run_dir, path)
+    waves = read_columns(data, [f"v({node})" for node in MASTER_NODES])
+    if waves["time"][-1] < master_stop_ps(slots) * 1e-12 * 0.999:
+        raise BenchError(f"{path} stopped at {waves['time'][-1] * 1e9:.2f} ns")
+    return {(trim, code): value for code, value in master_decisions(waves, slots, vdd).items()}
+
+
+class Master:
+    """Transistor master decisions for dly_cal's settings, each from a run of the master deck.
+
+    A trim setting is run alone at the top code; code settings run in chunks. The next settings the search
+    is likely to need are started on the spare processes, and every result is kept for the later starts."""
+
+    def __init__(self, run, pool):
+        self.run, self.pool = run, pool
+        self.decisions, self.pending = {}, {}
+        self.runs = 0
+
+    def submit(self, trim, codes):
+        key = (trim, codes[0])
+        if key in self.pending or all((trim, code) in self.decisions for code in codes):
+            return
+        self.pending[key] = (codes, self.pool.submit(self.run, trim, codes))
+        self.runs += 1
+
+    def decide(self, trim, code):
+        if (trim, code) not in self.decisions:
+            if code == CODES:
+                for nearby in (trim, trim - 1, trim - 2):
+                    if nearby >= 0:
+                        self.submit(nearby, [CODES])
+            else:
+                first = code - code % CHUNK
+                for start in (first, first + CHUNK):
+                    if start <= CODES:
+                        self.submit(trim, list(range(start, min(start + CHUNK, CODES + 1))))
+            for key, (codes, job) in list(self.pending.items()):
+                if key[0] == trim and code in codes:
+                    self.decisions.update(job.result())
+                    del self.pending[key]
+            if (trim, code) not in self.decisions:
+                raise BenchError(f"no master decision for trim {trim}, code {code}")
+        return self.decisions[(trim, code)]
+
+    def finish(self):
+        """Waits for the runs started ahead; one that failed gave no decision, so it is only reported."""
+        for (trim, first), (codes, job) in self.pending.items():
+            if not job.cancel():
+                try:
+                    job.result()
+                except BenchError as error:
+                    print(f"master run ahead of the search (trim {trim}, codes from {first}) failed and was not "
+                          f"used: {error}", file=sys.stderr)
+        self.pending.clear()
+
+
+def parse_fields(line):
+    values = {}
+    for item in line.split()[1:]:
+        name, _, value = item.partition("=")
+        try:
+            values[name] = int(value)
+        except ValueError:
+            raise BenchError(f"garbled calibration line: {line.strip()!r}")
+    return values
+
+
+def calibrate(run_dir, master, start_state):
+    """Runs dly_cal (Icarus) from one earlier state, answering its settings from the master."""
+    image = run_dir / "delay_cal.vvp"
+    process = subprocess.Popen(["vvp", "-n", str(image), f"+previous={start_state}"], stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=run_dir)
+    previous, result, log = None, None, []
+    try:
+        for line in process.stdout:
+            log.append(line)
+            if line.startswith("ASK"):
+                fields = line.split()
+                if len(fields) != 3:
+                    raise BenchError(f"garbled request from the calibration bench: {line.strip()!r}")
+                hit_2ui, hit_90, _ = master.decide(int(fields[1]), int(fields[2]))
+                process.stdin.write(f"{hit_2ui} {hit_90}\n")
+                process.stdin.flush()
+            elif line.startswith("PREVIOUS"):
+                previous = parse_fields(line)
+            elif line.startswith("RESULT"):
+                result = parse_fields(line)
+            elif line.startswith("ERROR"):
+                raise BenchError(f"calibration bench: {line.strip()}")
+    finally:
+        if process.poll() is None:
+            process.kill()
+        process.wait()
+        (run_dir / f"delay_cal_{start_state}.log").write_text("".join(log))
+    if process.returncode != 0 or result is None or previous is None:
+        raise BenchError(f"the calibration bench from '{start_state}' ended without a result")
+    return previous, result
+
+
+def compile_calibration(run_dir):
+    image = run_dir / "delay_cal.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(CAL_RTL), str(CAL_BENCH)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def agreed_lock(results):
+    """The lock that every start reached: (trim, code_1ui, code_1p5ui, codes_per_ui); else an error."""
+    locks = set()
+    for start, result in results.items():
+        missing = [key for key in ("trim", "code_1ui", "code_1p5ui", "codes_per_ui", "done", "fail") if key not in result]
+        if missing:
+            raise BenchError(f"calibration from '{start}' lacks {missing}")
+        if result["done"] != 1 or result["fail"] != 0:
+            raise BenchError(f"calibration from '{start}' failed: {result}")
+        locks.add((result["trim"], result["code_1ui"], result["code_1p5ui"], result["codes_per_ui"]))
+    if len(locks) != 1:
+        raise BenchError(f"the starts locked differently: {sorted(locks)}")
+    return locks.pop()
+
+
+# Figures
+
 def figures(rows, sensitivity):
-    """Figures from the table: rows[code] = [rise first, fall first, rise, fall, clk rise, clk fall] in ps."""
+    """Figures from the table: rows[code] = [rise first, fall first, rise, fall, clk rise, clk fall,
+    slicer clock rise, slicer clock fall] in ps."""
     codes = sorted(rows)
     if len(codes) < 2:
         raise BenchError("at least two codes are needed")
@@ -283,21 +533,41 @@ def sensitivity_figure(delay_nominal, delay_low):
     return abs((delay_low - delay_nominal) / delay_nominal) * 100 / (SUPPLY_STEP * 100)
 
 
-def used_sensitivity(rows, low_rows):
-    """Worst sensitivity over the supply codes whose delay is at most the insertion plus one UI."""
-    insertion = (rows[min(rows)][2] + rows[min(rows)][3]) / 2
-    worst = None
+def mean_of(row, columns):
+    return sum(row[index] for index in columns) / len(columns)
+
+
+def used_codes(rows, low_rows, columns):
+    """Supply codes whose nominal delay is at most the insertion plus USED_UI, in order."""
+    insertion = mean_of(rows[min(rows)], columns)
+    used = []
     for code in sorted(low_rows):
         if code not in rows:
             raise BenchError(f"supply code {code} has no nominal row")
-        nominal = (rows[code][2] + rows[code][3]) / 2
-        if nominal > insertion + UI_PS and worst is not None:
-            continue
-        value = sensitivity_figure(nominal, (low_rows[code][2] + low_rows[code][3]) / 2)
-        worst = value if worst is None else max(worst, value)
-    if worst is None:
+        if mean_of(rows[code], columns) <= insertion + USED_UI * UI_PS or not used:
+            used.append(code)
+    if not used:
         raise BenchError("no supply code in the used range")
-    return worst
+    return used
+
+
+def used_sensitivity(rows, low_rows, columns=(2, 3)):
+    """Worst sensitivity (%/%) over the supply codes in the used range."""
+    return max(sensitivity_figure(mean_of(rows[code], columns), mean_of(low_rows[code], columns))
+               for code in used_codes(rows, low_rows, columns))
+
+
+def supply_step_ps(rows, low_rows, columns=(6, 7)):
+    """Worst move in ps of the delay over the used supply codes when the supply steps down."""
+    return max(abs(mean_of(low_rows[code], columns) - mean_of(rows[code], columns))
+               for code in used_codes(rows, low_rows, columns))
+
+
+def supply_shift_ps(rows, low_rows, code, columns=(6, 7)):
+    """Signed move in ps of one code's delay when one block's supply steps down."""
+    if code not in rows or code not in low_rows:
+        raise BenchError(f"supply split needs code {code} at both supplies")
+    return mean_of(low_rows[code], columns) - mean_of(rows[code], columns)
 
 
 def split(codes, count):
@@ -311,18 +581,24 @@ def parse_codes(text):
         low, _, high = part.partition("-")
         codes += range(int(low), int(high or low) + 1)
     codes = sorted(set(codes))
-    if not codes or codes[0] < 0 or codes[-1] >= CODES:
-        raise BenchError(f"codes out of 0..{CODES - 1}: {text}")
+    if not codes or codes[0] < 0 or codes[-1] > CODES:
+        raise BenchError(f"codes out of 0..{CODES}: {text}")
     return codes
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="standalone corner when SIGNOFF_HEADER is not set")
-    parser.add_argument("--codes", default=f"0-{CODES - 1}", help="codes to run, e.g. 0-159 or 0,8,16")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
+    parser.add_argument("--codes", default=f"0-{CODES}", help="codes to run, e.g. 0-160 or 0,8,16")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once")
     parser.add_argument("--per-run", type=int, default=20, help="codes in one transient")
-    parser.add_argument("--no-supply", action="store_true", help="skip the supply step")
+    parser.add_argument("--trim", type=int, default=None, help="use this trim and skip the calibration")
+    parser.add_argument("--no-supply", action="store_true", help="skip the supply steps")
     parser.add_argument("--dir", default=None, help="run folder when SIGNOFF_DIR is not set")
     parser.add_argument("--partial", action="store_true",
                         help="leave codes without the expected edges out of the table and exit 0 (lane code search)")
@@ -333,6 +609,7 @@ def main():
     run_dir.mkdir(parents=True, exist_ok=True)
     # ngspice reads this from its working folder; it shortens model set-up with the same results
     (run_dir / ".spiceinit").write_text("set ngbehavior=hs\n")
+    result = {}
     try:
         if os.environ.get("SIGNOFF_HEADER"):
             header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -344,27 +621,64 @@ def main():
         else:
             header, netlist, vdd, vddq = standalone_inputs(args.corner, run_dir)
         codes = parse_codes(args.codes)
-
-        low_vdd = round(vdd * (1 - SUPPLY_STEP), 4)
-        runs = [(f"delay_{index}", vdd, group) for index, group in enumerate(split(codes, max(1, math.ceil(
-            len(codes) / args.per_run))))]
-        supply_codes = [code for code in SUPPLY_CODES if code in codes] if not args.no_supply else []
-        runs += [(f"supply_{index}", low_vdd, group)
-                 for index, group in enumerate(split(supply_codes, 2))] if supply_codes else []
-        rows, low_rows, failures = {}, {}, {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            jobs = [(supply, pool.submit(simulate, run_dir, name, header, netlist, supply, vddq, group))
-                    for name, supply, group in runs]
-            for supply, job in jobs:
+            # trim search and code search by dly_cal on the master's decisions, from three earlier states
+            if args.trim is None:
+                compile_calibration(run_dir)
+                master = Master(lambda trim, chunk: simulate_master(run_dir, header, netlist, vdd, trim, chunk), pool)
+                results = {}
+                try:
+                    for state in CAL_STARTS:
+                        previous, results[state] = calibrate(run_dir, master, state)
+                        print(f"calibration from {state} (trim {previous['trim']} before): trim {results[state]['trim']}, "
+                              f"code_1ui {results[state]['code_1ui']}, code_1p5ui {results[state]['code_1p5ui']}, "
+                              f"{results[state]['answers']} master decisions asked", file=sys.stderr)
+                finally:
+                    master.finish()
+                trim, code_1ui, code_1p5ui, codes_per_ui = agreed_lock(results)
+                top = master.decisions.get((trim, CODES))
+                result.update({"trim": trim, "code_1ui": code_1ui, "code_1p5ui": code_1p5ui,
+                               "codes_per_ui": codes_per_ui, "master_runs": master.runs,
+                               "master_delay_ps": top[2] if top else float("nan")})
+            else:
+                trim = args.trim
+                result["trim"] = trim
+
+            nominal = {block: vdd for block in BLOCKS}
+            low_vdd = round(vdd * (1 - SUPPLY_STEP), 4)
+            runs = [(f"delay_{index}", "nominal", nominal, group)
+                    for index, group in enumerate(split(codes, max(1, math.ceil(len(codes) / args.per_run))))]
+            if not args.no_supply:
+                supply_codes = [code for code in SUPPLY_CODES if code in codes]
+                runs += [(f"supply_all_{index}", "all", {block: low_vdd for block in BLOCKS}, group)
+                         for index, group in enumerate(split(supply_codes, 2))]
+                split_codes = [code for code in SPLIT_CODES if code in codes]
+                runs += [(f"supply_{block}", block, dict(nominal, **{block: low_vdd}), split_codes)
+                         for block in BLOCKS]
+            tables = {}
+            failures = {}
+            jobs = [(kind, pool.submit(simulate, run_dir, name, header, netlist, supplies, vddq, trim, group))
+                    for name, kind, supplies, group in runs]
+            for kind, job in jobs:
                 done, failed = job.result()
-                (rows if supply == vdd else low_rows).update(done)
-                failures.update({(code, supply): text for code, text in failed.items()})
+                tables.setdefault(kind, {}).update(done)
+                failures.update({(code, kind): text for code, text in failed.items()})
         # a code whose edges failed stays out of the figures, and the bench fails below
-        for (code, supply), text in sorted(failures.items()):
-            print(f"code {code} at VDD {supply}: {text}", file=sys.stderr)
-        usable = {code: value for code, value in low_rows.items() if code in rows}
-        sensitivity = used_sensitivity(rows, usable) if usable else float("nan")
-        result = figures(rows, sensitivity)
+        for (code, kind), text in sorted(failures.items()):
+            print(f"code {code} ({kind} supply): {text}", file=sys.stderr)
+        rows = tables.get("nominal", {})
+        sensitivity, step_ps, shifts = float("nan"), float("nan"), {}
+        low_all = {code: value for code, value in tables.get("all", {}).items() if code in rows}
+        if low_all:
+            sensitivity = used_sensitivity(rows, low_all, (6, 7))
+            step_ps = supply_step_ps(rows, low_all, (6, 7))
+        for block in BLOCKS:
+            for code in SPLIT_CODES:
+                if code in tables.get(block, {}) and code in rows:
+                    shifts[f"split_{block}{code}_ps"] = supply_shift_ps(rows, tables[block], code)
+        result.update(figures(rows, sensitivity))
+        result["supply_step_ps"] = step_ps
+        result.update(shifts)
     except (BenchError, OSError, KeyError, ValueError) as error:
         print(f"delay bench failed: {error}", file=sys.stderr)
         return 1
@@ -372,15 +686,17 @@ def main():
     with open(run_dir / "delay_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "delay_ps", "rise_first_ps", "fall_first_ps", "rise_ps", "fall_ps",
-                         "rx_rise_ps", "rx_fall_ps", "delay_low_vdd_ps"])
+                         "rx_rise_ps", "rx_fall_ps", "clock_rise_ps", "clock_fall_ps", "delay_low_vdd_ps"])
+        low_all = tables.get("all", {})
         for code in sorted(rows):
             values = rows[code]
-            low = f"{(low_rows[code][2] + low_rows[code][3]) / 2:.2f}" if code in low_rows else ""
+            low = f"{(low_all[code][2] + low_all[code][3]) / 2:.2f}" if code in low_all else ""
             writer.writerow([code, f"{(values[2] + values[3]) / 2:.2f}"] + [f"{v:.2f}" for v in values] + [low])
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     print(f"failed_codes = {len(failures)}")
     print(f"runtime_s = {time.time() - start:.0f}")
+    print(f"cpu_s = {children_cpu_s():.0f}")
     if failures and not args.partial:
         print(f"delay bench failed: {len(failures)} code runs without the expected edges", file=sys.stderr)
         return 1

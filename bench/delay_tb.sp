@@ -1,14 +1,19 @@
-* Strobe path delay testbench: POD strobe bursts into dqs_rx at its byte load, dly_bias and dly_line
+* Strobe path delay testbench: POD strobe bursts into dqs_rx at its byte load, dly_bias at its trim,
+* dly_line, and the two clock splitters of rx_dq on the line's output
 * delay.py fills the lines marked @: one burst of four strobe edges per code, selects stepped between bursts.
+* dqs_rx, the line with its bias, and the clock splitters have their own supplies, so that the bench can
+* step each alone.
 * @HEADER
 * @NETLIST
 * @PARAMS
 
 * supplies
-VDD VDD 0 {vdd_supply}
+Vvdd_rx VDD_RX 0 {vdd_rx}
+Vvdd_line VDD_LINE 0 {vdd_line}
+Vvdd_split VDD_SPLIT 0 {vdd_split}
 VDDQ VDDQ 0 {vddq_supply}
 VSS VSS 0 0
-Ven en 0 {vdd_supply}
+Ven en 0 {vdd_line}
 
 * DRAM strobe driver: 34 ohm Thevenin sources with 60 ps edges, against the 60 ohm termination.
 * Between bursts both sources rest at VDDQ, so both pins sit at VDDQ as with the driver off.
@@ -22,18 +27,25 @@ Cpad_t dqs_t 0 200f
 Cpad_c dqs_c 0 200f
 
 * gate opens before the first burst, driven through 1 kohm
-Vgate gsrc 0 PWL(0 0 100p 0 160p {vdd_supply})
+Vgate gsrc 0 PWL(0 0 100p 0 160p {vdd_rx})
 Rgate gsrc gate 1k
 
-Xrx dqs_t dqs_c gate clk clkb VDD VDDQ VSS dqs_rx
-Xload clk bias_p bias_n VDD VSS dqs_load
-Xbias bias_p bias_n en VDD VSS dly_bias
+Xrx dqs_t dqs_c gate clk clkb VDD_RX VDDQ VSS dqs_rx
+Xload clk bias_p bias_n VDD_LINE VSS dqs_load
+* trim, driven through 1 kohm
+* @TRIM
+Xbias bias_p bias_n trim0 trim1 trim2 trim3 trim4 trim5 en VDD_LINE VSS dly_bias
 * @LINE
 
-* next stages: a slicer clock input on out, the divider input on clkb
-XMop outn out VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMon outn out VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMbp clkbn clkb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+* next stages: rx_dq's two clock splitters on out, each clock output loaded as by two slicers or the
+* deserialiser's first stage (estimated 30 fF), and the divider input on clkb
+Xsplit_slicer out sclk sclkb VDD_SPLIT VSS clk_split
+Xsplit_tree out tclk tclkb VDD_SPLIT VSS clk_split
+Csclk sclk VSS 30f
+Csclkb sclkb VSS 30f
+Ctclk tclk VSS 30f
+Ctclkb tclkb VSS 30f
+XMbp clkbn clkb VDD_RX VDD_RX sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMbn clkbn clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * selects, stepped between bursts through 1 kohm

@@ -153,14 +153,14 @@ def search_vref(lane):
     return read_table(folder / "vref_table.csv", ["code", "volts"])
 
 
-# Enough codes for one UI at every corner; codes past the first that swallows strobe pulses are dropped
-DELAY_CODES = "0-79"
+# The whole line, about one UI at every corner; codes past the first that swallows a strobe pulse are dropped
+DELAY_CODES = "0-160"
 
 
 def search_delay(lane):
     # the lowest window is enough: training never centres far up the line
     folder, found = run_block(lane, "delay", [sys.executable, "bench/delay.py", "--codes", DELAY_CODES,
-                                              "--partial"])
+                                              "--partial", "--no-supply", "--jobs", "2"])
     table = working_codes(read_table(folder / "delay_table.csv", ["code", "delay_ps"]))
     return table, found
 
@@ -341,6 +341,8 @@ def controls(lane, codes, phase):
         lines += static(lane, f"code{bit}", level)
     for unit, level in enumerate(thermometer(codes["delay_code"])):
         lines.append(f"Vsel{unit} sel{unit} 0 DC {lane.vdd if level else 0}")
+    for bit, level in enumerate(code_bits(codes["trim"], 6)):
+        lines += static(lane, f"trim{bit}", level)
     lines += static(lane, "bias_en", 1)
     return lines
 
@@ -353,7 +355,7 @@ def slice_instance():
             "+ wr_en term4 term2 term1 half",
             "+ pu_trim0 pu_trim1 pu_trim2 pu_trim3 pu_trim4 pu_trim5",
             "+ pd_trim0 pd_trim1 pd_trim2 pd_trim3 pd_trim4 pd_trim5",
-            "+ gate rx_rst bias_en code0 code1 code2 code3 code4 code5 code6",
+            "+ gate rx_rst bias_en trim0 trim1 trim2 trim3 trim4 trim5 code0 code1 code2 code3 code4 code5 code6",
             f"+ {sel}",
             "+ q0 q1 q2 q3 q4 q5 q6 q7 rx_clk",
             "+ dq dqs_t dqs_c zq slice",
@@ -610,21 +612,24 @@ def probe_strobe(lane, codes):
 
 
 def search(lane):
-    with ThreadPoolExecutor(2) as pool:
+    # the delay bench's calibration gives the trim that the probe needs, so it starts first
+    with ThreadPoolExecutor(3) as pool:
+        delay = pool.submit(search_delay, lane)
         leg = pool.submit(search_leg, lane)
         reference = pool.submit(search_vref, lane)
         leg, reference = leg.result(), reference.result()
+        delay_table, delay_figures = delay.result()
+    if "trim" not in delay_figures:
+        raise LaneError("the delay bench printed no trim")
     termination = leg["leg_pu_ohm"] / 4
     low = lane.vddq * 34.0 / (34.0 + termination)
     target = (lane.vddq + low) / 2
     vref_code, vref_volts = pick_vref(reference, target)
-    codes = {"pu_code": int(leg["pu_code"]), "pd_code": int(leg["pd_code"]), "vref_code": vref_code}
+    codes = {"pu_code": int(leg["pu_code"]), "pd_code": int(leg["pd_code"]), "vref_code": vref_code,
+             "trim": int(delay_figures["trim"])}
 
     # the delay table gives each code's delay over code 0; the probe places code 0 in the lane
-    with ThreadPoolExecutor(2) as pool:
-        delay = pool.submit(search_delay, lane)
-        probe = pool.submit(probe_strobe, lane, codes)
-        (delay_table, delay_figures), (insertion, centre, probe_stop) = delay.result(), probe.result()
+    insertion, centre, probe_stop = probe_strobe(lane, codes)
     lane.bits_simulated += probe_stop / UI
     # working_codes keeps code 0 in every table it returns
     at_zero = next(row["delay_ps"] for row in delay_table if row["code"] == 0)
@@ -634,7 +639,7 @@ def search(lane):
                          "vref_target_v": target, "vref_v": vref_volts, "delay_line_ps": delay_ps,
                          "probe_insertion_ps": insertion * 1e12, "probe_eye_centre_ui": centre})
     lane.figures["delay_codes_searched"] = len(delay_table)
-    for name in ("supply_sensitivity", "step_ps", "range_ui", "insertion_ps", "failed_codes"):
+    for name in ("supply_sensitivity", "step_ps", "range_ui", "insertion_ps", "failed_codes", "codes_per_ui"):
         if name in delay_figures:
             lane.figures["delay_" + name] = delay_figures[name]
 

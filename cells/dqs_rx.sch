@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 480 -80 0 0 {name=l56 lab=gate}
 C {devices/lab_pin.sym} 520 -110 0 1 {name=l57 lab=gateb}
 C {devices/lab_pin.sym} 520 -50 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=l59 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MK1 W=12 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MK1 W=20 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 680 -200 0 0 {name=l60 lab=gate}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l62 lab=kn}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l63 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MK2 W=12 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MK2 W=20 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 880 -200 0 0 {name=l64 lab=oa}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l66 lab=kn}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l67 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -80 0 0 {name=MK3 W=12 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 700 -80 0 0 {name=MK3 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -165,8 +165,8 @@ C {devices/lab_pin.sym} 680 -80 0 0 {name=l68 lab=oa}
 C {devices/lab_pin.sym} 720 -110 0 1 {name=l69 lab=kn}
 C {devices/lab_pin.sym} 720 -50 0 1 {name=l70 lab=km}
 C {devices/lab_pin.sym} 720 -80 0 1 {name=l71 lab=VSS}
-T {W=12: 2-stack NAND, equal edges} 750 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 40 0 0 {name=MK4 W=12 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=20: 2-stack NAND, equal edges; drives the 204 um clock driver} 750 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 40 0 0 {name=MK4 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 680 40 0 0 {name=l72 lab=gate}
 C {devices/lab_pin.sym} 720 10 0 1 {name=l73 lab=km}
 C {devices/lab_pin.sym} 720 70 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 720 40 0 1 {name=l75 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MK5 W=48 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MK5 W=144 L=0.15 nf=24 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -182,8 +182,8 @@ C {devices/lab_pin.sym} 1080 -200 0 0 {name=l76 lab=kn}
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 1120 -170 0 1 {name=l78 lab=clk}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l79 lab=VDD}
-T {W=48/20: drives eight first stages (0.6 pF) and the trunk} 1150 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -80 0 0 {name=MK6 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=144/60: drives eight first stages (their switches, 88 um each, about 1.2 pF) and the trunk} 1150 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -80 0 0 {name=MK6 W=60 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

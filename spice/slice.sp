@@ -9,7 +9,7 @@
 + wr_en term4 term2 term1 half
 + pu_trim0 pu_trim1 pu_trim2 pu_trim3 pu_trim4 pu_trim5
 + pd_trim0 pd_trim1 pd_trim2 pd_trim3 pd_trim4 pd_trim5
-+ gate rx_rst bias_en code0 code1 code2 code3 code4 code5 code6
++ gate rx_rst bias_en trim0 trim1 trim2 trim3 trim4 trim5 code0 code1 code2 code3 code4 code5 code6
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47
@@ -42,7 +42,7 @@ Xdqs_c_pad dqs_c dqs_c_core VDDQ VSS pad_esd
 * Strobe receiver at the byte's load
 Xstrobe_rx dqs_t_core dqs_c_core gate strobe strobe_b VDD VDDQ VSS dqs_rx
 Xstrobe_load strobe bias_p bias_n VDD VSS dqs_load
-Xdelay_bias bias_p bias_n bias_en VDD VSS dly_bias
+Xdelay_bias bias_p bias_n trim0 trim1 trim2 trim3 trim4 trim5 bias_en VDD VSS dly_bias
 Xdelay strobe strobe_delayed bias_p bias_n VDD VSS
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31

@@ -42,8 +42,9 @@ def square(edges, delays, ramp_ps, low, high):
     return points
 
 
-def burst_waves(code, out_delays, rx_delays, drop_out_edge=None):
-    """Waveforms of one burst, sampled every picosecond, with the given delays in ps."""
+def burst_waves(code, out_delays, rx_delays, drop_out_edge=None, clock_delays=None):
+    """Waveforms of one burst, sampled every picosecond, with the given delays in ps; the slicer clock
+    follows out by 80 ps unless clock_delays are given."""
     burst = delay.schedule([code])[0]
     edges = burst["edges"]
     low = burst["start"] + delay.SETTLE_PS
@@ -61,6 +62,8 @@ def burst_waves(code, out_delays, rx_delays, drop_out_edge=None):
         # a swallowed pulse: two edges of the output go missing
         del out_edges[drop_out_edge:drop_out_edge + 2]
     out = square([e for e, _ in out_edges], [d for _, d in out_edges], 60.0, 0.0, VDD)
+    clock_delays = clock_delays or [d + 80.0 for d in out_delays]
+    sclk = square(edges, clock_delays, 30.0, 0.0, VDD)
     times = [float(t) for t in range(0, int(burst["end"]) + 1)]
     return burst, {
         "time": [t * 1e-12 for t in times],
@@ -68,6 +71,7 @@ def burst_waves(code, out_delays, rx_delays, drop_out_edge=None):
         "v(dqs_c)": [pwl_value(comp, t) for t in times],
         "v(clk)": [pwl_value(clk, t) for t in times],
         "v(out)": [pwl_value(out, t) for t in times],
+        "v(sclk)": [pwl_value(sclk, t) for t in times],
     }
 
 
@@ -121,9 +125,10 @@ def test_edge_sequence_must_match():
 def test_burst_delays_known_answer():
     out = [700.0, 760.0, 712.0, 751.0]
     rx = [200.0, 223.0, 205.0, 231.0]
-    burst, waves = burst_waves(7, out, rx)
+    clock = [790.0, 835.0, 801.0, 842.0]
+    burst, waves = burst_waves(7, out, rx, clock_delays=clock)
     result = delay.burst_delays(waves, burst, VDD)
-    expected = out + rx[2:]
+    expected = out + rx[2:] + clock[2:]
     assert result == pytest.approx(expected, abs=0.5)
 
 
@@ -133,8 +138,17 @@ def test_burst_delays_keep_rise_and_fall_apart():
     first = delay.burst_delays(waves, burst, VDD)
     burst, waves = burst_waves(3, [650.0, 600.0, 650.0, 600.0], [240.0, 200.0, 240.0, 200.0])
     second = delay.burst_delays(waves, burst, VDD)
-    assert first == pytest.approx([600.0, 650.0, 600.0, 650.0, 200.0, 240.0], abs=0.5)
-    assert second == pytest.approx([650.0, 600.0, 650.0, 600.0, 240.0, 200.0], abs=0.5)
+    assert first == pytest.approx([600.0, 650.0, 600.0, 650.0, 200.0, 240.0, 680.0, 730.0], abs=0.5)
+    assert second == pytest.approx([650.0, 600.0, 650.0, 600.0, 240.0, 200.0, 730.0, 680.0], abs=0.5)
+
+
+def test_burst_delays_at_a_lower_supply():
+    # a node on a stepped-down supply is crossed at half of its own supply, not the nominal one
+    low = 0.9 * VDD
+    burst, waves = burst_waves(2, [600.0, 650.0, 600.0, 650.0], [200.0, 240.0, 200.0, 240.0])
+    waves["v(sclk)"] = [v * 0.9 for v in waves["v(sclk)"]]
+    result = delay.burst_delays(waves, burst, VDD, {"sclk": low})
+    assert result[6:] == pytest.approx([680.0, 730.0], abs=0.5)
 
 
 def test_swallowed_pulse_fails():
@@ -155,7 +169,8 @@ def test_output_outside_the_burst_fails():
 def rows_from(rise, fall, rise_first=None, fall_first=None, rx=(200.0, 210.0)):
     rise_first = rise_first or rise
     fall_first = fall_first or fall
-    return {code: [rise_first[code], fall_first[code], rise[code], fall[code], rx[0], rx[1]]
+    return {code: [rise_first[code], fall_first[code], rise[code], fall[code], rx[0], rx[1],
+                   rise[code] + 80.0, fall[code] + 80.0]
             for code in range(len(rise))}
 
 
@@ -201,13 +216,13 @@ def test_figures_reject_bad_tables():
     with pytest.raises(BenchError):
         delay.figures(rows_from([700.0], [700.0]), 0.0)
     with pytest.raises(BenchError):
-        delay.figures({0: [700.0] * 6, 2: [730.0] * 6}, 0.0)
+        delay.figures({0: [700.0] * 8, 2: [730.0] * 8}, 0.0)
     rows = rows_from([700.0, 715.0], [700.0, 715.0])
     rows[1][3] = float("nan")
     with pytest.raises(BenchError):
         delay.figures(rows, 0.0)
     rows = rows_from([700.0, 715.0], [700.0, 715.0])
-    rows[1] = rows[1][:5]
+    rows[1] = rows[1][:7]
     with pytest.raises(BenchError):
         delay.figures(rows, 0.0)
 
@@ -226,32 +241,63 @@ def test_sensitivity_rejects_missing_delays():
             delay.sensitivity_figure(nominal, low)
 
 
+def supply_rows(values):
+    """Rows whose out and slicer clock delays are both the given value."""
+    return {code: [0, 0, value, value, 0, 0, value, value] for code, value in values.items()}
+
+
 def test_used_sensitivity_picks_the_worst_in_either_order():
-    rows = {code: [0, 0, 700.0 + 10 * code, 700.0 + 10 * code, 0, 0] for code in range(160)}
-    worse_early = {0: [0, 0, 721.0, 721.0, 0, 0], 32: [0, 0, 1030.0, 1030.0, 0, 0]}
-    worse_late = {0: [0, 0, 707.0, 707.0, 0, 0], 32: [0, 0, 1045.5, 1045.5, 0, 0]}
+    rows = supply_rows({code: 700.0 + 10 * code for code in range(161)})
+    worse_early = supply_rows({0: 721.0, 32: 1030.0})
+    worse_late = supply_rows({0: 707.0, 32: 1045.5})
     assert delay.used_sensitivity(rows, worse_early) == pytest.approx(0.6)
     assert delay.used_sensitivity(rows, worse_late) == pytest.approx(0.5)
 
 
-def test_used_sensitivity_leaves_out_codes_past_one_ui():
-    rows = {code: [0, 0, 700.0 + 10 * code, 700.0 + 10 * code, 0, 0] for code in range(160)}
-    # code 80 is at 1500 ps, beyond the insertion plus one UI, so its large change is not used
-    low = {0: [0, 0, 707.0, 707.0, 0, 0], 80: [0, 0, 1700.0, 1700.0, 0, 0]}
+def test_used_sensitivity_leaves_out_codes_past_the_used_range():
+    rows = supply_rows({code: 700.0 + 10 * code for code in range(161)})
+    # code 100 is at 1700 ps, beyond the insertion plus 1.3 UI (1512.5 ps), so its large change is not used;
+    # code 80 (1500 ps) is inside it
+    low = supply_rows({0: 707.0, 80: 1515.0, 100: 2000.0})
     assert delay.used_sensitivity(rows, low) == pytest.approx(0.2)
     with pytest.raises(BenchError):
-        delay.used_sensitivity(rows, {200: [0, 0, 1.0, 1.0, 0, 0]})
+        delay.used_sensitivity(rows, supply_rows({200: 1.0}))
+
+
+def test_supply_step_known_answer_in_either_order():
+    rows = supply_rows({code: 700.0 + 10 * code for code in range(161)})
+    assert delay.supply_step_ps(rows, supply_rows({0: 712.0, 32: 1041.0})) == pytest.approx(21.0)
+    assert delay.supply_step_ps(rows, supply_rows({0: 721.0, 32: 1027.0})) == pytest.approx(21.0)
+    # a faster path counts by its size
+    assert delay.supply_step_ps(rows, supply_rows({0: 690.0, 32: 1024.0})) == pytest.approx(10.0)
+
+
+def test_supply_shift_keeps_its_sign():
+    rows = supply_rows({0: 700.0, 80: 1500.0})
+    assert delay.supply_shift_ps(rows, supply_rows({0: 712.5, 80: 1500.0}), 0) == pytest.approx(12.5)
+    assert delay.supply_shift_ps(rows, supply_rows({0: 700.0, 80: 1490.0}), 80) == pytest.approx(-10.0)
+    with pytest.raises(BenchError):
+        delay.supply_shift_ps(rows, supply_rows({0: 700.0}), 80)
+
+
+def test_supply_figures_read_the_slicer_clock():
+    # out moves 5 ps, the slicer clock 25 ps: the supply figures must take the slicer clock
+    rows = {0: [0, 0, 700.0, 700.0, 0, 0, 800.0, 800.0]}
+    low = {0: [0, 0, 705.0, 705.0, 0, 0, 825.0, 825.0]}
+    assert delay.supply_step_ps(rows, low) == pytest.approx(25.0)
+    assert delay.supply_shift_ps(rows, low, 0) == pytest.approx(25.0)
 
 
 # Waveform file
 
 def test_read_waves_good_file(tmp_path):
     path = tmp_path / "good.data"
-    path.write_text(" time v(dqs_t) v(dqs_c) v(clk) v(out)\n 0 1.2 1.2 0 0\n 1e-12 1.1 1.2 0.5 0.25\n")
+    path.write_text(" time v(dqs_t) v(dqs_c) v(clk) v(out) v(sclk)\n 0 1.2 1.2 0 0 0\n 1e-12 1.1 1.2 0.5 0.25 0.125\n")
     waves = delay.read_waves(path)
     assert waves["time"] == [0.0, 1e-12]
     assert waves["v(clk)"] == [0.0, 0.5]
     assert waves["v(out)"] == [0.0, 0.25]
+    assert waves["v(sclk)"] == [0.0, 0.125]
 
 
 @pytest.mark.parametrize("name", ["garbled", "nan", "short_row", "time_back", "swapped_header",
@@ -290,8 +336,9 @@ def test_selects_follow_the_code():
 
 def test_parse_codes():
     assert delay.parse_codes("0-3,7") == [0, 1, 2, 3, 7]
+    assert delay.parse_codes("159-160") == [159, 160]
     with pytest.raises(BenchError):
-        delay.parse_codes("150-160")
+        delay.parse_codes("150-161")
     with pytest.raises(ValueError):
         delay.parse_codes("one")
 
@@ -308,3 +355,226 @@ def test_bench_fails_without_its_inputs(tmp_path):
     assert "delay bench failed" in result.stderr
     assert not (tmp_path / "delay_table.csv").exists()
     assert math.isfinite(result.returncode)
+
+
+# Trim and selects
+
+def test_trim_sources_set_the_bits():
+    lines = delay.trim_sources(37, VDD).splitlines()
+    levels = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("Vtrim")}
+    # 37 = 100101: bits 0, 2 and 5 high
+    assert levels == {"Vtrim0": str(VDD), "Vtrim1": "0", "Vtrim2": str(VDD), "Vtrim3": "0",
+                      "Vtrim4": "0", "Vtrim5": str(VDD)}
+    for bad in (-1, 64):
+        with pytest.raises(BenchError):
+            delay.trim_sources(bad, VDD)
+
+
+def test_top_code_turns_every_unit_on():
+    lines = [line for line in delay.selects([{"code": 160, "start": 0.0}], VDD).splitlines() if line.startswith("Vsel")]
+    assert len(lines) == 160
+    assert all(line.endswith(f" 0 {VDD}") for line in lines)
+
+
+# Master decisions
+
+def master_waves(slots, delays, decisions, other=(0, 0), drop_rise=None):
+    """Master waveforms: line_out rises at every ck800 rise plus its delay; the slicers' outputs change 100 ps
+    after each rise, to the slot's decision at its edge and to `other` at every other edge."""
+    count = slots[-1]["edge_number"] + 2
+    by_edge = {slot["edge_number"]: index for index, slot in enumerate(slots)}
+    rises = []
+    for number in range(count):
+        edge = delay.CLOCK_FIRST_PS + number * delay.PERIOD_PS
+        rises.append(edge + (delays[by_edge[number]] if number in by_edge else 650.0))
+    if drop_rise is not None:
+        del rises[drop_rise]
+    stop = delay.master_stop_ps(slots)
+    line, hit_2ui, hit_90 = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    for number, rise in enumerate(rises):
+        line += [(rise - 20, 0.0), (rise + 20, VDD), (rise + 580, VDD), (rise + 620, 0.0)]
+        level = decisions[by_edge[number]] if number in by_edge and drop_rise is None else other
+        hit_2ui += [(rise + 90, hit_2ui[-1][1]), (rise + 110, level[0] * VDD)]
+        hit_90 += [(rise + 90, hit_90[-1][1]), (rise + 110, level[1] * VDD)]
+    times = [float(t) for t in range(0, int(stop) + 1)]
+    return {"time": [t * 1e-12 for t in times],
+            "v(xmaster.slice_clk)": [pwl_value(line, t) for t in times],
+            "v(hit_2ui)": [pwl_value(hit_2ui, t) for t in times],
+            "v(hit_90)": [pwl_value(hit_90, t) for t in times]}
+
+
+def test_master_decisions_known_answer():
+    slots = delay.master_slots([40, 41])
+    waves = master_waves(slots, [700.0, 905.0], [(1, 0), (0, 1)], other=(0, 0))
+    result = delay.master_decisions(waves, slots, VDD)
+    assert result[40][:2] == (1, 0) and result[41][:2] == (0, 1)
+    assert result[40][2] == pytest.approx(700.0, abs=0.5)
+    assert result[41][2] == pytest.approx(905.0, abs=0.5)
+    # the other edges' decisions must not leak into a slot's, in either sense
+    waves = master_waves(slots, [700.0, 905.0], [(0, 1), (1, 0)], other=(1, 1))
+    result = delay.master_decisions(waves, slots, VDD)
+    assert result[40][:2] == (0, 1) and result[41][:2] == (1, 0)
+
+
+def test_master_slots_leave_time_for_the_edge():
+    slots = delay.master_slots([0, 1, 2])
+    for before, after in zip(slots, slots[1:]):
+        assert before["edge"] + delay.MASTER_DELAY_MAX_PS <= after["start"]
+        assert after["edge"] - after["start"] == delay.SELECT_LEAD_PS
+
+
+def test_master_swallowed_pulse_fails():
+    slots = delay.master_slots([40, 41])
+    waves = master_waves(slots, [700.0, 705.0], [(1, 0), (0, 1)], drop_rise=4)
+    with pytest.raises(BenchError):
+        delay.master_decisions(waves, slots, VDD)
+
+
+def test_master_delay_out_of_bounds_fails():
+    slots = delay.master_slots([40])
+    waves = master_waves(slots, [delay.MASTER_DELAY_MAX_PS + 100.0], [(1, 0)])
+    with pytest.raises(BenchError):
+        delay.master_decisions(waves, slots, VDD)
+
+
+# Calibration loop: the RTL on a behavioural master
+
+def behavioural_delay(trim, code, unit_63=3.0, step=0.03):
+    return (60 + code) * unit_63 * (1 + step) ** (63 - trim)
+
+
+def behavioural_run(unit_63):
+    def run(trim, codes):
+        result = {}
+        for code in codes:
+            d = behavioural_delay(trim, code, unit_63)
+            result[(trim, code)] = (int(0 < d % delay.PERIOD_PS < delay.UI_PS),
+                                    int(0 < (d - delay.UI_PS / 2) % delay.PERIOD_PS < delay.UI_PS), d)
+        return result
+    return run
+
+
+@pytest.fixture(scope="module")
+def calibration_dir(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("delay_cal")
+    delay.compile_calibration(folder)
+    return folder
+
+
+def test_calibration_loop_locks_alike_from_every_start(calibration_dir):
+    import concurrent.futures
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        master = delay.Master(behavioural_run(3.0), pool)
+        results = {}
+        for state in delay.CAL_STARTS:
+            previous, results[state] = delay.calibrate(calibration_dir, master, state)
+            if state == "zero":
+                assert previous["trim"] == 0 and previous["fail"] == 1
+            if state == "mid":
+                assert previous["trim"] == 32 and previous["done"] == 1
+        master.finish()
+    trim, code_1ui, code_1p5ui, codes_per_ui = delay.agreed_lock(results)
+    expected = max(t for t in range(64) if behavioural_delay(t, 160) >= delay.PERIOD_PS)
+    assert trim == expected
+    assert code_1ui == min(c for c in range(161) if behavioural_delay(trim, c) >= delay.UI_PS)
+    assert code_1p5ui == min(c for c in range(161) if behavioural_delay(trim, c) >= 1.5 * delay.UI_PS)
+    assert codes_per_ui == 2 * (code_1p5ui - code_1ui)
+
+
+def test_calibration_loop_reports_a_pinned_trim(calibration_dir):
+    import concurrent.futures
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        # far too fast: never 2 UI at any trim
+        master = delay.Master(behavioural_run(0.5), pool)
+        _, result = delay.calibrate(calibration_dir, master, "reset")
+        master.finish()
+    assert result["fail"] == 1 and result["done"] == 0
+    with pytest.raises(BenchError):
+        delay.agreed_lock({"reset": result})
+
+
+def test_agreed_lock_rejects_disagreement_and_gaps():
+    good = {"trim": 40, "code_1ui": 12, "code_1p5ui": 70, "codes_per_ui": 116, "done": 1, "fail": 0}
+    assert delay.agreed_lock({"reset": good, "zero": dict(good)}) == (40, 12, 70, 116)
+    for changed in ({"trim": 41}, {"code_1ui": 13}):
+        with pytest.raises(BenchError):
+            delay.agreed_lock({"reset": good, "zero": dict(good, **changed)})
+        with pytest.raises(BenchError):
+            delay.agreed_lock({"reset": dict(good, **changed), "zero": good})
+    missing = dict(good)
+    del missing["codes_per_ui"]
+    with pytest.raises(BenchError):
+        delay.agreed_lock({"reset": missing})
+
+
+def test_calibration_fields_garbled():
+    assert delay.parse_fields("RESULT trim=5 done=1") == {"trim": 5, "done": 1}
+    with pytest.raises(BenchError):
+        delay.parse_fields("RESULT trim=x done=1")
+
+
+def fake_calibration(folder, lines):
+    """A stand-in for the calibration bench that prints the given lines and ends."""
+    source = folder / "fake.sv"
+    body = "\n".join(f'    $display("{line}");' for line in lines)
+    source.write_text(f"`timescale 1ps/1ps\nmodule fake;\n  initial begin\n{body}\n    $finish;\n  end\nendmodule\n")
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "delay_cal.vvp"), str(source)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("lines", [
+    ["ASK 63"],                                   # request without its code
+    ["PREVIOUS trim=63 done=0 fail=0"],           # ends without a result
+    ["RESULT trim=40 done=1 fail=0"],             # result without the state before it
+    ["ERROR no answer from the bench"],
+    ["PREVIOUS trim=63 done=0 fail=0", "RESULT trim=4x done=1"],
+])
+def test_calibration_bench_output_must_be_whole(tmp_path, lines):
+    fake_calibration(tmp_path, lines)
+    with pytest.raises(BenchError):
+        delay.calibrate(tmp_path, delay.Master(behavioural_run(3.0), None), "reset")
+
+
+def test_master_runs_each_setting_once():
+    import concurrent.futures
+    calls = []
+    inner = behavioural_run(3.0)
+
+    def run(trim, codes):
+        calls.append((trim, tuple(codes)))
+        return inner(trim, codes)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        master = delay.Master(run, pool)
+        first = master.decide(63, 160)
+        master.decide(62, 160)
+        master.decide(63, 160)
+        chunk = master.decide(40, 25)
+        master.decide(40, 39)
+        master.finish()
+    assert first == inner(63, [160])[(63, 160)]
+    assert chunk == inner(40, [25])[(40, 25)]
+    assert sorted(calls) == sorted(set(calls))
+    assert [trim for trim, codes in calls if codes == (160,)] == [63, 62, 61, 60]
+    assert sorted(codes[0] for trim, codes in calls if trim == 40) == [20, 40]
+
+
+def test_master_failure_fails_only_a_used_decision():
+    import concurrent.futures
+    inner = behavioural_run(3.0)
+
+    def run(trim, codes):
+        if trim == 61:
+            raise BenchError("swallowed pulse")
+        return inner(trim, codes)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        master = delay.Master(run, pool)
+        master.decide(63, 160)
+        master.finish()          # trim 61 ran ahead and failed; no decision used it
+        master = delay.Master(run, pool)
+        master.decide(62, 160)
+        with pytest.raises(BenchError):
+            master.decide(61, 160)
+        master.finish()

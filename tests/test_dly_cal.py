@@ -1,0 +1,44 @@
+"""Module test of rtl/dly_cal.sv: Icarus with a behavioural master (tests/cases/delay_cal_tb.sv)."""
+
+import shutil
+import subprocess
+
+import pytest
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "rtl" / "dly_cal.sv", ROOT / "tests" / "cases" / "delay_cal_tb.sv"]
+SCENARIOS = ["slow", "fast", "from_zero", "mid_trim", "one_step_long", "retrim", "pinned", "past_2ui"]
+
+
+@pytest.fixture(scope="module")
+def simulation(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed for the dly_cal test")
+    image = tmp_path_factory.mktemp("dly_cal") / "delay_cal_tb.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in SOURCES],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return image
+
+
+def run(image, number):
+    result = subprocess.run(["vvp", "-n", str(image), f"+scenario={number}"],
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("number,name", list(enumerate(SCENARIOS)))
+def test_scenario(simulation, number, name):
+    code, output = run(simulation, number)
+    assert code == 0, output
+    assert f"PASS scenario {number}" in output, output
+    assert "FAIL" not in output, output
+
+
+def test_unknown_scenario_fails(simulation):
+    # the bench must not pass a scenario it does not know
+    _, output = run(simulation, len(SCENARIOS))
+    assert "PASS" not in output
+    assert "FAIL" in output

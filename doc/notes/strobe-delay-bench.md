@@ -1,23 +1,33 @@
 # Delay bench: bursts, crossings and run time
 
-The delay bench (bench/delay.py with bench/delay_tb.sp) simulates the strobe path (dqs_rx at its byte load, dly_bias and dly_line) and fills delay_table.csv with one row per code. The first version ran one transient per code at a 2 ps step and took 35 to 60 s of one core per code, so no run covered every code.
+The delay bench (bench/delay.py with bench/delay_tb.sp) first finds the starving-current trim, then simulates the strobe path (dqs_rx at its byte load, dly_bias at that trim, dly_line and rx_dq's two clock splitters) and fills delay_table.csv with one row per code, 0 to 160. The first version ran one transient per code at a 2 ps step and took 35 to 60 s of one core per code, so no run covered every code.
+
+## Calibration
+
+rtl/dly_cal.sv makes every decision of the trim search and the code search. bench/delay_cal_tb.sv runs it under Icarus; at each new setting of trim and master code it asks delay.py, on its standard input, for the master's decision, and delay.py answers from an ngspice run of bench/delay_master_tb.sp (dly_bias at that trim, spice/dly_master.sp on the bench's ck800 phases through 100 ohm). A trim setting is run alone at code 160; code settings run twenty to a transient, each code with its selects moved 900 ps before the ck800 edge whose slicer decisions it takes, two periods a code, so that edge leaves the line before the next code's selects move. The n-th rise of the master's slicer clock belongs to the n-th ck800 rise, since the line keeps edges in order; a rise missing or out of step fails the run. The trims and codes the search is likely to ask next run on the spare processes, and every answer is kept, so the calibration runs three times at the cost of one: after reset, after a first calibration against a stand-in master that never reaches 2 UI (trim pinned at 0, fail), and after one against a stand-in that locks at trim 32. All three must lock alike, or the bench fails.
 
 ## Method
 
-One transient now holds twenty codes. Each code gets a burst: its selects are stepped through 1 kohm, 300 ps later the DRAM source drives one UI of low preamble, then four strobe edges (rise, fall, rise, fall) one UI apart, and the strobe returns to idle with both pins at VDDQ. The burst then waits 1200 ps + 30 ps per code, enough for the slowest corner, before the next code's selects move. The ramp of a select is placed between bursts, so no unit switches under a moving edge.
+One transient now holds twenty codes. Each transient starts with a burst at its first code that is not measured (the first burst after the operating point came out up to 7 ps faster at ff). Each code gets a burst: its selects are stepped through 1 kohm, 300 ps later the DRAM source drives one UI of low preamble, then four strobe edges (rise, fall, rise, fall) one UI apart, and the strobe returns to idle with both pins at VDDQ. The burst then waits 1200 ps + 30 ps per code, enough for the slowest corner, before the next code's selects move. The ramp of a select is placed between bursts, so no unit switches under a moving edge.
 
-Delays come from the waveforms (ngspice `wrdata` of dqs_t, dqs_c, clk and out), not from `.meas`. A crossing counts only once the signal has gone on past a band (0.1 V for the strobe difference, 0.2 VDD for clk and out), because the idle strobe rests at zero difference and its numerical noise would otherwise be counted as edges. Each burst must show exactly rise, fall, rise, fall on the input, on clk and on out. A burst with a swallowed pulse or an edge outside its window is reported as a failed code, stays out of the figures, and makes the bench exit non-zero after it has printed the figures of the codes that passed. With `--partial`, which only the lane's code search uses, such codes stay out of the table and the bench exits zero; the lane then keeps the codes from 0 up to the first that failed.
+Delays come from the waveforms (ngspice `wrdata` of dqs_t, dqs_c, clk, out and the slicer clock sclk), not from `.meas`. A crossing counts only once the signal has gone on past a band (0.1 V for the strobe difference, 0.2 VDD for clk and out), because the idle strobe rests at zero difference and its numerical noise would otherwise be counted as edges. Each burst must show exactly rise, fall, rise, fall on the input, on clk and on out. A burst with a swallowed pulse or an edge outside its window is reported as a failed code, stays out of the figures, and makes the bench exit non-zero after it has printed the figures of the codes that passed. With `--partial`, which only the lane's code search uses, such codes stay out of the table and the bench exits zero; the lane then keeps the codes from 0 up to the first that failed.
 
 | Figure | Definition |
 |---|---|
+| trim, code_1ui, code_1p5ui, codes_per_ui | dly_cal's lock, the same from all three starts |
+| master_delay_ps | master at code 160 and the found trim, ck800 to its slicer clock |
 | step_ps | largest change of the rising or of the falling delay between adjacent codes (second edges of the bursts) |
 | range_ui | mean delay at the highest code minus that at the lowest, in UI |
 | insertion_ps | mean of the rising and falling delay at the lowest code |
 | first_edge_error_ps | largest difference between the first edge after idle and the second edge of the same sense |
 | duty_error_ps | largest difference between the falling and the rising delay |
-| supply_sensitivity | largest change of delay in % per % of VDD, VDD 5% down, at codes 0, 16, ..., 144, 159 whose delay is at most the insertion plus one UI |
+| supply_sensitivity, supply_step_ps | largest change of the delay to the slicer clock, in % per % of VDD and in ps, every block's VDD 5% down, at codes 0, 16, ..., 144, 160 whose delay is at most the insertion plus 1.3 UI |
+| split_rx0_ps, split_line0_ps, split_line80_ps, split_split0_ps (and at 80) | signed move of the delay to the slicer clock when only dqs_rx's, only the line's (with dly_bias) or only the clock splitters' VDD steps 5% down, at codes 0 and 80 |
+| cpu_s | CPU of the bench's simulations |
 | rx_delay_ps, rx_duty_error_ps | dqs_rx alone, from the second edges |
 
 ## Run time
 
 With `tran 2p` ngspice holds its internal step at 2 ps: three codes took 7430 time points and 119 s. The bench now runs `tran 10p STOP 0 20p` with the trapezoidal method, and a `.spiceinit` with `set ngbehavior=hs` in the run folder cuts the model set-up. Against a run at the 2 ps step (a trial line at tt, codes 0, 1 and 80, schematic) a 10 ps limit moved every delay by at most 2 ps and the steps by 0.2 ps at most. On the first-cut circuit at tt a 10 ps and a 25 ps limit agreed within 2.8 ps at codes 0 and 1, and the step between them within 0.7 ps, against a 13 ps step. At codes 80 and 81, where the first cut's stages do not finish their swing, single edges moved by up to 17 ps and the first falling edge by up to 21 ps between limits, so figures there are only as good as that. The bench uses 20 ps. A whole run at tt (160 codes and eleven codes at the low supply) took 939 s of CPU, 480 s on two processes (`--jobs 2`), about 5.5 s of one core per code. That is six to ten times faster than before but still about fifteen minutes of one core, not the two minutes planned for the delay bench. The remaining cost is device evaluation: about 1,100 BSIM4 instances at every Newton iteration, 5.7 ms an iteration at tt.
+
+With the calibration in front, a whole corner took 949 s of CPU at ss (370 s on three processes), 1262 s at tt (572 s) and 1139 s at ff (553 s) in the sign-off runs (`signoff sim signoff/dapod.toml delay`, schematic), over the fifteen minutes aimed at for tt and ff. The trim search costs one master run of about 5 s a trim, and it steps from trim 63 down to the lock (51 at ss, 24 at tt, 5 at ff), so the fast corners pay most; the code search adds five or six runs of twenty codes at about 40 s, and the table of 161 codes with the supply steps the rest.
