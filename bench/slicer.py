@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Slicer resolution bench: 20 mV overdrive of each sign at one common mode, as the slicer is loaded in rx_dq."""
+"""Slicer benches as the slicer is loaded in rx_dq: resolution time, offset and input capacitance."""
 import argparse
 import os
 import re
@@ -9,8 +9,12 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "slicer_tb.sp"
+OFFSET_DECK = ROOT / "bench" / "slicer_offset_tb.sp"
+CAPACITANCE_DECK = ROOT / "bench" / "slicer_cin_tb.sp"
 CELLS = ("slicer", "clk_split", "des_demux2")
 OVERDRIVE = 0.02
 PERIOD_PS = 1250.0
@@ -18,6 +22,13 @@ MEASURES = ("clk_pos", "q_pos", "qb_pos", "clk_neg", "q_neg", "qb_neg",
             "q_before_pos", "q_before_neg", "q_end", "supply",
             "clk_fall", "clkb_rise", "clkb_fall", "vref_max", "vref_min")
 TIMEOUT_S = 300
+
+# Offset ramp: 2 mV a clock from -36 to +36 mV and back
+OFFSET_SPAN = 0.036
+OFFSET_CYCLES = 36
+RAMP_START = 2.5e-9
+# q is read three quarters of a period after its clock edge, well after it resolves
+SAMPLE_FRACTION = 0.75
 
 sys.path.insert(0, str(ROOT / "tools"))
 
@@ -68,12 +79,79 @@ def worst(*times):
     return max(times)
 
 
+def trip_point(differential, decisions, rising):
+    """Input where the decisions change, midway between the two edges that bracket it."""
+    expected = [0, 1] if rising else [1, 0]
+    if not decisions or decisions[0] != expected[0] or decisions[-1] != expected[1]:
+        raise BenchError(f"the slicer did not trip within the ramp ({'up' if rising else 'down'})")
+    changes = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
+    if len(changes) != 1:
+        raise BenchError(f"decisions change {len(changes)} times on the ramp {'up' if rising else 'down'}")
+    index = changes[0]
+    return (differential[index - 1] + differential[index]) / 2
+
+
+def offset_figures(waves, ramp_end):
+    """Offset and hysteresis of the rise slicer from a ramp run.
+
+    The offset is inp - inn where q changes, the mean of the ramp up and the ramp down, positive when
+    inp must sit above inn for a high decision. Hysteresis is the trip going up less the trip going down.
+    """
+    import measure
+    try:
+        time = waves["time"]
+        supply = float(np.median(waves["v(vdd)"]))
+        half = supply / 2
+        edges = measure.crossings(time, waves["v(clk)"], half, "rise")
+        if len(edges) < 4:
+            raise BenchError(f"only {len(edges)} clock edges in the run")
+        period = float(np.median(np.diff(edges)))
+        edges = edges[edges + SAMPLE_FRACTION * period <= time[-1]]
+        q = np.interp(edges + SAMPLE_FRACTION * period, time, waves["v(q)"])
+        differential = np.interp(edges, time, waves["v(dq)"] - waves["v(vref)"])
+    except measure.MeasureError as error:
+        raise BenchError(f"offset waveforms: {error}") from error
+    undecided = np.abs(q - half) < supply / 4
+    if np.any(undecided):
+        raise BenchError(f"q undecided after the clock edge at {edges[np.argmax(undecided)] * 1e9:.3f} ns")
+    decisions = [int(value > half) for value in q]
+    up = edges < ramp_end
+    rising = trip_point(list(differential[up]), [d for d, keep in zip(decisions, up) if keep], True)
+    falling = trip_point(list(differential[~up]), [d for d, keep in zip(decisions, up) if not keep], False)
+    return {"offset_mv": (rising + falling) / 2 * 1e3, "hysteresis_mv": (rising - falling) * 1e3}
+
+
+def capacitance_figures(values):
+    """Input capacitance in fF while clk is low and after a decision (either sign) with clk high."""
+    result = {}
+    for name in ("cin_low", "cin_high"):
+        if name not in values:
+            raise BenchError(f"{name} missing from the log")
+        farads = values[name]
+        if not 0 < farads < 1e-12:
+            raise BenchError(f"{name} = {farads:.3g} F is not a plausible input capacitance")
+        result[name + "_ff"] = farads * 1e15
+    if not values.get("decision_swing", 0) > values["supply"] / 2:
+        raise BenchError("the slicer did not hold a decision with clk high")
+    return result
+
+
 def header_text(corner):
     import corner_header
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
     return corner_header.header(corner, pdk_root)
+
+
+def mismatch_header(text, seed):
+    """Header with the kit's mismatch switched on and the given seed, as sign-off writes its samples."""
+    for line in (".param MC_MM_SWITCH=0", ".option seed=1"):
+        if line not in text.splitlines():
+            raise BenchError(f"the header has no line '{line}' to set a mismatch sample")
+    lines = [".param MC_MM_SWITCH=1" if line == ".param MC_MM_SWITCH=0" else
+             f".option seed={seed}" if line == ".option seed=1" else line for line in text.splitlines()]
+    return "\n".join(lines) + "\n"
 
 
 def corner_vddq(corner):
@@ -95,24 +173,73 @@ def netlist_text(path):
     return text
 
 
-def run(folder, header, netlist, vddq, incm):
+def simulate(folder, deck, header, netlist, params):
+    """Run one deck in folder with the header, netlist and parameters beside it; returns the log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(netlist)
-    (folder / "params.spice").write_text(f".param vddq={vddq} incm={incm} od={OVERDRIVE}\n")
-    shutil.copy(DECK, folder / "slicer_tb.sp")
+    (folder / "params.spice").write_text(params)
+    shutil.copy(deck, folder / deck.name)
     try:
-        done = subprocess.run(["ngspice", "-b", "slicer_tb.sp"], cwd=folder, capture_output=True,
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                               text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired as error:
         raise BenchError(f"ngspice timed out after {TIMEOUT_S} s") from error
     log = done.stdout + done.stderr
-    (folder / "slicer.log").write_text(log)
+    (folder / (deck.stem.replace("_tb", "") + ".log")).write_text(log)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}")
     if re.search(r"\berror\b", log, re.IGNORECASE):
         raise BenchError("ngspice reported an error")
+    return log
+
+
+def run(folder, header, netlist, vddq, incm):
+    log = simulate(folder, DECK, header, netlist, f".param vddq={vddq} incm={incm} od={OVERDRIVE}\n")
     return parse_measures(log)
+
+
+def offset_from_file(path):
+    """Offset figures from the ramp run's wrdata file."""
+    import measure
+    try:
+        waves = measure.read_wrdata(path, ["v(clk)", "v(q)", "v(dq)", "v(vref)", "v(vdd)"])
+    except measure.MeasureError as error:
+        raise BenchError(f"offset waveforms: {error}") from error
+    return offset_figures(waves, RAMP_START + OFFSET_CYCLES * PERIOD_PS * 1e-12)
+
+
+def run_offset(folder, header, netlist, vddq, incm):
+    params = f".param vddq={vddq} incm={incm} span={OFFSET_SPAN} cycles={OFFSET_CYCLES}\n"
+    # ngspice can exit 0 after a failed control block, so no old waveform may stay behind
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "offset.txt").unlink(missing_ok=True)
+    simulate(folder, OFFSET_DECK, header, netlist, params)
+    return offset_from_file(folder / "offset.txt")
+
+
+def latch_nodeset(netlist):
+    """Nodeset that steers the slicer's latch (outp, outn) to a decision, if the slicer has those nets."""
+    match = re.search(r"^\.subckt\s+slicer\s.*?^\.ends", netlist, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not match:
+        raise BenchError("the netlist has no subcircuit slicer")
+    nets = set(re.findall(r"\S+", match.group(0).lower()))
+    if {"outp", "outn"} <= nets:
+        return ".nodeset v(xdut.outp)={vdd} v(xdut.outn)=0\n"
+    return ""
+
+
+def run_capacitance(folder, header, netlist, vddq, incm):
+    # With clk high the latch is symmetric in DC, and without a nodeset on its own nodes the operating
+    # point can land on the balanced, undecided state.
+    params = f".param vddq={vddq} incm={incm} od={OVERDRIVE}\n" + latch_nodeset(netlist)
+    log = simulate(folder, CAPACITANCE_DECK, header, netlist, params)
+    values = {}
+    for match in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s*$", log, re.MULTILINE):
+        values[match.group(1).lower()] = float(match.group(2))
+    if "supply" not in values:
+        raise BenchError("supply missing from the log")
+    return capacitance_figures(values)
 
 
 def main():
@@ -120,22 +247,36 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner for a standalone run (default tt)")
     parser.add_argument("--incm", type=float, default=None, help="common mode as a fraction of VDDQ")
     parser.add_argument("--dir", default=None, help="run folder for a standalone run")
+    parser.add_argument("--seed", type=int, default=None, help="mismatch sample of a standalone run")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--offset", action="store_true", help="offset and hysteresis by an input ramp")
+    mode.add_argument("--capacitance", action="store_true", help="input capacitance at 100 MHz")
     args = parser.parse_args()
     try:
         header_file = os.environ.get("SIGNOFF_HEADER")
         header = Path(header_file).read_text() if header_file else header_text(args.corner)
+        if args.seed is not None:
+            header = mismatch_header(header, args.seed)
         netlist = netlist_text(os.environ.get("SIGNOFF_NETLIST"))
         vddq = float(os.environ["SIGNOFF_VDDQ"]) if "SIGNOFF_VDDQ" in os.environ else corner_vddq(args.corner)
         incm = args.incm if args.incm is not None else float(os.environ.get("SIGNOFF_INCM", "0.6"))
         if not 0.3 < incm < 1.0:
             raise BenchError(f"common mode {incm} of VDDQ is out of range")
-        folder = os.environ.get("SIGNOFF_DIR") or args.dir or tempfile.mkdtemp(prefix="slicer_")
-        values = run(Path(folder), header, netlist, vddq, incm)
-        result = figures(values, incm, vddq)
+        folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or tempfile.mkdtemp(prefix="slicer_"))
+        if args.offset:
+            result = run_offset(folder, header, netlist, vddq, incm)
+            names = ("offset_mv", "hysteresis_mv")
+        elif args.capacitance:
+            result = run_capacitance(folder, header, netlist, vddq, incm)
+            names = ("cin_low_ff", "cin_high_ff")
+        else:
+            values = run(folder, header, netlist, vddq, incm)
+            result = figures(values, incm, vddq)
+            names = ("resolve_pos_ps", "resolve_neg_ps", "resolve_ps", "kickback_mv", "clk_skew_ps")
     except (BenchError, OSError, ValueError, KeyError) as error:
         print(f"slicer bench failed: {error}", file=sys.stderr)
         return 1
-    for name in ("resolve_pos_ps", "resolve_neg_ps", "resolve_ps", "kickback_mv", "clk_skew_ps"):
+    for name in names:
         print(f"{name} = {result[name]:.1f}")
     return 0
 

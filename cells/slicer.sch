@@ -75,29 +75,29 @@ C {devices/lab_pin.sym} 780 -150 0 0 {name=l25 lab=clk}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l26 lab=clkd}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -650 0 0 {name=M8 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -650 0 0 {name=M8 W=10 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=6: latch tail, on while clk is high} 1240 -710 0 0 0.2 0.2 {}
+T {W=10: latch tail, on while clk is high; wide for regeneration at 0 C and 60% of VDDQ} 1240 -710 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1180 -650 0 0 {name=l29 lab=clkd}
 C {devices/lab_pin.sym} 1220 -680 0 1 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 1220 -620 0 1 {name=l31 lab=top}
 C {devices/lab_pin.sym} 1220 -650 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M9 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M9 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=3: latch pfet} 1240 -460 0 0 0.2 0.2 {}
+T {W=5: latch pfet, fast regeneration and less latch offset} 1240 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l33 lab=outn}
 C {devices/lab_pin.sym} 1220 -430 0 1 {name=l34 lab=top}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l35 lab=outp}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M10 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M10 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=3: latch pfet} 1640 -460 0 0 0.2 0.2 {}
+T {W=5: as M9} 1640 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l37 lab=outp}
 C {devices/lab_pin.sym} 1620 -430 0 1 {name=l38 lab=top}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l39 lab=outn}
@@ -178,16 +178,16 @@ C {sky130_fd_pr/pfet_01v8.sym} 3600 -400 0 0 {name=M19 W=3 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=3: sets q, 2x M20 for equal edges} 3640 -460 0 0 0.2 0.2 {}
+T {W=3: sets q} 3640 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3580 -400 0 0 {name=l73 lab=outpb}
 C {devices/lab_pin.sym} 3620 -430 0 1 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 3620 -370 0 1 {name=l75 lab=q}
 C {devices/lab_pin.sym} 3620 -400 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -150 0 0 {name=M20 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -150 0 0 {name=M20 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1.5: resets q, small load on outn} 3640 -210 0 0 0.2 0.2 {}
+T {W=2: resets q, as fast as M19 sets it} 3640 -210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3580 -150 0 0 {name=l77 lab=outn}
 C {devices/lab_pin.sym} 3620 -180 0 1 {name=l78 lab=q}
 C {devices/lab_pin.sym} 3620 -120 0 1 {name=l79 lab=VSS}
@@ -201,11 +201,11 @@ C {devices/lab_pin.sym} 3980 -400 0 0 {name=l81 lab=outnb}
 C {devices/lab_pin.sym} 4020 -430 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 4020 -370 0 1 {name=l83 lab=qb}
 C {devices/lab_pin.sym} 4020 -400 0 1 {name=l84 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -150 0 0 {name=M22 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -150 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1.5: as M20} 4040 -210 0 0 0.2 0.2 {}
+T {W=2: as M20} 4040 -210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3980 -150 0 0 {name=l85 lab=outp}
 C {devices/lab_pin.sym} 4020 -180 0 1 {name=l86 lab=qb}
 C {devices/lab_pin.sym} 4020 -120 0 1 {name=l87 lab=VSS}

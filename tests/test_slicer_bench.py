@@ -6,6 +6,7 @@ import subprocess
 import sys
 import time
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -148,3 +149,169 @@ def test_command_line_broken_slicer(tmp_path):
     assert result.returncode != 0
     assert "slicer bench failed" in result.stderr
     assert elapsed < 10
+
+
+# Offset by the input ramp
+
+def ramp_waves(offset, hysteresis, supply=1.8, common=0.72, skip=()):
+    """Waves of the offset deck for an ideal comparator with the given offset and hysteresis (volts)."""
+    step = 10e-12
+    period = slicer.PERIOD_PS * 1e-12
+    ramp_end = slicer.RAMP_START + slicer.OFFSET_CYCLES * period
+    stop = ramp_end + slicer.OFFSET_CYCLES * period + 0.5e-9
+    time = np.arange(0, stop, step)
+    span = slicer.OFFSET_SPAN
+    differential = np.interp(time, [0, slicer.RAMP_START, ramp_end, 2 * ramp_end - slicer.RAMP_START],
+                             [-span, -span, span, -span])
+    first_edge = 1.05e-9
+    phase = np.mod(time - first_edge, period)
+    clk = np.where((time >= first_edge) & (phase < period / 2), supply, 0.0)
+    q = np.zeros_like(time)
+    state = 0
+    edge = first_edge
+    index = 0
+    while edge < stop:
+        level = np.interp(edge, time, differential)
+        trip = offset + hysteresis / 2 if state == 0 else offset - hysteresis / 2
+        if index not in skip:
+            state = int(level > trip)
+        q[time >= edge + 200e-12] = supply * state
+        edge += period
+        index += 1
+    return {"time": time, "v(clk)": clk, "v(q)": q, "v(dq)": common + differential,
+            "v(vref)": np.full_like(time, common), "v(vdd)": np.full_like(time, supply)}
+
+
+def ramp_end():
+    return slicer.RAMP_START + slicer.OFFSET_CYCLES * slicer.PERIOD_PS * 1e-12
+
+
+@pytest.mark.parametrize("offset", [7e-3, -7e-3, 0.5e-3, 21e-3])
+def test_offset_known_answer(offset):
+    result = slicer.offset_figures(ramp_waves(offset, 0), ramp_end())
+    # 2 mV a clock: each trip is found to within 1 mV
+    assert result["offset_mv"] == pytest.approx(offset * 1e3, abs=1.0)
+    assert result["hysteresis_mv"] == pytest.approx(0, abs=2.0)
+
+
+@pytest.mark.parametrize("hysteresis", [6e-3, 10e-3])
+def test_offset_hysteresis_sign(hysteresis):
+    result = slicer.offset_figures(ramp_waves(3e-3, hysteresis), ramp_end())
+    assert result["offset_mv"] == pytest.approx(3.0, abs=1.0)
+    assert result["hysteresis_mv"] == pytest.approx(hysteresis * 1e3, abs=2.0)
+
+
+def test_offset_outside_ramp():
+    with pytest.raises(BenchError, match="did not trip"):
+        slicer.offset_figures(ramp_waves(40e-3, 0), ramp_end())
+
+
+def test_offset_decisions_not_monotonic():
+    # the decision at one clock near the top of the ramp is not taken, so q drops back for a clock
+    waves = ramp_waves(0, 0)
+    edges = np.flatnonzero(np.diff(waves["v(clk)"]) > 0)
+    time = waves["time"]
+    flip = (time > time[edges[30]] + 150e-12) & (time < time[edges[31]] + 150e-12)
+    waves["v(q)"][flip] = 0.0
+    with pytest.raises(BenchError, match="change 3 times"):
+        slicer.offset_figures(waves, ramp_end())
+
+
+def test_offset_undecided_q():
+    waves = ramp_waves(0, 0)
+    waves["v(q)"][(waves["time"] > 20e-9) & (waves["time"] < 21.5e-9)] = 0.9
+    with pytest.raises(BenchError, match="undecided"):
+        slicer.offset_figures(waves, ramp_end())
+
+
+def write_wrdata(path, waves):
+    names = ["v(clk)", "v(q)", "v(dq)", "v(vref)", "v(vdd)"]
+    rows = ["time " + " ".join(names)]
+    for index in range(len(waves["time"])):
+        rows.append(" ".join(f"{waves[name][index]:.15e}" for name in ["time"] + names))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_offset_from_file(tmp_path):
+    write_wrdata(tmp_path / "offset.txt", ramp_waves(-5e-3, 0))
+    result = slicer.offset_from_file(tmp_path / "offset.txt")
+    assert result["offset_mv"] == pytest.approx(-5.0, abs=1.0)
+
+
+def test_offset_file_missing_vector(tmp_path):
+    waves = ramp_waves(0, 0)
+    write_wrdata(tmp_path / "offset.txt", waves)
+    text = (tmp_path / "offset.txt").read_text().replace("v(vref)", "v(vrefx)", 1)
+    (tmp_path / "offset.txt").write_text(text)
+    with pytest.raises(BenchError, match="v\\(vref\\)"):
+        slicer.offset_from_file(tmp_path / "offset.txt")
+
+
+def test_offset_file_garbled():
+    with pytest.raises(BenchError):
+        slicer.offset_from_file(CASES / "slicer_offset_garbled.txt")
+
+
+def test_offset_file_absent(tmp_path):
+    with pytest.raises(BenchError):
+        slicer.offset_from_file(tmp_path / "offset.txt")
+
+
+# Mismatch header
+
+def test_mismatch_header():
+    text = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1\n.param vdd=1.8\n"
+    header = slicer.mismatch_header(text, 7)
+    assert ".param MC_MM_SWITCH=1" in header.splitlines()
+    assert ".option seed=7" in header.splitlines()
+    assert ".param MC_PR_SWITCH=0" in header.splitlines()
+
+
+def test_mismatch_header_without_switch():
+    with pytest.raises(BenchError, match="MC_MM_SWITCH"):
+        slicer.mismatch_header(".option seed=1\n.param vdd=1.8\n", 7)
+
+
+# Input capacitance
+
+def test_capacitance_known_answer(tmp_path):
+    # a 10 fF input, and 5 fF more switched in while clk is high
+    environment = dict(os.environ, SIGNOFF_HEADER=str(CASES / "slicer_header_stub.spice"),
+                       SIGNOFF_NETLIST=str(CASES / "slicer_netlist_capacitor.spice"), SIGNOFF_VDDQ="1.2",
+                       SIGNOFF_DIR=str(tmp_path / "run"))
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / "slicer.py"), "--capacitance"],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["cin_low_ff"]) == pytest.approx(10.0, abs=0.1)
+    assert float(figures["cin_high_ff"]) == pytest.approx(15.0, abs=0.1)
+
+
+@pytest.mark.parametrize("missing", ["cin_low", "cin_high", "decision_swing"])
+def test_capacitance_missing_value(missing):
+    values = {"supply": 1.8, "cin_low": 7e-15, "cin_high": 13e-15, "decision_swing": 1.8}
+    del values[missing]
+    with pytest.raises(BenchError):
+        slicer.capacitance_figures(values)
+
+
+def test_capacitance_undecided():
+    values = {"supply": 1.8, "cin_low": 7e-15, "cin_high": 13e-15, "decision_swing": 0.2}
+    with pytest.raises(BenchError, match="decision"):
+        slicer.capacitance_figures(values)
+
+
+@pytest.mark.parametrize("farads", [0.0, -3e-15, 2e-12])
+def test_capacitance_implausible(farads):
+    values = {"supply": 1.8, "cin_low": 7e-15, "cin_high": farads, "decision_swing": 1.8}
+    with pytest.raises(BenchError):
+        slicer.capacitance_figures(values)
+
+
+@pytest.mark.parametrize("body, steered", [
+    ("xcore inp inn clk q qb VDD VSS core\nc1 outp VSS 1f\nc2 outn VSS 1f", True),
+    ("cin inp VSS 10f", False),
+])
+def test_latch_nodeset(body, steered):
+    netlist = f".subckt slicer inp inn clk q qb VDD VSS\n{body}\n.ends\n"
+    assert bool(slicer.latch_nodeset(netlist)) == steered
