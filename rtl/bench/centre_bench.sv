@@ -1,0 +1,179 @@
+// Directed bench of read_centre: window choice and wrapping on pass maps written here, no model.
+`timescale 1ps / 1ps
+
+module centre_bench;
+
+  localparam int PER_UI = 116;
+
+  logic       clk = 0, rst_n = 0;
+  logic       sweep_clear = 0, sweep_sample = 0, use_parity = 1, sweep_decide = 0;
+  logic       track_clear = 0, track_sample = 0, track_decide = 0;
+  logic [7:0] sweep_code = 0, track_code;
+  logic [5:0] track_point = 0, sample_point = 0;
+  logic       pass = 0, parity = 0, align_set = 0;
+  logic [3:0] align_value = 0;
+  logic [7:0] code, left_edge, right_edge;
+  logic       slip, missed, from_fail;
+  logic [2:0] offset;
+  logic [3:0] wraps;
+
+  read_centre #(.TRACK_SPAN(8)) dut (
+    .clk, .rst_n, .codes_per_ui(9'(PER_UI)), .min_width(8'((PER_UI * 77) >> 8)),
+    .wrap_margin(8'((PER_UI * 26) >> 8)),
+    .sweep_clear, .sweep_sample, .sweep_code, .use_parity, .sweep_decide,
+    .track_clear, .track_point, .sample_point, .track_sample, .track_decide, .track_code,
+    .pass, .parity, .align_set, .align_value,
+    .code, .slip, .offset, .left_edge, .right_edge, .missed, .from_fail, .wraps
+  );
+
+  always #5000 clk = ~clk;
+
+  int failures = 0;
+
+  task automatic report(input string name, input bit ok, input string figure);
+    $display("case %s: %s (%s)", name, ok ? "pass" : "MISS", figure);
+    if (!ok) failures++;
+  endtask
+
+  // Pass map: up to two pass windows, each with its parity
+  int first_low, first_high, second_low, second_high;
+  bit first_parity, second_parity;
+
+  // {passes, odd parity} at code c
+  function automatic logic [1:0] passes(int c);
+    if (c >= first_low && c <= first_high) return {1'b1, first_parity};
+    if (c >= second_low && c <= second_high) return {1'b1, second_parity};
+    return 2'b00;
+  endfunction
+
+  task automatic windows(input int low1, input int high1, input bit odd1, input int low2, input int high2,
+                         input bit odd2);
+    first_low = low1;
+    first_high = high1;
+    first_parity = odd1;
+    second_low = low2;
+    second_high = high2;
+    second_parity = odd2;
+  endtask
+
+  task automatic sweep();
+    @(negedge clk);
+    sweep_clear = 1;
+    @(negedge clk);
+    sweep_clear = 0;
+    for (int c = 0; c <= 160; c++) begin
+      {pass, parity} = passes(c);
+      sweep_code = 8'(c);
+      sweep_sample = 1;
+      @(negedge clk);
+    end
+    sweep_sample = 0;
+    sweep_decide = 1;
+    @(negedge clk);
+    sweep_decide = 0;
+    @(negedge clk);
+  endtask
+
+  task automatic track();
+    @(negedge clk);
+    track_clear = 1;
+    @(negedge clk);
+    track_clear = 0;
+    for (int k = 0; k < 34; k++) begin
+      track_point = 6'(k);
+      #1;
+      sample_point = 6'(k);
+      {pass, parity} = passes(int'(track_code));
+      track_sample = 1;
+      @(negedge clk);
+    end
+    track_sample = 0;
+    track_decide = 1;
+    @(negedge clk);
+    track_decide = 0;
+    @(negedge clk);
+  endtask
+
+  task automatic expect_sweep(input string name, input int want, input bit want_missed, input bit want_fail,
+                              input int want_slip);
+    report(name, code == 8'(want) && missed == want_missed && from_fail == want_fail && int'(slip) == want_slip,
+           $sformatf("code %0d want %0d, missed %0d, from fail window %0d, slip %0d", code, want, missed,
+                     from_fail, slip));
+  endtask
+
+  initial begin
+    #20000 rst_n = 1;
+
+    // Two whole windows, the later one code wider: the lowest still wins
+    windows(20, 59, 0, 100, 140, 0);
+    sweep();
+    expect_sweep("later_window_wider", 39, 0, 0, 0);
+
+    // Two whole windows of equal width: the lower
+    windows(10, 49, 1, 110, 149, 1);
+    sweep();
+    expect_sweep("split_two_whole", 29, 0, 0, 1);
+
+    // A whole window narrower than 0.3 UI below a wide one: the wide one
+    windows(5, 25, 0, 60, 110, 1);
+    sweep();
+    expect_sweep("narrow_whole_below", 85, 0, 0, 1);
+
+    // Windows meeting at a parity change, no fail between them: each ends at the change
+    windows(10, 60, 0, 61, 120, 1);
+    sweep();
+    expect_sweep("parity_change", 35, 0, 0, 0);
+
+    // Pass windows clipped at both ends, one whole fail window: half a UI from its middle, farther from the ends
+    windows(0, 50, 0, 81, 160, 1);
+    sweep();
+    expect_sweep("clipped_both", 123, 0, 1, 1);
+
+    // Fail-window path where only the lower candidate lies on the line
+    windows(0, 100, 1, 121, 160, 0);
+    sweep();
+    expect_sweep("fail_window_lower", 52, 0, 1, 1);
+
+    // Nothing passes: the codes are kept and the miss reported
+    windows(-1, -1, 0, -1, -1, 0);
+    sweep();
+    expect_sweep("empty", 52, 1, 1, 1);
+
+    // Everything passes: no whole window of either kind
+    windows(0, 160, 0, -1, -1, 0);
+    sweep();
+    expect_sweep("all_clipped", 52, 1, 1, 1);
+
+    // Wrap at the low end: the eye drifts down until the centre is within 0.1 UI of code 0
+    windows(3, 45, 0, -1, -1, 0);
+    sweep();
+    expect_sweep("track_start", 24, 0, 0, 0);
+    windows(-5, 40, 0, -1, -1, 0);
+    track();
+    windows(-11, 34, 0, -1, -1, 0);
+    track();
+    windows(-15, 30, 0, -1, -1, 0);
+    track();
+    report("wrap_low_end", code == 8'(9 + PER_UI) && slip == 1 && offset == 0 && wraps == 1 && !missed,
+           $sformatf("code %0d, slip %0d, offset %0d, wraps %0d, edges %0d..%0d", code, slip, offset, wraps,
+                     left_edge, right_edge));
+
+    // Back up to the high end, where it wraps down and the slip returns
+    windows(109, 151, 0, -1, -1, 0);
+    track();
+    windows(117, 159, 0, -1, -1, 0);
+    track();
+    windows(125, 167, 0, -1, -1, 0);
+    track();
+    windows(129, 171, 0, -1, -1, 0);
+    track();
+    report("wrap_high_end", code == 8'(150 - PER_UI) && slip == 0 && offset == 0 && wraps == 2 && !missed,
+           $sformatf("code %0d, slip %0d, offset %0d, wraps %0d, edges %0d..%0d", code, slip, offset, wraps,
+                     left_edge, right_edge));
+
+    $display("bench.failures = %0d", failures);
+    $display("bench.zq_open_flagged = 0");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,68 @@
+// Shared constants, phase numbers and PRBS7 helpers of the Dapod byte logic.
+`timescale 1ps / 1ps
+
+package dapod_pkg;
+
+  localparam int TOP_CODE  = 160;   // delay line codes 0..160
+  localparam int VREF_TOP  = 73;    // reference codes 0..73
+
+  // Sequencer phases, as reported in the status register
+  typedef enum logic [3:0] {
+    PHASE_IDLE        = 4'd0,
+    PHASE_DELAY_CAL   = 4'd1,
+    PHASE_LONG_ZQ     = 4'd2,
+    PHASE_GATE        = 4'd3,
+    PHASE_REFERENCE   = 4'd4,
+    PHASE_CENTRE_55   = 4'd5,
+    PHASE_CENTRE_PRBS = 4'd6,
+    PHASE_ALIGN       = 4'd7,
+    PHASE_SHORT_ZQ    = 4'd8,
+    PHASE_RETRIM      = 4'd9,
+    PHASE_RECENTRE    = 4'd10,
+    PHASE_SCAN        = 4'd11
+  } phase_t;
+
+  localparam int PHASES = 12;
+
+  // Time-outs: twice each phase's budget in clk cycles
+  function automatic logic [19:0] phase_limit(input phase_t which);
+    case (which)
+      PHASE_DELAY_CAL:   return 20'd7650;    // (64 trims + 161 codes) x 17
+      PHASE_LONG_ZQ:     return 20'd896;     // 2 x 7 steps x 32
+      PHASE_GATE:        return 20'd5120;    // 64 slots x 40
+      PHASE_REFERENCE:   return 20'd72000;   // 74 references x 40 delay points x 12
+      PHASE_CENTRE_55:   return 20'd30800;   // 8 bits x 160 codes x 12
+      PHASE_CENTRE_PRBS: return 20'd30800;
+      PHASE_ALIGN:       return 20'd256;     // one train
+      PHASE_SHORT_ZQ:    return 20'd128;     // 64
+      PHASE_RETRIM:      return 20'd80;      // two trim steps of 17
+      PHASE_RECENTRE:    return 20'd4000;    // 2,000
+      PHASE_SCAN:        return 20'd1008;    // 42 points x 12
+      default:           return 20'hFFFFF;
+    endcase
+  endfunction
+
+  // Read patterns of the DRAM
+  localparam logic [1:0] PATTERN_55     = 2'd0;
+  localparam logic [1:0] PATTERN_PRBS   = 2'd1;
+  localparam logic [1:0] PATTERN_STORED = 2'd2;
+
+  // PRBS7, x^7 + x^6 + 1: each new bit is the XOR of the bits six and seven back,
+  // and the newest bit sits in state[0]
+  function automatic logic [6:0] prbs7_step(input logic [6:0] state);
+    return {state[5:0], state[6] ^ state[5]};
+  endfunction
+
+  // Sixteen bits from a state, the first in bit 0, and the state after them
+  function automatic logic [22:0] prbs7_word(input logic [6:0] state);
+    logic [15:0] bits;
+    logic [6:0]  next;
+    next = state;
+    for (int n = 0; n < 16; n++) begin
+      next    = prbs7_step(next);
+      bits[n] = next[0];
+    end
+    return {next, bits};
+  endfunction
+
+endpackage

@@ -1,0 +1,234 @@
+// Byte logic of the Dapod PHY: N DQ bits with their strobe paths, training, registers and gearboxes.
+// The sequencer and registers run on clk, the gearboxes and the dqs_rx gate on clk2x (edge-aligned, twice
+// the rate), and each DQ's receive FIFO on that DQ's divided delayed strobe. Received words cross into
+// clk on a toggle that changes in the same clk2x edge as the word, so each word is taken exactly once.
+`timescale 1ps / 1ps
+
+module dapod_top #(
+  parameter int N = 8
+) (
+  input  logic                clk,
+  input  logic                clk2x,
+  input  logic                rst_n,
+  // register port
+  input  logic                reg_we,
+  input  logic [7:0]          reg_addr,
+  input  logic [31:0]         reg_wdata,
+  output logic [31:0]         reg_rdata,
+  // DRAM commands
+  output logic                cmd_read,
+  output logic                cmd_write,
+  output logic [1:0]          cmd_pattern,
+  // analog controls
+  output logic                gate,
+  output logic [N-1:0][7:0]   dly_code,
+  output logic [6:0]          vref_code,
+  output logic [5:0]          dly_trim,
+  output logic [7:0]          master_code,
+  output logic                master_en,
+  input  logic                master_hit_2ui,
+  input  logic                master_hit_90,
+  output logic [5:0]          pu_code,
+  output logic [5:0]          pd_code,
+  output logic                zq_half,
+  output logic                zq_sense_pd,
+  input  logic                zq_comp,
+  // receive
+  input  logic [N-1:0]        rx_clk,
+  input  logic [N-1:0][7:0]   rx_des,
+  // transmit
+  output logic [N-1:0][7:0]   tx_par,
+  // controller data
+  input  logic [N-1:0][15:0]  wr_data,
+  output logic [N-1:0][15:0]  rd_data,
+  output logic                rd_valid,
+  // status
+  output logic                done,
+  output logic                busy,
+  output logic                train_fail,
+  output logic                zq_fail,
+  output logic                timeout
+);
+
+  import dapod_pkg::*;
+
+  // ---------------------------------------------------------------- clocks and inputs
+  logic clk_phase;
+  logic hit_2ui_meta, hit_2ui_sync, hit_90_meta, hit_90_sync;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      clk_phase    <= 1'b0;
+      hit_2ui_meta <= 1'b0;
+      hit_2ui_sync <= 1'b0;
+      hit_90_meta  <= 1'b0;
+      hit_90_sync  <= 1'b0;
+    end else begin
+      clk_phase    <= ~clk_phase;
+      hit_2ui_meta <= master_hit_2ui;
+      hit_2ui_sync <= hit_2ui_meta;
+      hit_90_meta  <= master_hit_90;
+      hit_90_sync  <= hit_90_meta;
+    end
+  end
+
+  // ---------------------------------------------------------------- registers and sequencer
+  logic        start_training, maintain_enable, maintain_now, scan_start, traffic_start;
+  logic        traffic_write, clear_errors, reseed;
+  logic [19:0] maintain_interval;
+  logic [6:0]  scan_reference;
+  logic [1:0]  traffic_pattern;
+  logic [4:0]  traffic_bursts;
+  logic        cal_start, cal_retrim, cal_busy, cal_done, cal_fail;
+  logic [7:0]  code_1ui, code_1p5ui;
+  logic [8:0]  codes_per_ui;
+  logic        zq_start_long, zq_start_short, zq_busy, zq_done, zq_fail_raw;
+  logic        train_issue, burst_issue, train_prbs, train_user;
+  logic [N-1:0] queue_full;
+  logic [5:0]  open_slot;
+  logic [4:0]  code_delay;
+  logic        train_end;
+  logic [N-1:0][4:0]  words;
+  logic [N-1:0]       clean_55, odd, stream_ok, slip;
+  logic [N-1:0][15:0] align_ok, error_count;
+  logic [N-1:0][2:0]  offset;
+  logic [N-1:0][7:0]  left_edge, right_edge, trained_code;
+  logic [N-1:0][3:0]  wraps;
+  logic [N-1:0]       from_fail;
+  logic [N-1:0][40:0] scan_row;
+  logic [3:0]  phase, fail_phase;
+  logic [2:0]  fail_bit;
+  logic [6:0]  ref_width_min;
+  logic [PHASES-1:0][19:0] phase_cycles;
+
+  dapod_regs #(.N(N)) regs (
+    .clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .start_training, .maintain_enable, .maintain_now, .maintain_interval, .scan_start, .scan_reference,
+    .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts, .clear_errors, .reseed,
+    .done, .busy, .zq_fail, .train_fail, .timeout, .cal_fail, .cal_done, .phase, .fail_phase, .fail_bit,
+    .vref_code, .dly_trim, .pu_code, .pd_code, .codes_per_ui, .code_1ui, .code_1p5ui, .open_slot,
+    .code_delay, .ref_width_min, .dly_code(trained_code), .slip, .offset, .left_edge, .right_edge,
+    .error_count, .wraps, .from_fail, .phase_cycles, .scan_row
+  );
+
+  dapod_ctrl #(.N(N)) ctrl (
+    .clk, .rst_n, .start_training, .maintain_enable, .maintain_now, .maintain_interval, .scan_start,
+    .scan_reference, .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts,
+    .cal_start, .cal_retrim, .cal_busy, .cal_done, .cal_fail, .codes_per_ui,
+    .zq_start_long, .zq_start_short, .zq_busy, .zq_done, .zq_fail_in(zq_fail_raw),
+    .cmd_read, .cmd_write, .cmd_pattern, .train_issue, .burst_issue, .train_prbs, .train_user,
+    .queue_full(|queue_full), .open_slot, .code_delay,
+    .train_end, .words, .clean_55, .odd, .stream_ok, .align_ok,
+    .dly_code, .vref_code, .trained_code, .slip, .offset, .left_edge, .right_edge, .wraps, .from_fail, .scan_row,
+    .done, .busy, .train_fail, .zq_fail, .timeout, .phase, .fail_phase, .fail_bit, .ref_width_min,
+    .phase_cycles
+  );
+
+  dly_cal delay_cal (
+    .clk, .rst_n, .start(cal_start), .retrim(cal_retrim), .hit_2ui(hit_2ui_sync), .hit_90(hit_90_sync),
+    .trim(dly_trim), .master_code, .master_en, .code_1ui, .code_1p5ui, .codes_per_ui,
+    .busy(cal_busy), .done(cal_done), .fail(cal_fail)
+  );
+
+  zq_fsm zq (
+    .clk, .rst_n, .start_long(zq_start_long), .start_short(zq_start_short), .comp(zq_comp),
+    .sense_pd(zq_sense_pd), .pu_code, .pd_code, .half(zq_half),
+    .busy(zq_busy), .done(zq_done), .fail(zq_fail_raw)
+  );
+
+  // ---------------------------------------------------------------- gate and receive
+  logic        toggle_taken, toggle_before, close_taken, close_before;
+  logic        word_new, word_new_late;
+  logic [N-1:0][15:0] raw_taken, raw_late, aligned_taken, tx_word;
+  logic [1:0]  end_delay;
+  logic [3:0]  user_queue;
+  logic [2:0]  user_write, user_read;
+  logic        user_head;
+  logic        close_toggle;
+  logic [N-1:0] ready, word_toggle;
+  logic [N-1:0][15:0] raw_word, aligned_word;
+  logic        pop;
+
+  gate_timer gate_timing (
+    .clk2x, .rst_n, .clk_phase, .cmd_read, .open_slot, .gate, .close_toggle
+  );
+
+  // Bytes leave every FIFO in step; the strobe is common, so each DQ holds as many
+  assign pop = &ready;
+
+  for (genvar i = 0; i < N; i++) begin : lane
+    rx_gearbox receive (
+      .rx_clk(rx_clk[i]), .rx_des(rx_des[i]), .clk2x, .rst_n, .gate, .pop,
+      .slip(slip[i]), .offset(offset[i]), .ready(ready[i]), .word_toggle(word_toggle[i]),
+      .raw_word(raw_word[i]), .aligned_word(aligned_word[i])
+    );
+
+    tx_gearbox transmit (
+      .clk2x, .rst_n, .clk_phase, .word(tx_word[i]), .tx_par(tx_par[i])
+    );
+
+    train_check #(.SEED(7'h7F ^ 7'(i))) check (
+      .clk, .rst_n, .reseed, .train_issue, .burst_issue, .train_prbs, .queue_full(queue_full[i]),
+      .word_valid(word_new_late), .raw_word(raw_late[i]), .train_end, .align({offset[i], slip[i]}),
+      .clear_count(clear_errors), .words(words[i]), .clean_55(clean_55[i]), .odd(odd[i]),
+      .stream_ok(stream_ok[i]), .align_ok(align_ok[i]), .error_count(error_count[i])
+    );
+  end
+
+  // ---------------------------------------------------------------- clk2x to clk
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      toggle_taken  <= 1'b0;
+      toggle_before <= 1'b0;
+      close_taken   <= 1'b0;
+      close_before  <= 1'b0;
+      raw_taken     <= '1;
+      raw_late      <= '1;
+      word_new_late <= 1'b0;
+      rd_data       <= '0;
+      rd_valid      <= 1'b0;
+      end_delay     <= '0;
+      tx_word       <= '0;
+    end else begin
+      toggle_taken  <= word_toggle[0];
+      toggle_before <= toggle_taken;
+      close_taken   <= close_toggle;
+      close_before  <= close_taken;
+      raw_taken     <= raw_word;
+      rd_data       <= (word_new && user_head) ? aligned_taken : rd_data;
+      rd_valid      <= word_new && user_head;
+      raw_late      <= raw_taken;
+      word_new_late <= word_new;
+      end_delay     <= {end_delay[0], close_taken != close_before};
+      tx_word       <= wr_data;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) aligned_taken <= '1;
+    else aligned_taken <= aligned_word;
+  end
+
+  assign word_new  = (toggle_taken != toggle_before);
+
+  // Only traffic reaches rd_data: one flag a train in flight, in issue order
+  assign user_head = (user_write != user_read) && user_queue[user_read[1:0]];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      user_queue <= '0;
+      user_write <= '0;
+      user_read  <= '0;
+    end else begin
+      if (train_issue && (user_write - user_read) != 3'd4) begin
+        user_queue[user_write[1:0]] <= train_user;
+        user_write <= user_write + 1'b1;
+      end
+      if (train_end && user_write != user_read) user_read <= user_read + 1'b1;
+    end
+  end
+  // the gate shuts well after the last byte, so a train ends after its last word
+  assign train_end = end_delay[1];
+
+endmodule
