@@ -1,0 +1,1164 @@
+#!/usr/bin/env python3
+"""Model bench: block runs over the temperature and supply grid, the fitted parameter file, training by
+the RTL on the model and the drift run."""
+import argparse
+import concurrent.futures
+import hashlib
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import corner_header  # noqa: E402
+import delay as delay_bench  # noqa: E402
+import measure  # noqa: E402
+from netlist_text import restore_ports  # noqa: E402
+
+UI_PS = 625.0
+DQ = 8
+SKEW_PS = 150.0
+VREF_TOP = 73
+TRIM_MAX = 63
+TERM_LEGS = 4
+DRAM_OHM = 34.0
+# the binary-weighted legs are linear in code to 0.05%, so ten codes fit them
+LEG_CODES = tuple(range(0, 64, 7))
+# pad voltage, in VDDQ, near the read low level, for the terminating legs' second DC point
+LOW_LEVEL = 0.36
+OVERDRIVE_V = 0.02
+# Slicer offset: the slicer bench's systematic offset plus the architecture's mismatch budget (3 sigma),
+# with a fixed pattern of signs and sizes over the byte, as the bench runs no mismatch samples here
+OFFSET_3SIGMA_V = 0.020
+OFFSET_PATTERN = (1.0, -1.0, 0.5, -0.5, 0.75, -0.75, 0.25, -0.25)
+# Input-referred slicer noise, rms: an estimate, not measured (ngspice's devices are silent in transient)
+NOISE_V = 0.001
+SLICER_LOAD_F = 30e-15
+NOMINAL = {"vdd": 1.8, "vddq": 1.2}
+LOW = {"vdd": 1.71, "vddq": 1.14}
+TEMPS = (0.0, 100.0)
+DELAY_CODES = (0, 32, 64, 96, 128, 159)
+PULSE_STEP_PS = 5.0
+PULSE_BEFORE_UI = 1
+PULSE_AFTER_UI = 9
+CHANNEL_BITS = 127
+LATENCY_CYCLES = 2
+STROBE_PHASE_PS = 300.0
+MODEL_SOURCES = ("model/model_params.sv", "model/dapod_model.sv", "model/drift_bench.sv")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    vddq: float
+    temp: float
+    header: str
+    netlist: Path
+    folder: Path
+    runs: dict = field(default_factory=dict)
+
+    def grid(self):
+        """Temperatures and supplies the model is fitted on: 0 and 100 C, the low limit and the nominal
+        (or the corner's, where that is higher)."""
+        return {"temp": TEMPS, "vdd": (LOW["vdd"], max(NOMINAL["vdd"], self.vdd)),
+                "vddq": (LOW["vddq"], max(NOMINAL["vddq"], self.vddq))}
+
+
+# Set-up
+
+def from_signoff():
+    environment = os.environ
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+              "SIGNOFF_TEMP", "SIGNOFF_VDDQ"]
+    missing = [name for name in needed if not environment.get(name)]
+    if missing:
+        raise FlowError("missing environment: " + ", ".join(missing))
+    folder = Path(environment["SIGNOFF_DIR"]).resolve()
+    header, netlist = Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise FlowError(f"missing input file {path}")
+    fixed = folder / "model_cells.spice"
+    fixed.write_text(restore_ports(netlist.read_text()))
+    return Setup(corner=environment["SIGNOFF_CORNER"], vdd=float(environment["SIGNOFF_VDD"]),
+                 vddq=float(environment["SIGNOFF_VDDQ"]), temp=float(environment["SIGNOFF_TEMP"]),
+                 header=header.read_text(), netlist=fixed, folder=folder)
+
+
+def standalone(corner, folder=None):
+    try:
+        entry = corner_header.corner(corner)
+    except SystemExit as error:
+        raise FlowError(str(error)) from None
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise FlowError("PDK_ROOT is not set")
+    folder = Path(folder or ROOT / "build" / "model" / corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
+    expected = sorted((ROOT / "cells").glob("*.sch"))
+    absent = [path.stem for path in expected if path.stem not in {cell.stem for cell in cells}]
+    if absent or not cells:
+        raise FlowError("cell netlists missing (run make netlists): " + ", ".join(absent or ["all"]))
+    netlist = folder / "model_cells.spice"
+    netlist.write_text("".join(restore_ports(path.read_text()) for path in cells))
+    vddq = float(entry["params"]["vddq"])
+    text = corner_header.header(corner, pdk_root) + f".param vddq={vddq}\n"
+    return Setup(corner=corner, vdd=float(entry["vdd"]), vddq=vddq, temp=float(entry["temp"]),
+                 header=text, netlist=netlist, folder=folder)
+
+
+def header_at(setup, name, temp, vdd, vddq):
+    """The corner's header with its temperature and supplies set to one grid point."""
+    lines = [line for line in setup.header.splitlines()
+             if not re.match(r"^\s*\.(temp\b|param\s+vddq?\s*=)", line, re.I)]
+    if len(lines) == len(setup.header.splitlines()):
+        raise FlowError("the corner header sets no .temp or supply parameter")
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g}", f".param vddq={vddq:g}"]
+    path = setup.folder / f"header_{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def ngspice(folder, deck_name, text, timeout=900):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hs\n")
+    (folder / deck_name).write_text(text)
+    started = time.monotonic()
+    with open(folder / (Path(deck_name).stem + ".log"), "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except KeyboardInterrupt:
+            process.kill()
+            raise
+    text = (folder / (Path(deck_name).stem + ".log")).read_text()
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0 or re.search(r"(?im)^\s*error|timestep too small|singular matrix", text):
+        raise FlowError(f"ngspice run {folder / deck_name} failed (exit {code})")
+    return text, usage.ru_utime + usage.ru_stime, time.monotonic() - started
+
+
+# Strobe path: the delay bench's deck at a few codes, each grid point
+
+def delay_point(setup, name, temp, vdd, vddq, codes, trim):
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hs\n")
+    header = header_at(setup, name, temp, vdd, vddq)
+    supplies = {block: vdd for block in delay_bench.BLOCKS}
+    try:
+        rows, failures = delay_bench.simulate(folder, "delay", header, setup.netlist, supplies, vddq, trim,
+                                              list(codes))
+    except delay_bench.BenchError as error:
+        raise FlowError(f"delay run {name}: {error}") from None
+    if failures:
+        raise FlowError(f"delay run {name}: codes without the expected edges: {sorted(failures)}")
+    return rows
+
+
+def fit_line(rows):
+    """rows[code] = [rise first, fall first, rise, fall, rx rise, rx fall, slicer clock rise, slicer clock
+    fall] in ps from the pad crossing -> the strobe path's coefficients. The fixed part is dqs_rx and the
+    clock splitter at code 0; the line, a + b * code + q * code^2, takes the rest, with the splitter's
+    growth as the line's edges slow; the fall slicer's clock is duty_ps after the rise slicer's."""
+    codes = sorted(rows)
+    if len(codes) < 4:
+        raise FlowError(f"the line fit needs four codes, has {len(codes)}")
+    for code in codes:
+        if len(rows[code]) != 8 or not all(math.isfinite(value) and value > 0 for value in rows[code]):
+            raise FlowError(f"bad delay row at code {code}: {rows[code]}")
+    first = rows[codes[0]]
+    fixed = first[4] + first[6] - first[2]
+    line = np.array([rows[code][6] - fixed for code in codes])
+    duty = float(np.mean([rows[code][7] - rows[code][6] for code in codes]))
+    axis = np.array(codes, dtype=float)
+    q, b, a = np.polyfit(axis, line, 2)
+    residual = float(np.max(np.abs(line - (a + b * axis + q * axis ** 2))))
+    if b + 2 * q * axis.max() <= 0 or b <= 0:
+        raise FlowError(f"the line's delay does not grow with code (b {b:.3f} ps, q {q:.5f} ps)")
+    return {"rx_ps": float(fixed), "duty_ps": duty, "line_a_ps": float(a), "line_b_ps": float(b),
+            "line_q_ps": float(q), "line_residual_ps": residual}
+
+
+def line_at(fit, code):
+    return fit["line_a_ps"] + fit["line_b_ps"] * code + fit["line_q_ps"] * code ** 2
+
+
+MASTER_CODES = (0, 80, 160)
+
+
+def master_run(setup, name, temp, vdd, vddq, trim, codes):
+    """The transistor master's delay in ps at each code, from the delay bench's master deck."""
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hs\n")
+    header = header_at(setup, name, temp, vdd, vddq)
+    try:
+        decisions = delay_bench.simulate_master(folder, header, setup.netlist, vdd, trim, list(codes))
+    except delay_bench.BenchError as error:
+        raise FlowError(f"master run {name}: {error}") from None
+    if sorted(code for _, code in decisions) != sorted(codes):
+        raise FlowError(f"master run {name} gave codes {sorted(decisions)}")
+    return {code: decisions[(trim, code)][2] for code in codes}
+
+
+# Legs: DC runs of pod_leg at every code, half finger off and on
+
+def leg_deck(header, netlist, vdd, vddq):
+    trims = " ".join(f"t{bit}" for bit in range(6))
+    lines = [f"* model bench: pod_leg conductance against code", f".include {header}", f".include {netlist}",
+             f"vvdd VDD 0 {vdd}", f"vvddq VDDQ 0 {vddq}", "vvss VSS 0 0", f"vhi hi 0 {vdd}", "vlo lo 0 0"]
+    lines += [f"vt{bit} t{bit} 0 0" for bit in range(6)]
+    # pull-up legs (dp_n low, pull-down off) and pull-down legs (dn high, pull-up off), half finger off and on
+    for half, name in ((0, "lo"), (1, "hi")):
+        lines += [f"xpu{half} pu{half} lo lo {trims} {trims} {name} hi lo VDD VDDQ VSS pod_leg",
+                  f"xpd{half} pd{half} hi hi {trims} {trims} {name} lo hi VDD VDDQ VSS pod_leg"]
+        lines += [f"vpu{half} pu{half} 0 {vddq / 2}", f"vpd{half} pd{half} 0 {vddq / 2}"]
+    # a terminating pull-up leg at the read low level, for its drop in conductance away from VDDQ/2
+    lines += [f"xpl pl lo lo {trims} {trims} hi hi lo VDD VDDQ VSS pod_leg", f"vpl pl 0 {LOW_LEVEL * vddq}"]
+    lines += [".control", "set num_threads=1"]
+    for code in LEG_CODES:
+        lines += [f"alter vt{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
+        lines += ["op", f"echo legrow {code} $&i(vpu0) $&i(vpu1) $&i(vpd0) $&i(vpd1) $&i(vpl)"]
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_legs(text, vddq):
+    """Conductances in siemens: {code: (pu, pu with half, pd, pd with half at VDDQ/2, pu with half at the
+    read low level)}."""
+    table = {}
+    for line in text.splitlines():
+        if not line.startswith("legrow"):
+            continue
+        fields = line.split()
+        if len(fields) != 7:
+            raise FlowError(f"garbled leg row: {line!r}")
+        try:
+            code, currents = int(fields[1]), [float(value) for value in fields[2:]]
+        except ValueError:
+            raise FlowError(f"garbled leg row: {line!r}") from None
+        if not all(math.isfinite(value) for value in currents):
+            raise FlowError(f"leg row is not finite: {line!r}")
+        # the pad source sinks the pull-up current and sources the pull-down current
+        if currents[0] <= 0 or currents[1] <= 0 or currents[2] >= 0 or currents[3] >= 0 or currents[4] <= 0:
+            raise FlowError(f"wrong current sign in leg row: {line!r}")
+        if code in table:
+            raise FlowError(f"leg row for code {code} given twice")
+        table[code] = tuple(abs(value) / (vddq / 2) for value in currents[:4]) + (
+            currents[4] / ((1 - LOW_LEVEL) * vddq),)
+    if sorted(table) != list(LEG_CODES):
+        raise FlowError(f"the leg run gave codes {sorted(table)}, not {list(LEG_CODES)}")
+    return table
+
+
+def fit_leg(table):
+    """Conductance = g0 + g1 * code (+ gh with the half finger), for pull-up and pull-down."""
+    order = sorted(table)
+    if len(order) < 4:
+        raise FlowError(f"the leg fit needs four codes, has {len(order)}")
+    codes = np.array(order, dtype=float)
+    result = {}
+    for index, name in ((0, "pu"), (2, "pd")):
+        plain = np.array([table[code][index] for code in order])
+        half = np.array([table[code][index + 1] for code in order])
+        g1, g0 = np.polyfit(codes, plain, 1)
+        if g1 <= 0:
+            raise FlowError(f"{name} leg conductance falls with code")
+        result[f"{name}_g0"] = float(g0)
+        result[f"{name}_g1"] = float(g1)
+        result[f"{name}_gh"] = float(np.mean(half - plain))
+        fitted = g0 + g1 * codes
+        result[f"{name}_residual_pct"] = float(np.max(np.abs(plain / fitted - 1)) * 100)
+    # conductance = its value at VDDQ/2 times (1 + kv * (pad - VDDQ/2) / VDDQ)
+    ratio = np.array([table[code][4] / table[code][1] for code in order])
+    result["pu_kv"] = float(np.mean((ratio - 1) / (LOW_LEVEL - 0.5)))
+    return result
+
+
+def leg_point(setup, name, temp, vdd, vddq):
+    header = header_at(setup, name, temp, vdd, vddq)
+    text, cpu, _ = ngspice(setup.folder / name, "legs.sp", leg_deck(header, setup.netlist, vdd, vddq))
+    setup.runs[name] = cpu
+    return fit_leg(parse_legs(text, vddq))
+
+
+# Reference ladder: the vref bench at the corner's VDDQ
+
+def fit_vref(rows, vddq):
+    """rows: (code, volts) -> fraction of VDDQ = f0 + f1 * code over codes 0..73."""
+    table = {int(code): volts for code, volts in rows}
+    missing = [code for code in range(VREF_TOP + 1) if code not in table]
+    if missing:
+        raise FlowError(f"the reference table lacks codes {missing[:6]}")
+    codes = np.arange(VREF_TOP + 1, dtype=float)
+    fraction = np.array([table[code] / vddq for code in range(VREF_TOP + 1)])
+    f1, f0 = np.polyfit(codes, fraction, 1)
+    if f1 <= 0:
+        raise FlowError("the reference falls with code")
+    return {"vref_f0": float(f0), "vref_f1": float(f1),
+            "vref_residual_mv": float(np.max(np.abs(fraction - (f0 + f1 * codes))) * vddq * 1e3)}
+
+
+def run_script(setup, name, command, extra=None):
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(setup.header)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(setup.netlist),
+                       SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=setup.corner, SIGNOFF_VDD=str(setup.vdd),
+                       SIGNOFF_VDDQ=str(setup.vddq), SIGNOFF_TEMP=str(setup.temp), **(extra or {}))
+    with open(folder / "output.log", "w") as log:
+        process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=log, text=True)
+        output = process.stdout.read()
+        # wait4 gives this bench's own CPU time while other runs go on beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        log.write(output)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise FlowError(f"block bench {name} failed (exit {code}); see {folder}/output.log")
+    setup.runs[name] = usage.ru_utime + usage.ru_stime
+    return folder, figures_of(output)
+
+
+def figures_of(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def vref_point(setup):
+    """The reference bench's DC deck alone (every code at the corner's VDDQ)."""
+    import vref as vref_bench
+    folder = setup.folder / "vref"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = header_at(setup, "vref", setup.temp, setup.vdd, setup.vddq)
+    (folder / "vref_header.spice").write_text(f".include {header}\n")
+    (folder / "vref_cells.spice").write_text(f".include {setup.netlist}\n")
+    (folder / "vref_params.spice").write_text(f".param vddq={setup.vddq}\n")
+    shutil.copyfile(ROOT / "bench" / "vref_tb.sp", folder / "vref_tb.sp")
+    try:
+        output, _ = vref_bench.run_deck("vref_tb.sp", folder, "vref_dc.log")
+        rows = vref_bench.parse_rows(output)
+    except vref_bench.BenchError as error:
+        raise FlowError(f"reference run: {error}") from None
+    return fit_vref([(code, rows[code][0]) for code in rows], setup.vddq)
+
+
+def slicer_point(setup):
+    """Clock-to-Q at 20 mV and the systematic offset, from the slicer bench at 70% of VDDQ."""
+    _, found = run_script(setup, "slicer", [sys.executable, "bench/slicer.py"], {"SIGNOFF_INCM": "0.7"})
+    if "resolve_ps" not in found or not 0 < found["resolve_ps"] < UI_PS:
+        raise FlowError("the slicer bench printed no usable resolve_ps")
+    _, offset = run_script(setup, "slicer_offset", [sys.executable, "bench/slicer.py", "--offset"],
+                           {"SIGNOFF_INCM": "0.7"})
+    if "offset_mv" not in offset or not abs(offset["offset_mv"]) < 100:
+        raise FlowError("the slicer bench printed no usable offset_mv")
+    return {"clk_to_q_ps": found["resolve_ps"], "offset_v": offset["offset_mv"] * 1e-3}
+
+
+# Channel: the DRAM's read driver through the channel into the pad, the terminating legs and the slicers
+
+def channel_deck(header, netlist, setup, pu_code, bits, lead, data_file):
+    vdd, vddq = setup.vdd, setup.vddq
+    levels = [1] * lead + bits + [1] * lead
+    edge = 60.0
+    points = [(0.0, vddq)]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            moment = 1000.0 + index * UI_PS
+            points += [(moment - edge / 2, vddq * levels[index - 1]), (moment + edge / 2, vddq * levels[index])]
+    source = "PWL(" + " ".join(f"{moment:.1f}p {value:.4g}" for moment, value in points) + ")"
+    stop = 1000.0 + len(levels) * UI_PS
+    trim = " ".join(f"p{bit}" for bit in range(6))
+    lines = ["* model bench: read channel with the terminating legs", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'spice' / 'pod_driver.sp'}", f".include {ROOT / 'channel' / 'channel.sp'}",
+             f".include {ROOT / 'bench' / 'dram.sp'}", ".option klu",
+             f"vvdd VDD 0 {vdd}", f"vvddq VDDQ 0 {vddq}", f"vhi hi 0 {vdd}", "vlo lo 0 0"]
+    lines += [f"vp{bit} p{bit} 0 {vdd if (pu_code >> bit) & 1 else 0}" for bit in range(6)]
+    # read termination: four pull-up legs, the half finger on, no write
+    lines += [f"xterm lo lo hi lo lo {trim} {trim} hi dq_core VDD VDDQ 0 pod_driver",
+              "xpad dq dq_core VDDQ 0 pad_esd",
+              f"cslicers dq_core 0 {SLICER_LOAD_F:.3g}",
+              "xchannel dq dq_pin 0 channel",
+              f"vsrc src 0 {source}", "vodt odt 0 0", "ven en 0 1",
+              "xdram dq_pin src odt en VDDQ 0 dram_pin",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "save v(dq) v(dq_core)", f"tran 2p {stop:.0f}p 0 10p",
+              f"wrdata {data_file} v(dq) v(dq_core)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", 1000.0 + lead * UI_PS
+
+
+def fit_pulse(time_ps, volts, bits, first_ps, taps=PULSE_AFTER_UI + PULSE_BEFORE_UI + 1):
+    """Least-squares pulse response: at each phase of the UI, v = c + sum_m b[n - m] h_m for the bits
+    whose source edges lie UI apart from first_ps. Returns (low, swing, h on a PULSE_STEP_PS grid from
+    -PULSE_BEFORE_UI UI after the source edge, rms residual in V)."""
+    time_ps, volts = np.asarray(time_ps, dtype=float), np.asarray(volts, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    count = len(bits)
+    if count < 4 * taps:
+        raise FlowError(f"{count} bits are too few for a {taps}-tap pulse fit")
+    steps = int(round(UI_PS / PULSE_STEP_PS))
+    rows = np.arange(taps + 1, count)
+    design = np.column_stack([np.ones(len(rows))] + [bits[rows - m] for m in range(taps)])
+    pulse = np.zeros((taps, steps))
+    lows, residuals = [], []
+    for phase in range(steps):
+        moments = first_ps + (rows - PULSE_BEFORE_UI) * UI_PS + phase * PULSE_STEP_PS
+        if moments[-1] > time_ps[-1] or moments[0] < time_ps[0]:
+            raise FlowError("the channel run is shorter than its bits")
+        sampled = np.interp(moments, time_ps, volts)
+        solution, *_ = np.linalg.lstsq(design, sampled, rcond=None)
+        lows.append(solution[0])
+        pulse[:, phase] = solution[1:]
+        residuals.append(sampled - design @ solution)
+    swing = float(np.mean(pulse.sum(axis=0)))
+    if not swing > 0:
+        raise FlowError("the fitted pulse response has no swing")
+    shape = (pulse / swing).reshape(-1)
+    return float(np.mean(lows)), swing, shape, float(np.sqrt(np.mean(np.concatenate(residuals) ** 2)))
+
+
+def step_crossing(shape):
+    """Time in ps, from the start of the shape, at which the step response (running sum of the pulse
+    over whole UIs) first reaches half the swing."""
+    steps = int(round(UI_PS / PULSE_STEP_PS))
+    step = np.array([shape[index::-steps].sum() for index in range(len(shape))])
+    above = np.flatnonzero(step >= 0.5)
+    if not len(above) or above[0] == 0:
+        raise FlowError("the step response never crosses half the swing")
+    k = above[0]
+    return (k - 1 + (0.5 - step[k - 1]) / (step[k] - step[k - 1])) * PULSE_STEP_PS
+
+
+def channel_point(setup, pu_code, swing):
+    header = header_at(setup, "channel", setup.temp, setup.vdd, setup.vddq)
+    bits = measure.prbs7(CHANNEL_BITS)
+    lead = 8
+    text, first = channel_deck(header, setup.netlist, setup, pu_code, bits, lead, "channel.txt")
+    _, cpu, _ = ngspice(setup.folder / "channel", "channel.sp", text)
+    setup.runs["channel"] = cpu
+    data = measure.read_wrdata(setup.folder / "channel" / "channel.txt", ["v(dq)", "v(dq_core)"])
+    time_ps = data["time"] * 1e12
+    stream = [1] * lead + bits + [1] * lead
+    start = first - lead * UI_PS
+    _, _, pad_shape, _ = fit_pulse(time_ps, data["v(dq)"], stream, start)
+    low, fitted_swing, shape, residual = fit_pulse(time_ps, data["v(dq_core)"], stream, start)
+    # time zero of the model's pulse: the pad's own mid-swing crossing, as the strobe's at the pad
+    pad_zero = step_crossing(pad_shape) - PULSE_BEFORE_UI * UI_PS
+    # in units of the settled swing that the legs give, so the slow tail past the pulse's ten UI stays out
+    shape = shape * fitted_swing / swing
+    bit_starts = (first + np.arange(len(bits)) * UI_PS + pad_zero) * 1e-12
+    eye, centre = measure.eye_height(data["time"], data["v(dq_core)"], bit_starts, bits, UI_PS * 1e-12, 0.55)
+    return {"pulse": shape, "pulse_start_ps": -PULSE_BEFORE_UI * UI_PS - pad_zero, "channel_low_v": low,
+            "channel_swing_v": fitted_swing, "settled_swing_v": swing, "channel_fit_rms_mv": residual * 1e3, "channel_eye_mv": eye * 1e3,
+            "channel_eye_centre_ui": centre}
+
+
+# Parameter file
+
+GRID_NAMES = ("rx_ps", "duty_ps", "line_a_ps", "line_b_ps", "line_q_ps", "line_tau", "line_alpha", "master_ps",
+              "pu_g0", "pu_g1", "pu_gh", "pu_kv", "pd_g0", "pd_g1", "pd_gh")
+SCALAR_NAMES = ("temp_c_lo", "temp_c_hi", "vdd_lo", "vdd_hi", "vddq_lo", "vddq_hi", "vref_f0", "vref_f1",
+                "dram_ohm", "overdrive_v", "noise_v", "clk_to_q_ps", "latency_cycles", "strobe_phase_ps",
+                "pulse_start_ps", "pulse_step_ps", "pulse_count")
+
+
+def write_params(path, params, comments=()):
+    """Text parameter file: `name = value`, grid values and arrays as `name[index] = value`."""
+    lines = [f"# {text}" for text in comments]
+    for name, value in params.items():
+        if isinstance(value, (list, tuple, np.ndarray)):
+            lines += [f"{name}[{index}] = {float(item):.9g}" for index, item in enumerate(value)]
+        else:
+            lines.append(f"{name} = {float(value):.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """The parameter file back as a dict of numbers and lists; anything unparsed is an error."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FlowError(f"cannot read the parameter file: {error}") from None
+    scalars, arrays = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        match = re.fullmatch(r"([A-Za-z_][\w.]*)(?:\[(\d+)\])?\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", line)
+        if not match:
+            raise FlowError(f"{path} line {number} is not 'name = value': {line!r}")
+        name, index, value = match[1], match[2], float(match[3])
+        if index is None:
+            if name in scalars:
+                raise FlowError(f"{path} line {number} sets {name} a second time")
+            scalars[name] = value
+        else:
+            arrays.setdefault(name, {})
+            if int(index) in arrays[name]:
+                raise FlowError(f"{path} line {number} sets {name}[{index}] a second time")
+            arrays[name][int(index)] = value
+    result = dict(scalars)
+    for name, items in arrays.items():
+        if sorted(items) != list(range(len(items))):
+            raise FlowError(f"{path}: {name} has gaps in its indices")
+        result[name] = [items[index] for index in range(len(items))]
+    missing = [name for name in SCALAR_NAMES if name not in result]
+    missing += [name for name in GRID_NAMES if len(result.get(name, [])) != 4]
+    missing += [name for name in ("offset_v",) if len(result.get(name, [])) != DQ]
+    if "pulse" not in result or len(result["pulse"]) != int(result.get("pulse_count", -1)):
+        missing.append("pulse")
+    if missing:
+        raise FlowError(f"{path} lacks or has wrong sizes of: {', '.join(missing)}")
+    return result
+
+
+# Model equations, as model/dapod_model.sv writes them, for the comparison with the transistor lane
+
+class Model:
+    def __init__(self, params, temp, vdd, vddq):
+        self.p = params
+        for value, low, high, name in ((temp, params["temp_c_lo"], params["temp_c_hi"], "temperature"),
+                                       (vdd, params["vdd_lo"], params["vdd_hi"], "VDD"),
+                                       (vddq, params["vddq_lo"], params["vddq_hi"], "VDDQ")):
+            if not low - 1e-6 <= value <= high + 1e-6:
+                raise FlowError(f"{name} {value} is outside the fitted grid {low} to {high}")
+        self.temp, self.vdd, self.vddq = temp, vdd, vddq
+
+    def _grid(self, name, supply, low, high):
+        values = self.p[name]
+        t = (self.temp - self.p["temp_c_lo"]) / (self.p["temp_c_hi"] - self.p["temp_c_lo"])
+        s = (supply - low) / (high - low)
+        return ((1 - t) * (1 - s) * values[0] + (1 - t) * s * values[1] + t * (1 - s) * values[2]
+                + t * s * values[3])
+
+    def core(self, name):
+        return self._grid(name, self.vdd, self.p["vdd_lo"], self.p["vdd_hi"])
+
+    def io(self, name):
+        return self._grid(name, self.vddq, self.p["vddq_lo"], self.p["vddq_hi"])
+
+    def line_ps(self, code, trim):
+        trim = min(max(trim, 0), TRIM_MAX)
+        tau = self.core("line_tau")
+        scale = ((1 + TRIM_MAX / tau) / (1 + trim / tau)) ** self.core("line_alpha")
+        return (self.core("line_a_ps") + self.core("line_b_ps") * code + self.core("line_q_ps") * code ** 2) * scale
+
+    def strobe_ps(self, code, trim):
+        return self.core("rx_ps") + self.line_ps(code, trim)
+
+    def master_ps(self, code, trim):
+        return self.core("master_ps") + self.line_ps(code, trim)
+
+    def lock_trim(self):
+        """The trim dly_cal settles at: the highest at which the master at code 160 reaches 2 UI."""
+        for trim in range(TRIM_MAX, -1, -1):
+            if self.master_ps(160, trim) >= 2 * UI_PS:
+                return trim
+        return 0
+
+    def pull_up_ohm(self, code, half=1):
+        return 1 / (self.io("pu_g0") + self.io("pu_g1") * code + self.io("pu_gh") * half)
+
+    def pull_down_ohm(self, code, half=1):
+        return 1 / (self.io("pd_g0") + self.io("pd_g1") * code + self.io("pd_gh") * half)
+
+    def low_v(self, pu_code, half=1):
+        """The DRAM's pull-down against four terminating legs, whose conductance falls with the pad
+        voltage: a few fixed-point steps of v = VDDQ * 34 / (34 + R(v) / 4)."""
+        level = self.vddq / 2
+        for _ in range(6):
+            conductance = (1 + self.io("pu_kv") * (level - self.vddq / 2) / self.vddq) / self.pull_up_ohm(pu_code, half)
+            level = self.vddq * self.p["dram_ohm"] / (self.p["dram_ohm"] + 1 / (TERM_LEGS * conductance))
+        return level
+
+    def reference_v(self, code):
+        return self.vddq * (self.p["vref_f0"] + self.p["vref_f1"] * min(code, VREF_TOP))
+
+    def waveform(self, bits, pu_code, lead=8, half=1):
+        """The DQ at the slicer input for the bits, with lead idle ones either side -> (time in s,
+        volts, bit start times in s at the pad crossing): the high level less the pulse of each zero. The
+        pulse is in units of the settled swing, so the part of a step that comes later than its ten UI is
+        left out, as PRBS7's longest run of zeros is six bits."""
+        stream = [1] * lead + list(bits) + [1] * lead
+        pulse = np.asarray(self.p["pulse"], dtype=float)
+        axis = self.p["pulse_start_ps"] + self.p["pulse_step_ps"] * np.arange(len(pulse))
+        time_ps = np.arange(0.0, len(stream) * UI_PS, 1.0)
+        level = np.ones_like(time_ps)
+        for index, bit in enumerate(stream):
+            if not bit:
+                level -= np.interp(time_ps - index * UI_PS, axis, pulse, left=0.0, right=0.0)
+        low = self.low_v(pu_code, half)
+        starts = (lead + np.arange(len(bits))) * UI_PS
+        return time_ps * 1e-12, low + (self.vddq - low) * level, starts * 1e-12
+
+
+def read_figures(model, pu_code, vref_code, delay_code, trim, bits=None):
+    """Eye height over 0.55 UI at the slicer input and the sampling margin at the given codes, from
+    the model's equations, measured as the lane measures its transistor waveform."""
+    bits = measure.prbs7(CHANNEL_BITS) if bits is None else bits
+    time_s, volts, starts = model.waveform(bits, pu_code)
+    eye, centre = measure.eye_height(time_s, volts, starts, bits, UI_PS * 1e-12, 0.55)
+    phase = (model.strobe_ps(delay_code, trim) % UI_PS) / UI_PS
+    margin = sampling_margin(time_s, volts, starts, bits, model.reference_v(vref_code), phase)
+    return {"eye_mv": eye * 1e3, "eye_centre_ui": centre, "sample_phase_ui": phase, "margin_ui": margin}
+
+
+def sampling_margin(time_s, volts, starts, bits, threshold, phase):
+    """Distance in UI from the sampling phase (UI after the bit start at the pad) to the nearer edge of
+    the eye at the threshold; negative outside the eye. The eye is found over a UI centred on it, so a
+    sample near a bit boundary is judged against the nearer eye."""
+    if not math.isfinite(phase):
+        raise FlowError(f"sampling phase is not finite: {phase}")
+    ui = UI_PS * 1e-12
+    # first pass finds the eye centre, the second measures it with the bit window centred there
+    _, centre = measure.eye_width(time_s, volts, starts, bits, ui, threshold)
+    if centre is None:
+        return -0.5
+    shifted = np.asarray(starts) + (centre - 0.5) * ui
+    width, middle = measure.eye_width(time_s, volts, shifted, bits, ui, threshold)
+    if middle is None:
+        return -0.5
+    left = (centre - 0.5) + middle - width / ui / 2
+    right = left + width / ui
+    best = -1.0
+    for wrap in (-1, 0, 1):
+        at = phase + wrap
+        best = max(best, min(at - left, right - at))
+    return best
+
+
+def agreement(model_eye_mv, lane_eye_mv, model_margin_ui, lane_margin_ui):
+    """Model against transistors, in percent of the transistor figure."""
+    for name, value in (("model eye", model_eye_mv), ("lane eye", lane_eye_mv),
+                        ("model margin", model_margin_ui), ("lane margin", lane_margin_ui)):
+        if value is None or not math.isfinite(value):
+            raise FlowError(f"{name} is not a number: {value}")
+    if lane_eye_mv <= 0 or lane_margin_ui <= 0:
+        raise FlowError("the transistor eye or margin is closed, so no error in percent can be taken")
+    return {"eye_error_pct": abs(model_eye_mv - lane_eye_mv) / lane_eye_mv * 100,
+            "margin_error_pct": abs(model_margin_ui - lane_margin_ui) / lane_margin_ui * 100}
+
+
+# Strobe path over the grid
+
+TRIM_STEPS = (47, 31, 15, 5)
+
+
+def fit_trim(ratios):
+    """ratios: {trim: line delay / line delay at trim 63} -> (tau, alpha, worst log error) of
+    ((1 + 63/tau) / (1 + trim/tau)) ** alpha, the starving current's trim law."""
+    if TRIM_MAX not in ratios or len(ratios) < 3:
+        raise FlowError(f"the trim fit needs trim {TRIM_MAX} and two others, has {sorted(ratios)}")
+    if any(not (value > 0 and math.isfinite(value)) for value in ratios.values()):
+        raise FlowError(f"bad delay ratios {ratios}")
+    best = None
+    for tau in np.geomspace(0.5, 1e4, 600):
+        x = np.array([math.log((1 + TRIM_MAX / tau) / (1 + trim / tau)) for trim in ratios])
+        y = np.array([math.log(value) for value in ratios.values()])
+        if not np.any(x):
+            continue
+        alpha = float(x @ y / (x @ x))
+        error = float(np.max(np.abs(alpha * x - y)))
+        if best is None or error < best[0]:
+            best = (error, float(tau), alpha)
+    if best is None or best[2] <= 0:
+        raise FlowError(f"the delay does not grow as the trim falls: {ratios}")
+    return best[1], best[2], best[0]
+
+
+def strobe_point(setup, name, temp, vdd, vddq):
+    """One grid point at the strongest trim: the strobe path at DELAY_CODES and the master at
+    MASTER_CODES; then the master at code 160 at the weaker TRIM_STEPS for the trim law. A weak trim
+    whose master delay passes the master deck's window is left out."""
+    fit = fit_line(delay_point(setup, name, temp, vdd, vddq, DELAY_CODES, TRIM_MAX))
+    strongest = master_run(setup, f"{name}_master", temp, vdd, vddq, TRIM_MAX, MASTER_CODES)
+    master = float(np.mean([strongest[code] - line_at(fit, code) for code in MASTER_CODES]))
+    top = strongest[160] - master
+    ratios, skipped = {TRIM_MAX: 1.0}, []
+    for trim in TRIM_STEPS:
+        try:
+            delay = master_run(setup, f"{name}_master_trim{trim}", temp, vdd, vddq, trim, (160,))[160]
+        except FlowError as error:
+            skipped.append(trim)
+            print(f"{error}: trim {trim} left out of the trim law", file=sys.stderr)
+            continue
+        ratios[trim] = (delay - master) / top
+    tau, alpha, residual = fit_trim(ratios)
+    fit.update(master_ps=master, line_tau=tau, line_alpha=alpha, trim_residual=residual,
+               trims_left_out=len(skipped))
+    return fit
+
+
+# Fit over the grid, into the parameter file
+
+def characterise(setup, jobs=2):
+    grid = setup.grid()
+    points = [(t, s) for t in range(2) for s in range(2)]
+    tasks = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for t, s in points:
+            temp = grid["temp"][t]
+            tasks[("strobe", t, s)] = pool.submit(strobe_point, setup, f"strobe_t{t}_s{s}", temp, grid["vdd"][s],
+                                                  grid["vddq"][s])
+            tasks[("legs", t, s)] = pool.submit(leg_point, setup, f"legs_t{t}_s{s}", temp, grid["vdd"][1],
+                                                grid["vddq"][s])
+        tasks["vref"] = pool.submit(vref_point, setup)
+        tasks["slicer"] = pool.submit(slicer_point, setup)
+        results = {key: job.result() for key, job in tasks.items()}
+    # the channel run terminates with the code that ZQ would find at the corner's own conditions
+    legs = Model(assemble(setup, results, None), setup.temp, setup.vdd, setup.vddq)
+    pu_code = min(range(64), key=lambda code: abs(legs.pull_up_ohm(code) - 240.0))
+    results["channel"] = channel_point(setup, pu_code, setup.vddq - legs.low_v(pu_code))
+    results["channel"]["pu_code"] = pu_code
+    return assemble(setup, results, results["channel"]), results
+
+
+def assemble(setup, results, channel):
+    grid = setup.grid()
+    params = {"temp_c_lo": grid["temp"][0], "temp_c_hi": grid["temp"][1], "vdd_lo": grid["vdd"][0],
+              "vdd_hi": grid["vdd"][1], "vddq_lo": grid["vddq"][0], "vddq_hi": grid["vddq"][1]}
+    points = [(t, s) for t in range(2) for s in range(2)]
+    for name in ("line_a_ps", "line_b_ps", "line_q_ps", "line_tau", "line_alpha", "master_ps"):
+        params[name] = [results[("strobe", t, s)][name] for t, s in points]
+    for name in ("rx_ps", "duty_ps"):
+        params[name] = [results[("strobe", t, s)][name] for t, s in points]
+    for name in ("pu_g0", "pu_g1", "pu_gh", "pu_kv", "pd_g0", "pd_g1", "pd_gh"):
+        params[name] = [results[("legs", t, s)][name] for t, s in points]
+    params.update({key: results["vref"][key] for key in ("vref_f0", "vref_f1")})
+    params.update(dram_ohm=DRAM_OHM, overdrive_v=OVERDRIVE_V, noise_v=NOISE_V, clk_to_q_ps=results["slicer"]["clk_to_q_ps"],
+                  latency_cycles=LATENCY_CYCLES, strobe_phase_ps=STROBE_PHASE_PS,
+                  temp_start_c=grid["temp"][0])
+    params["offset_v"] = [results["slicer"]["offset_v"] + OFFSET_3SIGMA_V * sign for sign in OFFSET_PATTERN]
+    if channel is None:
+        params.update(pulse_start_ps=0.0, pulse_step_ps=PULSE_STEP_PS, pulse_count=1, pulse=[1.0])
+    else:
+        params.update(pulse_start_ps=channel["pulse_start_ps"], pulse_step_ps=PULSE_STEP_PS,
+                      pulse_count=len(channel["pulse"]), pulse=list(channel["pulse"]))
+    return params
+
+
+# Training and drift on the RTL
+
+def rtl_sources():
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not rtl:
+        raise FlowError("rtl/ holds no SystemVerilog")
+    package = [path for path in rtl if path.name == "dapod_pkg.sv"]
+    return package + [path for path in rtl if path.name != "dapod_pkg.sv"] + [ROOT / name for name in MODEL_SOURCES]
+
+
+def build_bench(folder):
+    """Verilator build of dapod_top around the model, under build/ (no -march=native)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-O2",
+               "--top-module", "drift_bench", "-Mdir", str(folder), "-o", "drift_bench"] + [str(path) for path in rtl_sources()]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "build.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / "drift_bench").is_file():
+        raise FlowError(f"the Verilator build failed; see {folder / 'build.log'}")
+    return folder / "drift_bench", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def run_drift(binary, params_path, folder, extra=()):
+    command = [str(binary), f"+model_params={params_path}", "+model_quiet=1"] + list(extra)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = folder / "drift.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise FlowError(f"the drift run failed (exit {result.returncode}); see {log}")
+    return result.stdout, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def parse_drift(text):
+    """The drift bench's log -> trained codes per bit, the margin trace, wraps and the summary."""
+    codes, bits, margins, wraps, statuses, summary = {}, {}, [], [], [], None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "codes" and fields[2] == "trained":
+                codes = {"vref_code": int(fields[4]), "trim": int(fields[6]), "pu_code": int(fields[8]),
+                         "pd_code": int(fields[10]), "codes_per_ui": int(fields[12])}
+            elif fields[0] == "bit" and fields[2] == "trained":
+                bits[int(fields[1])] = {"code": int(fields[4]), "slip": int(fields[6]), "offset": int(fields[8]),
+                                        "from_fail": int(fields[10])}
+            elif fields[0] == "margin":
+                margins.append({"step": int(fields[1]), "where": fields[2], "temp": float(fields[4]),
+                                "vdd": float(fields[6]), "vddq": float(fields[8]), "trim": int(fields[10]),
+                                "worst": float(fields[12]), "bit": int(fields[14]),
+                                "all": [float(value) for value in fields[16:]]})
+            elif fields[0] == "wrap":
+                wraps.append({"step": int(fields[1]), "bit": int(fields[3]), "from": int(fields[5]),
+                              "to": int(fields[7]), "temp": float(fields[9]), "vdd": float(fields[11]),
+                              "vddq": float(fields[13])})
+            elif fields[0] == "status" and fields[2] == "maintenance":
+                statuses.append({"step": int(fields[1]), "phase": int(fields[14]), "bit": int(fields[16])})
+            elif fields[0] == "drift_result":
+                values = dict(zip(fields[1::2], fields[2::2]))
+                summary = {key: (value if key == "where" else float(value)) for key, value in values.items()}
+        except (IndexError, ValueError):
+            raise FlowError(f"garbled drift line: {line!r}") from None
+    if summary is None:
+        raise FlowError("the drift run printed no result")
+    if summary.get("trained") != 1:
+        return {"trained": 0, "codes": codes, "bits": bits, "margins": margins, "wraps": wraps, "summary": summary}
+    if len(bits) != DQ or not codes:
+        raise FlowError(f"the drift run gave trained codes for {len(bits)} of {DQ} bits")
+    if not margins or any(len(entry["all"]) != DQ for entry in margins):
+        raise FlowError("the drift run's margin lines are missing or short")
+    if "failed" not in summary or summary["failed"] != len(statuses):
+        raise FlowError("the drift run's count of failed maintenances does not match its status lines")
+    return {"trained": 1, "codes": codes, "bits": bits, "margins": margins, "wraps": wraps, "statuses": statuses,
+            "summary": summary}
+
+
+def worst_margin(margins):
+    """The lowest margin of any bit anywhere in the run, with where it happened (the first on a tie)."""
+    if not margins:
+        raise FlowError("no margins to take the worst of")
+    worst = None
+    for entry in margins:
+        for bit, value in enumerate(entry["all"]):
+            if not math.isfinite(value):
+                raise FlowError(f"margin of bit {bit} at step {entry['step']} is not finite")
+            if worst is None or value < worst[0]:
+                worst = (value, bit, entry)
+    value, bit, entry = worst
+    return {"margin_ui": value, "bit": bit, "step": entry["step"], "where": entry["where"],
+            "temp": entry["temp"], "vdd": entry["vdd"], "vddq": entry["vddq"]}
+
+
+def parse_scan(text):
+    """Scan lines -> {reference: {bit: [pass at delay codes 0, 4 .. 160]}}."""
+    rows = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "scan":
+            continue
+        if len(fields) != 8 or not re.fullmatch(r"[01]{41}", fields[5]) or fields[7] != "1":
+            raise FlowError(f"garbled or unfinished scan line: {line!r}")
+        reference, bit = int(fields[1]), int(fields[3])
+        rows.setdefault(reference, {})[bit] = [int(value) for value in reversed(fields[5])]
+    if sorted(rows) != list(range(VREF_TOP + 1)) or any(sorted(row) != list(range(DQ)) for row in rows.values()):
+        raise FlowError("the scan does not cover every reference code and bit")
+    return rows
+
+
+# The model bench
+
+def build_folder(setup):
+    if os.environ.get("SIGNOFF_DIR"):
+        key = hashlib.sha1(str(setup.folder).encode()).hexdigest()[:10]
+        return ROOT / "build" / "model" / f"verilator_{setup.corner}_{key}"
+    return ROOT / "build" / "model" / setup.corner / "verilator"
+
+
+def run(setup, jobs=2, scan=False, given=None):
+    """The model bench at one corner: block runs and fits (or a given parameter file), training by the RTL
+    on the model at the corner's own conditions (the lane's codes) and the drift run. Returns the trained
+    codes, the drift and the figures."""
+    started = time.monotonic()
+    if given:
+        params, results, params_path = read_params(given), None, Path(given).resolve()
+    else:
+        params, results = characterise(setup, jobs)
+        params_path = setup.folder / "model.params"
+    if not given:
+        write_params(params_path, params, [
+        f"Dapod model parameters, corner {setup.corner}, fitted by bench/model_flow.py from block runs at this",
+        "corner (schematic netlists); grid index 2*t + s, t = 0 cold, 1 hot, s = 0 low supply, 1 high supply.",
+        f"Slicer offsets are the measured systematic offset plus the architecture's 3-sigma budget "
+        f"({OFFSET_3SIGMA_V * 1e3:.0f} mV) in a fixed pattern, and the noise ({NOISE_V * 1e3:.0f} mV rms) an estimate."])
+        read_params(params_path)
+    binary, setup.runs["verilator_build"] = build_bench(build_folder(setup))
+
+    # codes at the corner's own conditions, for the lane; then the drift run from 0 degC at nominal supply
+    corner_args = [f"+drift_start_c={setup.temp}", f"+drift_vdd={setup.vdd}", f"+drift_vddq={setup.vddq}",
+                   "+drift_train_only"] + (["+drift_scan"] if scan else [])
+    folder = setup.folder / "corner_training"
+    folder.mkdir(parents=True, exist_ok=True)
+    text, setup.runs["corner_training"] = run_drift(binary, params_path, folder, corner_args)
+    corner = parse_drift(text)
+    corner["scan"] = parse_scan(text) if scan else None
+    folder = setup.folder / "drift"
+    folder.mkdir(parents=True, exist_ok=True)
+    text, setup.runs["drift"] = run_drift(binary, params_path, folder,
+                                          [f"+drift_vdd={NOMINAL['vdd']}", f"+drift_vddq={NOMINAL['vddq']}"])
+    drift = parse_drift(text)
+    return {"params": params, "params_path": params_path, "results": results, "corner": corner,
+            "drift": drift, "wall_seconds": time.monotonic() - started}
+
+
+def figures(setup, outcome):
+    """The printed figures of the model bench."""
+    params, results, corner, drift = outcome["params"], outcome["results"], outcome["corner"], outcome["drift"]
+    model = Model(params, setup.temp, setup.vdd, setup.vddq)
+    lock = model.lock_trim()
+    per_ui = UI_PS / (model.line_ps(1, lock) - model.line_ps(0, lock))
+    found = {} if results is None else {
+        "fit_rx_ps": model.core("rx_ps"),
+        "fit_master_ps": model.core("master_ps"),
+        "fit_duty_ps": model.core("duty_ps"),
+        "fit_lock_trim": lock,
+        "fit_step_ps": model.line_ps(1, lock) - model.line_ps(0, lock),
+        "fit_codes_per_ui": per_ui,
+        "fit_range_ui": (model.line_ps(160, lock) - model.line_ps(0, lock)) / UI_PS,
+        "fit_insertion_ps": model.strobe_ps(0, lock),
+        "fit_line_residual_ps": max(results[("strobe", t, s)]["line_residual_ps"] for t in range(2) for s in range(2)),
+        "fit_trim_residual": max(results[("strobe", t, s)]["trim_residual"] for t in range(2) for s in range(2)),
+        "fit_trims_left_out": sum(results[("strobe", t, s)]["trims_left_out"] for t in range(2) for s in range(2)),
+        "fit_leg_pu_ohm_code32": model.pull_up_ohm(32, 0),
+        "fit_leg_pd_ohm_code32": model.pull_down_ohm(32, 0),
+        "fit_leg_residual_pct": max(max(results[("legs", t, s)]["pu_residual_pct"],
+                                        results[("legs", t, s)]["pd_residual_pct"]) for t in range(2) for s in range(2)),
+        "fit_vref_bottom_pct": params["vref_f0"] * 100,
+        "fit_vref_step_pct": params["vref_f1"] * 100,
+        "fit_vref_residual_mv": results["vref"]["vref_residual_mv"],
+        "fit_clk_to_q_ps": params["clk_to_q_ps"],
+        "fit_slicer_offset_mv": results["slicer"]["offset_v"] * 1e3,
+        "fit_pulse_rms_mv": results["channel"]["channel_fit_rms_mv"],
+        "fit_pulse_sum": float(np.sum(results["channel"]["pulse"]) / (UI_PS / PULSE_STEP_PS)),
+        "channel_eye_mv": results["channel"]["channel_eye_mv"],
+    }
+    if corner["trained"]:
+        codes, bit0 = corner["codes"], corner["bits"][0]
+        read = read_figures(model, codes["pu_code"], codes["vref_code"], bit0["code"], codes["trim"])
+        found.update({"eye_mv": read["eye_mv"], "margin_dq0_ui": read["margin_ui"],
+                      "sample_phase_dq0_ui": read["sample_phase_ui"], "trained_at_corner": 1,
+                      "vref_code": codes["vref_code"], "trim": codes["trim"], "pu_code": codes["pu_code"],
+                      "pd_code": codes["pd_code"], "codes_per_ui": codes["codes_per_ui"]})
+        for bit, entry in sorted(corner["bits"].items()):
+            found[f"dly_code_{bit}"] = entry["code"]
+    else:
+        found["trained_at_corner"] = 0
+    if drift["trained"]:
+        worst = worst_margin(drift["margins"])
+        found.update({"strobe_margin_ui": worst["margin_ui"], "strobe_margin_bit": worst["bit"],
+                      "strobe_margin_step": worst["step"], "strobe_margin_temp_c": worst["temp"],
+                      "strobe_margin_vdd": worst["vdd"], "strobe_margin_vddq": worst["vddq"],
+                      "drift_trained_margin_ui": min(drift["margins"][0]["all"]),
+                      "drift_steps": drift["summary"]["steps"],
+                      "drift_steps_with_fail_flag": drift["summary"]["failed"],
+                      "wraps": len(drift["wraps"]), "drift_prbs_errors": drift["summary"]["prbs_errors"]})
+    return found
+
+
+def report(setup, found, outcome):
+    drift = outcome["drift"]
+    for wrap in drift["wraps"]:
+        after = [entry for entry in drift["margins"] if entry["step"] == wrap["step"] and entry["where"] == "after"]
+        margin = after[0]["all"][wrap["bit"]] if after else float("nan")
+        print(f"wrap at step {wrap['step']}: bit {wrap['bit']} code {wrap['from']} to {wrap['to']} at "
+              f"{wrap['temp']:.1f} C, VDD {wrap['vdd']:.3f} V, VDDQ {wrap['vddq']:.3f} V; margin after {margin:.3f} UI")
+    statuses = drift.get("statuses", [])
+    if statuses:
+        first = statuses[0]
+        print(f"maintenance {first['step']} ended with train_fail (phase {first['phase']}, bit {first['bit']}); "
+              f"{len(statuses)} maintenances ended with it set; the run went on with the codes the logic kept")
+    if "strobe_margin_ui" in found:
+        print(f"worst strobe-to-edge margin {found['strobe_margin_ui']:.3f} UI on bit {found['strobe_margin_bit']} "
+              f"at drift step {found['strobe_margin_step']} ({found['strobe_margin_temp_c']:.1f} C, "
+              f"VDD {found['strobe_margin_vdd']:.3f} V, VDDQ {found['strobe_margin_vddq']:.3f} V), model")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for name, cpu in setup.runs.items():
+        print(f"cpu_{name}_s = {cpu:.1f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_seconds = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    print(f"wall_seconds = {outcome['wall_seconds']:.1f}")
+
+
+
+
+# For the transistor lane (bench/lane.py): one script serves bench model and bench lane
+
+def bench_for_lane(corner, vdd, vddq, temp, header, netlist, folder, jobs=2):
+    """Runs the model bench inside the lane's run folder and prints its figures. Returns the trained
+    codes at the corner (training at the corner's own temperature and supplies), per bit, with the
+    model's figures and everything compare_with_lane needs."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    fixed = folder / "model_cells.spice"
+    fixed.write_text(restore_ports(Path(netlist).read_text()))
+    setup = Setup(corner=corner, vdd=vdd, vddq=vddq, temp=temp, header=Path(header).read_text(),
+                  netlist=fixed, folder=folder)
+    outcome = run(setup, jobs)
+    found = figures(setup, outcome)
+    report(setup, found, outcome)
+    corner_run = outcome["corner"]
+    if not corner_run["trained"]:
+        raise FlowError("training on the model at the corner did not finish")
+    bits = corner_run["bits"]
+    codes = dict(corner_run["codes"])
+    codes.update(dly_code=[bits[bit]["code"] for bit in range(DQ)], slip=[bits[bit]["slip"] for bit in range(DQ)],
+                 offset=[bits[bit]["offset"] for bit in range(DQ)])
+    return {"codes": codes, "figures": found, "params_path": outcome["params_path"], "params": outcome["params"],
+            "outcome": outcome}
+
+
+def compare_with_lane(params, temp, vdd, vddq, codes, time_s, volts, starts, bits, threshold, sample_phase):
+    """Model against the transistor lane at the lane's codes and corner. time_s, volts: the slicer input of
+    the lane's read; starts: its bits' strobe crossings at the pad; threshold: its reference in volts;
+    sample_phase: its slicer clock after the pad crossing, in UI (modulo one). Returns the model's and the
+    lane's eye height over 0.55 UI and sampling margin for DQ0, and the two errors in percent."""
+    model = Model(params, temp, vdd, vddq)
+    mine = read_figures(model, codes["pu_code"], codes["vref_code"], codes["dly_code"][0], codes["trim"],
+                        list(bits))
+    lane_eye, _ = measure.eye_height(time_s, volts, starts, bits, UI_PS * 1e-12, 0.55)
+    lane_margin = sampling_margin(time_s, volts, starts, bits, threshold, sample_phase)
+    result = {"model_eye_mv": mine["eye_mv"], "lane_eye_mv": lane_eye * 1e3, "model_margin_ui": mine["margin_ui"],
+              "lane_margin_ui": lane_margin, "model_sample_phase_ui": mine["sample_phase_ui"]}
+    result.update(agreement(mine["eye_mv"], lane_eye * 1e3, mine["margin_ui"], lane_margin))
+    return result
+
+# Plots and the printed map
+
+FITTED = "behavioural model fitted to schematic block runs"
+
+
+def training_trace(drift, corner, path, source=FITTED):
+    """Worst and per-bit margin through the drift run, with temperature, supply steps and wraps."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plot
+    entries = drift["margins"]
+    x = np.arange(len(entries)) / 2
+    figure, (top, bottom) = plot.subplots(2, 1, figsize=(7.0, 5.2), dpi=100, sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 1]})
+    for bit in range(DQ):
+        top.plot(x, [entry["all"][bit] for entry in entries], linewidth=0.6, alpha=0.6, label=f"DQ{bit}")
+    top.plot(x, [entry["worst"] for entry in entries], color="black", linewidth=1.2, label="worst bit")
+    top.axhline(0.17, color="tab:red", linestyle="--", linewidth=1.0, label="0.17 UI row")
+    for wrap in drift["wraps"]:
+        top.axvline(wrap["step"], color="tab:gray", linestyle=":", linewidth=0.8)
+    for failed in drift.get("statuses", []):
+        top.axvline(failed["step"], color="tab:red", linestyle=":", linewidth=0.8)
+    top.set_ylabel("strobe-to-edge margin (UI)")
+    worst = worst_margin(entries)
+    top.set_title(f"Drift run on the model, corner {corner}: worst {worst['margin_ui']:.3f} UI (bit "
+                  f"{worst['bit']}, step {worst['step']}), {len(drift['wraps'])} wraps, "
+                  f"{len(drift.get('statuses', []))} maintenances ending with train_fail set (red)\n"
+                  f"{source}, trained by rtl/; bench/model_flow.py", fontsize=8)
+    top.legend(fontsize=6, ncol=5, loc="lower left")
+    top.grid(alpha=0.3)
+    bottom.plot(x, [entry["temp"] for entry in entries], color="tab:orange")
+    bottom.set_ylabel("temperature (C)")
+    twin = bottom.twinx()
+    twin.plot(x, [entry["vdd"] for entry in entries], color="tab:blue", label="VDD")
+    twin.plot(x, [entry["vddq"] for entry in entries], color="tab:green", label="VDDQ")
+    twin.set_ylabel("supply (V)")
+    twin.legend(fontsize=7, loc="center right")
+    bottom.set_xlabel("maintenance (short ZQ, re-trim step, re-centring)")
+    figure.tight_layout()
+    figure.savefig(path)
+    plot.close(figure)
+
+
+def print_map(scan):
+    """Reference code against delay code: the number of bits that pass, '.' for none."""
+    print("margin map (model, rtl/ margin scan): rows reference code, columns delay code 0, 4 .. 160; "
+          "digit = bits passing of 8")
+    for reference in sorted(scan, reverse=True):
+        counts = [sum(scan[reference][bit][column] for bit in range(DQ)) for column in range(41)]
+        print(f"{reference:3d} " + "".join("." if count == 0 else str(count) for count in counts))
+
+
+def margin_map(scan, corner_run, corner, path, source=FITTED):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plot
+    counts = np.array([[sum(scan[reference][bit][column] for bit in range(DQ)) for column in range(41)]
+                       for reference in range(VREF_TOP + 1)])
+    figure, axes = plot.subplots(figsize=(7.0, 4.6), dpi=100)
+    image = axes.imshow(counts, origin="lower", aspect="auto", cmap="viridis", vmin=0, vmax=DQ,
+                        extent=(-2, 162, -0.5, VREF_TOP + 0.5))
+    figure.colorbar(image, ax=axes, label="bits passing")
+    codes = corner_run["codes"]
+    for bit, entry in corner_run["bits"].items():
+        axes.plot(entry["code"], codes["vref_code"], "r+", markersize=6)
+    axes.set_xlabel("delay code")
+    axes.set_ylabel("reference code")
+    axes.set_title(f"Margin map of the byte on the model, corner {corner}: rtl/ margin scan after training\n"
+                   f"(+ trained codes; {source}; bench/model_flow.py)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plot.close(figure)
+
+
+def parameter_source(path):
+    """How a given parameter file was made, from its first comment line, for the plots' titles."""
+    first = Path(path).read_text().splitlines()[0] if Path(path).stat().st_size else ""
+    match = re.match(r"# Dapod model parameters, corner (\w+), fitted by bench/model_flow.py", first)
+    if match:
+        return f"{FITTED} at {match[1]} (an earlier run's parameter file)"
+    return f"behavioural model with {Path(path).name}, not a fit"
+
+
+def model_bench(corner="tt", jobs=2, trace=None, scan=None, params=None):
+    """Bench `model`: under signoff from its environment, else standalone at the corner. Returns the exit
+    status."""
+    try:
+        setup = from_signoff() if os.environ.get("SIGNOFF_HEADER") else standalone(corner)
+        print(f"model bench at corner {setup.corner}: block runs on schematic netlists over "
+              f"{setup.grid()}; model, training by rtl/ and drift run")
+        if params:
+            print(f"parameters from {params}, not from block runs at this corner")
+        outcome = run(setup, jobs, scan=bool(scan), given=params)
+        found = figures(setup, outcome)
+        report(setup, found, outcome)
+        source = FITTED if not params else parameter_source(params)
+        if trace and outcome["drift"]["trained"]:
+            training_trace(outcome["drift"], setup.corner, trace, source)
+        if scan and outcome["corner"]["trained"]:
+            print_map(outcome["corner"]["scan"])
+            margin_map(outcome["corner"]["scan"], outcome["corner"], setup.corner, scan, source)
+    except (FlowError, measure.MeasureError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    if not outcome["corner"]["trained"] or not outcome["drift"]["trained"]:
+        print("model bench failed: training on the model did not finish, so there is no margin", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="standalone corner when SIGNOFF_HEADER is not set")
+    parser.add_argument("--jobs", type=int, default=2, help="block runs at once")
+    parser.add_argument("--trace", default=None, help="draw the drift run's margin trace into this PNG")
+    parser.add_argument("--scan", default=None, help="print the margin map and draw it into this PNG")
+    parser.add_argument("--params", default=None, help="use this parameter file instead of the block runs")
+    args = parser.parse_args()
+    return model_bench(args.corner, args.jobs, args.trace, args.scan, args.params)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+"""The SystemVerilog model against its own equations in bench/model_flow.py, on a hand-made parameter file."""
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+import model_flow  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PARAMS = CASES / "model_params_example.txt"
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    if not shutil.which("verilator"):
+        pytest.fail("verilator is not installed")
+    folder = tmp_path_factory.mktemp("model_unit")
+    sources = [ROOT / "model" / "model_params.sv", ROOT / "model" / "dapod_model.sv", CASES / "model_unit_tb.sv"]
+    result = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                             "--top-module", "model_unit_tb", "-Mdir", str(folder), "-o", "unit",
+                             "-CFLAGS", "-O1"] + [str(path) for path in sources],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    return folder / "unit"
+
+
+def simulate(binary, *arguments):
+    return subprocess.run([str(binary), "+model_quiet=1"] + list(arguments), capture_output=True, text=True,
+                          timeout=120)
+
+
+def lines(text, tag):
+    return [line.split()[1:] for line in text.splitlines() if line.startswith(tag + " ")]
+
+
+@pytest.fixture(scope="module")
+def plain(binary):
+    result = simulate(binary, f"+model_params={PARAMS}")
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+@pytest.fixture(scope="module")
+def model():
+    params = model_flow.read_params(PARAMS)
+    return model_flow.Model(params, params["temp_start_c"],
+                            params["vdd_hi"], params["vddq_hi"])
+
+
+def test_master_follows_the_line_equation(plain, model):
+    rows = lines(plain, "master")
+    assert len(rows) == 22
+    for trim, delay, hit_2ui, hit_90 in rows:
+        expected = model.master_ps(160, int(trim))
+        assert float(delay) == pytest.approx(expected, abs=0.01)
+        turn = (expected / 1250.0) % 1.0
+        quarter = ((expected - 312.5) / 1250.0) % 1.0
+        assert int(hit_2ui) == int(0 < turn < 0.5), trim
+        assert int(hit_90) == int(0 < quarter < 0.5), trim
+    # the longest delay is at the weakest trim, and both slicer senses occur
+    delays = [float(row[1]) for row in rows]
+    assert delays == sorted(delays)
+    assert {row[2] for row in rows} == {"0", "1"}
+
+
+def test_zq_comparator_flips_at_240_ohm(plain, model):
+    rows = lines(plain, "zq_pu")
+    assert len(rows) == 64
+    for code, ohm, comp in rows:
+        assert float(ohm) == pytest.approx(model.pull_up_ohm(int(code), 1), rel=1e-4)
+        assert int(comp) == int(float(ohm) < 240.0), code
+    assert {row[2] for row in rows} == {"0", "1"}
+    reference = model.pull_up_ohm(32, 1)
+    for code, ohm, comp in lines(plain, "zq_pd"):
+        assert int(comp) == int(float(ohm) > reference), code
+
+
+def test_zq_open_resistor_reads_high(binary):
+    result = simulate(binary, f"+model_params={PARAMS}", "+model_zq_open=1")
+    assert result.returncode == 0
+    assert {row[2] for row in lines(result.stdout, "zq_pu")} == {"1"}
+
+
+@pytest.mark.parametrize("tail", [1.0, 0.93])
+def test_margin_agrees_with_the_lane_measurement(binary, tmp_path, model, tail):
+    # without offset and overdrive the model's peak-distortion margin must match the lane's way of
+    # measuring a PRBS7 waveform, also where the pulse leaves a slow tail out (sums to less than one)
+    params = model_flow.read_params(PARAMS)
+    params["overdrive_v"] = 0.0
+    params["offset_v"] = [0.0] * 8
+    params["pulse"] = [value * tail for value in params["pulse"]]
+    path = tmp_path / "plain.params"
+    model_flow.write_params(path, params)
+    result = simulate(binary, f"+model_params={path}")
+    assert result.returncode == 0
+    trimmed = model_flow.Model(params, params["temp_start_c"], params["vdd_hi"], params["vddq_hi"])
+    bits = measure.prbs7(127)
+    time_s, volts, starts = trimmed.waveform(bits, 32)
+    threshold = trimmed.reference_v(36)
+    checked = 0
+    for code, margin, _, strobe in lines(result.stdout, "margin"):
+        assert float(strobe) == pytest.approx(trimmed.strobe_ps(int(code), 48), abs=0.01)
+        phase = (float(strobe) % 625.0) / 625.0
+        expected = model_flow.sampling_margin(time_s, volts, starts, bits, threshold, phase)
+        assert float(margin) == pytest.approx(expected, abs=0.02), code
+        checked += 1
+    assert checked == 17
+
+
+def test_offset_and_overdrive_narrow_the_margin(plain, binary, tmp_path):
+    params = model_flow.read_params(PARAMS)
+    params["overdrive_v"] = 0.0
+    params["offset_v"] = [0.0] * 8
+    path = tmp_path / "plain.params"
+    model_flow.write_params(path, params)
+    loose = {row[0]: float(row[1]) for row in lines(simulate(binary, f"+model_params={path}").stdout, "margin")}
+    tight = {row[0]: float(row[1]) for row in lines(plain, "margin")}
+    best = max(loose, key=loose.get)
+    assert tight[best] < loose[best]
+
+
+def test_eye_height_positive_and_below_the_swing(plain, model):
+    eye = float(lines(plain, "eye")[0][0])
+    swing = model.vddq - model.low_v(32)
+    assert 0.3 * swing < eye < swing
+
+
+def received(text, dq):
+    stream = []
+    for row in lines(text, "word"):
+        if int(row[0]) == dq:
+            stream += [int(bit) for bit in reversed(row[2])]
+    return stream
+
+
+def best_code(text):
+    rows = lines(text, "margin")
+    return int(max(rows, key=lambda row: float(row[1]))[0])
+
+
+def test_read_bursts_come_back(plain, binary):
+    code = best_code(plain)
+    result = simulate(binary, f"+model_params={PARAMS}", f"+code={code}")
+    assert result.returncode == 0
+    sent = [1, 0] * 8 + measure.prbs7(16) + [1] * 8
+    stream = received(result.stdout, 0)
+    assert len(stream) == 32
+    assert any(stream == sent[shift:shift + 32] for shift in range(4)), stream
+
+
+def test_open_dq_reads_ones(plain, binary):
+    code = best_code(plain)
+    result = simulate(binary, f"+model_params={PARAMS}", f"+code={code}", "+model_open_dq=3")
+    assert result.returncode == 0
+    assert received(result.stdout, 3) == [1] * 32
+    assert received(result.stdout, 0) != [1] * 32
+
+
+def test_missing_parameter_file_fails(binary, tmp_path):
+    assert simulate(binary).returncode != 0
+    assert simulate(binary, f"+model_params={tmp_path / 'absent.params'}").returncode != 0
+
+
+@pytest.mark.parametrize("damage", ["garbled", "missing", "duplicate"])
+def test_damaged_parameter_file_fails(binary, tmp_path, damage):
+    text = PARAMS.read_text()
+    if damage == "garbled":
+        text = text.replace("vref_f1 = ", "vref_f1 = 0.0x", 1)
+    elif damage == "missing":
+        text = re.sub(r"(?m)^dram_ohm = .*\n", "", text)
+    else:
+        text += "dram_ohm = 40\n"
+    path = tmp_path / "damaged.params"
+    path.write_text(text)
+    result = simulate(binary, f"+model_params={path}")
+    assert result.returncode != 0
+    assert "model:" in result.stdout + result.stderr
+
+
+def test_outside_the_grid_fails(binary):
+    result = simulate(binary, f"+model_params={PARAMS}", "+temp=101")
+    assert result.returncode != 0
+    assert "outside the fitted grid" in result.stdout + result.stderr
+    assert simulate(binary, f"+model_params={PARAMS}", "+model_vdd=1.62").returncode != 0
