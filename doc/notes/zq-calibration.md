@@ -44,6 +44,15 @@ shared with other runs.
 | ff | 9, 9 | 34.50 ohm | 34.53 ohm | 60.37 ohm | 384 | 50 to 58 s |
 | tt, 10 mismatch samples | 31 to 32, 27 to 31 | 34.23 to 34.58 ohm | 33.85 to 34.75 ohm | 59.91 to 60.63 ohm | 384 | 41 to 55 s |
 
+The pull-up leg was then widened (doc/notes/tx-leg-code-range.md) and the same runs repeated:
+
+| Corner | Pull-up, pull-down code | Ron pull-up | Ron pull-down | RTT60 | Cycles |
+|---|---|---|---|---|---|
+| tt | 22, 29 | 34.41 ohm | 34.39 ohm | 60.22 ohm | 384 |
+| ss | 38, 55 | 34.39 ohm | 34.30 ohm | 60.18 ohm | 384 |
+| ff | 5, 10 | 34.41 ohm | 34.22 ohm | 60.22 ohm | 384 |
+| 10 mismatch samples at each corner | | worst 34.68 ohm | worst 34.80 ohm | | 384 |
+
 The limits are 30.6 to 37.4 ohm for Ron and 54 to 66 ohm for RTT60. In every mismatch sample the replica
 pad voltage read back in the driver run agreed within 1 µV with the one at the end of the calibration,
 which shows that both runs drew the same replica and comparator devices.
@@ -61,12 +70,14 @@ the opposite corner to the transistors:
 |---|---|---|---|---|
 | ff transistors, res and cap high, 100 °C | 38, 51 | 34.42 ohm | 34.29 ohm | 60.23 ohm |
 | ss transistors, res and cap low, 0 °C | calibration failed after 192 cycles | | | |
+| the same after the pull-up was widened | 44, 13 | 34.50 ohm | 34.40 ohm | 60.37 ohm |
 
 At ss, 0 °C, res low and VDDQ 1.14 V the pull-up leg spans 243.7 to 408.4 ohm over its codes
 (bench/leg_search.py with the same header), so 240 ohm lies beyond code 63 and the search pins there.
 Code 63 would give 34.8 ohm, inside the limit, but a pinned code is a failed calibration. The pull-down
 spans 166.1 to 271.5 ohm there and is not short. The signoff corners do not include this case; the
-pull-up base finger needs more strength for it (pod_leg is unchanged here).
+pull-up base finger needed more strength for it, and the widened pull-up (doc/notes/tx-leg-code-range.md)
+now reaches it, as the last row shows.
 
 ## zq_comp
 
@@ -95,8 +106,11 @@ which puts the reference near 45% of VDDQ. On a patched copy (`signoff sim ... z
 | ss | 24, 55 | 42.74 ohm | 34.30 ohm | 74.80 ohm |
 | ff | calibration failed after 192 cycles | | | |
 
-The pull-up search aims at about 299 ohm a leg, and at ff the weakest pull-up code gives 263 ohm, so the
-search pins. The leg ranges of bench/leg_search.py (157.4 to 263.0 ohm at ff, 223.7 to 374.9 ohm at ss,
+The pull-up search aims at about 299 ohm a leg, and at ff the weakest pull-up code gives 263 ohm (255 ohm
+with the widened pull-up), so the search pins. The fault is therefore not entered in signoff/dapod.toml;
+signoff/pending lists it, and the planted circuit fault there is tests/faults/driver_leg_multiplier.patch
+(the grouped write-only legs of pod_driver at m=2), which moves Ron to 39.9 ohm at tt without touching
+the calibration. The leg ranges of bench/leg_search.py (157.4 to 263.0 ohm at ff, 223.7 to 374.9 ohm at ss,
 pull-up) leave no fault of zq_cal or zq_comp that fails row ron_pu with a figure at all three corners:
 the row's window is 214 to 262 ohm a leg, so a target above it pins the search at ff and a target below
 it pins the search at ss.
