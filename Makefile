@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlists lane test unit signoff clean
+.PHONY: all setup netlists lane zq logic delay stage drift scan test unit signoff clean
 all: netlists
 
 # Python packages the benches and tests import
@@ -18,6 +18,30 @@ build/.setup:
 # Transistor lane at one corner
 lane: setup netlists
 	$(PYTHON) bench/lane.py --corner $(CORNER)
+
+# Long ZQ calibration against the bench 240 ohm resistor at one corner
+zq: setup netlists
+	$(PYTHON) bench/zq.py --corner $(CORNER)
+
+# Training logic: the Verilator bench around the model and the Icarus reset test
+logic: setup
+	$(PYTHON) bench/logic.py
+
+# Strobe path: trim by dly_cal on the master, then every code and the supply split
+delay: setup netlists
+	$(PYTHON) bench/delay.py --corner $(CORNER)
+
+# One delay stage loaded as in the line, at the master's current
+stage: setup netlists
+	$(PYTHON) bench/stage.py --corner $(CORNER)
+
+# Drift run on the model (training by rtl/, 0 to 100 C and the supply steps), with the training trace
+drift: setup netlists
+	$(PYTHON) bench/model_flow.py --corner $(CORNER) --trace doc/plots/training_trace.png
+
+# Margin map of the byte on the model after training, reference code against delay code
+scan: setup netlists
+	$(PYTHON) bench/model_flow.py --corner $(CORNER) --scan doc/plots/margin_map.png
 
 # Unit tests, then the whole sign-off
 test: setup netlists unit signoff

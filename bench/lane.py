@@ -695,7 +695,12 @@ def report(lane, written, read):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--model", action="store_true",
+                        help="bench model: block runs, the model's fit, training by rtl/ and the drift run only")
     args = parser.parse_args()
+    if args.model:
+        import model_flow
+        return model_flow.model_bench(args.corner)
     try:
         lane = from_signoff() if os.environ.get("SIGNOFF_HEADER") else standalone(args.corner)
         print(f"lane at corner {lane.corner}: VDD {lane.vdd} V, VDDQ {lane.vddq} V, {lane.temp} C, "

@@ -25,21 +25,23 @@ First review
      - Parity is taken from the data, and the insertion is in the timing budget.
      - Lane at tt, ss and ff: the code search assumes no parity; the lane prints the bit offset
        found in the data beside the one that the measured strobe insertion predicts, and counts
-       errors at the predicted one. Model training is not built yet.
+       errors at the predicted one. Logic bench: parity from the data (case parity_change); model
+       training at tt, ss and ff in bench model.
    * - DR-02
      - A one-UI wrap handled as an even/odd swap leaves every odd bit two places old; 64 of 254
        PRBS7 bits fail.
      - serious
      - rx_gearbox pairs the fall bit of cycle j with the rise bit of cycle j+1 (one-bit slip).
-     - Not built yet (logic bench).
+     - Logic bench, case prbs_wrapped (8 of 8 bits slipped, 3,584 PRBS bits, 0 errors); the fault
+       logic_swap_for_slip makes the bench fail.
    * - DR-03
      - Dividers released at random strobe phases start a strobe cycle apart; 0x55 hides it and
        PRBS shows about 50% errors.
      - serious
      - Word alignment on PRBS over all sixteen offsets; dividers reset only while the gate is
        shut.
-     - Lane at every corner holds div2 in reset until the gate opens. The logic bench is not
-       built yet.
+     - Lane at every corner holds div2 in reset until the gate opens. Logic bench, cases
+       reset_phase_1 to reset_phase_3 (reset released at fixed-seed random strobe phases).
    * - DR-04
      - The write strobe skipped the 2:1 stage, so DQS led the DQ centre by the mux delay.
      - moderate
@@ -55,25 +57,27 @@ First review
      - 1.25 UI of range at ff clips the read window for 55% of strobe phases.
      - serious
      - Range of at least 2 UI at ff (160 codes), and training never centres a clipped window.
-     - Delay bench: range and largest step at tt (1.92 UI and 26.3 ps over the codes that pass
-       a burst), ff and ss. Logic bench not built yet.
+     - Superseded by DR-17: range 0.98 to 1.04 UI at the lock. Logic bench: cases
+       window_clipped_low and window_clipped_high (never centres a clipped window).
    * - DR-07
      - Drift pushed trained codes below code 0.
      - serious
      - Re-centring wraps in both directions, the slip toggling in the same update.
-     - Not built yet (drift run, logic bench).
+     - Logic bench, cases wrap_drift, wrap_low_end and wrap_high_end; drift run in bench model.
    * - DR-08
      - A failed phase ended in done, and centring from first to last pass landed in the wrong eye.
      - serious
      - A phase needs a whole window of at least 0.3 UI (or eight reference codes), else it keeps
        the old codes and sets train_fail with phase and bit.
-     - Not built yet (logic bench).
+     - Logic bench, cases window_empty (an open DQ: train_fail with phase and bit, codes kept),
+       window_split, window_clipped_low and window_clipped_high.
    * - DR-09
      - The drift run left the characterised range of the model.
      - serious
      - The model bench characterises at 0 and 100 °C and at the nominal and low supply, and
        fails outside that grid.
-     - Not built yet (model bench).
+     - Bench model fits at 0 and 100 °C and at the nominal and low supply of the corner; the
+       model and its Python reader fail outside that grid (tests/test_model.py).
    * - DR-10
      - An idle strobe at the write-to-read turn makes dqs_rx dither and toggles div2.
      - serious
@@ -85,24 +89,27 @@ First review
      - serious
      - dly_bias makes the starving current proportional to VDD; the strobe path must move at most
        0.5%/%.
-     - Delay bench prints the supply sensitivity: 1.59 %/% at tt on the first-cut line, so the
-       budget is not met yet. Drift run not built yet.
+     - Superseded by DR-18. The delay bench prints the supply split; the second cut still moves
+       1.19 to 1.63 %/%, and the drift run shows the sample moving 53 ps (tt) and 71 ps (ss) at
+       the 5% core step.
    * - DR-12
      - ZQ pull-down error reached 10 to 15%.
      - serious
      - 6-bit trim, a half-step finger during the search, one comparator for both searches.
-     - pod_leg has the 6-bit trim and half finger; zq_cal and the zq bench are not built yet.
+     - zq bench at tt, ss and ff and ten mismatch samples: ron_pu and ron_pd 33.9 to 34.8 ohm;
+       logic bench case zq_open (zq_fail set, codes kept).
    * - DR-13
      - 1.25 UI of range cannot find the codes per UI at ff.
      - serious
      - As DR-06.
-     - Delay bench range at ff. Model training not built yet.
+     - Superseded by DR-19 and DR-24: codes per UI = 2 × (c1.5 − c1.0) from dly_cal.
    * - DR-14
      - Reference search over its time-out on a good part.
      - serious
      - Budget of reference codes times delay points times (flush plus compared words); time-out at
        twice that.
-     - Not built yet (logic bench).
+     - Logic bench prints each phase's cycles against its time-out (reference search 37,306 of
+       72,000).
    * - DR-15
      - Top reference tap at 92.45%, under the 92.5% row.
      - serious
@@ -141,28 +148,28 @@ Second review
      - serious
      - The bench DRAM follows each burst with flush cycles of DQS; the gate and div2 reset are
        released only after the last word is out.
-     - Lane read (flush cycles, whole burst compared). The isolated 16-bit bursts of the logic
-       bench are not built yet.
+     - Lane read (flush cycles, whole burst compared). Logic bench case isolated_bursts misses:
+       bit 0 of an isolated burst has no strobe edge to sample it (listed in signoff/pending).
    * - SR-3
      - A fully loaded delay stage cannot finish its swing at 800 MHz at ss, so the first edge
        after idle is later than the rest.
      - serious
      - Units are spread across the stages (unit n in stage n mod 8), and the delay bench measures
        first and later edges of bursts from idle.
-     - Delay bench first-edge error; dly_line ordering. The first-cut line still shows 214 ps of
-       first-edge error at tt and swallows strobe pulses above code 81 (tt) and 44 (ss), so the
-       case stays open. dly_decode is not built yet.
+     - Delay bench first-edge error; dly_line ordering; dly_decode in rtl/. The second cut
+       passes every code at every corner, but its first-edge error is 15 to 45 ps against 10 ps,
+       so the case stays open.
    * - SR-4
      - Re-centring loses an eye edge before the centre-based wrap triggers.
      - serious
      - Wrap when either tracked edge comes within 0.05 UI of a line end.
-     - Not built yet (logic bench and drift cases next to each end).
+     - Superseded by DR-24 (wrap on the sampling point within 0.1 UI of an end): logic bench
+       cases wrap_low_end, wrap_high_end and wrap_drift.
    * - SR-5
      - The widest window can sit far up the line, spending the drift budget.
      - serious
      - Take the lowest-code whole window that meets the minimum width.
-     - Lane code search takes the lowest such code. The logic test with a later, wider window is
-       not built yet.
+     - Lane code search takes the lowest such code; logic bench case later_window_wider.
 
 Review of the first lane
 ------------------------
@@ -186,23 +193,27 @@ revised plan.
      - serious
      - dly_master, a copy of the line with every unit on, held at one clock period by dly_cal's
        search of a 6-bit bias trim.
-     - Not built yet (dly_master, dly_cal, delay bench after the trim). The first-cut line still
-       swallows pulses from code 45 at ss; the lane's code search leaves those codes out.
+     - Delay bench (bench delay): dly_cal locks the transistor master from trim 63, and again
+       from trim 0 and 32 to the same trim, then measures every code from 0 to 160: no swallowed
+       pulse at tt, ss or ff, largest step 5.0 ps at ss. First-edge error 15 to 45 ps against
+       10 ps (listed in signoff/pending).
    * - DR-18
      - The line moved 1.35 to 1.8 %/% with its supply, and 1.0 to 1.5 %/% with its bias current
        held, so its switches and not its starving devices set the current.
      - serious
      - A starved stage (at least 0.8% of delay per 1% of bias current), the reference chosen from
        the measured split, a re-trim with each short ZQ.
-     - Not built yet (stage bench, split in the delay bench, drift run). The lanes' delay searches
-       print 1.39 to 1.59 %/% on the first cut.
+     - Stage bench and the delay bench's supply split at tt, ss and ff; drift run on the model.
+       Still open: the stage gives 0.40 to 0.66% of delay per 1% of current, and the strobe path
+       1.19 to 1.63 %/% (listed in signoff/pending).
    * - DR-19
      - With about 1.6 UI of range, a fifth of the strobe phases leave no whole pass window, and
        the logic cannot find a UI in codes.
      - serious
      - dly_cal measures the codes per UI on the master; read_centre falls back to the whole fail
        window.
-     - Not built yet (logic bench, model training).
+     - Logic bench: a bit with only a whole fail window (case fail_window_only), codes per UI from
+       dly_cal. Model training at tt and ss.
    * - DR-20
      - The lane cost 25.5 CPU seconds per simulated UI; the ss read crawled and the ff read did not
        start.
@@ -217,36 +228,41 @@ revised plan.
        after the eye's centre at tt.
      - moderate
      - The lane takes its codes from training by the RTL on the model.
-     - Not built yet. Meanwhile the lane measures its own strobe insertion and eye centre in a
-       short read at code 0 and prints the sample against the eye's centre: 0.02, 0.05 and
-       0.06 UI after it at tt, ss and ff.
+     - Not built yet: training by the RTL on the model runs in bench model, but the lane still
+       searches its own codes. The lane measures its strobe insertion and eye centre in a short
+       read at code 0 and prints the sample against the eye's centre.
    * - DR-22
      - A quarter-UI stage raises the fixed load k to 65 to 110 units, so the range falls to 1.2 to
        1.4 UI.
      - serious
      - Size the stage at the master's current at ss first; range at least 1.3 UI (k ≤ 85),
        insertion at most 0.75 ns at ss.
-     - Not built yet (stage bench at ss and ff).
+     - Stage bench at tt, ss and ff: k is 93 at ss and 118 at ff, so the range at the lock is
+       0.98 to 1.04 UI against 1.3 UI, and the insertion at ss 763 ps against 750 ps (listed in
+       signoff/pending).
    * - DR-23
      - A bit with no whole pass window splits the passing references around a hole, and the
        reference lands about 200 mV off centre.
      - serious
      - Where no pass window is whole, a reference's width is codes per UI less its whole fail
        window.
-     - Not built yet (logic bench, bit at 0.85 UI of phase).
+     - Logic bench, case reference_085: the reference lands on code 35 against a centre of 35.0.
    * - DR-24
      - An edge-triggered wrap lands with the far edge past the end, and codes per UI from
        2 × (160 − c1.5) carry the whole trim error.
      - serious
      - Wrap on the sampling point within 0.1 UI of an end; codes per UI = 2 × (c1.5 − c1.0).
-     - Not built yet (logic bench, drift run).
+     - Logic bench, case master_long (master one trim step long, bits at 0.02 and 0.85 UI: both
+       wrap and land inside) and the wrap cases at each end; the drift run prints its wraps.
    * - DR-25
      - Six bits of 3% give 2.9:1 of current against the 3:1 needed, and a binary search of the
        trim aliases at 1, 3 and 4 UI.
      - serious
      - At least 3.5:1 of current; lock by stepping from the strongest end; re-trim one step at a
        time.
-     - Not built yet (dly_bias trim, dly_cal, delay and logic benches).
+     - dly_bias trim spans 5.4:1 (bias_p) to 6.6:1 (bias_n) with steps at most 3.95%; dly_cal's
+       Icarus test and the delay bench start from trim 0 and 32 without false lock; logic bench
+       case retrim_traffic (one step between bursts, each followed by re-centring).
    * - DR-26
      - Grouping alone leaves about 3,000 devices; the ss read ran at 62 to 125 CPU seconds per UI
        once its burst began.

@@ -4,15 +4,21 @@ Dapod is one DQ bit and its DQS strobe of a DDR4-style memory-controller PHY in 
 1.6 Gb/s (625 ps UI) with pseudo-open-drain signalling to VDDQ = 1.2 V, on a 1.8 V core, each
 supply 5% either way, over 0 to 100 °C. Writes leave through a half-rate latch-mux tree and a POD
 driver of seven 240 ohm legs; reads come back edge-aligned with DQS and are sampled by two
-StrongARM slicers against a trained reference.
+slicers (double-tail latches, a StrongARM variant) against a trained reference. The byte's
+training logic (`rtl/`) and a behavioural model of the byte (`model/`) close the loops around it.
 
 What sets the design apart is its read strobe. Each DQ gets its own copy of the received strobe,
 delayed by its own line, so deskew moves each bit's sampling clock and no DQ delay line is needed.
-Each line is eight current-starved stages loaded by switched MIM capacitors, and `dly_bias` makes
-the starving current proportional to the core supply, so that a stage's delay C·(VDD/2)/I would
-stay nearly constant when the supply steps. The first cut does not hold that premise: its switches,
-not its starving devices, set the stage current, and the strobe path moves 1.59% per 1% of supply
-(DR-18). The transistor lane carries this strobe path.
+Each line is eight current-starved stages loaded by switched MIM units, and every line is calibrated
+against the clock as ZQ calibrates the legs: a master copy of the line at its top code (`dly_master`,
+one per byte) is held at one clock period (2 UI) by `dly_cal`, which steps the 6-bit trim of
+`dly_bias` from its strongest end, so a code is the same fraction of a UI at every corner and the
+logic knows the codes per UI. The first cut rested on another premise, a starving current
+proportional to VDD so that the delay C·(VDD/2)/I would hold when the supply steps; that did not
+hold, since its switches and not its starving devices set the stage current (DR-18). The second
+cut, built here, locks at every corner (trim 51, 24 and 5 at ss, tt and ff, 142 to 162 codes per
+UI), but its stage is still partly switch-limited: 0.40 to 0.66% of delay per 1% of current against
+0.8, and the strobe path moves 1.19 to 1.63% per 1% of core supply against 0.5.
 
 ```
  16b @100M  RTL 16:8    8b @200M  ser_mux2 tree      pod_driver        pad_esd      channel        bench DRAM
@@ -24,72 +30,117 @@ not its starving devices, set the stage current, and the strobe path moves 1.59%
  rd_data <- rx_gearbox <- 2:4:8 <--------------- rise/fall <-- vref_ladder (VREF, decap)
                          div2 (reset while           ^
                          the gate is shut)     dly_line (8 x dly_stage) <- dqs_rx (gate) <- DQS pads
-                                                     ^ dly_bias (starving current proportional to VDD)
+                                                     ^ dly_bias (6-bit trim) <- dly_cal
+ byte: dly_master = dly_line on ck800 + two slicers against ck800 and ck800q (1, 2 and 1.5 UI)
+ ZQ pad -- 240 ohm bench resistor; zq_cal: replica pod_legs + zq_comp + VDDQ/2 divider <- zq_fsm
 ```
 
 ## Results
 
-The tables give what has been run. Each figure names the run that made it. All are from schematic
-netlists with estimated wire loads (no block is drawn or extracted yet), and none is from the
-behavioural model, which is not built yet. A short run proves no low error rate: the lane compares
-254 bits at each corner (127 written, 127 read), which shows the path works, not a bit error rate.
+The tables give what has been run. Each figure names the run that made it and says where it comes
+from: the schematic netlists with estimated wire loads (no block is drawn or extracted yet) or the
+behavioural model fitted to schematic block runs. A short run proves no low error rate: the lane
+compares 254 bits at each corner (127 written, 127 read), which shows the path works, not a bit
+error rate.
 
-The lane figures come from `make lane CORNER=tt`, `ss` and `ff`, run side by side on one 8-core
-machine. CI runs the same bench at the three corners as bench `lane` of `signoff run`.
+### Lane (schematic)
+
+The lane figures come from `make lane CORNER=tt`, `ss` and `ff` on the second-cut strobe line, run
+side by side with other jobs on one 8-core machine. CI runs the same bench at the three corners as
+bench `lane` of `signoff run`.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
-| PRBS7 bits compared, errors | 254, 0 | 254, 0 | 254, 0 |
-| Read eye at the slicer input over 0.55 UI | 432 mV | 406 mV | 454 mV |
-| Read eye centre, after the strobe crossing at the pad | 0.58 UI | 0.58 UI | 0.59 UI |
-| Sample (slicer clock rise) after the eye centre | 0.02 UI | 0.05 UI | 0.06 UI |
-| Strobe insertion, pad crossing to slicer clock | 997 ps | 1641 ps | 1025 ps |
-| Write eye at the DRAM pin over 0.55 UI | 372 mV | 333 mV | 400 mV |
-| DQ-DQS skew at the DRAM pin, mean and worst edge (DR-04) | -6.2, -34 ps | -8.3, -48 ps | -5.0, -25 ps |
-| Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | 11.0 pJ/bit |
-| Codes: pull-up, pull-down, reference, delay | 31, 29, 35, 3 | 53, 55, 36, 17 | 9, 9, 35, 32 |
-| UI simulated (probe, write, read), CPU seconds per UI | 367, 5.3 | 367, 4.8 | 367, 6.2 |
-| Wall time of the write and read runs | 721 s, 887 s | 635 s, 829 s | 996 s, 934 s |
+@LANE@
 
-Row read_eye (at least 200 mV at ss) passes on the schematic with 406 mV. The specification holds it
-in the lane with the extracted delay cell, which is not drawn yet, so it stays listed in
-`signoff/pending`. Plots: `doc/plots/read_eye_tt.png` and `doc/plots/read_eye_ss.png`, the read eyes of the tt and ss
-runs above. The sample lands after the eye centre at ss and ff because the delay pick adds the
-delay bench's code increments, taken from bursts of two strobe cycles, to an insertion measured in
-the lane, and the first-cut line is slower when it toggles without a pause
-(`doc/notes/lane-ss-ff-attempt-2.md`).
+Row read_eye (at least 200 mV at ss) passes on the schematic. The specification holds it in the lane
+with the extracted delay cell, which is not drawn yet, so it stays listed in `signoff/pending`.
+Plots: `doc/plots/read_eye_tt.png` and `doc/plots/read_eye_ss.png`, read eyes of the first-cut lane
+at tt and ss (the runs before the second cut; not redrawn).
 
-| Block figure | Value | Run |
+### Blocks (schematic)
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| ZQ codes pull-up, pull-down | 22, 29 | 38, 55 | 5, 10 | `signoff sim signoff/dapod.toml zq --corner C` |
+| Ron pull-up, pull-down after long ZQ (30.6 to 37.4 ohm) | 34.4, 34.4 ohm | 34.4, 34.3 ohm | 34.4, 34.2 ohm | same |
+| RTT60 with four legs (54 to 66 ohm) | 60.2 ohm | 60.2 ohm | 60.2 ohm | same |
+| Ron over ten mismatch samples, worst | pull-up 34.68, pull-down 34.80 ohm at any of the three corners | | | same, `--samples 10` |
+| Long ZQ cycles (budget 448), CPU | 384, about 50 s | 384 | 384 | same |
+| Delay trim found by dly_cal (63 = most current) | 24 | 51 | 5 | `signoff sim signoff/dapod.toml delay --corner C` |
+| Codes at 1 UI and 1.5 UI, codes per UI | 12, 86; 148 | 5, 86; 162 | 8, 79; 142 | same |
+| Largest delay step (row: 25 ps at ss) | 5.9 ps | 5.0 ps | 7.0 ps | same |
+| Delay range, codes 0 to 160 (row: 1.0 UI at ff) | 1.02 UI | 0.98 UI | 1.04 UI | same |
+| Insertion, dqs_rx and line at code 0 (budget 750 ps at ss) | 678 ps | 763 ps | 634 ps | same |
+| First edge after idle, later than the rest (budget 10 ps) | 19.4 ps | 14.8 ps | 44.7 ps | same |
+| Rise to fall difference | 35.5 ps | 36.7 ps | 47.8 ps | same |
+| Strobe path, all supplies 5% down (budget 0.5 %/%, 35 ps) | 1.41 %/%, 100 ps | 1.63 %/%, 124 ps | 1.19 %/%, 79 ps | same |
+| Split at code 0: dqs_rx, line with dly_bias, clock splitters alone | 18, 30, 5 ps | 23, 35, 6 ps | 12, 26, 4 ps | same |
+| Delay bench CPU | 1,262 s | 858 s | 1,139 s | same |
+| Slicer, 20 mV resolved at 60, 70, 80% of VDDQ (row 312.5 ps at ss) | | 246, 216, 220 ps | | `signoff sim signoff/dapod.toml slicer --corner ss` |
+| Slicer, worst of 20 mismatch samples at 60 and 80% | 217, 221 ps | | | same at tt, `--samples 20` |
+| Slicer offset, 3 sigma of 20 samples at 60 and 80% (budget 20 mV) | 25.0, 30.8 mV | | | `python3 bench/slicer.py --offset` |
+| Reference ladder, lowest and highest tap (DR-15) | 44.74% and 92.76% of VDDQ at 1.14 and 1.26 V | | | `signoff run`, bench vref |
+| Reference step, smallest and largest | 0.657 to 0.658% of VDDQ at every corner | | | `signoff run`, bench vref |
+| Channel loss at 800 MHz | 3.00 dB | | | `python3 channel/channel_check.py` |
+
+ZQ is calibrated by `rtl/zq_fsm.sv` in Icarus deciding on the transistor comparator's outputs, and
+the delay trim by `rtl/dly_cal.sv` deciding on the transistor master's slicers, which locks to the
+same trim from trims 63, 0 and 32. Rows delay_step and delay_range pass on the schematic; the specification
+holds them on the extracted delay cell, so they stay listed.
+
+### Logic and model
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (47 cases, 1 listed miss) | | | `signoff sim signoff/dapod.toml logic` (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`) |
+| Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.296 UI | -0.015 UI | no figure: dly_cal fails on the model | `signoff sim signoff/dapod.toml model --corner C` (model fitted to schematic block runs); ff after the trim law change, `python3 bench/model_flow.py --corner ff` |
+| Model eye against a transistor channel run | 429 against 423 mV | 406 against 400 mV | not printed, against 446 mV | same |
+| Model bench CPU | 607 s | 534 s | 510 s | same |
+
+The listed miss is case isolated_bursts: bit 0 of an isolated read burst is never sampled, since the
+strobe insertion is near one UI and the one-clock low preamble has no edge before the first bit
+(`doc/notes/logic-isolated-bursts.md`). Trains of reads, which training and traffic use, lose nothing.
+At ss the 5% core step at 100 °C moves the strobe path 71 ps, the line's range leaves no room to wrap,
+and one bit ends below zero margin; at ff the model's master at code 0 sits within a step of 1 UI, so
+dly_cal finds no 1 UI flip (`doc/notes/model-drift-supply-step.md`). Both come from the delay line's
+supply sensitivity and range. Plots from the model at tt: `doc/plots/training_trace.png` (drift run)
+and `doc/plots/margin_map.png` (reference code against delay code).
+
+### Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges
+allow (`doc/notes/crossed-corners.md`): ss at 0 °C; ff at 100 °C with VDD 1.71 V and VDDQ 1.14 V;
+ss transistors with low resistors and capacitors; ff transistors with high ones. Two blocks failed
+there and were mended: the slicer took 317 ps at ss and 0 °C (latch widened: 267 ps), and the
+pull-up leg could not reach 240 ohm at ss and 0 °C, where ZQ pinned its code (pull-up widened from
+1.67:1 to 1.81:1 of conductance: code 57 of 63, ZQ 34.4 ohm). The reference ladder, the receive and
+write paths and ZQ pass at every crossing. The delay line was run only as its one-stage bench there
+(k 82 to 130 units) and the master at ff, 100 °C and 1.71 V, which would lock 3 to 5 codes above
+the weakest trim; the model, the lane and the delay bench were not run at the crossings.
+
+### CI
+
+| Figure | Value | Run |
 |---|---|---|
-| Reference ladder, lowest and highest tap (DR-15) | 44.74% and 92.76% of VDDQ at tt, 1.14 and 1.26 V | `signoff run`, bench vref |
-| Reference step, smallest and largest | 0.657 to 0.658% of VDDQ at every corner and both VDDQ limits | `signoff run`, bench vref |
-| Slicer, 20 mV overdrive resolved | 285 ps at ss, 60% of VDDQ (limit 312.5); 247 ps worst of 20 mismatch samples at tt | `signoff run`, bench slicer |
-| Strobe path insertion (dqs_rx and line at code 0) | 759 ps tt, 996 ps ss, 553 ps ff | the lanes' delay searches above |
-| Delay line range and largest step (DR-06) | 1.92 UI and 26.3 ps at tt over codes 0 to 81; codes above 81 swallow strobe pulses | `python3 bench/delay.py --corner tt` |
-| Delay line codes that pass a burst from idle | 0 to 79 at tt and ff (all asked), 0 to 44 at ss | the lanes' delay searches above |
-| Strobe-path supply sensitivity (DR-11) | 1.59 %/% at tt, 1.58 %/% at ss, 1.39 %/% at ff over the codes searched (budget 0.5 %/%) | the lanes' delay searches above; VDD 5% down |
-| Pad capacitance at VDDQ/2 | 200 fF at tt | an .ac run of one pad_esd |
-| Channel loss at 800 MHz | 3.00 dB | `python3 channel/channel_check.py` |
-| CI duration (DR-16) | 24 minutes on 8 cores with the lane at tt, ss and ff side by side (`signoff run` 1,413 s of it); the first cut's CI took 78 minutes with the lane at tt alone | `.ci/run` on a clean clone of the commit that removed the read_eye pending row, ending in SIGNOFF OPEN |
+| CI duration (DR-16) | @CI@ | `.ci/run` on a clean clone |
 
-The first cut misses several budgets of the architecture, and the rows they feed stay open in
-`signoff/pending`. The strobe delay line does not yet show the supply rejection that its design is
-for (1.59 %/% against 0.5 %/%), its loaded stages do not finish their swing within half a strobe
-period above about code 81 at tt and code 44 at ss, and the insertion at ss is 996 ps against
-750 ps. The slicer's offset is about 24 mV at 3 sigma against 20 mV. The notes in `doc/notes/`
-give each failure met so far with its cause and fix or its status.
+The circuits still miss several budgets of the architecture, each listed in `signoff/pending` with
+its figure: the delay stage's starving (DR-18), first-edge error, supply sensitivity, range against
+1.3 UI and insertion, and the slicer's offset. The notes in `doc/notes/` give each failure met so
+far with its cause and fix or its status.
 
 ## How the lane is run
 
-`bench/lane.py` serves both `make lane` and the sign-off bench `lane`. It first picks its codes
-by short searches on transistor runs at the same corner, since the training logic is not built yet:
-the pull-up and pull-down trim by a binary search of one pod_leg at VDDQ/2
-(`bench/leg_search.py`), and the reference code nearest the middle of the read swing
-(`bench/vref.py`). For the delay code it runs the delay bench over codes 0 to 79 (`bench/delay.py`,
-keeping the codes from 0 up to the first that swallows a strobe pulse) and, beside it, a short read
-of the whole slice at code 0 (24 bits), which measures the strobe insertion through the channels and
-the read eye's centre at the slicer input. The delay code is the lowest one whose delay over code 0
-puts the slicer clock nearest that centre.
+`bench/lane.py` serves `make lane`, the sign-off bench `lane` and, with `--model`, the sign-off bench
+`model`. As the lane it first picks its codes by short searches on transistor runs at the same
+corner, not yet from training on the model (DR-21): the pull-up and pull-down trim by a binary
+search of one pod_leg at VDDQ/2 (`bench/leg_search.py`), the reference code nearest the middle of the
+read swing (`bench/vref.py`), and the delay bench (`bench/delay.py`), which finds the trim with
+`dly_cal` on the master and measures every code at that trim. With the trim set, a short read of the
+whole slice at code 0 (24 bits) measures the strobe insertion through the channels and the read eye's
+centre at the slicer input. The delay code is the lowest one whose delay over code 0 puts the slicer
+clock nearest that centre.
 
 It then runs the whole slice twice, on two cores at once. The write run sends 127 bits of PRBS7
 through the serialiser, driver, pad and channel into the bench DRAM model, which terminates them
@@ -99,20 +150,32 @@ a one-cycle preamble, two strobe cycles of discarded bits, the stored burst and 
 through 34 ohm with 60 ps edges. The read burst is compared from its first bit at the offset that
 the measured strobe insertion predicts, and the offset found in the data is printed beside it. The
 read drives the bits the DRAM stored; it starts with the bits sent, and a second read run follows
-if the DRAM stored anything else. The transmit clocks are held still in the read run.
+if the DRAM stored anything else. The transmit clocks are held still in the read run. The slice
+leaves zq_cal out: ZQ has its own bench, and the lane drives the codes.
 
-A run of the whole slice (3,950 device instances, 5,600 before grouping, and three channels)
-costs 4.8 to 6.2 CPU seconds per simulated UI, so CI runs the lane at tt, ss and ff, each in about
-30 minutes of wall time, side by side. Three changes brought it there from 25.5: the pads on the
-kit's ESD diode variants, the driver legs that share enables and the seven dummy strobe loads as
-instances with `m`, and the held clocks (`doc/notes/lane-ss-ff-attempt-2.md`). Every run folder
-sets `ngbehavior=hs`, without which `m` on an instance replaces the kit devices' own multiplier
-(`doc/notes/lane-instance-multiplier.md`). `doc/notes/lane-simulation-cost.md` gives the other
-settings.
+Every run folder sets `ngbehavior=hs`, without which `m` on an instance replaces the kit devices'
+own multiplier (`doc/notes/lane-instance-multiplier.md`). `doc/notes/lane-simulation-cost.md` gives
+the other settings.
 
-The slicer is a double-tail latch, a StrongARM variant with a separate latch stage: a plain
-StrongARM took 355 to 436 ps at ss and 60% of VDDQ against the 312.5 ps row
-(`doc/notes/rx-slicer-double-tail.md`).
+The slicer is a double-tail latch, a StrongARM variant with a separate latch stage. A plain
+StrongARM took 355 to 436 ps at ss and 60% of VDDQ against the 312.5 ps row, and one with a PMOS
+input pair, which suits the 60 to 80% common mode, 363 to 386 ps at best over 40 sizings
+(`doc/notes/rx-slicer-double-tail.md`, `doc/notes/rx-slicer-strongarm-pmos.md`).
+
+## Training logic and model
+
+`rtl/` holds the byte's logic in synthesisable SystemVerilog, one module a file: the sequencer
+`dapod_ctrl` (delay calibration, long ZQ, read gate, reference search, read centring on 0x55, word
+alignment and centring on PRBS, then periodic short ZQ, one re-trim step and re-centring), `dly_cal`,
+`zq_fsm`, `gate_train`, `vref_search`, `read_centre`, `prbs7`, `margin_scan`, the gearboxes,
+`dly_decode`, the registers (`doc/notes/logic-registers.md`) and the top `dapod_top`. `model/` plays
+the PHY and the DRAM side of the byte at `dapod_top`'s ports, as equations
+(`doc/notes/model-equations.md`): eight DQ with up to 150 ps of skew, the strobe delay against code,
+trim, temperature and supply, the master, the legs and ZQ, the reference, and the channel as its
+pulse response. Bench `model` fits it to block runs at 0 and 100 °C and at the nominal and low
+supply of the corner, trains the byte with the RTL on it and runs the drift (0 to 100 °C at 0.5 °C per
+re-centring, each supply stepped to its low limit, a re-trim with each short ZQ). Bench `logic` runs
+the self-checking Verilator bench around the model and the Icarus reset test.
 
 ## Commands
 
@@ -120,22 +183,29 @@ StrongARM took 355 to 436 ps at ss and 60% of VDDQ against the 312.5 ps row
 |---|---|
 | `make lane` | The transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): 127 bits of PRBS7 written through the slice and channel into the bench DRAM model, read back through the receiver, and compared bit by bit. |
 | `make test` | Builds the cell netlists from the xschem sources, runs the unit tests, then `signoff run signoff/dapod.toml`, whole. |
+| `make zq` | Long ZQ calibration by `zq_fsm` on the transistor comparator, then Ron and RTT60, at `CORNER`. |
+| `make delay`, `make stage` | The delay bench (trim by `dly_cal`, every code, supply split) and the one-stage bench, at `CORNER`. |
+| `make logic` | The logic bench and the reset test. |
+| `make drift`, `make scan` | The model bench at `CORNER` with the training trace (`doc/plots/training_trace.png`), or with the margin map of the byte (`doc/plots/margin_map.png`). |
 
-Both do their own set-up: they install the Python packages the benches import (numpy, scipy,
-matplotlib and pytest) and build the cell netlists. The tools the project needs on the machine are
-ngspice, xschem, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line reads SIGNOFF PASS is
-signed off. While rows stay open the run ends in SIGNOFF OPEN, and `signoff/pending` lists each
-one with its reason.
+Both `make lane` and `make test` do their own set-up: they install the Python packages the benches
+import (numpy, scipy, matplotlib and pytest) and build the cell netlists. The tools the project
+needs on the machine are ngspice, xschem, Icarus Verilog (iverilog, vvp, and ngspice's d_cosim code
+model), Verilator 5, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Only a run
+whose last line reads SIGNOFF PASS is signed off. While rows stay open the run ends in SIGNOFF OPEN,
+and `signoff/pending` lists each one with its reason.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, one block each |
-| `spice/` | SPICE levels above the cells: ser_tree, pod_driver, dly_line, strobe_path (the byte load dqs_load), des_tree, rx_dq, slice |
+| `spice/` | SPICE levels above the cells: ser_tree, pod_driver, dly_line, dly_master, strobe_path (the byte load dqs_load), des_tree, rx_dq, zq_cal, slice |
+| `rtl/` | the byte's training logic; `rtl/bench/` its Verilator and Icarus benches |
+| `model/` | the behavioural model of the byte and its parameter reader |
 | `channel/` | our RLGC channel model, its .ac bench and the loss and pulse checks |
-| `bench/` | the bench DRAM model, block benches and the lane script |
+| `bench/` | the bench DRAM model, block benches, the model flow and the lane script |
 | `tools/` | corner header writer, netlist repair and the lane measurements |
-| `tests/` | unit tests; `tests/cases/` holds inputs we wrote |
+| `tests/` | unit tests; `tests/cases/` holds inputs we wrote, `tests/faults/` the planted faults |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review table, design notes and plots |

@@ -32,3 +32,23 @@ design.
 The model follows whatever the delay bench's decks measure, so the figures above move with the cells. The
 re-centring's failure after a 0.08 UI jump (about 13 codes at 160 codes per UI, past its 8-code track span)
 is for the logic.
+
+## Attempt 2: the trim law measured down to the ff lock
+
+The model bench measured the master at trims 47, 31 and 15 only, so the ff lock (trim 5 on the
+transistor master in the delay bench) lay outside the fitted trim law. Trim 5 was added to the trims the
+bench measures (a trim whose master gives no edge in the deck's window is still left out, as at tt and
+ss). Run: `python3 bench/model_flow.py --corner ff` (schematic block runs, 510 CPU s).
+
+| Figure | Before | After |
+|---|---|---|
+| lock trim (model) | 9, extrapolated | 5, as on the transistor master |
+| trims left out of the law | | 0 |
+| range at the lock | 0.99 UI | 1.00 UI |
+| training | cal_fail in phase 1 | cal_fail in phase 1 |
+
+The model's dly_cal still finds no 1 UI flip: at the lock the fitted master at code 0 lies within a
+step of 1 UI (1,250 ps less 1.00 UI of range), while the transistor master at ff crosses 1 UI at code 8
+(delay bench, range 1.04 UI). A 0.04 UI error in the fitted range decides it. The row stays open at ff
+with no figure; the cause is the line's range at the lock, which the design review asks to be at least
+1.3 UI, and the fix is in the delay line (k under 85), not in the model.
