@@ -222,7 +222,9 @@ revised plan.
        with m, an integration method that starts at every corner. The delay-free channel fit is
        not built; the RLGC ladder is kept.
      - The lane prints CPU seconds per simulated UI and each run's CPU and wall time at every
-       corner: 5.3, 4.8 and 6.2 at tt, ss and ff, and the ff read starts under trap with KLU.
+       corner: 7.3, 6.6 and 8.3 at tt, ss and ff on the second-cut line (5.3, 4.8 and 6.2 on the
+       first), and the ff read starts under trap with KLU. ff is over the budget (listed in
+       signoff/pending).
    * - DR-21
      - The lane's sample point came from the delay bench and a fixed clock tail per corner, 0.10 UI
        after the eye's centre at tt.

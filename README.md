@@ -51,7 +51,22 @@ bench `lane` of `signoff run`.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
-@LANE@
+| PRBS7 bits compared, errors | 254, 0 | 254, 0 | 254, 0 |
+| Read eye at the slicer input over 0.55 UI | 430 mV | 406 mV | 453 mV |
+| Read eye centre, after the strobe crossing at the pad | 0.58 UI | 0.58 UI | 0.58 UI |
+| Sample (slicer clock rise) after the eye centre | 0.03 UI | 0.01 UI | 0.05 UI |
+| Strobe insertion, pad crossing to slicer clock | 1006 ps | 994 ps | 1015 ps |
+| Write eye at the DRAM pin over 0.55 UI | 367 mV | 333 mV | 399 mV |
+| DQ-DQS skew at the DRAM pin, mean and worst edge (DR-04) | -6.0, -35 ps | -8.3, -48 ps | -4.9, -26 ps |
+| Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | 11.0 pJ/bit |
+| Codes: pull-up, pull-down, reference, delay trim, delay | 22, 29, 36, 24, 46 | 53, 55, 36, 51, 15 | 5, 9, 36, 5, 64 |
+| UI simulated (probe, write, read), CPU seconds per UI | 367, 7.3 | 367, 6.6 | 367, 8.3 |
+| Wall time of the probe, write and read runs | 419, 1217, 1922 s | 371, 897, 1160 s | 416, 2139, 1985 s |
+
+The ss run used the pull-up leg before it was widened for the crossed corners (its codes 53 and 55);
+the tt and ff runs used the widened leg. The tt and ff runs shared the machine with a CI run, which
+stretched their wall times; the budget is 8 CPU seconds per simulated UI (DR-20), which ff exceeds by
+0.3 in that run.
 
 Row read_eye (at least 200 mV at ss) passes on the schematic. The specification holds it in the lane
 with the extracted delay cell, which is not drawn yet, so it stays listed in `signoff/pending`.
