@@ -138,7 +138,7 @@ the weakest trim; the model, the lane and the delay bench were not run at the cr
 
 | Figure | Value | Run |
 |---|---|---|
-| CI duration (DR-16) | @CI@ | `.ci/run` on a clean clone |
+| CI duration (DR-16) | 63 minutes on 8 cores, ending in SIGNOFF OPEN: spec 3,332 s (21 of 30 rows met, the rest in `signoff/pending`), faults 389 s (both caught), 377 unit tests. Two `make lane` runs shared the machine for its first 30 minutes. The first cut's CI took 78 minutes with the lane at tt alone | `.ci/run` on a clean clone of the commit that fixed the model's trim-fit test |
 
 The circuits still miss several budgets of the architecture, each listed in `signoff/pending` with
 its figure: the delay stage's starving (DR-18), first-edge error, supply sensitivity, range against
