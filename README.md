@@ -109,15 +109,15 @@ holds them on the extracted delay cell, so they stay listed.
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (47 cases, 1 listed miss) | | | `signoff sim signoff/dapod.toml logic` (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`) |
-| Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.296 UI | -0.015 UI | no figure: dly_cal fails on the model | `signoff sim signoff/dapod.toml model --corner C` (model fitted to schematic block runs); ff after the trim law change, `python3 bench/model_flow.py --corner ff` |
+| Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.289 UI | 0.070 UI | no figure: dly_cal fails on the model | bench model in the CI run below (model fitted to schematic block runs) |
 | Model eye against a transistor channel run | 429 against 423 mV | 406 against 400 mV | not printed, against 446 mV | same |
 | Model bench CPU | 607 s | 534 s | 510 s | same |
 
 The listed miss is case isolated_bursts: bit 0 of an isolated read burst is never sampled, since the
 strobe insertion is near one UI and the one-clock low preamble has no edge before the first bit
 (`doc/notes/logic-isolated-bursts.md`). Trains of reads, which training and traffic use, lose nothing.
-At ss the 5% core step at 100 °C moves the strobe path 71 ps, the line's range leaves no room to wrap,
-and one bit ends below zero margin; at ff the model's master at code 0 sits within a step of 1 UI, so
+At ss the 5% core step at 100 °C moves the strobe path about 71 ps, and with the line's 1.1 UI of
+range two bits then wrap back and forth at every re-centring, one landing at 0.070 UI; at ff the model's master at code 0 sits within a step of 1 UI, so
 dly_cal finds no 1 UI flip (`doc/notes/model-drift-supply-step.md`). Both come from the delay line's
 supply sensitivity and range. Plots from the model at tt: `doc/plots/training_trace.png` (drift run)
 and `doc/plots/margin_map.png` (reference code against delay code).

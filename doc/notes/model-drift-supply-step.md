@@ -52,3 +52,12 @@ step of 1 UI (1,250 ps less 1.00 UI of range), while the transistor master at ff
 (delay bench, range 1.04 UI). A 0.04 UI error in the fitted range decides it. The row stays open at ff
 with no figure; the cause is the line's range at the lock, which the design review asks to be at least
 1.3 UI, and the fix is in the delay line (k under 85), not in the model.
+
+## The CI run after the pull-up leg was widened
+
+Bench model in `.ci/run` (`signoff run`, schematic, same sources as above but the widened pod_leg) gave
+0.289 UI at tt and 0.070 UI at ss, and no figure at ff as in attempt 2. At ss the VDD step at 100 °C
+(drift step 201) made bit 0 wrap from code 22 to 159, and from step 202 bits 0 and 1 wrapped back and
+forth at every re-centring (margins after each wrap 0.26 to 0.42 UI); the worst, 0.070 UI on bit 2, came
+at step 205 with VDDQ at 1.14 V, and that maintenance ended with train_fail (phase 10, bit 7). This is the
+short-line wrap of the design review's DR-24, so the row stays open with the line's range.
