@@ -110,8 +110,8 @@ holds them on the extracted delay cell, so they stay listed.
 |---|---|---|---|---|
 | Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (47 cases, 1 listed miss) | | | `signoff sim signoff/dapod.toml logic` (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`) |
 | Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.289 UI | 0.070 UI | no figure: dly_cal fails on the model | bench model in the CI run below (model fitted to schematic block runs) |
-| Model eye against a transistor channel run | 429 against 423 mV | 406 against 400 mV | not printed, against 446 mV | same |
-| Model bench CPU | 607 s | 534 s | 510 s | same |
+| Model eye against a transistor channel run | 429 against 423 mV | 406 against 400 mV | not printed, against 446 mV | `signoff sim signoff/dapod.toml model --corner C`, before the pull-up leg was widened |
+| Model bench CPU | 607 s | 534 s | 510 s | same; ff from `python3 bench/model_flow.py --corner ff` |
 
 The listed miss is case isolated_bursts: bit 0 of an isolated read burst is never sampled, since the
 strobe insertion is near one UI and the one-clock low preamble has no edge before the first bit
