@@ -66,7 +66,8 @@ bench `lane` of `signoff run`.
 The ss run used the pull-up leg before it was widened for the crossed corners (its codes 53 and 55);
 the tt and ff runs used the widened leg. The tt and ff runs shared the machine with a CI run, which
 stretched their wall times; the budget is 8 CPU seconds per simulated UI (DR-20), which ff exceeds by
-0.3 in that run.
+0.3 in that run. In the CI run below, with the widened leg at every corner, bench lane gave 0 errors in
+254 bits at each corner, read eyes of 430, 406 and 453 mV and 7.3, 6.9 and 8.3 CPU seconds per UI.
 
 Row read_eye (at least 200 mV at ss) passes on the schematic. The specification holds it in the lane
 with the extracted delay cell, which is not drawn yet, so it stays listed in `signoff/pending`.
