@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Dapod transistor lane: 127 bits of PRBS7 written into the bench DRAM model and read back."""
+"""Dapod transistor lane: training by rtl/ on the model, then 127 bits of PRBS7 written into the bench DRAM
+model and read back on transistors at the trained codes, and the model compared with them."""
 import argparse
-import csv
+import contextlib
 import os
 import re
 import resource
@@ -72,132 +73,43 @@ def from_signoff():
 
 def standalone(corner):
     try:
-        entry = corner_header.corner(corner)
-    except SystemExit as error:
+        inputs = corner_header.standalone(corner, ROOT / "build" / "lane" / corner)
+    except corner_header.StandaloneError as error:
         raise LaneError(str(error)) from None
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise LaneError("PDK_ROOT is not set")
-    folder = ROOT / "build" / "lane" / corner
+    return Lane(corner=corner, vdd=inputs["vdd"], vddq=inputs["vddq"], temp=inputs["temp"], header=inputs["header"],
+                netlist=inputs["netlist"], folder=inputs["header"].parent)
+
+
+# Codes from training by rtl/ on the model (DR-21): the lane searches none of its own
+
+def train_on_model(lane):
+    """Bench model in the lane's folder: block runs, the fit, training by rtl/ at the corner's own
+    conditions and the drift run. Its figures go to model/model_bench.log; returns what it trained."""
+    import model_flow
+    folder = lane.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corner_header.header(corner, pdk_root))
-    cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
-    expected = sorted((ROOT / "cells").glob("*.sch"))
-    built = {path.stem for path in cells}
-    absent = [path.stem for path in expected if path.stem not in built]
-    if absent or not cells:
-        raise LaneError("cell netlists missing (run make netlists): " + ", ".join(absent or ["all"]))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in cells))
-    return Lane(corner=corner, vdd=entry["vdd"], vddq=entry["params"]["vddq"], temp=entry["temp"],
-                header=header, netlist=netlist, folder=folder)
-
-
-def block_environment(lane, name):
-    folder = lane.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ)
-    environment.update(SIGNOFF_HEADER=str(lane.header), SIGNOFF_NETLIST=str(lane.netlist),
-                       SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=lane.corner, SIGNOFF_VDD=str(lane.vdd),
-                       SIGNOFF_VDDQ=str(lane.vddq), SIGNOFF_TEMP=str(lane.temp))
-    return folder, environment
-
-
-def figures_of(text):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
-
-
-def run_block(lane, name, command):
-    folder, environment = block_environment(lane, name)
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    (folder / "output.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise LaneError(f"block bench {name} failed (exit {result.returncode}); see {folder}/output.log")
-    return folder, figures_of(result.stdout)
-
-
-# Code search on transistor block runs
-
-def search_leg(lane):
-    folder, found = run_block(lane, "leg", [sys.executable, "bench/leg_search.py", "--header", str(lane.header),
-                                            "--netlist", str(lane.netlist),
-                                            "--netlist", str(ROOT / "spice" / "pod_driver.sp"), "--vddq", str(lane.vddq),
-                                            "--dir", str(lane.folder / "leg")])
-    for name in ("pu_code", "pd_code", "leg_pu_ohm", "leg_pd_ohm"):
-        if name not in found:
-            raise LaneError(f"leg search printed no {name}")
-    return found
-
-
-def read_table(path, columns):
-    if not path.is_file():
-        raise LaneError(f"missing table {path}")
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows or any(column not in rows[0] for column in columns):
-        raise LaneError(f"table {path} lacks the columns {columns}")
+    log = folder / "model_bench.log"
     try:
-        return [{column: float(row[column]) for column in columns} for row in rows]
-    except (TypeError, ValueError) as error:
-        raise LaneError(f"garbled table {path}: {error}") from None
+        with open(log, "w") as handle, contextlib.redirect_stdout(handle):
+            trained = model_flow.bench_for_lane(lane.corner, lane.vdd, lane.vddq, lane.temp, lane.header,
+                                                lane.netlist, folder)
+    except (model_flow.FlowError, measure.MeasureError) as error:
+        raise LaneError(f"training on the model failed: {error}; see {log}") from None
+    codes = trained["codes"]
+    lane.codes = {"pu_code": codes["pu_code"], "pd_code": codes["pd_code"], "vref_code": codes["vref_code"],
+                  "trim": codes["trim"], "delay_code": codes["dly_code"][0]}
+    lane.figures.update({"model_slip_dq0": codes["slip"][0], "model_codes_per_ui": codes["codes_per_ui"]})
+    return trained
 
 
-def search_vref(lane):
-    folder, _ = run_block(lane, "vref", [sys.executable, "bench/vref.py"])
-    return read_table(folder / "vref_table.csv", ["code", "volts"])
-
-
-# The whole line, about one UI at every corner; codes past the first that swallows a strobe pulse are dropped
-DELAY_CODES = "0-160"
-
-
-def search_delay(lane):
-    # the lowest window is enough: training never centres far up the line
-    folder, found = run_block(lane, "delay", [sys.executable, "bench/delay.py", "--codes", DELAY_CODES,
-                                              "--partial", "--no-supply", "--jobs", "2"])
-    table = working_codes(read_table(folder / "delay_table.csv", ["code", "delay_ps"]))
-    return table, found
-
-
-def working_codes(table):
-    """Rows from code 0 up to the first code missing from the table."""
-    present = {int(row["code"]) for row in table}
-    end = 0
-    while end in present:
-        end += 1
-    if end < 2:
-        raise LaneError("the delay table lacks codes 0 and 1")
-    return [row for row in table if row["code"] < end]
-
-
-def pick_vref(table, target):
-    usable = [row for row in table if row["code"] <= 73]
-    best = min(usable, key=lambda row: abs(row["volts"] - target))
-    return int(best["code"]), best["volts"]
-
-
-def pick_delay(table, offset_ps, target_ui):
-    """Code whose sampling instant, its table delay plus offset_ps, lies nearest target_ui of a bit,
-    in the lowest window that comes within 0.05 UI of it."""
-    ui_ps = UI * 1e12
-    windows = {}
-    for row in table:
-        sample = (row["delay_ps"] + offset_ps) / ui_ps
-        error = abs(sample % 1.0 - target_ui)
-        best = windows.get(int(sample))
-        if best is None or error < best[0] or (error == best[0] and row["code"] < best[1]):
-            windows[int(sample)] = (error, int(row["code"]), row["delay_ps"])
-    reached = [windows[index] for index in sorted(windows) if windows[index][0] <= 0.05]
-    if not reached:
-        raise LaneError(f"no delay code places the sample within 0.05 UI of {target_ui:.2f} UI of a bit")
-    _, code, delay = reached[0]
-    return code, delay
+def compare_with_model(lane, trained, read):
+    """Model against transistors at the lane's codes: eye height and sampling margin of DQ0."""
+    import model_flow
+    try:
+        return model_flow.compare_with_lane(trained["params"], lane.temp, lane.vdd, lane.vddq, trained["codes"],
+                                            *read.pop("compare"))
+    except (model_flow.FlowError, measure.MeasureError) as error:
+        raise LaneError(f"comparison with the model failed: {error}") from None
 
 
 # Stimulus
@@ -450,7 +362,7 @@ DRAM_REFERENCE = 0.68
 VECTORS = ["v(dq_pin)", "v(dqs_t_pin)", "v(dqs_c_pin)", "i(vvdd_dq)", "i(vvddq_dq)", "i(vvdd_dqs)",
            "i(vvddq_dqs)", "i(vterm_dq)", "i(vterm_t)", "i(vterm_c)",
            "v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.dq_core)", "v(xslice.xreceiver.slicer_clk)",
-           "v(rx_clk)", "v(rx_rst)"] + [f"v(q{bit})" for bit in range(8)]
+           "v(rx_clk)", "v(rx_rst)", "v(xslice.vref)"] + [f"v(q{bit})" for bit in range(8)]
 
 
 def strobe_crossings(data, true, complement, swing, start, stop):
@@ -555,22 +467,16 @@ def measure_read(lane, data, plan, sent):
     starts = pad_edges[len(SYNC):len(SYNC) + len(sent)]
     eye, centre = measure.eye_height(time_axis, data["v(xslice.dq_core)"], starts, sent, UI, 0.55)
     sample_phase = (steady % UI) / UI
+    inside = (time_axis >= starts[0]) & (time_axis < starts[-1] + UI)
+    reference = float(data["v(xslice.vref)"][inside].mean())
     plot_eye(lane, time_axis, data["v(xslice.dq_core)"], starts, sample_phase, eye)
     return {"read_errors": errors, "read_bits": len(sent), "read_eye_mv": eye * 1e3,
             "read_eye_centre_ui": centre, "strobe_insertion_first_ps": insertion * 1e12,
             "strobe_insertion_ps": steady * 1e12, "sample_phase_ui": sample_phase,
-            "sample_after_centre_ui": sample_phase - centre,
+            "sample_after_centre_ui": sample_phase - centre, "reference_v": reference,
             "read_first_index": first, "read_best_offset": search[0],
-            "read_best_offset_errors": search[1]}
-
-
-def measure_probe(lane, data, plan, sent):
-    """Strobe insertion past the first edge after idle, and the read eye's centre at the slicer input."""
-    _, pad_edges, slicer_clock = read_timing(lane, data, plan)
-    insertion = steady_insertion(pad_edges, slicer_clock)
-    starts = pad_edges[len(SYNC):len(SYNC) + len(sent)]
-    _, centre = measure.eye_height(data["time"], data["v(xslice.dq_core)"], starts, sent, UI, 0.55)
-    return insertion, centre
+            "read_best_offset_errors": search[1],
+            "compare": (time_axis, data["v(xslice.dq_core)"], starts, sent, reference, sample_phase)}
 
 
 def plot_eye(lane, time_axis, value, starts, sample_phase, height):
@@ -597,53 +503,6 @@ def plot_eye(lane, time_axis, value, starts, sample_phase, height):
 
 # Lane
 
-PROBE_BITS = 24
-
-
-def probe_strobe(lane, codes):
-    """Short read of the whole slice at delay code 0, so the strobe comes through the real channels."""
-    burst = measure.prbs7(BURST_BITS)[:PROBE_BITS]
-    probe_codes = dict(codes, delay_code=0)
-    body, plan = lane_body(lane, probe_codes, burst, "read")
-    text = deck(lane, "* Dapod lane: strobe probe", body, plan["stop"], VECTORS, "probe.txt")
-    folder = simulate(lane, "probe", text)
-    insertion, centre = measure_probe(lane, measure.read_wrdata(folder / "probe.txt", VECTORS), plan, burst)
-    return insertion, centre, plan["stop"]
-
-
-def search(lane):
-    # the delay bench's calibration gives the trim that the probe needs, so it starts first
-    with ThreadPoolExecutor(3) as pool:
-        delay = pool.submit(search_delay, lane)
-        leg = pool.submit(search_leg, lane)
-        reference = pool.submit(search_vref, lane)
-        leg, reference = leg.result(), reference.result()
-        delay_table, delay_figures = delay.result()
-    if "trim" not in delay_figures:
-        raise LaneError("the delay bench printed no trim")
-    termination = leg["leg_pu_ohm"] / 4
-    low = lane.vddq * 34.0 / (34.0 + termination)
-    target = (lane.vddq + low) / 2
-    vref_code, vref_volts = pick_vref(reference, target)
-    codes = {"pu_code": int(leg["pu_code"]), "pd_code": int(leg["pd_code"]), "vref_code": vref_code,
-             "trim": int(delay_figures["trim"])}
-
-    # the delay table gives each code's delay over code 0; the probe places code 0 in the lane
-    insertion, centre, probe_stop = probe_strobe(lane, codes)
-    lane.bits_simulated += probe_stop / UI
-    # working_codes keeps code 0 in every table it returns
-    at_zero = next(row["delay_ps"] for row in delay_table if row["code"] == 0)
-    delay_code, delay_ps = pick_delay(delay_table, insertion * 1e12 - at_zero, centre)
-    lane.codes = dict(codes, delay_code=delay_code)
-    lane.figures.update({"leg_pu_ohm": leg["leg_pu_ohm"], "leg_pd_ohm": leg["leg_pd_ohm"],
-                         "vref_target_v": target, "vref_v": vref_volts, "delay_line_ps": delay_ps,
-                         "probe_insertion_ps": insertion * 1e12, "probe_eye_centre_ui": centre})
-    lane.figures["delay_codes_searched"] = len(delay_table)
-    for name in ("supply_sensitivity", "step_ps", "range_ui", "insertion_ps", "failed_codes", "codes_per_ui"):
-        if name in delay_figures:
-            lane.figures["delay_" + name] = delay_figures[name]
-
-
 def run_phase(lane, bits, phase, name):
     body, plan = lane_body(lane, lane.codes, bits, phase)
     text = deck(lane, f"* Dapod lane: {phase}", body, plan["stop"], VECTORS, f"{name}.txt")
@@ -655,8 +514,8 @@ def run_phase(lane, bits, phase, name):
 
 def run(lane):
     burst = measure.prbs7(BURST_BITS)
-    search(lane)
-    print("codes from transistor block runs and a short lane read at this corner (no training logic yet): "
+    trained = train_on_model(lane)
+    print("codes from training by rtl/ on the model at this corner (DQ0): "
           + ", ".join(f"{name} = {value}" for name, value in lane.codes.items()))
 
     # The read run starts alongside the write with the bits sent, and is kept only if the DRAM stored
@@ -670,6 +529,7 @@ def run(lane):
         print("the DRAM stored other bits than were sent: reading the stored bits in a second run")
         read, read_stop = run_phase(lane, written["stored"], "read", "read_stored")
         lane.bits_simulated += read_stop / UI
+    lane.figures.update(compare_with_model(lane, trained, read))
     return written, read
 
 

@@ -103,25 +103,12 @@ def from_signoff():
 
 def standalone(corner, folder=None):
     try:
-        entry = corner_header.corner(corner)
-    except SystemExit as error:
+        inputs = corner_header.standalone(corner, folder or ROOT / "build" / "model" / corner)
+    except corner_header.StandaloneError as error:
         raise FlowError(str(error)) from None
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise FlowError("PDK_ROOT is not set")
-    folder = Path(folder or ROOT / "build" / "model" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
-    expected = sorted((ROOT / "cells").glob("*.sch"))
-    absent = [path.stem for path in expected if path.stem not in {cell.stem for cell in cells}]
-    if absent or not cells:
-        raise FlowError("cell netlists missing (run make netlists): " + ", ".join(absent or ["all"]))
-    netlist = folder / "model_cells.spice"
-    netlist.write_text("".join(restore_ports(path.read_text()) for path in cells))
-    vddq = float(entry["params"]["vddq"])
-    text = corner_header.header(corner, pdk_root) + f".param vddq={vddq}\n"
-    return Setup(corner=corner, vdd=float(entry["vdd"]), vddq=vddq, temp=float(entry["temp"]),
-                 header=text, netlist=netlist, folder=folder)
+    text = inputs["header"].read_text() + f".param vddq={inputs['vddq']}\n"
+    return Setup(corner=corner, vdd=inputs["vdd"], vddq=inputs["vddq"], temp=inputs["temp"], header=text,
+                 netlist=inputs["netlist"], folder=inputs["header"].parent.resolve())
 
 
 def header_at(setup, name, temp, vdd, vddq):

@@ -11,6 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import corner_header  # noqa: E402
+
 DECKS = ("vref_tb.sp", "vref_settle_tb.sp", "vref_kick_tb.sp")
 
 CODES = 128
@@ -151,27 +155,11 @@ def run_deck(deck, folder, log):
 
 
 def standalone_inputs(corner, vddq, folder):
-    header = folder / "header.spice"
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "corner_header.py"), corner],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"corner header: {result.stderr.strip()}")
-    header.write_text(result.stdout)
-    if vddq is None:
-        result = subprocess.run([sys.executable, str(ROOT / "tools" / "corner_header.py"), corner, "--env"],
-                                capture_output=True, text=True)
-        if result.returncode != 0:
-            raise BenchError(f"corner values: {result.stderr.strip()}")
-        values = dict(item.split("=", 1) for item in result.stdout.split())
-        vddq = float(values["SIGNOFF_VDDQ"])
-    cell = ROOT / "build" / "cells" / "vref_ladder.spice"
-    result = subprocess.run(["make", "-C", str(ROOT), "build/cells/vref_ladder.spice"],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not cell.is_file():
-        raise BenchError(f"netlist of vref_ladder: {result.stderr.strip()}")
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in sorted(cell.parent.glob("*.spice"))))
-    return header, netlist, vddq
+    try:
+        inputs = corner_header.standalone(corner, folder, ["vref_ladder"])
+    except corner_header.StandaloneError as error:
+        raise BenchError(str(error)) from None
+    return inputs["header"], inputs["netlist"], inputs["vddq"] if vddq is None else vddq
 
 
 def inputs(args):

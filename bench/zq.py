@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import corner_header  # noqa: E402
 from netlist_text import restore_ports  # noqa: E402
 
 TEMPLATE = ROOT / "bench" / "zq_tb.sp"
@@ -233,22 +234,11 @@ def run_ngspice(folder, name, text, timeout):
 
 
 def standalone_inputs(corner, folder):
-    header = folder / "header.spice"
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "corner_header.py"), corner],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"corner header failed: {result.stderr.strip()}")
-    header.write_text(result.stdout)
-    targets = [f"build/cells/{cell}.spice" for cell in CELLS]
-    result = subprocess.run(["make", "-s"] + targets, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"netlisting failed: {result.stderr.strip()}")
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / target).read_text() for target in targets))
-    env = subprocess.run([sys.executable, str(ROOT / "tools" / "corner_header.py"), corner, "--env"],
-                         capture_output=True, text=True)
-    values = dict(item.split("=", 1) for item in env.stdout.split())
-    return header, netlist, float(values["SIGNOFF_VDD"]), float(values["SIGNOFF_VDDQ"])
+    try:
+        inputs = corner_header.standalone(corner, folder, CELLS)
+    except corner_header.StandaloneError as error:
+        raise BenchError(str(error)) from None
+    return inputs["header"], inputs["netlist"], inputs["vdd"], inputs["vddq"]
 
 
 def signoff_inputs():

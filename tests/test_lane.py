@@ -1,4 +1,4 @@
-"""Lane bench: code picks, stimulus and failure on bad inputs."""
+"""Lane bench: stimulus, read timing and failure on bad inputs."""
 import os
 import subprocess
 import sys
@@ -43,51 +43,6 @@ def test_partial_signoff_environment_fails(tmp_path):
     assert "missing environment" in result.stderr
 
 
-def test_delay_pick_takes_the_lowest_code_near_mid_bit():
-    # 10 ps a code from 700 ps; with 70 ps of clock tail, mid-bit (1.5 UI = 937.5 ps) is near code 17
-    table = [{"code": code, "delay_ps": 700.0 + 10.0 * code} for code in range(160)]
-    code, delay = lane.pick_delay(table, 70.0, 0.5)
-    assert code == 17
-    assert delay == pytest.approx(870.0)
-
-
-def test_delay_pick_fails_when_no_code_reaches_mid_bit():
-    table = [{"code": code, "delay_ps": 700.0 + 0.1 * code} for code in range(160)]
-    with pytest.raises(lane.LaneError):
-        lane.pick_delay(table, 0.0, 0.5)
-
-
-def test_delay_pick_prefers_lower_code_over_a_later_window():
-    # mid-bit reached at code 5 (exactly) and again one UI later at code 67.5; the lower one wins
-    table = [{"code": code, "delay_ps": 887.5 + 10.0 * (code - 5)} for code in range(160)]
-    code, _ = lane.pick_delay(table, 50.0, 0.5)
-    assert code == 5
-
-
-def test_delay_pick_is_not_fooled_by_a_factor_of_two():
-    table = [{"code": code, "delay_ps": 600.0 + 20.0 * code} for code in range(160)]
-    code, delay = lane.pick_delay(table, 0.0, 0.5)
-    assert (delay / 625.0) % 1.0 == pytest.approx(0.5, abs=0.02)
-    assert code == 17
-
-
-def test_delay_pick_follows_the_target_phase():
-    # 10 ps a code from 700 ps: 0.58 UI of the second bit (987.5 ps) is code 29 with no offset,
-    # and a 100 ps offset moves it ten codes down
-    table = [{"code": code, "delay_ps": 700.0 + 10.0 * code} for code in range(160)]
-    assert lane.pick_delay(table, 0.0, 0.58)[0] == 29
-    assert lane.pick_delay(table, 100.0, 0.58)[0] == 19
-    assert lane.pick_delay(table, -100.0, 0.58)[0] == 39
-
-
-def test_working_codes_stop_at_the_first_missing_code():
-    table = [{"code": code, "delay_ps": 10.0 * code} for code in (0, 1, 2, 3, 5, 6)]
-    assert [row["code"] for row in lane.working_codes(table)] == [0, 1, 2, 3]
-    assert [row["code"] for row in lane.working_codes(list(reversed(table)))] == [3, 2, 1, 0]
-    with pytest.raises(lane.LaneError):
-        lane.working_codes([{"code": 1, "delay_ps": 10.0}, {"code": 2, "delay_ps": 20.0}])
-
-
 def probe_waves(first_late_ps, insertion_ps, edges=12):
     """Strobe at the pad from 2 ns, one crossing a UI; slicer clock rising insertion_ps after each rising
     crossing, the first first_late_ps later still; DQ at the slicer input alternating with the bits."""
@@ -112,31 +67,27 @@ def probe_waves(first_late_ps, insertion_ps, edges=12):
     return data, plan, sent
 
 
-def test_probe_insertion_ignores_a_late_first_edge_after_idle():
-    data, plan, sent = probe_waves(first_late_ps=200.0, insertion_ps=1000.0)
-    insertion, centre = lane.measure_probe(SimpleNamespace(vdd=1.8, vddq=1.2), data, plan, sent)
-    assert insertion == pytest.approx(1000e-12, abs=2e-12)
-    assert centre == pytest.approx(0.5, abs=0.02)
+def insertions(data, plan):
+    _, pad_edges, slicer_clock = lane.read_timing(SimpleNamespace(vdd=1.8, vddq=1.2), data, plan)
+    return slicer_clock[0] - pad_edges[0], lane.steady_insertion(pad_edges, slicer_clock)
 
 
-def test_probe_insertion_is_not_halved_or_doubled():
-    data, plan, sent = probe_waves(first_late_ps=0.0, insertion_ps=1700.0)
-    insertion, _ = lane.measure_probe(SimpleNamespace(vdd=1.8, vddq=1.2), data, plan, sent)
-    assert insertion == pytest.approx(1700e-12, abs=2e-12)
+def test_steady_insertion_ignores_a_late_first_edge_after_idle():
+    data, plan, _ = probe_waves(first_late_ps=200.0, insertion_ps=1000.0)
+    first, steady = insertions(data, plan)
+    assert first == pytest.approx(1200e-12, abs=2e-12)
+    assert steady == pytest.approx(1000e-12, abs=2e-12)
 
 
-def test_probe_fails_with_too_few_strobe_edges():
-    data, plan, sent = probe_waves(first_late_ps=0.0, insertion_ps=1000.0, edges=6)
+def test_steady_insertion_is_not_halved_or_doubled():
+    data, plan, _ = probe_waves(first_late_ps=0.0, insertion_ps=1700.0)
+    assert insertions(data, plan)[1] == pytest.approx(1700e-12, abs=2e-12)
+
+
+def test_read_timing_fails_with_too_few_strobe_edges():
+    data, plan, _ = probe_waves(first_late_ps=0.0, insertion_ps=1000.0, edges=6)
     with pytest.raises(lane.LaneError):
-        lane.measure_probe(SimpleNamespace(vdd=1.8, vddq=1.2), data, plan, sent)
-
-
-def test_vref_pick_nearest_and_within_ladder():
-    table = [{"code": code, "volts": 0.5 + 0.01 * min(code, 73)} for code in range(128)]
-    assert lane.pick_vref(table, 0.8151) == (32, pytest.approx(0.82))
-    assert lane.pick_vref(table, 0.8149) == (31, pytest.approx(0.81))
-    code, volts = lane.pick_vref(table, 2.0)
-    assert code == 73
+        insertions(data, plan)
 
 
 def test_pwl_levels_and_edges():
@@ -157,24 +108,6 @@ def test_code_bits_and_thermometer():
     assert lane.code_bits(1, 6) == [1, 0, 0, 0, 0, 0]
     units = lane.thermometer(3)
     assert units[:4] == [1, 1, 1, 0] and sum(units) == 3 and len(units) == 160
-
-
-def test_figures_parse_and_skip_prose():
-    text = "codes: pu_code = 3, pd = 4\nstep_ps = 12.5\nrange_ui = 2\nnote something\nbad = x1\n"
-    assert lane.figures_of(text) == {"step_ps": 12.5, "range_ui": 2.0}
-
-
-def test_table_reader_rejects_garbled_and_missing(tmp_path):
-    with pytest.raises(lane.LaneError):
-        lane.read_table(tmp_path / "absent.csv", ["code", "volts"])
-    garbled = tmp_path / "garbled.csv"
-    garbled.write_text("code,volts\n0,0.5\n1,zero\n")
-    with pytest.raises(lane.LaneError):
-        lane.read_table(garbled, ["code", "volts"])
-    wrong = tmp_path / "wrong.csv"
-    wrong.write_text("code,delay\n0,1\n")
-    with pytest.raises(lane.LaneError):
-        lane.read_table(wrong, ["code", "volts"])
 
 
 def test_read_plan_keeps_sync_before_the_burst():

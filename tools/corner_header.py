@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 """Write the ngspice model header of one corner of signoff/dapod.limits.toml."""
 import argparse
+import os
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from netlist_text import restore_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dapod.limits.toml"
@@ -56,6 +60,34 @@ def header(name, pdk_root, vdd=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
+class StandaloneError(RuntimeError):
+    pass
+
+
+def standalone(name, folder, cells=None):
+    """A bench's inputs outside signoff: the corner's header and its cells' netlists (all of cells/ unless
+    named), built by make and written into folder -> the corner's values and the two files."""
+    try:
+        entry = corner(name)
+    except SystemExit as error:
+        raise StandaloneError(str(error)) from None
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise StandaloneError("PDK_ROOT is not set")
+    names = cells or sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
+    targets = [f"build/cells/{cell}.spice" for cell in names]
+    result = subprocess.run(["make", "-s"] + targets, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise StandaloneError(f"cell netlists failed: {result.stderr.strip()}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header_path, netlist_path = folder / "header.spice", folder / "cells.spice"
+    header_path.write_text(header(name, pdk_root))
+    netlist_path.write_text("".join(restore_ports((ROOT / target).read_text()) for target in targets))
+    return {"corner": name, "vdd": float(entry["vdd"]), "vddq": float(entry["params"]["vddq"]),
+            "temp": float(entry["temp"]), "header": header_path, "netlist": netlist_path}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner")
@@ -68,7 +100,6 @@ def main():
               f"SIGNOFF_VDD={entry['vdd']} SIGNOFF_TEMP={entry['temp']} "
               f"SIGNOFF_VDDQ={entry['params']['vddq']}")
         return
-    import os
     pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("PDK_ROOT is not set")
