@@ -299,6 +299,10 @@ def dram(odt, enable_dq, enable_strobe, sources):
 READ_IDLE = 3e-9
 TURN = 1e-9
 SYNC = [1, 0, 1, 1]
+# Two-clock read preamble with one toggle, the DRAM mode that the sequencer sets before training: a quiet
+# low clock, then one strobe cycle whose falling edge samples the first bit of a slipped DQ
+PREAMBLE = [0, 0, 1, 0]
+TOGGLE_EDGES = 2
 
 
 def plan_of(burst, phase):
@@ -308,7 +312,7 @@ def plan_of(burst, phase):
     words = len(stream) // 8
     turn = T0 + WORD * words + TURN if writing else TURN
     preamble = turn + READ_IDLE
-    first_edge = preamble + TCK
+    first_edge = preamble + len(PREAMBLE) * UI
     bits = SYNC + burst + [1] * (len(burst) % 2 + 2 * FLUSH_CYCLES)
     cycles = len(bits) // 2
     end = first_edge + cycles * TCK
@@ -345,8 +349,8 @@ def lane_body(lane, codes, burst, phase):
     # DRAM: terminates the write, then drives the read edge-aligned after an idle strobe
     high = lane.vddq
     strobe = [1, 0] * plan["cycles"]
-    dqs_t = pwl([0, 0] + strobe + [0], plan["preamble"], UI, 0, high, DRAM_EDGE, start=0)
-    dqs_c = pwl([1, 1] + [1 - level for level in strobe] + [1], plan["preamble"], UI, 0, high, DRAM_EDGE,
+    dqs_t = pwl(PREAMBLE + strobe + [0], plan["preamble"], UI, 0, high, DRAM_EDGE, start=0)
+    dqs_c = pwl([1 - level for level in PREAMBLE + strobe] + [1], plan["preamble"], UI, 0, high, DRAM_EDGE,
                 start=high)
     data = pwl([1, 1] + plan["bits"] + [1], plan["first_edge"] - 2 * UI, UI, 0, high, DRAM_EDGE, start=high)
     odt = "DC 1" if phase == "write" else "DC 0"
@@ -422,8 +426,9 @@ def read_timing(lane, data, plan):
     if len(released) != 1:
         raise LaneError("read: the receiver reset was not released exactly once")
     pad_edges = strobe_crossings(data, "v(dqs_t)", "v(dqs_c)", lane.vddq, plan["turn"], plan["stop"])
-    if len(pad_edges) < len(plan["bits"]) - 1:
-        raise LaneError(f"read: {len(pad_edges)} strobe crossings at the pad for {len(plan['bits'])} bits")
+    if len(pad_edges) < TOGGLE_EDGES + len(plan["bits"]) - 1:
+        raise LaneError(f"read: {len(pad_edges)} strobe crossings at the pad for the preamble's toggle and "
+                        f"{len(plan['bits'])} bits")
     slicer_clock = measure.crossings(time_axis, data["v(xslice.xreceiver.slicer_clk)"], half, "rise")
     slicer_clock = slicer_clock[slicer_clock > released[0]]
     if not len(slicer_clock):
@@ -457,14 +462,14 @@ def measure_read(lane, data, plan, sent):
     for moment in captures:
         for bit in range(8):
             received += measure.sample_bits(time_axis, data[f"v(q{bit})"], [moment], half)
-    first = 8 + len(SYNC) - lost
+    first = 8 + TOGGLE_EDGES + len(SYNC) - lost
     if first < 0 or first + len(sent) > len(received):
         raise LaneError(f"read: the burst is not inside the {len(received)} received bits (first at {first})")
     errors = sum(1 for index, bit in enumerate(sent) if received[first + index] != bit)
     search = measure.align_and_compare(sent, received, len(received) - len(sent))
 
     # eye at the slicer input over the burst, bits starting at the pad strobe crossings
-    starts = pad_edges[len(SYNC):len(SYNC) + len(sent)]
+    starts = pad_edges[TOGGLE_EDGES + len(SYNC):TOGGLE_EDGES + len(SYNC) + len(sent)]
     eye, centre = measure.eye_height(time_axis, data["v(xslice.dq_core)"], starts, sent, UI, 0.55)
     sample_phase = (steady % UI) / UI
     inside = (time_axis >= starts[0]) & (time_axis < starts[-1] + UI)

@@ -12,7 +12,7 @@ import time
 RTL = ["dapod_pkg", "window_track", "prbs7", "train_check", "rx_gearbox", "tx_gearbox", "gate_timer",
        "gate_train", "margin_scan", "read_centre", "vref_search", "dapod_ctrl", "dapod_regs", "dly_cal",
        "zq_fsm", "dapod_top"]
-MODEL = ["model/model_params.sv", "model/dapod_model.sv"]
+MODEL = ["model/model_params.sv", "model/dapod_model.sv", "model/dapod_harness.sv"]
 PARAMS = "tests/cases/model_params_example.txt"
 
 # Runs of the model bench: name, plusargs
@@ -32,12 +32,13 @@ RUNS = [
     ("master_long", ["+case=master_long", "+model_master_trim_offset=1", "+model_phase_ui_0=0.02",
                      "+model_phase_ui_1=0.85"]),
     ("retrim_traffic", ["+case=retrim_traffic", "+model_temp_rate=0.1"]),
+    ("jump_track_up", ["+case=jump_track_up", "+jump_ps=75", "+model_eye_width_ui=0.8", "+model_phase_ui_0=0.4"]),
+    ("jump_track_down", ["+case=jump_track_down", "+jump_ps=-75", "+model_eye_width_ui=0.8",
+                         "+model_phase_ui_0=0.4"]),
 ]
 
 # Cases that fail and stay in, each with the note that gives its cause
-LISTED_MISSES = {
-    "isolated_bursts": "doc/notes/logic-isolated-bursts.md",
-}
+LISTED_MISSES = {}
 
 CASE_LINE = re.compile(r"^case (\S+): (pass|MISS) \((.*)\)$")
 FIGURE_LINE = re.compile(r"^(bench\.failures|bench\.zq_open_flagged|logic\.reset_unknowns) = (-?\d+)$")

@@ -55,7 +55,7 @@ PULSE_AFTER_UI = 9
 CHANNEL_BITS = 127
 LATENCY_CYCLES = 2
 STROBE_PHASE_PS = 300.0
-MODEL_SOURCES = ("model/model_params.sv", "model/dapod_model.sv", "model/drift_bench.sv")
+MODEL_SOURCES = ("model/model_params.sv", "model/dapod_model.sv", "model/dapod_harness.sv", "model/drift_bench.sv")
 
 
 class FlowError(RuntimeError):
@@ -650,7 +650,7 @@ def agreement(model_eye_mv, lane_eye_mv, model_margin_ui, lane_margin_ui):
 
 # Strobe path over the grid
 
-TRIM_STEPS = (47, 31, 15, 5)
+TRIM_STEPS = (55, 47, 39, 31, 15, 5)
 
 
 def fit_trim(ratios):

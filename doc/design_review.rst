@@ -148,8 +148,10 @@ Second review
      - serious
      - The bench DRAM follows each burst with flush cycles of DQS; the gate and div2 reset are
        released only after the last word is out.
-     - Lane read (flush cycles, whole burst compared). Logic bench case isolated_bursts misses:
-       bit 0 of an isolated burst has no strobe edge to sample it (listed in signoff/pending).
+     - Lane read (flush cycles, whole burst compared). Logic bench case isolated_bursts: all 16 bits
+       of each isolated burst, with the DRAM in its two-clock read preamble with one toggle
+       (doc/notes/logic-isolated-bursts.md). The transistor des_tree still frames words another way
+       than the model (listed in signoff/pending).
    * - SR-3
      - A fully loaded delay stage cannot finish its swing at 800 MHz at ss, so the first edge
        after idle is later than the rest.
@@ -230,9 +232,12 @@ revised plan.
        after the eye's centre at tt.
      - moderate
      - The lane takes its codes from training by the RTL on the model.
-     - Not built yet: training by the RTL on the model runs in bench model, but the lane still
-       searches its own codes. The lane measures its strobe insertion and eye centre in a short
-       read at code 0 and prints the sample against the eye's centre.
+     - Built: bench lane runs the model bench first and takes DQ0's codes from the training by
+       rtl/ at the corner; it searches none of its own and prints the model against the transistors
+       (lane.eye_error_pct, lane.margin_error_pct). Runs of bench/lane.py at tt and ss: 0 errors in
+       254 bits, sample 0.09 and 0.00 UI before the read eye's centre, margin error 6.2 and 10.7%
+       (doc/notes/lane-trained-codes.md). Not run at ff, where training on the model stops in the
+       delay calibration.
    * - DR-22
      - A quarter-UI stage raises the fixed load k to 65 to 110 units, so the range falls to 1.2 to
        1.4 UI.

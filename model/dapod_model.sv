@@ -38,6 +38,7 @@ module dapod_model #(
   localparam real TCK       = 1250.0;
   localparam real CLK_HALF  = 5000.0;
   localparam int  BURST     = 16;
+  localparam int  TOGGLE    = 2;          // strobe edges of the two-clock read preamble's toggle
   localparam int  RING      = 8;
   localparam real ZQ_OHM    = 240.0;
   localparam real TERM_LEGS = 4.0;
@@ -84,12 +85,15 @@ module dapod_model #(
   real         grid_origin;
   logic [15:0] stored[N];
   logic [6:0]  prbs_state[N];
+  bit          preamble_two;             // mode register: two-clock read preamble with one toggle
+  int          toggle_edges;             // preamble toggle edges played
+  int          toggle_edges_shut;        // of them, edges that reached dqs_rx with the gate shut
 
   // Receiver state per DQ
   logic [7:0] shift[N];
   int         falls[N];
-  bit         gate_seen[RING][BURST];
-  real        edge_delay[RING][BURST][N];
+  bit         gate_seen[RING][TOGGLE + BURST];
+  real        edge_delay[RING][TOGGLE + BURST][N];
 
   // ---------------------------------------------------------------- interpolation
   function automatic real weight(real value, real low, real high);
@@ -449,6 +453,9 @@ module dapod_model #(
     rx_des = '0;
     burst_count = 0;
     grid_origin = 0.0;
+    preamble_two = 1'b0;
+    toggle_edges = 0;
+    toggle_edges_shut = 0;
     for (int k = 0; k < N; k++) begin
       stored[k] = 16'hFFFF;
       prbs_state[k] = 7'h7F ^ 7'(k);
@@ -564,34 +571,49 @@ module dapod_model #(
     return bits;
   endfunction
 
+  // cmd_read and cmd_write together are a mode-register write: cmd_pattern[0] sets the two-clock read preamble
   always @(posedge clk) begin
-    if (loaded && cmd_read) begin
+    if (loaded && cmd_read && cmd_write) begin
+      preamble_two = cmd_pattern[0];
+      if (!quiet) $display("model: read preamble of %0d clocks", preamble_two ? 2 : 1);
+    end else if (loaded && cmd_read) begin
       real t0;
-      int k;
+      int k, first;
+      // bit 0's strobe edge comes read_latency and one clock after the command in both modes, so the
+      // two-clock preamble starts one clock before read_latency; a burst that continues the strobe of the
+      // one before has no preamble
       t0 = $realtime + real'(latency_cycles) * 2.0 * CLK_HALF + strobe_phase_ps + TCK;
       k = burst_count % RING;
+      first = 0;
+      if (preamble_two && !(burst_count > 0 && continues(t0))) first = -TOGGLE;
       if (burst_count == 0) grid_origin = t0;
       burst_t0[k] = t0;
       for (int dq = 0; dq < N; dq++) burst_bits[k][dq] = burst_data(dq, cmd_pattern);
       burst_count++;
       fork
-        strobe_at_pad(k, t0);
+        strobe_at_pad(k, t0, first);
       join_none
       for (int dq = 0; dq < N; dq++) begin
         fork
           automatic int lane = dq;
           automatic int slot = k;
           automatic real start = t0;
-          receive(lane, slot, start);
+          automatic int from = first;
+          receive(lane, slot, start, from);
         join_none
       end
-    end
-    if (loaded && cmd_write) begin
+    end else if (loaded && cmd_write) begin
       fork
         take_write();
       join_none
     end
   end
+
+  // The last burst's strobe ends where this one's starts
+  function automatic bit continues(real t0);
+    real end_ps = burst_t0[(burst_count - 1) % RING] + BURST * UI;
+    return (end_ps > t0 - 1.0) && (end_ps < t0 + 1.0);
+  endfunction
 
   // Write words on the clk2x rises 5 and 10 ns after the command's clk rise; bit 0 of the first word first
   task automatic take_write();
@@ -605,38 +627,47 @@ module dapod_model #(
 
   // ---------------------------------------------------------------- receiver
   // dqs_rx passes a pad edge only while the gate is open; each line delays the edge by its code as the
-  // edge enters, so a code that changes while the edge is in the line does not move it
-  task automatic strobe_at_pad(int slot, real t0);
-    for (int edge_index = 0; edge_index < BURST; edge_index++) begin
+  // edge enters, so a code that changes while the edge is in the line does not move it. Edges -2 and -1
+  // are the preamble toggle's rise and fall.
+  task automatic strobe_at_pad(int slot, real t0, int first);
+    for (int edge_index = first; edge_index < BURST; edge_index++) begin
       #(t0 + real'(edge_index) * UI - $realtime);
-      gate_seen[slot][edge_index] = gate;
+      gate_seen[slot][TOGGLE + edge_index] = gate;
+      if (edge_index < 0) toggle_edges++;
+      if (edge_index < 0 && !gate) toggle_edges_shut++;
       for (int dq = 0; dq < N; dq++)
-        edge_delay[slot][edge_index][dq] = strobe_ps(dq) + ((edge_index % 2 == 0) ? 0.0 : core(duty_ps));
+        edge_delay[slot][TOGGLE + edge_index][dq] = strobe_ps(dq)
+                                                  + (((TOGGLE + edge_index) % 2 == 0) ? 0.0 : core(duty_ps));
     end
   endtask
 
-  // One DQ's delayed strobe through one burst: sample, count falling edges, divide by four
-  task automatic receive(int dq, int slot, real t0);
-    for (int edge_index = 0; edge_index < BURST; edge_index++) begin
-      bit rising = (edge_index % 2) == 0;
+  // One DQ's delayed strobe through one burst: sample, count falling edges, divide by four. With the
+  // two-clock preamble the divider is preset while the gate is shut so that the first delayed falling edge
+  // after the gate opens, the toggle's, ends a group: rx_clk rises after the 1st, 5th, 9th ... falling edge
+  // and falls after the 3rd, 7th ..., and the burst's own strobe cycles fill whole groups after it. With
+  // the one-clock preamble it is cleared, and rx_clk rises after the 4th, 8th ... and falls after the 2nd,
+  // 6th ...
+  task automatic receive(int dq, int slot, real t0, int first);
+    for (int edge_index = first; edge_index < BURST; edge_index++) begin
+      bit rising = ((TOGGLE + edge_index) % 2) == 0;
       real entry = t0 + real'(edge_index) * UI + 1.0;
       real moment;
       if (entry > $realtime) #(entry - $realtime);
-      moment = t0 + real'(edge_index) * UI + edge_delay[slot][edge_index][dq];
+      moment = t0 + real'(edge_index) * UI + edge_delay[slot][TOGGLE + edge_index][dq];
       if (moment > $realtime) #(moment - $realtime);
       if (!gate) begin
         falls[dq] = 0;
         rx_clk[dq] = 1'b0;
-      end else if (gate_seen[slot][edge_index]) begin
+      end else if (gate_seen[slot][TOGGLE + edge_index]) begin
         shift[dq] = {decide(dq, $realtime), shift[dq][7:1]};
         if (!rising) begin
           falls[dq]++;
-          if (falls[dq] % 4 == 0) begin
+          if (falls[dq] % 4 == (preamble_two ? 1 : 0)) begin
             #(clk_to_q_ps);
             rx_des[dq] = shift[dq];
             #20;
             rx_clk[dq] = 1'b1;
-          end else if (falls[dq] % 4 == 2) begin
+          end else if (falls[dq] % 4 == (preamble_two ? 3 : 2)) begin
             #(clk_to_q_ps + 20.0);
             rx_clk[dq] = 1'b0;
           end

@@ -13,23 +13,9 @@ module drift_bench;
   localparam int TRAIN_CYCLES = 400000;
   localparam int MAINTAIN_CYCLES = 20000;
 
-  logic                clk, clk2x, rst_n;
-  logic                reg_we;
-  logic [7:0]          reg_addr;
-  logic [31:0]         reg_wdata, reg_rdata;
-  logic                cmd_read, cmd_write, gate, master_en, master_hit_2ui, master_hit_90;
-  logic [1:0]          cmd_pattern;
-  logic [N-1:0][7:0]   dly_code, rx_des, tx_par;
-  logic [6:0]          vref_code;
-  logic [5:0]          dly_trim, pu_code, pd_code;
-  logic [7:0]          master_code;
-  logic                zq_half, zq_sense_pd, zq_comp;
-  logic [N-1:0]        rx_clk;
-  logic [N-1:0][15:0]  wr_data, rd_data;
-  logic                rd_valid, done, busy, train_fail, zq_fail, timeout;
+  logic                clk;
 
-  dapod_model #(.N(N)) model (.*);
-  dapod_top #(.N(N)) dut (.*);
+  dapod_harness #(.N(N)) chip (.clk);
 
   real  worst_margin = 1.0e9;
   int   worst_bit = -1;
@@ -41,40 +27,13 @@ module drift_bench;
   int   failed_steps = 0;
   logic [7:0] last_code[N];
 
-  // ---------------------------------------------------------------- register port
-  task automatic write_register(input logic [7:0] address, input logic [31:0] value);
-    @(negedge clk);
-    reg_we    = 1'b1;
-    reg_addr  = address;
-    reg_wdata = value;
-    @(negedge clk);
-    reg_we    = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [7:0] address, output logic [31:0] value);
-    @(negedge clk);
-    reg_addr = address;
-    #1;
-    value = reg_rdata;
-  endtask
-
-  task automatic wait_idle(input int limit, output bit finished);
-    int cycles = 0;
-    repeat (4) @(posedge clk);
-    while (busy && cycles < limit) begin
-      @(posedge clk);
-      cycles++;
-    end
-    finished = !busy;
-  endtask
-
   // ---------------------------------------------------------------- margins
   task automatic take_margins(input string where);
     real worst = 1.0e9;
     int  bit_at = -1;
     string line = "";
     for (int i = 0; i < N; i++) begin
-      real margin = model.margin_ui(i);
+      real margin = chip.model.margin_ui(i);
       line = {line, $sformatf(" %.3f", margin)};
       if (margin < worst) begin
         worst = margin;
@@ -82,26 +41,26 @@ module drift_bench;
       end
     end
     $display("margin %0d %s temp %.2f vdd %.3f vddq %.3f trim %0d worst %.4f bit %0d all%s", step_index, where,
-             model.temp_c, model.vdd, model.vddq, dly_trim, worst, bit_at, line);
+             chip.model.temp_c, chip.model.vdd, chip.model.vddq, chip.dly_trim, worst, bit_at, line);
     if (worst < worst_margin) begin
       worst_margin = worst;
       worst_bit = bit_at;
       worst_step = step_index;
       worst_where = where;
-      worst_temp = model.temp_c;
-      worst_vdd = model.vdd;
-      worst_vddq = model.vddq;
+      worst_temp = chip.model.temp_c;
+      worst_vdd = chip.model.vdd;
+      worst_vddq = chip.model.vddq;
     end
   endtask
 
   task automatic show_codes(input string where);
     logic [31:0] value, per_ui;
-    read_register(8'h11, value);
-    read_register(8'h12, per_ui);
+    chip.read_register(8'h11, value);
+    chip.read_register(8'h12, per_ui);
     $display("codes %0d %s reference %0d trim %0d pull-up %0d pull-down %0d codes_per_ui %0d", step_index, where,
              value[6:0], value[13:8], value[21:16], value[29:24], per_ui[8:0]);
     for (int i = 0; i < N; i++) begin
-      read_register(8'h20 + 8'(i), value);
+      chip.read_register(8'h20 + 8'(i), value);
       $display("bit %0d %s code %0d slip %0d offset %0d from_fail %0d edges %0d %0d", i, where, value[7:0],
                value[8], value[11:9], value[12], value[23:16], value[31:24]);
       if (step_index > 0 && per_ui[8:0] != 0) begin
@@ -110,7 +69,7 @@ module drift_bench;
         if (2 * jump > int'(per_ui[8:0])) begin
           wraps_seen++;
           $display("wrap %0d bit %0d from %0d to %0d temp %.2f vdd %.3f vddq %.3f", step_index, i, last_code[i],
-                   value[7:0], model.temp_c, model.vdd, model.vddq);
+                   value[7:0], chip.model.temp_c, chip.model.vdd, chip.model.vddq);
         end
       end
       last_code[i] = value[7:0];
@@ -119,7 +78,7 @@ module drift_bench;
 
   task automatic check_status(input string where, output bit good);
     logic [31:0] value;
-    read_register(8'h10, value);
+    chip.read_register(8'h10, value);
     good = value[0] && !value[2] && !value[3] && !value[4] && !value[5];
     if (!good)
       $display("status %0d %s done %0d zq_fail %0d train_fail %0d timeout %0d cal_fail %0d phase %0d bit %0d",
@@ -131,8 +90,8 @@ module drift_bench;
     bit finished;
     step_index++;
     take_margins("before");
-    write_register(8'h00, 32'h4);
-    wait_idle(MAINTAIN_CYCLES, finished);
+    chip.write_register(8'h00, 32'h4);
+    chip.wait_idle(MAINTAIN_CYCLES, finished);
     check_status("maintenance", good);
     good = good && finished;
     show_codes("after");
@@ -143,12 +102,12 @@ module drift_bench;
     logic [31:0] value;
     bit finished;
     errors = 0;
-    write_register(8'h02, {23'd0, 5'd16, 1'b0, 2'd1, 1'b0});
-    write_register(8'h00, 32'h20);
-    write_register(8'h00, 32'h10);
-    wait_idle(MAINTAIN_CYCLES, finished);
+    chip.write_register(8'h02, {23'd0, 5'd16, 1'b0, 2'd1, 1'b0});
+    chip.write_register(8'h00, 32'h20);
+    chip.write_register(8'h00, 32'h10);
+    chip.wait_idle(MAINTAIN_CYCLES, finished);
     for (int i = 0; i < N; i++) begin
-      read_register(8'h28 + 8'(i), value);
+      chip.read_register(8'h28 + 8'(i), value);
       errors += int'(value[15:0]);
     end
     if (!finished) errors = -1;
@@ -159,12 +118,12 @@ module drift_bench;
     logic [31:0] low, high;
     bit finished;
     for (int reference = 0; reference <= 73; reference++) begin
-      write_register(8'h03, 32'(reference));
-      write_register(8'h00, 32'h8);
-      wait_idle(MAINTAIN_CYCLES, finished);
+      chip.write_register(8'h03, 32'(reference));
+      chip.write_register(8'h00, 32'h8);
+      chip.wait_idle(MAINTAIN_CYCLES, finished);
       for (int i = 0; i < N; i++) begin
-        read_register(8'h40 + 8'(2 * i), low);
-        read_register(8'h41 + 8'(2 * i), high);
+        chip.read_register(8'h40 + 8'(2 * i), low);
+        chip.read_register(8'h41 + 8'(2 * i), high);
         $display("scan %0d bit %0d row %b%b finished %0d", reference, i, high[8:0], low, finished);
       end
     end
@@ -181,21 +140,16 @@ module drift_bench;
     if (!$value$plusargs("drift_step_c=%f", step_c)) step_c = 0.5;
     if (!$value$plusargs("drift_supply_steps=%d", supply_steps)) supply_steps = 4;
 
-    rst_n = 1'b0;
-    reg_we = 1'b0;
-    reg_addr = '0;
-    reg_wdata = '0;
-    wr_data = '0;
-    wait (model.loaded);
-    model.set_conditions(start_c, (core_supply > 0.0) ? core_supply : model.vdd_hi,
-                         (io_supply > 0.0) ? io_supply : model.vddq_hi);
+    wait (chip.model.loaded);
+    chip.model.set_conditions(start_c, (core_supply > 0.0) ? core_supply : chip.model.vdd_hi,
+                              (io_supply > 0.0) ? io_supply : chip.model.vddq_hi);
     #100000;
-    rst_n = 1'b1;
+    chip.rst_n = 1'b1;
     repeat (4) @(posedge clk);
 
     // Training
-    write_register(8'h00, 32'h1);
-    wait_idle(TRAIN_CYCLES, finished);
+    chip.write_register(8'h00, 32'h1);
+    chip.wait_idle(TRAIN_CYCLES, finished);
     check_status("training", good);
     show_codes("trained");
     if (!(finished && good)) begin
@@ -209,7 +163,7 @@ module drift_bench;
     if ($test$plusargs("drift_scan")) scan_map();
     if ($test$plusargs("drift_train_only")) begin
       $display("drift_result trained 1 completed 1 failed 0 steps 0 worst %.4f bit %0d step 0 where trained temp %.2f vdd %.3f vddq %.3f wraps 0 prbs_errors %0d",
-               worst_margin, worst_bit, model.temp_c, model.vdd, model.vddq, prbs_errors);
+               worst_margin, worst_bit, chip.model.temp_c, chip.model.vdd, chip.model.vddq, prbs_errors);
       $finish;
     end
 
@@ -217,18 +171,18 @@ module drift_bench;
     temperature = start_c;
     while (temperature < stop_c - 1e-9) begin
       temperature = (temperature + step_c > stop_c) ? stop_c : temperature + step_c;
-      model.set_conditions(temperature, model.vdd, model.vddq);
+      chip.model.set_conditions(temperature, chip.model.vdd, chip.model.vddq);
       maintain(good);
       if (!good) failed_steps++;
     end
 
     // Supply steps, one at a time
-    model.set_conditions(model.temp_c, model.vdd_lo, model.vddq);
+    chip.model.set_conditions(chip.model.temp_c, chip.model.vdd_lo, chip.model.vddq);
     for (int k = 0; k < supply_steps; k++) begin
       maintain(good);
       if (!good) failed_steps++;
     end
-    model.set_conditions(model.temp_c, model.vdd, model.vddq_lo);
+    chip.model.set_conditions(chip.model.temp_c, chip.model.vdd, chip.model.vddq_lo);
     for (int k = 0; k < supply_steps; k++) begin
       maintain(good);
       if (!good) failed_steps++;

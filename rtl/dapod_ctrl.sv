@@ -1,9 +1,12 @@
 // Training sequencer of the byte: one phase at a time, each with a time-out at twice its budget.
-// A start runs the delay calibration, long ZQ, gate training, the reference search, centring on 0x55 and
-// on PRBS and word alignment, then sets done; after that, every interval or on request and only between
-// reads, it runs a short ZQ, one re-trim step and a re-centring. Reads go out as trains of back-to-back
-// bursts with the codes changed in the gap between trains at the pins, and a phase that finds nothing or
-// times out keeps the codes it had and ends the sequence with its phase and bit recorded.
+// A start sets the DRAM's two-clock read preamble, then runs the delay calibration, long ZQ, gate training,
+// the reference search, centring on 0x55 and on PRBS and word alignment, and sets done; after that, every
+// interval or on request and only between reads, it runs a short ZQ, one re-trim step and a re-centring.
+// A re-centring that loses an edge or finds no window is followed by the PRBS centring sweep and the word
+// alignment, as in training.
+// Reads go out as trains of back-to-back bursts with the codes changed in the gap between trains at the
+// pins, and a phase that finds nothing or times out keeps the codes it had and ends the sequence with its
+// phase and bit recorded.
 `timescale 1ps / 1ps
 
 module dapod_ctrl #(
@@ -103,6 +106,7 @@ module dapod_ctrl #(
   logic [31:0] apply_line;
   logic        apply, result;
   logic        engine_done;
+  logic        mode_set;
   logic [5:0]  gate_slot_trained, gate_slot_probe;
 
   assign apply  = (code_delay == '0) ? train_issue : apply_line[code_delay - 1'b1];
@@ -139,6 +143,12 @@ module dapod_ctrl #(
       train_issue <= 1'b0;
       burst_issue <= 1'b0;
       apply_line  <= {apply_line[30:0], train_issue};
+      // mode-register write: the read preamble the receive path frames
+      if (mode_set) begin
+        cmd_read    <= 1'b1;
+        cmd_write   <= 1'b1;
+        cmd_pattern <= MODE_PREAMBLE_TWO;
+      end
       if (train_issue && !train_end) in_flight <= in_flight + 1'b1;
       else if (train_end && !train_issue && in_flight != '0) in_flight <= in_flight - 1'b1;
       if (apply) apply_count <= apply_count + 1'b1;
@@ -188,7 +198,7 @@ module dapod_ctrl #(
   logic        sweep_clear, sweep_decide, use_parity;
   logic        sweep_sample;
   logic        track_clear, track_sample, track_decide;
-  logic [N-1:0] bit_pass, align_set, missed;
+  logic [N-1:0] bit_pass, align_set, missed, lost;
   logic [N-1:0][3:0] align_value;
   logic [N-1:0][7:0] track_code;
   logic [N-1:0][7:0] sweep_code;
@@ -204,7 +214,8 @@ module dapod_ctrl #(
       .pass(bit_pass[i]), .parity(odd[i]),
       .align_set(align_set[i]), .align_value(align_value[i]),
       .code(trained_code[i]), .slip(slip[i]), .offset(offset[i]),
-      .left_edge(left_edge[i]), .right_edge(right_edge[i]), .missed(missed[i]), .from_fail(from_fail[i]),
+      .left_edge(left_edge[i]), .right_edge(right_edge[i]), .missed(missed[i]), .lost(lost[i]),
+      .from_fail(from_fail[i]),
       .wraps(wraps[i])
     );
 
@@ -295,6 +306,7 @@ module dapod_ctrl #(
       phase_timer       <= '0;
       interval_timer    <= '0;
       engine_go         <= 1'b0;
+      mode_set          <= 1'b0;
       engine_stop       <= 1'b0;
       engine_write      <= 1'b0;
       engine_user       <= 1'b0;
@@ -335,6 +347,7 @@ module dapod_ctrl #(
       aligned           <= '0;
     end else begin
       engine_go      <= 1'b0;
+      mode_set       <= 1'b0;
       cal_start      <= 1'b0;
       cal_retrim     <= 1'b0;
       zq_start_long  <= 1'b0;
@@ -414,6 +427,7 @@ module dapod_ctrl #(
             timeout    <= 1'b0;
             fail_phase <= '0;
             fail_bit   <= '0;
+            mode_set   <= 1'b1;
             state      <= PHASE_DELAY_CAL;
             step       <= '0;
           end else if (done && !engine_run && (maintain_now ||
@@ -544,9 +558,10 @@ module dapod_ctrl #(
             end
             2'd2: step <= 2'd3;   // decisions settle
             default: begin
-              logic failed;
+              logic failed, reacquire;
               logic [2:0] bit_index;
               failed    = 1'b0;
+              reacquire = 1'b0;
               bit_index = '0;
               case (state)
                 PHASE_GATE: begin
@@ -567,6 +582,9 @@ module dapod_ctrl #(
                         failed    = 1'b1;
                         bit_index = 3'(i);
                       end
+                  end else if (state == PHASE_RECENTRE && (missed != '0 || lost != '0)) begin
+                    // an edge moved past the probe span: find the windows again
+                    reacquire = 1'b1;
                   end else if (missed != '0) begin
                     failed    = 1'b1;
                     bit_index = fail_bit_next;
@@ -595,6 +613,7 @@ module dapod_ctrl #(
                     done  <= 1'b1;
                     state <= PHASE_IDLE;
                   end
+                  PHASE_RECENTRE:    state <= reacquire ? PHASE_CENTRE_PRBS : PHASE_IDLE;
                   default: state <= PHASE_IDLE;
                 endcase
               end

@@ -47,6 +47,10 @@ package dapod_pkg;
   localparam logic [1:0] PATTERN_PRBS   = 2'd1;
   localparam logic [1:0] PATTERN_STORED = 2'd2;
 
+  // Mode-register write to the DRAM: cmd_read and cmd_write together, the mode on cmd_pattern; bit 0 selects
+  // the two-clock read preamble with one toggle, the only preamble the receive path frames
+  localparam logic [1:0] MODE_PREAMBLE_TWO = 2'd1;
+
   // PRBS7, x^7 + x^6 + 1: each new bit is the XOR of the bits six and seven back,
   // and the newest bit sits in state[0]
   function automatic logic [6:0] prbs7_step(input logic [6:0] state);

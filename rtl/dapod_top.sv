@@ -15,7 +15,7 @@ module dapod_top #(
   input  logic [7:0]          reg_addr,
   input  logic [31:0]         reg_wdata,
   output logic [31:0]         reg_rdata,
-  // DRAM commands
+  // DRAM commands; cmd_read and cmd_write together are a mode-register write
   output logic                cmd_read,
   output logic                cmd_write,
   output logic [1:0]          cmd_pattern,
@@ -148,9 +148,13 @@ module dapod_top #(
   logic [N-1:0] ready, word_toggle;
   logic [N-1:0][15:0] raw_word, aligned_word;
   logic        pop;
+  logic        read_command;
+
+  // cmd_read with cmd_write is a mode-register write, not a read
+  assign read_command = cmd_read && !cmd_write;
 
   gate_timer gate_timing (
-    .clk2x, .rst_n, .clk_phase, .cmd_read, .open_slot, .gate, .close_toggle
+    .clk2x, .rst_n, .clk_phase, .cmd_read(read_command), .open_slot, .gate, .close_toggle
   );
 
   // Bytes leave every FIFO in step; the strobe is common, so each DQ holds as many

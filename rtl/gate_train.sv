@@ -1,7 +1,9 @@
-// Gate training: which clk2x slot after a read command opens dqs_rx in the idle or preamble before the
-// first strobe edge. Slots are tried in rising order, each with a two-burst read; a slot passes when
-// every DQ returns both words. The gate opens one slot before the last passing slot ahead of the first
-// failure after a pass, so it opens at least one clk2x cycle before the first edge.
+// Gate training: which clk2x slot after a read command opens dqs_rx while the strobe is still low before
+// the read preamble's toggle. Slots are tried in rising order, each with a two-burst read; a slot passes
+// when every DQ returns both words, which needs the toggle's falling edge to pass the gate, since the receive
+// path frames its words from it. The gate opens one slot before the last passing slot ahead of the first
+// failure after a pass, so it opens at least one clk2x cycle before the toggle's falling edge, in the idle
+// strobe or the preamble's quiet first clock.
 `timescale 1ps / 1ps
 
 module gate_train (

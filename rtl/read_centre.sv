@@ -2,7 +2,9 @@
 // lowest whole pass window of at least 0.3 UI, the 0x55 data's parity setting the slip, or else half a UI
 // from the middle of the lowest whole fail window, on the side in range (farther from the ends if both).
 // A track probes either side of each stored edge in range, follows the edges it sees and wraps by one
-// measured UI, the alignment moving one bit with it, when the centre comes within 0.1 UI of an end.
+// measured UI, the alignment moving one bit with it, when the centre comes within 0.1 UI of an end and the
+// wrap lands on the line. An edge whose probes all pass or all fail has moved past the probe span; the
+// track flags it as lost, so that the sequencer can find the window again with a sweep.
 `timescale 1ps / 1ps
 
 module read_centre #(
@@ -38,6 +40,7 @@ module read_centre #(
   output logic [2:0]  offset,
   output logic [7:0]  left_edge, right_edge,
   output logic        missed,          // the last sweep or track found nothing
+  output logic        lost,            // the last track saw no transition across a probed edge
   output logic        from_fail,       // the code came from a fail window
   output logic [3:0]  wraps
 );
@@ -124,7 +127,7 @@ module read_centre #(
   end
 
   // Track decision
-  logic        track_found;
+  logic        track_found, track_lost;
   logic signed [10:0] track_centre, track_left, track_right;
   logic [7:0]  track_width;
   logic signed [1:0] track_turn;
@@ -154,19 +157,25 @@ module read_centre #(
       track_left   = seen_right - 11'(width) + 11'sd1;
       track_centre = seen_right - (11'(width) >>> 1);
     end else track_found = 1'b0;
-    // Wrap by one UI the other way, the alignment moving with it
-    if (track_centre < 11'(wrap_margin)) begin
+    // Wrap by one UI the other way, the alignment moving with it; a line shorter than a UI and the
+    // margin has no room for the wrap, and the centre then stays where the edges put it
+    if (track_centre < 11'(wrap_margin) && track_centre + unit <= TOP_CODE) begin
       track_centre = track_centre + unit;
       track_left   = track_left + unit;
       track_right  = track_right + unit;
       track_turn   = 2'sd1;
-    end else if (track_centre > TOP_CODE - 11'(wrap_margin)) begin
+    end else if (track_centre > TOP_CODE - 11'(wrap_margin) && track_centre - unit >= 0) begin
       track_centre = track_centre - unit;
       track_left   = track_left - unit;
       track_right  = track_right - unit;
       track_turn   = -2'sd1;
     end
     if (track_centre < 0 || track_centre > TOP_CODE) track_found = 1'b0;
+    // An edge is lost when no probe of its span failed, or the probe nearest the eye's middle did
+    track_lost = (left_live && (last_fail_left == left - 11'(TRACK_SPAN) - 11'sd1
+                                || last_fail_left == left + 11'(TRACK_SPAN)))
+              || (right_live && (first_fail_right == right + 11'(TRACK_SPAN) + 11'sd1
+                                 || first_fail_right == right - 11'(TRACK_SPAN)));
   end
 
   assign slip   = align[0];
@@ -182,6 +191,7 @@ module read_centre #(
       right            <= '0;
       width            <= '0;
       missed           <= 1'b0;
+      lost             <= 1'b0;
       from_fail        <= 1'b0;
       wraps            <= '0;
       last_fail_left   <= '0;
@@ -189,6 +199,7 @@ module read_centre #(
     end else begin
       if (sweep_decide) begin
         missed <= !sweep_found;
+        lost   <= 1'b0;
         if (sweep_found) begin
           from_fail <= !lowest_found;
           code  <= sweep_centre[7:0];
@@ -209,6 +220,7 @@ module read_centre #(
       end
       if (track_decide) begin
         missed <= !track_found;
+        lost   <= track_lost;
         if (track_found) begin
           code  <= track_centre[7:0];
           left  <= track_left;

@@ -1,8 +1,10 @@
 // Receive gearbox of one DQ: rx_clk to clk2x through a four-entry FIFO, then 8:16 with slip and offset.
 // The write pointer crosses in Gray code through two flops, and both pointers are held at zero while the
-// gate is shut, as div2 is, so every burst starts on a word boundary. Bytes leave every DQ's FIFO in step
-// and pair into raw words; the aligned word starts 2 * offset + slip bits before the newest raw word, so
-// the slip pairs the fall bit of strobe cycle j with the rise bit of cycle j + 1.
+// gate is shut, as div2 is. The first byte after the gate opens ends with the read preamble's toggle; it
+// only fills the history, so every burst starts on a word boundary and a slipped bit 0 is the toggle's fall
+// sample. Bytes leave every DQ's FIFO in step and pair into raw words; the aligned word starts
+// 2 * offset + slip bits before the newest raw word, so the slip pairs the fall bit of strobe cycle j with
+// the rise bit of cycle j + 1.
 `timescale 1ps / 1ps
 
 module rx_gearbox (
@@ -26,6 +28,7 @@ module rx_gearbox (
   logic [2:0]  write_gray_meta, write_gray_sync;
   logic        write_clear_n;
   logic        half;
+  logic        primed;        // the preamble's byte has been taken
   logic [7:0]  first_byte;
 
   function automatic logic [2:0] to_gray(input logic [2:0] value);
@@ -74,13 +77,19 @@ module rx_gearbox (
   always_ff @(posedge clk2x or negedge rst_n) begin
     if (!rst_n) begin
       half         <= 1'b0;
+      primed       <= 1'b0;
       first_byte   <= '0;
       raw_word     <= '1;
       aligned_word <= '1;
       word_toggle  <= 1'b0;
     end else begin
-      if (!gate) half <= 1'b0;
-      else if (pop) begin
+      if (!gate) begin
+        half   <= 1'b0;
+        primed <= 1'b0;
+      end else if (pop && !primed) begin
+        primed   <= 1'b1;
+        raw_word <= {entry[read_binary[1:0]], raw_word[15:8]};
+      end else if (pop) begin
         half <= ~half;
         if (!half) first_byte <= entry[read_binary[1:0]];
         else begin

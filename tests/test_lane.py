@@ -113,7 +113,29 @@ def test_code_bits_and_thermometer():
 def test_read_plan_keeps_sync_before_the_burst():
     burst = [0, 1] * 20
     plan = lane.plan_of(burst, "read")
-    assert plan["first_edge"] == pytest.approx(plan["preamble"] + lane.TCK)
-    assert plan["gate"] < plan["first_edge"]
+    assert plan["first_edge"] == pytest.approx(plan["preamble"] + 2 * lane.TCK)
+    # the gate opens in the preamble's quiet clock, before the toggle
+    assert plan["preamble"] < plan["gate"] < plan["preamble"] + lane.TCK
     assert plan["turn"] < plan["preamble"]
     assert len(plan["bits"]) % 2 == 0
+
+
+def pwl_points(line):
+    values = [float(token) for token in line[line.index("PWL(") + 4:line.rindex(")")].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_read_strobe_plays_the_two_clock_preamble_with_one_toggle():
+    codes = {"pu_code": 20, "pd_code": 30, "vref_code": 35, "trim": 24, "delay_code": 10}
+    body, plan = lane.lane_body(SimpleNamespace(vdd=1.8, vddq=1.2), codes, [0, 1] * 8, "read")
+    line = next(text for text in body if text.startswith("Vsrc_dqs_t "))
+    points = pwl_points(line)
+    # low from the preamble's start, up one clock later, down half a clock after, up again with bit 0
+    changes = [(moment, value) for (moment, value), (_, before) in zip(points[1:], points) if value != before]
+    assert changes[0][1] == pytest.approx(1.2) and changes[1][1] == 0.0 and changes[2][1] == pytest.approx(1.2)
+    edge = lane.DRAM_EDGE / 2
+    assert changes[0][0] == pytest.approx(plan["preamble"] + lane.TCK + edge)
+    assert changes[1][0] == pytest.approx(plan["preamble"] + lane.TCK + lane.UI + edge)
+    assert changes[2][0] == pytest.approx(plan["first_edge"] + edge)
+    complement = pwl_points(next(text for text in body if text.startswith("Vsrc_dqs_c ")))
+    assert complement[0][1] == pytest.approx(1.2)

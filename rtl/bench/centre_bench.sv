@@ -13,17 +13,18 @@ module centre_bench;
   logic       pass = 0, parity = 0, align_set = 0;
   logic [3:0] align_value = 0;
   logic [7:0] code, left_edge, right_edge;
-  logic       slip, missed, from_fail;
+  logic       slip, missed, lost, from_fail;
+  logic [8:0] per_ui = 9'(PER_UI);
   logic [2:0] offset;
   logic [3:0] wraps;
 
   read_centre #(.TRACK_SPAN(8)) dut (
-    .clk, .rst_n, .codes_per_ui(9'(PER_UI)), .min_width(8'((PER_UI * 77) >> 8)),
-    .wrap_margin(8'((PER_UI * 26) >> 8)),
+    .clk, .rst_n, .codes_per_ui(per_ui), .min_width(8'((18'(per_ui) * 77) >> 8)),
+    .wrap_margin(8'((18'(per_ui) * 26) >> 8)),
     .sweep_clear, .sweep_sample, .sweep_code, .use_parity, .sweep_decide,
     .track_clear, .track_point, .sample_point, .track_sample, .track_decide, .track_code,
     .pass, .parity, .align_set, .align_value,
-    .code, .slip, .offset, .left_edge, .right_edge, .missed, .from_fail, .wraps
+    .code, .slip, .offset, .left_edge, .right_edge, .missed, .lost, .from_fail, .wraps
   );
 
   always #5000 clk = ~clk;
@@ -170,6 +171,49 @@ module centre_bench;
     report("wrap_high_end", code == 8'(150 - PER_UI) && slip == 0 && offset == 0 && wraps == 2 && !missed,
            $sformatf("code %0d, slip %0d, offset %0d, wraps %0d, edges %0d..%0d", code, slip, offset, wraps,
                      left_edge, right_edge));
+
+    // Edges that move within the probe span are followed; a move past it is flagged as lost
+    windows(20, 100, 0, -1, -1, 0);
+    sweep();
+    expect_sweep("both_edges", 60, 0, 0, 0);
+    windows(26, 106, 0, -1, -1, 0);
+    track();
+    report("track_within_span", code == 8'd66 && !lost && !missed,
+           $sformatf("code %0d want 66, lost %0d, missed %0d, edges %0d..%0d", code, lost, missed, left_edge,
+                     right_edge));
+    windows(38, 118, 0, -1, -1, 0);
+    track();
+    report("track_past_span", lost && !missed,
+           $sformatf("code %0d, lost %0d want 1, missed %0d, edges %0d..%0d", code, lost, missed, left_edge,
+                     right_edge));
+    windows(26, 106, 0, -1, -1, 0);
+    track();
+    windows(14, 94, 0, -1, -1, 0);
+    track();
+    report("track_past_span_down", lost && !missed,
+           $sformatf("code %0d, lost %0d want 1, missed %0d, edges %0d..%0d", code, lost, missed, left_edge,
+                     right_edge));
+
+    // A line shorter than a UI and the wrap margin: near code 0 the centre stays and nothing is missed
+    per_ui = 9'd174;
+    windows(4, 60, 0, -1, -1, 0);
+    sweep();
+    expect_sweep("short_line_start", 32, 0, 0, 0);
+    windows(-2, 54, 0, -1, -1, 0);
+    track();
+    windows(-8, 48, 0, -1, -1, 0);
+    track();
+    windows(-14, 42, 0, -1, -1, 0);
+    track();
+    report("short_line_no_wrap", code == 8'd14 && !missed && !lost && wraps == 2,
+           $sformatf("code %0d want 14, missed %0d, lost %0d, wraps %0d, edges %0d..%0d", code, missed, lost,
+                     wraps, left_edge, right_edge));
+    windows(-22, 34, 0, -1, -1, 0);
+    track();
+    windows(-30, 26, 0, -1, -1, 0);
+    track();
+    report("short_line_off_end", missed,
+           $sformatf("code %0d, missed %0d want 1 once the centre would leave the line", code, missed));
 
     $display("bench.failures = %0d", failures);
     $display("bench.zq_open_flagged = 0");

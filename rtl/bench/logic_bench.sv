@@ -9,59 +9,19 @@ module logic_bench;
   localparam real UI = 625.0;
   localparam int TRAIN_CYCLES = 400000;
 
-  logic                clk, clk2x, rst_n;
-  logic                reg_we;
-  logic [7:0]          reg_addr;
-  logic [31:0]         reg_wdata, reg_rdata;
-  logic                cmd_read, cmd_write, gate, master_en, master_hit_2ui, master_hit_90;
-  logic [1:0]          cmd_pattern;
-  logic [N-1:0][7:0]   dly_code, rx_des, tx_par;
-  logic [6:0]          vref_code;
-  logic [5:0]          dly_trim, pu_code, pd_code;
-  logic [7:0]          master_code;
-  logic                zq_half, zq_sense_pd, zq_comp;
-  logic [N-1:0]        rx_clk;
-  logic [N-1:0][15:0]  wr_data, rd_data;
-  logic                rd_valid, done, busy, train_fail, zq_fail, timeout;
+  logic                clk;
 
-  dapod_model #(.N(N)) model (.*);
-  dapod_top #(.N(N)) dut (.*);
+  dapod_harness #(.N(N)) chip (.clk);
 
   int    failures = 0;
   int    zq_open_flagged = 0;
   string case_name;
   int    seed;
 
-  // ---------------------------------------------------------------- register port
-  task automatic write_register(input logic [7:0] address, input logic [31:0] value);
-    @(negedge clk);
-    reg_we    = 1'b1;
-    reg_addr  = address;
-    reg_wdata = value;
-    @(negedge clk);
-    reg_we    = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [7:0] address, output logic [31:0] value);
-    @(negedge clk);
-    reg_addr = address;
-    #1;
-    value = reg_rdata;
-  endtask
-
+  // ---------------------------------------------------------------- results
   task automatic report(input string name, input bit ok, input string figure);
     $display("case %s: %s (%s)", name, ok ? "pass" : "MISS", figure);
     if (!ok) failures++;
-  endtask
-
-  task automatic wait_idle(input int limit, output bit finished);
-    int cycles = 0;
-    repeat (4) @(posedge clk);
-    while (busy && cycles < limit) begin
-      @(posedge clk);
-      cycles++;
-    end
-    finished = !busy;
   endtask
 
   // ---------------------------------------------------------------- status and codes
@@ -75,7 +35,7 @@ module logic_bench;
 
   task automatic read_state(output state_t s);
     logic [31:0] value;
-    read_register(8'h10, value);
+    chip.read_register(8'h10, value);
     s.done = value[0];
     s.busy = value[1];
     s.zq_fail = value[2];
@@ -83,26 +43,26 @@ module logic_bench;
     s.timeout = value[4];
     s.fail_phase = value[11:8];
     s.fail_bit = value[14:12];
-    read_register(8'h11, value);
+    chip.read_register(8'h11, value);
     s.reference = value[6:0];
     s.trim = value[13:8];
     s.pull_up = value[21:16];
     s.pull_down = value[29:24];
-    read_register(8'h12, value);
+    chip.read_register(8'h12, value);
     s.codes_per_ui = value[8:0];
     for (int i = 0; i < N; i++) begin
-      read_register(8'h20 + 8'(i), value);
+      chip.read_register(8'h20 + 8'(i), value);
       s.code[i] = value[7:0];
       s.slip[i] = value[8];
       s.offset[i] = value[11:9];
       s.from_fail[i] = value[12];
       s.left[i] = value[23:16];
       s.right[i] = value[31:24];
-      read_register(8'h28 + 8'(i), value);
+      chip.read_register(8'h28 + 8'(i), value);
       s.wraps[i] = value[19:16];
     end
     for (int p = 0; p < PHASES; p++) begin
-      read_register(8'h30 + 8'(p), value);
+      chip.read_register(8'h30 + 8'(p), value);
       s.cycles[p] = value[19:0];
     end
   endtask
@@ -115,25 +75,20 @@ module logic_bench;
     for (int i = 0; i < N; i++)
       $display("bit %0d: code %0d slip %0d offset %0d from fail window %0d edges %0d..%0d wraps %0d margin %.3f UI",
                i, s.code[i], s.slip[i], s.offset[i], s.from_fail[i], s.left[i], s.right[i], s.wraps[i],
-               model.margin_ui(i));
+               chip.model.margin_ui(i));
   endtask
 
   // ---------------------------------------------------------------- reset and training
   task automatic reset_chip(input int release_ps);
-    rst_n = 1'b0;
-    reg_we = 1'b0;
-    reg_addr = '0;
-    reg_wdata = '0;
-    wr_data = '0;
-    wait (model.loaded);
+    wait (chip.model.loaded);
     #(100000 + release_ps);
-    rst_n = 1'b1;
+    chip.rst_n = 1'b1;
     repeat (4) @(posedge clk);
   endtask
 
   task automatic train(output bit finished);
-    write_register(8'h00, 32'h1);
-    wait_idle(TRAIN_CYCLES, finished);
+    chip.write_register(8'h00, 32'h1);
+    chip.wait_idle(TRAIN_CYCLES, finished);
   endtask
 
   // ---------------------------------------------------------------- read traffic
@@ -142,23 +97,23 @@ module logic_bench;
   bit                 capturing = 0;
 
   always @(posedge clk) begin
-    if (capturing && rd_valid && captured_count < 64) begin
-      captured[captured_count] = rd_data;
+    if (capturing && chip.rd_valid && captured_count < 64) begin
+      captured[captured_count] = chip.rd_data;
       captured_count++;
     end
   end
 
   task automatic request(input bit write, input logic [1:0] pattern, input int bursts);
     bit finished;
-    wait_idle(TRAIN_CYCLES, finished);
-    write_register(8'h02, {23'd0, 5'(bursts), 1'b0, pattern, write});
-    write_register(8'h00, 32'h10);
+    chip.wait_idle(TRAIN_CYCLES, finished);
+    chip.write_register(8'h02, {23'd0, 5'(bursts), 1'b0, pattern, write});
+    chip.write_register(8'h00, 32'h10);
   endtask
 
   // One train of back-to-back reads; words are what rd_data gave, in order
   task automatic read_train(input logic [1:0] pattern, input int bursts, output int got);
     bit finished;
-    wait_idle(TRAIN_CYCLES, finished);
+    chip.wait_idle(TRAIN_CYCLES, finished);
     repeat (40) @(posedge clk);
     captured_count = 0;
     capturing = 1;
@@ -173,16 +128,16 @@ module logic_bench;
   int          sent_count = 0;
 
   always @(posedge clk) begin
-    if (cmd_read && dut.ctrl.engine_run && dut.ctrl.engine_user && capturing) begin
+    if (chip.cmd_read && !chip.cmd_write && chip.dut.ctrl.engine_run && chip.dut.ctrl.engine_user && capturing) begin
       #1;
       if (sent_count < 64)
-        for (int i = 0; i < N; i++) sent[sent_count][i] = model.burst_bits[(model.burst_count - 1) % 8][i];
+        for (int i = 0; i < N; i++) sent[sent_count][i] = chip.model.burst_bits[(chip.model.burst_count - 1) % 8][i];
       sent_count++;
     end
   end
 
-  // PRBS trains: every word after a train's first against what the DRAM sent (the first word's
-  // earliest bit can precede the burst when the bit is slipped)
+  // PRBS trains: every word against what the DRAM sent; a slipped first word takes its bit 0 from the
+  // preamble toggle's fall
   task automatic prbs_traffic(input int trains, output int bits, output int errors, output int missing);
     bits = 0;
     errors = 0;
@@ -192,7 +147,7 @@ module logic_bench;
       sent_count = 0;
       read_train(PATTERN_PRBS, 8, got);
       if (got != 8 || sent_count != 8) missing += (got > sent_count) ? got - sent_count : 8 - got;
-      for (int j = 1; j < got && j < sent_count && j < 8; j++)
+      for (int j = 0; j < got && j < sent_count && j < 8; j++)
         for (int i = 0; i < N; i++) begin
           bits += 16;
           errors += $countones(captured[j][i] ^ sent[j][i]);
@@ -203,19 +158,21 @@ module logic_bench;
   // ---------------------------------------------------------------- window geometry from the model
   // Sampling instant of a slicer against bit n's eye centre, UI, folded to -0.5 .. 0.5
   function automatic real sample_offset_ui(int dq, int code, int trim, bit fall);
-    real moment = model.core(model.rx_ps) + model.line_ps(code, trim) + (fall ? model.core(model.duty_ps) : 0.0)
-                - model.skew_ps[dq] - model.eye_centre_ps;
+    real moment = chip.model.core(chip.model.rx_ps) + chip.model.line_ps(code, trim)
+                + (fall ? chip.model.core(chip.model.duty_ps) : 0.0)
+                - chip.model.skew_ps[dq] - chip.model.eye_centre_ps;
     real x = moment / UI;
     return x - $floor(x + 0.5);
   endfunction
 
   // Forced eye: width at the bit's own threshold
   function automatic real forced_width_ui(int dq, int reference);
-    real low = model.low_v();
-    real threshold = model.vddq * (model.vref_f0 + model.vref_f1 * real'(reference)) + model.offset_v[dq];
-    real level = (threshold - low) / (model.vddq - low);
+    real low = chip.model.low_v();
+    real threshold = chip.model.vddq * (chip.model.vref_f0 + chip.model.vref_f1 * real'(reference))
+                   + chip.model.offset_v[dq];
+    real level = (threshold - low) / (chip.model.vddq - low);
     real off = (level > 0.5) ? level - 0.5 : 0.5 - level;
-    return model.forced_eye_ui * (1.0 - 2.0 * off);
+    return chip.model.forced_eye_ui * (1.0 - 2.0 * off);
   endfunction
 
   function automatic bit truth_pass(int dq, int code, int trim, int reference);
@@ -286,8 +243,8 @@ module logic_bench;
   task automatic check_margins(input string name, input real least);
     real worst = 1.0;
     int at = 0;
-    for (int i = 0; i < N; i++) if (model.margin_ui(i) < worst) begin
-      worst = model.margin_ui(i);
+    for (int i = 0; i < N; i++) if (chip.model.margin_ui(i) < worst) begin
+      worst = chip.model.margin_ui(i);
       at = i;
     end
     report(name, worst >= least, $sformatf("least margin %.3f UI on bit %0d, against %.2f", worst, at, least));
@@ -329,10 +286,10 @@ module logic_bench;
     least = 1.0;
     read_state(earlier);
     for (int k = 0; k < steps; k++) begin
-      for (int i = 0; i < N; i++) model.skew_ps[i] += step_ps[i];
+      for (int i = 0; i < N; i++) chip.model.skew_ps[i] += step_ps[i];
       repeat (interval) @(posedge clk);
-      write_register(8'h00, 32'h4);
-      wait_idle(TRAIN_CYCLES, finished);
+      chip.write_register(8'h00, 32'h4);
+      chip.wait_idle(TRAIN_CYCLES, finished);
       read_state(later);
       if (!finished || later.train_fail || !later.done) begin
         $display("%s: step %0d maintenance failed, phase %0d bit %0d timeout %0d", name, k, later.fail_phase,
@@ -342,13 +299,13 @@ module logic_bench;
       end
       for (int i = 0; i < N; i++) begin
         if (later.wraps[i] != earlier.wraps[i]) begin
-          real m = model.margin_ui(i);
+          real m = chip.model.margin_ui(i);
           if (later.code[i] > earlier.code[i]) wraps_low++;
           else wraps_high++;
           $display("%s: step %0d bit %0d wrapped from code %0d to %0d, slip %0d offset %0d, margin %.3f UI",
                    name, k, i, earlier.code[i], later.code[i], later.slip[i], later.offset[i], m);
         end
-        if (model.margin_ui(i) < least) least = model.margin_ui(i);
+        if (chip.model.margin_ui(i) < least) least = chip.model.margin_ui(i);
       end
       prbs_traffic(1, bits, errs, missing);
       errors += errs + missing;
@@ -369,7 +326,12 @@ module logic_bench;
     check_training("training", finished, s);
     check_phase_cycles("phase_cycles", s, PHASE_DELAY_CAL, PHASE_ALIGN);
     check_margins("centred", 0.30);
+    report("read_preamble", chip.model.preamble_two, $sformatf("the DRAM plays a %0d-clock read preamble",
+                                                               chip.model.preamble_two ? 2 : 1));
     for (int i = 0; i < N; i++) slipped += s.slip[i];
+    // from here on every preamble toggle edge must meet an open gate
+    chip.model.toggle_edges = 0;
+    chip.model.toggle_edges_shut = 0;
     report("wrapped_bit_present", slipped > 0, $sformatf("%0d of %0d bits slipped", slipped, N));
     check_prbs("prbs_wrapped", 4);
 
@@ -378,20 +340,20 @@ module logic_bench;
       logic [31:0] low, high, value;
       string map = "";
       bit ok = 1;
-      write_register(8'h03, 32'(s.reference));
-      write_register(8'h00, 32'h8);
-      wait_idle(TRAIN_CYCLES, finished);
+      chip.write_register(8'h03, 32'(s.reference));
+      chip.write_register(8'h00, 32'h8);
+      chip.wait_idle(TRAIN_CYCLES, finished);
       for (int i = 0; i < N; i++) begin
         logic [40:0] row;
         int ones;
-        read_register(8'h40 + 8'(2 * i), low);
-        read_register(8'h41 + 8'(2 * i), high);
+        chip.read_register(8'h40 + 8'(2 * i), low);
+        chip.read_register(8'h41 + 8'(2 * i), high);
         row = {high[8:0], low};
         ones = $countones(row);
         if (!row[(s.code[i] + 2) / 4] || ones < 20 || ones > 40) ok = 0;
         map = {map, $sformatf(" %0d:%0d", i, ones)};
       end
-      read_register(8'h10, value);
+      chip.read_register(8'h10, value);
       report("margin_scan", ok && value[0] && !value[3],
              $sformatf("passing columns of 41 per bit at reference %0d:%s", s.reference, map));
     end
@@ -400,7 +362,7 @@ module logic_bench;
     for (int k = 0; k < 8; k++) begin
       logic [N-1:0][15:0] written;
       for (int i = 0; i < N; i++) written[i] = 16'($urandom());
-      wr_data = written;
+      chip.wr_data = written;
       request(1'b1, 2'd0, 1);
       repeat (20) @(posedge clk);
       read_train(PATTERN_STORED, 1, got);
@@ -412,6 +374,9 @@ module logic_bench;
     end
     report("isolated_bursts", right == total,
            $sformatf("%0d of %0d bits right; first burst read/written per bit:%s", right, total, per_bit));
+    report("gate_before_toggle", chip.model.toggle_edges > 0 && chip.model.toggle_edges_shut == 0,
+           $sformatf("%0d preamble toggle edges after training, %0d of them with the gate shut",
+                     chip.model.toggle_edges, chip.model.toggle_edges_shut));
   endtask
 
   task automatic case_zq_open();
@@ -438,7 +403,7 @@ module logic_bench;
     show_state(s);
     check_training($sformatf("reset_phase_%0d_training", seed), finished, s);
     check_prbs($sformatf("reset_phase_%0d_prbs", seed), 4);
-    $display("reset released %0d ps into a clk cycle, strobe phase %.0f ps", release_ps, model.strobe_phase_ps);
+    $display("reset released %0d ps into a clk cycle, strobe phase %.0f ps", release_ps, chip.model.strobe_phase_ps);
   endtask
 
   task automatic case_window_empty();
@@ -480,11 +445,12 @@ module logic_bench;
     for (int code = 0; code <= VREF_TOP; code++) begin
       bit wide = 1;
       for (int i = 0; i < N; i++) begin
-        real low = model.low_v();
-        real swing = model.vddq - low;
-        real level = (model.vddq * (model.vref_f0 + model.vref_f1 * real'(code)) + model.offset_v[i] - low) / swing;
+        real low = chip.model.low_v();
+        real swing = chip.model.vddq - low;
+        real level = (chip.model.vddq * (chip.model.vref_f0 + chip.model.vref_f1 * real'(code))
+                      + chip.model.offset_v[i] - low) / swing;
         real left, right;
-        model.eye_edges(level, model.overdrive_v / swing, left, right);
+        chip.model.eye_edges(level, chip.model.overdrive_v / swing, left, right);
         if (right - left < 0.3 * UI) wide = 0;
       end
       if (wide && first < 0) first = code;
@@ -527,25 +493,26 @@ module logic_bench;
   // each followed at once by a re-centring
   int  trim_moves = 0, trim_moves_open = 0;
   logic [5:0] trim_before;
-  always @(dly_trim) begin
-    if (rst_n && dut.done) begin
+  always @(chip.dly_trim) begin
+    if (chip.rst_n && chip.dut.done) begin
       trim_moves++;
-      if (gate) trim_moves_open++;
+      if (chip.gate) trim_moves_open++;
     end
   end
 
-  int retrims = 0, retrim_steps_over = 0, retrim_not_recentred = 0;
+  int retrims = 0, retrim_steps_over = 0, retrim_not_recentred = 0, reacquisitions = 0;
   logic [5:0] trim_at_retrim;
   logic [3:0] phase_before = '0;
   always @(posedge clk) begin
-    if (dut.phase == PHASE_RETRIM && phase_before != PHASE_RETRIM) trim_at_retrim = dly_trim;
-    if (phase_before == PHASE_RETRIM && dut.phase != PHASE_RETRIM) begin
-      int moved = int'(dly_trim) - int'(trim_at_retrim);
+    if (chip.dut.phase == PHASE_RETRIM && phase_before != PHASE_RETRIM) trim_at_retrim = chip.dly_trim;
+    if (phase_before == PHASE_RETRIM && chip.dut.phase != PHASE_RETRIM) begin
+      int moved = int'(chip.dly_trim) - int'(trim_at_retrim);
       retrims++;
       if (moved > 1 || moved < -1) retrim_steps_over++;
-      if (dut.phase != PHASE_RECENTRE) retrim_not_recentred++;
+      if (chip.dut.phase != PHASE_RECENTRE) retrim_not_recentred++;
     end
-    phase_before = dut.phase;
+    if (phase_before == PHASE_RECENTRE && chip.dut.phase == PHASE_CENTRE_PRBS) reacquisitions++;
+    phase_before = chip.dut.phase;
   end
 
   task automatic case_retrim_traffic();
@@ -558,7 +525,7 @@ module logic_bench;
     show_state(s);
     check_training("retrim_traffic_training", finished, s);
     start_trim = s.trim;
-    write_register(8'h01, 32'h8000_0000 | 32'd1500);
+    chip.write_register(8'h01, 32'h8000_0000 | 32'd1500);
     for (int k = 0; k < 150; k++) begin
       int b, e, m;
       prbs_traffic(1, b, e, m);
@@ -566,7 +533,7 @@ module logic_bench;
       errors += e;
       missing += m;
     end
-    write_register(8'h01, 32'd1500);
+    chip.write_register(8'h01, 32'd1500);
     read_state(s);
     show_state(s);
     check_phase_cycles("maintenance_cycles", s, PHASE_SHORT_ZQ, PHASE_RECENTRE);
@@ -574,7 +541,34 @@ module logic_bench;
                              retrim_steps_over == 0 && retrim_not_recentred == 0 && errors == 0 && missing == 0,
            $sformatf("trim %0d to %0d, %0d trim moves (%0d with the gate open), %0d re-trims (%0d over one step, %0d not followed by re-centring), %0d bits, %0d errors, %0d words missing, temperature %.1f C",
                      start_trim, s.trim, trim_moves, trim_moves_open, retrims, retrim_steps_over,
-                     retrim_not_recentred, bits, errors, missing, model.temp_c));
+                     retrim_not_recentred, bits, errors, missing, chip.model.temp_c));
+  endtask
+
+  // Jumps past the track span: bit 0, trained from its fail window with one edge on the line, moves by
+  // +jump_ps before each of five maintenances; each lost edge must bring a new sweep and the margin back
+  task automatic case_jump();
+    state_t s;
+    bit finished;
+    real step_ps [N], jump_ps, least;
+    int wraps_low, wraps_high, errors;
+    if (!$value$plusargs("jump_ps=%f", jump_ps)) jump_ps = 75.0;
+    reset_chip(0);
+    train(finished);
+    read_state(s);
+    show_state(s);
+    check_training({case_name, "_training"}, finished, s);
+    if (!(finished && s.done)) begin
+      report(case_name, 0, "not trained");
+      return;
+    end
+    for (int i = 0; i < N; i++) step_ps[i] = 0.0;
+    step_ps[0] = jump_ps;
+    drift(case_name, 5, step_ps, 1000, wraps_low, wraps_high, errors, least);
+    read_state(s);
+    show_state(s);
+    report(case_name, errors == 0 && least >= 0.30 && reacquisitions >= 1,
+           $sformatf("bit 0 moved %.0f ps (%.2f UI) before each of 5 maintenances: %0d new sweeps, %0d PRBS errors or failed maintenances, least margin %.3f UI against 0.30",
+                     jump_ps, jump_ps / UI, reacquisitions, errors, least));
   endtask
 
   // ---------------------------------------------------------------- main
@@ -595,6 +589,8 @@ module logic_bench;
       "wrap_drift":       case_wrap("wrap_drift", 0, 7, 0.20);
       "master_long":      case_wrap("master_long", 0, 1, 0.20);
       "retrim_traffic":   case_retrim_traffic();
+      "jump_track_up",
+      "jump_track_down":  case_jump();
       default: begin
         $display("unknown case %s", case_name);
         failures++;

@@ -1,4 +1,5 @@
 // Module test of rx_gearbox: a known bit stream through the FIFO and 8:16, every slip and some offsets.
+// The first byte after the gate opens stands for the read preamble's toggle and only fills the history.
 `timescale 1ps / 1ps
 
 module rx_gearbox_tb;
@@ -34,6 +35,7 @@ module rx_gearbox_tb;
     // reset and gate fall after time 0 so that the asynchronous clears see an edge
     #1 rst_n = 0;
     gate = 0;
+    toggle_seen = 0;
     slip = slipped;
     offset = 3'(shift);
     #20000 rst_n = 1;
@@ -62,13 +64,14 @@ module rx_gearbox_tb;
         end
       end
     join
-    // word j holds stream bits 16 j - (2 offset + slip) onwards; the first word reaches before the stream
-    for (int j = 1; j < 12; j++)
+    // word j holds stream bits 8 + 16 j - (2 offset + slip) onwards; the first word reaches into the
+    // preamble byte, and the last byte has no partner
+    for (int j = 0; j < 11; j++)
       for (int k = 0; k < 16; k++)
-        if (seen[j][k] !== stream[16 * j - (2 * shift + slipped) + k]) errors++;
-    $display("%s slip %0d offset %0d: %0d words, %0d bit errors", (errors == 0 && words == 12) ? "PASS" : "FAIL",
+        if (seen[j][k] !== stream[8 + 16 * j - (2 * shift + slipped) + k]) errors++;
+    $display("%s slip %0d offset %0d: %0d words, %0d bit errors", (errors == 0 && words == 11) ? "PASS" : "FAIL",
              slipped, shift, words, errors);
-    if (errors != 0 || words != 12) failures++;
+    if (errors != 0 || words != 11) failures++;
     gate = 1;
     #20000;
   endtask

@@ -45,29 +45,29 @@ error rate.
 
 ### Lane (schematic)
 
-The lane figures come from `make lane CORNER=tt`, `ss` and `ff` on the second-cut strobe line, run
-side by side with other jobs on one 8-core machine. CI runs the same bench at the three corners as
-bench `lane` of `signoff run`.
+The lane takes its codes from training by `rtl/` on the model at the same corner (DR-21). The tt and
+ss figures come from `python3 bench/lane.py --corner tt` and `ss` on the second-cut strobe line, run
+beside other jobs on one 8-core machine (`doc/notes/lane-trained-codes.md`); ff has no run on trained
+codes, since training on the model stops in the delay calibration there. CI runs the same bench at the
+three corners as bench `lane` of `signoff run`.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
-| PRBS7 bits compared, errors | 254, 0 | 254, 0 | 254, 0 |
-| Read eye at the slicer input over 0.55 UI | 430 mV | 406 mV | 453 mV |
-| Read eye centre, after the strobe crossing at the pad | 0.58 UI | 0.58 UI | 0.58 UI |
-| Sample (slicer clock rise) after the eye centre | 0.03 UI | 0.01 UI | 0.05 UI |
-| Strobe insertion, pad crossing to slicer clock | 1006 ps | 994 ps | 1015 ps |
-| Write eye at the DRAM pin over 0.55 UI | 367 mV | 333 mV | 399 mV |
-| DQ-DQS skew at the DRAM pin, mean and worst edge (DR-04) | -6.0, -35 ps | -8.3, -48 ps | -4.9, -26 ps |
-| Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | 11.0 pJ/bit |
-| Codes: pull-up, pull-down, reference, delay trim, delay | 22, 29, 36, 24, 46 | 53, 55, 36, 51, 15 | 5, 9, 36, 5, 64 |
-| UI simulated (probe, write, read), CPU seconds per UI | 367, 7.3 | 367, 6.6 | 367, 8.3 |
-| Wall time of the probe, write and read runs | 419, 1217, 1922 s | 371, 897, 1160 s | 416, 2139, 1985 s |
+| PRBS7 bits compared, errors | 254, 0 | 254, 0 | no run |
+| Read eye at the slicer input over 0.55 UI: transistors, model, error (row 20%) | 428.8, 428.8 mV, 0.005% | 405.6, 405.4 mV, 0.06% | |
+| Sampling margin at the trained reference: transistors, model, error (row 20%) | 0.462, 0.433 UI, 6.2% | 0.401, 0.444 UI, 10.7% | |
+| Read eye centre, after the strobe crossing at the pad | 0.58 UI | 0.58 UI | |
+| Sample (slicer clock rise) against the eye centre | 0.088 UI early | 0.004 UI early | |
+| Strobe insertion, pad crossing to slicer clock | 931 ps | 984 ps | |
+| Write eye at the DRAM pin over 0.55 UI | 369 mV | 329 mV | |
+| Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | |
+| Codes trained on the model: pull-up, pull-down, reference, delay trim, delay | 23, 30, 35, 21, 22 | 38, 54, 34, 48, 8 | |
+| UI simulated (write, read), CPU seconds per UI | 312, 6.1 | 312, 6.1 | |
+| Wall time of the model bench, write and read runs | 244, 836, 1074 s | 408, 799, 1101 s | |
 
-The ss run used the pull-up leg before it was widened for the crossed corners (its codes 53 and 55);
-the tt and ff runs used the widened leg. The tt and ff runs shared the machine with a CI run, which
-stretched their wall times; the budget is 8 CPU seconds per simulated UI (DR-20), which ff exceeds by
-0.3 in that run. In the CI run below, with the widened leg at every corner, bench lane gave 0 errors in
-254 bits at each corner, read eyes of 430, 406 and 453 mV and 7.3, 6.9 and 8.3 CPU seconds per UI.
+The budget is 8 CPU seconds per simulated UI (DR-20). The transistor runs no longer include the delay
+bench, the leg and reference searches or the probe read that the lane ran before training moved to the
+model.
 
 Row read_eye (at least 200 mV at ss) passes on the schematic. The specification holds it in the lane
 with the extracted delay cell, which is not drawn yet, so it stays listed in `signoff/pending`.
@@ -109,14 +109,15 @@ holds them on the extracted delay cell, so they stay listed.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (47 cases, 1 listed miss) | | | `signoff sim signoff/dapod.toml logic` (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`) |
+| Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (60 cases, no listed miss) | | | `python3 bench/logic.py` (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`) |
 | Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.289 UI | 0.070 UI | no figure: dly_cal fails on the model | bench model in the CI run below (model fitted to schematic block runs) |
 | Model eye against a transistor channel run | 429 against 423 mV | 406 against 400 mV | not printed, against 446 mV | `signoff sim signoff/dapod.toml model --corner C`, before the pull-up leg was widened |
 | Model bench CPU | 607 s | 534 s | 510 s | same; ff from `python3 bench/model_flow.py --corner ff` |
 
-The listed miss is case isolated_bursts: bit 0 of an isolated read burst is never sampled, since the
-strobe insertion is near one UI and the one-clock low preamble has no edge before the first bit
-(`doc/notes/logic-isolated-bursts.md`). Trains of reads, which training and traffic use, lose nothing.
+Isolated read bursts come back whole: before training the sequencer sets the DRAM to a two-clock
+read preamble with one toggle, whose falling edge samples the first bit of a DQ that the strobe
+insertion has slipped by one bit (`doc/notes/logic-isolated-bursts.md`). A re-centring that loses a
+tracked edge after a jump sweeps again as in training (`doc/notes/logic-recentre-jump.md`).
 At ss the 5% core step at 100 °C moves the strobe path about 71 ps, and with the line's 1.1 UI of
 range two bits then wrap back and forth at every re-centring, one landing at 0.070 UI; at ff the model's master at code 0 sits within a step of 1 UI, so
 dly_cal finds no 1 UI flip (`doc/notes/model-drift-supply-step.md`). Both come from the delay line's
@@ -149,25 +150,30 @@ far with its cause and fix or its status.
 ## How the lane is run
 
 `bench/lane.py` serves `make lane`, the sign-off bench `lane` and, with `--model`, the sign-off bench
-`model`. As the lane it first picks its codes by short searches on transistor runs at the same
-corner, not yet from training on the model (DR-21): the pull-up and pull-down trim by a binary
-search of one pod_leg at VDDQ/2 (`bench/leg_search.py`), the reference code nearest the middle of the
-read swing (`bench/vref.py`), and the delay bench (`bench/delay.py`), which finds the trim with
-`dly_cal` on the master and measures every code at that trim. With the trim set, a short read of the
-whole slice at code 0 (24 bits) measures the strobe insertion through the channels and the read eye's
-centre at the slicer input. The delay code is the lowest one whose delay over code 0 puts the slicer
-clock nearest that centre.
+`model`. As the lane it first runs the whole model bench at the same corner in its own folder (block
+runs, the fit, training by `rtl/` at the corner's temperature and supplies, and the drift run), and
+takes DQ0's codes from that training: pull-up and pull-down from `zq_fsm`, the reference from
+`vref_search`, the trim from `dly_cal` and the delay code from `read_centre`. It searches no code of its
+own (DR-21).
 
 It then runs the whole slice twice, on two cores at once. The write run sends 127 bits of PRBS7
 through the serialiser, driver, pad and channel into the bench DRAM model, which terminates them
 with 60 ohm and 1.0 pF and samples them at its own strobe crossings against a fixed mid-swing
 reference. The read run starts with the strobe undriven and the receiver gated, then the DRAM drives
-a one-cycle preamble, two strobe cycles of discarded bits, the stored burst and six flush cycles
+the two-clock preamble with one toggle that the sequencer selects, two strobe cycles of discarded
+bits, the stored burst and six flush cycles
 through 34 ohm with 60 ps edges. The read burst is compared from its first bit at the offset that
 the measured strobe insertion predicts, and the offset found in the data is printed beside it. The
 read drives the bits the DRAM stored; it starts with the bits sent, and a second read run follows
 if the DRAM stored anything else. The transmit clocks are held still in the read run. The slice
 leaves zq_cal out: ZQ has its own bench, and the lane drives the codes.
+
+Last, the lane compares the model with its own read at the same codes (`compare_with_lane` in
+`bench/model_flow.py`): the eye height over 0.55 UI at the slicer input, and the sampling margin, the
+distance from the slicer clock's phase to the nearer edge of the eye at the reference, both measured
+by the same functions on the model's waveform and on the transistors'. The transistor reference is
+the ladder's output averaged over the burst. It prints lane.eye_error_pct and lane.margin_error_pct,
+each in percent of the transistor figure.
 
 Every run folder sets `ngbehavior=hs`, without which `m` on an instance replaces the kit devices'
 own multiplier (`doc/notes/lane-instance-multiplier.md`). `doc/notes/lane-simulation-cost.md` gives

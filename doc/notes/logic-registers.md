@@ -33,6 +33,9 @@ the sequencer's phase and, after a failure, the failing phase and bit. Addresses
 | re-centring | 10 | 34 points × 12 | 4,000 |
 | margin scan row | 11 | 42 points × 12 | 1,008 |
 
+A re-centring that finds an edge moved past its probe span, or no window, goes on to the centring on PRBS
+and the word alignment (phases 6 and 7) before the maintenance ends, each with its own time-out.
+
 Time-outs are twice the architecture's budgets where it gives one (long ZQ, short ZQ, reference search,
 centring, re-centring). The reference search reads a settling point before each row, so its 42 points a
 row come to 37,296 cycles against the architecture's estimate of about 36,000. Each point is a train of

@@ -31,7 +31,7 @@ Open: all three come from the strobe path (supply sensitivity and range) and are
 design.
 The model follows whatever the delay bench's decks measure, so the figures above move with the cells. The
 re-centring's failure after a 0.08 UI jump (about 13 codes at 160 codes per UI, past its 8-code track span)
-is for the logic.
+was for the logic, which now re-sweeps when a tracked edge is lost (logic-recentre-jump.md).
 
 ## Attempt 2: the trim law measured down to the ff lock
 

@@ -48,7 +48,8 @@ The two margin definitions agree within 0.02 UI on the example parameters (tests
 
 ## Drift run
 
-model/drift_bench.sv holds dapod_top and the model. After training at 0 °C and the nominal supplies, the
+model/drift_bench.sv holds dapod_top and the model through model/dapod_harness.sv, which the logic bench
+shares. After training at 0 °C and the nominal supplies, the
 temperature steps by 0.5 °C before each maintenance request (a short ZQ, one re-trim step and a re-centring)
 up to 100 °C, then VDD steps to its low limit with four maintenances, then VDDQ the same. Every bit's margin
 is taken just before each maintenance, when the conditions have moved and the codes have not, and just after.
