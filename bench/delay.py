@@ -16,13 +16,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import corner_header  # noqa: E402
 from netlist_text import restore_ports  # noqa: E402
 TEMPLATE = ROOT / "bench" / "delay_tb.sp"
 MASTER_TEMPLATE = ROOT / "bench" / "delay_master_tb.sp"
 CAL_BENCH = ROOT / "bench" / "delay_cal_tb.sv"
 CAL_RTL = ROOT / "rtl" / "dly_cal.sv"
 CELLS = ("dqs_rx", "dly_stage", "dly_bias", "clk_split", "slicer")
-LEVELS = ("dly_line.sp", "strobe_path.sp", "dly_master.sp")
+LEVELS = ("dly_line.sp", "strobe_path.sp", "dly_replica.sp", "dly_master.sp")
 CODES = 160
 TRIM_BITS = 6
 UI_PS = 625.0
@@ -40,11 +41,14 @@ NODES = ("dqs_t", "dqs_c", "clk", "out", "sclk")
 FIELDS = ("rise_first", "fall_first", "rise", "fall", "rx_rise", "rx_fall", "clock_rise", "clock_fall")
 # master bench: ck800's first 50% rise, the code slots and their decision edges
 CLOCK_FIRST_PS = 200.0
-SLOT_PERIODS = 2
+# three periods a slot: the line at code 160 is 2 UI plus the replica's delay at the lock, so an edge
+# takes up to about 1.8 ns through the master and must leave it before the next slot's selects move
+SLOT_PERIODS = 3
 LEAD_PERIODS = 2
 SELECT_LEAD_PS = 900.0
-MASTER_DELAY_MAX_PS = 1600.0
+MASTER_DELAY_MAX_PS = 2800.0
 CHUNK = 20
+CODE_JUMP = 4
 CAL_STARTS = ("reset", "zero", "mid")
 
 
@@ -53,22 +57,11 @@ class BenchError(Exception):
 
 
 def standalone_inputs(corner, run_dir, cells=CELLS):
-    header = run_dir / "header.spice"
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "corner_header.py"), corner],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"corner header failed: {result.stderr.strip()}")
-    header.write_text(result.stdout)
-    targets = [f"build/cells/{cell}.spice" for cell in cells]
-    result = subprocess.run(["make", "-s"] + targets, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"netlisting failed: {result.stderr.strip()}")
-    netlist = run_dir / "cells.spice"
-    netlist.write_text("".join(restore_ports((ROOT / target).read_text()) for target in targets))
-    env = subprocess.run([sys.executable, str(ROOT / "tools" / "corner_header.py"), corner, "--env"],
-                         capture_output=True, text=True)
-    values = dict(item.split("=", 1) for item in env.stdout.split())
-    return header, netlist, float(values["SIGNOFF_VDD"]), float(values["SIGNOFF_VDDQ"])
+    try:
+        inputs = corner_header.standalone(corner, run_dir, list(cells))
+    except corner_header.StandaloneError as error:
+        raise BenchError(str(error)) from None
+    return inputs["header"], inputs["netlist"], inputs["vdd"], inputs["vddq"]
 
 
 def select_ports():
@@ -320,7 +313,7 @@ def master_stop_ps(slots):
     return slots[-1]["edge"] + MASTER_DELAY_MAX_PS + 300.0
 
 
-MASTER_NODES = ("ck800", "xmaster.slice_clk", "hit_2ui", "hit_90")
+MASTER_NODES = ("ck800", "xmaster.slice_clk", "xmaster.ck800_d", "xmaster.ck800b_d", "hit_2ui", "hit_90")
 
 
 def master_deck(header, netlist, vdd, trim, slots, data_file):
@@ -338,26 +331,44 @@ def master_deck(header, netlist, vdd, trim, slots, data_file):
     })
 
 
+def rises_a_period_apart(found, name):
+    rises = [t * 1e12 for t, direction in found if direction == 1]
+    for before, after in zip(rises, rises[1:]):
+        if not 0.5 * PERIOD_PS < after - before < 1.5 * PERIOD_PS:
+            raise BenchError(f"{name} rises {before:.0f} and {after:.0f} ps are not a period apart")
+    return rises
+
+
 def master_decisions(waves, slots, vdd):
     """Slicer decisions of each slot: {code: (hit_2ui, hit_90, master delay in ps)}.
 
     The line passes edges in order, so the n-th rise of the slicer clock comes from the n-th ck800 rise;
-    each decision is the slicers' latched output after that rise."""
+    each decision is the slicers' latched output after that rise. The master delay is the one the slicers
+    see: the slicer clock's rise less the crossing of the sampled phases (ck800_d against ck800b_d, the
+    replica's copy of that ck800 rise), so the master's overhead and the replica's delay are both in it."""
     times = waves["time"]
     stop = times[-1]
     found = crossings(times, waves["v(xmaster.slice_clk)"], vdd / 2, 0.2 * vdd, 0.0, stop + 1.0)
-    rises = [t * 1e12 for t, direction in found if direction == 1]
-    for before, after in zip(rises, rises[1:]):
-        if not 0.5 * PERIOD_PS < after - before < 1.5 * PERIOD_PS:
-            raise BenchError(f"master clock rises {before:.0f} and {after:.0f} ps are not a period apart")
+    rises = rises_a_period_apart(found, "master clock")
+    sampled = [t - c for t, c in zip(waves["v(xmaster.ck800_d)"], waves["v(xmaster.ck800b_d)"])]
+    sampled_rises = rises_a_period_apart(crossings(times, sampled, 0.0, 0.2 * vdd, 0.0, stop + 1.0),
+                                         "sampled clock")
     result = {}
     for slot in slots:
         if slot["edge_number"] >= len(rises):
             raise BenchError(f"master code {slot['code']}: no slicer clock for the ck800 rise at {slot['edge']:.0f} ps")
+        if slot["edge_number"] >= len(sampled_rises):
+            raise BenchError(f"master code {slot['code']}: no sampled clock for the ck800 rise at {slot['edge']:.0f} ps")
         rise = rises[slot["edge_number"]]
-        delay = rise - slot["edge"]
-        if not 0 < delay < MASTER_DELAY_MAX_PS:
-            raise BenchError(f"master code {slot['code']}: delay {delay:.0f} ps outside 0..{MASTER_DELAY_MAX_PS:.0f}")
+        replica = sampled_rises[slot["edge_number"]] - slot["edge"]
+        if not 0 < replica < PERIOD_PS:
+            raise BenchError(f"master code {slot['code']}: sampled clock {replica:.0f} ps after ck800, "
+                             f"outside 0..{PERIOD_PS:.0f}")
+        if not 0 < rise - slot["edge"] < MASTER_DELAY_MAX_PS:
+            raise BenchError(f"master code {slot['code']}: delay {rise - slot['edge']:.0f} ps outside "
+                             f"0..{MASTER_DELAY_MAX_PS:.0f}")
+        # below zero at a strong trim and a low code: the slicers then sample before the replica's copy
+        delay = rise - slot["edge"] - replica
         following = rises[slot["edge_number"] + 1] if slot["edge_number"] + 1 < len(rises) else stop * 1e12
         sample = min(rise + 500.0, following - 20.0) * 1e-12
         index = next((n for n, t in enumerate(times) if t >= sample), None)
@@ -368,7 +379,26 @@ def master_decisions(waves, slots, vdd):
     return result
 
 
+def code_runs(codes):
+    """Codes split where they jump by more than CODE_JUMP: an edge in flight when the selects jump far
+    can be swallowed, and the slicer clock's rises would then be paired with the wrong ck800 rises."""
+    runs = []
+    for code in codes:
+        if runs and abs(code - runs[-1][-1]) <= CODE_JUMP:
+            runs[-1].append(code)
+        else:
+            runs.append([code])
+    return runs
+
+
 def simulate_master(run_dir, header, netlist, vdd, trim, codes):
+    decisions = {}
+    for run in code_runs(codes):
+        decisions.update(simulate_master_run(run_dir, header, netlist, vdd, trim, run))
+    return decisions
+
+
+def simulate_master_run(run_dir, header, netlist, vdd, trim, codes):
     slots = master_slots(codes)
     name = f"master_t{trim}_c{codes[0]}"
     data = run_dir / f"{name}.data"

@@ -2,6 +2,9 @@
 * dly_cal holds the master at code 160 while it trims, so that one clock period (2 UI) of ck800 fits the
 * line; the slicer on ck800 against ck800b flips at 1 and 2 UI of delay, the one on ck800q against
 * ck800qb at 1.5 UI. hit_2ui and hit_90 are the slicers' q outputs, still asynchronous to clk.
+* The slicers sample each phase through a dly_replica (enable gate and clock buffer copies and a fixed
+* delay), so the delay that dly_cal holds at 2 UI is the line's plus the master's overhead less the
+* replica's: the line alone at code 160 sits at 2 UI plus the replica's fixed delay.
 * Supplies and bias come first in the port list (see dly_line: ngspice and long port lists).
 .subckt dly_master VDD VSS bias_p bias_n ck800 ck800b ck800q ck800qb en hit_2ui hit_90
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
@@ -44,10 +47,15 @@ XMlp load_mid line_out VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 a
 XMln load_mid line_out VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 Cwire_mid clk_mid VSS 3f
 Cwire_load load_mid VSS 3f
+* sampled phases: each through its own replica, fed with its complement (the enable gate inverts)
+Xrep_t VDD VSS ck800b en ck800_d dly_replica
+Xrep_c VDD VSS ck800 en ck800b_d dly_replica
+Xrep_qt VDD VSS ck800qb en ck800q_d dly_replica
+Xrep_qc VDD VSS ck800q en ck800qb_d dly_replica
 * slicers: q is high when the first input is above the second at the clock's rising edge; with a fixed
 * 15 fF for the wire to them
-Xhit_2ui ck800 ck800b slice_clk hit_2ui hit_2ui_b VDD VSS slicer
-Xhit_90 ck800q ck800qb slice_clk hit_90 hit_90_b VDD VSS slicer
+Xhit_2ui ck800_d ck800b_d slice_clk hit_2ui hit_2ui_b VDD VSS slicer
+Xhit_90 ck800q_d ck800qb_d slice_clk hit_90 hit_90_b VDD VSS slicer
 Cslice_clk slice_clk VSS 15f
 Cq_2ui hit_2ui VSS 2f
 Cq_90 hit_90 VSS 2f

@@ -378,15 +378,18 @@ def test_top_code_turns_every_unit_on():
 
 # Master decisions
 
-def master_waves(slots, delays, decisions, other=(0, 0), drop_rise=None):
+def master_waves(slots, delays, decisions, other=(0, 0), drop_rise=None, replica=150.0, drop_sampled=None,
+                 filler=650.0):
     """Master waveforms: line_out rises at every ck800 rise plus its delay; the slicers' outputs change 100 ps
-    after each rise, to the slot's decision at its edge and to `other` at every other edge."""
+    after each rise, to the slot's decision at its edge and to `other` at every other edge, whose delay is
+    `filler`. The sampled
+    phases ck800_d and ck800b_d cross `replica` ps after every ck800 rise and fall."""
     count = slots[-1]["edge_number"] + 2
     by_edge = {slot["edge_number"]: index for index, slot in enumerate(slots)}
     rises = []
     for number in range(count):
         edge = delay.CLOCK_FIRST_PS + number * delay.PERIOD_PS
-        rises.append(edge + (delays[by_edge[number]] if number in by_edge else 650.0))
+        rises.append(edge + (delays[by_edge[number]] if number in by_edge else filler))
     if drop_rise is not None:
         del rises[drop_rise]
     stop = delay.master_stop_ps(slots)
@@ -396,9 +399,18 @@ def master_waves(slots, delays, decisions, other=(0, 0), drop_rise=None):
         level = decisions[by_edge[number]] if number in by_edge and drop_rise is None else other
         hit_2ui += [(rise + 90, hit_2ui[-1][1]), (rise + 110, level[0] * VDD)]
         hit_90 += [(rise + 90, hit_90[-1][1]), (rise + 110, level[1] * VDD)]
+    sampled = [(0.0, 0.0)]
+    for number in range(int(stop // delay.PERIOD_PS) + 1):
+        if number == drop_sampled:
+            continue
+        rise = delay.CLOCK_FIRST_PS + number * delay.PERIOD_PS + replica
+        sampled += [(rise - 20, 0.0), (rise + 20, VDD), (rise + delay.UI_PS - 20, VDD), (rise + delay.UI_PS + 20, 0.0)]
     times = [float(t) for t in range(0, int(stop) + 1)]
+    true = [pwl_value(sampled, t) for t in times]
     return {"time": [t * 1e-12 for t in times],
             "v(xmaster.slice_clk)": [pwl_value(line, t) for t in times],
+            "v(xmaster.ck800_d)": true,
+            "v(xmaster.ck800b_d)": [VDD - v for v in true],
             "v(hit_2ui)": [pwl_value(hit_2ui, t) for t in times],
             "v(hit_90)": [pwl_value(hit_90, t) for t in times]}
 
@@ -408,12 +420,47 @@ def test_master_decisions_known_answer():
     waves = master_waves(slots, [700.0, 905.0], [(1, 0), (0, 1)], other=(0, 0))
     result = delay.master_decisions(waves, slots, VDD)
     assert result[40][:2] == (1, 0) and result[41][:2] == (0, 1)
-    assert result[40][2] == pytest.approx(700.0, abs=0.5)
-    assert result[41][2] == pytest.approx(905.0, abs=0.5)
+    # the delay the slicers see: the slicer clock's rise less the sampled phases' crossing (150 ps)
+    assert result[40][2] == pytest.approx(550.0, abs=0.5)
+    assert result[41][2] == pytest.approx(755.0, abs=0.5)
     # the other edges' decisions must not leak into a slot's, in either sense
     waves = master_waves(slots, [700.0, 905.0], [(0, 1), (1, 0)], other=(1, 1))
     result = delay.master_decisions(waves, slots, VDD)
     assert result[40][:2] == (0, 1) and result[41][:2] == (1, 0)
+
+
+def test_master_delay_follows_the_sampled_clock():
+    slots = delay.master_slots([40])
+    early = delay.master_decisions(master_waves(slots, [1500.0], [(1, 0)], replica=100.0, filler=1500.0), slots, VDD)
+    late = delay.master_decisions(master_waves(slots, [1500.0], [(1, 0)], replica=400.0, filler=1500.0), slots, VDD)
+    assert early[40][2] == pytest.approx(1400.0, abs=0.5)
+    assert late[40][2] == pytest.approx(1100.0, abs=0.5)
+    # a slicer clock ahead of the sampled clock gives a delay below zero, not an error
+    ahead = delay.master_decisions(master_waves(slots, [300.0], [(1, 0)], replica=400.0, filler=300.0), slots, VDD)
+    assert ahead[40][2] == pytest.approx(-100.0, abs=0.5)
+
+
+def test_master_missing_sampled_edge_fails():
+    slots = delay.master_slots([40])
+    with pytest.raises(BenchError):
+        delay.master_decisions(master_waves(slots, [700.0], [(1, 0)], drop_sampled=1), slots, VDD)
+
+
+def test_master_missing_sampled_clock_fails(tmp_path):
+    slots = delay.master_slots([40])
+    waves = master_waves(slots, [700.0], [(1, 0)])
+    names = [name for name in waves if name != "time" and name != "v(xmaster.ck800b_d)"]
+    path = tmp_path / "master.data"
+    path.write_text(" ".join(["time"] + names) + "\n" + "\n".join(
+        " ".join(f"{waves[name][n]:.6e}" for name in ["time"] + names) for n in range(0, len(waves["time"]), 50)))
+    with pytest.raises(BenchError):
+        delay.read_columns(path, [f"v({node})" for node in delay.MASTER_NODES])
+
+
+def test_code_runs_split_at_jumps():
+    assert delay.code_runs([0, 80, 160]) == [[0], [80], [160]]
+    assert delay.code_runs([20, 21, 22, 40, 41]) == [[20, 21, 22], [40, 41]]
+    assert delay.code_runs([160]) == [[160]]
 
 
 def test_master_slots_leave_time_for_the_edge():

@@ -424,7 +424,7 @@ def test_strobe_point_leaves_out_a_weak_trim(monkeypatch, tmp_path):
     fit = model_flow.strobe_point(fake_setup(tmp_path), "strobe", 0.0, 1.8, 1.2)
     assert fit["trims_left_out"] == 1
     assert fit["line_alpha"] == pytest.approx(1.2, rel=0.08)
-    fake_bench(monkeypatch, failing=(31, 15, 5))
+    fake_bench(monkeypatch, failing=(47, 39, 31, 15, 5))
     with pytest.raises(FlowError):
         model_flow.strobe_point(fake_setup(tmp_path), "strobe", 0.0, 1.8, 1.2)
 

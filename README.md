@@ -16,9 +16,11 @@ one per byte) is held at one clock period (2 UI) by `dly_cal`, which steps the 6
 logic knows the codes per UI. The first cut rested on another premise, a starving current
 proportional to VDD so that the delay C·(VDD/2)/I would hold when the supply steps; that did not
 hold, since its switches and not its starving devices set the stage current (DR-18). The second
-cut, built here, locks at every corner (trim 51, 24 and 5 at ss, tt and ff, 142 to 162 codes per
-UI), but its stage is still partly switch-limited: 0.40 to 0.66% of delay per 1% of current against
-0.8, and the strobe path moves 1.19 to 1.63% per 1% of core supply against 0.5.
+cut, built here, locks at every corner (trim 52, 28 and 10 at ss, tt and ff, 98 to 104 codes per
+UI). The master's slicers sample ck800 through a replica of the master's own enable gate and clock
+buffer, so the lock holds the line itself at one clock period, and the line reaches 1.38 to 1.46 UI of
+range at the lock. Its stage is still partly switch-limited: 0.17 to 0.57% of delay per 1% of
+current against 0.8, and the strobe path moves 1.21 to 1.62% per 1% of core supply against 0.5.
 
 ```
  16b @100M  RTL 16:8    8b @200M  ser_mux2 tree      pod_driver        pad_esd      channel        bench DRAM
@@ -83,16 +85,16 @@ at tt and ss (the runs before the second cut; not redrawn).
 | RTT60 with four legs (54 to 66 ohm) | 60.2 ohm | 60.2 ohm | 60.2 ohm | same |
 | Ron over ten mismatch samples, worst | pull-up 34.68, pull-down 34.80 ohm at any of the three corners | | | same, `--samples 10` |
 | Long ZQ cycles (budget 448), CPU | 384, about 50 s | 384 | 384 | same |
-| Delay trim found by dly_cal (63 = most current) | 24 | 51 | 5 | `signoff sim signoff/dapod.toml delay --corner C` |
-| Codes at 1 UI and 1.5 UI, codes per UI | 12, 86; 148 | 5, 86; 162 | 8, 79; 142 | same |
-| Largest delay step (row: 25 ps at ss) | 5.9 ps | 5.0 ps | 7.0 ps | same |
-| Delay range, codes 0 to 160 (row: 1.0 UI at ff) | 1.02 UI | 0.98 UI | 1.04 UI | same |
-| Insertion, dqs_rx and line at code 0 (budget 750 ps at ss) | 678 ps | 763 ps | 634 ps | same |
-| First edge after idle, later than the rest (budget 10 ps) | 19.4 ps | 14.8 ps | 44.7 ps | same |
-| Rise to fall difference | 35.5 ps | 36.7 ps | 47.8 ps | same |
-| Strobe path, all supplies 5% down (budget 0.5 %/%, 35 ps) | 1.41 %/%, 100 ps | 1.63 %/%, 124 ps | 1.19 %/%, 79 ps | same |
-| Split at code 0: dqs_rx, line with dly_bias, clock splitters alone | 18, 30, 5 ps | 23, 35, 6 ps | 12, 26, 4 ps | same |
-| Delay bench CPU | 1,262 s | 858 s | 1,139 s | same |
+| Delay trim found by dly_cal (63 = most current) | 28 | 52 | 10 | `signoff sim signoff/dapod.toml delay --corner C` |
+| Codes at 1 UI and 1.5 UI, codes per UI | 55, 105; 100 | 60, 109; 98 | 47, 99; 104 | `python3 bench/delay.py --corner C` |
+| Largest delay step (row: 25 ps at ss) | 7.4 ps | 7.0 ps | 8.9 ps | same |
+| Delay range, codes 0 to 160 (row: 1.0 UI at ff; 1.3 UI for the wrap) | 1.42 UI | 1.46 UI | 1.38 UI | same |
+| Insertion, dqs_rx and line at code 0 (budget 750 ps at ss) | 673 ps | 777 ps | 609 ps | same |
+| First edge after idle, later than the rest, code 160 (budget 10 ps) | 43.8 ps | 52.2 ps | 46.7 ps | same |
+| Rise to fall difference | 42.9 ps | 55.3 ps | 50.8 ps | same |
+| Strobe path, all supplies 5% down (budget 0.5 %/%, 35 ps) | 1.44 %/%, 106 ps | 1.62 %/%, 133 ps | 1.21 %/%, 89 ps | same |
+| Split at code 0: dqs_rx, line with dly_bias, clock splitters alone | 19, 31, 5 ps | 23, 35, 6 ps | 14, 26, 3 ps | same |
+| Delay bench CPU | 1,325 s (one job) | 944 s (one job) | 1,404 s (two jobs) | same |
 | Slicer, 20 mV resolved at 60, 70, 80% of VDDQ (row 312.5 ps at ss) | | 246, 216, 220 ps | | `signoff sim signoff/dapod.toml slicer --corner ss` |
 | Slicer, worst of 20 mismatch samples at 60 and 80% | 217, 221 ps | | | same at tt, `--samples 20` |
 | Slicer offset, 3 sigma of 20 samples at 60 and 80% (budget 20 mV) | 25.0, 30.8 mV | | | `python3 bench/slicer.py --offset` |
@@ -110,7 +112,7 @@ holds them on the extracted delay cell, so they stay listed.
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (60 cases, no listed miss) | | | `python3 bench/logic.py` (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`) |
-| Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.289 UI | 0.070 UI | no figure: dly_cal fails on the model | bench model in the CI run below (model fitted to schematic block runs) |
+| Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.189 UI | 0.224 UI | 0.312 UI | `bench/model_flow.py` at each corner on the line with the master's replica (model fitted to schematic block runs); tt from the model bench inside `bench/lane.py --corner tt` |
 | Model eye against a transistor channel run | 429 against 423 mV | 406 against 400 mV | not printed, against 446 mV | `signoff sim signoff/dapod.toml model --corner C`, before the pull-up leg was widened |
 | Model bench CPU | 607 s | 534 s | 510 s | same; ff from `python3 bench/model_flow.py --corner ff` |
 
@@ -118,10 +120,11 @@ Isolated read bursts come back whole: before training the sequencer sets the DRA
 read preamble with one toggle, whose falling edge samples the first bit of a DQ that the strobe
 insertion has slipped by one bit (`doc/notes/logic-isolated-bursts.md`). A re-centring that loses a
 tracked edge after a jump sweeps again as in training (`doc/notes/logic-recentre-jump.md`).
-At ss the 5% core step at 100 °C moves the strobe path about 71 ps, and with the line's 1.1 UI of
-range two bits then wrap back and forth at every re-centring, one landing at 0.070 UI; at ff the model's master at code 0 sits within a step of 1 UI, so
-dly_cal finds no 1 UI flip (`doc/notes/model-drift-supply-step.md`). Both come from the delay line's
-supply sensitivity and range. Plots from the model at tt: `doc/plots/training_trace.png` (drift run)
+The drift run's worst bit takes the 5% core step at 100 °C, which moves the strobe path by more than
+the architecture's 35 ps; with 1.4 UI of range at the lock the wraps now land inside the line at every
+corner, and no maintenance ends with train_fail (`doc/notes/strobe-master-replica.md`,
+`doc/notes/model-drift-supply-step.md`). The margins are model estimates from one run of 208 steps.
+Plots from the model at tt: `doc/plots/training_trace.png` (drift run)
 and `doc/plots/margin_map.png` (reference code against delay code).
 
 ### Crossed corners

@@ -32,7 +32,38 @@ arrives through the channel and the pad; the slower edges there are the likely c
 by a run of dqs_rx at both slopes.
 The margin errors stay within the 20% of rows eye_agreement and margin_agreement at both corners.
 
+## The line with the master's replica
+
+The strobe line then changed (strobe-master-replica.md: the master samples through a replica of its
+own overhead, and the units grew to 3.3 um), and the lane began to play the two-clock read preamble with
+one toggle that the sequencer now sets (logic-isolated-bursts.md). `python3 bench/lane.py --corner tt`
+on those sources, in a clean checkout:
+
+| Figure | tt |
+|---|---|
+| Codes trained on the model: pull-up, pull-down, reference, trim, delay | 23, 30, 37, 25, 126 |
+| PRBS7 bits compared, errors | 254, 0 |
+| First compared bit: from the strobe insertion, from the data | 12, 12 |
+| Read eye: model, transistors, error | 428.8, 428.7 mV, 0.02% |
+| Sampling margin: model, transistors, error | 0.467, 0.389 UI, 20.1% |
+| Sample phase after the pad crossing: model, transistors | 0.471, 0.593 UI |
+| Transistor sample against the read eye's centre | 0.015 UI late |
+| Write and read runs: CPU per simulated UI | 7.0 s |
+| Model's strobe margin over the drift run (the model bench inside the lane) | 0.189 UI |
+
+With 1.5 UI of range the window at code 0 is clipped, so read_centre takes the next one, one UI up
+the line at code 126. There the model places the slicer clock 76 ps earlier than the transistors,
+against 27 ps at code 22 on the old line, and the margin error reaches 20.1%, just over row
+margin_agreement's 20%. This is the first recorded attempt at that row.
+
+Likely cause, not yet shown by a run: the model fits the strobe path at the strongest trim (63) over codes 0 to 159 and takes every
+other trim by scaling the whole line with the trim law that the master gives at code 160. The locked
+trim at tt is 25, far from 63, and the error grows with code (about 0.5 ps a code), so the scaled
+slope is short. The fix to try next: fit the line's codes at a trim near the lock (or at two trims)
+and refer the coefficients to trim 63 through the same law, which leaves the model's equations as
+they are.
+
 ## Not run
 
-ff: training on the model stops in the delay calibration there (model-drift-supply-step.md), so the
-lane has no codes at ff on the second-cut line.
+ss and ff on the line with the master's replica (CI runs them). ff was never run on trained codes on
+the second-cut line, where training on the model stopped in the delay calibration.
