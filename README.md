@@ -47,29 +47,32 @@ error rate.
 
 ### Lane (schematic)
 
-The lane takes its codes from training by `rtl/` on the model at the same corner (DR-21). The tt and
-ss figures come from `python3 bench/lane.py --corner tt` and `ss` on the second-cut strobe line, run
-beside other jobs on one 8-core machine (`doc/notes/lane-trained-codes.md`); ff has no run on trained
-codes, since training on the model stops in the delay calibration there. CI runs the same bench at the
-three corners as bench `lane` of `signoff run`.
+The lane takes its codes from training by `rtl/` on the model at the same corner (DR-21), on the line
+with the master's replica and with the DRAM in its two-clock read preamble. The figures come from bench
+`lane` in the CI run below (`.ci/run` on a clean clone, `signoff run`), the three corners side by side
+on one 8-core machine with the other benches.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
-| PRBS7 bits compared, errors | 254, 0 | 254, 0 | no run |
-| Read eye at the slicer input over 0.55 UI: transistors, model, error (row 20%) | 428.8, 428.8 mV, 0.005% | 405.6, 405.4 mV, 0.06% | |
-| Sampling margin at the trained reference: transistors, model, error (row 20%) | 0.462, 0.433 UI, 6.2% | 0.401, 0.444 UI, 10.7% | |
-| Read eye centre, after the strobe crossing at the pad | 0.58 UI | 0.58 UI | |
-| Sample (slicer clock rise) against the eye centre | 0.088 UI early | 0.004 UI early | |
-| Strobe insertion, pad crossing to slicer clock | 931 ps | 984 ps | |
-| Write eye at the DRAM pin over 0.55 UI | 369 mV | 329 mV | |
-| Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | |
-| Codes trained on the model: pull-up, pull-down, reference, delay trim, delay | 23, 30, 35, 21, 22 | 38, 54, 34, 48, 8 | |
-| UI simulated (write, read), CPU seconds per UI | 312, 6.1 | 312, 6.1 | |
-| Wall time of the model bench, write and read runs | 244, 836, 1074 s | 408, 799, 1101 s | |
+| PRBS7 bits compared, errors | 254, 0 | 254, 0 | 254, 0 |
+| Read eye at the slicer input over 0.55 UI: transistors, model, error (row 20%) | 428.7, 428.8 mV, 0.02% | 405.6, 405.4 mV, 0.04% | 453.5, 454.1 mV, 0.12% |
+| Sampling margin at the trained reference: transistors, model, error (row 20%) | 0.376, 0.447 UI, 18.9% | 0.371, 0.448 UI, 20.6% | 0.421, 0.456 UI, 8.3% |
+| Sample phase after the pad crossing: transistors, model | 0.593, 0.471 UI | 0.610, 0.451 UI | 0.443, 0.459 UI |
+| Read eye centre, after the strobe crossing at the pad | 0.58 UI | 0.58 UI | 0.58 UI |
+| Sample (slicer clock rise) against the eye centre | 0.015 UI late | 0.032 UI late | 0.135 UI early |
+| Strobe insertion at the trained code, pad crossing to slicer clock | 1621 ps | 1631 ps | 902 ps |
+| Write eye at the DRAM pin over 0.55 UI | 369 mV | 329 mV | 400 mV |
+| DQ-DQS skew at the DRAM pin, mean and worst edge (DR-04) | -6.0, -35 ps | -7.9, -48 ps | -4.9, -27 ps |
+| Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | 11.1 pJ/bit |
+| Codes trained on the model: pull-up, pull-down, reference, delay trim, delay | 23, 30, 33, 25, 126 | 38, 54, 37, 47, 103 | 5, 10, 37, 8, 30 |
+| UI simulated (write, read), CPU seconds per UI | 314, 6.9 | 314, 6.4 | 314, 8.1 |
+| Wall time of the model bench, write and read runs | 831, 1220, 1481 s | 822, 1077, 1460 s | 899, 1569, 1476 s |
 
-The budget is 8 CPU seconds per simulated UI (DR-20). The transistor runs no longer include the delay
-bench, the leg and reference searches or the probe read that the lane ran before training moved to the
-model.
+Row margin_agreement is missed at ss by 0.6%: the model places the slicer clock 0.12 to 0.16 UI earlier
+than the transistors at the high codes that tt and ss train to, where the window at code 0 is clipped
+and read_centre takes the next one (`doc/notes/lane-trained-codes.md`). ff is over the lane's budget of
+8 CPU seconds per simulated UI (DR-20) by 0.1 in that run. The standalone runs of the same bench at tt
+and ss before the line changed, and at tt after, are in `doc/notes/lane-trained-codes.md`.
 
 Row read_eye (at least 200 mV at ss) passes on the schematic. The specification holds it in the lane
 with the extracted delay cell, which is not drawn yet, so it stays listed in `signoff/pending`.

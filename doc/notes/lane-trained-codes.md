@@ -63,7 +63,21 @@ slope is short. The fix to try next: fit the line's codes at a trim near the loc
 and refer the coefficients to trim 63 through the same law, which leaves the model's equations as
 they are.
 
-## Not run
+## CI run on the line with the master's replica
 
-ss and ff on the line with the master's replica (CI runs them). ff was never run on trained codes on
-the second-cut line, where training on the model stopped in the delay calibration.
+Bench lane in `.ci/run` on a clean clone (`signoff run`, the three corners beside the other benches):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Codes trained: pull-up, pull-down, reference, trim, delay | 23, 30, 33, 25, 126 | 38, 54, 37, 47, 103 | 5, 10, 37, 8, 30 |
+| PRBS7 bits compared, errors | 254, 0 | 254, 0 | 254, 0 |
+| Eye error | 0.02% | 0.04% | 0.12% |
+| Sampling margin: model, transistors, error | 0.447, 0.376 UI, 18.9% | 0.448, 0.371 UI, 20.6% | 0.456, 0.421 UI, 8.3% |
+| Sample phase: model, transistors | 0.471, 0.593 UI | 0.451, 0.610 UI | 0.459, 0.443 UI |
+| CPU per simulated UI | 6.9 s | 6.4 s | 8.1 s |
+
+Row margin_agreement is met at tt and ff and missed at ss by 0.6%, where the trained code is 103 and the
+model's slicer clock is 0.16 UI early. At ff the trained code is 30 and the two agree within 0.02 UI,
+which fits the cause suggested above: the error grows with code. At tt the CI run trained the reference
+to code 33 where the standalone run above trained it to 37, from the same sources with signoff's corner
+header in place of tools/corner_header.py's; the cause was not traced.
