@@ -244,9 +244,10 @@ revised plan.
      - serious
      - Size the stage at the master's current at ss first; range at least 1.3 UI (k ≤ 85),
        insertion at most 0.75 ns at ss.
-     - Stage bench at tt, ss and ff: k is 93 at ss and 118 at ff, so the range at the lock is
-       0.98 to 1.04 UI against 1.3 UI, and the insertion at ss 763 ps against 750 ps (listed in
-       signoff/pending).
+     - Stage bench at tt, ss and ff with 3.3 um units: k 69 to 81. With the master sampling
+       through a replica of its own overhead, the delay bench gives 1.46, 1.42 and 1.38 UI of range
+       at the lock at ss, tt and ff (doc/notes/strobe-master-replica.md). Insertion at ss 777 ps
+       against 750 ps (listed in signoff/pending).
    * - DR-23
      - A bit with no whole pass window splits the passing references around a hole, and the
        reference lands about 200 mV off centre.

@@ -146,7 +146,7 @@ the weakest trim; the model, the lane and the delay bench were not run at the cr
 
 | Figure | Value | Run |
 |---|---|---|
-| CI duration (DR-16) | 63 minutes on 8 cores, ending in SIGNOFF OPEN: spec 3,332 s (21 of 30 rows met, the rest in `signoff/pending`), faults 389 s (both caught), 377 unit tests. Two `make lane` runs shared the machine for its first 30 minutes. The first cut's CI took 78 minutes with the lane at tt alone | `.ci/run` on a clean clone of the commit that fixed the model's trim-fit test |
+| CI duration (DR-16) | 51 minutes on 8 cores, ending in SIGNOFF OPEN: spec 2,529 s (23 of 30 rows met; margin_agreement at ss and the six flow rows in `signoff/pending`), faults 469 s (both caught), 378 unit tests. The lane cost 7.3, 6.6 and 8.6 CPU s per simulated UI at tt, ss and ff in this run (6.9, 6.4 and 8.1 in the run before it, whose lane figures fill the table above and are the same to the digit otherwise) | `.ci/run` on a clean clone of the commit that took the zq divider and delay unit faults out of the configuration |
 
 The circuits still miss several budgets of the architecture, each listed in `signoff/pending` with
 its figure: the delay stage's starving (DR-18), first-edge error, supply sensitivity, range against
