@@ -49,8 +49,10 @@ error rate.
 
 The lane takes its codes from training by `rtl/` on the model at the same corner (DR-21), on the line
 with the master's replica and with the DRAM in its two-clock read preamble. The figures come from bench
-`lane` in the CI run below (`.ci/run` on a clean clone, `signoff run`), the three corners side by side
-on one 8-core machine with the other benches.
+`lane` in `.ci/run` on a clean clone of the commit that brought the replica line (`signoff run`, the
+three corners side by side with the other benches on one 8-core machine); that run's faults check
+failed (`doc/notes/faults-no-figure.md`), and the green run below gave the same errors, eye and margin
+figures.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
@@ -146,7 +148,7 @@ the weakest trim; the model, the lane and the delay bench were not run at the cr
 
 | Figure | Value | Run |
 |---|---|---|
-| CI duration (DR-16) | 51 minutes on 8 cores, ending in SIGNOFF OPEN: spec 2,529 s (23 of 30 rows met; margin_agreement at ss and the six flow rows in `signoff/pending`), faults 469 s (both caught), 378 unit tests. The lane cost 7.3, 6.6 and 8.6 CPU s per simulated UI at tt, ss and ff in this run (6.9, 6.4 and 8.1 in the run before it, whose lane figures fill the table above and are the same to the digit otherwise) | `.ci/run` on a clean clone of the commit that took the zq divider and delay unit faults out of the configuration |
+| CI duration (DR-16) | 51 minutes on 8 cores, ending in SIGNOFF OPEN: spec 2,529 s (23 of 30 rows met; margin_agreement at ss and the six flow rows in `signoff/pending`), faults 469 s (both caught), 378 unit tests. The lane cost 7.3, 6.6 and 8.6 CPU s per simulated UI at tt, ss and ff in this run (6.9, 6.4 and 8.1 in the run before it, whose lane figures fill the table above; errors, eye and margin errors and the model's strobe margins were the same in both) | `.ci/run` on a clean clone of the commit that took the zq divider and delay unit faults out of the configuration |
 
 The circuits still miss several budgets of the architecture, each listed in `signoff/pending` with
 its figure: the delay stage's starving (DR-18), first-edge error, supply sensitivity, range against
