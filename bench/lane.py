@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import corner_header  # noqa: E402
 import measure  # noqa: E402
+import model_flow  # noqa: E402
 
 UI = 625e-12
 TCK = 2 * UI
@@ -85,7 +86,6 @@ def standalone(corner):
 def train_on_model(lane):
     """Bench model in the lane's folder: block runs, the fit, training by rtl/ at the corner's own
     conditions and the drift run. Its figures go to model/model_bench.log; returns what it trained."""
-    import model_flow
     folder = lane.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "model_bench.log"
@@ -104,7 +104,6 @@ def train_on_model(lane):
 
 def compare_with_model(lane, trained, read):
     """Model against transistors at the lane's codes: eye height and sampling margin of DQ0."""
-    import model_flow
     try:
         return model_flow.compare_with_lane(trained["params"], lane.temp, lane.vdd, lane.vddq, trained["codes"],
                                             *read.pop("compare"))
@@ -302,7 +301,7 @@ SYNC = [1, 0, 1, 1]
 # Two-clock read preamble with one toggle, the DRAM mode that the sequencer sets before training: a quiet
 # low clock, then one strobe cycle whose falling edge samples the first bit of a slipped DQ
 PREAMBLE = [0, 0, 1, 0]
-TOGGLE_EDGES = 2
+TOGGLE_EDGES = sum(1 for before, after in zip(PREAMBLE, PREAMBLE[1:]) if before != after)
 
 
 def plan_of(burst, phase):
@@ -564,7 +563,6 @@ def main():
                         help="bench model: block runs, the model's fit, training by rtl/ and the drift run only")
     args = parser.parse_args()
     if args.model:
-        import model_flow
         return model_flow.model_bench(args.corner)
     try:
         lane = from_signoff() if os.environ.get("SIGNOFF_HEADER") else standalone(args.corner)
