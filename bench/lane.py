@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Dapod transistor lane: training by rtl/ on the model, then 127 bits of PRBS7 written into the bench DRAM
-model and read back on transistors at the trained codes, and the model compared with them."""
+model and read back on transistors as one train of bursts at the trained codes, and the model compared with them."""
 import argparse
 import contextlib
 import os
@@ -27,7 +27,10 @@ EDGE = 40e-12
 DRAM_EDGE = 60e-12
 SOURCE_OHM = 50
 BURST_BITS = 127
-FLUSH_CYCLES = 6
+READ_BURSTS = 8
+BURST = 16
+# The flight delay of the channel, from its S21, places the gate in the quiet clock as the pad sees it
+CHANNEL_FLIGHT = 1.09e-9
 # Trap at a 10 ps cap keeps the loaded channel within 2% of its S21 pulse response
 MAX_STEP = 10e-12
 LEVELS = ["spice/ser_tree.sp", "spice/pod_driver.sp", "spice/dly_line.sp", "spice/strobe_path.sp",
@@ -97,7 +100,8 @@ def train_on_model(lane):
         raise LaneError(f"training on the model failed: {error}; see {log}") from None
     codes = trained["codes"]
     lane.codes = {"pu_code": codes["pu_code"], "pd_code": codes["pd_code"], "vref_code": codes["vref_code"],
-                  "trim": codes["trim"], "delay_code": codes["dly_code"][0]}
+                  "trim": codes["trim"], "delay_code": codes["dly_code"][0], "slip": codes["slip"][0],
+                  "offset": codes["offset"][0]}
     lane.figures.update({"model_slip_dq0": codes["slip"][0], "model_codes_per_ui": codes["codes_per_ui"]})
     return trained
 
@@ -297,26 +301,37 @@ def dram(odt, enable_dq, enable_strobe, sources):
 
 READ_IDLE = 3e-9
 TURN = 1e-9
-SYNC = [1, 0, 1, 1]
 # Two-clock read preamble with one toggle, the DRAM mode that the sequencer sets before training: a quiet
 # low clock, then one strobe cycle whose falling edge samples the first bit of a slipped DQ
 PREAMBLE = [0, 0, 1, 0]
 TOGGLE_EDGES = sum(1 for before, after in zip(PREAMBLE, PREAMBLE[1:]) if before != after)
+POSTAMBLE_UI = 1
+
+
+def read_train(bits):
+    """Back-to-back bursts of one read: the bits, then the PRBS7 sequence continued to a whole burst."""
+    length = READ_BURSTS * BURST
+    if len(bits) > length:
+        raise LaneError(f"{len(bits)} bits do not fit a read of {READ_BURSTS} bursts")
+    return list(bits) + measure.prbs7(length)[len(bits):]
 
 
 def plan_of(burst, phase):
-    """Timing of one run: the write, which ends at the turn, or the read, which starts there."""
+    """Timing of one run: the write, which ends at the turn, or the read, which starts there. The read
+    is one train of back-to-back bursts behind one preamble; its strobe stops with a half-clock
+    postamble, and the DRAM then releases DQS and DQ together."""
     writing = phase == "write"
     stream = [1] * (8 * IDLE_WORDS) + (burst + [1] * (8 - len(burst) % 8) if writing else []) + [1] * 8
     words = len(stream) // 8
     turn = T0 + WORD * words + TURN if writing else TURN
     preamble = turn + READ_IDLE
     first_edge = preamble + len(PREAMBLE) * UI
-    bits = SYNC + burst + [1] * (len(burst) % 2 + 2 * FLUSH_CYCLES)
-    cycles = len(bits) // 2
-    end = first_edge + cycles * TCK
+    bits = read_train(burst)
+    last_fall = first_edge + (len(bits) - 1) * UI
+    end = last_fall + POSTAMBLE_UI * UI
     return {"phase": phase, "stream": stream, "words": words, "turn": turn, "preamble": preamble,
-            "first_edge": first_edge, "bits": bits, "cycles": cycles, "end": end, "gate": preamble + TCK / 2,
+            "first_edge": first_edge, "bits": bits, "cycles": len(bits) // 2, "last_fall": last_fall,
+            "end": end, "gate": preamble + CHANNEL_FLIGHT + TCK / 2,
             "stop": turn if writing else end + 4e-9, "burst_bits": len(burst) if writing else 0}
 
 
@@ -340,21 +355,21 @@ def lane_body(lane, codes, burst, phase):
     lines += driven("strobe_c0", "strobe_c0", pwl([1 - level for level in toggling], change, TCK, 0, lane.vdd))
     lines += driven("strobe_c1", "strobe_c1", f"DC {lane.vdd}")
 
-    # read gate opens in the preamble; the dividers stay reset until then
+    # read gate opens in the preamble's quiet clock; the receiver leaves reset with it
     lines += driven("gate", "gate", steps([(0.0, 0), (plan["gate"], lane.vdd)]))
-    lines += driven("rx_rst", "rx_rst", steps([(0.0, lane.vdd), (plan["gate"] + 0.2e-9, 0)]))
+    lines += driven("rx_rst", "rx_rst", steps([(0.0, lane.vdd), (plan["gate"], 0)]))
     lines += slice_instance() + channels()
 
-    # DRAM: terminates the write, then drives the read edge-aligned after an idle strobe
+    # DRAM: terminates the write, then drives the read edge-aligned after an idle strobe, and releases
+    # both pins after the postamble
     high = lane.vddq
-    strobe = [1, 0] * plan["cycles"]
-    dqs_t = pwl(PREAMBLE + strobe + [0], plan["preamble"], UI, 0, high, DRAM_EDGE, start=0)
-    dqs_c = pwl([1 - level for level in PREAMBLE + strobe] + [1], plan["preamble"], UI, 0, high, DRAM_EDGE,
-                start=high)
-    data = pwl([1, 1] + plan["bits"] + [1], plan["first_edge"] - 2 * UI, UI, 0, high, DRAM_EDGE, start=high)
+    strobe = PREAMBLE + [1, 0] * plan["cycles"] + [0] * POSTAMBLE_UI
+    dqs_t = pwl(strobe, plan["preamble"], UI, 0, high, DRAM_EDGE, start=0)
+    dqs_c = pwl([1 - level for level in strobe], plan["preamble"], UI, 0, high, DRAM_EDGE, start=high)
+    data = pwl([1, 1] + plan["bits"], plan["first_edge"] - 2 * UI, UI, 0, high, DRAM_EDGE, start=high)
     odt = "DC 1" if phase == "write" else "DC 0"
-    strobe_enable = steps([(0.0, 0), (plan["preamble"], 1), (plan["end"] + UI / 2, 0)])
-    data_enable = steps([(0.0, 0), (plan["first_edge"] - UI, 1), (plan["end"] + UI / 2, 0)])
+    strobe_enable = steps([(0.0, 0), (plan["preamble"], 1), (plan["end"], 0)])
+    data_enable = steps([(0.0, 0), (plan["first_edge"] - UI, 1), (plan["end"], 0)])
     lines += dram(odt, data_enable, strobe_enable, {"dq": data, "dqs_t": dqs_t, "dqs_c": dqs_c})
     return lines, plan
 
@@ -418,16 +433,22 @@ def measure_write(lane, data, plan, burst):
 
 
 def read_timing(lane, data, plan):
-    """Receiver reset release, strobe crossings at the pad and slicer clock rises after the release."""
+    """Receiver reset release, the train's strobe crossings at the pad (the preamble's toggle first) and
+    slicer clock rises after the release."""
     time_axis = data["time"]
     half = lane.vdd / 2
     released = measure.crossings(time_axis, data["v(rx_rst)"], half, "fall")
     if len(released) != 1:
         raise LaneError("read: the receiver reset was not released exactly once")
     pad_edges = strobe_crossings(data, "v(dqs_t)", "v(dqs_c)", lane.vddq, plan["turn"], plan["stop"])
-    if len(pad_edges) < TOGGLE_EDGES + len(plan["bits"]) - 1:
+    # the released strobe settles near zero difference, so crossings past the train are not counted
+    expected = TOGGLE_EDGES + len(plan["bits"])
+    if len(pad_edges) < expected:
         raise LaneError(f"read: {len(pad_edges)} strobe crossings at the pad for the preamble's toggle and "
                         f"{len(plan['bits'])} bits")
+    pad_edges = pad_edges[:expected]
+    if not released[0] < pad_edges[0]:
+        raise LaneError("read: the gate opened after the preamble's toggle reached the pad")
     slicer_clock = measure.crossings(time_axis, data["v(xslice.xreceiver.slicer_clk)"], half, "rise")
     slicer_clock = slicer_clock[slicer_clock > released[0]]
     if not len(slicer_clock):
@@ -445,41 +466,47 @@ def steady_insertion(pad_edges, slicer_clock):
     return statistics.median(float(slicer_clock[k] - rises[k]) for k in range(1, pairs))
 
 
-def measure_read(lane, data, plan, sent):
+def received_bytes(lane, data, released):
+    """The bytes that the receive tree hands over at each rx_clk rise after the reset's release, q0 first."""
     time_axis = data["time"]
     half = lane.vdd / 2
+    captures = measure.crossings(time_axis, data["v(rx_clk)"], half, "rise")
+    captures = captures[captures > released]
+    if not len(captures):
+        raise LaneError("read: rx_clk never rose after the receiver reset was released")
+    samples = [measure.sample_bits(time_axis, data[f"v(q{bit})"], captures, half) for bit in range(8)]
+    return [list(byte) for byte in zip(*samples)]
+
+
+def measure_read(lane, data, plan, sent):
+    time_axis = data["time"]
     released, pad_edges, slicer_clock = read_timing(lane, data, plan)
-    # the first edge after idle decides which bit is captured first
     insertion = slicer_clock[0] - pad_edges[0]
-    lost = int(insertion // UI)
     steady = steady_insertion(pad_edges, slicer_clock)
 
-    # words in arrival order; the first after reset is stale
-    captures = measure.crossings(time_axis, data["v(rx_clk)"], half, "rise")
-    captures = captures[captures > released[0]]
-    received = []
-    for moment in captures:
-        for bit in range(8):
-            received += measure.sample_bits(time_axis, data[f"v(q{bit})"], [moment], half)
-    first = 8 + TOGGLE_EDGES + len(SYNC) - lost
-    if first < 0 or first + len(sent) > len(received):
-        raise LaneError(f"read: the burst is not inside the {len(received)} received bits (first at {first})")
-    errors = sum(1 for index, bit in enumerate(sent) if received[first + index] != bit)
-    search = measure.align_and_compare(sent, received, len(received) - len(sent))
+    # words as rx_gearbox forms them at the slip and offset trained on the model
+    received = received_bytes(lane, data, released[0])
+    slip, offset = lane.codes["slip"], lane.codes["offset"]
+    errors, missing = measure.compare_words(measure.gearbox_words(received, slip, offset), sent)
+    found = measure.best_word_alignment(received, sent)
+    print(f"read alignment: trained slip {slip}, offset {offset}: {errors} errors in {len(sent)} bits "
+          f"({missing} not received); best in the data slip {found[0]}, offset {found[1]}: {found[2]} errors")
 
-    # eye at the slicer input over the burst, bits starting at the pad strobe crossings
-    starts = pad_edges[TOGGLE_EDGES + len(SYNC):TOGGLE_EDGES + len(SYNC) + len(sent)]
+    # eye at the slicer input over the compared bits, which start at the pad strobe crossings
+    starts = pad_edges[TOGGLE_EDGES:TOGGLE_EDGES + len(sent)]
     eye, centre = measure.eye_height(time_axis, data["v(xslice.dq_core)"], starts, sent, UI, 0.55)
     sample_phase = (steady % UI) / UI
     inside = (time_axis >= starts[0]) & (time_axis < starts[-1] + UI)
     reference = float(data["v(xslice.vref)"][inside].mean())
     plot_eye(lane, time_axis, data["v(xslice.dq_core)"], starts, sample_phase, eye)
-    return {"read_errors": errors, "read_bits": len(sent), "read_eye_mv": eye * 1e3,
-            "read_eye_centre_ui": centre, "strobe_insertion_first_ps": insertion * 1e12,
-            "strobe_insertion_ps": steady * 1e12, "sample_phase_ui": sample_phase,
-            "sample_after_centre_ui": sample_phase - centre, "reference_v": reference,
-            "read_first_index": first, "read_best_offset": search[0],
-            "read_best_offset_errors": search[1],
+    return {"read_errors": errors, "read_bits": len(sent), "read_bits_missing": missing,
+            "read_bytes": len(received), "read_slip_trained": slip, "read_offset_trained": offset,
+            "read_slip_found": found[0], "read_offset_found": found[1], "read_found_errors": found[2],
+            "read_gate_before_toggle_ui": (pad_edges[0] - released[0]) / UI,
+            "read_eye_mv": eye * 1e3, "read_eye_centre_ui": centre,
+            "strobe_insertion_first_ps": insertion * 1e12, "strobe_insertion_ps": steady * 1e12,
+            "sample_phase_ui": sample_phase, "sample_after_centre_ui": sample_phase - centre,
+            "reference_v": reference,
             "compare": (time_axis, data["v(xslice.dq_core)"], starts, sent, reference, sample_phase)}
 
 

@@ -1,5 +1,7 @@
-"""Lane bench: stimulus, read timing and failure on bad inputs."""
+"""Lane bench: stimulus, read timing, word alignment and failure on bad inputs."""
 import os
+import random
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +15,9 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import lane  # noqa: E402
+import measure  # noqa: E402
+
+CODES = {"pu_code": 20, "pd_code": 30, "vref_code": 35, "trim": 24, "delay_code": 10, "slip": 1, "offset": 0}
 
 
 def test_wrong_corner_stops_with_a_clear_error():
@@ -43,52 +48,7 @@ def test_partial_signoff_environment_fails(tmp_path):
     assert "missing environment" in result.stderr
 
 
-def probe_waves(first_late_ps, insertion_ps, edges=12):
-    """Strobe at the pad from 2 ns, one crossing a UI; slicer clock rising insertion_ps after each rising
-    crossing, the first first_late_ps later still; DQ at the slicer input alternating with the bits."""
-    ui = lane.UI
-    time_axis = np.arange(0.0, 2e-9 + (edges + 6) * ui, 1e-12)
-    first = 2e-9
-    strobe = np.where(time_axis < first - ui, 0.0, np.where(((time_axis - first) // ui) % 2 == 0, 1.2, 0.0))
-    clock = np.zeros_like(time_axis)
-    for k in range(edges // 2):
-        rise = first + 2 * k * ui + (insertion_ps + (first_late_ps if k == 0 else 0.0)) * 1e-12
-        clock[(time_axis >= rise) & (time_axis < rise + ui)] = 1.8
-    sent = [k % 2 for k in range(edges - len(lane.SYNC))]
-    levels = lane.SYNC + sent
-    dq = np.full_like(time_axis, 0.8)
-    for k, bit in enumerate(levels):
-        inside = (time_axis >= first + k * ui) & (time_axis < first + (k + 1) * ui)
-        dq[inside] = 1.1 if bit else 0.5
-    data = {"time": time_axis, "v(rx_rst)": np.where(time_axis < first - 0.5 * ui, 1.8, 0.0),
-            "v(dqs_t)": strobe, "v(dqs_c)": 1.2 - strobe,
-            "v(xslice.xreceiver.slicer_clk)": clock, "v(xslice.dq_core)": dq}
-    plan = {"turn": 0.0, "stop": time_axis[-1], "bits": levels}
-    return data, plan, sent
-
-
-def insertions(data, plan):
-    _, pad_edges, slicer_clock = lane.read_timing(SimpleNamespace(vdd=1.8, vddq=1.2), data, plan)
-    return slicer_clock[0] - pad_edges[0], lane.steady_insertion(pad_edges, slicer_clock)
-
-
-def test_steady_insertion_ignores_a_late_first_edge_after_idle():
-    data, plan, _ = probe_waves(first_late_ps=200.0, insertion_ps=1000.0)
-    first, steady = insertions(data, plan)
-    assert first == pytest.approx(1200e-12, abs=2e-12)
-    assert steady == pytest.approx(1000e-12, abs=2e-12)
-
-
-def test_steady_insertion_is_not_halved_or_doubled():
-    data, plan, _ = probe_waves(first_late_ps=0.0, insertion_ps=1700.0)
-    assert insertions(data, plan)[1] == pytest.approx(1700e-12, abs=2e-12)
-
-
-def test_read_timing_fails_with_too_few_strobe_edges():
-    data, plan, _ = probe_waves(first_late_ps=0.0, insertion_ps=1000.0, edges=6)
-    with pytest.raises(lane.LaneError):
-        insertions(data, plan)
-
+# Stimulus
 
 def test_pwl_levels_and_edges():
     text = lane.pwl([1, 0, 0, 1], 1e-9, 1e-9, 0.0, 1.2, edge=40e-12)
@@ -110,32 +70,362 @@ def test_code_bits_and_thermometer():
     assert units[:4] == [1, 1, 1, 0] and sum(units) == 3 and len(units) == 160
 
 
-def test_read_plan_keeps_sync_before_the_burst():
-    burst = [0, 1] * 20
-    plan = lane.plan_of(burst, "read")
-    assert plan["first_edge"] == pytest.approx(plan["preamble"] + 2 * lane.TCK)
-    # the gate opens in the preamble's quiet clock, before the toggle
-    assert plan["preamble"] < plan["gate"] < plan["preamble"] + lane.TCK
-    assert plan["turn"] < plan["preamble"]
-    assert len(plan["bits"]) % 2 == 0
-
-
 def pwl_points(line):
     values = [float(token) for token in line[line.index("PWL(") + 4:line.rindex(")")].split()]
     return list(zip(values[0::2], values[1::2]))
 
 
-def test_read_strobe_plays_the_two_clock_preamble_with_one_toggle():
-    codes = {"pu_code": 20, "pd_code": 30, "vref_code": 35, "trim": 24, "delay_code": 10}
-    body, plan = lane.lane_body(SimpleNamespace(vdd=1.8, vddq=1.2), codes, [0, 1] * 8, "read")
-    line = next(text for text in body if text.startswith("Vsrc_dqs_t "))
-    points = pwl_points(line)
-    # low from the preamble's start, up one clock later, down half a clock after, up again with bit 0
-    changes = [(moment, value) for (moment, value), (_, before) in zip(points[1:], points) if value != before]
-    assert changes[0][1] == pytest.approx(1.2) and changes[1][1] == 0.0 and changes[2][1] == pytest.approx(1.2)
-    edge = lane.DRAM_EDGE / 2
-    assert changes[0][0] == pytest.approx(plan["preamble"] + lane.TCK + edge)
-    assert changes[1][0] == pytest.approx(plan["preamble"] + lane.TCK + lane.UI + edge)
-    assert changes[2][0] == pytest.approx(plan["first_edge"] + edge)
-    complement = pwl_points(next(text for text in body if text.startswith("Vsrc_dqs_c ")))
-    assert complement[0][1] == pytest.approx(1.2)
+def changes_of(body, prefix):
+    """(middle of the edge, new value) of each change of the source whose line starts with prefix."""
+    points = pwl_points(next(text for text in body if text.startswith(prefix)))
+    return [((before[0] + after[0]) / 2, after[1]) for before, after in zip(points[1:], points[2:])
+            if after[1] != before[1]]
+
+
+def read_body(bits=None):
+    bits = measure.prbs7(lane.BURST_BITS) if bits is None else bits
+    return lane.lane_body(SimpleNamespace(vdd=1.8, vddq=1.2), CODES, bits, "read")
+
+
+def test_read_is_one_train_of_eight_bursts_ending_in_the_prbs():
+    sent = measure.prbs7(lane.BURST_BITS)
+    plan = lane.plan_of(sent, "read")
+    assert len(plan["bits"]) == 8 * 16 == lane.READ_BURSTS * lane.BURST
+    assert plan["bits"][:127] == sent
+    # the 128th bit continues PRBS7, whose period is 127
+    assert plan["bits"][127] == measure.prbs7(128)[127] == sent[0]
+    assert plan["cycles"] == 64
+    assert plan["last_fall"] == pytest.approx(plan["first_edge"] + 127 * lane.UI)
+    assert plan["end"] == pytest.approx(plan["last_fall"] + lane.UI)
+    assert plan["stop"] > plan["end"] + 2 * lane.TCK
+
+
+def test_read_of_more_than_eight_bursts_is_refused():
+    with pytest.raises(lane.LaneError):
+        lane.plan_of([0, 1] * 65, "read")
+
+
+def test_read_strobe_plays_the_preamble_then_the_train():
+    body, plan = read_body()
+    changes = changes_of(body, "Vsrc_dqs_t ")
+    ui = lane.UI
+    # quiet low clock, the toggle's rise 2 UI and fall 1 UI before bit 0's rising edge
+    assert changes[0] == (pytest.approx(plan["first_edge"] - 2 * ui), pytest.approx(1.2))
+    assert changes[1] == (pytest.approx(plan["first_edge"] - ui), 0.0)
+    assert plan["first_edge"] - 2 * ui == pytest.approx(plan["preamble"] + lane.TCK)
+    # one edge a bit, rises on even bits
+    train = changes[2:]
+    assert len(train) == 128
+    for index, (moment, value) in enumerate(train):
+        assert moment == pytest.approx(plan["first_edge"] + index * ui)
+        assert value == (pytest.approx(1.2) if index % 2 == 0 else 0.0)
+    complement = changes_of(body, "Vsrc_dqs_c ")
+    assert [moment for moment, _ in complement] == pytest.approx([moment for moment, _ in changes])
+    assert all(value_c == pytest.approx(1.2 - value) for (_, value), (_, value_c) in zip(changes, complement))
+
+
+def test_read_ends_with_a_half_clock_postamble_and_no_edge_after_it():
+    body, plan = read_body()
+    last_fall = plan["first_edge"] + 127 * lane.UI
+    strobe = changes_of(body, "Vsrc_dqs_t ")
+    assert strobe[-1] == (pytest.approx(last_fall), 0.0)
+    data = changes_of(body, "Vsrc_dq ")
+    assert data[-1][0] <= last_fall + 1e-15
+    # strobe and DQ released together one UI after the last falling edge, and never driven again
+    for pin in ("dqs_t", "dqs_c", "dq"):
+        enable = changes_of(body, f"Ven_{pin} ")
+        assert enable[-1] == (pytest.approx(last_fall + lane.UI), 0.0)
+        assert enable[-2][1] == 1
+    assert changes_of(body, "Ven_dqs_t ")[-2][0] == pytest.approx(plan["preamble"])
+    assert changes_of(body, "Ven_dq ")[-2][0] == pytest.approx(plan["first_edge"] - lane.UI)
+
+
+def test_gate_opens_in_the_quiet_clock_with_the_receiver_reset_released():
+    body, plan = read_body()
+    gate = changes_of(body, "Vgate ")
+    reset = changes_of(body, "Vrx_rst ")
+    assert len(gate) == 1 and len(reset) == 1
+    assert gate[0][1] == pytest.approx(1.8) and reset[0][1] == 0.0
+    assert gate[0][0] == pytest.approx(reset[0][0])
+    # the quiet clock as the pad sees it, a channel flight after the DRAM
+    quiet = plan["preamble"] + lane.CHANNEL_FLIGHT
+    assert quiet < gate[0][0] < quiet + lane.TCK
+    assert plan["turn"] < plan["preamble"]
+
+
+def test_write_plan_keeps_the_dram_off():
+    sent = measure.prbs7(lane.BURST_BITS)
+    body, plan = lane.lane_body(SimpleNamespace(vdd=1.8, vddq=1.2), CODES, sent, "write")
+    assert plan["stop"] == plan["turn"]
+    for pin in ("dqs_t", "dqs_c", "dq"):
+        assert changes_of(body, f"Ven_{pin} ")[0][0] > plan["stop"]
+    assert changes_of(body, "Vgate ")[0][0] > plan["stop"]
+
+
+# Word alignment as rx_gearbox forms it
+
+PREAMBLE_BYTE = [0, 0, 0, 0, 0, 0, 1, 0]
+BYTE_1 = [1, 1, 0, 0, 1, 0, 1, 0]
+BYTE_2 = [0, 1, 1, 1, 0, 0, 0, 1]
+
+
+def test_gearbox_words_by_hand():
+    received = [PREAMBLE_BYTE, BYTE_1, BYTE_2]
+    assert measure.gearbox_words(received, 0, 0) == [[1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1]]
+    # the slip takes the preamble byte's last sample as bit 0
+    assert measure.gearbox_words(received, 1, 0) == [[0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0]]
+    assert measure.gearbox_words(received, 0, 1) == [[1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0]]
+    # fifteen bits back reaches the ones of the reset history
+    assert measure.gearbox_words(received, 1, 7) == [[1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 1]]
+
+
+def test_gearbox_words_need_a_pair_after_the_preamble_byte():
+    assert measure.gearbox_words([PREAMBLE_BYTE], 0, 0) == []
+    assert measure.gearbox_words([PREAMBLE_BYTE, BYTE_1], 0, 0) == []
+    assert len(measure.gearbox_words([PREAMBLE_BYTE, BYTE_1, BYTE_2, BYTE_1], 0, 0)) == 1
+
+
+def test_gearbox_words_match_rx_gearbox(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed to run rx_gearbox")
+    generator = random.Random(11)
+    received = [[generator.randrange(2) for _ in range(8)] for _ in range(9)]
+    (tmp_path / "bytes.hex").write_text("".join(f"{sum(bit << k for k, bit in enumerate(byte)):02x}\n"
+                                                for byte in received))
+    image = tmp_path / "gearbox.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "rx_gearbox.sv"),
+                            str(ROOT / "tests" / "cases" / "lane_gearbox_tb.sv")], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    result = subprocess.run(["vvp", "-n", str(image), f"+bytes={tmp_path / 'bytes.hex'}", f"+count={len(received)}"],
+                            capture_output=True, text=True, timeout=120)
+    assert "done" in result.stdout, result.stdout + result.stderr
+    words = {shift: [] for shift in range(16)}
+    for line in result.stdout.splitlines():
+        if line.startswith("setting"):
+            _, shift, _, bits = line.split()
+            words[int(shift)].append([int(bit) for bit in bits])
+    for shift in range(16):
+        assert len(words[shift]) == 4
+        assert words[shift] == measure.gearbox_words(received, shift % 2, shift // 2), shift
+
+
+def bytes_of(stream, shift):
+    """Seventeen bytes whose aligned words at 2 * offset + slip = shift hold stream from its start: the
+    preamble byte holds the eight bits before it, and past eight bits of shift the first word reaches
+    into the reset history of ones, which the stream must start with."""
+    if shift > 8:
+        assert stream[:shift - 8] == [1] * (shift - 8)
+    before = ([1] * 8 + stream[:shift])[-8:]
+    samples = before + stream[shift:] + [1] * (16 * 8)
+    return [samples[index:index + 8] for index in range(0, 17 * 8, 8)]
+
+
+# PRBS7 from its run of seven ones, for settings that reach into the reset history
+ONES_FIRST = measure.prbs7(248)[120:]
+
+
+@pytest.mark.parametrize("shift,stream", [(0, measure.prbs7(128)), (1, measure.prbs7(128)), (2, measure.prbs7(128)),
+                                          (5, measure.prbs7(128)), (14, ONES_FIRST)])
+def test_known_stream_reads_back_at_its_own_setting_only(shift, stream):
+    received = bytes_of(stream, shift)
+    assert len(received) == 17
+    words = measure.gearbox_words(received, shift % 2, shift // 2)
+    assert len(words) == 8
+    assert measure.compare_words(words, stream[:127]) == (0, 0)
+    for other in [other for other in (shift - 1, shift + 1) if other >= 0]:
+        errors, _ = measure.compare_words(measure.gearbox_words(received, other % 2, other // 2), stream[:127])
+        assert errors > 30
+
+
+@pytest.mark.parametrize("shift,stream", [(3, measure.prbs7(128)), (13, ONES_FIRST)])
+def test_best_alignment_picks_the_fewest_errors_low_or_high(shift, stream):
+    received = bytes_of(stream, shift)
+    # two wrong samples: the best setting still shows them
+    received[3][2] ^= 1
+    received[9][5] ^= 1
+    assert measure.best_word_alignment(received, stream[:127]) == (shift % 2, shift // 2, 2)
+
+
+def test_best_alignment_tie_takes_the_lowest_setting():
+    received = [[1] * 8 for _ in range(5)]
+    assert measure.best_word_alignment(received, [1] * 32) == (0, 0, 0)
+
+
+def test_compare_words_counts_a_word_not_received():
+    stream = measure.prbs7(128)
+    received = bytes_of(stream, 1)[:-1]
+    errors, missing = measure.compare_words(measure.gearbox_words(received, 1, 0), stream[:127])
+    assert missing == 127 - 112
+    assert errors == missing
+
+
+@pytest.mark.parametrize("received,slip,offset", [
+    ([], 0, 0),
+    (None, 0, 0),
+    ([PREAMBLE_BYTE, BYTE_1[:7], BYTE_2], 0, 0),
+    ([PREAMBLE_BYTE, BYTE_1 + [0], BYTE_2], 0, 0),
+    ([PREAMBLE_BYTE, [2] + BYTE_1[1:], BYTE_2], 0, 0),
+    ([PREAMBLE_BYTE, BYTE_1, BYTE_2], 2, 0),
+    ([PREAMBLE_BYTE, BYTE_1, BYTE_2], 0, 8),
+    ([PREAMBLE_BYTE, BYTE_1, BYTE_2], True, 0),
+    ([PREAMBLE_BYTE, BYTE_1, BYTE_2], 0, -1),
+])
+def test_gearbox_words_refuse_bad_input(received, slip, offset):
+    with pytest.raises(measure.MeasureError):
+        measure.gearbox_words(received, slip, offset)
+
+
+def test_compare_and_search_refuse_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.compare_words([[0] * 15], [0] * 16)
+    with pytest.raises(measure.MeasureError):
+        measure.compare_words(None, [0] * 16)
+    with pytest.raises(measure.MeasureError):
+        measure.compare_words([[0] * 16], [])
+    with pytest.raises(measure.MeasureError):
+        measure.best_word_alignment([], [0] * 16)
+    with pytest.raises(measure.MeasureError):
+        measure.best_word_alignment([PREAMBLE_BYTE, BYTE_1, BYTE_2], None)
+
+
+# Read measurement on a waveform built by hand
+
+STEP = 1e-12
+
+
+def read_waves(sent, shift, insertion_ps=1100.0, first_late_ps=0.0, last_group=True, strobe_edges=None):
+    """A read as the pad and the receive path show it: the DRAM's train a channel flight later at the
+    pad, the slicer clock insertion_ps after each rising crossing (the first first_late_ps later still),
+    and a receive tree whose delayed edge e samples train bit e + shift and hands each group of four
+    strobe cycles over at the rx_clk rise after its last falling edge, the preamble's toggle first."""
+    ui = lane.UI
+    plan = lane.plan_of(sent, "read")
+    train = plan["bits"]
+    flight = lane.CHANNEL_FLIGHT
+    time_axis = np.arange(0.0, plan["stop"], STEP)
+    first = plan["first_edge"] + flight
+
+    # pad strobe: idle, quiet clock, toggle, train, postamble, released
+    edges = [first - 2 * ui, first - ui] + [first + k * ui for k in range(len(train))]
+    edges = edges if strobe_edges is None else edges[:strobe_edges]
+    difference = np.zeros_like(time_axis)
+    difference[time_axis >= plan["preamble"] + flight] = -1.2
+    for index, moment in enumerate(edges):
+        difference[time_axis >= moment] = 1.2 if index % 2 == 0 else -1.2
+    difference[time_axis >= plan["end"] + flight] = -0.05
+    dqs_c = np.full_like(time_axis, 1.2)
+    data = {"time": time_axis, "v(dqs_t)": dqs_c + difference, "v(dqs_c)": dqs_c,
+            "v(rx_rst)": np.where(time_axis < plan["gate"], 1.8, 0.0), "v(xslice.vref)": np.full_like(time_axis, 0.8)}
+
+    # slicer clock
+    clock = np.zeros_like(time_axis)
+    for index, moment in enumerate(edges[::2]):
+        rise = moment + (insertion_ps + (first_late_ps if index == 0 else 0.0)) * 1e-12
+        clock[(time_axis >= rise) & (time_axis < rise + ui)] = 1.8
+    data["v(xslice.xreceiver.slicer_clk)"] = clock
+
+    # DQ at the slicer input
+    dq = np.full_like(time_axis, 1.1)
+    for index, bit in enumerate(train):
+        dq[(time_axis >= first + index * ui) & (time_axis < first + (index + 1) * ui)] = 1.1 if bit else 0.5
+    data["v(xslice.dq_core)"] = dq
+
+    # receive tree: groups end on the toggle's fall and every fourth falling edge after it
+    def sample(edge):
+        index = edge + shift
+        return train[index] if 0 <= index < len(train) else 1
+
+    groups = [[None] * 6 + [sample(-2), sample(-1)]]
+    groups += [[sample(edge) for edge in range(start, start + 8)] for start in range(0, len(train), 8)]
+    ends = [first - ui] + [first + (start + 7) * ui for start in range(0, len(train), 8)]
+    if not last_group:
+        groups, ends = groups[:-1], ends[:-1]
+    rx_clk = np.zeros_like(time_axis)
+    q = np.zeros((8, time_axis.size))
+    for group, end in zip(groups, ends):
+        rise = end + insertion_ps * 1e-12 + 150e-12
+        for bit in range(8):
+            if group[bit] is not None:
+                q[bit, time_axis >= rise - 50e-12] = 1.8 * group[bit]
+        rx_clk[(time_axis >= rise) & (time_axis < rise + lane.TCK * 2)] = 1.8
+    data["v(rx_clk)"] = rx_clk
+    for bit in range(8):
+        data[f"v(q{bit})"] = q[bit]
+    return data, plan
+
+
+def reader(tmp_path, slip, offset):
+    return SimpleNamespace(vdd=1.8, vddq=1.2, corner="tt", folder=tmp_path, codes={"slip": slip, "offset": offset})
+
+
+@pytest.mark.parametrize("shift", [0, 1, 2])
+def test_read_reads_back_at_the_trained_setting(tmp_path, shift):
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = read_waves(sent, shift)
+    result = lane.measure_read(reader(tmp_path, shift % 2, shift // 2), data, plan, sent)
+    assert result["read_errors"] == 0 and result["read_bits"] == 127 and result["read_bits_missing"] == 0
+    assert result["read_bytes"] == 17
+    assert (result["read_slip_found"], result["read_offset_found"], result["read_found_errors"]) == \
+        (shift % 2, shift // 2, 0)
+    assert result["read_eye_mv"] == pytest.approx(600.0, abs=1.0)
+    assert result["sample_phase_ui"] == pytest.approx((1100e-12 % lane.UI) / lane.UI, abs=0.01)
+    assert result["read_gate_before_toggle_ui"] == pytest.approx(1.0, abs=0.01)
+    assert len(result["compare"][2]) == 127
+    assert (tmp_path / "read_eye_tt.png").is_file()
+
+
+@pytest.mark.parametrize("shift,trained", [(1, (0, 0)), (0, (1, 0)), (2, (1, 0))])
+def test_read_at_another_setting_counts_errors_and_shows_the_right_one(tmp_path, shift, trained):
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = read_waves(sent, shift)
+    result = lane.measure_read(reader(tmp_path, *trained), data, plan, sent)
+    assert result["read_errors"] > 30
+    assert (result["read_slip_found"], result["read_offset_found"], result["read_found_errors"]) == \
+        (shift % 2, shift // 2, 0)
+
+
+def test_read_counts_a_last_word_left_in_the_tree(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = read_waves(sent, 1, last_group=False)
+    result = lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+    assert result["read_bytes"] == 16
+    assert result["read_bits_missing"] == 127 - 112
+    assert result["read_errors"] >= 15
+
+
+def test_steady_insertion_ignores_a_late_first_edge_after_idle(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = read_waves(sent, 1, insertion_ps=1000.0, first_late_ps=200.0)
+    result = lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+    assert result["strobe_insertion_first_ps"] == pytest.approx(1200.0, abs=2.0)
+    assert result["strobe_insertion_ps"] == pytest.approx(1000.0, abs=2.0)
+
+
+def test_steady_insertion_is_not_halved_or_doubled(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = read_waves(sent, 2, insertion_ps=1700.0)
+    result = lane.measure_read(reader(tmp_path, 0, 1), data, plan, sent)
+    assert result["strobe_insertion_ps"] == pytest.approx(1700.0, abs=2.0)
+
+
+def test_read_fails_with_too_few_strobe_edges(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = read_waves(sent, 1, strobe_edges=100)
+    with pytest.raises(lane.LaneError):
+        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+
+
+def test_read_fails_when_rx_clk_never_rises(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = read_waves(sent, 1)
+    data["v(rx_clk)"] = np.zeros_like(data["time"])
+    with pytest.raises(lane.LaneError):
+        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+
+
+def test_read_fails_on_a_garbled_tree_output(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = read_waves(sent, 1)
+    data["v(q3)"][5000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)

@@ -471,3 +471,93 @@ def energy_per_bit(time, currents, voltages, t0, t1, bits):
                                    np.interp([t1], time, power)])
     energy = float(np.sum(0.5 * (window_power[1:] + window_power[:-1]) * np.diff(window_time)))
     return energy / bits
+
+
+# Receive word alignment
+
+WORD_BITS = 16
+SLIP_SETTINGS = 2
+OFFSET_SETTINGS = 8
+
+
+def _received_bytes(received_bytes):
+    if received_bytes is None:
+        raise MeasureError("received bytes missing")
+    try:
+        items = list(received_bytes)
+    except TypeError:
+        raise MeasureError(f"received bytes are not a sequence: {received_bytes!r}") from None
+    if not items:
+        raise MeasureError("no byte received, not even the preamble's")
+    result = []
+    for position, byte in enumerate(items):
+        bits = _bit_list(byte, f"byte {position}")
+        if len(bits) != 8:
+            raise MeasureError(f"byte {position} holds {len(bits)} bits, not 8")
+        result.append(bits)
+    return result
+
+
+def _setting(slip, offset):
+    slip = _whole_number(slip, "slip", 0)
+    offset = _whole_number(offset, "offset", 0)
+    if slip >= SLIP_SETTINGS or offset >= OFFSET_SETTINGS:
+        raise MeasureError(f"slip {slip} and offset {offset} outside 0..{SLIP_SETTINGS - 1} and "
+                           f"0..{OFFSET_SETTINGS - 1}")
+    return slip, offset
+
+
+def gearbox_words(received_bytes, slip, offset):
+    """Aligned 16-bit words from the bytes that a receive tree hands over, as rx_gearbox forms them
+    -> list of words, each a list of 16 bits, first received first.
+
+    Each byte holds eight samples in arrival order (q0 first). The first byte after the gate opens
+    goes into the history only, behind eight ones (the reset value). The bytes after it pair into raw
+    words, and each aligned word starts 2 * offset + slip bits before the newest raw word, so it takes
+    that many bits from the end of the word before. A last byte with no partner gives no word.
+    """
+    received_bytes = _received_bytes(received_bytes)
+    slip, offset = _setting(slip, offset)
+    shift = 2 * offset + slip
+    stream = [1] * 8 + [bit for byte in received_bytes for bit in byte]
+    words = []
+    for word in range((len(received_bytes) - 1) // 2):
+        start = WORD_BITS * (word + 1) - shift
+        words.append(stream[start:start + WORD_BITS])
+    return words
+
+
+def compare_words(words, sent):
+    """Aligned words against the bits sent -> (errors, missing).
+
+    Bit k of the train is bit k mod 16 of word k // 16. A bit sent that no word holds is missing,
+    and counts as an error too; bits received past the last one sent are not compared.
+    """
+    sent = _bit_list(sent, "sent")
+    if words is None:
+        raise MeasureError("words missing")
+    received = []
+    for position, word in enumerate(words):
+        bits = _bit_list(word, f"word {position}")
+        if len(bits) != WORD_BITS:
+            raise MeasureError(f"word {position} holds {len(bits)} bits, not {WORD_BITS}")
+        received += bits
+    compared = min(len(received), len(sent))
+    missing = len(sent) - compared
+    errors = sum(1 for index in range(compared) if received[index] != sent[index])
+    return errors + missing, missing
+
+
+def best_word_alignment(received_bytes, sent):
+    """The slip and offset at which the aligned words hold the bits sent with the fewest errors
+    -> (slip, offset, errors). Every one of the sixteen settings is tried; on a tie the lowest
+    2 * offset + slip wins."""
+    received_bytes = _received_bytes(received_bytes)
+    sent = _bit_list(sent, "sent")
+    best = None
+    for shift in range(SLIP_SETTINGS * OFFSET_SETTINGS):
+        slip, offset = shift % 2, shift // 2
+        errors, _ = compare_words(gearbox_words(received_bytes, slip, offset), sent)
+        if best is None or errors < best[2]:
+            best = (slip, offset, errors)
+    return best
