@@ -301,13 +301,16 @@ def main():
         print(f"cal_cycles = {outcome['cycles']}")
         if not outcome["done"]:
             raise BenchError("calibration did not end with done")
-        if outcome["fail"]:
-            raise BenchError(f"calibration failed: zq_fsm set fail after {outcome['cycles']} cycles, "
-                             "a code pinned at an end of its range, as an open ZQ resistor makes it")
         if outcome["cycles"] > LONG_BUDGET:
             raise BenchError(f"calibration took {outcome['cycles']} cycles, over {LONG_BUDGET}")
+        # A pinned search is a result, not a bench failure: the driver is still measured at the codes
+        # zq_fsm kept, so the rows judge the impedance that the slice ends with.
+        if outcome["fail"]:
+            print(f"zq: calibration failed: zq_fsm set fail after {outcome['cycles']} cycles, a code pinned "
+                  f"at an end of its range, as an open ZQ resistor makes it; the driver is measured at the "
+                  f"codes it kept ({outcome['pu']}, {outcome['pd']})", file=sys.stderr)
 
-        # driver at the found codes, same mismatch sample
+        # driver at the codes zq_fsm ended with, same mismatch sample
         text = deck(template, {**common, "LOGIC": held_block(outcome, vdd), "DRIVER": driver_block(),
                                "CONTROL": driver_control(vdd)})
         values = parse_results(run_ngspice(folder, "zq_driver.sp", text, args.timeout),
@@ -322,6 +325,7 @@ def main():
         print(f"zq: {error}", file=sys.stderr)
         return 1
 
+    print(f"cal_failed = {outcome['fail']}")
     print(f"ron_pu_ohm = {ron_pu:.3f}")
     print(f"ron_pd_ohm = {ron_pd:.3f}")
     print(f"rtt60_ohm = {rtt:.3f}")

@@ -92,6 +92,20 @@ def test_calibration_outcome_open_resistor():
     assert (outcome["done"], outcome["fail"], outcome["cycles"]) == (1, 1, 192)
 
 
+def test_calibration_outcome_pinned_search():
+    # the pull-up search pinned at ff with the divider fault: fail set, the codes held before (32, 32) kept
+    values = zq.parse_results(case("zq_calibration_pinned.txt"), CAL_NAMES)
+    outcome = zq.calibration_outcome(values, 1.89)
+    assert (outcome["pu"], outcome["pd"], outcome["cycles"]) == (32, 32, 192)
+    assert (outcome["done"], outcome["fail"]) == (1, 1)
+
+
+def test_calibration_outcome_mid_level_fail_flag_fails():
+    values = zq.parse_results(case("zq_calibration_pinned_garbled.txt"), CAL_NAMES)
+    with pytest.raises(zq.BenchError):
+        zq.calibration_outcome(values, 1.89)
+
+
 def test_calibration_outcome_mid_level_bit_fails():
     values = zq.parse_results(case("zq_calibration_midlevel.txt"), CAL_NAMES)
     with pytest.raises(zq.BenchError):
@@ -141,7 +155,8 @@ def test_held_block_codes_and_half_off():
 
 # Command line with a stand-in ngspice
 
-def run_bench(tmp_path, cal, driver, codes="32,30", exit_code=0, extra=()):
+def run_bench(tmp_path, cal, driver, codes="32,30", exit_code=0, extra=(), vdd="1.8", vddq="1.2",
+              driver_exit=None):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is needed for the zq bench test")
     fake = tmp_path / "bin" / "ngspice"
@@ -154,10 +169,12 @@ def run_bench(tmp_path, cal, driver, codes="32,30", exit_code=0, extra=()):
         "SIGNOFF_HEADER": str(CASES / "zq_header_stub.spice"),
         "SIGNOFF_NETLIST": str(CASES / "zq_netlist_stub.spice"),
         "SIGNOFF_DIR": str(tmp_path / "run"),
-        "SIGNOFF_VDD": "1.8", "SIGNOFF_VDDQ": "1.2",
+        "SIGNOFF_VDD": vdd, "SIGNOFF_VDDQ": vddq,
         "ZQ_FAKE_CAL": str(CASES / cal), "ZQ_FAKE_DRIVER": str(CASES / driver),
         "ZQ_FAKE_CODES": codes, "ZQ_FAKE_EXIT": str(exit_code),
     })
+    if driver_exit is not None:
+        env["ZQ_FAKE_DRIVER_EXIT"] = str(driver_exit)
     return subprocess.run([sys.executable, str(ROOT / "bench" / "zq.py"), *extra], env=env,
                           capture_output=True, text=True, timeout=120)
 
@@ -175,14 +192,57 @@ def test_command_line_known_answer(tmp_path):
     assert values["ron_pu_ohm"] == pytest.approx(34.226, abs=1e-3)
     assert values["ron_pd_ohm"] == pytest.approx(34.126, abs=1e-3)
     assert values["rtt60_ohm"] == pytest.approx(59.895, abs=1e-3)
+    assert values["cal_failed"] == 0
+    assert "calibration failed" not in result.stderr
     assert (tmp_path / "run" / ".spiceinit").read_text() == "set ngbehavior=hs\n"
 
 
-def test_command_line_open_resistor_fails(tmp_path):
-    result = run_bench(tmp_path, "zq_calibration_open.txt", "zq_driver_good.txt")
-    assert result.returncode != 0
+def test_command_line_pinned_search_gives_figures(tmp_path):
+    # ff with the divider fault: the driver at the kept codes 32, 32, with VDDQ/2 = 0.63 V on its pad
+    result = run_bench(tmp_path, "zq_calibration_pinned.txt", "zq_driver_pinned.txt", codes="32,32",
+                       vdd="1.89", vddq="1.26")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["cal_failed"] == 1
+    assert values["pu_code"] == 32 and values["pd_code"] == 32 and values["cal_cycles"] == 192
+    assert values["ron_pu_ohm"] == pytest.approx(25.860, abs=1e-3)
+    assert values["ron_pd_ohm"] == pytest.approx(28.488, abs=1e-3)
+    assert values["rtt60_ohm"] == pytest.approx(45.255, abs=1e-3)
     assert "calibration failed" in result.stderr
+
+
+def test_command_line_open_resistor_flagged(tmp_path):
+    # every pull-up trial reads strong, zq_fsm sets fail and keeps 32, 32; the driver is measured there
+    result = run_bench(tmp_path, "zq_calibration_open.txt", "zq_driver_open.txt", codes="32,32")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["cal_failed"] == 1
+    assert values["ron_pu_ohm"] == pytest.approx(31.255, abs=1e-3)
+    assert values["ron_pd_ohm"] == pytest.approx(33.602, abs=1e-3)
+    assert "calibration failed" in result.stderr
+
+
+def test_command_line_pinned_search_measured_at_kept_codes(tmp_path):
+    # a driver run at any other codes than the kept 32, 32 finds the stand-in silent
+    result = run_bench(tmp_path, "zq_calibration_pinned.txt", "zq_driver_pinned.txt", codes="0,32",
+                       vdd="1.89", vddq="1.26")
+    assert result.returncode != 0
+    assert "no result" in result.stderr
     assert "ron_pu_ohm" not in result.stdout
+
+
+@pytest.mark.parametrize("cal, driver, driver_exit", [
+    ("zq_calibration_pinned_garbled.txt", "zq_driver_pinned.txt", None),
+    ("zq_calibration_pinned.txt", "zq_driver_pinned_garbled.txt", None),
+    ("zq_calibration_pinned.txt", "zq_driver_open.txt", None),
+    ("zq_calibration_pinned.txt", "zq_driver_pinned.txt", 1),
+])
+def test_command_line_pinned_search_bad_input_fails(tmp_path, cal, driver, driver_exit):
+    # a garbled flag or driver result, another circuit sample, or a crashed driver run gives no figure
+    result = run_bench(tmp_path, cal, driver, codes="32,32", vdd="1.89", vddq="1.26", driver_exit=driver_exit)
+    assert result.returncode != 0
+    assert "ron_pu_ohm" not in result.stdout
+    assert "cal_failed" not in result.stdout
 
 
 def test_command_line_codes_reach_the_driver_run(tmp_path):
