@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlists lane zq logic delay stage drift scan test unit signoff clean
+.PHONY: all setup netlists lane zq logic delay stage drift burst scan test unit signoff clean
 all: netlists
 
 # Python packages the benches and tests import
@@ -39,9 +39,15 @@ stage: setup netlists
 drift: setup netlists
 	$(PYTHON) bench/model_flow.py --corner $(CORNER) --trace doc/plots/training_trace.png
 
-# Margin map of the byte on the model after training, reference code against delay code
+# Receive path alone: an isolated read burst and a two-burst gate probe at the codes trained on the model
+# (CODES=file takes them from a codes file instead)
+burst: setup netlists
+	$(PYTHON) bench/burst.py --corner $(CORNER) $(if $(CODES),--codes $(CODES))
+
+# Margin map of the byte on the model after training, reference code against delay code, then the
+# transistor row at the trained reference (JOBS transistor runs at once, nproc unless given)
 scan: setup netlists
-	$(PYTHON) bench/model_flow.py --corner $(CORNER) --scan doc/plots/margin_map.png
+	$(PYTHON) bench/burst.py --scan --corner $(CORNER) --plot doc/plots/margin_map.png $(if $(JOBS),--jobs $(JOBS))
 
 # Unit tests, then the whole sign-off
 test: setup netlists unit signoff

@@ -1,5 +1,5 @@
-* receive path at 1.6 Gb/s: 64 bits of PRBS7 through rx_dq, words checked at rx_clk rising
-* run in a folder holding header.spice, cells.spice (build/cells), levels.spice (spice/des_tree.sp, spice/rx_dq.sp) and params.spice
+* receive path at 1.6 Gb/s: one read train of 64 bits of PRBS7 through rx_dq, behind the two-clock preamble's toggle and stopped at its postamble, every word checked at rx_clk rising
+* run in a folder holding header.spice, cells.spice (build/cells), levels.spice (spice/des_tree.sp, spice/rx_dq.sp) and params.spice; bench/burst.py --tree does so
 .include header.spice
 .include cells.spice
 .include levels.spice
@@ -8,50 +8,56 @@
 * params.spice sets vddq, lo and hi (DQ levels), vref, and tsplit (strobe to slicer clock, from the slicer bench)
 .param ui=625p
 .param ramp=60p
-* strobe source edge placed so the slicer clock rises in the middle of bit 0
-.param tstrobe=2.5n
+* strobe rising edge of bit 0; the slicer clock rises in the middle of bit 0
+.param tstrobe=4n
 .param t0={tstrobe+tsplit-ui/2}
+.param cycles=32
 
 * supplies
 vdd VDD 0 {vdd}
 
-* reset released while the strobe is idle low
-vrst rst_src 0 pwl(0 {vdd} 1.6n {vdd} 1.64n 0)
+* reset held while the gate is shut: released in the preamble's quiet clock, raised again after the postamble
+vrst rst_src 0 pwl(0 {vdd} {tstrobe-3*ui-20p} {vdd} {tstrobe-3*ui+20p} 0
++ {tstrobe+2*cycles*ui+4n-20p} 0 {tstrobe+2*cycles*ui+4n+20p} {vdd})
 rrst rst_src rst 50
 
-* strobe: 36 cycles of 800 MHz with 40 ps edges through 50 ohm, then idle low
-vstrobe strobe_src 0 pulse(0 {vdd} {tstrobe-20p} 40p 40p 585p 1.25n 36)
+* strobe as dqs_rx and the line give it: idle low, the preamble's toggle (rise 2 UI and fall 1 UI before
+* bit 0's rising edge), 32 cycles of 800 MHz, then low from the last falling edge on (the postamble, then
+* the released strobe read as low); 40 ps edges through 50 ohm
+vstrobe strobe_src 0 pulse(0 {vdd} {tstrobe-2*ui-20p} 40p 40p 585p 1.25n {cycles+1})
 rstrobe strobe_src strobe 50
 
 * DQ: 34 ohm driver, 60 ps edges, 200 fF of pad and ESD
-* 64 bits: seven ones, then the first 57 bits of PRBS7 from seed 0x7F (x^7 + x^6 + 1); idle high before and after
+* 64 bits of PRBS7 from seed 0x7F (x^7 + x^6 + 1); idle high before and after, so the toggle samples ones
 vdq dq_src 0 pwl(0 {hi}
++ {t0+0*ui-ramp/2} {hi} {t0+0*ui+ramp/2} {lo}
++ {t0+6*ui-ramp/2} {lo} {t0+6*ui+ramp/2} {hi}
 + {t0+7*ui-ramp/2} {hi} {t0+7*ui+ramp/2} {lo}
-+ {t0+13*ui-ramp/2} {lo} {t0+13*ui+ramp/2} {hi}
++ {t0+12*ui-ramp/2} {lo} {t0+12*ui+ramp/2} {hi}
 + {t0+14*ui-ramp/2} {hi} {t0+14*ui+ramp/2} {lo}
-+ {t0+19*ui-ramp/2} {lo} {t0+19*ui+ramp/2} {hi}
++ {t0+18*ui-ramp/2} {lo} {t0+18*ui+ramp/2} {hi}
++ {t0+19*ui-ramp/2} {hi} {t0+19*ui+ramp/2} {lo}
++ {t0+20*ui-ramp/2} {lo} {t0+20*ui+ramp/2} {hi}
 + {t0+21*ui-ramp/2} {hi} {t0+21*ui+ramp/2} {lo}
-+ {t0+25*ui-ramp/2} {lo} {t0+25*ui+ramp/2} {hi}
-+ {t0+26*ui-ramp/2} {hi} {t0+26*ui+ramp/2} {lo}
-+ {t0+27*ui-ramp/2} {lo} {t0+27*ui+ramp/2} {hi}
++ {t0+24*ui-ramp/2} {lo} {t0+24*ui+ramp/2} {hi}
 + {t0+28*ui-ramp/2} {hi} {t0+28*ui+ramp/2} {lo}
-+ {t0+31*ui-ramp/2} {lo} {t0+31*ui+ramp/2} {hi}
++ {t0+30*ui-ramp/2} {lo} {t0+30*ui+ramp/2} {hi}
++ {t0+31*ui-ramp/2} {hi} {t0+31*ui+ramp/2} {lo}
++ {t0+34*ui-ramp/2} {lo} {t0+34*ui+ramp/2} {hi}
 + {t0+35*ui-ramp/2} {hi} {t0+35*ui+ramp/2} {lo}
-+ {t0+37*ui-ramp/2} {lo} {t0+37*ui+ramp/2} {hi}
++ {t0+36*ui-ramp/2} {lo} {t0+36*ui+ramp/2} {hi}
 + {t0+38*ui-ramp/2} {hi} {t0+38*ui+ramp/2} {lo}
-+ {t0+41*ui-ramp/2} {lo} {t0+41*ui+ramp/2} {hi}
-+ {t0+42*ui-ramp/2} {hi} {t0+42*ui+ramp/2} {lo}
-+ {t0+43*ui-ramp/2} {lo} {t0+43*ui+ramp/2} {hi}
++ {t0+40*ui-ramp/2} {lo} {t0+40*ui+ramp/2} {hi}
++ {t0+43*ui-ramp/2} {hi} {t0+43*ui+ramp/2} {lo}
++ {t0+44*ui-ramp/2} {lo} {t0+44*ui+ramp/2} {hi}
 + {t0+45*ui-ramp/2} {hi} {t0+45*ui+ramp/2} {lo}
-+ {t0+47*ui-ramp/2} {lo} {t0+47*ui+ramp/2} {hi}
-+ {t0+50*ui-ramp/2} {hi} {t0+50*ui+ramp/2} {lo}
-+ {t0+51*ui-ramp/2} {lo} {t0+51*ui+ramp/2} {hi}
-+ {t0+52*ui-ramp/2} {hi} {t0+52*ui+ramp/2} {lo}
-+ {t0+53*ui-ramp/2} {lo} {t0+53*ui+ramp/2} {hi}
++ {t0+46*ui-ramp/2} {lo} {t0+46*ui+ramp/2} {hi}
++ {t0+47*ui-ramp/2} {hi} {t0+47*ui+ramp/2} {lo}
++ {t0+49*ui-ramp/2} {lo} {t0+49*ui+ramp/2} {hi}
 + {t0+54*ui-ramp/2} {hi} {t0+54*ui+ramp/2} {lo}
-+ {t0+56*ui-ramp/2} {lo} {t0+56*ui+ramp/2} {hi}
-+ {t0+61*ui-ramp/2} {hi} {t0+61*ui+ramp/2} {lo}
-+ {t0+62*ui-ramp/2} {lo} {t0+62*ui+ramp/2} {hi}
++ {t0+55*ui-ramp/2} {lo} {t0+55*ui+ramp/2} {hi}
++ {t0+56*ui-ramp/2} {hi} {t0+56*ui+ramp/2} {lo}
++ {t0+60*ui-ramp/2} {lo} {t0+60*ui+ramp/2} {hi}
 + {t0+63*ui-ramp/2} {hi} {t0+63*ui+ramp/2} {lo}
 + {t0+64*ui-ramp/2} {lo} {t0+64*ui+ramp/2} {hi})
 rdq dq_src dq 34
@@ -75,29 +81,36 @@ cq7 q7 0 5f
 crx rx_clk 0 10f
 
 .option method=gear
-.tran 2p 48.5n
+.tran 2p 49n
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 run
-* expected bits, q0 first, eight words
-compose expected values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0
+wrdata rx_tb.txt v(strobe) v(rst) v(dq) v(xrx.slicer_clk) v(xrx.d_rise) v(xrx.d_fall) v(xrx.xtree.half_clk) v(rx_clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+* expected bits, q0 first, nine words: the preamble's byte (2 for its six stale bits, then the toggle's
+* rise and fall samples of the idle DQ), then the 64 bits
+compose expected values 2 2 2 2 2 2 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
 let half = v(vdd)[0] / 2
 let errors = 0
 let checked = 0
-let word = 1
+let word = 0
 while word <= 8
   let rise = word + 1
-  meas tran capture when v(rx_clk)=$&half rise=$&rise td=1.7n
+  meas tran capture when v(rx_clk)=$&half rise=$&rise td=2.2n
   let bit = 0
   let value = 0
   while bit <= 7
-    let index = 8 * (word - 1) + bit
+    let index = 8 * word + bit
     meas tran level find v(q$&bit) at=$&capture
     let got = level gt half
     let value = value + got * 2^bit
-    let errors = errors + abs(got - expected[index])
-    let checked = checked + 1
+    if expected[index] lt 2
+      let errors = errors + abs(got - expected[index])
+      let checked = checked + 1
+    end
     let bit = bit + 1
   end
   echo word $&word at $&capture s = $&value

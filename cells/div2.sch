@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Toggle flip-flop: master open while clk is low, slave open while clk is high; rst forces q low without a clock} -400 -1000 0 0 0.3 0.3 {}
+T {Toggle flip-flop behind a two-inverter clock delay: master open while clk is low, slave open while clk is high; rst forces q low without a clock} -400 -1000 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -900 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} -400 -850 0 0 {name=p2 lab=rst}
 C {devices/opin.sym} -400 -800 0 0 {name=p3 lab=q}
@@ -15,8 +15,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1: only load on the strobe} 40 -960 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -20 -900 0 0 {name=l1 lab=clk}
+T {W=1: clock buffer after the delay} 40 -960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -20 -900 0 0 {name=l1 lab=cd2}
 C {devices/lab_pin.sym} 20 -930 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 20 -870 0 1 {name=l3 lab=ckb}
 C {devices/lab_pin.sym} 20 -900 0 1 {name=l4 lab=VDD}
@@ -25,7 +25,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W=0.5: half the pfet} 40 -710 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -20 -650 0 0 {name=l5 lab=clk}
+C {devices/lab_pin.sym} -20 -650 0 0 {name=l5 lab=cd2}
 C {devices/lab_pin.sym} 20 -680 0 1 {name=l6 lab=ckb}
 C {devices/lab_pin.sym} 20 -620 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 -650 0 1 {name=l8 lab=VSS}
@@ -344,3 +344,45 @@ C {devices/lab_pin.sym} 1000 430 0 1 {name=l152 lab=VSS}
 C {devices/capa.sym} 1200 400 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1200 370 0 1 {name=l153 lab=qb}
 C {devices/lab_pin.sym} 1200 430 0 1 {name=l154 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -400 0 0 {name=M39 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {L=0.3: clock delay, centres the 2:4 samples} 4840 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4780 -400 0 0 {name=l155 lab=clk}
+C {devices/lab_pin.sym} 4820 -430 0 1 {name=l156 lab=VDD}
+C {devices/lab_pin.sym} 4820 -370 0 1 {name=l157 lab=cd1}
+C {devices/lab_pin.sym} 4820 -400 0 1 {name=l158 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -150 0 0 {name=M40 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {L=0.3: as M39} 4840 -210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4780 -150 0 0 {name=l159 lab=clk}
+C {devices/lab_pin.sym} 4820 -180 0 1 {name=l160 lab=cd1}
+C {devices/lab_pin.sym} 4820 -120 0 1 {name=l161 lab=VSS}
+C {devices/lab_pin.sym} 4820 -150 0 1 {name=l162 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -400 0 0 {name=M41 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {L=0.3: second delay stage} 5240 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5180 -400 0 0 {name=l163 lab=cd1}
+C {devices/lab_pin.sym} 5220 -430 0 1 {name=l164 lab=VDD}
+C {devices/lab_pin.sym} 5220 -370 0 1 {name=l165 lab=cd2}
+C {devices/lab_pin.sym} 5220 -400 0 1 {name=l166 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -150 0 0 {name=M42 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {L=0.3: as M41} 5240 -210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5180 -150 0 0 {name=l167 lab=cd1}
+C {devices/lab_pin.sym} 5220 -180 0 1 {name=l168 lab=cd2}
+C {devices/lab_pin.sym} 5220 -120 0 1 {name=l169 lab=VSS}
+C {devices/lab_pin.sym} 5220 -150 0 1 {name=l170 lab=VSS}
+C {devices/capa.sym} 1800 400 0 0 {name=C10 m=1 value=1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1800 370 0 1 {name=l171 lab=cd1}
+C {devices/lab_pin.sym} 1800 430 0 1 {name=l172 lab=VSS}
+C {devices/capa.sym} 2000 400 0 0 {name=C11 m=1 value=1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2000 370 0 1 {name=l173 lab=cd2}
+C {devices/lab_pin.sym} 2000 430 0 1 {name=l174 lab=VSS}

@@ -561,3 +561,59 @@ def best_word_alignment(received_bytes, sent):
         if best is None or errors < best[2]:
             best = (slip, offset, errors)
     return best
+
+
+# Capture timing of the receive tree
+
+def _event_times(times, name):
+    if times is None:
+        raise MeasureError(f"{name} missing")
+    try:
+        times = np.asarray(times, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} are not numbers") from None
+    if not np.all(np.isfinite(times)):
+        raise MeasureError(f"{name} hold NaN or infinity")
+    if np.any(np.diff(times) < 0):
+        raise MeasureError(f"{name} are not in time order")
+    return times
+
+
+def capture_margins(edges, transitions):
+    """Worst setup and hold of a data signal at capture edges -> (setup, hold), in seconds.
+
+    Setup at an edge is the time since the last data transition before it, hold the time to the next
+    transition at or after it. An edge with no transition on one side gives nothing for that side; an
+    edge list or transition list that leaves either side with no figure at all raises.
+    """
+    edges = _event_times(edges, "edges")
+    transitions = _event_times(transitions, "transitions")
+    if edges.size == 0:
+        raise MeasureError("no capture edges")
+    if transitions.size == 0:
+        raise MeasureError("no data transitions")
+    position = np.searchsorted(transitions, edges, side="left")
+    before = position > 0
+    after = position < transitions.size
+    if not np.any(before) or not np.any(after):
+        side = "before" if not np.any(before) else "after"
+        raise MeasureError(f"no data transition {side} any capture edge")
+    setup = edges[before] - transitions[position[before] - 1]
+    hold = transitions[position[after]] - edges[after]
+    return float(setup.min()), float(hold.min())
+
+
+def event_delays(edges, events):
+    """Shortest and longest delay from a clock edge to each event it causes -> (shortest, longest).
+
+    Each event is timed from the latest edge at or before it; an event before the first edge raises.
+    """
+    edges = _event_times(edges, "edges")
+    events = _event_times(events, "events")
+    if edges.size == 0 or events.size == 0:
+        raise MeasureError("no edges or no events")
+    position = np.searchsorted(edges, events, side="right")
+    if position[0] == 0:
+        raise MeasureError(f"event at {events[0]:.6g} s comes before the first edge")
+    delays = events - edges[position - 1]
+    return float(delays.min()), float(delays.max())

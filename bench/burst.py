@@ -1,0 +1,533 @@
+#!/usr/bin/env python3
+"""Receive path alone on transistors: read bursts from the bench DRAM through the channel and pads into dqs_rx,
+the line and rx_dq at the codes trained by rtl/ on the model, every word received and compared as rx_gearbox
+aligns it. Also the receive tree's own bench (--tree) and the transistor row of the margin scan (--scan)."""
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import corner_header  # noqa: E402
+import measure  # noqa: E402
+import model_flow  # noqa: E402
+
+UI = 625e-12
+TCK = 2 * UI
+DRAM_EDGE = 60e-12
+BURST = 16
+# Two-clock read preamble with one toggle: a quiet low clock, then one strobe cycle
+PREAMBLE = [0, 0, 1, 0]
+TOGGLE_EDGES = 2
+POSTAMBLE_UI = 1
+# DRAM idle before the preamble, and the channel's flight delay (from its S21, as the lane takes it)
+IDLE = 1.5e-9
+CHANNEL_FLIGHT = 1.09e-9
+# The gate stays open this long after the released strobe reaches the pad, so a false edge would show
+GATE_TAIL = 3e-9
+STOP_AFTER_GATE = 0.5e-9
+# Trap at a 10 ps cap keeps the loaded channel within 2% of its S21 pulse response (the lane's setting)
+MAX_STEP = 10e-12
+LEVELS = ["spice/dly_line.sp", "spice/strobe_path.sp", "spice/des_tree.sp",
+          "spice/rx_dq.sp"]
+CODE_NAMES = ("pu_code", "pd_code", "vref_code", "trim", "delay_code", "slip", "offset")
+READS = {"isolated": 1, "probe": 2}
+SCAN_CODES = tuple(range(0, 161, 4))
+SCAN_BURSTS = 2
+# Tree bench: strobe to slicer clock at each corner (bench/slicer.py), and the DQ low level of a
+# 34 ohm pull-down against 60 ohm to VDDQ
+TREE_SPLIT_PS = {"tt": 68, "ss": 86, "ff": 57}
+TREE_LOW = 34 / (34 + 60)
+TREE_VECTORS = ["v(strobe)", "v(rst)", "v(xrx.slicer_clk)", "v(xrx.d_rise)", "v(xrx.d_fall)",
+                "v(xrx.xtree.half_clk)", "v(rx_clk)"] + [f"v(q{bit})" for bit in range(8)]
+VECTORS = ["v(dqs_t)", "v(dqs_c)", "v(strobe_delayed)", "v(xreceiver.slicer_clk)", "v(xreceiver.d_rise)",
+           "v(xreceiver.d_fall)", "v(xreceiver.xtree.half_clk)", "v(rx_clk)", "v(rx_rst)",
+           "v(gate)"] + [f"v(q{bit})" for bit in range(8)]
+
+
+class BurstError(RuntimeError):
+    pass
+
+
+@dataclass
+class Bench:
+    corner: str
+    vdd: float
+    vddq: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    runs: dict = field(default_factory=dict)
+
+
+def standalone(corner, folder):
+    try:
+        inputs = corner_header.standalone(corner, folder)
+    except corner_header.StandaloneError as error:
+        raise BurstError(str(error)) from None
+    return Bench(corner=corner, vdd=inputs["vdd"], vddq=inputs["vddq"], temp=inputs["temp"],
+                 header=inputs["header"], netlist=inputs["netlist"], folder=Path(folder).resolve())
+
+
+# Codes
+
+def codes_from_training(bench):
+    """Training by rtl/ on the model at the bench's corner, as the lane trains; DQ0's codes."""
+    folder = bench.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "model_bench.log"
+    try:
+        with open(log, "w") as handle:
+            saved, sys.stdout = sys.stdout, handle
+            try:
+                trained = model_flow.bench_for_lane(bench.corner, bench.vdd, bench.vddq, bench.temp,
+                                                    bench.header, bench.netlist, folder)
+            finally:
+                sys.stdout = saved
+    except (model_flow.FlowError, measure.MeasureError) as error:
+        raise BurstError(f"training on the model failed: {error}; see {log}") from None
+    return dq0_codes(trained["codes"])
+
+
+def dq0_codes(codes):
+    return {"pu_code": codes["pu_code"], "pd_code": codes["pd_code"], "vref_code": codes["vref_code"],
+            "trim": codes["trim"], "delay_code": codes["dly_code"][0], "slip": codes["slip"][0],
+            "offset": codes["offset"][0]}
+
+
+def read_codes(path):
+    """A codes file: `name = value` lines, as this script writes them."""
+    codes = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BurstError(f"cannot read codes file {path}: {error}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(-?\d+)\s*", line)
+        if not match or match[1] not in CODE_NAMES:
+            raise BurstError(f"{path}:{number}: not a code line: {line!r}")
+        codes[match[1]] = int(match[2])
+    return codes
+
+
+def override(codes, values):
+    for item in values or []:
+        match = re.fullmatch(r"(\w+)=(-?\d+)", item)
+        if not match or match[1] not in CODE_NAMES:
+            raise BurstError(f"--code takes name=value with a name of {', '.join(CODE_NAMES)}: {item!r}")
+        codes[match[1]] = int(match[2])
+    return codes
+
+
+def check_codes(codes):
+    missing = [name for name in CODE_NAMES if name not in codes]
+    if missing:
+        raise BurstError("codes missing: " + ", ".join(missing))
+    ranges = {"pu_code": 63, "pd_code": 63, "vref_code": 127, "trim": 63, "delay_code": 160, "slip": 1,
+              "offset": 7}
+    for name, top in ranges.items():
+        if not 0 <= codes[name] <= top:
+            raise BurstError(f"{name} = {codes[name]} outside 0..{top}")
+    return codes
+
+
+def write_codes(path, codes, source):
+    lines = [f"# {source}"] + [f"{name} = {codes[name]}" for name in CODE_NAMES]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Stimulus
+
+def pwl(levels, t0, period, low, high, edge=DRAM_EDGE, start=None):
+    """Piecewise-linear source holding levels[k] from t0 + k*period."""
+    previous = start if start is not None else (high if levels[0] else low)
+    points = [(0.0, previous)]
+    for index, level in enumerate(levels):
+        value = high if level else low
+        if value != previous:
+            moment = t0 + index * period
+            points += [(moment - edge / 2, previous), (moment + edge / 2, value)]
+            previous = value
+    return "PWL(" + " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points) + ")"
+
+
+def steps(changes, edge=40e-12):
+    """Piecewise-linear control from (time, value) pairs, starting at the first value."""
+    points = [(0.0, changes[0][1])]
+    for moment, value in changes[1:]:
+        points += [(moment - edge / 2, points[-1][1]), (moment + edge / 2, value)]
+    return "PWL(" + " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points) + ")"
+
+
+def plan_of(bursts):
+    """One read of back-to-back bursts behind the preamble, ending in the half-clock postamble."""
+    bits = measure.prbs7(bursts * BURST)
+    preamble = IDLE
+    first_edge = preamble + len(PREAMBLE) * UI
+    last_fall = first_edge + (len(bits) - 1) * UI
+    end = last_fall + POSTAMBLE_UI * UI
+    gate_open = preamble + CHANNEL_FLIGHT + TCK / 2
+    gate_shut = end + CHANNEL_FLIGHT + GATE_TAIL
+    return {"bits": bits, "preamble": preamble, "first_edge": first_edge, "last_fall": last_fall, "end": end,
+            "gate_open": gate_open, "gate_shut": gate_shut, "stop": gate_shut + STOP_AFTER_GATE}
+
+
+def code_bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def fills(bench, codes, plan, data_file):
+    vdd, vddq = bench.vdd, bench.vddq
+    strobe = PREAMBLE + [1, 0] * (len(plan["bits"]) // 2) + [0] * POSTAMBLE_UI
+    dram = [f"Vsrc_t src_t 0 {pwl(strobe, plan['preamble'], UI, 0, vddq, start=0)}",
+            f"Vsrc_c src_c 0 {pwl([1 - level for level in strobe], plan['preamble'], UI, 0, vddq, start=vddq)}",
+            f"Vsrc_dq src_dq 0 {pwl([1, 1] + plan['bits'], plan['first_edge'] - 2 * UI, UI, 0, vddq, start=vddq)}",
+            f"Ven_strobe en_strobe 0 {steps([(0.0, 0), (plan['preamble'], 1), (plan['end'], 0)])}",
+            f"Ven_dq en_dq 0 {steps([(0.0, 0), (plan['first_edge'] - UI, 1), (plan['end'], 0)])}"]
+    gate = [f"Vgate gate_source 0 {steps([(0.0, 0), (plan['gate_open'], vdd), (plan['gate_shut'], 0)])}",
+            f"Vrx_rst rx_rst_source 0 {steps([(0.0, vdd), (plan['gate_open'], 0), (plan['gate_shut'], vdd)])}"]
+    driver = [f"Vpu_trim{bit} pu_trim{bit} 0 {vdd if level else 0}"
+              for bit, level in enumerate(code_bits(codes["pu_code"], 6))]
+    driver += [f"Vpd_trim{bit} pd_trim{bit} 0 {vdd if level else 0}"
+               for bit, level in enumerate(code_bits(codes["pd_code"], 6))]
+    trim = [f"Vtrim{bit} trim{bit} 0 {vdd if level else 0}" for bit, level in enumerate(code_bits(codes["trim"], 6))]
+    selects = [f"Vsel{unit} sel{unit} 0 {vdd if unit < codes['delay_code'] else 0}" for unit in range(160)]
+    reference = [f"Vcode{bit} code{bit} 0 {vdd if level else 0}"
+                 for bit, level in enumerate(code_bits(codes["vref_code"], 7))]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+               "save " + " ".join(VECTORS), f"tran 2p {plan['stop']:.6e} 0 {MAX_STEP:.0e}",
+               f"wrdata {data_file} " + " ".join(VECTORS), "quit", ".endc"]
+    return {"HEADER": [f".include {bench.header}", f".param vddq={vddq}"],
+            "NETLIST": [f".include {bench.netlist}"],
+            "LEVELS": [f".include {ROOT / level}" for level in LEVELS]
+                      + [f".include {ROOT / 'channel' / 'channel.sp'}", f".include {ROOT / 'bench' / 'dram.sp'}"],
+            "DRAM": dram, "GATE": gate, "DRIVER_TRIM": driver, "LINE_TRIM": trim, "SELECTS": selects,
+            "REFERENCE": reference, "CONTROL": control}
+
+
+def fill(template, values):
+    """The deck with each `* @NAME` line followed by its lines; every mark must be filled once."""
+    out, used = [], set()
+    for line in template.splitlines():
+        out.append(line)
+        match = re.fullmatch(r"\* @(\w+)", line.strip())
+        if match:
+            if match[1] not in values:
+                raise BurstError(f"nothing to fill at @{match[1]}")
+            out += values[match[1]]
+            used.add(match[1])
+    unused = set(values) - used
+    if unused:
+        raise BurstError("the deck has no mark for " + ", ".join(sorted(unused)))
+    return "\n".join(out) + "\n"
+
+
+# Running
+
+def simulate(bench, name, deck_name, text):
+    """ngspice in its own folder; returns the folder. This run's CPU time goes to bench.runs."""
+    folder = bench.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck_name).write_text(text)
+    # HSPICE-compatible model handling, as the lane runs: the kit's binned models inside each device
+    (folder / ".spiceinit").write_text("set ngbehavior=hs\n")
+    log = folder / "ngspice.log"
+    started = time.monotonic()
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    bench.runs[name] = (usage.ru_utime + usage.ru_stime, time.monotonic() - started)
+    output = log.read_text()
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(
+            r"(?im)^\s*error|simulation interrupted|timestep too small", output):
+        raise BurstError(f"ngspice run {name} failed; see {log}")
+    return folder
+
+
+# Measurement of one read
+
+def received_bytes(time_axis, data, captures, half):
+    samples = [measure.sample_bits(time_axis, data[f"v(q{bit})"], captures, half) for bit in range(8)]
+    return [list(byte) for byte in zip(*samples)]
+
+
+def transitions(time_axis, data, names, half):
+    found = [measure.crossings(time_axis, data[name], half, "both") for name in names]
+    return sorted(float(moment) for moments in found for moment in moments)
+
+
+def measure_read(bench, data, plan, codes):
+    time_axis = data["time"]
+    half = bench.vdd / 2
+    released = measure.crossings(time_axis, data["v(rx_rst)"], half, "fall")
+    shut = measure.crossings(time_axis, data["v(rx_rst)"], half, "rise")
+    if len(released) != 1 or len(shut) != 1:
+        raise BurstError("the receiver reset was not released and raised once each")
+    opened = (time_axis > released[0]) & (time_axis < shut[0])
+
+    # strobe edges at the pad, from the toggle on, and delayed edges while the gate is open
+    difference = data["v(dqs_t)"] - data["v(dqs_c)"]
+    pad = measure.crossings(time_axis, difference, 0.0, "both")
+    pad = pad[(pad > released[0]) & (pad < plan["end"] + CHANNEL_FLIGHT)]
+    delayed = measure.crossings(time_axis, data["v(strobe_delayed)"], half, "both")
+    delayed = delayed[(delayed > released[0]) & (delayed < shut[0])]
+    expected_edges = TOGGLE_EDGES + len(plan["bits"])
+
+    # bytes at each rx_clk rise while the reset is released
+    captures = measure.crossings(time_axis, data["v(rx_clk)"], half, "rise")
+    captures = captures[(captures > released[0]) & (captures < shut[0])]
+    if not len(captures):
+        raise BurstError("rx_clk never rose while the gate was open")
+    received = received_bytes(time_axis, data, captures, half)
+    sent = plan["bits"]
+    errors, missing = measure.compare_words(measure.gearbox_words(received, codes["slip"], codes["offset"]), sent)
+    found = measure.best_word_alignment(received, sent)
+
+    # word timing: the last byte after the last delayed falling edge, q against rx_clk
+    falls = measure.crossings(time_axis, data["v(strobe_delayed)"], half, "fall")
+    falls = falls[(falls > released[0]) & (falls < shut[0])]
+    words = transitions(time_axis, {key: value for key, value in data.items() if key != "time"},
+                        [f"v(q{bit})" for bit in range(8)], half)
+    words = [moment for moment in words if released[0] < moment < shut[0]]
+    word_setup, word_hold = measure.capture_margins(captures, words)
+
+    # samples against the 2:4 stage's edges: the fall sample settled before, the next rise sample after
+    edges = measure.crossings(time_axis, data["v(xreceiver.xtree.half_clk)"], half, "both")
+    edges = edges[(edges > released[0]) & (edges < shut[0])]
+    fall_setup, fall_hold = measure.capture_margins(
+        edges, transitions(time_axis, data, ["v(xreceiver.d_fall)"], half))
+    rise_setup, rise_hold = measure.capture_margins(
+        edges, transitions(time_axis, data, ["v(xreceiver.d_rise)"], half))
+    return {"bytes": len(received), "bytes_expected": 1 + len(sent) // 8, "bits": len(sent), "errors": errors,
+            "missing": missing, "slip_found": found[0], "offset_found": found[1], "found_errors": found[2],
+            "pad_edges": len(pad), "strobe_edges": len(delayed), "strobe_edges_expected": expected_edges,
+            "gate_before_toggle_ui": (pad[0] - released[0]) / UI if len(pad) else float("nan"),
+            "last_word_after_fall_ps": (captures[-1] - falls[-1]) * 1e12 if len(falls) else float("nan"),
+            "word_setup_ps": word_setup * 1e12, "word_hold_ps": word_hold * 1e12,
+            "fall_sample_setup_ps": fall_setup * 1e12, "rise_sample_hold_ps": rise_hold * 1e12,
+            "rise_sample_setup_ps": rise_setup * 1e12, "fall_sample_hold_ps": fall_hold * 1e12,
+            "rx_clk_low_after_gate": int(data["v(rx_clk)"][-1] < half),
+            "received": received}
+
+
+def run_read(bench, codes, name, bursts):
+    plan = plan_of(bursts)
+    template = (ROOT / "bench" / "burst_tb.sp").read_text()
+    text = fill(template, fills(bench, codes, plan, f"{name}.txt"))
+    folder = simulate(bench, name, f"{name}.sp", text)
+    data = measure.read_wrdata(folder / f"{name}.txt", VECTORS)
+    return measure_read(bench, data, plan, codes)
+
+
+def passed(result):
+    return (result["bytes"] == result["bytes_expected"] and result["errors"] == 0
+            and result["strobe_edges"] == result["strobe_edges_expected"])
+
+
+# The burst bench
+
+def burst(bench, codes, jobs):
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {name: pool.submit(run_read, bench, codes, name, bursts) for name, bursts in READS.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    figures = {}
+    for name, result in results.items():
+        print(f"{name}: bytes " + " ".join("".join(str(bit) for bit in byte) for byte in result["received"])
+              + " (q0 first)")
+        print(f"{name}: trained slip {codes['slip']}, offset {codes['offset']}: {result['errors']} errors in "
+              f"{result['bits']} bits ({result['missing']} not received); best in the data slip "
+              f"{result['slip_found']}, offset {result['offset_found']}: {result['found_errors']} errors")
+        for key, value in result.items():
+            if key != "received":
+                figures[f"{name}_{key}"] = value
+        figures[f"{name}_pass"] = int(passed(result))
+        figures[f"{name}_cpu_seconds"] = bench.runs[name][0]
+    figures["bits_checked"] = sum(result["bits"] for result in results.values())
+    figures["bit_errors"] = sum(result["errors"] for result in results.values())
+    return figures, results
+
+
+# The receive tree's own bench
+
+def tree(bench, overdrive=None):
+    """bench/rx_tb.sp at the corner: its own word check, and the tree's timing from its waveforms. DQ swings
+    between the read levels, or by the overdrive (V) either side of VREF."""
+    folder = bench.folder / "tree"
+    folder.mkdir(parents=True, exist_ok=True)
+    low, high = TREE_LOW * bench.vddq, bench.vddq
+    reference = (low + high) / 2
+    if overdrive is not None:
+        if not 0 < overdrive < (high - low) / 2:
+            raise BurstError(f"overdrive {overdrive} V outside the read swing")
+        low, high = reference - overdrive, reference + overdrive
+    (folder / "header.spice").write_text(bench.header.read_text())
+    (folder / "cells.spice").write_text(bench.netlist.read_text())
+    (folder / "levels.spice").write_text("".join((ROOT / level).read_text()
+                                                 for level in ("spice/des_tree.sp", "spice/rx_dq.sp")))
+    (folder / "params.spice").write_text(
+        f".param vddq={bench.vddq}\n.param lo={low:.4f}\n.param hi={high:.4f}\n"
+        f".param vref={reference:.4f}\n.param tsplit={TREE_SPLIT_PS[bench.corner]}p\n")
+    simulate(bench, "tree", "rx_tb.sp", (ROOT / "bench" / "rx_tb.sp").read_text())
+    log = (folder / "ngspice.log").read_text()
+    checked = re.findall(r"(?m)^bits_checked = (\d+)", log)
+    errors = re.findall(r"(?m)^bit_errors = (\d+)", log)
+    words = re.findall(r"(?m)^word (\d+) at (\S+) s = (\d+)", log)
+    if len(checked) != 1 or len(errors) != 1 or len(words) != 9:
+        raise BurstError(f"the tree bench printed no complete word check; see {folder / 'ngspice.log'}")
+    data = measure.read_wrdata(folder / "rx_tb.txt", TREE_VECTORS)
+    time_axis, half = data["time"], bench.vdd / 2
+    released = measure.crossings(time_axis, data["v(rst)"], half, "fall")[0]
+    shut = measure.crossings(time_axis, data["v(rst)"], half, "rise")[-1]
+
+    edges = measure.crossings(time_axis, data["v(xrx.xtree.half_clk)"], half, "both")
+    edges = edges[(edges > released) & (edges < shut)]
+    captures = measure.crossings(time_axis, data["v(rx_clk)"], half, "rise")
+    falls = measure.crossings(time_axis, data["v(strobe)"], half, "fall")
+    slicer_clock = measure.crossings(time_axis, data["v(xrx.slicer_clk)"], half, "rise")
+    rise_samples = transitions(time_axis, data, ["v(xrx.d_rise)"], half)
+    fall_samples = transitions(time_axis, data, ["v(xrx.d_fall)"], half)
+    fall_setup, fall_hold = measure.capture_margins(edges, fall_samples)
+    rise_setup, rise_hold = measure.capture_margins(edges, rise_samples)
+    words_moved = [moment for moment in transitions(time_axis, data, [f"v(q{bit})" for bit in range(8)], half)
+                   if moment > released]
+    word_setup, word_hold = measure.capture_margins(captures, words_moved)
+    shortest, longest = measure.event_delays(slicer_clock, rise_samples)
+    divider_short, divider_long = measure.event_delays(falls, edges)
+    figures = {"bits_checked": int(checked[0]), "bit_errors": int(errors[0]), "words": len(captures[captures > released]),
+               "fall_sample_setup_ps": fall_setup * 1e12, "rise_sample_hold_ps": rise_hold * 1e12,
+               "rise_sample_setup_ps": rise_setup * 1e12, "fall_sample_hold_ps": fall_hold * 1e12,
+               "word_setup_ps": word_setup * 1e12, "word_hold_ps": word_hold * 1e12,
+               "last_word_after_fall_ps": (captures[captures < shut][-1] - falls[-1]) * 1e12,
+               "slicer_clock_to_q_min_ps": shortest * 1e12, "slicer_clock_to_q_max_ps": longest * 1e12,
+               "half_clock_after_strobe_fall_min_ps": divider_short * 1e12,
+               "half_clock_after_strobe_fall_max_ps": divider_long * 1e12,
+               "rx_clk_low_after_reset": int(data["v(rx_clk)"][-1] < half),
+               "cpu_seconds": bench.runs["tree"][0]}
+    return figures
+
+
+# The transistor row of the margin scan
+
+def scan_point(bench, codes, code):
+    point = dict(codes, delay_code=code)
+    result = run_read(bench, point, f"scan_{code:03d}", SCAN_BURSTS)
+    # pass as the logic's scan judges a point: every word received and the PRBS whole at some offset
+    whole = result["bytes"] == result["bytes_expected"] and result["found_errors"] == 0
+    return code, int(whole), result
+
+
+def scan_row(bench, codes, model_row, jobs):
+    with ThreadPoolExecutor(jobs) as pool:
+        points = list(pool.map(lambda code: scan_point(bench, codes, code), SCAN_CODES))
+    row = [whole for _, whole, _ in points]
+    for code, whole, result in points:
+        print(f"scan point delay code {code}: {'pass' if whole else 'fail'}, {result['bytes']} of "
+              f"{result['bytes_expected']} bytes, best slip {result['slip_found']} offset {result['offset_found']} "
+              f"with {result['found_errors']} errors, {bench.runs[f'scan_{code:03d}'][0]:.0f} CPU s")
+    agree = sum(1 for mine, theirs in zip(row, model_row) if mine == theirs)
+    print(f"reference code {codes['vref_code']}, delay codes 0, 4 .. 160 (1 = pass):")
+    print("transistor row  " + "".join(str(value) for value in row))
+    print("model row, DQ0  " + "".join(str(value) for value in model_row))
+    return {"scan_points": len(row), "scan_pass_points": sum(row), "model_pass_points": sum(model_row),
+            "scan_agreeing_points": agree,
+            "scan_cpu_seconds": sum(bench.runs[f"scan_{code:03d}"][0] for code in SCAN_CODES)}
+
+
+def model_scan(corner, folder, params=None, plot=None):
+    """The model bench with the logic's margin scan: the byte's map, and DQ0's trained codes."""
+    setup = model_flow.standalone(corner, folder)
+    outcome = model_flow.run(setup, 2, scan=True, given=params)
+    found = model_flow.figures(setup, outcome)
+    model_flow.report(setup, found, outcome)
+    corner_run = outcome["corner"]
+    if not corner_run["trained"]:
+        raise BurstError("training on the model at the corner did not finish")
+    model_flow.print_map(corner_run["scan"])
+    if plot:
+        source = model_flow.FITTED if not params else model_flow.parameter_source(params)
+        model_flow.margin_map(corner_run["scan"], corner_run, corner, plot, source)
+    codes = dict(corner_run["codes"])
+    codes.update(dly_code=[corner_run["bits"][bit]["code"] for bit in range(model_flow.DQ)],
+                 slip=[corner_run["bits"][bit]["slip"] for bit in range(model_flow.DQ)],
+                 offset=[corner_run["bits"][bit]["offset"] for bit in range(model_flow.DQ)])
+    return dq0_codes(codes), corner_run["scan"]
+
+
+# Main
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--codes", default=None, help="take the codes from this file instead of training")
+    parser.add_argument("--code", action="append", metavar="NAME=VALUE", help="set one code (after --codes)")
+    parser.add_argument("--tree", action="store_true", help="the receive tree's own bench (bench/rx_tb.sp)")
+    parser.add_argument("--overdrive", type=float, default=None,
+                        help="with --tree: DQ this many volts either side of VREF instead of the read swing")
+    parser.add_argument("--scan", action="store_true",
+                        help="the model's margin map, then the transistor row at the trained reference")
+    parser.add_argument("--params", default=None, help="with --scan: the model's parameters from this file")
+    parser.add_argument("--plot", default=None, help="with --scan: draw the model's map into this PNG")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="runs side by side")
+    args = parser.parse_args()
+    started = time.monotonic()
+    try:
+        if args.jobs < 1:
+            raise BurstError("--jobs must be at least 1")
+        folder = ROOT / "build" / "burst" / (args.corner + ("_overdrive" if args.overdrive is not None else ""))
+        bench = standalone(args.corner, folder)
+        print(f"receive path at corner {bench.corner}: VDD {bench.vdd} V, VDDQ {bench.vddq} V, {bench.temp} C, "
+              f"schematic netlists with estimated wire loads")
+        if args.tree:
+            figures = tree(bench, args.overdrive)
+            report(figures)
+            if figures["bit_errors"] or figures["words"] != 9 or not figures["rx_clk_low_after_reset"]:
+                print("burst failed: the tree bench lost or corrupted a word", file=sys.stderr)
+                return 1
+            return 0
+        if args.scan:
+            codes, scan = model_scan(args.corner, folder / "model", args.params, args.plot)
+            codes = check_codes(override(codes, args.code))
+            report({name: codes[name] for name in CODE_NAMES})
+            figures = scan_row(bench, codes, scan[codes["vref_code"]][0], args.jobs)
+        else:
+            if args.codes:
+                codes, source = read_codes(args.codes), f"codes from {args.codes}"
+            else:
+                codes, source = codes_from_training(bench), f"codes from training by rtl/ on the model at {bench.corner}"
+            codes = check_codes(override(codes, args.code))
+            write_codes(folder / "codes.txt", codes, source)
+            print(source + ": " + ", ".join(f"{name} = {codes[name]}" for name in CODE_NAMES))
+            figures, _ = burst(bench, codes, min(args.jobs, len(READS)))
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+        figures["wall_seconds"] = time.monotonic() - started
+        report(figures)
+    except (BurstError, measure.MeasureError, model_flow.FlowError, OSError) as error:
+        print(f"burst failed: {error}", file=sys.stderr)
+        return 1
+    if not args.scan and not (figures["isolated_pass"] and figures["probe_pass"]):
+        print("burst failed: a read lost or corrupted a word", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
