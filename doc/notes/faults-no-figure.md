@@ -20,3 +20,26 @@ Causes and fixes:
   unit capacitor fault left 0.247 UI at tt, above the 0.17 UI row, and stopped the delay calibration at
   ff, so as drawn it would still not be caught. A fault for the model's rows needs a slip that keeps the
   calibration working and moves the margin or the model's agreement out of its limits.
+
+## Since then
+
+| Fault | Now |
+|---|---|
+| zq_divider_ratio | entered again: bench zq measures the driver at the codes that zq_fsm ends with, a pinned search included, and prints cal_failed beside the figures; ron_pu reads 42.58, 42.54 and 25.86 ohm at tt, ss and ff (Planted fault: zq_cal's divider off ratio) |
+| delay_unit_capacitor | stays out of the configuration, for the reasons below |
+| dqs_rx_driver_width | entered for row strobe_margin: 0.100, 0.111 and 0.207 UI at tt, ss and ff (Planted fault for the model's rows: dqs_rx's clock driver) |
+
+The unit capacitor fault is one that the delay calibration absorbs by design. The byte's master is a
+dly_line of the same dly_stage cells, and dly_cal trims the starving current until the master at code
+160 spans one clock period. With units of half the capacitance each code adds about half the delay, and
+the trim weakens the current until code 160 spans 2 UI again; only the line's fixed load, worth more
+units now, takes range away. Where the trim has room the codes per UI follow and training finds the eye
+as before, so the row's figure does not fall (0.247 UI at tt in the run above). Where it has none the
+calibration fails and there is no figure. Neither is a passing row turned into a failing one.
+
+The ff run on a copy of the committed tree with the patch applied and `make netlists` run (`signoff sim
+signoff/dapod.toml model --corner ff --samples 0 -j 1`, schematic, model fitted to it) shows the second
+case again: the model's master does not reach 2 UI even at the weakest trim (fitted lock trim 0, 193
+codes per UI, range 0.84 UI), the sequencer stops in its delay calibration phase with cal_fail set, and
+the bench exits with 1, so row strobe_margin has no value at ff (1,070 CPU s, 742 s wall). The patch
+stays in tests/faults/, not entered; the planted fault for the model's rows is the dqs_rx clock driver.
