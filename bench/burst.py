@@ -33,16 +33,15 @@ POSTAMBLE_UI = 1
 IDLE = 1.5e-9
 CHANNEL_FLIGHT = 1.09e-9
 # The gate stays open this long after the released strobe reaches the pad, so a false edge would show
-GATE_TAIL = 3e-9
+GATE_TAIL = 3.5e-9
 STOP_AFTER_GATE = 0.5e-9
 # Trap at a 10 ps cap keeps the loaded channel within 2% of its S21 pulse response (the lane's setting)
 MAX_STEP = 10e-12
-LEVELS = ["spice/dly_line.sp", "spice/strobe_path.sp", "spice/des_tree.sp",
-          "spice/rx_dq.sp"]
+LEVELS = ["spice/dly_line.sp", "spice/strobe_path.sp", "spice/des_tree.sp", "spice/rx_dq.sp"]
 CODE_NAMES = ("pu_code", "pd_code", "vref_code", "trim", "delay_code", "slip", "offset")
 READS = {"isolated": 1, "probe": 2}
 SCAN_CODES = tuple(range(0, 161, 4))
-SCAN_BURSTS = 2
+SCAN_BURSTS = 1
 # Tree bench: strobe to slicer clock at each corner (bench/slicer.py), and the DQ low level of a
 # 34 ohm pull-down against 60 ohm to VDDQ
 TREE_SPLIT_PS = {"tt": 68, "ss": 86, "ff": 57}
@@ -269,67 +268,71 @@ def transitions(time_axis, data, names, half):
     return sorted(float(moment) for moments in found for moment in moments)
 
 
-def measure_read(bench, data, plan, codes):
+def measure_read(bench, data, plan, codes, timing=True):
+    """Bytes of one read and their compare; with timing, the tree's margins in the read too."""
     time_axis = data["time"]
     half = bench.vdd / 2
     released = measure.crossings(time_axis, data["v(rx_rst)"], half, "fall")
     shut = measure.crossings(time_axis, data["v(rx_rst)"], half, "rise")
     if len(released) != 1 or len(shut) != 1:
         raise BurstError("the receiver reset was not released and raised once each")
-    opened = (time_axis > released[0]) & (time_axis < shut[0])
+    released, shut = released[0], shut[0]
 
-    # strobe edges at the pad, from the toggle on, and delayed edges while the gate is open
-    difference = data["v(dqs_t)"] - data["v(dqs_c)"]
-    pad = measure.crossings(time_axis, difference, 0.0, "both")
-    pad = pad[(pad > released[0]) & (pad < plan["end"] + CHANNEL_FLIGHT)]
+    # strobe edges at the pad up to the DRAM's release, and delayed edges while the gate is open
+    pad = measure.crossings(time_axis, data["v(dqs_t)"] - data["v(dqs_c)"], 0.0, "both")
+    pad = pad[(pad > released) & (pad < plan["end"] + CHANNEL_FLIGHT)]
     delayed = measure.crossings(time_axis, data["v(strobe_delayed)"], half, "both")
-    delayed = delayed[(delayed > released[0]) & (delayed < shut[0])]
-    expected_edges = TOGGLE_EDGES + len(plan["bits"])
+    delayed = delayed[(delayed > released) & (delayed < shut)]
 
-    # bytes at each rx_clk rise while the reset is released
+    # bytes at each rx_clk rise while the gate is open; none is a lost read, not a broken bench
     captures = measure.crossings(time_axis, data["v(rx_clk)"], half, "rise")
-    captures = captures[(captures > released[0]) & (captures < shut[0])]
-    if not len(captures):
-        raise BurstError("rx_clk never rose while the gate was open")
-    received = received_bytes(time_axis, data, captures, half)
+    captures = captures[(captures > released) & (captures < shut)]
+    received = received_bytes(time_axis, data, captures, half) if len(captures) else []
     sent = plan["bits"]
-    errors, missing = measure.compare_words(measure.gearbox_words(received, codes["slip"], codes["offset"]), sent)
-    found = measure.best_word_alignment(received, sent)
+    if received:
+        errors, missing = measure.compare_words(
+            measure.gearbox_words(received, codes["slip"], codes["offset"]), sent)
+        found = measure.best_word_alignment(received, sent)
+    else:
+        errors, missing, found = len(sent), len(sent), (-1, -1, len(sent))
+    result = {"bytes": len(received), "bytes_expected": 1 + len(sent) // 8, "bits": len(sent), "errors": errors,
+              "missing": missing, "slip_found": found[0], "offset_found": found[1], "found_errors": found[2],
+              "pad_edges": len(pad), "strobe_edges": len(delayed),
+              "strobe_edges_expected": TOGGLE_EDGES + len(sent),
+              "gate_before_toggle_ui": (pad[0] - released) / UI if len(pad) else float("nan"),
+              "rx_clk_low_after_gate": int(data["v(rx_clk)"][-1] < half), "received": received}
+    if not timing or not received:
+        return result
 
-    # word timing: the last byte after the last delayed falling edge, q against rx_clk
+    # the last byte after the last delayed falling edge and before the gate shuts; q against rx_clk
     falls = measure.crossings(time_axis, data["v(strobe_delayed)"], half, "fall")
-    falls = falls[(falls > released[0]) & (falls < shut[0])]
-    words = transitions(time_axis, {key: value for key, value in data.items() if key != "time"},
-                        [f"v(q{bit})" for bit in range(8)], half)
-    words = [moment for moment in words if released[0] < moment < shut[0]]
+    falls = falls[(falls > released) & (falls < shut)]
+    words = [moment for moment in transitions(time_axis, data, [f"v(q{bit})" for bit in range(8)], half)
+             if released < moment < shut]
     word_setup, word_hold = measure.capture_margins(captures, words)
 
     # samples against the 2:4 stage's edges: the fall sample settled before, the next rise sample after
     edges = measure.crossings(time_axis, data["v(xreceiver.xtree.half_clk)"], half, "both")
-    edges = edges[(edges > released[0]) & (edges < shut[0])]
+    edges = edges[(edges > released) & (edges < shut)]
     fall_setup, fall_hold = measure.capture_margins(
         edges, transitions(time_axis, data, ["v(xreceiver.d_fall)"], half))
     rise_setup, rise_hold = measure.capture_margins(
         edges, transitions(time_axis, data, ["v(xreceiver.d_rise)"], half))
-    return {"bytes": len(received), "bytes_expected": 1 + len(sent) // 8, "bits": len(sent), "errors": errors,
-            "missing": missing, "slip_found": found[0], "offset_found": found[1], "found_errors": found[2],
-            "pad_edges": len(pad), "strobe_edges": len(delayed), "strobe_edges_expected": expected_edges,
-            "gate_before_toggle_ui": (pad[0] - released[0]) / UI if len(pad) else float("nan"),
-            "last_word_after_fall_ps": (captures[-1] - falls[-1]) * 1e12 if len(falls) else float("nan"),
-            "word_setup_ps": word_setup * 1e12, "word_hold_ps": word_hold * 1e12,
-            "fall_sample_setup_ps": fall_setup * 1e12, "rise_sample_hold_ps": rise_hold * 1e12,
-            "rise_sample_setup_ps": rise_setup * 1e12, "fall_sample_hold_ps": fall_hold * 1e12,
-            "rx_clk_low_after_gate": int(data["v(rx_clk)"][-1] < half),
-            "received": received}
+    result.update({"last_word_after_fall_ps": (captures[-1] - falls[-1]) * 1e12 if len(falls) else float("nan"),
+                   "gate_shut_after_last_word_ps": (shut - captures[-1]) * 1e12,
+                   "word_setup_ps": word_setup * 1e12, "word_hold_ps": word_hold * 1e12,
+                   "fall_sample_setup_ps": fall_setup * 1e12, "rise_sample_hold_ps": rise_hold * 1e12,
+                   "rise_sample_setup_ps": rise_setup * 1e12, "fall_sample_hold_ps": fall_hold * 1e12})
+    return result
 
 
-def run_read(bench, codes, name, bursts):
+def run_read(bench, codes, name, bursts, timing=True):
     plan = plan_of(bursts)
     template = (ROOT / "bench" / "burst_tb.sp").read_text()
     text = fill(template, fills(bench, codes, plan, f"{name}.txt"))
     folder = simulate(bench, name, f"{name}.sp", text)
     data = measure.read_wrdata(folder / f"{name}.txt", VECTORS)
-    return measure_read(bench, data, plan, codes)
+    return measure_read(bench, data, plan, codes, timing)
 
 
 def passed(result):
@@ -365,6 +368,8 @@ def burst(bench, codes, jobs):
 def tree(bench, overdrive=None):
     """bench/rx_tb.sp at the corner: its own word check, and the tree's timing from its waveforms. DQ swings
     between the read levels, or by the overdrive (V) either side of VREF."""
+    if bench.corner not in TREE_SPLIT_PS:
+        raise BurstError(f"no strobe-to-slicer-clock figure for corner {bench.corner}")
     folder = bench.folder / "tree"
     folder.mkdir(parents=True, exist_ok=True)
     low, high = TREE_LOW * bench.vddq, bench.vddq
@@ -423,7 +428,7 @@ def tree(bench, overdrive=None):
 
 def scan_point(bench, codes, code):
     point = dict(codes, delay_code=code)
-    result = run_read(bench, point, f"scan_{code:03d}", SCAN_BURSTS)
+    result = run_read(bench, point, f"scan_{code:03d}", SCAN_BURSTS, timing=False)
     # pass as the logic's scan judges a point: every word received and the PRBS whole at some offset
     whole = result["bytes"] == result["bytes_expected"] and result["found_errors"] == 0
     return code, int(whole), result
@@ -451,7 +456,14 @@ def model_scan(corner, folder, params=None, plot=None):
     setup = model_flow.standalone(corner, folder)
     outcome = model_flow.run(setup, 2, scan=True, given=params)
     found = model_flow.figures(setup, outcome)
-    model_flow.report(setup, found, outcome)
+    log = Path(folder) / "model_bench.log"
+    with open(log, "w") as handle:
+        saved, sys.stdout = sys.stdout, handle
+        try:
+            model_flow.report(setup, found, outcome)
+        finally:
+            sys.stdout = saved
+    print(f"model bench figures in {log}")
     corner_run = outcome["corner"]
     if not corner_run["trained"]:
         raise BurstError("training on the model at the corner did not finish")

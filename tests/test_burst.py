@@ -217,3 +217,74 @@ def test_wrong_corner_stops_with_a_clear_error():
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "unknown corner 'nokit'" in result.stderr
+
+
+# One read's bytes from waveforms
+
+def digital(time_axis, changes, start, high=1.8):
+    """A 0/high waveform on time_axis that starts at start and toggles at each time in changes."""
+    level = np.full(time_axis.shape, float(start))
+    for moment in changes:
+        level[time_axis >= moment] = 1.0 - level[time_axis >= moment]
+    return level * high
+
+
+def read_waveforms(byte_list, rises):
+    """rx_rst released at 1 ns and raised at 18 ns; rx_clk rising at each time in rises with the bytes on q."""
+    time_axis = np.arange(0, 20001) * PS
+    data = {"time": time_axis, "v(rx_rst)": digital(time_axis, [1e-9, 18e-9], 1)}
+    data["v(rx_clk)"] = digital(time_axis, [moment for rise in rises for moment in (rise, rise + 2.5e-9)], 0)
+    for bit in range(8):
+        changes, level = [], 0
+        for rise, byte in zip(rises, byte_list):
+            if byte[bit] != level:
+                changes.append(rise - 300 * PS)
+                level = byte[bit]
+        data[f"v(q{bit})"] = digital(time_axis, changes, 0)
+    strobe = [2e-9 + k * 625 * PS for k in range(18)]
+    data["v(strobe_delayed)"] = digital(time_axis, strobe, 0)
+    data["v(dqs_t)"] = digital(time_axis, strobe, 0, 1.2) - 0.6
+    data["v(dqs_c)"] = np.zeros_like(time_axis)
+    return data
+
+
+def test_read_bytes_compared_at_the_trained_alignment():
+    sent = measure.prbs7(16)
+    byte_list = [[0] * 6 + [1, 1], sent[:8], sent[8:]]
+    data = read_waveforms(byte_list, [3e-9, 8e-9, 13e-9])
+    bench = burst.Bench("tt", 1.8, 1.2, 25.0, Path("h"), Path("n"), Path("."))
+    plan = dict(burst.plan_of(1), end=13e-9)
+    result = burst.measure_read(bench, data, plan, dict(CODES, slip=0, offset=0), timing=False)
+    assert result["received"] == byte_list
+    assert (result["bytes"], result["errors"], result["missing"]) == (3, 0, 0)
+    assert result["strobe_edges"] == 18
+    assert (result["slip_found"], result["offset_found"], result["found_errors"]) == (0, 0, 0)
+    # the same bytes at the wrong slip
+    result = burst.measure_read(bench, data, plan, dict(CODES, slip=1, offset=0), timing=False)
+    assert result["errors"] > 0
+
+
+def test_read_with_its_last_word_lost_fails():
+    sent = measure.prbs7(16)
+    byte_list = [[0] * 6 + [1, 1], sent[:8]]
+    data = read_waveforms(byte_list, [3e-9, 8e-9])
+    bench = burst.Bench("tt", 1.8, 1.2, 25.0, Path("h"), Path("n"), Path("."))
+    plan = dict(burst.plan_of(1), end=13e-9)
+    result = burst.measure_read(bench, data, plan, dict(CODES, slip=0, offset=0), timing=False)
+    assert result["bytes"] == 2 and result["missing"] == 16
+    assert not burst.passed(dict(result, strobe_edges_expected=result["strobe_edges"]))
+
+
+def test_read_with_no_word_at_all_counts_every_bit_missing():
+    data = read_waveforms([], [])
+    bench = burst.Bench("tt", 1.8, 1.2, 25.0, Path("h"), Path("n"), Path("."))
+    result = burst.measure_read(bench, data, burst.plan_of(1), CODES, timing=False)
+    assert (result["bytes"], result["errors"], result["missing"]) == (0, 16, 16)
+
+
+def test_read_with_the_reset_never_released_fails():
+    data = read_waveforms([], [])
+    data["v(rx_rst)"] = np.full(data["time"].shape, 1.8)
+    bench = burst.Bench("tt", 1.8, 1.2, 25.0, Path("h"), Path("n"), Path("."))
+    with pytest.raises(burst.BurstError):
+        burst.measure_read(bench, data, burst.plan_of(1), CODES, timing=False)

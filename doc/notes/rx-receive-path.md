@@ -10,41 +10,24 @@ All figures below come from schematic simulations (kit devices with junction are
 |---|---|---|
 | slicer | inp, inn, clk, q, qb, VDD, VSS | double-tail latch comparator and SR latch; precharges while clk is low, decides on clk rising; q = 1 when inp > inn, held for the whole period |
 | clk_split | in, clk, clkb, VDD, VSS | clk in phase with in, clkb inverted, both through one equal output stage |
-| div2 | clk, rst, q, qb, VDD, VSS | toggles q on clk rising; q = 0 and qb = 1 while rst is high, without a clock |
+| div2 | clk, rst, q, qb, VDD, VSS | toggles q on clk rising, behind a two-inverter clock delay; q = 0 and qb = 1 while rst is high, without a clock |
 | des_demux2 | d, clk, clkb, q0, q1, VDD, VSS | q0 = d sampled at clk falling, q1 = d sampled at the next clk rising; both change after clk rising and hold for one clk period |
-| des_tree | d_rise, d_fall, strobe_clk, strobe_clkb, rst, q0..q7, rx_clk, VDD, VSS | 2:4:8 deserialiser, q0 first received |
+| des_tree | d_rise, d_fall, strobe_clk, strobe_clkb, rst, q0..q7, rx_clk, VDD, VSS | 2:4:8 deserialiser, q0 first received, one word for each group of four strobe cycles (strobe_clk unused) |
 | rx_dq | dq, vref, strobe, rst, q0..q7, rx_clk, VDD, VSS | clk_split, rise and fall slicers, des_tree |
 
 All inputs other than dq and vref are CMOS levels of the core supply; rst is active high.
 
 ## Deserialiser
 
-The rise slicer's output changes just after the strobe rising edge, the fall slicer's just after the falling edge. The tree first retimes the even bits onto the strobe falling edge with a des_demux2 clocked by the inverted strobe (only its q1 is used), so both streams change together. A div2 on the strobe makes the half-rate clock, whose edges come 0.4 to 0.5 ns after strobe rising edges, inside the bit windows of both streams. Two des_demux2 split the even and the odd stream (2:4). A second div2, clocked by the inverted half-rate clock, makes the quarter-rate clock, whose edges fall in the middle of the 2:4 outputs, and four des_demux2 finish the 4:8. rx_clk is the inverted quarter-rate clock, so the outputs change just after rx_clk falls and are stable around rx_clk rising.
+The rise slicer's output changes just after the strobe rising edge and the fall slicer's just after the falling edge, and each holds for a whole strobe period. A div2 on the inverted strobe makes the half-rate clock, whose edges come a divider delay after strobe falling edges, while both slicers hold the samples of the cycle just ended. Two des_demux2 split the rise and the fall stream (2:4); their outputs are the second half of the word (q4..q7). A second div2, on the half-rate clock, makes rx_clk, and four des_demux2 take the first half of the word (q0..q3) from the 2:4 outputs when rx_clk falls. The note on word framing gives the design, its sizes and its timing at tt, ss and ff.
 
 ## Timing contract
 
-Count strobe rising edges from the first one after rst falls (edge 0). The rise slicer samples bit 2k on rising edge k, and the fall slicer samples bit 2k+1 on the falling edge that follows it. Word n (n ≥ 1) holds bits 8n−8 to 8n−1 on q0 to q7, q0 first. It appears after the rx_clk falling edge caused by rising edge 4n+1 and holds until the one caused by rising edge 4n+5. The logic captures it on the rx_clk rising edge caused by rising edge 4n+3, in the middle of that window. The first word after reset (n = 0) holds stale bits.
+Count strobe falling edges from the first one after rst falls (edge 1). Each group of four strobe cycles ends at a falling edge, and the first group ends at edge 1, the read preamble's toggle. The rise slicer samples bit 2k on rising edge k of the burst and the fall slicer bit 2k+1 on the falling edge that follows it. Word n holds the eight samples of group n in arrival order on q0 to q7, q0 the group's first rising-edge sample. rx_clk rises after falling edges 1, 5, 9 ... (0.73 to 1.21 ns after the edge, ff to ss), when the group's last sample is on q7, and falls after falling edges 3, 7, 11 .... Word 0 holds six stale bits and the toggle's rise and fall samples on q6 and q7. No strobe edge is needed after a group's last falling edge, so the last word of a burst leaves with its last bit.
 
-So after the falling edge that samples the last bit of a word, the strobe must give four more rising edges: two for the word to reach q0..q7 and two for the rx_clk rising edge that captures it. A burst that ends inside a tree word needs the rest of that word's strobe cycles first. bench/rx_tb.sp runs exactly this minimum (64 bits in 32 strobe cycles, then 4 cycles) and reads the last word correctly.
+rst must be released while the strobe is idle low (the gate shut). rx_clk is low during reset and its first edge after release is a rising one.
 
-rst must be released while the strobe is idle low (the gate shut). rx_clk is high during reset, and its first edge after release is a falling one.
-
-| Figure (bench/rx_tb.sp, 64 bits) | tt | ss | ff |
-|---|---|---|---|
-| strobe to slicer clock | 68 ps | 86 ps | 57 ps |
-| slicer clock to q, full-swing data | 142 to 150 ps | 185 to 207 ps | 112 to 121 ps |
-| rx_clk falling after strobe rising edge 4n+1 | 618 ps | 800 ps | 494 ps |
-| rx_clk rising after strobe rising edge 4n+3 | 628 ps | 814 ps | 496 ps |
-| q0..q7 change after rx_clk falling | 139 to 200 ps | 185 to 266 ps | 108 to 154 ps |
-| q0..q7 stable before / after rx_clk rising | 2309 / 2629 ps | 2246 / 2673 ps | 2348 / 2606 ps |
-| retimer: d_rise stable before / after its sampling edge | 481 / 766 ps | 425 / 804 ps | 507 / 737 ps |
-| 2:4: inputs stable before / after half-rate edges | 790 / 399 ps | 829 / 324 ps | 755 / 441 ps |
-| 4:8: inputs stable before / after quarter-rate edges | 1407 / 1002 ps | 1447 / 925 ps | 1375 / 1055 ps |
-| des_demux2 clock to output (2:4 stage) | 60 to 127 ps | 86 to 174 ps | 50 to 99 ps |
-| VREF at the sampling edges, from its source | −0.4 to +2.3 mV | −0.7 to +2.1 mV | −0.4 to +2.3 mV |
-| bits checked, errors | 64, 0 | 64, 0 | 64, 0 |
-
-The stable times are the distances from each sampling edge to the nearest data transition, worst over the run, without the latches' own setup and hold. At every corner the bench drives DQ with 60 ps edges through 34 ohm and 200 fF, between 0.45 and 1.2 V at tt (0.41 to 1.14 V at ss, 0.456 to 1.26 V at ff), with VREF at the middle through 1 kohm and 1 pF, and the strobe placed so the slicer clock rises in the middle of each even bit. These runs show the tree and the contract. They are not a timing margin against a real eye, since the data has no loss or jitter and the strobe is ideally centred.
+The figures of the first tree (a retimer on the rise stream, words captured four rising edges after their last bit) are in the history of this file; bench/rx_tb.sp now runs the read as a DRAM ends it, which that tree could not pass.
 
 ## Slicer
 
@@ -71,7 +54,7 @@ Offset was taken with a staircase deck outside the repository: DQ stepped by 2 m
 
 The 20 mV (3σ) offset budget is not met: 3σ is about 24 mV at 60% and 31 mV at 80%. The input pair alone accounts for about 6 to 7 mV (one sigma, 200 pairs in the kit's mismatch model at tt), and it cannot grow much further within the 15 fF input budget. At 80% the rest comes from the latch, because the first stage has less gain at large overdrive. All 20 seeds still decide ±20 mV correctly, but at 80% the largest offset (+18 mV) leaves only 2 mV.
 
-Kickback: bench/slicer.py prints the peak excursion of VREF between edges as kickback_mv, 1.9 to 3.8 mV at ss and up to 5.9 mV at ff and 80% of VDDQ (two slicers on 1 kohm and 1 pF). At the sampling edges, which is what the slicers see, VREF stays within −0.7 to +2.3 mV of its source in bench/rx_tb.sp at every corner.
+Kickback: bench/slicer.py prints the peak excursion of VREF between edges as kickback_mv, 1.9 to 3.8 mV at ss and up to 5.9 mV at ff and 80% of VDDQ (two slicers on 1 kohm and 1 pF). At the sampling edges, which is what the slicers see, VREF stayed within −0.7 to +2.3 mV of its source at every corner in the runs of bench/rx_tb.sp with the first tree.
 
 ## Clock splitter
 

@@ -1,0 +1,40 @@
+# Receive path burst bench
+
+`make burst` (bench/burst.py with bench/burst_tb.sp) reads bursts through the receive path alone at the codes that rtl/ trains on the model, and checks that every word arrives, the last one of each burst included. It runs at tt unless CORNER is given. All figures here come from schematic simulations (kit devices with junction areas and estimated wire loads), no extracted layout.
+
+## Bench
+
+The bench DRAM (bench/dram.sp: 34 ohm drive, 60 ps edges, 1.0 pF pins) drives DQ, DQS_T and DQS_C through three copies of the channel (channel/channel.sp) into pad_esd. Each pad carries the read termination as the slice holds its driver during a read: four pull-up legs on at the trained pull-up code (one pod_leg instance with m = 4) and the three write-only legs off. dqs_rx drives its byte load (dqs_load), the line (dly_line) at the trained code with dly_bias at the trained trim, and rx_dq with vref_ladder at the trained reference code.
+
+Each read is one train of 16-bit PRBS7 bursts behind the two-clock preamble with one toggle, ending in the half-clock postamble, after which the DRAM releases DQS and DQ together. The gate opens and the receiver leaves reset in the middle of the quiet clock as the pad sees it (the channel's flight delay, 1.09 ns, from its S21), and both close 3.5 ns after the released strobe reaches the pad.
+
+| Read | Bursts | Bytes expected |
+|---|---|---|
+| isolated | 1 | 3: the preamble's byte and two burst bytes |
+| probe (gate training's probe) | 2, back to back | 5: the preamble's byte and four burst bytes |
+
+The bytes are taken at each rx_clk rise while the gate is open and formed into words as rx_gearbox forms them (tools/measure.py, gearbox_words) at the trained slip and word offset of DQ0. The best of the sixteen alignments in the data is printed beside it. A read passes when every byte arrives, no bit differs at the trained alignment, and the delayed strobe shows exactly the toggle's and the bursts' edges while the gate is open. The bench also prints the tree's margins in the read (as in the note on word framing) and the time from the last word to the gate's closing.
+
+Codes come from training by rtl/ on the model at the corner (model_flow.bench_for_lane, as the lane trains, about 10 minutes on two cores). `make burst CODES=file` or `python3 bench/burst.py --codes file` takes them from a file of `name = value` lines instead; each run writes the codes it used to build/burst/CORNER/codes.txt in that form.
+
+## Result at tt
+
+`make burst` at tt, trained codes pu_code 23, pd_code 30, vref_code 37, trim 25, delay_code 126 (DQ0), slip 0, offset 1:
+
+| Figure | isolated | probe |
+|---|---|---|
+| bytes received / expected | 3 / 3 | 5 / 5 |
+| bits compared, errors at the trained slip and offset | 16, 0 | 32, 0 |
+| slip and offset found in the data | 0, 1 | 0, 1 |
+| delayed strobe edges while the gate is open / expected | 18 / 18 | 34 / 34 |
+| gate open before the toggle's first edge at the pad | 1.09 UI | 1.09 UI |
+| last word's rx_clk rise after the last delayed falling edge | 983 ps | 985 ps |
+| gate closing after the last word | 1.58 ns | 1.58 ns |
+| fall sample settled before the load / next rise sample after it | 264 / 287 ps | 265 / 287 ps |
+| q0..q7 settled before / held after rx_clk rising | 313 / 2202 ps | 285 / 2147 ps |
+| rx_clk low after the gate shuts | yes | yes |
+| CPU | 242 s | 340 s |
+
+48 bits were compared, with no error; a short run proves no low error rate. The released strobe gave no edge through dqs_rx while the gate was open. The two runs ran side by side; with training the whole `make burst` took 1,534 CPU s and 963 s of wall time.
+
+The two transistor runs took 582 CPU s together (472 s in an earlier run with the gate closing 0.5 ns sooner, on a less loaded machine), against the 5 CPU minutes planned for them. A run evaluates about 3,300 kit devices at about 11 ms of device load per Newton iteration and 3.4 iterations a time point; its operating point needs dynamic gmin stepping (about 1,750 iterations, 20 s). Driving the legs directly instead of through pod_driver (four instances and the predrive a pad) and shortening the idle time before the preamble and after the train brought the isolated run from 258 to 184 s. The vref ladder and the three write-only legs of each pad cost about 17% and 12% of the device load (runs with an ideal VREF and without the off legs, for the count only); both are part of the read path's load and stay.
