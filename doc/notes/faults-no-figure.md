@@ -43,3 +43,22 @@ case again: the model's master does not reach 2 UI even at the weakest trim (fit
 codes per UI, range 0.84 UI), the sequencer stops in its delay calibration phase with cal_fail set, and
 the bench exits with 1, so row strobe_margin has no value at ff (1,070 CPU s, 742 s wall). The patch
 stays in tests/faults/, not entered; the planted fault for the model's rows is the dqs_rx clock driver.
+
+## Faults check on a loaded machine
+
+One `signoff run signoff/dapod.toml --only faults` with the four entries above ran on the 8-core
+machine while other simulations kept it at a load of 10 to 15. The check runs a clean pass of every
+spec row (the lane at three corners included) beside one run per fault, each with two jobs, and each
+bench's `minutes` is a wall-clock time-out. Every fault's run ended with an error, not a catch:
+
+| Fault | Its run | Figures it printed |
+|---|---|---|
+| driver_leg_multiplier | bench zq at tt not finished after 5 minutes (584 s) | none at tt |
+| logic_swap_for_slip | bench logic not finished after 15 minutes (900 s) | none |
+| zq_divider_ratio | bench zq at tt and ss not finished after 5 minutes (459 s); at tt and ss the calibration had ended with the codes of the runs above (3, 29 and 16, 55) | ron_pu 25.86 ohm at ff |
+| dqs_rx_driver_width | bench model at tt and ss not finished after 20 minutes (2,390 s) | strobe_margin 0.207 UI at ff (1,129 CPU s, 1,188 s wall) |
+
+The clean pass was still in the lane's transistor runs at tt and ss after 40 minutes and was stopped
+there, so the check's own verdict (faults 0 of 4, each an error from the stopped clean pass) says
+nothing more. The same benches alone, one or two at a time, printed their figures well within these
+time-outs (the tables above), so this check needs a machine without other work or longer time-outs.
