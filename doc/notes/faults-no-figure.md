@@ -53,7 +53,7 @@ bench's `minutes` is a wall-clock time-out. Every fault's run ended with an erro
 
 | Fault | Its run | Figures it printed |
 |---|---|---|
-| driver_leg_multiplier | bench zq at tt not finished after 5 minutes (584 s) | none at tt |
+| driver_leg_multiplier | bench zq at tt not finished after 5 minutes (584 s) | ron_pu 40.12 and 40.15 ohm at ss and ff |
 | logic_swap_for_slip | bench logic not finished after 15 minutes (900 s) | none |
 | zq_divider_ratio | bench zq at tt and ss not finished after 5 minutes (459 s); at tt and ss the calibration had ended with the codes of the runs above (3, 29 and 16, 55) | ron_pu 25.86 ohm at ff |
 | dqs_rx_driver_width | bench model at tt and ss not finished after 20 minutes (2,390 s) | strobe_margin 0.207 UI at ff (1,129 CPU s, 1,188 s wall) |
