@@ -38,3 +38,18 @@ Codes come from training by rtl/ on the model at the corner (model_flow.bench_fo
 48 bits were compared, with no error; a short run proves no low error rate. The released strobe gave no edge through dqs_rx while the gate was open. The two runs ran side by side; with training the whole `make burst` took 1,534 CPU s and 963 s of wall time.
 
 The two transistor runs took 582 CPU s together (472 s in an earlier run with the gate closing 0.5 ns sooner, on a less loaded machine), against the 5 CPU minutes planned for them. A run evaluates about 3,300 kit devices at about 11 ms of device load per Newton iteration and 3.4 iterations a time point; its operating point needs dynamic gmin stepping (about 1,750 iterations, 20 s). Driving the legs directly instead of through pod_driver (four instances and the predrive a pad) and shortening the idle time before the preamble and after the train brought the isolated run from 258 to 184 s. The vref ladder and the three write-only legs of each pad cost about 17% and 12% of the device load (runs with an ideal VREF and without the off legs, for the count only); both are part of the read path's load and stay.
+
+## Transistor row of the margin scan
+
+`make scan` runs the model bench with the logic's margin scan at the corner (tt unless CORNER is given), prints the byte's map and draws it into doc/plots/margin_map.png, then reads one isolated 16-bit burst through the receive path alone at every fourth delay code (0, 4 .. 160) at the trained reference, pull-up code and trim, JOBS runs side by side (nproc unless given). A point passes when every byte arrives and the burst is whole at one of the sixteen alignments, as the logic's scan judges a point by the PRBS self-check without an alignment. The row is compared with DQ0's row of the model's scan at the same reference code.
+
+`make scan CORNER=tt JOBS=4`, reference code 37 (trained on the model at tt), 16 bits a point:
+
+| Delay code | 0 to 56 | 60 | 64 to 156 | 160 |
+|---|---|---|---|---|
+| transistors (schematic) | pass, slip 1, offset 0 | fail (1 error) | pass, slip 0, offset 1 | fail (2 errors) |
+| model, DQ0 | pass | pass | fail at 68, 72 and 76, else pass | pass |
+
+36 of the 41 points agree. Both rows have one fail window inside the range, where the sampling instant crosses a bit boundary and the alignment moves from slip 1, offset 0 to slip 0, offset 1, but the transistors cross it at code 60 and the model at code 68 to 76. So at the same code the transistor strobe path samples about 12 codes (about 70 ps at 106 codes per UI) later than the model at tt, and the transistors meet the next boundary at code 160, inside the range, where the model meets it past code 160. This is the difference that the review of the trained slice found between the lane and the model (the strobe path's settling in a train and its slower edges through channel and pad), seen here on the receive path alone. The model's fail window is three points wide against one on transistors: the model carries slicer offset, noise and aperture, and the transistor runs have none (nominal devices, no noise source). DQ0's trained code, 126, lies 16 codes (about 0.15 UI) later than the middle of the transistors' pass window (codes 64 to 156), 30 codes from its last passing point. A 16-bit burst a point proves no low error rate.
+
+The row took 8,491 CPU s (191 to 231 s a point), and the whole `make scan` 9,452 CPU s and 56 minutes of wall time with JOBS=4.
