@@ -280,3 +280,63 @@ revised plan.
      - The lane prints CPU seconds per UI and wall time for each run at every corner. The read
        holds the transmit clocks still. The runs are not split into bursts: with the three corners
        side by side, a write or read run takes 11 to 17 minutes of wall time.
+
+Review of the trained slice
+---------------------------
+
+The slice as trained by the logic on the model was read as netlists, benches, logic and model, with
+short runs of the delay bench's own deck on 40-edge strobe trains and one transistor lane at ss.
+DR-28 to DR-30 concern the model's strobe timing and are built with the next part of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-27
+     - The transistor receive tree hands word n over only on strobe rising edge 4n+3, four rising
+       edges after its last bit, so the last word of every burst stays in the tree once the
+       strobe stops at its postamble: the lane lost bits 116 to 126, and gate training's two-burst
+       probe gives 1.5 words against the two that gate_pass needs. The lane passed only because
+       its DRAM toggled six flush cycles.
+     - serious
+     - des_tree hands each word over on the falling edge that ends its group, as the model does;
+       the bench DRAM ends every read with a half-clock postamble and no flush toggles; the lane
+       compares at the slip and word offset trained on the model.
+     - bench/rx_tb.sp (run by `bench/burst.py --tree`) at tt, ss and ff with the toggle and the
+       postamble: 66 bits and all nine words, 0 errors, also at 20 mV overdrive
+       (doc/notes/rx-word-framing.md). `make burst` at tt: an isolated burst (3 of 3 bytes) and a
+       two-burst gate probe (5 of 5 bytes), 0 errors in 48 bits at the trained slip and offset.
+       The lane at tt, ss and ff reads 127 bits as one train of eight bursts with no strobe edge
+       after the postamble, compared at the trained slip and offset (bench lane).
+   * - DR-28
+     - The strobe path is characterised on four-edge bursts after idle, while in a read train it
+       keeps moving for about 30 edges (21 to 26 ps at tt, code 126) and one train's sampling
+       instants spread 57 to 65 ps against the model's 32 ps; strobe_margin at tt falls from
+       0.189 UI to about 0.163 to 0.169 UI, and margin_agreement's miss at ss comes from this
+       settling and the strobe's edges through channel and pad.
+     - serious
+     - Time the strobe path on read-length trains (at least 40 edges) through channel and pad at
+       the lock trim; fit settled rise, fall and in-train spread and carry the spread in the
+       model's margin; compare both slicers; shorten the settling in the circuit or carry it.
+     - Open: not built yet. strobe_margin at tt (0.189 UI) and margin_agreement (20.6% at ss) are
+       the figures of the fit on four-edge bursts.
+   * - DR-29
+     - The model's dly_cal locks 3 to 5 trim steps weaker than the transistor dly_cal (trims 25,
+       47 and 8 against 28, 52 and 10), because the model times the master at mid-rail and the
+       master's slicer decides later, so the lane runs a trim that a calibrated chip never has.
+     - moderate
+     - Time the model's master at the slicer's decision, fitted to the transistor master; the lane
+       runs the trim that the transistor dly_cal finds.
+     - Open: not built yet.
+   * - DR-30
+     - The model takes the slicer offset budget (20 mV, 3σ), while the slicer bench measures 25.0
+       and 30.8 mV at 60 and 80% of VDDQ.
+     - moderate
+     - The model takes the measured 3σ; an offset trim of the slicer, calibrated by the logic,
+       once the whole specification stands.
+     - Open: not built yet; slicer_offset is listed in signoff/pending.

@@ -167,13 +167,16 @@ own (DR-21).
 It then runs the whole slice twice, on two cores at once. The write run sends 127 bits of PRBS7
 through the serialiser, driver, pad and channel into the bench DRAM model, which terminates them
 with 60 ohm and 1.0 pF and samples them at its own strobe crossings against a fixed mid-swing
-reference. The read run starts with the strobe undriven and the receiver gated, then the DRAM drives
-the two-clock preamble with one toggle that the sequencer selects, two strobe cycles of discarded
-bits, the stored burst and six flush cycles
-through 34 ohm with 60 ps edges. The read burst is compared from its first bit at the offset that
-the measured strobe insertion predicts, and the offset found in the data is printed beside it. The
-read drives the bits the DRAM stored; it starts with the bits sent, and a second read run follows
-if the DRAM stored anything else. The transmit clocks are held still in the read run. The slice
+reference. The read run starts with the strobe undriven and the receiver gated and held in reset.
+The gate opens, and the receiver leaves reset, in the quiet clock of the two-clock preamble with one
+toggle that the sequencer selects. The DRAM then drives the 127 bits as one train of eight
+back-to-back 16-bit bursts (the last bit continues the PRBS7 sequence) through 34 ohm with 60 ps
+edges, and ends it as a DRAM does: a half-clock postamble, then DQS and DQ released together, with
+no strobe edge after the data. The bytes that the receive tree hands over are formed into words as
+rx_gearbox forms them, at the slip and word offset that `rtl/` trained on the model at the corner,
+and compared with the bits sent; the best of the sixteen alignments in the data is printed beside
+the trained one. The read drives the bits the DRAM stored; it starts with the bits sent, and a
+second read run follows if the DRAM stored anything else. The transmit clocks are held still in the read run. The slice
 leaves zq_cal out: ZQ has its own bench, and the lane drives the codes.
 
 Last, the lane compares the model with its own read at the same codes (`compare_with_lane` in
@@ -216,7 +219,9 @@ the self-checking Verilator bench around the model and the Icarus reset test.
 | `make zq` | Long ZQ calibration by `zq_fsm` on the transistor comparator, then Ron and RTT60, at `CORNER`. |
 | `make delay`, `make stage` | The delay bench (trim by `dly_cal`, every code, supply split) and the one-stage bench, at `CORNER`. |
 | `make logic` | The logic bench and the reset test. |
-| `make drift`, `make scan` | The model bench at `CORNER` with the training trace (`doc/plots/training_trace.png`), or with the margin map of the byte (`doc/plots/margin_map.png`). |
+| `make drift` | The model bench at `CORNER` with the training trace (`doc/plots/training_trace.png`). |
+| `make burst` | The receive path alone at `CORNER` (tt by default) at the codes trained on the model: an isolated 16-bit read burst and a two-burst gate probe, each behind the two-clock preamble and ending in the half-clock postamble, every word read and compared (`CODES=file` takes the codes from a file). |
+| `make scan` | The margin map of the byte from the model (`doc/plots/margin_map.png`), then the reference row on the transistor read path: every fourth delay code at the trained reference, each a short read burst of the receive path alone, side by side on `JOBS` cores, compared with the model's row. |
 
 Both `make lane` and `make test` do their own set-up: they install the Python packages the benches
 import (numpy, scipy, matplotlib and pytest) and build the cell netlists. The tools the project

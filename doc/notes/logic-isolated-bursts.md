@@ -59,8 +59,9 @@ bits of a strobe cycle) still fails `prbs_wrapped` and `isolated_bursts`.
 
 ## Status on the transistor receive path
 
-The transistor slice's deserialiser (des_tree) clears its dividers while the gate is shut, so its first
-whole word after the gate opens holds the toggle's cycle and three burst cycles; its dividers have to be
-preset as the model's are. It also gives a word out only four strobe rising edges after the word's last
-bit, so the last word of an isolated burst stays in the tree, where the model gives each word at once.
-Both are for the receive path's design; the lane does not read isolated bursts through the logic yet.
+The first transistor deserialiser (des_tree) cleared its dividers while the gate was shut and gave a word
+out only four strobe rising edges after its last bit, so the last word of an isolated burst stayed in the
+tree. The tree now holds its dividers in the state where the toggle's falling edge ends the first group
+and hands each word over at the falling edge that ends its group (doc/notes/rx-word-framing.md).
+`make burst` reads an isolated burst and a two-burst gate probe whole on transistors at tt
+(doc/notes/rx-burst-bench.md).

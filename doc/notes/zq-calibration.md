@@ -59,7 +59,10 @@ which shows that both runs drew the same replica and comparator devices.
 
 With the ZQ resistor open (`python3 bench/zq.py --corner tt --open`) the pad sits at VDDQ, every pull-up
 trial reads strong, and zq_fsm sets fail after 192 cycles with the codes held before (32, 32); the bench
-prints the codes and cycles, says the calibration failed and exits with 1.
+prints the codes and cycles and says the calibration failed. It then measures the driver at the codes
+zq_fsm kept and prints them with zq.cal_failed = 1 (31.26 and 33.60 ohm, RTT60 54.70 ohm at tt), so a
+slip that pins the search still gives a figure. No locked row judges zq.cal_failed; the logic bench's
+row logic_zq_open holds the flag.
 
 ## Crossed corners
 
@@ -107,10 +110,12 @@ which puts the reference near 45% of VDDQ. On a patched copy (`signoff sim ... z
 | ff | calibration failed after 192 cycles | | | |
 
 The pull-up search aims at about 299 ohm a leg, and at ff the weakest pull-up code gives 263 ohm (255 ohm
-with the widened pull-up), so the search pins. The fault is therefore not entered in signoff/dapod.toml;
-signoff/pending lists it, and the planted circuit fault there is tests/faults/driver_leg_multiplier.patch
+with the widened pull-up), so the search pins. At first the bench then stopped with no figure, and the
+fault was left out of signoff/dapod.toml. Now the bench measures the driver at the codes kept (25.86 ohm
+pulling up at ff, doc/notes/faults-zq-divider.md), and the fault is entered. The other planted circuit
+fault of this bench is tests/faults/driver_leg_multiplier.patch
 (the grouped write-only legs of pod_driver at m=2), which moves Ron to 39.9 ohm at tt without touching
 the calibration. The leg ranges of bench/leg_search.py (157.4 to 263.0 ohm at ff, 223.7 to 374.9 ohm at ss,
-pull-up) leave no fault of zq_cal or zq_comp that fails row ron_pu with a figure at all three corners:
-the row's window is 214 to 262 ohm a leg, so a target above it pins the search at ff and a target below
-it pins the search at ss.
+pull-up) leave no fault of zq_cal or zq_comp that moves row ron_pu without pinning the search at one
+corner: the row's window is 214 to 262 ohm a leg, so a target above it pins the search at ff and a
+target below it pins the search at ss.
