@@ -20,23 +20,15 @@ sys.path.insert(0, str(ROOT / "bench"))
 import corner_header  # noqa: E402
 import measure  # noqa: E402
 import model_flow  # noqa: E402
+# read timing, preamble and stimulus shapes as the lane plays them
+from lane import (BURST, CHANNEL_FLIGHT, DRAM_EDGE, MAX_STEP, POSTAMBLE_UI, PREAMBLE, TCK,  # noqa: E402
+                  TOGGLE_EDGES, UI, code_bits, pwl, steps)
 
-UI = 625e-12
-TCK = 2 * UI
-DRAM_EDGE = 60e-12
-BURST = 16
-# Two-clock read preamble with one toggle: a quiet low clock, then one strobe cycle
-PREAMBLE = [0, 0, 1, 0]
-TOGGLE_EDGES = 2
-POSTAMBLE_UI = 1
-# DRAM idle before the preamble, and the channel's flight delay (from its S21, as the lane takes it)
+# DRAM idle before the preamble
 IDLE = 1.5e-9
-CHANNEL_FLIGHT = 1.09e-9
 # The gate stays open this long after the released strobe reaches the pad, so a false edge would show
 GATE_TAIL = 3.5e-9
 STOP_AFTER_GATE = 0.5e-9
-# Trap at a 10 ps cap keeps the loaded channel within 2% of its S21 pulse response (the lane's setting)
-MAX_STEP = 10e-12
 LEVELS = ["spice/dly_line.sp", "spice/strobe_path.sp", "spice/des_tree.sp", "spice/rx_dq.sp"]
 CODE_NAMES = ("pu_code", "pd_code", "vref_code", "trim", "delay_code", "slip", "offset")
 READS = {"isolated": 1, "probe": 2}
@@ -149,27 +141,6 @@ def write_codes(path, codes, source):
 
 # Stimulus
 
-def pwl(levels, t0, period, low, high, edge=DRAM_EDGE, start=None):
-    """Piecewise-linear source holding levels[k] from t0 + k*period."""
-    previous = start if start is not None else (high if levels[0] else low)
-    points = [(0.0, previous)]
-    for index, level in enumerate(levels):
-        value = high if level else low
-        if value != previous:
-            moment = t0 + index * period
-            points += [(moment - edge / 2, previous), (moment + edge / 2, value)]
-            previous = value
-    return "PWL(" + " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points) + ")"
-
-
-def steps(changes, edge=40e-12):
-    """Piecewise-linear control from (time, value) pairs, starting at the first value."""
-    points = [(0.0, changes[0][1])]
-    for moment, value in changes[1:]:
-        points += [(moment - edge / 2, points[-1][1]), (moment + edge / 2, value)]
-    return "PWL(" + " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points) + ")"
-
-
 def plan_of(bursts):
     """One read of back-to-back bursts behind the preamble, ending in the half-clock postamble."""
     bits = measure.prbs7(bursts * BURST)
@@ -183,16 +154,12 @@ def plan_of(bursts):
             "gate_open": gate_open, "gate_shut": gate_shut, "stop": gate_shut + STOP_AFTER_GATE}
 
 
-def code_bits(code, width):
-    return [(code >> bit) & 1 for bit in range(width)]
-
-
 def fills(bench, codes, plan, data_file):
     vdd, vddq = bench.vdd, bench.vddq
     strobe = PREAMBLE + [1, 0] * (len(plan["bits"]) // 2) + [0] * POSTAMBLE_UI
-    dram = [f"Vsrc_t src_t 0 {pwl(strobe, plan['preamble'], UI, 0, vddq, start=0)}",
-            f"Vsrc_c src_c 0 {pwl([1 - level for level in strobe], plan['preamble'], UI, 0, vddq, start=vddq)}",
-            f"Vsrc_dq src_dq 0 {pwl([1, 1] + plan['bits'], plan['first_edge'] - 2 * UI, UI, 0, vddq, start=vddq)}",
+    dram = [f"Vsrc_t src_t 0 {pwl(strobe, plan['preamble'], UI, 0, vddq, DRAM_EDGE, start=0)}",
+            f"Vsrc_c src_c 0 {pwl([1 - level for level in strobe], plan['preamble'], UI, 0, vddq, DRAM_EDGE, start=vddq)}",
+            f"Vsrc_dq src_dq 0 {pwl([1, 1] + plan['bits'], plan['first_edge'] - 2 * UI, UI, 0, vddq, DRAM_EDGE, start=vddq)}",
             f"Ven_strobe en_strobe 0 {steps([(0.0, 0), (plan['preamble'], 1), (plan['end'], 0)])}",
             f"Ven_dq en_dq 0 {steps([(0.0, 0), (plan['first_edge'] - UI, 1), (plan['end'], 0)])}"]
     gate = [f"Vgate gate_source 0 {steps([(0.0, 0), (plan['gate_open'], vdd), (plan['gate_shut'], 0)])}",
