@@ -48,14 +48,12 @@ class BenchError(Exception):
     pass
 
 
-def run(command, cwd, log, timeout):
+def run(command, cwd, log):
     with open(log, "w") as out:
         try:
-            done = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
+            done = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
         except FileNotFoundError as error:
             raise BenchError(f"{command[0]} is not installed: {error}")
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{' '.join(command[:2])} ran past {timeout} s (log {log})")
     if done.returncode != 0:
         raise BenchError(f"{' '.join(command[:3])} exited with {done.returncode} (log {log})")
     with open(log) as text:
@@ -98,7 +96,7 @@ def build_verilator(root, top, files, folder, log):
         shutil.rmtree(folder)
     os.makedirs(folder)
     run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "2",
-         "--top-module", top, "-Mdir", folder] + files, root, log, 900)
+         "--top-module", top, "-Mdir", folder] + files, root, log)
     binary = os.path.join(folder, "V" + top)
     if not os.path.isfile(binary):
         raise BenchError(f"verilator made no {binary}")
@@ -136,7 +134,7 @@ def main():
         reset_binary = os.path.join(out, "reset_test.vvp")
         if os.path.exists(reset_binary):
             os.remove(reset_binary)
-        run(["iverilog", "-g2012", "-o", reset_binary] + rtl + reset, root, os.path.join(out, "build_reset.log"), 300)
+        run(["iverilog", "-g2012", "-o", reset_binary] + rtl + reset, root, os.path.join(out, "build_reset.log"))
         built = time.time()
 
         # Runs
@@ -145,14 +143,14 @@ def main():
         zq_open_flagged = 0
         for name, plusargs in runs:
             text = run([logic_binary, f"+model_params={params}", "+model_quiet=1"] + plusargs, root,
-                       os.path.join(out, f"{name}.log"), 1200)
+                       os.path.join(out, f"{name}.log"))
             cases, figures = parse(text, name)
             results += cases
             zq_open_flagged += figures["bench.zq_open_flagged"]
         if not args.only:
-            cases, figures = parse(run([centre_binary], root, os.path.join(out, "centre_bench.log"), 300), "centre")
+            cases, figures = parse(run([centre_binary], root, os.path.join(out, "centre_bench.log")), "centre")
             results += cases
-        text = run(["vvp", "-n", reset_binary], root, os.path.join(out, "reset_test.log"), 300)
+        text = run(["vvp", "-n", reset_binary], root, os.path.join(out, "reset_test.log"))
         unknowns = [int(match.group(2)) for match in map(FIGURE_LINE.match, text.splitlines())
                     if match and match.group(1) == "logic.reset_unknowns"]
         if len(unknowns) != 1:

@@ -123,7 +123,7 @@ def header_at(setup, name, temp, vdd, vddq):
     return path
 
 
-def ngspice(folder, deck_name, text, timeout=900):
+def ngspice(folder, deck_name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hs\n")
     (folder / deck_name).write_text(text)

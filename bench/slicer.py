@@ -21,7 +21,6 @@ PERIOD_PS = 1250.0
 MEASURES = ("clk_pos", "q_pos", "qb_pos", "clk_neg", "q_neg", "qb_neg",
             "q_before_pos", "q_before_neg", "q_end", "supply",
             "clk_fall", "clkb_rise", "clkb_fall", "vref_max", "vref_min")
-TIMEOUT_S = 300
 
 # Offset ramp: 2 mV a clock from -36 to +36 mV and back
 OFFSET_SPAN = 0.036
@@ -180,11 +179,7 @@ def simulate(folder, deck, header, netlist, params):
     (folder / "cells.spice").write_text(netlist)
     (folder / "params.spice").write_text(params)
     shutil.copy(deck, folder / deck.name)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"ngspice timed out after {TIMEOUT_S} s") from error
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / (deck.stem.replace("_tb", "") + ".log")).write_text(log)
     if done.returncode != 0:

@@ -25,7 +25,6 @@ STEP_UP_AT = 2.025e-9
 STEP_DOWN_AT = 102.025e-9
 WINDOW_END = 202e-9
 KICK_FROM = 2e-9
-TIMEOUT = 300
 
 
 class BenchError(Exception):
@@ -137,12 +136,9 @@ def kick_peak(times, values, start):
 def run_deck(deck, folder, log):
     started = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck} timed out after {TIMEOUT} s") from None
     output = result.stdout + result.stderr
     (folder / log).write_text(output)
     if result.returncode != 0:

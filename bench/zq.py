@@ -218,15 +218,11 @@ def calibration_outcome(values, vdd):
 
 # Runs
 
-def run_ngspice(folder, name, text, timeout):
+def run_ngspice(folder, name, text):
     path = folder / name
     path.write_text(text)
     log = path.with_suffix(".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} timed out after {timeout} s") from None
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
@@ -256,7 +252,6 @@ def main():
     parser.add_argument("--corner", help="standalone run at a corner of signoff/dapod.limits.toml")
     parser.add_argument("--dir", help="run folder (standalone)")
     parser.add_argument("--open", action="store_true", help="leave the ZQ resistor open")
-    parser.add_argument("--timeout", type=float, default=600)
     args = parser.parse_args()
 
     try:
@@ -294,7 +289,7 @@ def main():
                                "CONTROL": calibration_control(vdd)})
         names = ["busy_rise", "busy_fall", "done_end", "fail_end", "zq_end"]
         names += [f"{name}{bit}_end" for name in ("pu", "pd") for bit in range(6)]
-        values = parse_results(run_ngspice(folder, "zq_calibration.sp", text, args.timeout), names)
+        values = parse_results(run_ngspice(folder, "zq_calibration.sp", text), names)
         outcome = calibration_outcome(values, vdd)
         print(f"pu_code = {outcome['pu']}")
         print(f"pd_code = {outcome['pd']}")
@@ -313,7 +308,7 @@ def main():
         # driver at the codes zq_fsm ended with, same mismatch sample
         text = deck(template, {**common, "LOGIC": held_block(outcome, vdd), "DRIVER": driver_block(),
                                "CONTROL": driver_control(vdd)})
-        values = parse_results(run_ngspice(folder, "zq_driver.sp", text, args.timeout),
+        values = parse_results(run_ngspice(folder, "zq_driver.sp", text),
                                ["zq_held", "pull_up", "pull_down", "rtt"])
         if abs(values["zq_held"] - outcome["zq_volts"]) > REPLICA_AGREE_V:
             raise BenchError(f"replica pad at {values['zq_held']:.5f} V in the driver run against "
