@@ -48,33 +48,42 @@ error rate.
 ### Lane (schematic)
 
 The lane takes its codes from training by `rtl/` on the model at the same corner (DR-21), on the line
-with the master's replica and with the DRAM in its two-clock read preamble. The figures come from bench
-`lane` in `.ci/run` on a clean clone of the commit that brought the replica line (`signoff run`, the
-three corners side by side with the other benches on one 8-core machine); that run's faults check
-failed (`doc/notes/faults-no-figure.md`), and the green run below gave the same errors, eye and margin
-figures.
+with the master's replica. It reads its 127 bits as one train of eight bursts behind the two-clock
+preamble, ending in a half-clock postamble with no strobe edge after the data, and compares them at the
+slip and word offset trained on the model (DR-27). The figures come from bench `lane` in `.ci/run` on a
+clean clone of the commit that brought the burst bench onto the lane's stimulus (`signoff run`, the three
+corners side by side with the other benches, on one 8-core machine that also ran a standalone ff lane for
+most of that time, so the CPU and wall figures are inflated). That run's sign-off ended in error on three
+benches that ran past their time-outs under that load (below, CI), not on any lane figure.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 bits compared, errors | 254, 0 | 254, 0 | 254, 0 |
-| Read eye at the slicer input over 0.55 UI: transistors, model, error (row 20%) | 428.7, 428.8 mV, 0.02% | 405.6, 405.4 mV, 0.04% | 453.5, 454.1 mV, 0.12% |
-| Sampling margin at the trained reference: transistors, model, error (row 20%) | 0.376, 0.447 UI, 18.9% | 0.371, 0.448 UI, 20.6% | 0.421, 0.456 UI, 8.3% |
+| Bytes received from the read train, slip and offset trained / found in the data | 17 of 17; 0, 1 / 0, 1 | 17 of 17; 0, 1 / 0, 1 | 17 of 17; 1, 0 / 1, 0 |
+| Read eye at the slicer input over 0.55 UI: transistors, model, error (row 20%) | 421.0, 428.8 mV, 1.9% | 397.8, 405.4 mV, 1.9% | 446.1, 454.1 mV, 1.8% |
+| Sampling margin at the trained reference: transistors, model, error (row 20%) | 0.376, 0.447 UI, 18.8% | 0.371, 0.448 UI, 20.5% | 0.419, 0.456 UI, 8.7% |
 | Sample phase after the pad crossing: transistors, model | 0.593, 0.471 UI | 0.610, 0.451 UI | 0.443, 0.459 UI |
 | Read eye centre, after the strobe crossing at the pad | 0.58 UI | 0.58 UI | 0.58 UI |
-| Sample (slicer clock rise) against the eye centre | 0.015 UI late | 0.032 UI late | 0.135 UI early |
+| Sample (slicer clock rise) against the eye centre | 0.015 UI late | 0.031 UI late | 0.135 UI early |
 | Strobe insertion at the trained code, pad crossing to slicer clock | 1621 ps | 1631 ps | 902 ps |
-| Write eye at the DRAM pin over 0.55 UI | 369 mV | 329 mV | 400 mV |
+| Write eye at the DRAM pin over 0.55 UI | 369 mV | 329 mV | 401 mV |
 | DQ-DQS skew at the DRAM pin, mean and worst edge (DR-04) | -6.0, -35 ps | -7.9, -48 ps | -4.9, -27 ps |
 | Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | 11.1 pJ/bit |
 | Codes trained on the model: pull-up, pull-down, reference, delay trim, delay | 23, 30, 33, 25, 126 | 38, 54, 37, 47, 103 | 5, 10, 37, 8, 30 |
-| UI simulated (write, read), CPU seconds per UI | 314, 6.9 | 314, 6.4 | 314, 8.1 |
-| Wall time of the model bench, write and read runs | 831, 1220, 1481 s | 822, 1077, 1460 s | 899, 1569, 1476 s |
+| UI simulated (write, read), CPU seconds per UI | 298, 10.7 | 298, 10.0 | 298, 12.7 |
+| Wall time of the write and read runs | 2151, 2396 s | 2042, 2420 s | 2668, 2396 s |
 
-Row margin_agreement is missed at ss by 0.6%: the model places the slicer clock 0.12 to 0.16 UI earlier
-than the transistors at the high codes that tt and ss train to, where the window at code 0 is clipped
-and read_centre takes the next one (`doc/notes/lane-trained-codes.md`). ff is over the lane's budget of
-8 CPU seconds per simulated UI (DR-20) by 0.1 in that run. The standalone runs of the same bench at tt
-and ss before the line changed, and at tt after, are in `doc/notes/lane-trained-codes.md`.
+The read eye is about 8 mV lower than with the earlier read, whose four sync bits sat between the idle
+DQ and the burst: bit 0 now follows the idle DQ's long run of ones (435 and 411 mV at tt and ss without
+bits 0 to 7, `doc/notes/lane-read-train.md`). Row margin_agreement is missed at ss by 0.5%: the
+transistors sample 0.12 to 0.16 UI later than the model at the high codes that tt and ss train to. The
+design review puts the cause in the model's strobe timing, fitted on four-edge bursts after idle while
+the lane's strobe arrives as a read train through channel and pad (DR-28), which the next part of the
+work takes on. The CPU figures are over the 8 s budget (DR-20) in this loaded run; standalone runs
+on a less loaded machine gave 10.1 s at tt and 7.9 s at ss, and a cut tt read deck took the same
+iterations with the new and the old receive tree, so the tree is not the cause
+(`doc/notes/lane-read-train.md`). A standalone ff lane beside that run read 0 errors at the same slip
+and offset (margin error 8.9%, 11.8 CPU s per UI).
 
 Row read_eye (at least 200 mV at ss) passes on the schematic. The specification holds it in the lane
 with the extracted delay cell, which is not drawn yet, so it stays listed in `signoff/pending`.
@@ -112,6 +121,33 @@ the delay trim by `rtl/dly_cal.sv` deciding on the transistor master's slicers, 
 same trim from trims 63, 0 and 32. Rows delay_step and delay_range pass on the schematic; the specification
 holds them on the extracted delay cell, so they stay listed.
 
+### Receive path (schematic)
+
+The receive tree hands each word of four strobe cycles over at the falling edge that ends its group
+(DR-27, `doc/notes/rx-word-framing.md`), so a burst's last word arrives with no strobe edge after the
+half-clock postamble. Both of its dividers are held low while the gate is shut, so the preamble's
+toggle ends the first group, as in the model and the logic.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Tree alone, 64 PRBS7 bits behind the toggle, strobe stopped at its postamble: bits checked, errors, words | 66, 0, 9 | 66, 0, 9 | 66, 0, 9 | `python3 bench/burst.py --tree --corner C` (bench/rx_tb.sp), also with `--overdrive 0.02` |
+| Last sample settled before the word load, read swing / 20 mV | 275 / 237 ps | 355 / 324 ps | 218 / 183 ps | same |
+| Next group's first sample after the load, read swing / 20 mV | 310 / 333 ps | 207 / 231 ps | 377 / 400 ps | same |
+| Isolated 16-bit burst through channel and pad: bytes, bits, errors at the trained slip and offset | 3 of 3, 16, 0 | | | `make burst` |
+| Gate probe, two bursts: bytes, bits, errors | 5 of 5, 32, 0 | | | same |
+| Delayed strobe edges while the gate is open, against expected | 18 of 18, 34 of 34 | | | same |
+| CPU of the two transistor runs (plan: 5 minutes) | 582 s | | | same |
+
+`make burst` trains the codes on the model at the corner first (pull-up 23, pull-down 30, reference 37,
+trim 25, delay 126, slip 0, offset 1 at tt); the whole target took 1,534 CPU s. 48 bits were compared,
+which shows whole words arrive, not a bit error rate (`doc/notes/rx-burst-bench.md`).
+
+`make scan` at tt (JOBS=4) read one 16-bit burst on the receive path alone at every fourth delay code at
+the trained reference (code 37): the transistors fail at codes 60 and 160 and the model's DQ0 at codes
+68, 72 and 76, so the two rows agree on 36 of 41 points. The transistors cross the bit boundary about 12
+codes (about 70 ps) earlier than the model, the offset that DR-28 puts in the model's strobe timing.
+The row took 8,491 CPU s and the whole target 56 minutes of wall time.
+
 ### Logic and model
 
 | Figure | tt | ss | ff | Run |
@@ -140,15 +176,42 @@ ss transistors with low resistors and capacitors; ff transistors with high ones.
 there and were mended: the slicer took 317 ps at ss and 0 °C (latch widened: 267 ps), and the
 pull-up leg could not reach 240 ohm at ss and 0 °C, where ZQ pinned its code (pull-up widened from
 1.67:1 to 1.81:1 of conductance: code 57 of 63, ZQ 34.4 ohm). The reference ladder, the receive and
-write paths and ZQ pass at every crossing. The delay line was run only as its one-stage bench there
-(k 82 to 130 units) and the master at ff, 100 °C and 1.71 V, which would lock 3 to 5 codes above
-the weakest trim; the model, the lane and the delay bench were not run at the crossings.
+write paths and ZQ pass at every crossing. The delay bench and the model bench then ran at the first two crossings (`signoff sim
+signoff/dapod.toml delay|model --corner ss --at temp=0`, and `--corner ff --at temp=100 --at vdd=1.71
+--at vddq=1.14`). Every row held there: step 7.3 and 8.4 ps, range 1.50 and 1.37 UI, dly_cal locked at
+trims 54 and 6 from every start, strobe margin 0.200 and 0.303 UI with no train_fail in the drift run.
+What missed are architecture budgets that the locked corners miss too, all listed in `signoff/pending`:
+insertion 756.6 ps at ss and 0 °C, first edge after idle 72.8 ps and rise to fall 86.5 ps at the fast,
+hot, low-supply crossing (the bias nodes kick by 34 to 46 mV in a burst,
+`doc/notes/strobe-bias-kick-and-tails.md`), supply step 167 ps at ss and 0 °C, and the model's lock 3
+trim steps from the transistor lock at ss and 0 °C. The passives crossings of the delay and model
+benches and the lane at any crossing were not run.
+
+### Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project; its row is
+rerun there at every corner and must fail.
+
+| Fault | Slip | Row | Figures of the row with the fault (signoff's fault runs in the first `.ci/run` below) |
+|---|---|---|---|
+| driver_leg_multiplier | pod_driver's grouped write-only legs at m=2 instead of m=3 | ron_pu | 40.15, 40.12, 40.15 ohm at tt, ss, ff |
+| logic_swap_for_slip | rx_gearbox swaps the bits of a strobe cycle instead of slipping one bit | logic_bench | 14 failed checks |
+| zq_divider_ratio | zq_cal's VDDQ/2 divider off ratio | ron_pu | 42.58, 42.54 ohm at tt, ss; at ff the search pins and the driver keeps codes 32, 32: 25.86 ohm with zq.cal_failed = 1 |
+| dqs_rx_driver_width | dqs_rx's clock driver pull-down drawn at a third of its width, so the strobe falls late | strobe_margin | 0.100, 0.111, 0.207 UI at tt, ss, ff (model) |
+
+The zq bench measures the driver at the codes a pinned calibration keeps and prints zq.cal_failed beside
+the figures, so a slip that pins the search still gives a figure (`doc/notes/faults-zq-divider.md`).
+The model bench sees the strobe path through dqs_rx, dly_bias, the line and the clock splitter's true
+output, so a fall slicer clocked from the wrong output of clk_split would move no model figure
+(`doc/notes/faults-model-row.md`). The delay unit capacitor fault stays out: the master's calibration
+absorbs it where the trim has room, and stops with no figure at ff where it has none
+(`doc/notes/faults-no-figure.md`).
 
 ### CI
 
 | Figure | Value | Run |
 |---|---|---|
-| CI duration (DR-16) | 51 minutes on 8 cores, ending in SIGNOFF OPEN: spec 2,529 s (23 of 30 rows met; margin_agreement at ss and the six flow rows in `signoff/pending`), faults 469 s (both caught), 378 unit tests. The lane cost 7.3, 6.6 and 8.6 CPU s per simulated UI at tt, ss and ff in this run (6.9, 6.4 and 8.1 in the run before it, whose lane figures fill the table above; errors, eye and margin errors and the model's strobe margins were the same in both) | `.ci/run` on a clean clone of the commit that took the zq divider and delay unit faults out of the configuration |
+| CI duration (DR-16) | The last green run took 51 minutes on 8 cores (spec 2,529 s, faults 469 s with two faults). The first run with the read train and four faults, on a machine that also ran a standalone ff lane, took 4,563 s for spec and ended in error on three benches that ran past their time-outs under that load (`doc/notes/ci-bench-timeouts.md`); its lanes met prbs and prbs_bits at tt, ss and ff, and its fault runs printed a failing figure for every fault and corner that finished (the model run of dqs_rx_driver_width at ff was stopped unfinished). The benches now carry no wall-clock limits of their own and `patience = 2` doubles signoff's. A run on the commit with that change was started on a clean clone; its result is not recorded here | `.ci/run` on clean clones (empty HOME, a copy of the shared folder beside it) |
 
 The circuits still miss several budgets of the architecture, each listed in `signoff/pending` with
 its figure: the delay stage's starving (DR-18), first-edge error, supply sensitivity, range against
