@@ -87,8 +87,9 @@ def standalone(corner):
 # Codes from training by rtl/ on the model (DR-21): the lane searches none of its own
 
 def train_on_model(lane):
-    """Bench model in the lane's folder: block runs, the fit, training by rtl/ at the corner's own
-    conditions and the drift run. Its figures go to model/model_bench.log; returns what it trained."""
+    """Bench model in the lane's folder: block runs, the fit and training by rtl/ at the corner's own
+    conditions (the drift run is the model bench's). Its figures go to model/model_bench.log; returns what
+    it trained."""
     folder = lane.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "model_bench.log"

@@ -867,10 +867,10 @@ def build_folder(setup):
     return ROOT / "build" / "model" / setup.corner / "verilator"
 
 
-def run(setup, jobs=2, scan=False, given=None):
+def run(setup, jobs=2, scan=False, given=None, drift_run=True):
     """The model bench at one corner: block runs and fits (or a given parameter file), training by the RTL
-    on the model at the corner's own conditions (the lane's codes) and the drift run. Returns the trained
-    codes, the drift and the figures."""
+    on the model at the corner's own conditions (the lane's codes) and, unless drift_run is false, the drift
+    run. Returns the trained codes, the drift (None without it) and the figures."""
     started = time.monotonic()
     if given:
         params, results, params_path = read_params(given), None, Path(given).resolve()
@@ -894,11 +894,13 @@ def run(setup, jobs=2, scan=False, given=None):
     text, setup.runs["corner_training"] = run_drift(binary, params_path, folder, corner_args)
     corner = parse_drift(text)
     corner["scan"] = parse_scan(text) if scan else None
-    folder = setup.folder / "drift"
-    folder.mkdir(parents=True, exist_ok=True)
-    text, setup.runs["drift"] = run_drift(binary, params_path, folder,
-                                          [f"+drift_vdd={NOMINAL['vdd']}", f"+drift_vddq={NOMINAL['vddq']}"])
-    drift = parse_drift(text)
+    drift = None
+    if drift_run:
+        folder = setup.folder / "drift"
+        folder.mkdir(parents=True, exist_ok=True)
+        text, setup.runs["drift"] = run_drift(binary, params_path, folder,
+                                              [f"+drift_vdd={NOMINAL['vdd']}", f"+drift_vddq={NOMINAL['vddq']}"])
+        drift = parse_drift(text)
     return {"params": params, "params_path": params_path, "results": results, "corner": corner,
             "drift": drift, "wall_seconds": time.monotonic() - started}
 
@@ -945,7 +947,7 @@ def figures(setup, outcome):
             found[f"dly_code_{bit}"] = entry["code"]
     else:
         found["trained_at_corner"] = 0
-    if drift["trained"]:
+    if drift is not None and drift["trained"]:
         worst = worst_margin(drift["margins"])
         found.update({"strobe_margin_ui": worst["margin_ui"], "strobe_margin_bit": worst["bit"],
                       "strobe_margin_step": worst["step"], "strobe_margin_temp_c": worst["temp"],
@@ -958,7 +960,7 @@ def figures(setup, outcome):
 
 
 def report(setup, found, outcome):
-    drift = outcome["drift"]
+    drift = outcome["drift"] or {"wraps": [], "margins": []}
     for wrap in drift["wraps"]:
         after = [entry for entry in drift["margins"] if entry["step"] == wrap["step"] and entry["where"] == "after"]
         margin = after[0]["all"][wrap["bit"]] if after else float("nan")
@@ -997,7 +999,8 @@ def bench_for_lane(corner, vdd, vddq, temp, header, netlist, folder, jobs=2):
     fixed.write_text(restore_ports(Path(netlist).read_text()))
     setup = Setup(corner=corner, vdd=vdd, vddq=vddq, temp=temp, header=Path(header).read_text(),
                   netlist=fixed, folder=folder)
-    outcome = run(setup, jobs)
+    # the lane needs the corner's codes only; the drift run is the model bench's
+    outcome = run(setup, jobs, drift_run=False)
     found = figures(setup, outcome)
     report(setup, found, outcome)
     corner_run = outcome["corner"]
