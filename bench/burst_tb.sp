@@ -83,5 +83,7 @@ Crx_clk rx_clk 0 5f
 
 * KLU: the sparse solver is most of the time per step with three channels
 .option klu
+* time-step tolerance at twice the default, as the lane runs
+.option trtol=14
 * @CONTROL
 .end

@@ -95,7 +95,9 @@ def build_verilator(root, top, files, folder, log):
     if os.path.isdir(folder):
         shutil.rmtree(folder)
     os.makedirs(folder)
+    # C++ at -O1, as the model bench builds: a quarter less build CPU
     run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "2",
+         "-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_SLOW=-O0", "-MAKEFLAGS", "OPT_GLOBAL=-O1",
          "--top-module", top, "-Mdir", folder] + files, root, log)
     binary = os.path.join(folder, "V" + top)
     if not os.path.isfile(binary):
