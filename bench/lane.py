@@ -159,6 +159,8 @@ def deck(lane, title, body, stop, vectors, data_file):
     includes += [f".include {ROOT / 'channel' / 'channel.sp'}", f".include {ROOT / 'bench' / 'dram.sp'}"]
     # KLU: the sparse solver is most of the time per step with three channels and the whole slice
     includes.append(".option klu")
+    # time-step tolerance at twice the default: a sixth less CPU, read timing within 0.3 ps (lane-sim-tolerance.md)
+    includes.append(".option trtol=14")
     control = [
         ".control",
         "set num_threads=1",
