@@ -95,8 +95,9 @@ def train_on_model(lane):
     log = folder / "model_bench.log"
     try:
         with open(log, "w") as handle, contextlib.redirect_stdout(handle):
+            # four jobs: the lane's own runs wait for these codes
             trained = model_flow.bench_for_lane(lane.corner, lane.vdd, lane.vddq, lane.temp, lane.header,
-                                                lane.netlist, folder)
+                                                lane.netlist, folder, jobs=4)
     except (model_flow.FlowError, measure.MeasureError) as error:
         raise LaneError(f"training on the model failed: {error}; see {log}") from None
     codes = trained["codes"]
