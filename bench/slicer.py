@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Slicer benches as the slicer is loaded in rx_dq: resolution time, offset and input capacitance."""
 import argparse
+import math
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import sys
 import tempfile
@@ -15,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "slicer_tb.sp"
 OFFSET_DECK = ROOT / "bench" / "slicer_offset_tb.sp"
 CAPACITANCE_DECK = ROOT / "bench" / "slicer_cin_tb.sp"
+SEARCH_DECK = ROOT / "bench" / "slicer_search_tb.sp"
 CELLS = ("slicer", "clk_split", "des_demux2")
 OVERDRIVE = 0.02
 PERIOD_PS = 1250.0
@@ -28,6 +31,14 @@ OFFSET_CYCLES = 36
 RAMP_START = 2.5e-9
 # q is read three quarters of a period after its clock edge, well after it resolves
 SAMPLE_FRACTION = 0.75
+
+# Offset search: eight decisions from the middle of +-64 mV leave a bracket of 0.5 mV
+SEARCH_SPAN = 0.064
+SEARCH_DECISIONS = 8
+SEARCH_FIRST = 1.5e-9
+SEARCH_BRACKET_MAX = 0.002
+# sign-off draws its mismatch samples with seeds 1, 2, ...
+SAMPLE_SEEDS = tuple(range(1, 21))
 
 sys.path.insert(0, str(ROOT / "tools"))
 
@@ -96,6 +107,15 @@ def offset_figures(waves, ramp_end):
     The offset is inp - inn where q changes, the mean of the ramp up and the ramp down, positive when
     inp must sit above inn for a high decision. Hysteresis is the trip going up less the trip going down.
     """
+    edges, differential, decisions = edge_decisions(waves)
+    up = edges < ramp_end
+    rising = trip_point(list(differential[up]), [d for d, keep in zip(decisions, up) if keep], True)
+    falling = trip_point(list(differential[~up]), [d for d, keep in zip(decisions, up) if not keep], False)
+    return {"offset_mv": (rising + falling) / 2 * 1e3, "hysteresis_mv": (rising - falling) * 1e3}
+
+
+def edge_decisions(waves):
+    """Rise slicer clock edges, inp - inn at each edge and the decision read SAMPLE_FRACTION of a period later."""
     import measure
     try:
         time = waves["time"]
@@ -113,11 +133,47 @@ def offset_figures(waves, ramp_end):
     undecided = np.abs(q - half) < supply / 4
     if np.any(undecided):
         raise BenchError(f"q undecided after the clock edge at {edges[np.argmax(undecided)] * 1e9:.3f} ns")
-    decisions = [int(value > half) for value in q]
-    up = edges < ramp_end
-    rising = trip_point(list(differential[up]), [d for d, keep in zip(decisions, up) if keep], True)
-    falling = trip_point(list(differential[~up]), [d for d, keep in zip(decisions, up) if not keep], False)
-    return {"offset_mv": (rising + falling) / 2 * 1e3, "hysteresis_mv": (rising - falling) * 1e3}
+    return edges, differential, [int(value > half) for value in q]
+
+
+def search_figures(waves, first, decisions):
+    """Offset of the rise slicer from a search run: the middle of the bracket between the highest input
+    decided low and the lowest decided high, over the decisions from the clock edge near first on.
+
+    Positive when inp must sit above inn for a high decision, as in offset_figures. Near its trip the slicer's
+    decision also depends a little on the one before (the ramp's hysteresis), so a low decision up to
+    SEARCH_BRACKET_MAX above a high one is taken as the bracket, with a negative width. Decisions all of one
+    sign, too few decisions and a bracket or overlap wider than SEARCH_BRACKET_MAX are errors.
+    """
+    edges, differential, found = edge_decisions(waves)
+    period = float(np.median(np.diff(edges)))
+    chosen = edges > first - period / 2
+    differential = differential[chosen]
+    found = [value for value, keep in zip(found, chosen) if keep]
+    if len(found) != decisions:
+        raise BenchError(f"the search run holds {len(found)} decisions, not {decisions}")
+    low = [value for value, decision in zip(differential, found) if not decision]
+    high = [value for value, decision in zip(differential, found) if decision]
+    if not low or not high:
+        raise BenchError(f"every decision of the search was {'high' if high else 'low'}: the trip is outside it")
+    below, above = max(low), min(high)
+    if below - above > SEARCH_BRACKET_MAX:
+        raise BenchError(f"decided low at {below * 1e3:.2f} mV but high at {above * 1e3:.2f} mV")
+    if above - below > SEARCH_BRACKET_MAX:
+        raise BenchError(f"the search ended with a bracket of {(above - below) * 1e3:.2f} mV")
+    return {"offset_mv": (below + above) / 2 * 1e3, "bracket_mv": (above - below) * 1e3}
+
+
+def offset_statistics(offsets):
+    """{seed: offset in mV} -> mean, sample standard deviation and 3 sigma about the mean, in mV."""
+    values = list(offsets.values())
+    if len(values) < 2:
+        raise BenchError(f"{len(values)} offset samples are too few for a standard deviation")
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"an offset sample is not finite: {offsets}")
+    sigma = statistics.stdev(values)
+    return {"offset_mean_mv": statistics.fmean(values), "offset_sigma_mv": sigma, "offset_3sigma_mv": 3 * sigma,
+            "offset_samples": len(values)}
 
 
 def capacitance_figures(values):
@@ -144,12 +200,18 @@ def header_text(corner):
 
 
 def mismatch_header(text, seed):
-    """Header with the kit's mismatch switched on and the given seed, as sign-off writes its samples."""
-    for line in (".param MC_MM_SWITCH=0", ".option seed=1"):
-        if line not in text.splitlines():
-            raise BenchError(f"the header has no line '{line}' to set a mismatch sample")
-    lines = [".param MC_MM_SWITCH=1" if line == ".param MC_MM_SWITCH=0" else
-             f".option seed={seed}" if line == ".option seed=1" else line for line in text.splitlines()]
+    """Header with the kit's mismatch switched on and the given seed, as sign-off writes its samples.
+
+    Sign-off's own header ends its seed line with a space (and any further options), which is kept."""
+    lines = text.splitlines()
+    switch = [index for index, line in enumerate(lines) if line.strip() == ".param MC_MM_SWITCH=0"]
+    option = [index for index, line in enumerate(lines) if re.fullmatch(r"\.option seed=1(\s.*)?", line.rstrip())
+              or line.rstrip() == ".option seed=1"]
+    for found, line in ((switch, ".param MC_MM_SWITCH=0"), (option, ".option seed=1")):
+        if len(found) != 1:
+            raise BenchError(f"the header has {len(found)} lines '{line}', not one, to set a mismatch sample")
+    lines[switch[0]] = ".param MC_MM_SWITCH=1"
+    lines[option[0]] = f".option seed={seed}" + lines[option[0]].rstrip()[len(".option seed=1"):]
     return "\n".join(lines) + "\n"
 
 
@@ -213,6 +275,36 @@ def run_offset(folder, header, netlist, vddq, incm):
     return offset_from_file(folder / "offset.txt")
 
 
+def search_from_file(path):
+    """Offset figures from the search run's wrdata file."""
+    import measure
+    try:
+        waves = measure.read_wrdata(path, ["v(clk)", "v(q)", "v(dq)", "v(vref)", "v(vdd)"])
+    except measure.MeasureError as error:
+        raise BenchError(f"search waveforms: {error}") from error
+    return search_figures(waves, SEARCH_FIRST, SEARCH_DECISIONS)
+
+
+def run_offset_search(folder, header, netlist, vddq, incm):
+    params = f".param vddq={vddq} incm={incm} span={SEARCH_SPAN} decisions={SEARCH_DECISIONS}\n"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "search.txt").unlink(missing_ok=True)
+    simulate(folder, SEARCH_DECK, header, netlist, params)
+    return search_from_file(folder / "search.txt")
+
+
+def run_offset_samples(folder, header, netlist, vddq, incm, seeds=SAMPLE_SEEDS):
+    """The rise slicer's offset by search at each seed's mismatch sample, one run a seed, and their
+    statistics."""
+    offsets = {}
+    for seed in seeds:
+        found = run_offset_search(folder / f"seed{seed}", mismatch_header(header, seed), netlist, vddq, incm)
+        offsets[seed] = found["offset_mv"]
+    result = offset_statistics(offsets)
+    result["offsets"] = offsets
+    return result
+
+
 def latch_nodeset(netlist):
     """Nodeset that steers the slicer's latch (outp, outn) to a decision, if the slicer has those nets."""
     match = re.search(r"^\.subckt\s+slicer\s.*?^\.ends", netlist, re.MULTILINE | re.IGNORECASE | re.DOTALL)
@@ -243,11 +335,16 @@ def main():
     parser.add_argument("--incm", type=float, default=None, help="common mode as a fraction of VDDQ")
     parser.add_argument("--dir", default=None, help="run folder for a standalone run")
     parser.add_argument("--seed", type=int, default=None, help="mismatch sample of a standalone run")
+    parser.add_argument("--samples", type=int, default=None,
+                        help="with --offset: the offset by search at seeds 1 to N and its 3 sigma")
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--offset", action="store_true", help="offset and hysteresis by an input ramp")
     mode.add_argument("--capacitance", action="store_true", help="input capacitance at 100 MHz")
     args = parser.parse_args()
     try:
+        if args.samples is not None and (not args.offset or args.seed is not None
+                                         or not 2 <= args.samples <= len(SAMPLE_SEEDS)):
+            raise BenchError(f"--samples takes --offset, no --seed and 2 to {len(SAMPLE_SEEDS)} samples")
         header_file = os.environ.get("SIGNOFF_HEADER")
         header = Path(header_file).read_text() if header_file else header_text(args.corner)
         if args.seed is not None:
@@ -258,7 +355,12 @@ def main():
         if not 0.3 < incm < 1.0:
             raise BenchError(f"common mode {incm} of VDDQ is out of range")
         folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or tempfile.mkdtemp(prefix="slicer_"))
-        if args.offset:
+        if args.samples is not None:
+            result = run_offset_samples(folder, header, netlist, vddq, incm, SAMPLE_SEEDS[:args.samples])
+            for seed, offset in result["offsets"].items():
+                print(f"offset_seed{seed}_mv = {offset:.2f}")
+            names = ("offset_mean_mv", "offset_sigma_mv", "offset_3sigma_mv", "offset_samples")
+        elif args.offset:
             result = run_offset(folder, header, netlist, vddq, incm)
             names = ("offset_mv", "hysteresis_mv")
         elif args.capacitance:
@@ -272,7 +374,7 @@ def main():
         print(f"slicer bench failed: {error}", file=sys.stderr)
         return 1
     for name in names:
-        print(f"{name} = {result[name]:.1f}")
+        print(f"{name} = {result[name]}" if isinstance(result[name], int) else f"{name} = {result[name]:.1f}")
     return 0
 
 

@@ -257,6 +257,139 @@ def test_offset_file_absent(tmp_path):
         slicer.offset_from_file(tmp_path / "offset.txt")
 
 
+# Offset by the binary search
+
+def search_waves(offset, supply=1.8, common=0.8, decisions=None, span=None):
+    """Waves of the search deck for an ideal comparator with the given offset (volts): one warm-up decision
+    at zero, then the search from SEARCH_FIRST, each step half the one before."""
+    decisions = slicer.SEARCH_DECISIONS if decisions is None else decisions
+    span = slicer.SEARCH_SPAN if span is None else span
+    step = 5e-12
+    period = slicer.PERIOD_PS * 1e-12
+    edges = [slicer.SEARCH_FIRST - period] + [slicer.SEARCH_FIRST + k * period for k in range(decisions)]
+    stop = edges[-1] + 0.9 * period
+    time = np.arange(0, stop, step)
+    differential = np.zeros_like(time)
+    q = np.zeros_like(time)
+    clk = np.zeros_like(time)
+    state = 0.0
+    for index, edge in enumerate(edges):
+        clk[(time >= edge) & (time < edge + period / 2)] = supply
+        differential[time >= edge - period / 4] = state
+        decision = int(state > offset)
+        q[time >= edge + 200e-12] = supply * decision
+        if index:
+            state += (-1 if decision else 1) * span / 2 ** index
+    return {"time": time, "v(clk)": clk, "v(q)": q, "v(dq)": common + differential,
+            "v(vref)": np.full_like(time, common), "v(vdd)": np.full_like(time, supply)}
+
+
+@pytest.mark.parametrize("offset", [7e-3, -12.3e-3, 0.2e-3, -40e-3, 55e-3])
+def test_search_known_answer(offset):
+    result = slicer.search_figures(search_waves(offset), slicer.SEARCH_FIRST, slicer.SEARCH_DECISIONS)
+    # eight halvings of +-64 mV leave a bracket of 0.5 mV around the trip
+    assert result["offset_mv"] == pytest.approx(offset * 1e3, abs=0.26)
+    assert result["bracket_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_search_trip_outside_span():
+    with pytest.raises(BenchError, match="every decision of the search was low"):
+        slicer.search_figures(search_waves(70e-3), slicer.SEARCH_FIRST, slicer.SEARCH_DECISIONS)
+    with pytest.raises(BenchError, match="every decision of the search was high"):
+        slicer.search_figures(search_waves(-70e-3), slicer.SEARCH_FIRST, slicer.SEARCH_DECISIONS)
+
+
+def test_search_decisions_not_monotonic():
+    # the last decision is high at an input below one that was decided low, as a drifting input would give
+    waves = search_waves(3e-3)
+    last = slicer.SEARCH_FIRST + (slicer.SEARCH_DECISIONS - 1) * slicer.PERIOD_PS * 1e-12
+    waves["v(dq)"][waves["time"] >= last - 300e-12] -= 10e-3
+    with pytest.raises(BenchError, match="decided low at"):
+        slicer.search_figures(waves, slicer.SEARCH_FIRST, slicer.SEARCH_DECISIONS)
+
+
+def test_search_small_overlap_is_the_bracket():
+    # the last decision is high 0.3 mV below the highest low one, as the slicer's memory of its last decision gives
+    waves = search_waves(3e-3)
+    last = slicer.SEARCH_FIRST + (slicer.SEARCH_DECISIONS - 1) * slicer.PERIOD_PS * 1e-12
+    edges, differential, decisions = slicer.edge_decisions(waves)
+    below = max(value for value, decision in zip(differential, decisions) if not decision)
+    shift = differential[-1] - (below - 0.3e-3)
+    waves["v(dq)"][waves["time"] >= last - 300e-12] -= shift
+    result = slicer.search_figures(waves, slicer.SEARCH_FIRST, slicer.SEARCH_DECISIONS)
+    assert result["bracket_mv"] == pytest.approx(-0.3, abs=0.01)
+    assert result["offset_mv"] == pytest.approx(below * 1e3 - 0.15, abs=0.01)
+
+
+def test_search_too_few_decisions():
+    waves = search_waves(3e-3, decisions=6)
+    with pytest.raises(BenchError, match="holds 6 decisions, not 8"):
+        slicer.search_figures(waves, slicer.SEARCH_FIRST, slicer.SEARCH_DECISIONS)
+
+
+def test_search_bracket_too_wide():
+    # five halvings leave a 4 mV bracket
+    waves = search_waves(3e-3, decisions=5)
+    with pytest.raises(BenchError, match="bracket of 4.00 mV"):
+        slicer.search_figures(waves, slicer.SEARCH_FIRST, 5)
+
+
+def test_search_undecided_q():
+    waves = search_waves(3e-3)
+    waves["v(q)"][(waves["time"] > 4.2e-9) & (waves["time"] < 5.5e-9)] = 0.9
+    with pytest.raises(BenchError, match="undecided"):
+        slicer.search_figures(waves, slicer.SEARCH_FIRST, slicer.SEARCH_DECISIONS)
+
+
+def test_search_from_file(tmp_path):
+    write_wrdata(tmp_path / "search.txt", search_waves(-9e-3))
+    result = slicer.search_from_file(tmp_path / "search.txt")
+    assert result["offset_mv"] == pytest.approx(-9.0, abs=0.26)
+
+
+def test_search_file_missing_vector(tmp_path):
+    write_wrdata(tmp_path / "search.txt", search_waves(0))
+    text = (tmp_path / "search.txt").read_text().replace("v(q)", "v(qx)", 1)
+    (tmp_path / "search.txt").write_text(text)
+    with pytest.raises(BenchError, match="v\\(q\\)"):
+        slicer.search_from_file(tmp_path / "search.txt")
+
+
+def test_search_file_absent_or_garbled(tmp_path):
+    with pytest.raises(BenchError):
+        slicer.search_from_file(tmp_path / "search.txt")
+    with pytest.raises(BenchError):
+        slicer.search_from_file(CASES / "slicer_offset_garbled.txt")
+
+
+def test_offset_statistics_known_answer():
+    result = slicer.offset_statistics({1: -10.0, 2: 0.0, 3: 10.0, 4: 4.0})
+    assert result["offset_mean_mv"] == pytest.approx(1.0)
+    # sample standard deviation, n - 1, as sign-off takes it
+    sigma = np.std([-10.0, 0.0, 10.0, 4.0], ddof=1)
+    assert result["offset_sigma_mv"] == pytest.approx(sigma)
+    assert result["offset_3sigma_mv"] == pytest.approx(3 * sigma)
+    assert result["offset_samples"] == 4
+
+
+def test_offset_statistics_rejects_few_or_bad_samples():
+    with pytest.raises(BenchError, match="too few"):
+        slicer.offset_statistics({1: 3.0})
+    with pytest.raises(BenchError, match="not finite"):
+        slicer.offset_statistics({1: 3.0, 2: float("nan")})
+
+
+def test_command_line_samples_needs_offset(tmp_path):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(CASES / "slicer_header_stub.spice"),
+                       SIGNOFF_NETLIST=str(CASES / "slicer_netlist_capacitor.spice"), SIGNOFF_VDDQ="1.2",
+                       SIGNOFF_DIR=str(tmp_path))
+    for arguments in (["--samples", "20"], ["--offset", "--samples", "1"], ["--offset", "--samples", "3", "--seed", "2"]):
+        result = subprocess.run([sys.executable, str(ROOT / "bench" / "slicer.py")] + arguments, env=environment,
+                                capture_output=True, text=True, timeout=60)
+        assert result.returncode == 1
+        assert "--samples takes --offset" in result.stderr
+
+
 # Mismatch header
 
 def test_mismatch_header():
@@ -265,6 +398,18 @@ def test_mismatch_header():
     assert ".param MC_MM_SWITCH=1" in header.splitlines()
     assert ".option seed=7" in header.splitlines()
     assert ".param MC_PR_SWITCH=0" in header.splitlines()
+
+
+def test_mismatch_header_as_signoff_writes_it():
+    # sign-off's seed line ends in a space, or in further options, which stay
+    text = ".param MC_MM_SWITCH=0\n.option seed=1 \n.param vdd=1.8\n"
+    assert ".option seed=12" in slicer.mismatch_header(text, 12).splitlines()
+    text = ".param MC_MM_SWITCH=0\n.option seed=1 reltol=1e-4\n"
+    assert ".option seed=3 reltol=1e-4" in slicer.mismatch_header(text, 3).splitlines()
+    with pytest.raises(BenchError, match="seed=1"):
+        slicer.mismatch_header(".param MC_MM_SWITCH=0\n.option seed=10\n", 3)
+    with pytest.raises(BenchError, match="2 lines"):
+        slicer.mismatch_header(".param MC_MM_SWITCH=0\n.option seed=1\n.option seed=1\n", 3)
 
 
 def test_mismatch_header_without_switch():
@@ -315,3 +460,4 @@ def test_capacitance_implausible(farads):
 def test_latch_nodeset(body, steered):
     netlist = f".subckt slicer inp inn clk q qb VDD VSS\n{body}\n.ends\n"
     assert bool(slicer.latch_nodeset(netlist)) == steered
+
