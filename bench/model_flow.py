@@ -48,7 +48,7 @@ SLICER_LOAD_F = 30e-15
 NOMINAL = {"vdd": 1.8, "vddq": 1.2}
 LOW = {"vdd": 1.71, "vddq": 1.14}
 TEMPS = (0.0, 100.0)
-DELAY_CODES = (0, 32, 64, 96, 128, 159)
+DELAY_CODES = (0, 53, 106, 159)
 PULSE_STEP_PS = 5.0
 PULSE_BEFORE_UI = 1
 PULSE_AFTER_UI = 9
@@ -142,19 +142,32 @@ def ngspice(folder, deck_name, text):
     return text, usage.ru_utime + usage.ru_stime, time.monotonic() - started
 
 
-# Strobe path: the delay bench's deck at a few codes, each grid point
+# Strobe path: the delay bench's decks at a few codes, each grid point
 
 def delay_point(setup, name, temp, vdd, vddq, codes, trim):
+    """The delay bench's strobe path deck on four-edge bursts after idle: {code: delay row}."""
     folder = setup.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hs\n")
     header = header_at(setup, name, temp, vdd, vddq)
     supplies = {block: vdd for block in delay_bench.BLOCKS}
+    # a first burst at the first code warms the line and its bias up and is not measured
+    bursts = delay_bench.schedule([codes[0]] + list(codes))
     try:
-        rows, failures = delay_bench.simulate(folder, "delay", header, setup.netlist, supplies, vddq, trim,
-                                              list(codes))
+        text = delay_bench.deck(header, setup.netlist, supplies, vddq, trim, bursts, "delay.data")
     except delay_bench.BenchError as error:
         raise FlowError(f"delay run {name}: {error}") from None
+    _, setup.runs[name], _ = ngspice(folder, "delay.sp", text)
+    try:
+        waves = delay_bench.read_waves(folder / "delay.data")
+    except delay_bench.BenchError as error:
+        raise FlowError(f"delay run {name}: {error}") from None
+    if waves["time"][-1] < bursts[-1]["end"] * 1e-12 * 0.999:
+        raise FlowError(f"delay run {name} stopped at {waves['time'][-1] * 1e9:.2f} ns")
+    rows, failures = {}, []
+    for burst in bursts[1:]:
+        try:
+            rows[burst["code"]] = delay_bench.burst_delays(waves, burst, vdd)
+        except delay_bench.BenchError:
+            failures.append(burst["code"])
     if failures:
         raise FlowError(f"delay run {name}: codes without the expected edges: {sorted(failures)}")
     return rows
@@ -188,22 +201,159 @@ def line_at(fit, code):
     return fit["line_a_ps"] + fit["line_b_ps"] * code + fit["line_q_ps"] * code ** 2
 
 
-MASTER_CODES = (0, 80, 160)
-
-
-def master_run(setup, name, temp, vdd, vddq, trim, codes):
-    """The transistor master's delay in ps at each code, from the delay bench's master deck."""
+def master_decision(setup, name, temp, vdd, vddq, trim):
+    """The transistor master at code 160, from the delay bench's master deck: (hit_2ui, hit_90, delay in
+    ps at the slicer clock's mid-rail less the replica's)."""
     folder = setup.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hs\n")
     header = header_at(setup, name, temp, vdd, vddq)
+    slots = delay_bench.master_slots([160])
     try:
-        decisions = delay_bench.simulate_master(folder, header, setup.netlist, vdd, trim, list(codes))
+        text = delay_bench.master_deck(header, setup.netlist, vdd, trim, slots, "master.data")
     except delay_bench.BenchError as error:
         raise FlowError(f"master run {name}: {error}") from None
-    if sorted(code for _, code in decisions) != sorted(codes):
-        raise FlowError(f"master run {name} gave codes {sorted(decisions)}")
-    return {code: decisions[(trim, code)][2] for code in codes}
+    _, setup.runs[name], _ = ngspice(folder, "master.sp", text)
+    try:
+        waves = delay_bench.read_columns(folder / "master.data", [f"v({node})" for node in delay_bench.MASTER_NODES])
+        if waves["time"][-1] < delay_bench.master_stop_ps(slots) * 1e-12 * 0.999:
+            raise delay_bench.BenchError(f"the run stopped at {waves['time'][-1] * 1e9:.2f} ns")
+        return delay_bench.master_decisions(waves, slots, vdd)[160]
+    except delay_bench.BenchError as error:
+        raise FlowError(f"master run {name}: {error}") from None
+
+
+def lock_search(decide, start, low=0, high=TRIM_MAX, reach=8):
+    """dly_cal's lock from the master's hit_2ui at code 160 near a first guess: the trim that reads high
+    with the next stronger one reading low. decide(trim) -> 0 or 1, called for each trim at most once.
+    Returns (trim, {trim: decision})."""
+    seen = {}
+
+    def hit(trim):
+        if trim not in seen:
+            seen[trim] = int(decide(trim))
+        return seen[trim]
+
+    trim = min(max(start, low), high - 1)
+    for _ in range(reach):
+        if hit(trim) and not hit(trim + 1):
+            return trim, seen
+        trim = trim - 1 if not hit(trim) else trim + 1
+        if not low <= trim < high:
+            break
+    raise FlowError(f"no lock within {reach} steps of trim {start}: decisions {dict(sorted(seen.items()))}")
+
+
+# Strobe path on a read train: the DRAM's strobe through the channels and pads, at the lock trim
+
+TRAIN_CYCLES = 20
+TRAIN_IDLE_S = 0.5e-9
+# the strobe path's delay at code 160 at the weakest lock, with the channel's flight, bounds the run
+TRAIN_TAIL_S = 2.5e-9
+TRAIN_VECTORS = ("v(dqs_t)", "v(dqs_c)", "v(sclk)")
+TRAIN_DELAY_MAX_PS = 3000.0
+
+
+def train_plan(cycles=TRAIN_CYCLES):
+    """One read train: idle, the two-clock preamble with its toggle, cycles strobe cycles of data and the
+    half-clock postamble, as the lane plays it. Times in s."""
+    import lane as lane_bench
+    preamble = TRAIN_IDLE_S
+    first_edge = preamble + len(lane_bench.PREAMBLE) * lane_bench.UI
+    end = first_edge + (2 * cycles - 1 + lane_bench.POSTAMBLE_UI) * lane_bench.UI
+    return {"cycles": cycles, "preamble": preamble, "first_edge": first_edge, "end": end,
+            "gate_open": preamble + lane_bench.CHANNEL_FLIGHT + lane_bench.TCK / 2,
+            "stop": end + lane_bench.CHANNEL_FLIGHT + TRAIN_TAIL_S}
+
+
+def train_deck(header, netlist, vdd, vddq, pu_code, trim, code, plan, data_file):
+    import burst as burst_bench
+    import lane as lane_bench
+    ui, high = lane_bench.UI, vddq
+    strobe = lane_bench.PREAMBLE + [1, 0] * plan["cycles"] + [0] * lane_bench.POSTAMBLE_UI
+    pwl = lane_bench.pwl
+    dram = [f"Vsrc_t src_t 0 {pwl(strobe, plan['preamble'], ui, 0, high, lane_bench.DRAM_EDGE, start=0)}",
+            f"Vsrc_c src_c 0 {pwl([1 - level for level in strobe], plan['preamble'], ui, 0, high, lane_bench.DRAM_EDGE, start=high)}",
+            f"Ven_strobe en_strobe 0 {lane_bench.steps([(0.0, 0), (plan['preamble'], 1), (plan['end'], 0)])}"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+               "save " + " ".join(TRAIN_VECTORS), f"tran 2p {plan['stop']:.6e} 0 {lane_bench.MAX_STEP:.0e}",
+               f"wrdata {data_file} " + " ".join(TRAIN_VECTORS), "quit", ".endc"]
+    values = {
+        "HEADER": [f".include {header}"],
+        "NETLIST": [f".include {netlist}"],
+        "LEVELS": [f".include {ROOT / 'spice' / level}" for level in ("dly_line.sp", "strobe_path.sp")]
+                  + [f".include {ROOT / 'channel' / 'channel.sp'}", f".include {ROOT / 'bench' / 'dram.sp'}"],
+        "DRAM": dram,
+        "GATE": [f"Vgate gate_source 0 {lane_bench.steps([(0.0, 0), (plan['gate_open'], vdd)])}"],
+        "DRIVER_TRIM": [f"Vpu_trim{bit} pu_trim{bit} 0 {vdd if level else 0}"
+                        for bit, level in enumerate(lane_bench.code_bits(pu_code, 6))],
+        "LINE_TRIM": [f"Vtrim{bit} trim{bit} 0 {vdd if level else 0}"
+                      for bit, level in enumerate(lane_bench.code_bits(trim, 6))],
+        "SELECTS": [f"Vsel{unit} sel{unit} 0 {vdd if unit < code else 0}" for unit in range(160)],
+        "CONTROL": control}
+    try:
+        return burst_bench.fill((ROOT / "bench" / "strobe_train_tb.sp").read_text(), values)
+    except burst_bench.BurstError as error:
+        raise FlowError(str(error)) from None
+
+
+def train_delays(time_s, pad, clock, vdd, vddq, cycles, toggle):
+    """Sampling delays of one train in ps: the rise slicer's clock (clock rising) after each rising strobe
+    crossing at the pad, the fall slicer's (clock falling) after each falling one, in the train's order
+    from its first edge (the preamble's toggle first). pad is v(dqs_t) - v(dqs_c)."""
+    time_s = np.asarray(time_s, dtype=float)
+    stop = float(time_s[-1]) + 1.0
+    try:
+        found = delay_bench.crossings(time_s, np.asarray(pad, dtype=float), 0.0, 0.1 * vddq, 0.0, stop)
+        edges = delay_bench.edges(found, [1, -1] * (toggle // 2 + cycles))
+        clocked = delay_bench.crossings(time_s, np.asarray(clock, dtype=float), vdd / 2, 0.2 * vdd, edges[0], stop)
+        clocks = delay_bench.edges(clocked, [1, -1] * (toggle // 2 + cycles))
+    except delay_bench.BenchError as error:
+        raise FlowError(f"train: {error}") from None
+    delays = [(after - before) * 1e12 for before, after in zip(edges, clocks)]
+    if not all(0 < delay < TRAIN_DELAY_MAX_PS for delay in delays):
+        raise FlowError(f"train: a sampling delay lies outside 0..{TRAIN_DELAY_MAX_PS:.0f} ps: "
+                        f"{min(delays):.0f} to {max(delays):.0f} ps")
+    return delays
+
+
+def fit_train(delays, toggle=2):
+    """delays: one train's sampling delays in ps from its first edge (rising edges even) -> the settled
+    rise and fall and the settling law delay(k) = settled - lead * exp(-k / edges) over the edges k from the
+    train's first, fitted on the data edges (k >= toggle); spread is the measured span of the data edges'
+    sampling instants, rise and fall together."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or len(delays) < toggle + 40 or not np.all(np.isfinite(delays)):
+        raise FlowError(f"the train fit needs at least 40 finite data edges, has {len(delays) - toggle}")
+    k = np.arange(len(delays), dtype=float)[toggle:]
+    data = delays[toggle:]
+    rising = (k % 2 == 0).astype(float)
+    best = None
+    for edges in np.geomspace(0.5, 60.0, 300):
+        design = np.column_stack([rising, 1 - rising, -np.exp(-k / edges)])
+        solution, *_ = np.linalg.lstsq(design, data, rcond=None)
+        error = float(np.max(np.abs(design @ solution - data)))
+        if best is None or error < best[0]:
+            best = (error, float(edges), solution)
+    error, edges, (rise, fall, lead) = best
+    return {"settled_rise_ps": float(rise), "settled_fall_ps": float(fall), "lead_ps": float(lead),
+            "edges": edges, "residual_ps": error, "spread_ps": float(data.max() - data.min()),
+            "first_rise_ps": float(data[0]), "first_fall_ps": float(data[1])}
+
+
+def train_point(setup, name, temp, vdd, vddq, pu_code, trim, code):
+    """One read train at a grid point, trim and code: the measured delays and their fit."""
+    import lane as lane_bench
+    plan = train_plan()
+    header = header_at(setup, name, temp, vdd, vddq)
+    text = train_deck(header, setup.netlist, vdd, vddq, pu_code, trim, code, plan, "train.txt")
+    _, setup.runs[name], _ = ngspice(setup.folder / name, "train.sp", text)
+    data = measure.read_wrdata(setup.folder / name / "train.txt", list(TRAIN_VECTORS))
+    if data["time"][-1] < plan["stop"] * 0.999:
+        raise FlowError(f"train run {name} stopped at {data['time'][-1] * 1e9:.2f} ns")
+    delays = train_delays(data["time"], data["v(dqs_t)"] - data["v(dqs_c)"], data["v(sclk)"], vdd, vddq,
+                          plan["cycles"], lane_bench.TOGGLE_EDGES)
+    fit = fit_train(delays, lane_bench.TOGGLE_EDGES)
+    fit.update(code=code, trim=trim, delays=delays)
+    return fit
 
 
 # Legs: DC runs of pod_leg at every code, half finger off and on
@@ -465,10 +615,11 @@ def channel_point(setup, pu_code, swing):
 # Parameter file
 
 GRID_NAMES = ("rx_ps", "duty_ps", "line_a_ps", "line_b_ps", "line_q_ps", "line_tau", "line_alpha", "master_ps",
-              "pu_g0", "pu_g1", "pu_gh", "pu_kv", "pd_g0", "pd_g1", "pd_gh")
+              "train_rise_lo_ps", "train_rise_hi_ps", "train_duty_lo_ps", "train_duty_hi_ps", "train_lead_lo_ps",
+              "train_lead_hi_ps", "train_edges", "pu_g0", "pu_g1", "pu_gh", "pu_kv", "pd_g0", "pd_g1", "pd_gh")
 SCALAR_NAMES = ("temp_c_lo", "temp_c_hi", "vdd_lo", "vdd_hi", "vddq_lo", "vddq_hi", "vref_f0", "vref_f1",
                 "dram_ohm", "overdrive_v", "noise_v", "clk_to_q_ps", "latency_cycles", "strobe_phase_ps",
-                "pulse_start_ps", "pulse_step_ps", "pulse_count")
+                "pulse_start_ps", "pulse_step_ps", "pulse_count", "train_code_lo", "train_code_hi")
 
 
 def write_params(path, params, comments=()):
@@ -552,8 +703,33 @@ class Model:
         scale = ((1 + TRIM_MAX / tau) / (1 + trim / tau)) ** self.core("line_alpha")
         return (self.core("line_a_ps") + self.core("line_b_ps") * code + self.core("line_q_ps") * code ** 2) * scale
 
-    def strobe_ps(self, code, trim):
+    def short_ps(self, code, trim):
+        """Pad strobe crossing to the rise slicer's clock on a short burst after idle."""
         return self.core("rx_ps") + self.line_ps(code, trim)
+
+    def train_term(self, name, code):
+        """A train term, linear in code through its values at the two train codes."""
+        low, high = self.p["train_code_lo"], self.p["train_code_hi"]
+        at_low, at_high = self.core(f"train_{name}_lo_ps"), self.core(f"train_{name}_hi_ps")
+        return at_low + (at_high - at_low) * (code - low) / (high - low)
+
+    def strobe_ps(self, code, trim):
+        """Pad strobe crossing to the rise slicer's clock, settled in a read train."""
+        return self.short_ps(code, trim) + self.train_term("rise", code)
+
+    def fall_ps(self, code, trim):
+        return self.strobe_ps(code, trim) + self.train_term("duty", code)
+
+    def edge_ps(self, code, trim, edge):
+        """Sampling delay of a train's edge, counted from its first (the preamble's toggle rise): the
+        settled rise or fall less the settling law's lead."""
+        settled = self.strobe_ps(code, trim) if edge % 2 == 0 else self.fall_ps(code, trim)
+        return settled - self.train_term("lead", code) * math.exp(-edge / self.core("train_edges"))
+
+    def train_spread_ps(self, code, trim, first=2, count=2 * TRAIN_CYCLES):
+        """Span of the sampling delays of a train's data edges, rise and fall together."""
+        delays = [self.edge_ps(code, trim, edge) for edge in range(first, first + count)]
+        return max(delays) - min(delays)
 
     def master_ps(self, code, trim):
         return self.core("master_ps") + self.line_ps(code, trim)
@@ -650,7 +826,15 @@ def agreement(model_eye_mv, lane_eye_mv, model_margin_ui, lane_margin_ui):
 
 # Strobe path over the grid
 
-TRIM_STEPS = (55, 47, 39, 31, 15, 5)
+# The first guess of the lock comes from the master at the strongest trim, this law (a power law near
+# the fits of the second-cut line) and a slicer decision this long after the master's mid-rail; the
+# search then steps from it on transistor decisions. Where no trim run so far lies SPAN_STEPS or more
+# from the lock, one more runs WEAK_STEPS below it for the law's span.
+GUESS_TAU = 0.5
+GUESS_ALPHA = 0.45
+GUESS_DECISION_PS = 50.0
+WEAK_STEPS = 6
+SPAN_STEPS = 3
 
 
 def fit_trim(ratios):
@@ -675,27 +859,111 @@ def fit_trim(ratios):
     return best[1], best[2], best[0]
 
 
+def trim_ratio(trim, tau, alpha):
+    return ((1 + TRIM_MAX / tau) / (1 + min(max(trim, 0), TRIM_MAX) / tau)) ** alpha
+
+
+def guess_lock(master, top, alpha=GUESS_ALPHA):
+    """The strongest trim at which the master at code 160 reaches 2 UI by the guessed trim law."""
+    for trim in range(TRIM_MAX, -1, -1):
+        if master + GUESS_DECISION_PS + top * trim_ratio(trim, GUESS_TAU, alpha) >= 2 * UI_PS:
+            return trim
+    return 0
+
+
+def guess_alpha(ratios):
+    """The guessed law's exponent fitted to the measured ratios {trim: ratio} of the weaker trims, or the
+    guess itself where there are none."""
+    points = [(math.log(trim_ratio(trim, GUESS_TAU, 1.0)), math.log(ratio)) for trim, ratio in ratios.items()
+              if trim < TRIM_MAX and ratio > 1]
+    if not points:
+        return GUESS_ALPHA
+    return sum(x * y for x, y in points) / sum(x * x for x, _ in points)
+
+
+def decision_master(top, tau, alpha, lock):
+    """The master's fixed part at the slicers' decision: the model's master at code 160 reaches 2 UI
+    halfway between the lock and the next stronger trim, where the transistor slicer flips."""
+    return 2 * UI_PS - top * (trim_ratio(lock, tau, alpha) + trim_ratio(lock + 1, tau, alpha)) / 2
+
+
 def strobe_point(setup, name, temp, vdd, vddq):
-    """One grid point at the strongest trim: the strobe path at DELAY_CODES and the master at
-    MASTER_CODES; then the master at code 160 at the weaker TRIM_STEPS for the trim law. A weak trim
-    whose master delay passes the master deck's window is left out."""
+    """One grid point: the strobe path on short bursts at DELAY_CODES and the master at code 160, both at
+    the strongest trim; then dly_cal's lock on the transistor master's decisions near a guess, and a
+    weaker trim where the search's own runs lie too close to the lock, for the trim law. The model's master is placed at the slicers' decision, so that its lock
+    is the transistor's. A weak trim whose master delay passes the master deck's window is left out."""
     fit = fit_line(delay_point(setup, name, temp, vdd, vddq, DELAY_CODES, TRIM_MAX))
-    strongest = master_run(setup, f"{name}_master", temp, vdd, vddq, TRIM_MAX, MASTER_CODES)
-    master = float(np.mean([strongest[code] - line_at(fit, code) for code in MASTER_CODES]))
-    top = strongest[160] - master
-    ratios, skipped = {TRIM_MAX: 1.0}, []
-    for trim in TRIM_STEPS:
+    top = line_at(fit, 160)
+    runs = {}
+
+    def master(trim):
+        if trim not in runs:
+            runs[trim] = master_decision(setup, f"{name}_master_trim{trim}", temp, vdd, vddq, trim)
+        return runs[trim]
+
+    overhead = master(TRIM_MAX)[2] - top
+    # each guess's run refines the law's exponent until a guess repeats; the search starts there
+    guess = guess_lock(overhead, top)
+    for _ in range(3):
+        if guess in runs:
+            break
+        master(guess)
+        guess = guess_lock(overhead, top, guess_alpha({trim: (delay - overhead) / top
+                                                       for trim, (_, _, delay) in runs.items()}))
+    lock, _ = lock_search(lambda trim: master(trim)[0], guess)
+    skipped = 0
+    if all(abs(trim - lock) < SPAN_STEPS for trim in runs if trim != TRIM_MAX):
         try:
-            delay = master_run(setup, f"{name}_master_trim{trim}", temp, vdd, vddq, trim, (160,))[160]
+            master(max(lock - WEAK_STEPS, 0))
         except FlowError as error:
-            skipped.append(trim)
-            print(f"{error}: trim {trim} left out of the trim law", file=sys.stderr)
-            continue
-        ratios[trim] = (delay - master) / top
+            skipped = 1
+            print(f"{error}: trim {max(lock - WEAK_STEPS, 0)} left out of the trim law", file=sys.stderr)
+    ratios = {trim: (delay - overhead) / top for trim, (_, _, delay) in runs.items()}
     tau, alpha, residual = fit_trim(ratios)
-    fit.update(master_ps=master, line_tau=tau, line_alpha=alpha, trim_residual=residual,
-               trims_left_out=len(skipped))
+    master_ps = decision_master(top, tau, alpha, lock)
+    fit.update(master_ps=master_ps, master_midrail_ps=overhead, line_tau=tau, line_alpha=alpha,
+               trim_residual=residual, trims_left_out=skipped, lock_trim=lock, master_runs=len(runs) + skipped)
     return fit
+
+
+# Two codes span the ones that training uses at the three corners (DQ0 at codes 30 to 126); the train
+# terms are linear in code between them
+TRAIN_CODES = (40, 130)
+TRAIN_NAMES = ("train_rise_lo_ps", "train_rise_hi_ps", "train_duty_lo_ps", "train_duty_hi_ps", "train_lead_lo_ps",
+               "train_lead_hi_ps", "train_edges")
+
+
+def train_law(short, trains):
+    """The short-burst law short(code, trim) -> ps and read trains at the two TRAIN_CODES -> the train
+    terms of the model at each code: the settled rise less the short-burst rise, the settled fall less
+    the settled rise and the settling law's lead; and the settling law's edge count (their mean)."""
+    by_code = {train["code"]: train for train in trains}
+    if sorted(by_code) != sorted(TRAIN_CODES) or len(trains) != len(TRAIN_CODES):
+        raise FlowError(f"the train terms need one train at each of codes {TRAIN_CODES}, have {sorted(by_code)}")
+    law = {"train_edges": float(np.mean([train["edges"] for train in trains])),
+           "spread_ps": max(train["spread_ps"] for train in trains),
+           "residual_ps": max(train["residual_ps"] for train in trains)}
+    for end, code in zip(("lo", "hi"), TRAIN_CODES):
+        train = by_code[code]
+        law[f"train_rise_{end}_ps"] = train["settled_rise_ps"] - short(code, train["trim"])
+        law[f"train_duty_{end}_ps"] = train["settled_fall_ps"] - train["settled_rise_ps"]
+        law[f"train_lead_{end}_ps"] = train["lead_ps"]
+    return law
+
+
+def transistor_lock(setup, results):
+    """dly_cal's lock on the transistor master at the corner's own conditions, searched from the model's
+    lock: (transistor lock, model lock, decisions)."""
+    model = Model(assemble(setup, results, None), setup.temp, setup.vdd, setup.vddq)
+    start = model.lock_trim()
+    grid = setup.grid()
+    for t, s in [(t, s) for t in range(2) for s in range(2)]:
+        if (grid["temp"][t], grid["vdd"][s], grid["vddq"][s]) == (setup.temp, setup.vdd, setup.vddq):
+            return {"trim": results[("strobe", t, s)]["lock_trim"], "model_trim": start, "decisions": {},
+                    "grid_point": 2 * t + s}
+    lock, seen = lock_search(lambda trim: master_decision(setup, f"corner_master_trim{trim}", setup.temp, setup.vdd,
+                                                          setup.vddq, trim)[0], start)
+    return {"trim": lock, "model_trim": start, "decisions": seen}
 
 
 # Fit over the grid, into the parameter file
@@ -714,12 +982,24 @@ def characterise(setup, jobs=2):
         tasks["vref"] = pool.submit(vref_point, setup)
         tasks["slicer"] = pool.submit(slicer_point, setup)
         results = {key: job.result() for key, job in tasks.items()}
-    # the channel run terminates with the code that ZQ would find at the corner's own conditions
+    # the channel run terminates with the code that ZQ would find at the corner's own conditions; the read
+    # trains, at the corner's own conditions too, run at the trim that the transistor dly_cal locks to there
     legs = Model(assemble(setup, results, None), setup.temp, setup.vdd, setup.vddq)
-    pu_code = min(range(64), key=lambda code: abs(legs.pull_up_ohm(code) - 240.0))
-    results["channel"] = channel_point(setup, pu_code, setup.vddq - legs.low_v(pu_code))
+    pu_code = termination_code(legs)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        channel = pool.submit(channel_point, setup, pu_code, setup.vddq - legs.low_v(pu_code))
+        results["transistor_lock"] = transistor_lock(setup, results)
+        trains = [pool.submit(train_point, setup, f"train_c{code}", setup.temp, setup.vdd, setup.vddq, pu_code,
+                              results["transistor_lock"]["trim"], code) for code in TRAIN_CODES]
+        results["trains"] = [job.result() for job in trains]
+        results["channel"] = channel.result()
     results["channel"]["pu_code"] = pu_code
+    results["train"] = train_law(lambda code, trim: legs.short_ps(code, trim), results["trains"])
     return assemble(setup, results, results["channel"]), results
+
+
+def termination_code(model):
+    return min(range(64), key=lambda code: abs(model.pull_up_ohm(code) - 240.0))
 
 
 def assemble(setup, results, channel):
@@ -727,10 +1007,15 @@ def assemble(setup, results, channel):
     params = {"temp_c_lo": grid["temp"][0], "temp_c_hi": grid["temp"][1], "vdd_lo": grid["vdd"][0],
               "vdd_hi": grid["vdd"][1], "vddq_lo": grid["vddq"][0], "vddq_hi": grid["vddq"][1]}
     points = [(t, s) for t in range(2) for s in range(2)]
-    for name in ("line_a_ps", "line_b_ps", "line_q_ps", "line_tau", "line_alpha", "master_ps"):
+    for name in ("line_a_ps", "line_b_ps", "line_q_ps", "line_tau", "line_alpha", "master_ps", "master_midrail_ps"):
         params[name] = [results[("strobe", t, s)][name] for t, s in points]
     for name in ("rx_ps", "duty_ps"):
         params[name] = [results[("strobe", t, s)][name] for t, s in points]
+    # the train terms are measured at the corner's own conditions and held over the grid
+    if "train" in results:
+        params.update(train_code_lo=TRAIN_CODES[0], train_code_hi=TRAIN_CODES[1])
+        for name in TRAIN_NAMES:
+            params[name] = [results["train"][name]] * 4
     for name in ("pu_g0", "pu_g1", "pu_gh", "pu_kv", "pd_g0", "pd_g1", "pd_gh"):
         params[name] = [results[("legs", t, s)][name] for t, s in points]
     params.update({key: results["vref"][key] for key in ("vref_f0", "vref_f1")})
@@ -928,6 +1213,16 @@ def figures(setup, outcome):
         "fit_line_residual_ps": max(results[("strobe", t, s)]["line_residual_ps"] for t in range(2) for s in range(2)),
         "fit_trim_residual": max(results[("strobe", t, s)]["trim_residual"] for t in range(2) for s in range(2)),
         "fit_trims_left_out": sum(results[("strobe", t, s)]["trims_left_out"] for t in range(2) for s in range(2)),
+        "fit_master_runs": sum(results[("strobe", t, s)]["master_runs"] for t in range(2) for s in range(2)),
+        "fit_master_decision_ps": model.core("master_ps") - model.core("master_midrail_ps"),
+        "transistor_lock_trim": results["transistor_lock"]["trim"],
+        "lock_step_error": lock - results["transistor_lock"]["trim"],
+        "train_trim": results["trains"][0]["trim"],
+        "cpu_strobe_path_s": sum(cpu for name, cpu in setup.runs.items()
+                                 if name.startswith(("strobe_", "train_", "corner_master_"))),
+        "fit_train_edges": model.core("train_edges"),
+        "train_spread_ps": results["train"]["spread_ps"],
+        "fit_train_residual_ps": results["train"]["residual_ps"],
         "fit_leg_pu_ohm_code32": model.pull_up_ohm(32, 0),
         "fit_leg_pd_ohm_code32": model.pull_down_ohm(32, 0),
         "fit_leg_residual_pct": max(max(results[("legs", t, s)]["pu_residual_pct"],
@@ -941,6 +1236,24 @@ def figures(setup, outcome):
         "fit_pulse_sum": float(np.sum(results["channel"]["pulse"]) / (UI_PS / PULSE_STEP_PS)),
         "channel_eye_mv": results["channel"]["channel_eye_mv"],
     }
+    if results is not None:
+        for t in range(2):
+            for s in range(2):
+                strobe = results[("strobe", t, s)]
+                found.update({f"grid_t{t}_s{s}_lock_trim": strobe["lock_trim"],
+                              f"grid_t{t}_s{s}_master_decision_ps": strobe["master_ps"] - strobe["master_midrail_ps"]})
+        for train in results["trains"]:
+            code, trim = train["code"], train["trim"]
+            found.update({f"train_c{code}_settled_rise_ps": train["settled_rise_ps"],
+                          f"train_c{code}_settled_fall_ps": train["settled_fall_ps"],
+                          f"train_c{code}_first_rise_ps": train["first_rise_ps"],
+                          f"train_c{code}_spread_ps": train["spread_ps"],
+                          f"train_c{code}_lead_ps": train["lead_ps"],
+                          f"train_c{code}_edges": train["edges"],
+                          f"train_c{code}_offset_ps": train["settled_rise_ps"] - model.short_ps(code, trim),
+                          f"fit_train_c{code}_settled_rise_ps": model.strobe_ps(code, trim),
+                          f"fit_train_c{code}_settled_fall_ps": model.fall_ps(code, trim),
+                          f"fit_train_c{code}_spread_ps": model.train_spread_ps(code, trim)})
     if corner["trained"]:
         codes, bit0 = corner["codes"], corner["bits"][0]
         read = read_figures(model, codes["pu_code"], codes["vref_code"], bit0["code"], codes["trim"])

@@ -1,8 +1,9 @@
 // Behavioural model of the Dapod byte's PHY side and of the DRAM behind it, for the logic to train on.
 // Every analog quantity is an equation whose coefficients the model bench fits to block runs at the
 // same process corner, on a grid of temperature and supply that the model interpolates inside and never
-// leaves: strobe delay against code, trim, temperature and VDD; leg conductance against code, temperature
-// and VDDQ; the reference against code; the channel as its pulse response; slicer offset and overdrive.
+// leaves: strobe delay against code, trim, temperature and VDD, and its settling through a read train; leg
+// conductance against code, temperature and VDDQ; the reference against code; the channel as its pulse
+// response; slicer offset and overdrive.
 // A read bit is the DQ waveform at the delayed strobe's instant against the reference.
 `timescale 1ps / 1ps
 
@@ -54,6 +55,9 @@ module dapod_model #(
   real temp_lo, temp_hi, vdd_lo, vdd_hi, vddq_lo, vddq_hi;
   real rx_ps[4], duty_ps[4], line_a_ps[4], line_b_ps[4], line_q_ps[4], line_tau[4], line_alpha[4];
   real master_ps[4];
+  real train_rise_lo_ps[4], train_rise_hi_ps[4], train_duty_lo_ps[4], train_duty_hi_ps[4];
+  real train_lead_lo_ps[4], train_lead_hi_ps[4], train_edges[4];
+  real train_code_lo, train_code_hi;
   real pu_g0[4], pu_g1[4], pu_gh[4], pu_kv[4], pd_g0[4], pd_g1[4], pd_gh[4];
   real vref_f0, vref_f1, dram_ohm, overdrive_v, noise_v, clk_to_q_ps, zq_offset_v;
   real offset_v[N];
@@ -80,6 +84,7 @@ module dapod_model #(
 
   // Bursts as they arrive at the pad, and the DRAM's stored and generated data
   real         burst_t0[RING];
+  int          train_edge[RING];         // edges of its read train before the burst's first data edge
   logic [15:0] burst_bits[RING][N];
   int          burst_count;
   real         grid_origin;
@@ -125,9 +130,24 @@ module dapod_model #(
     return (core(line_a_ps) + core(line_b_ps) * real'(code) + core(line_q_ps) * real'(code) * real'(code)) * scale;
   endfunction
 
-  // Pad strobe crossing to the rise slicer's clock
+  // Read train terms: linear in code through their values at the two train codes
+  function automatic real train_term(real at_lo[4], real at_hi[4], int code);
+    return core(at_lo) + (core(at_hi) - core(at_lo)) * (real'(code) - train_code_lo) / (train_code_hi - train_code_lo);
+  endfunction
+
+  // Pad strobe crossing to the rise slicer's clock, settled in a read train
   function automatic real strobe_ps(int dq);
-    return core(rx_ps) + line_ps(int'(dly_code[dq]), int'(dly_trim));
+    int code = int'(dly_code[dq]);
+    return core(rx_ps) + line_ps(code, int'(dly_trim)) + train_term(train_rise_lo_ps, train_rise_hi_ps, code);
+  endfunction
+
+  function automatic real train_duty(int dq);
+    return train_term(train_duty_lo_ps, train_duty_hi_ps, int'(dly_code[dq]));
+  endfunction
+
+  // A train's edge number count (from its first, rising) samples earlier than settled by the settling law's lead
+  function automatic real train_lead(int dq, int count);
+    return train_term(train_lead_lo_ps, train_lead_hi_ps, int'(dly_code[dq])) * $exp(-real'(count) / core(train_edges));
   endfunction
 
   // ck800 at the master's enable gate to its slicers' clock
@@ -303,15 +323,20 @@ module dapod_model #(
     real low = low_v();
     real swing = vddq - low;
     real level = (reference_v() + offset_v[dq] - low) / swing;
-    real left, right, rise, fall;
+    real left, right, rise, fall, first;
     if (dq == open_dq) return -1.0;
     if (forced_eye_ui >= 0.0) begin
       real width = forced_eye_ui * (1.0 - 2.0 * ((level > 0.5) ? level - 0.5 : 0.5 - level));
       left = eye_centre_ps - width * UI / 2.0;
       right = eye_centre_ps + width * UI / 2.0;
     end else eye_edges(level, overdrive_v / swing, left, right);
+    // each slicer samples anywhere from a train's first data edge to its settled instant
     rise = edge_distance(strobe_ps(dq) - skew_ps[dq], left, right);
-    fall = edge_distance(strobe_ps(dq) + core(duty_ps) - skew_ps[dq], left, right);
+    first = edge_distance(strobe_ps(dq) - train_lead(dq, TOGGLE) - skew_ps[dq], left, right);
+    if (first < rise) rise = first;
+    fall = edge_distance(strobe_ps(dq) + train_duty(dq) - skew_ps[dq], left, right);
+    first = edge_distance(strobe_ps(dq) + train_duty(dq) - train_lead(dq, TOGGLE + 1) - skew_ps[dq], left, right);
+    if (first < fall) fall = first;
     return ((rise < fall) ? rise : fall) / UI;
   endfunction
 
@@ -367,6 +392,18 @@ module dapod_model #(
     read_grid("line_tau", line_tau);
     read_grid("line_alpha", line_alpha);
     read_grid("master_ps", master_ps);
+    read_grid("train_rise_lo_ps", train_rise_lo_ps);
+    read_grid("train_rise_hi_ps", train_rise_hi_ps);
+    read_grid("train_duty_lo_ps", train_duty_lo_ps);
+    read_grid("train_duty_hi_ps", train_duty_hi_ps);
+    read_grid("train_lead_lo_ps", train_lead_lo_ps);
+    read_grid("train_lead_hi_ps", train_lead_hi_ps);
+    read_grid("train_edges", train_edges);
+    train_code_lo = get("train_code_lo");
+    train_code_hi = get("train_code_hi");
+    if (!(train_code_hi > train_code_lo)) $fatal(1, "model: the train codes are not in order");
+    for (int k = 0; k < 4; k++)
+      if (!(train_edges[k] > 0.0)) $fatal(1, "model: train_edges[%0d] is not positive", k);
     read_grid("pu_g0", pu_g0);
     read_grid("pu_g1", pu_g1);
     read_grid("pu_gh", pu_gh);
@@ -426,7 +463,7 @@ module dapod_model #(
     while (lock > 0 && core(master_ps) + line_ps(160, lock) < 2.0 * UI) lock--;
     for (int k = 0; k < N; k++)
       if ($value$plusargs($sformatf("model_phase_ui_%0d=%%f", k), value)) begin
-        real sample = core(rx_ps) + line_ps(0, lock);
+        real sample = core(rx_ps) + line_ps(0, lock) + train_term(train_rise_lo_ps, train_rise_hi_ps, 0);
         real skew = sample - (eye_centre_ps - UI / 2.0 + value * UI);
         skew_ps[k] = skew - UI * $floor(skew / UI);
       end
@@ -586,6 +623,8 @@ module dapod_model #(
       k = burst_count % RING;
       first = 0;
       if (preamble_two && !(burst_count > 0 && continues(t0))) first = -TOGGLE;
+      if (burst_count > 0 && continues(t0)) train_edge[k] = train_edge[(burst_count - 1) % RING] + BURST;
+      else train_edge[k] = -first;
       if (burst_count == 0) grid_origin = t0;
       burst_t0[k] = t0;
       for (int dq = 0; dq < N; dq++) burst_bits[k][dq] = burst_data(dq, cmd_pattern);
@@ -637,7 +676,8 @@ module dapod_model #(
       if (edge_index < 0 && !gate) toggle_edges_shut++;
       for (int dq = 0; dq < N; dq++)
         edge_delay[slot][TOGGLE + edge_index][dq] = strobe_ps(dq)
-                                                  + (((TOGGLE + edge_index) % 2 == 0) ? 0.0 : core(duty_ps));
+                                                  + (((TOGGLE + edge_index) % 2 == 0) ? 0.0 : train_duty(dq))
+                                                  - train_lead(dq, train_edge[slot] + edge_index);
     end
   endtask
 

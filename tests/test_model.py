@@ -386,20 +386,32 @@ def test_parse_scan_known_and_damaged():
         model_flow.parse_scan("\n".join(lines).replace("finished 1", "finished 0", 1))
 
 
-def fake_bench(monkeypatch, tau=25.0, alpha=1.2, a=300.0, b=4.0, receiver=200.0, master=40.0, failing=()):
-    def simulate(run_dir, name, header, netlist, supplies, vddq, trim, codes):
-        assert set(supplies) == set(model_flow.delay_bench.BLOCKS) and trim == 63
+def fake_bench(monkeypatch, tau=25.0, alpha=1.2, a=300.0, b=4.0, receiver=200.0, master=40.0, decision=50.0,
+               failing=()):
+    """Short bursts and a master that follow a known line, trim law and slicer decision offset."""
+    runs = []
+
+    def delay_point(setup, name, temp, vdd, vddq, codes, trim):
+        assert trim == 63
         return {code: [receiver + a + b * code] * 4 + [receiver, receiver] + [receiver + a + b * code + 50] * 2
-                for code in codes}, {}
+                for code in codes}
 
-    def simulate_master(run_dir, header, netlist, vdd, trim, codes):
+    def master_decision(setup, name, temp, vdd, vddq, trim):
+        runs.append(trim)
         if trim in failing:
-            raise model_flow.delay_bench.BenchError("master delay outside its window")
-        scale = ((1 + 63 / tau) / (1 + trim / tau)) ** alpha
-        return {(trim, code): (0, 0, master + (a + b * code) * scale) for code in codes}
+            raise FlowError("master delay outside its window")
+        delay = master + (a + b * 160) * ((1 + 63 / tau) / (1 + trim / tau)) ** alpha
+        turn = ((delay + decision) / 1250.0) % 1.0
+        return int(0 < turn < 0.5), 0, delay
 
-    monkeypatch.setattr(model_flow.delay_bench, "simulate", simulate)
-    monkeypatch.setattr(model_flow.delay_bench, "simulate_master", simulate_master)
+    monkeypatch.setattr(model_flow, "delay_point", delay_point)
+    monkeypatch.setattr(model_flow, "master_decision", master_decision)
+    return runs
+
+
+def true_lock(tau=25.0, alpha=1.2, a=300.0, b=4.0, master=40.0, decision=50.0):
+    return max(trim for trim in range(64)
+               if master + decision + (a + b * 160) * ((1 + 63 / tau) / (1 + trim / tau)) ** alpha >= 1250.0)
 
 
 def fake_setup(tmp_path):
@@ -408,37 +420,251 @@ def fake_setup(tmp_path):
                             folder=tmp_path)
 
 
-def test_strobe_point_recovers_the_trim_law(monkeypatch, tmp_path):
-    fake_bench(monkeypatch)
+def test_strobe_point_recovers_the_trim_law_and_the_lock(monkeypatch, tmp_path):
+    runs = fake_bench(monkeypatch)
     fit = model_flow.strobe_point(fake_setup(tmp_path), "strobe", 0.0, 1.8, 1.2)
-    assert fit["master_ps"] == pytest.approx(40.0, abs=0.5)
     assert fit["line_b_ps"] == pytest.approx(4.0, rel=0.01)
     assert model_flow.line_at(fit, 0) == pytest.approx(300.0, rel=0.01)
-    assert fit["line_alpha"] == pytest.approx(1.2, rel=0.05)
     assert fit["rx_ps"] == pytest.approx(250.0)
-    assert fit["trims_left_out"] == 0
+    assert fit["master_midrail_ps"] == pytest.approx(40.0, abs=0.5)
+    assert fit["line_alpha"] == pytest.approx(1.2, rel=0.05)
+    assert fit["lock_trim"] == true_lock()
+    # the model's master sits at the decision, so the model locks where the transistor slicer flips
+    assert fit["master_ps"] - fit["master_midrail_ps"] == pytest.approx(50.0, abs=15.0)
+    top = model_flow.line_at(fit, 160)
+    ratio = lambda trim: model_flow.trim_ratio(trim, fit["line_tau"], fit["line_alpha"])
+    assert fit["master_ps"] + top * ratio(fit["lock_trim"]) >= 1250.0 > fit["master_ps"] + top * ratio(fit["lock_trim"] + 1)
+    assert fit["trims_left_out"] == 0 and fit["master_runs"] == len(set(runs))
 
 
-def test_strobe_point_leaves_out_a_weak_trim(monkeypatch, tmp_path):
-    fake_bench(monkeypatch, failing=(15,))
+def test_strobe_point_runs_few_masters_on_a_law_like_the_line(monkeypatch, tmp_path):
+    law = dict(tau=0.5, alpha=0.45, a=300.0, b=4.0, master=-130.0, decision=50.0)
+    runs = fake_bench(monkeypatch, **law)
+    fit = model_flow.strobe_point(fake_setup(tmp_path), "strobe", 0.0, 1.8, 1.2)
+    assert fit["lock_trim"] == true_lock(**law)
+    # the strongest trim, the guess, the lock's neighbour and the weak trim
+    assert len(set(runs)) <= 5
+
+
+@pytest.mark.parametrize("decision", [0.0, 120.0])
+def test_strobe_point_lock_follows_the_decision_offset(monkeypatch, tmp_path, decision):
+    fake_bench(monkeypatch, decision=decision)
+    fit = model_flow.strobe_point(fake_setup(tmp_path), "strobe", 0.0, 1.8, 1.2)
+    assert fit["lock_trim"] == true_lock(decision=decision)
+    assert true_lock(decision=120.0) > true_lock(decision=0.0) + 1
+
+
+def test_strobe_point_leaves_out_a_failing_weak_trim(monkeypatch, tmp_path):
+    # on a law like the line's the guess lands at the lock, so the law's span needs the weak trim
+    law = dict(tau=0.5, alpha=0.45, a=300.0, b=4.0, master=-130.0, decision=50.0)
+    weak = true_lock(**law) - model_flow.WEAK_STEPS
+    runs = fake_bench(monkeypatch, **law)
+    model_flow.strobe_point(fake_setup(tmp_path), "strobe", 0.0, 1.8, 1.2)
+    assert weak in runs
+    fake_bench(monkeypatch, failing=(weak,), **law)
     fit = model_flow.strobe_point(fake_setup(tmp_path), "strobe", 0.0, 1.8, 1.2)
     assert fit["trims_left_out"] == 1
-    assert fit["line_alpha"] == pytest.approx(1.2, rel=0.08)
-    fake_bench(monkeypatch, failing=(47, 39, 31, 15, 5))
+    assert fit["lock_trim"] == true_lock(**law)
+    # a failing run at the lock itself stops the point
+    fake_bench(monkeypatch, failing=(true_lock(**law),), **law)
     with pytest.raises(FlowError):
         model_flow.strobe_point(fake_setup(tmp_path), "strobe", 0.0, 1.8, 1.2)
 
 
-def test_strobe_point_fails_on_swallowed_codes(monkeypatch, tmp_path):
-    def simulate(run_dir, name, header, netlist, supplies, vddq, trim, codes):
-        return {code: [700.0 + 5 * code] * 4 + [200.0] * 2 + [760.0 + 5 * code] * 2 for code in codes[:-1]}, \
-            {codes[-1]: "edges rf where rfrf was expected"}
+def test_lock_search_known_answer_from_either_side():
+    for lock in (5, 28, 52, 62):
+        for start in (lock - 4, lock, lock + 1, lock + 5):
+            asked = []
 
-    monkeypatch.setattr(model_flow.delay_bench, "simulate", simulate)
-    setup = model_flow.Setup(corner="tt", vdd=1.8, vddq=1.2, temp=25.0,
-                             header=".temp 25\n.param vdd=1.8\n", netlist=tmp_path / "cells.spice", folder=tmp_path)
+            def decide(trim):
+                asked.append(trim)
+                return int(trim <= lock)
+
+            found, seen = model_flow.lock_search(decide, start)
+            assert found == lock, (lock, start)
+            assert len(asked) == len(set(asked)) == len(seen)
+
+
+def test_lock_search_fails_far_or_pinned():
     with pytest.raises(FlowError):
-        model_flow.strobe_point(setup, "strobe", 0.0, 1.8, 1.2)
+        model_flow.lock_search(lambda trim: int(trim <= 10), 30)
+    with pytest.raises(FlowError):
+        model_flow.lock_search(lambda trim: 0, 5)
+    with pytest.raises(FlowError):
+        model_flow.lock_search(lambda trim: 1, 60)
+
+
+def test_decision_master_places_the_flip_between_lock_and_next():
+    for lock in (8, 28, 47):
+        master = model_flow.decision_master(1000.0, 0.5, 0.45, lock)
+        assert master + 1000.0 * model_flow.trim_ratio(lock, 0.5, 0.45) >= 1250.0
+        assert master + 1000.0 * model_flow.trim_ratio(lock + 1, 0.5, 0.45) < 1250.0
+
+
+def grid_results(lock_trims):
+    """Block-run results of a grid whose strobe fits lock at the given trims, one per grid point."""
+    results = {"vref": {"vref_f0": 0.45, "vref_f1": 0.0066}, "slicer": {"clk_to_q_ps": 150.0, "offset_v": 0.0}}
+    for index, (t, s) in enumerate([(t, s) for t in range(2) for s in range(2)]):
+        top = 300.0 + 4.0 * 160
+        master = model_flow.decision_master(top, 0.5, 0.45, lock_trims[index])
+        results[("strobe", t, s)] = {"rx_ps": 400.0, "duty_ps": 20.0, "line_a_ps": 300.0, "line_b_ps": 4.0,
+                                     "line_q_ps": 0.0, "line_tau": 0.5, "line_alpha": 0.45, "master_ps": master,
+                                     "master_midrail_ps": master - 50.0, "lock_trim": lock_trims[index]}
+        results[("legs", t, s)] = {"pu_g0": 1e-4, "pu_g1": 6e-5, "pu_gh": 3e-5, "pu_kv": 0.1, "pd_g0": 1e-4,
+                                   "pd_g1": 6e-5, "pd_gh": 3e-5}
+    return results
+
+
+def test_transistor_lock_searches_from_the_models_lock(monkeypatch, tmp_path):
+    results = grid_results((30, 33, 26, 29))
+    asked = []
+
+    def master_decision(setup, name, temp, vdd, vddq, trim):
+        assert (temp, vdd, vddq) == (25.0, 1.8, 1.2)
+        asked.append(trim)
+        return int(trim <= 31), 0, 1250.0
+
+    monkeypatch.setattr(model_flow, "master_decision", master_decision)
+    found = model_flow.transistor_lock(fake_setup(tmp_path), results)
+    model = model_flow.Model(model_flow.assemble(fake_setup(tmp_path), results, None), 25.0, 1.8, 1.2)
+    assert found["trim"] == 31 and found["model_trim"] == model.lock_trim()
+    assert set(asked) == set(found["decisions"]) and len(asked) <= abs(31 - model.lock_trim()) + 3
+
+
+def test_transistor_lock_at_a_grid_point_is_that_points_lock(monkeypatch, tmp_path):
+    results = grid_results((30, 33, 26, 29))
+    monkeypatch.setattr(model_flow, "master_decision", lambda *arguments: pytest.fail("no run is needed"))
+    setup = model_flow.Setup(corner="ss", vdd=1.71, vddq=1.14, temp=100.0, header="", netlist=tmp_path / "cells.spice",
+                             folder=tmp_path)
+    assert model_flow.transistor_lock(setup, results)["trim"] == 26
+    setup = model_flow.Setup(corner="ff", vdd=1.89, vddq=1.26, temp=0.0, header="", netlist=tmp_path / "cells.spice",
+                             folder=tmp_path)
+    assert model_flow.transistor_lock(setup, results)["trim"] == 33
+
+
+# Read trains
+
+def train_law_delays(rise=1500.0, fall=1520.0, lead=30.0, edges=8.0, count=42):
+    return [(rise if k % 2 == 0 else fall) - lead * math.exp(-k / edges) for k in range(count)]
+
+
+def test_fit_train_known_answer():
+    fit = model_flow.fit_train(train_law_delays())
+    assert fit["settled_rise_ps"] == pytest.approx(1500.0, abs=0.2)
+    assert fit["settled_fall_ps"] == pytest.approx(1520.0, abs=0.2)
+    assert fit["lead_ps"] == pytest.approx(30.0, rel=0.03)
+    assert fit["edges"] == pytest.approx(8.0, rel=0.05)
+    assert fit["residual_ps"] < 0.3
+    data = train_law_delays()[2:]
+    assert fit["spread_ps"] == pytest.approx(max(data) - min(data))
+    assert fit["first_rise_ps"] == pytest.approx(data[0]) and fit["first_fall_ps"] == pytest.approx(data[1])
+
+
+def test_fit_train_sign_of_duty_and_lead():
+    fit = model_flow.fit_train(train_law_delays(rise=1520.0, fall=1500.0, lead=-12.0, edges=4.0))
+    assert fit["settled_rise_ps"] == pytest.approx(1520.0, abs=0.2)
+    assert fit["settled_fall_ps"] == pytest.approx(1500.0, abs=0.2)
+    assert fit["lead_ps"] == pytest.approx(-12.0, rel=0.05)
+
+
+def test_fit_train_rejects_short_or_bad_trains():
+    with pytest.raises(FlowError):
+        model_flow.fit_train(train_law_delays(count=41))
+    bad = train_law_delays()
+    bad[10] = math.nan
+    with pytest.raises(FlowError):
+        model_flow.fit_train(bad)
+
+
+def square_train(delays, cycles, toggle=2, vdd=1.8, vddq=1.2, step=1e-12, start=1e-9, ui=625e-12, edge=60e-12):
+    """A strobe difference at the pad (preamble's toggle, then cycles strobe cycles) and a clock that
+    follows each crossing by the given delays, both as ramps."""
+    count = toggle + 2 * cycles
+    moments = start + np.arange(count) * ui
+    stop = moments[-1] + max(delays) * 1e-12 + 1e-9
+    time_s = np.arange(0.0, stop, step)
+
+    def wave(times, low, high, first_low_at):
+        level = np.full_like(time_s, high / 2 + low / 2)
+        level[time_s >= first_low_at] = low
+        for index, moment in enumerate(times):
+            target = high if index % 2 == 0 else low
+            before = low if index % 2 == 0 else high
+            ramp = np.clip((time_s - (moment - edge / 2)) / edge, 0.0, 1.0)
+            inside = time_s >= moment - edge / 2
+            level[inside] = before + (target - before) * ramp[inside]
+        return level
+
+    pad = wave(moments, -vddq * 0.8, vddq * 0.8, start - ui)
+    clock = wave(moments + np.asarray(delays) * 1e-12, 0.0, vdd, start - ui)
+    return time_s, pad, clock
+
+
+def test_train_delays_known_answer():
+    delays = train_law_delays(count=42)
+    time_s, pad, clock = square_train(delays, 20)
+    found = model_flow.train_delays(time_s, pad, clock, 1.8, 1.2, 20, 2)
+    assert found == pytest.approx(delays, abs=0.5)
+
+
+def test_train_delays_rejects_missing_edges():
+    delays = train_law_delays(count=42)
+    time_s, pad, clock = square_train(delays, 20)
+    with pytest.raises(FlowError):
+        model_flow.train_delays(time_s, pad, clock, 1.8, 1.2, 21, 2)
+    flat = clock.copy()
+    flat[time_s > 20e-9] = 0.0
+    with pytest.raises(FlowError):
+        model_flow.train_delays(time_s, pad, flat, 1.8, 1.2, 20, 2)
+    with pytest.raises(FlowError):
+        model_flow.train_delays(time_s, -pad, clock, 1.8, 1.2, 20, 2)
+
+
+def train_result(code, settled_rise, settled_fall, lead, edges=9.0, trim=28, spread=60.0, residual=2.0):
+    return {"code": code, "trim": trim, "settled_rise_ps": settled_rise, "settled_fall_ps": settled_fall,
+            "lead_ps": lead, "edges": edges, "spread_ps": spread, "residual_ps": residual}
+
+
+def test_train_law_offset_against_the_short_burst_law():
+    def short(code, trim):
+        assert trim == 28
+        return 700.0 + 5.0 * code
+
+    low, high = model_flow.TRAIN_CODES
+    trains = [train_result(high, short(high, 28) + 31.0, short(high, 28) + 51.0, 25.0, edges=10.0, spread=57.0),
+              train_result(low, short(low, 28) + 12.0, short(low, 28) + 28.0, 5.0, edges=8.0, spread=30.0)]
+    law = model_flow.train_law(short, trains)
+    assert law["train_rise_lo_ps"] == pytest.approx(12.0) and law["train_rise_hi_ps"] == pytest.approx(31.0)
+    assert law["train_duty_lo_ps"] == pytest.approx(16.0) and law["train_duty_hi_ps"] == pytest.approx(20.0)
+    assert law["train_lead_lo_ps"] == pytest.approx(5.0) and law["train_lead_hi_ps"] == pytest.approx(25.0)
+    assert law["train_edges"] == pytest.approx(9.0) and law["spread_ps"] == pytest.approx(57.0)
+    with pytest.raises(FlowError):
+        model_flow.train_law(short, trains[:1])
+    with pytest.raises(FlowError):
+        model_flow.train_law(short, [trains[0], trains[0]])
+    with pytest.raises(FlowError):
+        model_flow.train_law(short, [])
+
+
+def test_model_plays_the_train_law():
+    params = model_flow.read_params(PARAMS)
+    plain = model_flow.Model(params, 25.0, 1.8, 1.2)
+    low, high = params["train_code_lo"], params["train_code_hi"]
+    params = dict(params, train_rise_lo_ps=[10.0] * 4, train_rise_hi_ps=[30.0] * 4, train_duty_lo_ps=[20.0] * 4,
+                  train_duty_hi_ps=[30.0] * 4, train_lead_lo_ps=[0.0] * 4, train_lead_hi_ps=[40.0] * 4,
+                  train_edges=[5.0] * 4)
+    model = model_flow.Model(params, 25.0, 1.8, 1.2)
+    assert model.short_ps(80, 48) == pytest.approx(plain.strobe_ps(80, 48))
+    assert model.strobe_ps(high, 48) == pytest.approx(model.short_ps(high, 48) + 30.0)
+    assert model.strobe_ps(low, 48) == pytest.approx(model.short_ps(low, 48) + 10.0)
+    middle = (low + high) / 2
+    assert model.strobe_ps(middle, 48) == pytest.approx(model.short_ps(middle, 48) + 20.0)
+    assert model.fall_ps(high, 48) == pytest.approx(model.strobe_ps(high, 48) + 30.0)
+    assert model.edge_ps(high, 48, 2) == pytest.approx(model.strobe_ps(high, 48) - 40.0 * math.exp(-2 / 5))
+    assert model.edge_ps(high, 48, 3) == pytest.approx(model.fall_ps(high, 48) - 40.0 * math.exp(-3 / 5))
+    assert model.edge_ps(high, 48, 400) == pytest.approx(model.strobe_ps(high, 48))
+    assert model.edge_ps(low, 48, 2) == pytest.approx(model.strobe_ps(low, 48))
+    assert model.train_spread_ps(high, 48) == pytest.approx(30.0 + 40.0 * math.exp(-2 / 5), abs=0.02)
 
 
 def test_header_at_sets_the_grid_point(tmp_path):

@@ -1,4 +1,5 @@
 """The SystemVerilog model against its own equations in bench/model_flow.py, on a hand-made parameter file."""
+import math
 import re
 import shutil
 import subprocess
@@ -162,6 +163,43 @@ def test_open_dq_reads_ones(plain, binary):
     assert result.returncode == 0
     assert received(result.stdout, 3) == [1] * 32
     assert received(result.stdout, 0) != [1] * 32
+
+
+def train_params(tmp_path, lead):
+    params = model_flow.read_params(PARAMS)
+    params.update(train_rise_lo_ps=[15.0] * 4, train_rise_hi_ps=[25.0] * 4, train_duty_lo_ps=[20.0] * 4,
+                  train_duty_hi_ps=[30.0] * 4, train_lead_lo_ps=[lead] * 4, train_lead_hi_ps=[lead] * 4,
+                  train_edges=[5.0] * 4)
+    path = tmp_path / f"train_{lead:g}.params"
+    model_flow.write_params(path, params)
+    return params, path
+
+
+def test_edges_of_a_train_follow_the_settling_law(binary, tmp_path):
+    params, path = train_params(tmp_path, 40.0)
+    result = simulate(binary, f"+model_params={path}", "+code=60")
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    model = model_flow.Model(params, params["temp_start_c"], params["vdd_hi"], params["vddq_hi"])
+    rows = lines(result.stdout, "edge")
+    assert len(rows) == 32
+    # the second burst continues the first's strobe, so its edges count on from the first's
+    for slot, edge, delay in rows:
+        count = 16 * int(slot) + int(edge)
+        assert float(delay) == pytest.approx(model.edge_ps(60, 48, count), abs=0.01), (slot, edge)
+    assert float(rows[0][2]) < float(rows[-2][2]) - 30.0
+
+
+def test_train_lead_narrows_the_margin(binary, tmp_path):
+    margins = {}
+    for lead in (0.0, 40.0):
+        _, path = train_params(tmp_path, lead)
+        result = simulate(binary, f"+model_params={path}")
+        assert result.returncode == 0
+        margins[lead] = {int(row[0]): float(row[1]) for row in lines(result.stdout, "margin")}
+    assert all(margins[40.0][code] <= margins[0.0][code] + 1e-6 for code in margins[0.0])
+    # where the margin is set by the eye's early edge, the first edges sample 40 ps (0.064 UI) earlier
+    narrowed = [margins[0.0][code] - margins[40.0][code] for code in margins[0.0]]
+    assert max(narrowed) == pytest.approx(40.0 * math.exp(-2 / 5) / 625.0, abs=0.005)
 
 
 def test_missing_parameter_file_fails(binary, tmp_path):

@@ -74,6 +74,10 @@ module model_unit_tb;
     @(posedge clk);
     cmd_read <= 1'b0;
     #60000;
+    // sampling delays of DQ0's edges in the two bursts, which make one train
+    for (int slot = 0; slot < 2; slot++)
+      for (int e = 0; e < 16; e++)
+        $display("edge %0d %0d %.3f", slot, e, model.edge_delay[slot][2 + e][0]);
     $display("done");
     $finish;
   end
