@@ -50,6 +50,14 @@ MASTER_DELAY_MAX_PS = 2800.0
 CHUNK = 20
 CODE_JUMP = 4
 CAL_STARTS = ("reset", "zero", "mid")
+# read trains: the codes the lanes train to at ff, ss and tt, and the top code
+TRAIN_CODES = (30, 103, 126, 160)
+TRAIN_EDGES = 40
+TRAIN_LEAD_PS = 1000.0
+# the settled delay of each sense is the mean of its edges among the train's last TRAIN_SETTLED edges
+TRAIN_SETTLED = 8
+# an edge further than this from its sense's settled delay is still settling
+SETTLE_BAND_PS = 5.0
 
 
 class BenchError(Exception):
@@ -100,6 +108,16 @@ def schedule(codes):
     return bursts
 
 
+def schedule_train(code, count=TRAIN_EDGES, lead=TRAIN_LEAD_PS):
+    """One read train from idle: lead, one UI of low preamble, count edges r, f, r, f ... one UI apart."""
+    if count < 2 or count % 2:
+        raise BenchError(f"a train needs an even number of edges, not {count}")
+    first = lead + PREAMBLE_PS
+    edges = [first + n * UI_PS for n in range(count)]
+    return {"code": code, "start": 0.0, "low": lead, "edges": edges,
+            "end": edges[-1] + EDGE_PS + delay_bound_ps(code)}
+
+
 def pwl(points):
     text = " ".join(f"{t:.0f}p {v}" for t, v in points)
     return f"PWL({text})"
@@ -108,13 +126,13 @@ def pwl(points):
 def sources(bursts, vddq):
     true, comp = [(0, vddq)], [(0, vddq)]
     for burst in bursts:
-        low = burst["start"] + SETTLE_PS
-        r1, f1, r2, f2 = burst["edges"]
+        low = burst.get("low", burst["start"] + SETTLE_PS)
+        times = burst["edges"]
         true += [(low, vddq), (low + EDGE_PS, 0)]
-        for rise, fall in ((r1, f1), (r2, f2)):
+        for rise, fall in zip(times[0::2], times[1::2]):
             true += [(rise, 0), (rise + EDGE_PS, vddq), (fall, vddq), (fall + EDGE_PS, 0)]
             comp += [(rise, vddq), (rise + EDGE_PS, 0), (fall, 0), (fall + EDGE_PS, vddq)]
-        idle = f2 + UI_PS
+        idle = times[-1] + UI_PS
         true += [(idle, 0), (idle + EDGE_PS, vddq)]
     return "\n".join([f"Vt srct 0 {pwl(true)}", f"Vc srcc 0 {pwl(comp)}"])
 
@@ -243,25 +261,79 @@ def edges(found, wanted):
     return [t for t, _ in found]
 
 
-def burst_delays(waves, burst, vdd, levels=None):
-    """Delays in ps of one burst: out, clk and the slicer clock against the input crossings.
+def edge_delays(waves, burst, vdd, levels=None):
+    """Delays in ps of every edge of one burst or train, from the input crossing to out, clk and the
+    slicer clock: {"out": [...], "clk": [...], "sclk": [...]}, edges alternately rising and falling.
     levels maps a node to the supply it swings to, where that is not vdd."""
     levels = levels or {}
     time_s = waves["time"]
     diff = [t - c for t, c in zip(waves["v(dqs_t)"], waves["v(dqs_c)"])]
     start, stop = burst["start"] * 1e-12, burst["end"] * 1e-12
-    preamble_end = (burst["start"] + SETTLE_PS + EDGE_PS / 2 + PREAMBLE_PS / 2) * 1e-12
-    pattern = [1, -1, 1, -1]
+    low = burst.get("low", burst["start"] + SETTLE_PS)
+    preamble_end = (low + EDGE_PS / 2 + PREAMBLE_PS / 2) * 1e-12
+    pattern = [1, -1] * (len(burst["edges"]) // 2)
     source = edges(crossings(time_s, diff, 0.0, INPUT_BAND, preamble_end, stop), pattern)
-    swing = {node: levels.get(node, vdd) for node in ("clk", "out", "sclk")}
-    clock, output, split = (edges(crossings(time_s, waves[f"v({node})"], swing[node] / 2, 0.2 * swing[node], start, stop),
-                                  pattern) for node in ("clk", "out", "sclk"))
-    delay = [(o - s) * 1e12 for o, s in zip(output, source)]
-    rx = [(c - s) * 1e12 for c, s in zip(clock, source)]
-    sampling = [(c - s) * 1e12 for c, s in zip(split, source)]
-    if min(delay + rx + sampling) <= 0:
-        raise BenchError(f"code {burst['code']}: an output edge comes before its input edge")
+    delays = {}
+    for node in ("clk", "out", "sclk"):
+        swing = levels.get(node, vdd)
+        found = edges(crossings(time_s, waves[f"v({node})"], swing / 2, 0.2 * swing, start, stop), pattern)
+        delays[node] = [(o - s) * 1e12 for o, s in zip(found, source)]
+        if min(delays[node]) <= 0:
+            raise BenchError(f"code {burst['code']}: an output edge comes before its input edge")
+    return delays
+
+
+def burst_delays(waves, burst, vdd, levels=None):
+    """Delays in ps of one four-edge burst: out, clk and the slicer clock against the input crossings.
+    levels maps a node to the supply it swings to, where that is not vdd."""
+    delays = edge_delays(waves, burst, vdd, levels)
+    delay, rx, sampling = delays["out"], delays["clk"], delays["sclk"]
     return [delay[0], delay[1], delay[2], delay[3], rx[2], rx[3], sampling[2], sampling[3]]
+
+
+def train_figures(sampling):
+    """Figures of one train from its sampling delays in ps (slicer clock against the input, edges
+    alternately rising and falling, the first rising). The last two edges are left out of the settled
+    delays and of the settling count: the postamble's return to idle reaches the line while the last fall
+    is still in it, which moves that edge by several ps; they are given as the last edge's error instead.
+    settled rise and fall: means of each sense over the TRAIN_SETTLED edges before the last two; spread:
+    the sampling instants after the first edge, last two included, max minus min over both senses; first
+    rise and first fall, third and fourth edges (a four-edge burst's measured pair), and last rise and
+    fall against their settled delays (signed, the larger of each pair by size); settle_edges: the last
+    edge before the final two that is further than SETTLE_BAND_PS from its settled delay (0 for none)."""
+    count = len(sampling)
+    if count % 2 or count < TRAIN_SETTLED + 6:
+        raise BenchError(f"a train needs an even number of at least {TRAIN_SETTLED + 6} edges, has {count}")
+    if not all(math.isfinite(value) and value > 0 for value in sampling):
+        raise BenchError(f"bad train delays: {sampling}")
+    tail = range(count - 2 - TRAIN_SETTLED, count - 2)
+    settled = {sense: sum(sampling[n] for n in tail if n % 2 == sense) / (TRAIN_SETTLED / 2) for sense in (0, 1)}
+    away = [n for n in range(count - 2) if abs(sampling[n] - settled[n % 2]) > SETTLE_BAND_PS]
+    return {
+        "settled_rise_ps": settled[0],
+        "settled_fall_ps": settled[1],
+        "spread_ps": max(sampling[1:]) - min(sampling[1:]),
+        "first_rise_error_ps": sampling[0] - settled[0],
+        "first_fall_error_ps": sampling[1] - settled[1],
+        "drift_ps": max(settled[0] - sampling[2], settled[1] - sampling[3], key=abs),
+        "last_edge_error_ps": max(sampling[-2] - settled[0], sampling[-1] - settled[1], key=abs),
+        "settle_edges": away[-1] + 1 if away else 0,
+    }
+
+
+def worst_train(trains):
+    """Worst figures over the trains {code: train_figures}: largest spread, first-edge, drift and
+    last-edge error (by size), most edges to settle."""
+    if not trains:
+        raise BenchError("no train to take figures from")
+    return {
+        "train_spread_ps": max(t["spread_ps"] for t in trains.values()),
+        "first_edge_error_ps": max(max(abs(t["first_rise_error_ps"]), abs(t["first_fall_error_ps"]))
+                                   for t in trains.values()),
+        "train_drift_ps": max(abs(t["drift_ps"]) for t in trains.values()),
+        "train_last_edge_error_ps": max(abs(t["last_edge_error_ps"]) for t in trains.values()),
+        "train_settle_edges": max(t["settle_edges"] for t in trains.values()),
+    }
 
 
 def simulate(run_dir, name, header, netlist, supplies, vddq, trim, codes):
@@ -284,6 +356,24 @@ def simulate(run_dir, name, header, netlist, supplies, vddq, trim, codes):
         except BenchError as error:
             failures[burst["code"]] = f"{path.name}: {error}"
     return rows, failures
+
+
+def simulate_train(run_dir, name, header, netlist, supplies, vddq, trim, code, count=TRAIN_EDGES):
+    """One read train at one code from idle: {"out", "clk", "sclk"} delays of every edge in ps."""
+    train = schedule_train(code, count)
+    data = run_dir / f"{name}.data"
+    data.unlink(missing_ok=True)
+    path = run_dir / f"{name}.sp"
+    path.write_text(deck(header, netlist, supplies, vddq, trim, [train], data.name))
+    run_ngspice(run_dir, path)
+    waves = read_waves(data)
+    if waves["time"][-1] < train["end"] * 1e-12 * 0.999:
+        raise BenchError(f"{path} stopped at {waves['time'][-1] * 1e9:.2f} ns")
+    levels = {"clk": supplies["rx"], "out": supplies["line"], "sclk": supplies["split"]}
+    try:
+        return edge_delays(waves, train, supplies["line"], levels)
+    except BenchError as error:
+        raise BenchError(f"{path.name}: {error}") from None
 
 
 def run_ngspice(run_dir, path):
@@ -415,32 +505,40 @@ def simulate_master_run(run_dir, header, netlist, vdd, trim, codes):
 class Master:
     """Transistor master decisions for dly_cal's settings, each from a run of the master deck.
 
-    A trim setting is run alone at the top code; code settings run in chunks. The next settings the search
-    is likely to need are started on the spare processes, and every result is kept for the later starts."""
+    A trim setting is run alone at the top code, with the next lower trim started beside it, since the
+    trim search steps down one trim at a time. Code settings run in chunks, one chunk at a time: the
+    first code setting calls on_code(trim) once, so that the caller can put the found trim's own runs on
+    the spare processes instead of chunks that the search may not need. Every result is kept for the
+    later starts."""
 
-    def __init__(self, run, pool):
-        self.run, self.pool = run, pool
+    def __init__(self, run, pool, on_code=None, code_pool=None):
+        self.run, self.pool, self.on_code = run, pool, on_code
+        self.code_pool = code_pool or pool
         self.decisions, self.pending = {}, {}
         self.runs = 0
+        self.code_trim = None
 
     def submit(self, trim, codes):
         key = (trim, codes[0])
         if key in self.pending or all((trim, code) in self.decisions for code in codes):
             return
-        self.pending[key] = (codes, self.pool.submit(self.run, trim, codes))
+        pool = self.pool if codes == [CODES] else self.code_pool
+        self.pending[key] = (codes, pool.submit(self.run, trim, codes))
         self.runs += 1
 
     def decide(self, trim, code):
         if (trim, code) not in self.decisions:
             if code == CODES:
-                for nearby in (trim, trim - 1, trim - 2):
+                for nearby in (trim, trim - 1):
                     if nearby >= 0:
                         self.submit(nearby, [CODES])
             else:
+                if self.code_trim is None:
+                    self.code_trim = trim
+                    if self.on_code:
+                        self.on_code(trim)
                 first = code - code % CHUNK
-                for start in (first, first + CHUNK):
-                    if start <= CODES:
-                        self.submit(trim, list(range(start, min(start + CHUNK, CODES + 1))))
+                self.submit(trim, list(range(first, min(first + CHUNK, CODES + 1))))
             for key, (codes, job) in list(self.pending.items()):
                 if key[0] == trim and code in codes:
                     self.decisions.update(job.result())
@@ -629,6 +727,7 @@ def main():
     parser.add_argument("--per-run", type=int, default=20, help="codes in one transient")
     parser.add_argument("--trim", type=int, default=None, help="use this trim and skip the calibration")
     parser.add_argument("--no-supply", action="store_true", help="skip the supply steps")
+    parser.add_argument("--no-train", action="store_true", help="skip the read trains")
     parser.add_argument("--dir", default=None, help="run folder when SIGNOFF_DIR is not set")
     parser.add_argument("--partial", action="store_true",
                         help="leave codes without the expected edges out of the table and exit 0 (lane code search)")
@@ -651,11 +750,37 @@ def main():
         else:
             header, netlist, vdd, vddq = standalone_inputs(args.corner, run_dir)
         codes = parse_codes(args.codes)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        # the code search's master runs have a process of their own, so that they never wait behind the
+        # table, which starts on the other processes once the trim is found
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool, \
+                concurrent.futures.ThreadPoolExecutor(max_workers=1) as code_pool:
+            nominal = {block: vdd for block in BLOCKS}
+            low_vdd = round(vdd * (1 - SUPPLY_STEP), 4)
+            runs = [(f"delay_{index}", "nominal", nominal, group)
+                    for index, group in enumerate(split(codes, max(1, math.ceil(len(codes) / args.per_run))))]
+            if not args.no_supply:
+                supply_codes = [code for code in SUPPLY_CODES if code in codes]
+                runs += [(f"supply_all_{index}", "all", {block: low_vdd for block in BLOCKS}, group)
+                         for index, group in enumerate(split(supply_codes, 2))]
+                split_codes = [code for code in SPLIT_CODES if code in codes]
+                runs += [(f"supply_{block}", block, dict(nominal, **{block: low_vdd}), split_codes)
+                         for block in BLOCKS]
+            train_codes = [] if args.no_train else [code for code in TRAIN_CODES if code in codes]
+            jobs, train_jobs, started = [], [], []
+
+            def start_runs(found):
+                """The table, supply and train runs at the found trim, on the spare processes."""
+                started.append(found)
+                jobs.extend((kind, pool.submit(simulate, run_dir, name, header, netlist, supplies, vddq, found, group))
+                            for name, kind, supplies, group in runs)
+                train_jobs.extend((code, pool.submit(simulate_train, run_dir, f"train_{code}", header, netlist,
+                                                     nominal, vddq, found, code)) for code in train_codes)
+
             # trim search and code search by dly_cal on the master's decisions, from three earlier states
             if args.trim is None:
                 compile_calibration(run_dir)
-                master = Master(lambda trim, chunk: simulate_master(run_dir, header, netlist, vdd, trim, chunk), pool)
+                master = Master(lambda trim, chunk: simulate_master(run_dir, header, netlist, vdd, trim, chunk),
+                                pool, start_runs, code_pool)
                 results = {}
                 try:
                     for state in CAL_STARTS:
@@ -673,29 +798,26 @@ def main():
             else:
                 trim = args.trim
                 result["trim"] = trim
-
-            nominal = {block: vdd for block in BLOCKS}
-            low_vdd = round(vdd * (1 - SUPPLY_STEP), 4)
-            runs = [(f"delay_{index}", "nominal", nominal, group)
-                    for index, group in enumerate(split(codes, max(1, math.ceil(len(codes) / args.per_run))))]
-            if not args.no_supply:
-                supply_codes = [code for code in SUPPLY_CODES if code in codes]
-                runs += [(f"supply_all_{index}", "all", {block: low_vdd for block in BLOCKS}, group)
-                         for index, group in enumerate(split(supply_codes, 2))]
-                split_codes = [code for code in SPLIT_CODES if code in codes]
-                runs += [(f"supply_{block}", block, dict(nominal, **{block: low_vdd}), split_codes)
-                         for block in BLOCKS]
+            if not started:
+                start_runs(trim)
+            if started != [trim]:
+                raise BenchError(f"the table ran at trim {started[0]}, the calibration locked at {trim}")
             tables = {}
             failures = {}
-            jobs = [(kind, pool.submit(simulate, run_dir, name, header, netlist, supplies, vddq, trim, group))
-                    for name, kind, supplies, group in runs]
             for kind, job in jobs:
                 done, failed = job.result()
                 tables.setdefault(kind, {}).update(done)
                 failures.update({(code, kind): text for code, text in failed.items()})
+            trains, train_delays = {}, {}
+            for code, job in train_jobs:
+                try:
+                    train_delays[code] = job.result()
+                    trains[code] = train_figures(train_delays[code]["sclk"])
+                except BenchError as error:
+                    failures[(code, "train")] = str(error)
         # a code whose edges failed stays out of the figures, and the bench fails below
         for (code, kind), text in sorted(failures.items()):
-            print(f"code {code} ({kind} supply): {text}", file=sys.stderr)
+            print(f"code {code} ({kind}): {text}", file=sys.stderr)
         rows = tables.get("nominal", {})
         sensitivity, step_ps, shifts = float("nan"), float("nan"), {}
         low_all = {code: value for code, value in tables.get("all", {}).items() if code in rows}
@@ -709,6 +831,13 @@ def main():
         result.update(figures(rows, sensitivity))
         result["supply_step_ps"] = step_ps
         result.update(shifts)
+        # the first edge after idle now against the settled delay of a read train; the four-edge bursts'
+        # first edge against their second keeps its figure under its own name
+        result["burst_first_edge_error_ps"] = result.pop("first_edge_error_ps")
+        for code, train in sorted(trains.items()):
+            result.update({f"train{code}_{name}": value for name, value in train.items()})
+        if train_codes:
+            result.update(worst_train(trains))
     except (BenchError, OSError, KeyError, ValueError) as error:
         print(f"delay bench failed: {error}", file=sys.stderr)
         return 1
@@ -722,6 +851,12 @@ def main():
             values = rows[code]
             low = f"{(low_all[code][2] + low_all[code][3]) / 2:.2f}" if code in low_all else ""
             writer.writerow([code, f"{(values[2] + values[3]) / 2:.2f}"] + [f"{v:.2f}" for v in values] + [low])
+    with open(run_dir / "train_table.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "edge", "sense", "out_ps", "clk_ps", "sampling_ps"])
+        for code, delays in sorted(train_delays.items()):
+            for edge, values in enumerate(zip(delays["out"], delays["clk"], delays["sclk"])):
+                writer.writerow([code, edge + 1, "fall" if edge % 2 else "rise"] + [f"{v:.2f}" for v in values])
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     print(f"failed_codes = {len(failures)}")

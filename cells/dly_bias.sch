@@ -225,8 +225,8 @@ C {devices/lab_pin.sym} 620 130 0 1 {name=l_mgoff_t lab=VDD}
 C {devices/lab_pin.sym} 620 190 0 1 {name=l_mgoff_b lab=pgate}
 C {devices/lab_pin.sym} 620 160 0 1 {name=l_mgoff_w lab=VDD}
 T {holds the fingers off while en=0} 650 110 0 0 0.2 0.2 {}
-T {DAC: 25 base fingers and 1, 2, 4, 8 switched by trim0..3 into the bias_n diode: 25 to 40 units, steps 4.0 to 2.5%. trim5..4 pick one of four ranges 1.61x apart (RS1, RS2, RS3 beside RS), so each range joins the one below by a step of about 1.5% and the trim spans about 6:1} 1400 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=MDB W=8 L=1 nf=1 mult=25 model=pfet_01v8_lvt spiceprefix=X
+T {DAC: 25 base fingers and 1, 2, 4, 8 switched by trim0..3 into the bias_n diode: 25 to 40 units, steps 4.0 to 2.5%. Each finger is four devices (mult), with four diodes, for a quarter of the output impedance (see the diodes). trim5..4 pick one of four ranges 1.61x apart (RS1, RS2, RS3 beside RS), so each range joins the one below by a step of about 1.5% and the trim spans about 6:1} 1400 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=MDB W=8 L=1 nf=1 mult=100 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 1380 -300 0 0 {name=l_mdb_g lab=pgate}
 C {devices/lab_pin.sym} 1420 -330 0 1 {name=l_mdb_t lab=VDD}
 C {devices/lab_pin.sym} 1420 -270 0 1 {name=l_mdb_b lab=dacb}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l_mdb_w lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -180 0 0 {name=MSB W=2 L=0.15 nf=1 mult=25 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -180 0 0 {name=MSB W=2 L=0.15 nf=1 mult=100 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 1380 -180 0 0 {name=l_msb_g lab=VSS}
 C {devices/lab_pin.sym} 1420 -210 0 1 {name=l_msb_t lab=dacb}
 C {devices/lab_pin.sym} 1420 -150 0 1 {name=l_msb_b lab=bias_n}
 C {devices/lab_pin.sym} 1420 -180 0 1 {name=l_msb_w lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MD0 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MD0 W=8 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 1580 -300 0 0 {name=l_md0_g lab=pgate}
 C {devices/lab_pin.sym} 1620 -330 0 1 {name=l_md0_t lab=VDD}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=l_md0_b lab=dac0}
 C {devices/lab_pin.sym} 1620 -300 0 1 {name=l_md0_w lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -180 0 0 {name=MS0 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -180 0 0 {name=MS0 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1580 -180 0 0 {name=l_ms0_g lab=trimb0}
 C {devices/lab_pin.sym} 1620 -210 0 1 {name=l_ms0_t lab=dac0}
 C {devices/lab_pin.sym} 1620 -150 0 1 {name=l_ms0_b lab=bias_n}
 C {devices/lab_pin.sym} 1620 -180 0 1 {name=l_ms0_w lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -300 0 0 {name=MD1 W=8 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -300 0 0 {name=MD1 W=8 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 1780 -300 0 0 {name=l_md1_g lab=pgate}
 C {devices/lab_pin.sym} 1820 -330 0 1 {name=l_md1_t lab=VDD}
 C {devices/lab_pin.sym} 1820 -270 0 1 {name=l_md1_b lab=dac1}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l_md1_w lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -180 0 0 {name=MS1 W=2 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -180 0 0 {name=MS1 W=2 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 1780 -180 0 0 {name=l_ms1_g lab=trimb1}
 C {devices/lab_pin.sym} 1820 -210 0 1 {name=l_ms1_t lab=dac1}
 C {devices/lab_pin.sym} 1820 -150 0 1 {name=l_ms1_b lab=bias_n}
 C {devices/lab_pin.sym} 1820 -180 0 1 {name=l_ms1_w lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -300 0 0 {name=MD2 W=8 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -300 0 0 {name=MD2 W=8 L=1 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -282,7 +282,7 @@ C {devices/lab_pin.sym} 1980 -300 0 0 {name=l_md2_g lab=pgate}
 C {devices/lab_pin.sym} 2020 -330 0 1 {name=l_md2_t lab=VDD}
 C {devices/lab_pin.sym} 2020 -270 0 1 {name=l_md2_b lab=dac2}
 C {devices/lab_pin.sym} 2020 -300 0 1 {name=l_md2_w lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -180 0 0 {name=MS2 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -180 0 0 {name=MS2 W=2 L=0.15 nf=1 mult=16 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 1980 -180 0 0 {name=l_ms2_g lab=trimb2}
 C {devices/lab_pin.sym} 2020 -210 0 1 {name=l_ms2_t lab=dac2}
 C {devices/lab_pin.sym} 2020 -150 0 1 {name=l_ms2_b lab=bias_n}
 C {devices/lab_pin.sym} 2020 -180 0 1 {name=l_ms2_w lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -300 0 0 {name=MD3 W=8 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -300 0 0 {name=MD3 W=8 L=1 nf=1 mult=32 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 2180 -300 0 0 {name=l_md3_g lab=pgate}
 C {devices/lab_pin.sym} 2220 -330 0 1 {name=l_md3_t lab=VDD}
 C {devices/lab_pin.sym} 2220 -270 0 1 {name=l_md3_b lab=dac3}
 C {devices/lab_pin.sym} 2220 -300 0 1 {name=l_md3_w lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -180 0 0 {name=MS3 W=2 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -180 0 0 {name=MS3 W=2 L=0.15 nf=1 mult=32 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -373,7 +373,7 @@ C {devices/lab_pin.sym} 2020 90 0 1 {name=l_min3_t lab=trimb3}
 C {devices/lab_pin.sym} 2020 150 0 1 {name=l_min3_b lab=VSS}
 C {devices/lab_pin.sym} 2020 120 0 1 {name=l_min3_w lab=VSS}
 T {trim inverters: a set bit turns its switch on} 1400 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -180 0 0 {name=MND W=20 L=0.35 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -180 0 0 {name=MND W=20 L=0.35 nf=2 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -381,8 +381,8 @@ C {devices/lab_pin.sym} 2680 -180 0 0 {name=l_mnd_g lab=bias_n}
 C {devices/lab_pin.sym} 2720 -210 0 1 {name=l_mnd_t lab=bias_n}
 C {devices/lab_pin.sym} 2720 -150 0 1 {name=l_mnd_b lab=VSS}
 C {devices/lab_pin.sym} 2720 -180 0 1 {name=l_mnd_w lab=VSS}
-T {W=20 L=0.35: 1/8 of the stage MNB, diode} 2750 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 160 0 0 {name=MPD W=50 L=0.35 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {four W=20 L=0.35, each 1/8 of the stage MNB: diode. A read train's first edges draw gate charge from the stages' starving devices; one diode let bias_n recover over about 30 edges (4 ns), four do it in two} 2750 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 160 0 0 {name=MPD W=50 L=0.35 nf=5 mult=4 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -390,7 +390,7 @@ C {devices/lab_pin.sym} 2680 160 0 0 {name=l_mpd_g lab=bias_p}
 C {devices/lab_pin.sym} 2720 130 0 1 {name=l_mpd_t lab=VDD}
 C {devices/lab_pin.sym} 2720 190 0 1 {name=l_mpd_b lab=bias_p}
 C {devices/lab_pin.sym} 2720 160 0 1 {name=l_mpd_w lab=VDD}
-T {lvt W=50 L=0.35: 1/8 of the stage MPB, diode for the second DAC} 2750 110 0 0 0.2 0.2 {}
+T {four lvt W=50 L=0.35, each 1/8 of the stage MPB: diode for the second DAC, four for the same reason as the bias_n diodes} 2750 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MPR W=8 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -416,8 +416,8 @@ C {devices/lab_pin.sym} 980 540 0 0 {name=l_mnoffg_g lab=enb}
 C {devices/lab_pin.sym} 1020 510 0 1 {name=l_mnoffg_t lab=ngate}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l_mnoffg_b lab=VSS}
 C {devices/lab_pin.sym} 1020 540 0 1 {name=l_mnoffg_w lab=VSS}
-T {second DAC: NMOS fingers W=2 L=1 as MNR, the same 25 + 1, 2, 4, 8, sinking the bias_p diode's current} 1400 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MSNB W=0.5 L=0.15 nf=1 mult=25 model=nfet_01v8 spiceprefix=X
+T {second DAC: NMOS fingers W=2 L=1 as MNR, the same 25 + 1, 2, 4, 8, each finger four devices, sinking the bias_p diodes' current} 1400 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MSNB W=0.5 L=0.15 nf=1 mult=100 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -425,7 +425,7 @@ C {devices/lab_pin.sym} 1380 300 0 0 {name=l_msnb_g lab=VDD}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l_msnb_t lab=bias_p}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l_msnb_b lab=ndacb}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l_msnb_w lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 420 0 0 {name=MDNB W=2 L=1 nf=1 mult=25 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 420 0 0 {name=MDNB W=2 L=1 nf=1 mult=100 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -433,7 +433,7 @@ C {devices/lab_pin.sym} 1380 420 0 0 {name=l_mdnb_g lab=ngate}
 C {devices/lab_pin.sym} 1420 390 0 1 {name=l_mdnb_t lab=ndacb}
 C {devices/lab_pin.sym} 1420 450 0 1 {name=l_mdnb_b lab=VSS}
 C {devices/lab_pin.sym} 1420 420 0 1 {name=l_mdnb_w lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MSN0 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MSN0 W=0.5 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l_msn0_g lab=trim0}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l_msn0_t lab=bias_p}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l_msn0_b lab=ndac0}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l_msn0_w lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 420 0 0 {name=MDN0 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 420 0 0 {name=MDN0 W=2 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -449,7 +449,7 @@ C {devices/lab_pin.sym} 1580 420 0 0 {name=l_mdn0_g lab=ngate}
 C {devices/lab_pin.sym} 1620 390 0 1 {name=l_mdn0_t lab=ndac0}
 C {devices/lab_pin.sym} 1620 450 0 1 {name=l_mdn0_b lab=VSS}
 C {devices/lab_pin.sym} 1620 420 0 1 {name=l_mdn0_w lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MSN1 W=0.5 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MSN1 W=0.5 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -457,7 +457,7 @@ C {devices/lab_pin.sym} 1780 300 0 0 {name=l_msn1_g lab=trim1}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l_msn1_t lab=bias_p}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l_msn1_b lab=ndac1}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l_msn1_w lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 420 0 0 {name=MDN1 W=2 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 420 0 0 {name=MDN1 W=2 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -465,7 +465,7 @@ C {devices/lab_pin.sym} 1780 420 0 0 {name=l_mdn1_g lab=ngate}
 C {devices/lab_pin.sym} 1820 390 0 1 {name=l_mdn1_t lab=ndac1}
 C {devices/lab_pin.sym} 1820 450 0 1 {name=l_mdn1_b lab=VSS}
 C {devices/lab_pin.sym} 1820 420 0 1 {name=l_mdn1_w lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MSN2 W=0.5 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MSN2 W=0.5 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -473,7 +473,7 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l_msn2_g lab=trim2}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l_msn2_t lab=bias_p}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l_msn2_b lab=ndac2}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l_msn2_w lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 420 0 0 {name=MDN2 W=2 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2000 420 0 0 {name=MDN2 W=2 L=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -481,7 +481,7 @@ C {devices/lab_pin.sym} 1980 420 0 0 {name=l_mdn2_g lab=ngate}
 C {devices/lab_pin.sym} 2020 390 0 1 {name=l_mdn2_t lab=ndac2}
 C {devices/lab_pin.sym} 2020 450 0 1 {name=l_mdn2_b lab=VSS}
 C {devices/lab_pin.sym} 2020 420 0 1 {name=l_mdn2_w lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=MSN3 W=0.5 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=MSN3 W=0.5 L=0.15 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -489,7 +489,7 @@ C {devices/lab_pin.sym} 2180 300 0 0 {name=l_msn3_g lab=trim3}
 C {devices/lab_pin.sym} 2220 270 0 1 {name=l_msn3_t lab=bias_p}
 C {devices/lab_pin.sym} 2220 330 0 1 {name=l_msn3_b lab=ndac3}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l_msn3_w lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 420 0 0 {name=MDN3 W=2 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2200 420 0 0 {name=MDN3 W=2 L=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -592,19 +592,24 @@ def test_master_runs_each_setting_once():
         calls.append((trim, tuple(codes)))
         return inner(trim, codes)
 
+    found = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        master = delay.Master(run, pool)
+        master = delay.Master(run, pool, found.append)
         first = master.decide(63, 160)
         master.decide(62, 160)
         master.decide(63, 160)
         chunk = master.decide(40, 25)
         master.decide(40, 39)
+        master.decide(40, 41)
         master.finish()
     assert first == inner(63, [160])[(63, 160)]
     assert chunk == inner(40, [25])[(40, 25)]
     assert sorted(calls) == sorted(set(calls))
-    assert [trim for trim, codes in calls if codes == (160,)] == [63, 62, 61, 60]
+    # one trim ahead of the search, and code chunks only as the search reaches them
+    assert [trim for trim, codes in calls if codes == (160,)] == [63, 62, 61]
     assert sorted(codes[0] for trim, codes in calls if trim == 40) == [20, 40]
+    # the found trim is handed on once, at the first code setting
+    assert found == [40]
 
 
 def test_master_failure_fails_only_a_used_decision():
@@ -625,3 +630,147 @@ def test_master_failure_fails_only_a_used_decision():
         with pytest.raises(BenchError):
             master.decide(61, 160)
         master.finish()
+
+
+# Read trains
+
+def train_waves(code, count, sclk_delays, out_delays=None, rx_delays=None, drop_sclk_edge=None):
+    """Waveforms of one read train every 2 ps, with the given delays in ps per edge (rising first)."""
+    import numpy as np
+    train = delay.schedule_train(code, count)
+    edges = train["edges"]
+    low = train["low"]
+    true = [(0.0, VDDQ), (low, VDDQ), (low + delay.EDGE_PS, 0.0)]
+    comp = [(0.0, VDDQ)]
+    for index, edge in enumerate(edges):
+        rising = index % 2 == 0
+        true += [(edge, 0.0 if rising else VDDQ), (edge + delay.EDGE_PS, VDDQ if rising else 0.0)]
+        comp += [(edge, VDDQ if rising else 0.0), (edge + delay.EDGE_PS, 0.0 if rising else VDDQ)]
+    idle = edges[-1] + delay.UI_PS
+    true += [(idle, 0.0), (idle + delay.EDGE_PS, VDDQ)]
+    rx_delays = rx_delays or [250.0] * count
+    out_delays = out_delays or [d - 100.0 for d in sclk_delays]
+    sclk_edges = list(zip(edges, sclk_delays))
+    if drop_sclk_edge is not None:
+        del sclk_edges[drop_sclk_edge:drop_sclk_edge + 2]
+    signals = {"v(dqs_t)": true, "v(dqs_c)": comp, "v(clk)": square(edges, rx_delays, 40.0, 0.0, VDD),
+               "v(out)": square(edges, out_delays, 60.0, 0.0, VDD),
+               "v(sclk)": square([e for e, _ in sclk_edges], [d for _, d in sclk_edges], 30.0, 0.0, VDD)}
+    times = np.arange(0.0, train["end"] + 1.0, 2.0)
+    waves = {"time": list(times * 1e-12)}
+    for name, points in signals.items():
+        waves[name] = list(np.interp(times, [t for t, _ in points], [v for _, v in points]))
+    return train, waves
+
+
+def interleave(rises, falls):
+    return [value for pair in zip(rises, falls) for value in pair]
+
+
+def test_schedule_train_edges_and_sources():
+    train = delay.schedule_train(126)
+    assert len(train["edges"]) == delay.TRAIN_EDGES >= 40
+    assert [b - a for a, b in zip(train["edges"], train["edges"][1:])] == [delay.UI_PS] * (delay.TRAIN_EDGES - 1)
+    assert train["edges"][0] == train["low"] + delay.PREAMBLE_PS
+    assert train["end"] > train["edges"][-1] + delay.delay_bound_ps(126)
+    lines = delay.sources([train], VDDQ).splitlines()
+    for line in lines:
+        times = [float(t) for t in re.findall(r"([0-9.]+)p ", line)]
+        assert all(b > a for a, b in zip(times, times[1:])), line
+    # every edge moves both pins: two points each on the true and the complement pin
+    assert len(re.findall(r"p ", lines[1])) == 1 + 2 * delay.TRAIN_EDGES
+    with pytest.raises(BenchError):
+        delay.schedule_train(126, 41)
+
+
+def test_edge_delays_of_a_train_known_answer():
+    count = 16
+    sampling = interleave([1480.0, 1490.0, 1496.0] + [1500.0] * 5, [1550.0, 1541.0, 1537.0] + [1535.0] * 5)
+    train, waves = train_waves(126, count, sampling)
+    found = delay.edge_delays(waves, train, VDD)
+    assert found["sclk"] == pytest.approx(sampling, abs=0.5)
+    assert found["out"] == pytest.approx([d - 100.0 for d in sampling], abs=0.5)
+    assert found["clk"] == pytest.approx([250.0] * count, abs=0.5)
+
+
+def test_edge_delays_of_a_train_with_a_swallowed_pulse_fail():
+    train, waves = train_waves(126, 16, [1500.0, 1535.0] * 8, drop_sclk_edge=6)
+    with pytest.raises(BenchError):
+        delay.edge_delays(waves, train, VDD)
+
+
+def test_train_figures_known_answer():
+    # the last pair: the rise 3 ps early, the fall 9 ps late
+    sampling = interleave([1480.0, 1490.0, 1496.0] + [1500.0] * 4 + [1497.0],
+                          [1550.0, 1541.0, 1537.0] + [1535.0] * 4 + [1544.0])
+    result = delay.train_figures(sampling)
+    assert result["settled_rise_ps"] == pytest.approx(1500.0)
+    assert result["settled_fall_ps"] == pytest.approx(1535.0)
+    # after the first edge: 1550 (first fall) down to 1490 (second rise)
+    assert result["spread_ps"] == pytest.approx(60.0)
+    assert result["first_rise_error_ps"] == pytest.approx(-20.0)
+    assert result["first_fall_error_ps"] == pytest.approx(15.0)
+    assert result["drift_ps"] == pytest.approx(10.0)
+    assert result["last_edge_error_ps"] == pytest.approx(9.0)
+    # edges 1 to 4 are further than 5 ps from their settled delay, edge 5 (1496) is not; the last fall,
+    # 9 ps out, does not count
+    assert result["settle_edges"] == 4
+
+
+def test_train_figures_leave_the_last_pair_out_of_the_settled_delays():
+    # a last pair far out moves neither the settled delays nor the settling count, in either sense
+    for last in ((1530.0, 1535.0), (1500.0, 1560.0)):
+        sampling = interleave([1500.0] * 7 + [last[0]], [1535.0] * 7 + [last[1]])
+        result = delay.train_figures(sampling)
+        assert result["settled_rise_ps"] == pytest.approx(1500.0)
+        assert result["settled_fall_ps"] == pytest.approx(1535.0)
+        assert result["settle_edges"] == 0
+    assert delay.train_figures(interleave([1500.0] * 7 + [1530.0], [1535.0] * 8))["last_edge_error_ps"] == \
+        pytest.approx(30.0)
+    assert delay.train_figures(interleave([1500.0] * 8, [1535.0] * 7 + [1510.0]))["last_edge_error_ps"] == \
+        pytest.approx(-25.0)
+
+
+def test_train_figures_settled_means_over_the_tail():
+    # the tail's rises alternate 1498 and 1502, its falls 1530 and 1540: means 1500 and 1535
+    sampling = interleave([1500.0] * 3 + [1498.0, 1502.0, 1498.0, 1502.0, 1500.0],
+                          [1535.0] * 3 + [1530.0, 1540.0] * 2 + [1535.0])
+    result = delay.train_figures(sampling)
+    assert result["settled_rise_ps"] == pytest.approx(1500.0)
+    assert result["settled_fall_ps"] == pytest.approx(1535.0)
+    assert result["settle_edges"] == 0
+
+
+def test_train_figures_keep_the_sign_of_the_larger_drift_in_either_order():
+    # the fall drifts 12 ps the other way from the rise's 3 ps, then the reverse
+    falls_late = interleave([1500.0, 1497.0] + [1500.0] * 6, [1535.0, 1547.0] + [1535.0] * 6)
+    rises_late = interleave([1500.0, 1512.0] + [1500.0] * 6, [1535.0, 1532.0] + [1535.0] * 6)
+    assert delay.train_figures(falls_late)["drift_ps"] == pytest.approx(-12.0)
+    assert delay.train_figures(rises_late)["drift_ps"] == pytest.approx(-12.0)
+    early = interleave([1500.0, 1488.0] + [1500.0] * 6, [1535.0] * 8)
+    assert delay.train_figures(early)["drift_ps"] == pytest.approx(12.0)
+
+
+def test_train_figures_reject_garbled_trains():
+    good = interleave([1500.0] * 8, [1535.0] * 8)
+    with pytest.raises(BenchError):
+        delay.train_figures(good[:-1])
+    with pytest.raises(BenchError):
+        delay.train_figures(good[:delay.TRAIN_SETTLED + 2])
+    with pytest.raises(BenchError):
+        delay.train_figures(good[:5] + [float("nan")] + good[6:])
+    with pytest.raises(BenchError):
+        delay.train_figures(good[:5] + [-1.0] + good[6:])
+
+
+def test_worst_train_in_either_order():
+    a = {"spread_ps": 60.0, "first_rise_error_ps": -20.0, "first_fall_error_ps": 5.0, "drift_ps": -8.0,
+         "last_edge_error_ps": 3.0, "settle_edges": 4}
+    b = {"spread_ps": 40.0, "first_rise_error_ps": 3.0, "first_fall_error_ps": 25.0, "drift_ps": 2.0,
+         "last_edge_error_ps": -9.0, "settle_edges": 12}
+    for trains in ({30: a, 126: b}, {30: b, 126: a}):
+        worst = delay.worst_train(trains)
+        assert worst == {"train_spread_ps": 60.0, "first_edge_error_ps": 25.0, "train_drift_ps": 8.0,
+                         "train_last_edge_error_ps": 9.0, "train_settle_edges": 12}
+    with pytest.raises(BenchError):
+        delay.worst_train({})
