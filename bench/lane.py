@@ -109,7 +109,8 @@ def train_on_model(lane):
 
 
 def compare_with_model(lane, trained, read):
-    """Model against transistors at the lane's codes: eye height and sampling margin of DQ0."""
+    """Model against transistors at the lane's codes: eye height and sampling margin of DQ0's rise and fall
+    slicers, each error the worse slicer's."""
     try:
         return model_flow.compare_with_lane(trained["params"], lane.temp, lane.vdd, lane.vddq, trained["codes"],
                                             *read.pop("compare"))
@@ -384,7 +385,7 @@ DRAM_REFERENCE = 0.68
 VECTORS = ["v(dq_pin)", "v(dqs_t_pin)", "v(dqs_c_pin)", "i(vvdd_dq)", "i(vvddq_dq)", "i(vvdd_dqs)",
            "i(vvddq_dqs)", "i(vterm_dq)", "i(vterm_t)", "i(vterm_c)",
            "v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.dq_core)", "v(xslice.xreceiver.slicer_clk)",
-           "v(rx_clk)", "v(rx_rst)", "v(xslice.vref)"] + [f"v(q{bit})" for bit in range(8)]
+           "v(xslice.xreceiver.slicer_clkb)", "v(rx_clk)", "v(rx_rst)", "v(xslice.vref)"] + [f"v(q{bit})" for bit in range(8)]
 
 
 def strobe_crossings(data, true, complement, swing, start, stop):
@@ -462,12 +463,32 @@ def read_timing(lane, data, plan):
 
 def steady_insertion(pad_edges, slicer_clock):
     """Median delay from a rising strobe crossing at the pad to its slicer clock rise, past the first
-    edge after idle."""
+    edge after idle. With pad_edges from the first falling crossing on and the inverted slicer clock's rises,
+    the same for the fall slicer."""
     rises = pad_edges[::2]
     pairs = min(len(slicer_clock), len(rises))
     if pairs < 4:
         raise LaneError(f"{pairs} strobe edges reached the slicer clock, fewer than 4")
     return statistics.median(float(slicer_clock[k] - rises[k]) for k in range(1, pairs))
+
+
+def fall_insertion(lane, data, released, pad_edges, rise_insertion):
+    """Median delay from a falling strobe crossing at the pad to the fall slicer's clock rise (the inverted
+    slicer clock), past the first edge after idle. The strobe reads low while the gate is shut, so the first
+    rise after the release comes from the preamble's falling crossing."""
+    name = "v(xslice.xreceiver.slicer_clkb)"
+    if name not in data:
+        raise LaneError(f"read: the waveform has no {name}")
+    clock = measure.crossings(data["time"], data[name], lane.vdd / 2, "rise")
+    clock = clock[clock > released]
+    if not len(clock):
+        raise LaneError("read: the fall slicer's clock never rose")
+    delay = steady_insertion(pad_edges[1:], clock)
+    # rise and fall differ by the strobe path's duty error, tens of ps; a UI apart means a lost or extra edge
+    if abs(delay - rise_insertion) > UI / 2:
+        raise LaneError(f"read: the fall slicer's clock is {delay * 1e12:.0f} ps after its strobe crossing against "
+                        f"{rise_insertion * 1e12:.0f} ps for the rise slicer")
+    return delay
 
 
 def received_bytes(lane, data, released):
@@ -487,6 +508,7 @@ def measure_read(lane, data, plan, sent):
     released, pad_edges, slicer_clock = read_timing(lane, data, plan)
     insertion = slicer_clock[0] - pad_edges[0]
     steady = steady_insertion(pad_edges, slicer_clock)
+    steady_fall = fall_insertion(lane, data, released[0], pad_edges, steady)
 
     # words as rx_gearbox forms them at the slip and offset trained on the model
     received = received_bytes(lane, data, released[0])
@@ -500,22 +522,26 @@ def measure_read(lane, data, plan, sent):
     starts = pad_edges[TOGGLE_EDGES:TOGGLE_EDGES + len(sent)]
     eye, centre = measure.eye_height(time_axis, data["v(xslice.dq_core)"], starts, sent, UI, 0.55)
     sample_phase = (steady % UI) / UI
+    fall_phase = (steady_fall % UI) / UI
     inside = (time_axis >= starts[0]) & (time_axis < starts[-1] + UI)
     reference = float(data["v(xslice.vref)"][inside].mean())
-    plot_eye(lane, time_axis, data["v(xslice.dq_core)"], starts, sample_phase, eye)
+    plot_eye(lane, time_axis, data["v(xslice.dq_core)"], starts, (sample_phase, fall_phase), eye)
     return {"read_errors": errors, "read_bits": len(sent), "read_bits_missing": missing,
             "read_bytes": len(received), "read_slip_trained": slip, "read_offset_trained": offset,
             "read_slip_found": found[0], "read_offset_found": found[1], "read_found_errors": found[2],
             "read_gate_before_toggle_ui": (pad_edges[0] - released[0]) / UI,
             "read_eye_mv": eye * 1e3, "read_eye_centre_ui": centre,
             "strobe_insertion_first_ps": insertion * 1e12, "strobe_insertion_ps": steady * 1e12,
+            "strobe_insertion_fall_ps": steady_fall * 1e12,
             "sample_phase_ui": sample_phase, "sample_after_centre_ui": sample_phase - centre,
+            "sample_phase_rise_ui": sample_phase, "sample_phase_fall_ui": fall_phase,
             "reference_v": reference,
-            "compare": (time_axis, data["v(xslice.dq_core)"], starts, sent, reference, sample_phase)}
+            "compare": (time_axis, data["v(xslice.dq_core)"], starts, sent, reference, sample_phase, fall_phase)}
 
 
-def plot_eye(lane, time_axis, value, starts, sample_phase, height):
-    """Read eye at the slicer input, folded over two UI from the pad strobe crossings."""
+def plot_eye(lane, time_axis, value, starts, phases, height):
+    """Read eye at the slicer input, folded over two UI from the pad strobe crossings, with the rise and fall
+    slicers' sampling instants."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plot
@@ -523,8 +549,9 @@ def plot_eye(lane, time_axis, value, starts, sample_phase, height):
     for start in starts[:-1]:
         inside = (time_axis >= start - UI / 2) & (time_axis <= start + 1.5 * UI)
         axes.plot((time_axis[inside] - start) / UI, value[inside], color="tab:blue", linewidth=0.5, alpha=0.5)
-    axes.axvline(sample_phase, color="tab:red", linewidth=1.0, label="strobe sampling instant")
-    axes.axvline(sample_phase + 1, color="tab:red", linewidth=1.0)
+    for phase, colour, slicer in zip(phases, ("tab:red", "tab:orange"), ("rise", "fall")):
+        axes.axvline(phase, color=colour, linewidth=1.0, label=f"{slicer} slicer sampling instant")
+        axes.axvline(phase + 1, color=colour, linewidth=1.0)
     axes.set_xlabel("time from the strobe crossing at the pad (UI)")
     axes.set_ylabel("slicer input (V)")
     axes.set_title(f"Read eye at the slicer input, corner {lane.corner}: {height * 1e3:.0f} mV over 0.55 UI\n"

@@ -38,9 +38,9 @@ LEG_CODES = tuple(range(0, 64, 7))
 # pad voltage, in VDDQ, near the read low level, for the terminating legs' second DC point
 LOW_LEVEL = 0.36
 OVERDRIVE_V = 0.02
-# Slicer offset: the slicer bench's systematic offset plus the architecture's mismatch budget (3 sigma),
-# with a fixed pattern of signs and sizes over the byte, as the bench runs no mismatch samples here
-OFFSET_3SIGMA_V = 0.020
+# Slicer offset: the mean and 3 sigma of the slicer bench's offset over the mismatch seeds that sign-off
+# draws (1 to 20), the 3 sigma set on the byte in a fixed pattern of signs and sizes
+OFFSET_SAMPLES = 20
 OFFSET_PATTERN = (1.0, -1.0, 0.5, -0.5, 0.75, -0.75, 0.25, -0.25)
 # Input-referred slicer noise, rms: an estimate, not measured (ngspice's devices are silent in transient)
 NOISE_V = 0.001
@@ -503,15 +503,40 @@ def vref_point(setup):
 
 
 def slicer_point(setup):
-    """Clock-to-Q at 20 mV and the systematic offset, from the slicer bench at 70% of VDDQ."""
+    """Clock-to-Q at 20 mV, from the slicer bench at 70% of VDDQ."""
     _, found = run_script(setup, "slicer", [sys.executable, "bench/slicer.py"], {"SIGNOFF_INCM": "0.7"})
     if "resolve_ps" not in found or not 0 < found["resolve_ps"] < UI_PS:
         raise FlowError("the slicer bench printed no usable resolve_ps")
-    _, offset = run_script(setup, "slicer_offset", [sys.executable, "bench/slicer.py", "--offset"],
-                           {"SIGNOFF_INCM": "0.7"})
-    if "offset_mv" not in offset or not abs(offset["offset_mv"]) < 100:
-        raise FlowError("the slicer bench printed no usable offset_mv")
-    return {"clk_to_q_ps": found["resolve_ps"], "offset_v": offset["offset_mv"] * 1e-3}
+    return {"clk_to_q_ps": found["resolve_ps"]}
+
+
+def offset_point(setup, incm):
+    """The slicer bench's offset search at mismatch seeds 1 to OFFSET_SAMPLES, at the common mode incm (a
+    fraction of VDDQ) -> mean and 3 sigma in volts, with each seed's offset."""
+    _, found = run_script(setup, "slicer_offset", [sys.executable, "bench/slicer.py", "--offset", "--samples",
+                                                  str(OFFSET_SAMPLES)], {"SIGNOFF_INCM": f"{incm:.4f}"})
+    return offset_figures(found, incm)
+
+
+def offset_figures(found, incm):
+    """The offset samples' printed figures -> the model's offset inputs; a missing or unusable one is an error."""
+    names = ["offset_mean_mv", "offset_3sigma_mv", "offset_samples"]
+    names += [f"offset_seed{seed}_mv" for seed in range(1, OFFSET_SAMPLES + 1)]
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise FlowError(f"the slicer offset run printed no usable {', '.join(missing)}")
+    if found["offset_samples"] != OFFSET_SAMPLES:
+        raise FlowError(f"the slicer offset run took {found['offset_samples']:g} samples, not {OFFSET_SAMPLES}")
+    seeds = {seed: found[f"offset_seed{seed}_mv"] * 1e-3 for seed in range(1, OFFSET_SAMPLES + 1)}
+    if not 0 < found["offset_3sigma_mv"] < 100 or not all(abs(value) < 0.1 for value in seeds.values()):
+        raise FlowError(f"the slicer offset run gave an implausible 3 sigma of {found['offset_3sigma_mv']:g} mV")
+    return {"mean_v": found["offset_mean_mv"] * 1e-3, "three_sigma_v": found["offset_3sigma_mv"] * 1e-3,
+            "incm": incm, "seeds": seeds}
+
+
+def read_middle(model, pu_code):
+    """The middle of the read swing as a fraction of VDDQ, where the trained reference settles."""
+    return (model.vddq + model.low_v(pu_code)) / 2 / model.vddq
 
 
 # Channel: the DRAM's read driver through the channel into the pad, the terminating legs and the slicers
@@ -778,14 +803,21 @@ class Model:
 
 
 def read_figures(model, pu_code, vref_code, delay_code, trim, bits=None):
-    """Eye height over 0.55 UI at the slicer input and the sampling margin at the given codes, from
-    the model's equations, measured as the lane measures its transistor waveform."""
+    """Eye height over 0.55 UI at the slicer input and the sampling margin of the rise and the fall slicer
+    at the given codes, from the model's equations, measured as the lane measures its transistor waveform.
+    margin_ui is the worse of the two slicers; sample_phase_ui is the rise slicer's."""
     bits = measure.prbs7(CHANNEL_BITS) if bits is None else bits
     time_s, volts, starts = model.waveform(bits, pu_code)
     eye, centre = measure.eye_height(time_s, volts, starts, bits, UI_PS * 1e-12, 0.55)
-    phase = (model.strobe_ps(delay_code, trim) % UI_PS) / UI_PS
-    margin = sampling_margin(time_s, volts, starts, bits, model.reference_v(vref_code), phase)
-    return {"eye_mv": eye * 1e3, "eye_centre_ui": centre, "sample_phase_ui": phase, "margin_ui": margin}
+    threshold = model.reference_v(vref_code)
+    result = {"eye_mv": eye * 1e3, "eye_centre_ui": centre}
+    for slicer, delay in (("rise", model.strobe_ps(delay_code, trim)), ("fall", model.fall_ps(delay_code, trim))):
+        phase = (delay % UI_PS) / UI_PS
+        result[f"sample_phase_{slicer}_ui"] = phase
+        result[f"margin_{slicer}_ui"] = sampling_margin(time_s, volts, starts, bits, threshold, phase)
+    result["sample_phase_ui"] = result["sample_phase_rise_ui"]
+    result["margin_ui"] = min(result["margin_rise_ui"], result["margin_fall_ui"])
+    return result
 
 
 def sampling_margin(time_s, volts, starts, bits, threshold, phase):
@@ -988,11 +1020,13 @@ def characterise(setup, jobs=2):
     pu_code = termination_code(legs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         channel = pool.submit(channel_point, setup, pu_code, setup.vddq - legs.low_v(pu_code))
+        offset = pool.submit(offset_point, setup, read_middle(legs, pu_code))
         results["transistor_lock"] = transistor_lock(setup, results)
         trains = [pool.submit(train_point, setup, f"train_c{code}", setup.temp, setup.vdd, setup.vddq, pu_code,
                               results["transistor_lock"]["trim"], code) for code in TRAIN_CODES]
         results["trains"] = [job.result() for job in trains]
         results["channel"] = channel.result()
+        results["slicer_offset"] = offset.result()
     results["channel"]["pu_code"] = pu_code
     results["train"] = train_law(lambda code, trim: legs.short_ps(code, trim), results["trains"])
     return assemble(setup, results, results["channel"]), results
@@ -1022,7 +1056,11 @@ def assemble(setup, results, channel):
     params.update(dram_ohm=DRAM_OHM, overdrive_v=OVERDRIVE_V, noise_v=NOISE_V, clk_to_q_ps=results["slicer"]["clk_to_q_ps"],
                   latency_cycles=LATENCY_CYCLES, strobe_phase_ps=STROBE_PHASE_PS,
                   temp_start_c=grid["temp"][0])
-    params["offset_v"] = [results["slicer"]["offset_v"] + OFFSET_3SIGMA_V * sign for sign in OFFSET_PATTERN]
+    if "slicer_offset" in results:
+        offset = results["slicer_offset"]
+        params["offset_v"] = [offset["mean_v"] + offset["three_sigma_v"] * sign for sign in OFFSET_PATTERN]
+    elif channel is not None:
+        raise FlowError("the parameters lack the slicer offset run")
     if channel is None:
         params.update(pulse_start_ps=0.0, pulse_step_ps=PULSE_STEP_PS, pulse_count=1, pulse=[1.0])
     else:
@@ -1171,8 +1209,8 @@ def run(setup, jobs=2, scan=False, given=None, drift_run=True):
         write_params(params_path, params, [
         f"Dapod model parameters, corner {setup.corner}, fitted by bench/model_flow.py from block runs at this",
         "corner (schematic netlists); grid index 2*t + s, t = 0 cold, 1 hot, s = 0 low supply, 1 high supply.",
-        f"Slicer offsets are the measured systematic offset plus the architecture's 3-sigma budget "
-        f"({OFFSET_3SIGMA_V * 1e3:.0f} mV) in a fixed pattern, and the noise ({NOISE_V * 1e3:.0f} mV rms) an estimate."])
+        f"Slicer offsets are the mean of the slicer bench's offset over mismatch seeds 1 to {OFFSET_SAMPLES} plus "
+        f"its 3 sigma in a fixed pattern, and the noise ({NOISE_V * 1e3:.0f} mV rms) an estimate."])
         read_params(params_path)
     binary, setup.runs["verilator_build"] = build_bench(build_folder(setup))
 
@@ -1231,11 +1269,19 @@ def figures(setup, outcome):
         "fit_vref_step_pct": params["vref_f1"] * 100,
         "fit_vref_residual_mv": results["vref"]["vref_residual_mv"],
         "fit_clk_to_q_ps": params["clk_to_q_ps"],
-        "fit_slicer_offset_mv": results["slicer"]["offset_v"] * 1e3,
+        "fit_slicer_offset_mean_mv": results["slicer_offset"]["mean_v"] * 1e3,
+        "fit_slicer_offset_3sigma_mv": results["slicer_offset"]["three_sigma_v"] * 1e3,
+        "fit_slicer_offset_incm_pct": results["slicer_offset"]["incm"] * 100,
+        "fit_slicer_offset_samples": len(results["slicer_offset"]["seeds"]),
+        "fit_slicer_offset_seed_first": min(results["slicer_offset"]["seeds"]),
+        "fit_slicer_offset_seed_last": max(results["slicer_offset"]["seeds"]),
         "fit_pulse_rms_mv": results["channel"]["channel_fit_rms_mv"],
         "fit_pulse_sum": float(np.sum(results["channel"]["pulse"]) / (UI_PS / PULSE_STEP_PS)),
         "channel_eye_mv": results["channel"]["channel_eye_mv"],
     }
+    if results is not None:
+        for seed, offset in results["slicer_offset"]["seeds"].items():
+            found[f"fit_slicer_offset_seed{seed}_mv"] = offset * 1e3
     if results is not None:
         for t in range(2):
             for s in range(2):
@@ -1258,7 +1304,11 @@ def figures(setup, outcome):
         codes, bit0 = corner["codes"], corner["bits"][0]
         read = read_figures(model, codes["pu_code"], codes["vref_code"], bit0["code"], codes["trim"])
         found.update({"eye_mv": read["eye_mv"], "margin_dq0_ui": read["margin_ui"],
-                      "sample_phase_dq0_ui": read["sample_phase_ui"], "trained_at_corner": 1,
+                      "sample_phase_dq0_ui": read["sample_phase_ui"],
+                      "margin_rise_dq0_ui": read["margin_rise_ui"], "margin_fall_dq0_ui": read["margin_fall_ui"],
+                      "sample_phase_rise_dq0_ui": read["sample_phase_rise_ui"],
+                      "sample_phase_fall_dq0_ui": read["sample_phase_fall_ui"],
+                      "reference_pct": model.reference_v(codes["vref_code"]) / setup.vddq * 100, "trained_at_corner": 1,
                       "vref_code": codes["vref_code"], "trim": codes["trim"], "pu_code": codes["pu_code"],
                       "pd_code": codes["pd_code"], "codes_per_ui": codes["codes_per_ui"]})
         for bit, entry in sorted(corner["bits"].items()):
@@ -1332,20 +1382,34 @@ def bench_for_lane(corner, vdd, vddq, temp, header, netlist, folder, jobs=2):
             "outcome": outcome}
 
 
-def compare_with_lane(params, temp, vdd, vddq, codes, time_s, volts, starts, bits, threshold, sample_phase):
+def compare_with_lane(params, temp, vdd, vddq, codes, time_s, volts, starts, bits, threshold, sample_phase,
+                      fall_phase=None):
     """Model against the transistor lane at the lane's codes and corner. time_s, volts: the slicer input of
     the lane's read; starts: its bits' strobe crossings at the pad; threshold: its reference in volts;
-    sample_phase: its slicer clock after the pad crossing, in UI (modulo one). Returns the model's and the
-    lane's eye height over 0.55 UI and sampling margin for DQ0, and the two errors in percent."""
+    sample_phase, fall_phase: its rise and fall slicer clocks after their pad crossings, in UI (modulo one).
+    Returns the model's and the lane's eye height over 0.55 UI and each slicer's sampling margin for DQ0,
+    the margin error in percent for each slicer and margin_error_pct as the worse slicer's. Both slicers
+    take the same input, so the eye and its error are one figure for both. Without fall_phase the rise
+    slicer alone is compared."""
     model = Model(params, temp, vdd, vddq)
     mine = read_figures(model, codes["pu_code"], codes["vref_code"], codes["dly_code"][0], codes["trim"],
                         list(bits))
     lane_eye, _ = measure.eye_height(time_s, volts, starts, bits, UI_PS * 1e-12, 0.55)
-    lane_margin = sampling_margin(time_s, volts, starts, bits, threshold, sample_phase)
-    result = {"model_eye_mv": mine["eye_mv"], "lane_eye_mv": lane_eye * 1e3, "model_margin_ui": mine["margin_ui"],
-              "lane_margin_ui": lane_margin, "model_sample_phase_ui": mine["sample_phase_ui"]}
-    result.update(agreement(mine["eye_mv"], lane_eye * 1e3, mine["margin_ui"], lane_margin))
+    phases = {"rise": sample_phase} if fall_phase is None else {"rise": sample_phase, "fall": fall_phase}
+    result = {"model_eye_mv": mine["eye_mv"], "lane_eye_mv": lane_eye * 1e3}
+    for slicer, phase in phases.items():
+        lane_margin = sampling_margin(time_s, volts, starts, bits, threshold, phase)
+        errors = agreement(mine["eye_mv"], lane_eye * 1e3, mine[f"margin_{slicer}_ui"], lane_margin)
+        result.update({f"model_sample_phase_{slicer}_ui": mine[f"sample_phase_{slicer}_ui"],
+                       f"lane_sample_phase_{slicer}_ui": phase,
+                       f"model_margin_{slicer}_ui": mine[f"margin_{slicer}_ui"], f"lane_margin_{slicer}_ui": lane_margin,
+                       f"margin_error_{slicer}_pct": errors["margin_error_pct"], "eye_error_pct": errors["eye_error_pct"]})
+    result["model_sample_phase_ui"] = mine["sample_phase_rise_ui"]
+    result["model_margin_ui"] = min(result[f"model_margin_{slicer}_ui"] for slicer in phases)
+    result["lane_margin_ui"] = min(result[f"lane_margin_{slicer}_ui"] for slicer in phases)
+    result["margin_error_pct"] = max(result[f"margin_error_{slicer}_pct"] for slicer in phases)
     return result
+
 
 # Plots and the printed map
 

@@ -234,9 +234,15 @@ def netlist_text(path):
     return text
 
 
+# The kit's mismatch draws depend on ngspice's compatibility mode, so every run sets the mode that sign-off
+# sets for its own runs: a seed then draws the same sample standalone, under sign-off and in the model bench.
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
 def simulate(folder, deck, header, netlist, params):
     """Run one deck in folder with the header, netlist and parameters beside it; returns the log."""
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(netlist)
     (folder / "params.spice").write_text(params)

@@ -293,9 +293,11 @@ def test_compare_and_search_refuse_bad_input():
 STEP = 1e-12
 
 
-def read_waves(sent, shift, insertion_ps=1100.0, first_late_ps=0.0, last_group=True, strobe_edges=None):
+def read_waves(sent, shift, insertion_ps=1100.0, first_late_ps=0.0, last_group=True, strobe_edges=None,
+               fall_insertion_ps=None):
     """A read as the pad and the receive path show it: the DRAM's train a channel flight later at the
-    pad, the slicer clock insertion_ps after each rising crossing (the first first_late_ps later still),
+    pad, the slicer clock insertion_ps after each rising crossing (the first first_late_ps later still), its
+    inverse rising fall_insertion_ps (insertion_ps + 40 unless given) after each falling crossing,
     and a receive tree whose delayed edge e samples train bit e + shift and hands each group of four
     strobe cycles over at the rx_clk rise after its last falling edge, the preamble's toggle first."""
     ui = lane.UI
@@ -323,6 +325,12 @@ def read_waves(sent, shift, insertion_ps=1100.0, first_late_ps=0.0, last_group=T
         rise = moment + (insertion_ps + (first_late_ps if index == 0 else 0.0)) * 1e-12
         clock[(time_axis >= rise) & (time_axis < rise + ui)] = 1.8
     data["v(xslice.xreceiver.slicer_clk)"] = clock
+    fall_ps = insertion_ps + 40.0 if fall_insertion_ps is None else fall_insertion_ps
+    inverse = np.full_like(time_axis, 1.8)
+    for index, moment in enumerate(edges[1::2]):
+        rise = moment + (fall_ps + (first_late_ps if index == 0 else 0.0)) * 1e-12
+        inverse[(time_axis >= rise - ui) & (time_axis < rise)] = 0.0
+    data["v(xslice.xreceiver.slicer_clkb)"] = inverse
 
     # DQ at the slicer input
     dq = np.full_like(time_axis, 1.1)
@@ -429,3 +437,76 @@ def test_read_fails_on_a_garbled_tree_output(tmp_path):
     data["v(q3)"][5000] = np.nan
     with pytest.raises(measure.MeasureError):
         lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+
+
+# Fall slicer timing and the comparison over both slicers
+
+def test_read_times_both_slicers(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    for rise_ps, fall_ps in ((1100.0, 1185.0), (1185.0, 1100.0)):
+        data, plan = read_waves(sent, 1, insertion_ps=rise_ps, fall_insertion_ps=fall_ps, first_late_ps=150.0)
+        result = lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+        assert result["strobe_insertion_ps"] == pytest.approx(rise_ps, abs=2.0)
+        assert result["strobe_insertion_fall_ps"] == pytest.approx(fall_ps, abs=2.0)
+        assert result["sample_phase_rise_ui"] == pytest.approx((rise_ps % 625.0) / 625.0, abs=0.005)
+        assert result["sample_phase_fall_ui"] == pytest.approx((fall_ps % 625.0) / 625.0, abs=0.005)
+        assert result["compare"][-2:] == (result["sample_phase_rise_ui"], result["sample_phase_fall_ui"])
+
+
+def test_read_fails_without_the_fall_slicer_clock(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = read_waves(sent, 1)
+    del data["v(xslice.xreceiver.slicer_clkb)"]
+    with pytest.raises(lane.LaneError, match="slicer_clkb"):
+        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+    data, plan = read_waves(sent, 1)
+    data["v(xslice.xreceiver.slicer_clkb)"] = np.full_like(data["time"], 1.8)
+    with pytest.raises(lane.LaneError, match="never rose"):
+        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+
+
+def test_read_fails_when_the_fall_clock_pairs_with_the_wrong_edge(tmp_path):
+    # a fall clock 400 ps later than the rise clock is an edge lost or gained, not a duty error
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = read_waves(sent, 1, insertion_ps=1100.0, fall_insertion_ps=1500.0)
+    with pytest.raises(lane.LaneError, match="fall slicer's clock is 1500 ps"):
+        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+
+
+def model_lane():
+    import model_flow
+    params = model_flow.read_params(ROOT / "tests" / "cases" / "model_params_example.txt")
+    model = model_flow.Model(params, 25.0, 1.8, 1.2)
+    lock = model.lock_trim()
+    codes = {"pu_code": 32, "vref_code": 36, "trim": lock, "dly_code": [40] + [0] * 7}
+    bits = measure.prbs7(127)
+    time_s, volts, starts = model.waveform(bits, 32)
+    rise = (model.strobe_ps(40, lock) % 625.0) / 625.0
+    fall = (model.fall_ps(40, lock) % 625.0) / 625.0
+    return model_flow, params, codes, (time_s, volts, starts, bits, model.reference_v(36)), rise, fall
+
+
+def test_compare_on_both_slicers_takes_the_worse_in_either_order():
+    model_flow, params, codes, waves, rise, fall = model_lane()
+    same = model_flow.compare_with_lane(params, 25.0, 1.8, 1.2, codes, *waves, rise, fall)
+    assert same["model_sample_phase_rise_ui"] == pytest.approx(rise)
+    assert same["model_sample_phase_fall_ui"] == pytest.approx(fall)
+    assert same["margin_error_rise_pct"] < 0.5 and same["margin_error_fall_pct"] < 0.5
+    assert same["eye_error_pct"] < 0.5
+    # the lane's fall slicer 0.1 UI late: the fall error is the worse and is the one reported
+    late_fall = model_flow.compare_with_lane(params, 25.0, 1.8, 1.2, codes, *waves, rise, fall + 0.1)
+    assert late_fall["margin_error_rise_pct"] < 0.5
+    assert late_fall["margin_error_fall_pct"] > 10
+    assert late_fall["margin_error_pct"] == late_fall["margin_error_fall_pct"]
+    assert abs(late_fall["lane_margin_fall_ui"] - same["lane_margin_fall_ui"]) == pytest.approx(0.1, abs=0.01)
+    assert late_fall["lane_margin_ui"] == min(late_fall["lane_margin_rise_ui"], late_fall["lane_margin_fall_ui"])
+    # and the same with the rise slicer late instead
+    late_rise = model_flow.compare_with_lane(params, 25.0, 1.8, 1.2, codes, *waves, rise + 0.1, fall)
+    assert late_rise["margin_error_fall_pct"] < 0.5
+    assert late_rise["margin_error_pct"] == late_rise["margin_error_rise_pct"] > 10
+
+
+def test_compare_rejects_a_missing_phase():
+    model_flow, params, codes, waves, rise, fall = model_lane()
+    with pytest.raises(model_flow.FlowError):
+        model_flow.compare_with_lane(params, 25.0, 1.8, 1.2, codes, *waves, rise, float("nan"))

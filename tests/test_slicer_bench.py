@@ -5,6 +5,7 @@ import pathlib
 import subprocess
 import sys
 import time
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -12,6 +13,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 import slicer  # noqa: E402
 from slicer import BenchError  # noqa: E402
@@ -430,6 +432,8 @@ def test_capacitance_known_answer(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["cin_low_ff"]) == pytest.approx(10.0, abs=0.1)
     assert float(figures["cin_high_ff"]) == pytest.approx(15.0, abs=0.1)
+    # the run sets sign-off's compatibility mode, on which the mismatch draws depend
+    assert "set ngbehavior=hsa" in (tmp_path / "run" / ".spiceinit").read_text().splitlines()
 
 
 @pytest.mark.parametrize("missing", ["cin_low", "cin_high", "decision_swing"])
@@ -461,3 +465,41 @@ def test_latch_nodeset(body, steered):
     netlist = f".subckt slicer inp inn clk q qb VDD VSS\n{body}\n.ends\n"
     assert bool(slicer.latch_nodeset(netlist)) == steered
 
+
+# The model bench's reading of the offset samples
+
+def sample_figures(mean=-2.0, three_sigma=24.0, samples=20):
+    found = {"offset_mean_mv": mean, "offset_3sigma_mv": three_sigma, "offset_samples": samples}
+    found.update({f"offset_seed{seed}_mv": mean + (seed - 10.5) for seed in range(1, 21)})
+    return found
+
+
+def test_model_takes_the_offset_samples():
+    import model_flow
+    result = model_flow.offset_figures(sample_figures(), 0.68)
+    assert result["mean_v"] == pytest.approx(-2.0e-3)
+    assert result["three_sigma_v"] == pytest.approx(24.0e-3)
+    assert result["incm"] == 0.68
+    assert sorted(result["seeds"]) == list(range(1, 21))
+    assert result["seeds"][1] == pytest.approx(-11.5e-3)
+
+
+@pytest.mark.parametrize("change", [{"offset_3sigma_mv": None}, {"offset_seed7_mv": None},
+                                    {"offset_samples": 10}, {"offset_mean_mv": float("nan")},
+                                    {"offset_3sigma_mv": 150.0}, {"offset_seed3_mv": 120.0}])
+def test_model_rejects_missing_or_unusable_offset_samples(change):
+    import model_flow
+    found = sample_figures()
+    for name, value in change.items():
+        if value is None:
+            del found[name]
+        else:
+            found[name] = value
+    with pytest.raises(model_flow.FlowError):
+        model_flow.offset_figures(found, 0.68)
+
+
+def test_model_offset_common_mode_is_the_middle_of_the_read_swing():
+    import model_flow
+    model = SimpleNamespace(vddq=1.2, low_v=lambda code: 0.4 if code == 30 else 0.0)
+    assert model_flow.read_middle(model, 30) == pytest.approx((1.2 + 0.4) / 2 / 1.2)
