@@ -22,8 +22,13 @@ netlists, one ngspice thread each), three runs side by side so that they saw the
 
 The lane's decks and bench/burst_tb.sp run with `.option trtol=14`: 16% less CPU, every timing figure
 within 0.2 ps of the default. Twice the default was taken rather than the larger saving at 25, which
-moved one figure by 0.3 ps. The eye height was not compared in these runs; the next CI lane at each
-corner gives it against the last one.
+moved one figure by 0.3 ps.
+
+A whole lane at tt with the change (`python3 bench/lane.py --corner tt` on a clean copy of the tree,
+the same trained codes as the last CI's tt lane, beside other work on the machine) read its 127 bits
+and wrote its 127 with no error; read eye 421.4 mV against 421.0 mV in that CI run, write eye 368.8
+against 369 mV, sample phase 0.594 against 0.593 UI, and 1,300 CPU s for the read run against 1,709 s
+(8.85 CPU s per simulated UI over both runs against 10.7, under less load than that CI run had).
 
 The Verilator builds of the model bench and the logic bench compile their C++ at -O1 (OPT_FAST and
 OPT_GLOBAL) and -O0 for the slow parts: the model's drift_bench took 164 CPU s to build against 215 s
