@@ -78,6 +78,20 @@ spread of a 3σ taken from twenty samples allows, so twenty seeds fix the model'
 that sign-off holds the slicer to, not the slicer's σ to better than that. Twenty seeds cost less CPU
 than the single ramp run they replace in the model bench.
 
+## Effect on the margin
+
+The drift run on the parameter file that the model run inside the tt lane fitted (offset mean +0.3 mV,
+3σ 23.1 mV), and on the same file with the old offsets (−0.9 mV systematic plus the 20 mV budget in
+the pattern), each by `run(setup, given=FILE)` of bench/model_flow.py at tt:
+
+| Offsets | Worst strobe-to-edge margin | Where | Margin after training |
+|---|---|---|---|
+| measured, 3σ 23.1 mV | 0.212 UI | DQ1, step 201, 100 °C, VDD 1.71 V | 0.405 UI |
+| budget, 20 mV | 0.220 UI | DQ1, step 201, 100 °C, VDD 1.71 V | 0.402 UI |
+
+DQ1 carries −3σ in the pattern. Row strobe_margin holds at tt with the measured offset; ss and ff were
+not run with it.
+
 ## Figures
 
 The model bench prints the mean and 3σ (`fit_slicer_offset_mean_mv`, `fit_slicer_offset_3sigma_mv`),
