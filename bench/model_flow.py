@@ -318,8 +318,9 @@ def train_delays(time_s, pad, clock, vdd, vddq, cycles, toggle):
 def fit_train(delays, toggle=2):
     """delays: one train's sampling delays in ps from its first edge (rising edges even) -> the settled
     rise and fall and the settling law delay(k) = settled - lead * exp(-k / edges) over the edges k from the
-    train's first, fitted on the data edges (k >= toggle); spread is the measured span of the data edges'
-    sampling instants, rise and fall together."""
+    train's first, fitted on the data edges (k >= toggle) but the last, which the postamble delays. spread
+    is the measured span of the data edges' sampling instants, rise and fall together, and early and late
+    the furthest that a data edge's delay lies before and after its own slicer's settled delay."""
     delays = np.asarray(delays, dtype=float)
     if delays.ndim != 1 or len(delays) < toggle + 40 or not np.all(np.isfinite(delays)):
         raise FlowError(f"the train fit needs at least 40 finite data edges, has {len(delays) - toggle}")
@@ -329,13 +330,15 @@ def fit_train(delays, toggle=2):
     best = None
     for edges in np.geomspace(0.5, 60.0, 300):
         design = np.column_stack([rising, 1 - rising, -np.exp(-k / edges)])
-        solution, *_ = np.linalg.lstsq(design, data, rcond=None)
-        error = float(np.max(np.abs(design @ solution - data)))
+        solution, *_ = np.linalg.lstsq(design[:-1], data[:-1], rcond=None)
+        error = float(np.max(np.abs(design[:-1] @ solution - data[:-1])))
         if best is None or error < best[0]:
             best = (error, float(edges), solution)
     error, edges, (rise, fall, lead) = best
+    apart = data - np.where(rising > 0, rise, fall)
     return {"settled_rise_ps": float(rise), "settled_fall_ps": float(fall), "lead_ps": float(lead),
             "edges": edges, "residual_ps": error, "spread_ps": float(data.max() - data.min()),
+            "early_ps": float(max(0.0, -apart.min())), "late_ps": float(max(0.0, apart.max())),
             "first_rise_ps": float(data[0]), "first_fall_ps": float(data[1])}
 
 
@@ -641,7 +644,8 @@ def channel_point(setup, pu_code, swing):
 
 GRID_NAMES = ("rx_ps", "duty_ps", "line_a_ps", "line_b_ps", "line_q_ps", "line_tau", "line_alpha", "master_ps",
               "train_rise_lo_ps", "train_rise_hi_ps", "train_duty_lo_ps", "train_duty_hi_ps", "train_lead_lo_ps",
-              "train_lead_hi_ps", "train_edges", "pu_g0", "pu_g1", "pu_gh", "pu_kv", "pd_g0", "pd_g1", "pd_gh")
+              "train_lead_hi_ps", "train_early_lo_ps", "train_early_hi_ps", "train_late_lo_ps", "train_late_hi_ps",
+              "train_edges", "pu_g0", "pu_g1", "pu_gh", "pu_kv", "pd_g0", "pd_g1", "pd_gh")
 SCALAR_NAMES = ("temp_c_lo", "temp_c_hi", "vdd_lo", "vdd_hi", "vddq_lo", "vddq_hi", "vref_f0", "vref_f1",
                 "dram_ohm", "overdrive_v", "noise_v", "clk_to_q_ps", "latency_cycles", "strobe_phase_ps",
                 "pulse_start_ps", "pulse_step_ps", "pulse_count", "train_code_lo", "train_code_hi")
@@ -750,6 +754,12 @@ class Model:
         settled rise or fall less the settling law's lead."""
         settled = self.strobe_ps(code, trim) if edge % 2 == 0 else self.fall_ps(code, trim)
         return settled - self.train_term("lead", code) * math.exp(-edge / self.core("train_edges"))
+
+    def sample_window_ps(self, code, trim):
+        """Earliest and latest sampling delay of a read train's data edges, both slicers: each settled
+        instant widened by the train's early and late terms."""
+        rise, fall = self.strobe_ps(code, trim), self.fall_ps(code, trim)
+        return (min(rise, fall) - self.train_term("early", code), max(rise, fall) + self.train_term("late", code))
 
     def train_spread_ps(self, code, trim, first=2, count=2 * TRAIN_CYCLES):
         """Span of the sampling delays of a train's data edges, rise and fall together."""
@@ -962,13 +972,15 @@ def strobe_point(setup, name, temp, vdd, vddq):
 # terms are linear in code between them
 TRAIN_CODES = (40, 130)
 TRAIN_NAMES = ("train_rise_lo_ps", "train_rise_hi_ps", "train_duty_lo_ps", "train_duty_hi_ps", "train_lead_lo_ps",
-               "train_lead_hi_ps", "train_edges")
+               "train_lead_hi_ps", "train_early_lo_ps", "train_early_hi_ps", "train_late_lo_ps", "train_late_hi_ps",
+               "train_edges")
 
 
 def train_law(short, trains):
     """The short-burst law short(code, trim) -> ps and read trains at the two TRAIN_CODES -> the train
     terms of the model at each code: the settled rise less the short-burst rise, the settled fall less
-    the settled rise and the settling law's lead; and the settling law's edge count (their mean)."""
+    the settled rise, the settling law's lead and how far the train's delays lie before and after the
+    settled ones; and the settling law's edge count (their mean)."""
     by_code = {train["code"]: train for train in trains}
     if sorted(by_code) != sorted(TRAIN_CODES) or len(trains) != len(TRAIN_CODES):
         raise FlowError(f"the train terms need one train at each of codes {TRAIN_CODES}, have {sorted(by_code)}")
@@ -980,6 +992,8 @@ def train_law(short, trains):
         law[f"train_rise_{end}_ps"] = train["settled_rise_ps"] - short(code, train["trim"])
         law[f"train_duty_{end}_ps"] = train["settled_fall_ps"] - train["settled_rise_ps"]
         law[f"train_lead_{end}_ps"] = train["lead_ps"]
+        law[f"train_early_{end}_ps"] = train["early_ps"]
+        law[f"train_late_{end}_ps"] = train["late_ps"]
     return law
 
 
@@ -1299,7 +1313,11 @@ def figures(setup, outcome):
                           f"train_c{code}_offset_ps": train["settled_rise_ps"] - model.short_ps(code, trim),
                           f"fit_train_c{code}_settled_rise_ps": model.strobe_ps(code, trim),
                           f"fit_train_c{code}_settled_fall_ps": model.fall_ps(code, trim),
-                          f"fit_train_c{code}_spread_ps": model.train_spread_ps(code, trim)})
+                          f"train_c{code}_early_ps": train["early_ps"],
+                          f"train_c{code}_late_ps": train["late_ps"],
+                          f"fit_train_c{code}_spread_ps": model.train_spread_ps(code, trim),
+                          f"fit_train_c{code}_window_ps": model.sample_window_ps(code, trim)[1]
+                          - model.sample_window_ps(code, trim)[0]})
     if corner["trained"]:
         codes, bit0 = corner["codes"], corner["bits"][0]
         read = read_figures(model, codes["pu_code"], codes["vref_code"], bit0["code"], codes["trim"])

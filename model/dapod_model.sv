@@ -57,6 +57,7 @@ module dapod_model #(
   real master_ps[4];
   real train_rise_lo_ps[4], train_rise_hi_ps[4], train_duty_lo_ps[4], train_duty_hi_ps[4];
   real train_lead_lo_ps[4], train_lead_hi_ps[4], train_edges[4];
+  real train_early_lo_ps[4], train_early_hi_ps[4], train_late_lo_ps[4], train_late_hi_ps[4];
   real train_code_lo, train_code_hi;
   real pu_g0[4], pu_g1[4], pu_gh[4], pu_kv[4], pd_g0[4], pd_g1[4], pd_gh[4];
   real vref_f0, vref_f1, dram_ohm, overdrive_v, noise_v, clk_to_q_ps, zq_offset_v;
@@ -323,20 +324,22 @@ module dapod_model #(
     real low = low_v();
     real swing = vddq - low;
     real level = (reference_v() + offset_v[dq] - low) / swing;
-    real left, right, rise, fall, first;
+    real left, right, rise, fall, other, early, late;
     if (dq == open_dq) return -1.0;
     if (forced_eye_ui >= 0.0) begin
       real width = forced_eye_ui * (1.0 - 2.0 * ((level > 0.5) ? level - 0.5 : 0.5 - level));
       left = eye_centre_ps - width * UI / 2.0;
       right = eye_centre_ps + width * UI / 2.0;
     end else eye_edges(level, overdrive_v / swing, left, right);
-    // each slicer samples anywhere from a train's first data edge to its settled instant
-    rise = edge_distance(strobe_ps(dq) - skew_ps[dq], left, right);
-    first = edge_distance(strobe_ps(dq) - train_lead(dq, TOGGLE) - skew_ps[dq], left, right);
-    if (first < rise) rise = first;
-    fall = edge_distance(strobe_ps(dq) + train_duty(dq) - skew_ps[dq], left, right);
-    first = edge_distance(strobe_ps(dq) + train_duty(dq) - train_lead(dq, TOGGLE + 1) - skew_ps[dq], left, right);
-    if (first < fall) fall = first;
+    // each slicer samples anywhere from its settled instant less the train's early term to it plus the late term
+    early = train_term(train_early_lo_ps, train_early_hi_ps, int'(dly_code[dq]));
+    late = train_term(train_late_lo_ps, train_late_hi_ps, int'(dly_code[dq]));
+    rise = edge_distance(strobe_ps(dq) - early - skew_ps[dq], left, right);
+    other = edge_distance(strobe_ps(dq) + late - skew_ps[dq], left, right);
+    if (other < rise) rise = other;
+    fall = edge_distance(strobe_ps(dq) + train_duty(dq) - early - skew_ps[dq], left, right);
+    other = edge_distance(strobe_ps(dq) + train_duty(dq) + late - skew_ps[dq], left, right);
+    if (other < fall) fall = other;
     return ((rise < fall) ? rise : fall) / UI;
   endfunction
 
@@ -399,6 +402,10 @@ module dapod_model #(
     read_grid("train_lead_lo_ps", train_lead_lo_ps);
     read_grid("train_lead_hi_ps", train_lead_hi_ps);
     read_grid("train_edges", train_edges);
+    read_grid("train_early_lo_ps", train_early_lo_ps);
+    read_grid("train_early_hi_ps", train_early_hi_ps);
+    read_grid("train_late_lo_ps", train_late_lo_ps);
+    read_grid("train_late_hi_ps", train_late_hi_ps);
     train_code_lo = get("train_code_lo");
     train_code_hi = get("train_code_hi");
     if (!(train_code_hi > train_code_lo)) $fatal(1, "model: the train codes are not in order");

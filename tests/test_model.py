@@ -558,6 +558,22 @@ def test_fit_train_known_answer():
     data = train_law_delays()[2:]
     assert fit["spread_ps"] == pytest.approx(max(data) - min(data))
     assert fit["first_rise_ps"] == pytest.approx(data[0]) and fit["first_fall_ps"] == pytest.approx(data[1])
+    # the first data edge (a rise, edge 2) lies furthest before its settled delay; none lies after
+    assert fit["early_ps"] == pytest.approx(30.0 * math.exp(-2 / 8), abs=0.3)
+    assert fit["late_ps"] == pytest.approx(0.0, abs=0.3)
+
+
+def test_fit_train_early_and_late_in_both_orders():
+    late_end = train_law_delays(lead=10.0)
+    late_end[-1] += 12.0
+    fit = model_flow.fit_train(late_end)
+    assert fit["late_ps"] == pytest.approx(12.0, abs=1.5)
+    assert fit["early_ps"] == pytest.approx(10.0 * math.exp(-2 / 8), abs=1.5)
+    early_end = train_law_delays(lead=0.0)
+    early_end[2] -= 25.0
+    fit = model_flow.fit_train(early_end)
+    assert fit["early_ps"] == pytest.approx(25.0, abs=2.0)
+    assert fit["late_ps"] < 3.0
 
 
 def test_fit_train_sign_of_duty_and_lead():
@@ -620,9 +636,11 @@ def test_train_delays_rejects_missing_edges():
         model_flow.train_delays(time_s, -pad, clock, 1.8, 1.2, 20, 2)
 
 
-def train_result(code, settled_rise, settled_fall, lead, edges=9.0, trim=28, spread=60.0, residual=2.0):
+def train_result(code, settled_rise, settled_fall, lead, edges=9.0, trim=28, spread=60.0, residual=2.0, early=0.0,
+                 late=0.0):
     return {"code": code, "trim": trim, "settled_rise_ps": settled_rise, "settled_fall_ps": settled_fall,
-            "lead_ps": lead, "edges": edges, "spread_ps": spread, "residual_ps": residual}
+            "lead_ps": lead, "edges": edges, "spread_ps": spread, "residual_ps": residual, "early_ps": early,
+            "late_ps": late}
 
 
 def test_train_law_offset_against_the_short_burst_law():
@@ -631,13 +649,17 @@ def test_train_law_offset_against_the_short_burst_law():
         return 700.0 + 5.0 * code
 
     low, high = model_flow.TRAIN_CODES
-    trains = [train_result(high, short(high, 28) + 31.0, short(high, 28) + 51.0, 25.0, edges=10.0, spread=57.0),
-              train_result(low, short(low, 28) + 12.0, short(low, 28) + 28.0, 5.0, edges=8.0, spread=30.0)]
+    trains = [train_result(high, short(high, 28) + 31.0, short(high, 28) + 51.0, 25.0, edges=10.0, spread=57.0,
+                           early=32.0, late=7.0),
+              train_result(low, short(low, 28) + 12.0, short(low, 28) + 28.0, 5.0, edges=8.0, spread=30.0,
+                           early=14.0, late=6.0)]
     law = model_flow.train_law(short, trains)
     assert law["train_rise_lo_ps"] == pytest.approx(12.0) and law["train_rise_hi_ps"] == pytest.approx(31.0)
     assert law["train_duty_lo_ps"] == pytest.approx(16.0) and law["train_duty_hi_ps"] == pytest.approx(20.0)
     assert law["train_lead_lo_ps"] == pytest.approx(5.0) and law["train_lead_hi_ps"] == pytest.approx(25.0)
     assert law["train_edges"] == pytest.approx(9.0) and law["spread_ps"] == pytest.approx(57.0)
+    assert law["train_early_lo_ps"] == pytest.approx(14.0) and law["train_early_hi_ps"] == pytest.approx(32.0)
+    assert law["train_late_lo_ps"] == pytest.approx(6.0) and law["train_late_hi_ps"] == pytest.approx(7.0)
     with pytest.raises(FlowError):
         model_flow.train_law(short, trains[:1])
     with pytest.raises(FlowError):
@@ -652,7 +674,8 @@ def test_model_plays_the_train_law():
     low, high = params["train_code_lo"], params["train_code_hi"]
     params = dict(params, train_rise_lo_ps=[10.0] * 4, train_rise_hi_ps=[30.0] * 4, train_duty_lo_ps=[20.0] * 4,
                   train_duty_hi_ps=[30.0] * 4, train_lead_lo_ps=[0.0] * 4, train_lead_hi_ps=[40.0] * 4,
-                  train_edges=[5.0] * 4)
+                  train_early_lo_ps=[10.0] * 4, train_early_hi_ps=[30.0] * 4, train_late_lo_ps=[2.0] * 4,
+                  train_late_hi_ps=[8.0] * 4, train_edges=[5.0] * 4)
     model = model_flow.Model(params, 25.0, 1.8, 1.2)
     assert model.short_ps(80, 48) == pytest.approx(plain.strobe_ps(80, 48))
     assert model.strobe_ps(high, 48) == pytest.approx(model.short_ps(high, 48) + 30.0)
@@ -665,6 +688,11 @@ def test_model_plays_the_train_law():
     assert model.edge_ps(high, 48, 400) == pytest.approx(model.strobe_ps(high, 48))
     assert model.edge_ps(low, 48, 2) == pytest.approx(model.strobe_ps(low, 48))
     assert model.train_spread_ps(high, 48) == pytest.approx(30.0 + 40.0 * math.exp(-2 / 5), abs=0.02)
+    earliest, latest = model.sample_window_ps(high, 48)
+    assert earliest == pytest.approx(model.strobe_ps(high, 48) - 30.0)
+    assert latest == pytest.approx(model.fall_ps(high, 48) + 8.0)
+    earliest, latest = model.sample_window_ps(low, 48)
+    assert latest - earliest == pytest.approx(20.0 + 10.0 + 2.0)
 
 
 def test_header_at_sets_the_grid_point(tmp_path):

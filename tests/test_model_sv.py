@@ -165,12 +165,13 @@ def test_open_dq_reads_ones(plain, binary):
     assert received(result.stdout, 0) != [1] * 32
 
 
-def train_params(tmp_path, lead):
+def train_params(tmp_path, lead, early=0.0, late=0.0):
     params = model_flow.read_params(PARAMS)
     params.update(train_rise_lo_ps=[15.0] * 4, train_rise_hi_ps=[25.0] * 4, train_duty_lo_ps=[20.0] * 4,
                   train_duty_hi_ps=[30.0] * 4, train_lead_lo_ps=[lead] * 4, train_lead_hi_ps=[lead] * 4,
-                  train_edges=[5.0] * 4)
-    path = tmp_path / f"train_{lead:g}.params"
+                  train_early_lo_ps=[early] * 4, train_early_hi_ps=[early] * 4, train_late_lo_ps=[late] * 4,
+                  train_late_hi_ps=[late] * 4, train_edges=[5.0] * 4)
+    path = tmp_path / f"train_{lead:g}_{early:g}_{late:g}.params"
     model_flow.write_params(path, params)
     return params, path
 
@@ -189,17 +190,18 @@ def test_edges_of_a_train_follow_the_settling_law(binary, tmp_path):
     assert float(rows[0][2]) < float(rows[-2][2]) - 30.0
 
 
-def test_train_lead_narrows_the_margin(binary, tmp_path):
+@pytest.mark.parametrize("early, late", [(40.0, 0.0), (0.0, 40.0)])
+def test_train_spread_narrows_the_margin(binary, tmp_path, early, late):
     margins = {}
-    for lead in (0.0, 40.0):
-        _, path = train_params(tmp_path, lead)
+    for scale in (0.0, 1.0):
+        _, path = train_params(tmp_path, 0.0, early * scale, late * scale)
         result = simulate(binary, f"+model_params={path}")
         assert result.returncode == 0
-        margins[lead] = {int(row[0]): float(row[1]) for row in lines(result.stdout, "margin")}
-    assert all(margins[40.0][code] <= margins[0.0][code] + 1e-6 for code in margins[0.0])
-    # where the margin is set by the eye's early edge, the first edges sample 40 ps (0.064 UI) earlier
-    narrowed = [margins[0.0][code] - margins[40.0][code] for code in margins[0.0]]
-    assert max(narrowed) == pytest.approx(40.0 * math.exp(-2 / 5) / 625.0, abs=0.005)
+        margins[scale] = {int(row[0]): float(row[1]) for row in lines(result.stdout, "margin")}
+    assert all(margins[1.0][code] <= margins[0.0][code] + 1e-6 for code in margins[0.0])
+    # where the margin is set by the eye's edge on that side, the train's instants reach 40 ps (0.064 UI) closer
+    narrowed = [margins[0.0][code] - margins[1.0][code] for code in margins[0.0]]
+    assert max(narrowed) == pytest.approx(40.0 / 625.0, abs=0.005)
 
 
 def test_missing_parameter_file_fails(binary, tmp_path):
