@@ -90,7 +90,7 @@ the pattern), each by `run(setup, given=FILE)` of bench/model_flow.py at tt:
 | budget, 20 mV | 0.220 UI | DQ1, step 201, 100 °C, VDD 1.71 V | 0.402 UI |
 
 DQ1 carries −3σ in the pattern. A whole model bench at tt afterwards (`signoff sim signoff/dapod.toml
-model --corner tt`, with the strobe path's read-train fit of the same day) drew the same twenty offsets
+model --corner tt`, with the strobe path fitted on read trains) drew the same twenty offsets
 (3σ 23.1 mV at 67.8% of VDDQ, 73.5 CPU s of the bench's 1,282 s) and gave 0.205 UI on DQ1 at the same
 step. Row strobe_margin holds at tt with the measured offset; ss and ff were not run with it.
 
