@@ -17,8 +17,9 @@ one UI apart (rise first), at the trim that dly_cal found before the change and 
 train to at that corner. The decks were scratch files and are not kept; each took 47 to 59 s of one
 core. The sampling delay is the slicer clock's crossing (sclk, its rise for a rising strobe and its fall
 for a falling one) less the strobe's differential crossing at the pins. Settled values here are means
-over the last eight edges, last two included, which the bench's definition below no longer does. The deck in these runs still had the previous clock splitter loads (30 fF on each
-splitter output and an inverter on dqs_rx's clkb).
+over the last eight edges, last two included, which the bench's definition below no longer does. The
+deck in these runs still had the previous clock splitter loads (30 fF on each splitter output and an
+inverter on dqs_rx's clkb).
 
 | Corner, trim, code | Variant | Settled rise / fall | Spread after the first edge | First rise / fall against settled | Edges 3 and 4 against settled (larger) | Edges outside 5 ps | bias_p lowest, bias_n highest (idle) |
 |---|---|---|---|---|---|---|---|
@@ -33,8 +34,8 @@ splitter output and an inverter on dqs_rx's clkb).
 
 The same tt deck split by block (edge 3 and 4, then settled, as built): dqs_rx 278.6 / 305.0 ps, then
 276.4 / 301.7 ps, settled within ten edges; the line 1069.4 / 1073.6 ps, then 1092.3 / 1094.0 ps; the
-clock splitter 132.2 / 142.9 ps, then 133.3 / 143.5 ps. So the line carries 23 of the 21.7 ps, dqs_rx
-moves 2 to 3 ps the other way, and the splitter 1 ps. The line has no supply node of its own in the
+clock splitter 132.2 / 142.9 ps, then 133.3 / 143.5 ps. Of the rise's 21.7 ps, the line moves 22.9 ps,
+dqs_rx −2.2 ps and the splitter +1.1 ps; dqs_rx's fall stays 25 ps after its rise throughout. The line has no supply node of its own in the
 bench (VDD_LINE is an ideal source), so supply droop plays no part in these runs.
 
 ## Cause
@@ -157,6 +158,24 @@ in it, 21.1 ps at code 103. The first rise after idle at code 160, tt, is still 
 the stage tails, not the bias (19.8 ps with the bias held, above). At ff the line's own fall is 24 ps
 faster than its rise at code 160, and dqs_rx's fall 35 ps slower than its rise.
 
+At ss the whole bench was not run. `python3 bench/delay.py --corner ss --codes 0,1,30,103,126,160
+--no-supply` (standalone header, schematic) ran the full calibration, the table at those six codes and
+the four trains, in 1,081 CPU s:
+
+| Figure | ss |
+|---|---|
+| trim, code_1ui, code_1p5ui, codes_per_ui (all three starts alike) | 52, 60, 109, 98 (52 before the change) |
+| master_runs, master_delay_ps | 19, 1203 ps |
+| insertion_ps, range_ui, step between codes 0 and 1 | 777.4 ps, 1.463 UI, 4.737 ps |
+| duty_error_ps, burst_first_edge_error_ps (six codes) | 53.14, 48.11 ps |
+| code 30: settled rise / fall, spread, first rise / fall, drift, last edge, settle edges | 1021 / 1052, 37.5, +5.2 / +7.1, −4.7, +0.1 ps, 2 |
+| code 103 | 1480 / 1512, 35.5, +11.2 / +3.7, −3.3, +1.8 ps, 1 |
+| code 126 | 1623 / 1659, 40.6, +20.2 / +2.1, −3.3, +1.2 ps, 1 |
+| code 160 | 1820 / 1869, 53.1, +47.8 / −4.5, −2.9, +2.1 ps, 1 |
+
+At ss the first rise after idle is the largest error left: 47.8 ps late at code 160, where the trains
+have settled by their second edge, so it is the stage tails and not the bias.
+
 ## CPU
 
 The bench's CPU went up, not down, and the architecture's 15 minutes a corner is not met. The tt and ff
@@ -183,5 +202,5 @@ of the rise is the machine and how much the trains and the slicer loads is not k
 
 - The trains through the channel and the pads; those are the model bench's.
 - The byte's case with nine lines and the master on one bias.
-- The whole delay bench at ss (see the check below).
+- The whole delay bench at ss: its supply steps and its table at every code (the six-code check above).
 - The crossings of the note "Crossed corners".
