@@ -19,7 +19,8 @@ Delays come from the waveforms (ngspice `wrdata` of dqs_t, dqs_c, clk, out and t
 | step_ps | largest change of the rising or of the falling delay between adjacent codes (second edges of the bursts) |
 | range_ui | mean delay at the highest code minus that at the lowest, in UI |
 | insertion_ps | mean of the rising and falling delay at the lowest code |
-| first_edge_error_ps | largest difference between the first edge after idle and the second edge of the same sense |
+| first_edge_error_ps | largest difference, over the read trains of 40 edges at codes 30, 103, 126 and 160, between the first rise or fall after idle and the settled delay of the same sense (doc/notes/strobe-train-settling.md) |
+| burst_first_edge_error_ps | the earlier figure: largest difference between the first edge of a four-edge burst after idle and the second edge of the same sense |
 | duty_error_ps | largest difference between the falling and the rising delay |
 | supply_sensitivity, supply_step_ps | largest change of the delay to the slicer clock, in % per % of VDD and in ps, every block's VDD 5% down, at codes 0, 16, ..., 144, 160 whose delay is at most the insertion plus 1.3 UI |
 | split_rx0_ps, split_line0_ps, split_line80_ps, split_split0_ps (and at 80) | signed move of the delay to the slicer clock when only dqs_rx's, only the line's (with dly_bias) or only the clock splitters' VDD steps 5% down, at codes 0 and 80 |
