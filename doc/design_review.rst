@@ -286,7 +286,8 @@ Review of the trained slice
 
 The slice as trained by the logic on the model was read as netlists, benches, logic and model, with
 short runs of the delay bench's own deck on 40-edge strobe trains and one transistor lane at ss.
-DR-28 to DR-30 concern the model's strobe timing and are built with the next part of the work.
+DR-28 to DR-30 concern the model's strobe timing; their fixes are built, and the circuit fix of
+DR-30 (the slicer's offset trim) is not.
 
 .. list-table::
    :header-rows: 1
@@ -323,8 +324,18 @@ DR-28 to DR-30 concern the model's strobe timing and are built with the next par
      - Time the strobe path on read-length trains (at least 40 edges) through channel and pad at
        the lock trim; fit settled rise, fall and in-train spread and carry the spread in the
        model's margin; compare both slicers; shorten the settling in the circuit or carry it.
-     - Open: not built yet. strobe_margin at tt (0.189 UI) and margin_agreement (20.6% at ss) are
-       the figures of the fit on four-edge bursts.
+     - The slow settling came from dly_bias's output nodes: with its output branches four times
+       stronger, a 40-edge train settles within 5 ps by its fourth edge at tt, ss and ff, and the
+       spread at tt, code 126, fell from 63.8 to 41.1 ps (doc/notes/strobe-train-settling.md). The
+       delay bench times 40-edge trains at codes 30, 103, 126 and 160 and gives the first edge
+       against the settled delay. The model bench times trains of 40 data edges through the
+       DRAM's driver, channel and pads at the transistor lock, codes 40 and 130, fits settled rise
+       and fall and a settling law, and carries early and late in the margin and in training
+       (doc/notes/model-strobe-trains.md). The lane compares both slicers: margin_error 6.1% at tt
+       (fall slicer), 8.8% at ss and 11.5% at ff (rise slicer), eye error 1.7 to 1.8%, in
+       standalone lanes (doc/notes/lane-two-slicers.md). strobe_margin on the new fit: 0.205 and
+       0.329 UI at tt and ff, missed at ss (0.158 UI; doc/notes/strobe-margin-ss.md). The train
+       terms are measured at the corner's own conditions and held over the grid (listed).
    * - DR-29
      - The model's dly_cal locks 3 to 5 trim steps weaker than the transistor dly_cal (trims 25,
        47 and 8 against 28, 52 and 10), because the model times the master at mid-rail and the
@@ -332,11 +343,20 @@ DR-28 to DR-30 concern the model's strobe timing and are built with the next par
      - moderate
      - Time the model's master at the slicer's decision, fitted to the transistor master; the lane
        runs the trim that the transistor dly_cal finds.
-     - Open: not built yet.
+     - The model bench places its master at the slicers' decision at each grid point (decision
+       37 to 58 ps after mid-rail at tt) and searches the transistor lock beside its own:
+       fit_lock_trim and transistor_lock_trim 29 and 29, 52 and 52, 11 and 11 at tt, ss and ff
+       (lock_step_error 0; model bench runs in doc/notes/model-strobe-trains.md). The lanes at ss
+       and ff ran at trims 52 and 11, the delay bench's dly_cal locks.
    * - DR-30
      - The model takes the slicer offset budget (20 mV, 3σ), while the slicer bench measures 25.0
        and 30.8 mV at 60 and 80% of VDDQ.
      - moderate
      - The model takes the measured 3σ; an offset trim of the slicer, calibrated by the logic,
        once the whole specification stands.
-     - Open: not built yet; slicer_offset is listed in signoff/pending.
+     - The model bench measures the offset over seeds 1 to 20 at the read swing's middle by a
+       binary search (bench/slicer.py --offset --samples 20), and the model takes their mean and
+       3σ (23.1 mV at tt, 24.2 mV at ss) in its pattern over the eight DQ
+       (doc/notes/slicer-offset-in-model.md). With it strobe_margin at ss is 0.158 UI, against
+       0.198 UI with the 20 mV budget (doc/notes/strobe-margin-ss.md). The offset trim is not
+       built; slicer_offset and strobe_margin are listed in signoff/pending.

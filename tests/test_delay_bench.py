@@ -42,12 +42,9 @@ def square(edges, delays, ramp_ps, low, high):
     return points
 
 
-def burst_waves(code, out_delays, rx_delays, drop_out_edge=None, clock_delays=None):
-    """Waveforms of one burst, sampled every picosecond, with the given delays in ps; the slicer clock
-    follows out by 80 ps unless clock_delays are given."""
-    burst = delay.schedule([code])[0]
-    edges = burst["edges"]
-    low = burst["start"] + delay.SETTLE_PS
+def strobe_pins(edges, low):
+    """DQS_t and DQS_c corner points: idle high, low from low, a pin edge at each edge (rising first),
+    and back to idle one UI after the last."""
     true = [(0.0, VDDQ), (low, VDDQ), (low + delay.EDGE_PS, 0.0)]
     comp = [(0.0, VDDQ)]
     for index, edge in enumerate(edges):
@@ -56,6 +53,15 @@ def burst_waves(code, out_delays, rx_delays, drop_out_edge=None, clock_delays=No
         comp += [(edge, VDDQ if rising else 0.0), (edge + delay.EDGE_PS, 0.0 if rising else VDDQ)]
     idle = edges[-1] + delay.UI_PS
     true += [(idle, 0.0), (idle + delay.EDGE_PS, VDDQ)]
+    return true, comp
+
+
+def burst_waves(code, out_delays, rx_delays, drop_out_edge=None, clock_delays=None):
+    """Waveforms of one burst, sampled every picosecond, with the given delays in ps; the slicer clock
+    follows out by 80 ps unless clock_delays are given."""
+    burst = delay.schedule([code])[0]
+    edges = burst["edges"]
+    true, comp = strobe_pins(edges, burst["start"] + delay.SETTLE_PS)
     clk = square(edges, rx_delays, 40.0, 0.0, VDD)
     out_edges = list(zip(edges, out_delays))
     if drop_out_edge is not None:
@@ -639,15 +645,7 @@ def train_waves(code, count, sclk_delays, out_delays=None, rx_delays=None, drop_
     import numpy as np
     train = delay.schedule_train(code, count)
     edges = train["edges"]
-    low = train["low"]
-    true = [(0.0, VDDQ), (low, VDDQ), (low + delay.EDGE_PS, 0.0)]
-    comp = [(0.0, VDDQ)]
-    for index, edge in enumerate(edges):
-        rising = index % 2 == 0
-        true += [(edge, 0.0 if rising else VDDQ), (edge + delay.EDGE_PS, VDDQ if rising else 0.0)]
-        comp += [(edge, VDDQ if rising else 0.0), (edge + delay.EDGE_PS, 0.0 if rising else VDDQ)]
-    idle = edges[-1] + delay.UI_PS
-    true += [(idle, 0.0), (idle + delay.EDGE_PS, VDDQ)]
+    true, comp = strobe_pins(edges, train["low"])
     rx_delays = rx_delays or [250.0] * count
     out_delays = out_delays or [d - 100.0 for d in sclk_delays]
     sclk_edges = list(zip(edges, sclk_delays))
