@@ -331,9 +331,9 @@ DR-30 (the slicer's offset trim) is not.
        against the settled delay. The model bench times trains of 40 data edges through the
        DRAM's driver, channel and pads at the transistor lock, codes 40 and 130, fits settled rise
        and fall and a settling law, and carries early and late in the margin and in training
-       (doc/notes/model-strobe-trains.md). The lane compares both slicers: margin_error 6.1% at tt
-       (fall slicer), 8.8% at ss and 11.5% at ff (rise slicer), eye error 1.7 to 1.8%, in
-       standalone lanes (doc/notes/lane-two-slicers.md). strobe_margin on the new fit: 0.205 and
+       (doc/notes/model-strobe-trains.md). The lane compares both slicers: margin_error 5.9% at tt
+       (fall slicer), 8.8% at ss and 11.5% at ff (rise slicer), eye error 1.7 to 1.8%, bench lane
+       in CI (doc/notes/lane-two-slicers.md). strobe_margin on the new fit: 0.205 and
        0.329 UI at tt and ff, missed at ss (0.158 UI; doc/notes/strobe-margin-ss.md). The train
        terms are measured at the corner's own conditions and held over the grid (listed).
    * - DR-29

@@ -47,43 +47,40 @@ error rate.
 
 ### Lane (schematic)
 
-The lane takes its codes from training by `rtl/` on the model at the same corner (DR-21), on the line
-with the master's replica. It reads its 127 bits as one train of eight bursts behind the two-clock
-preamble, ending in a half-clock postamble with no strobe edge after the data, and compares them at the
-slip and word offset trained on the model (DR-27). The figures come from bench `lane` in `.ci/run` on a
-clean clone of the commit that brought the burst bench onto the lane's stimulus (`signoff run`, the three
-corners side by side with the other benches, on one 8-core machine that also ran a standalone ff lane for
-most of that time, so the CPU and wall figures are inflated). That run's sign-off ended in error on three
-benches that ran past their time-outs under that load (below, CI), not on any lane figure.
+The lane takes its codes from training by `rtl/` on the model at the same corner (DR-21); the model's
+master is placed at the slicers' decision, so training runs the trim that the transistor dly_cal locks
+to (DR-29). It reads its 127 bits as one train of eight bursts behind the two-clock preamble, ending in a
+half-clock postamble with no strobe edge after the data, and compares them at the slip and word offset
+trained on the model (DR-27). The model is compared with the transistors on both slicers of DQ0, and the
+worse margin error is the row's figure (DR-28). The figures come from bench `lane` in `.ci/run` on a
+clean clone of the commit that brought the read-train fit (`signoff run`, the three corners side by
+side with the other benches on one 8-core machine; below, CI).
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 bits compared, errors | 254, 0 | 254, 0 | 254, 0 |
 | Bytes received from the read train, slip and offset trained / found in the data | 17 of 17; 0, 1 / 0, 1 | 17 of 17; 0, 1 / 0, 1 | 17 of 17; 1, 0 / 1, 0 |
-| Read eye at the slicer input over 0.55 UI: transistors, model, error (row 20%) | 421.0, 428.8 mV, 1.9% | 397.8, 405.4 mV, 1.9% | 446.1, 454.1 mV, 1.8% |
-| Sampling margin at the trained reference: transistors, model, error (row 20%) | 0.376, 0.447 UI, 18.8% | 0.371, 0.448 UI, 20.5% | 0.419, 0.456 UI, 8.7% |
-| Sample phase after the pad crossing: transistors, model | 0.593, 0.471 UI | 0.610, 0.451 UI | 0.443, 0.459 UI |
-| Read eye centre, after the strobe crossing at the pad | 0.58 UI | 0.58 UI | 0.58 UI |
-| Sample (slicer clock rise) against the eye centre | 0.015 UI late | 0.031 UI late | 0.135 UI early |
-| Strobe insertion at the trained code, pad crossing to slicer clock | 1621 ps | 1631 ps | 902 ps |
+| Read eye at the slicer input over 0.55 UI: transistors, model, error (row 20%) | 421.4, 428.8 mV, 1.8% | 398.1, 405.4 mV, 1.8% | 446.7, 454.1 mV, 1.7% |
+| Sampling margin, rise slicer: transistors, model, error | 0.451, 0.465 UI, 2.9% | 0.441, 0.480 UI, 8.8% | 0.385, 0.429 UI, 11.5% |
+| Sampling margin, fall slicer: transistors, model, error | 0.462, 0.435 UI, 5.9% | 0.444, 0.472 UI, 6.3% | 0.439, 0.469 UI, 6.9% |
+| Margin error, worse slicer (row 20%) | 5.9% | 8.8% | 11.5% |
+| Sample phase after the pad crossing, rise and fall slicer: transistors; model | 0.478, 0.516; 0.499, 0.529 UI | 0.466, 0.469; 0.483, 0.475 UI | 0.409, 0.462; 0.432, 0.472 UI |
+| Rise slicer's sample against the read eye centre | 0.100 UI early | 0.112 UI early | 0.170 UI early |
+| Strobe insertion at the trained code, pad crossing to slicer clock, rise and fall | 1549, 1572 ps | 1541, 1543 ps | 880, 914 ps |
 | Write eye at the DRAM pin over 0.55 UI | 369 mV | 329 mV | 401 mV |
-| DQ-DQS skew at the DRAM pin, mean and worst edge (DR-04) | -6.0, -35 ps | -7.9, -48 ps | -4.9, -27 ps |
+| DQ-DQS skew at the DRAM pin, mean and worst edge (DR-04) | -5.9, -35 ps | -7.9, -48 ps | -4.6, -26 ps |
 | Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | 11.1 pJ/bit |
-| Codes trained on the model: pull-up, pull-down, reference, delay trim, delay | 23, 30, 33, 25, 126 | 38, 54, 37, 47, 103 | 5, 10, 37, 8, 30 |
-| UI simulated (write, read), CPU seconds per UI | 298, 10.7 | 298, 10.0 | 298, 12.7 |
-| Wall time of the write and read runs | 2151, 2396 s | 2042, 2420 s | 2668, 2396 s |
+| Codes trained on the model: pull-up, pull-down, reference, delay trim, delay | 23, 30, 38, 29, 127 | 38, 54, 37, 52, 96 | 5, 10, 37, 11, 32 |
+| UI simulated (write, read), CPU seconds per UI | 298, 8.5 | 298, 8.5 | 298, 9.8 |
+| CPU and wall time of the write and read runs | 1293 / 2394, 1258 / 2374 s | 1254 / 2386, 1281 / 2423 s | 1576 / 2715, 1352 / 2506 s |
 
-The read eye is about 8 mV lower than with the earlier read, whose four sync bits sat between the idle
-DQ and the burst: bit 0 now follows the idle DQ's long run of ones (435 and 411 mV at tt and ss without
-bits 0 to 7, `doc/notes/lane-read-train.md`). Row margin_agreement is missed at ss by 0.5%: the
-transistors sample 0.12 to 0.16 UI later than the model at the high codes that tt and ss train to. The
-design review puts the cause in the model's strobe timing, fitted on four-edge bursts after idle while
-the lane's strobe arrives as a read train through channel and pad (DR-28), which the next part of the
-work takes on. The CPU figures are over the 8 s budget (DR-20) in this loaded run; standalone runs
-on a less loaded machine gave 10.1 s at tt and 7.9 s at ss, and a cut tt read deck took the same
-iterations with the new and the old receive tree, so the tree is not the cause
-(`doc/notes/lane-read-train.md`). A standalone ff lane beside that run read 0 errors at the same slip
-and offset (margin error 8.9%, 11.8 CPU s per UI).
+The model's margin now carries the read train's settling and spread, measured on 40-edge trains through
+the DRAM's driver, channel and pads at the transistor lock (`doc/notes/model-strobe-trains.md`), and the
+margin error fell from 18.8, 20.5 and 8.7% (the fit on four-edge bursts, last CI run before) to the
+figures above (`doc/notes/lane-two-slicers.md`). The lane decks run at twice ngspice's default
+time-step tolerance, which moved no read timing by more than 0.3 ps in a comparison run and cut a sixth
+of the CPU (`doc/notes/lane-sim-tolerance.md`); the CPU per UI stays over the 8 s budget (DR-20) where
+the machine is loaded.
 
 Row read_eye (at least 200 mV at ss) passes on the schematic. The specification holds it in the lane
 with the extracted delay cell, which is not drawn yet, so it stays listed in `signoff/pending`.
@@ -99,19 +96,20 @@ at tt and ss (the runs before the second cut; not redrawn).
 | RTT60 with four legs (54 to 66 ohm) | 60.2 ohm | 60.2 ohm | 60.2 ohm | same |
 | Ron over ten mismatch samples, worst | pull-up 34.68, pull-down 34.80 ohm at any of the three corners | | | same, `--samples 10` |
 | Long ZQ cycles (budget 448), CPU | 384, about 50 s | 384 | 384 | same |
-| Delay trim found by dly_cal (63 = most current) | 28 | 52 | 10 | `signoff sim signoff/dapod.toml delay --corner C` |
-| Codes at 1 UI and 1.5 UI, codes per UI | 55, 105; 100 | 60, 109; 98 | 47, 99; 104 | `python3 bench/delay.py --corner C` |
-| Largest delay step (row: 25 ps at ss) | 7.4 ps | 7.0 ps | 8.9 ps | same |
-| Delay range, codes 0 to 160 (row: 1.0 UI at ff; 1.3 UI for the wrap) | 1.42 UI | 1.46 UI | 1.38 UI | same |
-| Insertion, dqs_rx and line at code 0 (budget 750 ps at ss) | 673 ps | 777 ps | 609 ps | same |
-| First edge after idle, later than the rest, code 160 (budget 10 ps) | 43.8 ps | 52.2 ps | 46.7 ps | same |
-| Rise to fall difference | 42.9 ps | 55.3 ps | 50.8 ps | same |
-| Strobe path, all supplies 5% down (budget 0.5 %/%, 35 ps) | 1.44 %/%, 106 ps | 1.62 %/%, 133 ps | 1.21 %/%, 89 ps | same |
-| Split at code 0: dqs_rx, line with dly_bias, clock splitters alone | 19, 31, 5 ps | 23, 35, 6 ps | 14, 26, 3 ps | same |
-| Delay bench CPU | 1,325 s (one job) | 944 s (one job) | 1,404 s (two jobs) | same |
+| Delay trim found by dly_cal (63 = most current) | 29 | 52 | 11 | bench `delay`: tt from `signoff sim signoff/dapod.toml delay --corner tt` beside other work; ss and ff from the `.ci/run` of the read-train fit (below, CI) |
+| Codes at 1 UI and 1.5 UI, codes per UI | 57, 108; 102 | 60, 109; 98 | 49, 103; 108 | same |
+| Largest delay step (row: 25 ps at ss) | 6.7 ps | 7.1 ps | 7.8 ps | same |
+| Delay range, codes 0 to 160 (row: 1.0 UI at ff; 1.3 UI for the wrap) | 1.41 UI | 1.46 UI | 1.38 UI | same |
+| Insertion, dqs_rx and line at code 0 (budget 750 ps at ss) | 669 ps | 777 ps | 605 ps | same |
+| First edge after idle against the settled delay of a 40-edge read train, worst of codes 30, 103, 126, 160 (budget 10 ps) | 19.5 ps | 47.8 ps | 23.9 ps | same |
+| Read train of 40 edges: spread of the sampling instants, edges to settle within 5 ps (worst code) | 47.3 ps, 3 | 53.1 ps, 2 | 53.6 ps, 3 | same |
+| Rise to fall difference, short bursts | 33.0 ps | 54.4 ps | 35.8 ps | same |
+| Strobe path, all supplies 5% down (budget 0.5 %/%, 35 ps) | 1.46 %/%, 105 ps | 1.63 %/%, 132 ps | 1.23 %/%, 86 ps | same |
+| Split at code 0: dqs_rx, line with dly_bias, clock splitters alone | 20, 30, 4 ps | 24, 36, 5 ps | 14, 26, 3 ps | same |
+| Delay bench CPU | 3,546 s (two jobs) | 2,792 s | 4,439 s | same |
 | Slicer, 20 mV resolved at 60, 70, 80% of VDDQ (row 312.5 ps at ss) | | 246, 216, 220 ps | | `signoff sim signoff/dapod.toml slicer --corner ss` |
 | Slicer, worst of 20 mismatch samples at 60 and 80% | 217, 221 ps | | | same at tt, `--samples 20` |
-| Slicer offset, 3 sigma of 20 samples at 60 and 80% (budget 20 mV) | 25.0, 30.8 mV | | | `python3 bench/slicer.py --offset` |
+| Slicer offset, 3 sigma of seeds 1 to 20 as signoff draws them, at 60 and 80% (budget 20 mV) | 23.0, 25.0 mV | | | `python3 bench/slicer.py --offset --samples 20 --incm 0.6` (and `0.8`) |
 | Reference ladder, lowest and highest tap (DR-15) | 44.74% and 92.76% of VDDQ at 1.14 and 1.26 V | | | `signoff run`, bench vref |
 | Reference step, smallest and largest | 0.657 to 0.658% of VDDQ at every corner | | | `signoff run`, bench vref |
 | Channel loss at 800 MHz | 3.00 dB | | | `python3 channel/channel_check.py` |
@@ -140,7 +138,8 @@ toggle ends the first group, as in the model and the logic.
 
 `make burst` trains the codes on the model at the corner first (pull-up 23, pull-down 30, reference 37,
 trim 25, delay 126, slip 0, offset 1 at tt); the whole target took 1,534 CPU s. 48 bits were compared,
-which shows whole words arrive, not a bit error rate (`doc/notes/rx-burst-bench.md`).
+which shows whole words arrive, not a bit error rate (`doc/notes/rx-burst-bench.md`). This run and the
+scan below were on the fit on four-edge bursts and the earlier dly_bias, and were not run again.
 
 `make scan` at tt (JOBS=4) read one 16-bit burst on the receive path alone at every fourth delay code at
 the trained reference (code 37): the transistors fail at codes 60 and 160 and the model's DQ0 at codes
@@ -153,9 +152,24 @@ The row took 8,491 CPU s and the whole target 56 minutes of wall time.
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (60 cases, no listed miss) | | | `python3 bench/logic.py` (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`) |
-| Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.189 UI | 0.224 UI | 0.312 UI | `bench/model_flow.py` at each corner on the line with the master's replica (model fitted to schematic block runs); tt from the model bench inside `bench/lane.py --corner tt` |
-| Model eye against a transistor channel run | 429 against 423 mV | 406 against 400 mV | not printed, against 446 mV | `signoff sim signoff/dapod.toml model --corner C`, before the pull-up leg was widened |
-| Model bench CPU | 607 s | 534 s | 510 s | same; ff from `python3 bench/model_flow.py --corner ff` |
+| Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.205 UI | 0.158 UI | 0.329 UI | bench `model` in the `.ci/run` of the read-train fit (below, CI): model fitted to schematic block runs and read trains |
+| Trained DQ0 margin at the corner, worse slicer | 0.435 UI | 0.472 UI | 0.429 UI | same |
+| Model's dly_cal lock, transistor dly_cal lock (searched in the model bench) | 29, 29 | 52, 52 | 11, 11 | same |
+| Read train of 40 data edges at code 40: settled rise, settled fall | 1046, 1061 ps | 1201, 1197 ps | 938, 964 ps | same |
+| Read train at code 130: settled rise, settled fall | 1581, 1599 ps | 1773, 1767 ps | 1447, 1482 ps | same |
+| Read train at code 130: spread of the sampling instants, earliest and latest edge against settled | 33.0 ps; 11.8, 2.5 ps | 11.8 ps; 6.9, 0.9 ps | 54.3 ps; 12.8, 7.1 ps | same |
+| Slicer offset in the model: 3 sigma of seeds 1 to 20 at the read swing's middle | 23.1 mV | 24.2 mV | 23.7 mV | same |
+| Model bench CPU | 1,357 s | 1,259 s | 1,434 s | same |
+
+The model times the strobe path on read trains through the DRAM's driver, channel and pads at the
+transistor lock, and carries each train's settling edge by edge and its spread in the margin
+(`doc/notes/model-strobe-trains.md`); dly_bias's output branches, four times stronger, let a train's
+kick on the bias recover in two edges (`doc/notes/strobe-train-settling.md`). Row strobe_margin is
+missed at ss: DQ5 at the 5% VDD step at 100 °C, before the next re-trim. The measured slicer offset
+(DR-30) takes 0.040 UI of it (0.198 UI with the 20 mV budget on the same parameters), and the strobe
+path's 124 ps move for that step sets it up; the circuit fixes (the slicer's offset trim, a strobe path
+less sensitive to VDD) are not built (`doc/notes/strobe-margin-ss.md`). While the row is missed the
+planted fault dqs_rx_driver_width can catch nothing and is listed.
 
 Isolated read bursts come back whole: before training the sequencer sets the DRAM to a two-clock
 read preamble with one toggle, whose falling edge samples the first bit of a DQ that the strobe
@@ -184,8 +198,10 @@ What missed are architecture budgets that the locked corners miss too, all liste
 insertion 756.6 ps at ss and 0 °C, first edge after idle 72.8 ps and rise to fall 86.5 ps at the fast,
 hot, low-supply crossing (the bias nodes kick by 34 to 46 mV in a burst,
 `doc/notes/strobe-bias-kick-and-tails.md`), supply step 167 ps at ss and 0 °C, and the model's lock 3
-trim steps from the transistor lock at ss and 0 °C. The passives crossings of the delay and model
-benches and the lane at any crossing were not run.
+trim steps from the transistor lock at ss and 0 °C. Those runs were on the earlier dly_bias and the
+model's fit on four-edge bursts with the 20 mV offset budget; the crossings were not run again on the
+read-train fit. The passives crossings of the delay and model benches and the lane at any crossing
+were not run.
 
 ### Planted faults
 
@@ -197,7 +213,7 @@ rerun there at every corner and must fail.
 | driver_leg_multiplier | pod_driver's grouped write-only legs at m=2 instead of m=3 | ron_pu | 40.15, 40.12, 40.15 ohm at tt, ss, ff |
 | logic_swap_for_slip | rx_gearbox swaps the bits of a strobe cycle instead of slipping one bit | logic_bench | 14 failed checks |
 | zq_divider_ratio | zq_cal's VDDQ/2 divider off ratio | ron_pu | 42.58, 42.54 ohm at tt, ss; at ff the search pins and the driver keeps codes 32, 32: 25.86 ohm with zq.cal_failed = 1 |
-| dqs_rx_driver_width | dqs_rx's clock driver pull-down drawn at a third of its width, so the strobe falls late | strobe_margin | 0.100, 0.111, 0.207 UI at tt, ss, ff (model) |
+| dqs_rx_driver_width | dqs_rx's clock driver pull-down drawn at a third of its width, so the strobe falls late | strobe_margin | 0.115, 0.136, 0.244 UI at tt, ss, ff (read-train fit) (model); listed in `signoff/pending` while strobe_margin is missed at ss without the fault |
 
 The zq bench measures the driver at the codes a pinned calibration keeps and prints zq.cal_failed beside
 the figures, so a slip that pins the search still gives a figure (`doc/notes/faults-zq-divider.md`).
@@ -211,7 +227,7 @@ absorbs it where the trim has room, and stops with no figure at ff where it has 
 
 | Figure | Value | Run |
 |---|---|---|
-| CI duration (DR-16) | The last green run took 51 minutes on 8 cores (spec 2,529 s, faults 469 s with two faults). The first run with the read train and four faults, on a machine that also ran a standalone ff lane, took 4,563 s for spec and ended in error on three benches that ran past their time-outs under that load (`doc/notes/ci-bench-timeouts.md`); its lanes met prbs and prbs_bits at tt, ss and ff, and its fault runs printed a failing figure for every fault and corner that finished (the model run of dqs_rx_driver_width at ff was stopped unfinished). The benches now carry no wall-clock limits of their own and `patience = 2` doubles signoff's. A run on the commit with that change was started on a clean clone; its result is not recorded here | `.ci/run` on clean clones (empty HOME, a copy of the shared folder beside it) |
+| CI duration (DR-16) | 5,308 s (88 minutes) on 8 cores for the whole `.ci/run`, ending in SIGNOFF OPEN: spec 3,749 s, faults 1,413 s (four faults; dqs_rx_driver_width listed, since its row is missed at ss without it). The lanes took 55 to 61 minutes (about 15 for their model runs on four jobs, then 40 to 45 for the write and read runs side by side, under a load of 12 to 18 processes on the 8 cores); the delay bench at ff ended last. The spec's benches printed 25,430 CPU s in all. The run of the commit before this work passed in 6,385 s. The architecture aims at 30 minutes and calls a run past 60 minutes a fault to fix: the lanes, the delay bench's trim search and the model bench under the planted fault (three more model runs) set it | `.ci/run` on a clean clone (empty HOME, a copy of the shared folder beside it) |
 
 The circuits still miss several budgets of the architecture, each listed in `signoff/pending` with
 its figure: the delay stage's starving (DR-18), first-edge error, supply sensitivity, range against
@@ -221,8 +237,9 @@ far with its cause and fix or its status.
 ## How the lane is run
 
 `bench/lane.py` serves `make lane`, the sign-off bench `lane` and, with `--model`, the sign-off bench
-`model`. As the lane it first runs the whole model bench at the same corner in its own folder (block
-runs, the fit, training by `rtl/` at the corner's temperature and supplies, and the drift run), and
+`model`. As the lane it first runs the model bench at the same corner in its own folder on four jobs
+(block runs, read trains, the fit and training by `rtl/` at the corner's temperature and supplies; the
+drift run is left to bench `model`), and
 takes DQ0's codes from that training: pull-up and pull-down from `zq_fsm`, the reference from
 `vref_search`, the trim from `dly_cal` and the delay code from `read_centre`. It searches no code of its
 own (DR-21).
@@ -245,9 +262,10 @@ leaves zq_cal out: ZQ has its own bench, and the lane drives the codes.
 Last, the lane compares the model with its own read at the same codes (`compare_with_lane` in
 `bench/model_flow.py`): the eye height over 0.55 UI at the slicer input, and the sampling margin, the
 distance from the slicer clock's phase to the nearer edge of the eye at the reference, both measured
-by the same functions on the model's waveform and on the transistors'. The transistor reference is
-the ladder's output averaged over the burst. It prints lane.eye_error_pct and lane.margin_error_pct,
-each in percent of the transistor figure.
+by the same functions on the model's waveform and on the transistors'. The margin is taken for the
+rise slicer and for the fall slicer, each at its own clock's phase after the pad crossing of its edge.
+The transistor reference is the ladder's output averaged over the burst. It prints lane.eye_error_pct
+and lane.margin_error_pct, the worse of the two slicers, each in percent of the transistor figure.
 
 Every run folder sets `ngbehavior=hs`, without which `m` on an instance replaces the kit devices'
 own multiplier (`doc/notes/lane-instance-multiplier.md`). `doc/notes/lane-simulation-cost.md` gives
@@ -269,7 +287,10 @@ the PHY and the DRAM side of the byte at `dapod_top`'s ports, as equations
 (`doc/notes/model-equations.md`): eight DQ with up to 150 ps of skew, the strobe delay against code,
 trim, temperature and supply, the master, the legs and ZQ, the reference, and the channel as its
 pulse response. Bench `model` fits it to block runs at 0 and 100 °C and at the nominal and low
-supply of the corner, trains the byte with the RTL on it and runs the drift (0 to 100 °C at 0.5 °C per
+supply of the corner, and to read trains of 40 edges through the DRAM's driver, channel and pads at the
+transistor lock (the settling law and the spread, played edge by edge; the master at the slicers'
+decision; the slicer offset from twenty mismatch seeds; `doc/notes/model-strobe-trains.md`,
+`doc/notes/slicer-offset-in-model.md`), trains the byte with the RTL on it and runs the drift (0 to 100 °C at 0.5 °C per
 re-centring, each supply stepped to its low limit, a re-trim with each short ZQ). Bench `logic` runs
 the self-checking Verilator bench around the model and the Icarus reset test.
 
