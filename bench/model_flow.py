@@ -1296,7 +1296,6 @@ def figures(setup, outcome):
     if results is not None:
         for seed, offset in results["slicer_offset"]["seeds"].items():
             found[f"fit_slicer_offset_seed{seed}_mv"] = offset * 1e3
-    if results is not None:
         for t in range(2):
             for s in range(2):
                 strobe = results[("strobe", t, s)]
@@ -1304,6 +1303,7 @@ def figures(setup, outcome):
                               f"grid_t{t}_s{s}_master_decision_ps": strobe["master_ps"] - strobe["master_midrail_ps"]})
         for train in results["trains"]:
             code, trim = train["code"], train["trim"]
+            early, late = model.sample_window_ps(code, trim)
             found.update({f"train_c{code}_settled_rise_ps": train["settled_rise_ps"],
                           f"train_c{code}_settled_fall_ps": train["settled_fall_ps"],
                           f"train_c{code}_first_rise_ps": train["first_rise_ps"],
@@ -1316,8 +1316,7 @@ def figures(setup, outcome):
                           f"train_c{code}_early_ps": train["early_ps"],
                           f"train_c{code}_late_ps": train["late_ps"],
                           f"fit_train_c{code}_spread_ps": model.train_spread_ps(code, trim),
-                          f"fit_train_c{code}_window_ps": model.sample_window_ps(code, trim)[1]
-                          - model.sample_window_ps(code, trim)[0]})
+                          f"fit_train_c{code}_window_ps": late - early})
     if corner["trained"]:
         codes, bit0 = corner["codes"], corner["bits"][0]
         read = read_figures(model, codes["pu_code"], codes["vref_code"], bit0["code"], codes["trim"])
