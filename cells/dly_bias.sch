@@ -31,35 +31,26 @@ C {devices/lab_pin.sym} -720 -80 0 0 {name=l5 lab=en}
 C {devices/lab_pin.sym} -680 -110 0 1 {name=l6 lab=enb}
 C {devices/lab_pin.sym} -680 -50 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -680 -80 0 1 {name=l8 lab=VSS}
-T {Divider: vref = VDD/3 from three equal units} -560 -300 0 0 0.2 0.2 {}
+T {Reference: vref = the Vgs of an lvt diode fed from VDD, so the current barely follows VDD} -560 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -500 -200 0 0 {name=RD1
 W=1
-L=30
+L=60
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -500 -230 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} -500 -170 0 1 {name=l10 lab=d1}
+C {devices/lab_pin.sym} -500 -170 0 1 {name=l10 lab=vref}
 C {devices/lab_pin.sym} -520 -200 0 0 {name=l11 lab=VSS}
-T {W=1 L=30: 10 kohm units, 60 uA} -470 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -500 -80 0 0 {name=RD2
-W=1
-L=30
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} -500 -110 0 1 {name=l12 lab=d1}
-C {devices/lab_pin.sym} -500 -50 0 1 {name=l13 lab=vref}
-C {devices/lab_pin.sym} -520 -80 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -500 40 0 0 {name=RD3
-W=1
-L=30
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} -500 10 0 1 {name=l15 lab=vref}
+T {W=1 L=60: about 20 kohm, 60 uA into the diode} -470 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -520 40 0 0 {name=MREF W=20 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -540 40 0 0 {name=l12 lab=vref}
+C {devices/lab_pin.sym} -500 10 0 1 {name=l13 lab=vref}
 C {devices/lab_pin.sym} -500 70 0 1 {name=l16 lab=dz}
-C {devices/lab_pin.sym} -520 40 0 0 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} -500 40 0 1 {name=l17 lab=VSS}
+T {lvt W=20 L=1: vref 0.62 V at tt, 0.59 V at ss and 100 C, 0.62 V at ff and 0 C, the 0.6 V that RS and its ranges are sized for; it moves 0.2% for 1% of VDD} -470 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -520 160 0 0 {name=MDZ W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -68,7 +59,7 @@ C {devices/lab_pin.sym} -540 160 0 0 {name=l18 lab=en}
 C {devices/lab_pin.sym} -500 130 0 1 {name=l19 lab=dz}
 C {devices/lab_pin.sym} -500 190 0 1 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} -500 160 0 1 {name=l21 lab=VSS}
-T {W=10: 40 ohm, 0.1% of the divider} -470 110 0 0 0.2 0.2 {}
+T {W=10: 40 ohm under the diode, 2.4 mV} -470 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -200 0 0 {name=MTB W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -164,7 +155,7 @@ mult=1}
 C {devices/lab_pin.sym} 420 -110 0 1 {name=l61 lab=fb}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 400 -80 0 0 {name=l63 lab=VSS}
-T {W=2 L=50: 8.2 kohm, VDD/3 across it, 72 uA at tt in range 0} 450 -130 0 0 0.2 0.2 {}
+T {W=2 L=50: 8.2 kohm, vref across it, 74 uA at tt in range 0} 450 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPOFF W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
