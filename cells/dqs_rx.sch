@@ -13,16 +13,90 @@ C {devices/iopin.sym} -1100 -300 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -1100 -280 0 0 {name=p7 lab=VDDQ}
 C {devices/iopin.sym} -1100 -260 0 0 {name=p8 lab=VSS}
 T {VDDQ is unused inside: the pads and their termination sit on it} -1100 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -880 -200 0 0 {name=RB
-W=0.5
-L=20
+T {Tail reference: the Vgs of MR1 across RS sets the current, so it moves about 0.1% for 1% of VDD} -1700 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1700 160 0 0 {name=MP1 W=20 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -1720 160 0 0 {name=l_mp1_g lab=pb}
+C {devices/lab_pin.sym} -1680 130 0 1 {name=l_mp1_s lab=VDD}
+C {devices/lab_pin.sym} -1680 190 0 1 {name=l_mp1_d lab=pb}
+C {devices/lab_pin.sym} -1680 160 0 1 {name=l_mp1_b lab=VDD}
+T {lvt W=20 L=2: mirror; long for output resistance, wide for headroom at 1.62 V} -1650 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1300 160 0 0 {name=MP2 W=20 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -1320 160 0 0 {name=l_mp2_g lab=pb}
+C {devices/lab_pin.sym} -1280 130 0 1 {name=l_mp2_s lab=VDD}
+C {devices/lab_pin.sym} -1280 190 0 1 {name=l_mp2_d lab=g2}
+C {devices/lab_pin.sym} -1280 160 0 1 {name=l_mp2_b lab=VDD}
+T {lvt W=20 L=2: as MP1} -1250 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 160 0 0 {name=MPO W=40 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -920 160 0 0 {name=l_mpo_g lab=pb}
+C {devices/lab_pin.sym} -880 130 0 1 {name=l_mpo_s lab=VDD}
+C {devices/lab_pin.sym} -880 190 0 1 {name=l_mpo_d lab=nr}
+C {devices/lab_pin.sym} -880 160 0 1 {name=l_mpo_b lab=VDD}
+T {lvt W=40 L=2: twice MP1, 58 uA into MRB at tt (46 at ss, 68 at ff)} -850 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1700 300 0 0 {name=MR2 W=40 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -1720 300 0 0 {name=l_mr2_g lab=g2}
+C {devices/lab_pin.sym} -1680 270 0 1 {name=l_mr2_d lab=pb}
+C {devices/lab_pin.sym} -1680 330 0 1 {name=l_mr2_s lab=rs}
+C {devices/lab_pin.sym} -1680 300 0 1 {name=l_mr2_b lab=VSS}
+T {lvt W=40 L=1: follower onto RS; lvt and wide keep g2 near 1.2 V at worst, for MP2's headroom} -1650 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 300 0 0 {name=MR1 W=40 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -1320 300 0 0 {name=l_mr1_g lab=rs}
+C {devices/lab_pin.sym} -1280 270 0 1 {name=l_mr1_d lab=g2}
+C {devices/lab_pin.sym} -1280 330 0 1 {name=l_mr1_s lab=VSS}
+C {devices/lab_pin.sym} -1280 300 0 1 {name=l_mr1_b lab=VSS}
+T {lvt W=40 L=1: its Vgs, about 0.5 V, sits across RS; the loop holds its current at MP2's} -1250 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1680 440 0 0 {name=RS
+W=1
+L=54
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -880 -230 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -880 -170 0 1 {name=l2 lab=nr}
-C {devices/lab_pin.sym} -900 -200 0 0 {name=l3 lab=VSS}
-T {W=0.5 L=20: 13 kohm, 70 uA reference} -850 -250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1680 410 0 1 {name=l_rs_t lab=rs}
+C {devices/lab_pin.sym} -1680 470 0 1 {name=l_rs_b lab=VSS}
+C {devices/lab_pin.sym} -1700 440 0 0 {name=l_rs_w lab=VSS}
+T {W=1 L=54: 18 kohm, 29 uA a branch at tt} -1650 390 0 0 0.2 0.2 {}
+T {Start-up: the loop also rests with no current; MSU pulls pb down until g2 rises} -1300 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 460 0 0 {name=MSP W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -1320 460 0 0 {name=l_msp_g lab=VSS}
+C {devices/lab_pin.sym} -1280 430 0 1 {name=l_msp_s lab=VDD}
+C {devices/lab_pin.sym} -1280 490 0 1 {name=l_msp_d lab=su}
+C {devices/lab_pin.sym} -1280 460 0 1 {name=l_msp_b lab=VDD}
+T {W=0.42 L=8: weak pull-up} -1250 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 580 0 0 {name=MSN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -1320 580 0 0 {name=l_msn_g lab=g2}
+C {devices/lab_pin.sym} -1280 550 0 1 {name=l_msn_d lab=su}
+C {devices/lab_pin.sym} -1280 610 0 1 {name=l_msn_s lab=VSS}
+C {devices/lab_pin.sym} -1280 580 0 1 {name=l_msn_b lab=VSS}
+T {W=1 L=0.5: holds su low once g2 is up} -1250 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 580 0 0 {name=MSU W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -920 580 0 0 {name=l_msu_g lab=su}
+C {devices/lab_pin.sym} -880 550 0 1 {name=l_msu_d lab=pb}
+C {devices/lab_pin.sym} -880 610 0 1 {name=l_msu_s lab=VSS}
+C {devices/lab_pin.sym} -880 580 0 1 {name=l_msu_b lab=VSS}
+T {W=0.42 L=1: start-up pull on pb, off in operation} -850 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 -80 0 0 {name=MRB W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -31,7 +105,7 @@ C {devices/lab_pin.sym} -920 -80 0 0 {name=l4 lab=nr}
 C {devices/lab_pin.sym} -880 -110 0 1 {name=l5 lab=nr}
 C {devices/lab_pin.sym} -880 -50 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} -880 -80 0 1 {name=l7 lab=VSS}
-T {L=1: mirror reference} -850 -130 0 0 0.2 0.2 {}
+T {L=1: mirror reference, fed by MPO} -850 -130 0 0 0.2 0.2 {}
 T {Both amplifiers favour dqs_c (wider device) so an idle strobe reads low} -700 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -200 0 0 {name=MA3 W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
