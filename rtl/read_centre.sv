@@ -61,7 +61,7 @@ module read_centre #(
     .pass, .parity(use_parity & parity), .step(8'd1), .min_width,
     .lowest_found, .lowest_start, .lowest_end, .lowest_parity,
     .widest_found, .widest_start, .widest_end, .widest_width,
-    .fail_found, .fail_start, .fail_end, .fail_width, .parity_below, .parity_above, .all_pass()
+    .fail_found, .fail_start, .fail_end, .fail_width, .parity_below, .parity_above, .all_pass(), .longest_pass()
   );
 
   // Edges in range for tracking: the whole probe span lies on the line

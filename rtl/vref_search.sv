@@ -1,7 +1,7 @@
 // Reference search of the byte: one reference code per row, a delay sweep of every fourth code per row.
 // Each bit's width at a reference is its widest whole pass window or, where no pass window is whole,
 // codes per UI less its whole fail window, so a bit whose phase leaves no whole pass window still
-// counts. A reference passes when every bit is at least 0.3 UI wide; the widest whole run of passing
+// counts; a bit with a pass run longer than one UI has a fail window narrower than the sweep's step. A reference passes when every bit is at least 0.3 UI wide; the widest whole run of passing
 // references, at least eight codes and the lower on a tie, gives the reference at its middle.
 `timescale 1ps / 1ps
 
@@ -29,6 +29,7 @@ module vref_search #(
   logic [N-1:0]      widest_found, fail_found;
   logic [N-1:0][7:0] widest_width, fail_width;
   logic [N-1:0]      all_pass;
+  logic [N-1:0][7:0] longest_pass;
   logic [N-1:0][6:0] wide_rows;
   logic              row_eval;
   logic [6:0]        row_held;
@@ -44,15 +45,16 @@ module vref_search #(
       .lowest_found, .lowest_start, .lowest_end, .lowest_parity,
       .widest_found(widest_found[i]), .widest_start, .widest_end, .widest_width(widest_width[i]),
       .fail_found(fail_found[i]), .fail_start, .fail_end, .fail_width(fail_width[i]),
-      .parity_below, .parity_above, .all_pass(all_pass[i])
+      .parity_below, .parity_above, .all_pass(all_pass[i]), .longest_pass(longest_pass[i])
     );
 
     always_comb begin
       if (widest_found[i]) bit_width[i] = widest_width[i];
       else if (fail_found[i] && 9'(fail_width[i]) < codes_per_ui)
         bit_width[i] = 8'(codes_per_ui - 9'(fail_width[i]));
-      // every point passed: the fail window is narrower than one step
-      else if (all_pass[i]) bit_width[i] = 8'(codes_per_ui - 9'd4);
+      // every point passed, or a pass run clipped at an end spans more than one UI: the fail window
+      // between two eyes fell between two points, so it is narrower than one step
+      else if (all_pass[i] || 9'(longest_pass[i]) > codes_per_ui) bit_width[i] = 8'(codes_per_ui - 9'd4);
       else bit_width[i] = '0;
       wide[i] = (bit_width[i] >= min_width);
     end
@@ -73,7 +75,7 @@ module vref_search #(
     .widest_width(rows_widest_width),
     .fail_found(rows_fail_found), .fail_start(rows_fail_start), .fail_end(rows_fail_end),
     .fail_width(rows_fail_width), .parity_below(rows_parity_below), .parity_above(rows_parity_above),
-    .all_pass(rows_all_pass)
+    .all_pass(rows_all_pass), .longest_pass()
   );
 
   assign found     = rows_widest_found && (rows_widest_width >= 8'(MIN_REFERENCES));

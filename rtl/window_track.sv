@@ -2,7 +2,7 @@
 // equal results (a pass run also ends where the data's parity changes), and it is whole only when other
 // runs precede and follow it, so a run touching code 0 or 160 is never whole. The sweep keeps the lowest
 // whole pass window at least min_width wide, the widest whole pass window (the lower on a tie) and the
-// lowest whole fail window with the parity of the pass runs beside it.
+// lowest whole fail window with the parity of the pass runs beside it, and the longest pass run of any kind.
 `timescale 1ps / 1ps
 
 module window_track #(
@@ -27,7 +27,8 @@ module window_track #(
   output logic [BITS-1:0] fail_start, fail_end,
   output logic [BITS-1:0] fail_width,
   output logic            parity_below, parity_above,
-  output logic            all_pass       // every point so far passed
+  output logic            all_pass,      // every point so far passed
+  output logic [BITS-1:0] longest_pass   // longest pass run so far, clipped runs included
 );
 
   typedef struct packed {
@@ -52,6 +53,7 @@ module window_track #(
     logic [BITS-1:0] fail_width;
     logic            parity_below;
     logic            parity_above;
+    logic [BITS-1:0] longest_width;
   } track_t;
 
   track_t now, next;
@@ -91,7 +93,10 @@ module window_track #(
             next.parity_above = parity;
           end
         end
-        if (now.started && now.run_pass) next.last_pass_parity = now.run_parity;
+        if (now.started && now.run_pass) begin
+          next.last_pass_parity = now.run_parity;
+          if (run_width > now.longest_width) next.longest_width = run_width;
+        end
         next.run_whole_start = now.started;
         next.started         = 1'b1;
         next.run_pass        = pass;
@@ -123,5 +128,7 @@ module window_track #(
   assign parity_below  = now.parity_below;
   assign parity_above  = now.parity_above;
   assign all_pass      = now.started && now.run_pass && !now.run_whole_start;
+  assign longest_pass  = (now.started && now.run_pass && run_width > now.longest_width) ? run_width
+                                                                                       : now.longest_width;
 
 endmodule

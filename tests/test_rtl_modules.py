@@ -1,4 +1,5 @@
-"""Module tests of rtl/dly_cal.sv and rtl/zq_fsm.sv: Icarus with behavioural masters and replica legs."""
+"""Module tests of rtl/dly_cal.sv, rtl/zq_fsm.sv and rtl/vref_search.sv: Icarus with behavioural masters,
+replica legs and synthetic eyes."""
 
 import shutil
 import subprocess
@@ -13,7 +14,10 @@ BENCHES = {
                                     "pinned", "past_2ui"]),
     "zq_fsm": ("zq_fsm_tb.sv", ["nominal", "strong_pd", "offset", "open", "weak_legs", "short_track",
                                 "short_hold", "busy_start", "reset_outputs", "pd_pinned"]),
+    "vref_search": ("vref_search_tb.sv", ["clipped_pass", "whole_windows", "all_pass", "none_wide"]),
 }
+# modules that a module under test instantiates
+USES = {"vref_search": ["window_track"]}
 CASES = [(module, number, name) for module, (_, names) in BENCHES.items() for number, name in enumerate(names)]
 
 
@@ -24,7 +28,8 @@ def images(tmp_path_factory):
     built = {}
     for module, (bench, _) in BENCHES.items():
         image = tmp_path_factory.mktemp(module) / f"{module}.vvp"
-        sources = [ROOT / "rtl" / f"{module}.sv", ROOT / "tests" / "cases" / bench]
+        sources = [ROOT / "rtl" / f"{name}.sv" for name in [module] + USES.get(module, [])]
+        sources.append(ROOT / "tests" / "cases" / bench)
         result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stderr

@@ -1,0 +1,124 @@
+// Module test of vref_search with synthetic eyes (Icarus, driven from tests/test_rtl_modules.py).
+// Bit 0's eye is width(r) codes wide at reference r, centred at a fixed code and repeating every period;
+// bit 1 is wide at every reference. Each row sweeps codes 0, 4 .. 160 as the logic does.
+`timescale 1ps / 1ps
+
+module vref_search_unit_tb;
+
+  localparam int N = 2;
+  localparam int TOP = 73;
+
+  logic       clk = 0, rst_n = 0, clear = 0, sample = 0, row_last = 0;
+  logic [8:0] codes_per_ui;
+  logic [7:0] min_width = 8'd30;
+  logic [N-1:0] pass;
+  logic [7:0] delay_code;
+  logic [6:0] row_code;
+  logic       found;
+  logic [6:0] vref_code;
+  logic [2:0] fail_bit;
+  logic [7:0] row_width_min;
+  int errors = 0;
+
+  vref_search #(.N(N)) dut (.*);
+
+  always #5000 clk = ~clk;
+
+  // Eyes
+  real period, centre, peak, slope;
+  int  middle;
+
+  function automatic real width_at(int reference);
+    real width = peak - slope * ((reference > middle) ? reference - middle : middle - reference);
+    return (width > 0.0) ? width : 0.0;
+  endfunction
+
+  // pass where the code lies within half the width of the nearest eye centre
+  function automatic logic passes(int code, real eye_centre, real width);
+    real offset = code - eye_centre;
+    offset = offset - period * $floor(offset / period + 0.5);
+    return ((offset < 0.0) ? -offset : offset) < width / 2.0;
+  endfunction
+
+  task automatic search();
+    @(negedge clk) clear = 1;
+    @(negedge clk) clear = 0;
+    for (int reference = 0; reference <= TOP; reference++) begin
+      for (int code = 0; code <= 160; code += 4) begin
+        @(negedge clk);
+        sample     = 1;
+        delay_code = 8'(code);
+        row_code   = 7'(reference);
+        row_last   = (code == 160);
+        pass[0]    = passes(code, centre, width_at(reference));
+        pass[1]    = passes(code, centre + 10.0, 0.9 * period);
+      end
+      // the row is judged the cycle after its last point
+      @(negedge clk) begin
+        sample   = 0;
+        row_last = 0;
+      end
+      @(negedge clk);
+    end
+    repeat (2) @(negedge clk);
+  endtask
+
+  task automatic expect_found(input string name, input int code);
+    $display("%s: found %0b reference %0d", name, found, vref_code);
+    if (!found || vref_code != 7'(code)) begin
+      $display("FAIL: %s expected reference %0d", name, code);
+      errors++;
+    end
+  endtask
+
+  int scenario;
+
+  initial begin
+    if (!$value$plusargs("scenario=%d", scenario)) scenario = 0;
+    repeat (2) @(negedge clk);
+    rst_n = 1;
+    case (scenario)
+      // widest at reference 37, where the one fail window in range sits at code 0 and the next one
+      // (101 to 103) falls between two points: the row must count as wide, not split the run
+      0: begin  // clipped_pass
+        codes_per_ui = 9'd102;
+        period = 102.0; centre = 51.0; peak = 100.0; slope = 2.0; middle = 37;
+        search();
+        expect_found("clipped_pass", 37);
+      end
+      // every eye whole, wide from reference 15 to 65
+      1: begin  // whole_windows
+        codes_per_ui = 9'd100;
+        period = 100.0; centre = 30.0; peak = 80.0; slope = 2.0; middle = 40;
+        search();
+        expect_found("whole_windows", 40);
+      end
+      // at reference 37 both fail windows (1 to 3 and 101 to 103) fall between points: every point passes
+      2: begin  // all_pass
+        codes_per_ui = 9'd100;
+        period = 100.0; centre = 52.0; peak = 98.0; slope = 2.0; middle = 37;
+        search();
+        expect_found("all_pass", 37);
+      end
+      // no reference gives 0.3 UI
+      3: begin  // none_wide
+        codes_per_ui = 9'd100;
+        period = 100.0; centre = 50.0; peak = 24.0; slope = 1.0; middle = 37;
+        search();
+        $display("none_wide: found %0b", found);
+        if (found) begin
+          $display("FAIL: none_wide found reference %0d", vref_code);
+          errors++;
+        end
+      end
+      default: begin
+        $display("FAIL: unknown scenario %0d", scenario);
+        errors++;
+      end
+    endcase
+    if (errors == 0) $display("PASS scenario %0d", scenario);
+    else $display("FAIL scenario %0d: %0d errors", scenario, errors);
+    $finish;
+  end
+
+endmodule
