@@ -3,10 +3,10 @@
 ## Finding
 
 With the model fitted on read trains through channel and pad at the transistor lock, and with the slicer
-offset measured over twenty mismatch seeds, row strobe_margin (at least 0.17 UI) holds at tt (0.205 UI)
-and ff (0.329 UI) and is missed at ss: 0.158 UI on DQ5 at drift step 201, where VDD steps from 1.80 to
+offset measured over twenty mismatch seeds, row strobe_margin (at least 0.17 UI) held at tt (0.205 UI)
+and ff (0.329 UI) and was missed at ss: 0.158 UI on DQ5 at drift step 201, where VDD steps from 1.80 to
 1.71 V at 100 °C before the next re-trim (`signoff sim signoff/dapod.toml model --corner ss`, schematic,
-model). Just before the step the worst margin is 0.342 UI, and after the re-trim 0.346 UI.
+model). Just before the step the worst margin was 0.342 UI, and after the re-trim 0.346 UI.
 
 ## Cause
 
@@ -33,10 +33,23 @@ so the sample sits 0.2 UI off the centre until the logic re-trims.
    20 mV budget, gave 0.201 UI at the same step, against 0.198 UI on the present bias with the budget in
    the table above.
 
-## Left
+2. Supply-stable references and the reference search (`signoff sim signoff/dapod.toml model --corner C`,
+   schematic, model). dly_bias's reference became an lvt diode's Vgs fed from VDD in place of VDD/3
+   (0.2% of current for 1% of VDD against 1%), and dqs_rx's tail reference an lvt Vgs across a resistor
+   in place of a resistor from VDD (0.1% against 1.8%, doc/notes/strobe-rx-supply.md). On the delay bench
+   without calibration at ss (trim 52, codes 0 to 97) the strobe path's 5% step fell from 118.8 ps to
+   109.6 ps with the first and to 102.5 ps with both. The model bench at ss on the first change alone gave
+   0.234 UI, but the step itself cost the same 0.18 UI as before: the gain came from the reference that
+   training chose (code 36 against 52 before). That led to a fault in the logic's reference search, which
+   had set 52 on the earlier fit where its own margin map centres at 37
+   (doc/notes/logic-reference-clipped-pass.md); with the search mended, the earlier ss parameter file
+   gives 0.201 UI.
 
-Either of the circuit fixes that the design review names recovers the row at ss: the slicer's offset
-trim, calibrated by the logic (DR-30's fix in the circuit), which removes the 0.040 UI; or a strobe path
-whose delay moves less with VDD (the stage's switches set most of its supply sensitivity). Neither is
-built. Until then the row is listed in signoff/pending with these figures, and the planted fault
-dqs_rx_driver_width, which row strobe_margin catches, can catch nothing and is listed beside it.
+## Result
+
+With both references and the mended search, row strobe_margin is met at every corner: 0.241 UI at tt
+(DQ1), 0.238 UI at ss (DQ5) and 0.346 UI at ff (DQ1), each at the drift run's supply steps at 100 C before
+the next re-trim; training sets reference 37, 37 and 38 (model bench, schematic, one run a corner). The
+measured slicer offset (23.1 to 24.2 mV 3 sigma) is in these figures; the slicer's offset trim (DR-30's
+circuit fix) is still not built, and the strobe path still moves about three times the architecture's
+35 ps for a 5% VDD step at ss (signoff/pending, delay_line_supply).
