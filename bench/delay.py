@@ -10,6 +10,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -41,14 +42,21 @@ NODES = ("dqs_t", "dqs_c", "clk", "out", "sclk")
 FIELDS = ("rise_first", "fall_first", "rise", "fall", "rx_rise", "rx_fall", "clock_rise", "clock_fall")
 # master bench: ck800's first 50% rise, the code slots and their decision edges
 CLOCK_FIRST_PS = 200.0
-# three periods a slot: the line at code 160 is 2 UI plus the replica's delay at the lock, so an edge
-# takes up to about 1.8 ns through the master and must leave it before the next slot's selects move
-SLOT_PERIODS = 3
+# two periods a slot: a slot's decision edge must reach the slicer clock before the next slot's selects
+# move, SLOT_PERIODS periods less SELECT_LEAD_PS after it (1.6 ns). At the lock the master takes up to about
+# 1.6 ns at code 160 and less at the codes that the code search reaches, so a run whose edge comes later
+# is run again at LONG_SLOT_PERIODS, which leaves the whole MASTER_DELAY_MAX_PS.
+SLOT_PERIODS = 2
+LONG_SLOT_PERIODS = 3
 LEAD_PERIODS = 2
 SELECT_LEAD_PS = 900.0
 MASTER_DELAY_MAX_PS = 2800.0
 CHUNK = 20
 CODE_JUMP = 4
+# codes run past the predicted end of the code search, for the error of the prediction
+SWEEP_MARGIN = 2
+# codes over which the slope of that prediction is taken
+SLOPE_CODES = 9
 CAL_STARTS = ("reset", "zero", "mid")
 # read trains: the codes the lanes train to at ff, ss and tt, and the top code
 TRAIN_CODES = (30, 103, 126, 160)
@@ -155,7 +163,7 @@ def control(stop_ps, data_file, nodes=NODES):
     vectors = " ".join(f"v({node})" for node in nodes)
     return "\n".join([".control", "set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
                       f"save {vectors}", f"tran 10p {stop_ps:.0f}p 0 20p", f"wrdata {data_file} {vectors}",
-                      "quit", ".endc"])
+                      "rusage all", "quit", ".endc"])
 
 
 def fill(template, fills):
@@ -376,24 +384,52 @@ def simulate_train(run_dir, name, header, netlist, supplies, vddq, trim, code, c
         raise BenchError(f"{path.name}: {error}") from None
 
 
+RUN_KINDS = (("master_trim", r"master_t\d+_c160(_p\d+)?"), ("master_code", r"master_t\d+_c\d+(_p\d+)?"),
+             ("table", r"delay_\d+"), ("supply", r"supply_\w+"), ("train", r"train_\d+"))
+cpu_by_kind = {}
+cpu_lock = threading.Lock()
+
+
+def run_kind(name):
+    """The kind of run that a deck's name belongs to, for the CPU split."""
+    for kind, pattern in RUN_KINDS:
+        if re.fullmatch(pattern, name):
+            return kind
+    raise BenchError(f"no run kind for deck {name}")
+
+
 def run_ngspice(run_dir, path):
-    result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=run_dir)
-    log = result.stdout + result.stderr
-    (run_dir / f"{path.stem}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path} (exit {result.returncode})")
+    kind = run_kind(path.stem)
+    log_path = run_dir / f"{path.stem}.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+    with cpu_lock:
+        cpu_by_kind[kind] = cpu_by_kind.get(kind, 0.0) + usage.ru_utime + usage.ru_stime
+    log = log_path.read_text()
+    returncode = os.waitstatus_to_exitcode(status)
+    if returncode != 0:
+        raise BenchError(f"ngspice failed on {path} (exit {returncode})")
     if re.search(r"^\s*Error|timestep too small|singular matrix", log, re.I | re.M):
         raise BenchError(f"the simulation failed in {path}, see {path.stem}.log")
 
 
 # Master line and the calibration loop
 
-def master_slots(codes):
-    """Code slots of a master run: each code's selects move SELECT_LEAD_PS before the ck800 rise whose
-    output edge gives its decision; that edge leaves the line before the next slot's selects move."""
+def master_slots(codes, periods=SLOT_PERIODS):
+    """Code slots of a master run, periods clock periods each: each code's selects move SELECT_LEAD_PS
+    before the ck800 rise whose output edge gives its decision; master_decisions checks that the edge
+    has left the line before the next slot's selects move."""
+    if periods < 2:
+        raise BenchError(f"a master slot needs at least two periods, not {periods}")
     slots = []
     for index, code in enumerate(codes):
-        edge_number = LEAD_PERIODS + SLOT_PERIODS * index
+        edge_number = LEAD_PERIODS + periods * index
         edge = CLOCK_FIRST_PS + edge_number * PERIOD_PS
         slots.append({"code": code, "start": edge - SELECT_LEAD_PS, "edge": edge, "edge_number": edge_number})
     return slots
@@ -429,6 +465,10 @@ def rises_a_period_apart(found, name):
     return rises
 
 
+class SlotOverrun(BenchError):
+    """A slot's decision edge was still in the line when the next slot's selects moved."""
+
+
 def master_decisions(waves, slots, vdd):
     """Slicer decisions of each slot: {code: (hit_2ui, hit_90, master delay in ps)}.
 
@@ -444,7 +484,7 @@ def master_decisions(waves, slots, vdd):
     sampled_rises = rises_a_period_apart(crossings(times, sampled, 0.0, 0.2 * vdd, 0.0, stop + 1.0),
                                          "sampled clock")
     result = {}
-    for slot in slots:
+    for slot, following_slot in zip(slots, slots[1:] + [None]):
         if slot["edge_number"] >= len(rises):
             raise BenchError(f"master code {slot['code']}: no slicer clock for the ck800 rise at {slot['edge']:.0f} ps")
         if slot["edge_number"] >= len(sampled_rises):
@@ -457,6 +497,10 @@ def master_decisions(waves, slots, vdd):
         if not 0 < rise - slot["edge"] < MASTER_DELAY_MAX_PS:
             raise BenchError(f"master code {slot['code']}: delay {rise - slot['edge']:.0f} ps outside "
                              f"0..{MASTER_DELAY_MAX_PS:.0f}")
+        # the slicer clock comes after the line's output, so this is later than the edge leaving the line
+        if following_slot and rise >= following_slot["start"]:
+            raise SlotOverrun(f"master code {slot['code']}: its edge reaches the slicer clock at {rise:.0f} ps, "
+                              f"after code {following_slot['code']}'s selects move at {following_slot['start']:.0f} ps")
         # below zero at a strong trim and a low code: the slicers then sample before the replica's copy
         delay = rise - slot["edge"] - replica
         following = rises[slot["edge_number"] + 1] if slot["edge_number"] + 1 < len(rises) else stop * 1e12
@@ -489,8 +533,17 @@ def simulate_master(run_dir, header, netlist, vdd, trim, codes):
 
 
 def simulate_master_run(run_dir, header, netlist, vdd, trim, codes):
-    slots = master_slots(codes)
-    name = f"master_t{trim}_c{codes[0]}"
+    try:
+        return simulate_master_slots(run_dir, header, netlist, vdd, trim, codes, SLOT_PERIODS)
+    except SlotOverrun as error:
+        print(f"master run at trim {trim} from code {codes[0]} again with {LONG_SLOT_PERIODS} periods a slot: "
+              f"{error}", file=sys.stderr)
+        return simulate_master_slots(run_dir, header, netlist, vdd, trim, codes, LONG_SLOT_PERIODS)
+
+
+def simulate_master_slots(run_dir, header, netlist, vdd, trim, codes, periods):
+    slots = master_slots(codes, periods)
+    name = f"master_t{trim}_c{codes[0]}" + ("" if periods == SLOT_PERIODS else f"_p{periods}")
     data = run_dir / f"{name}.data"
     data.unlink(missing_ok=True)
     path = run_dir / f"{name}.sp"
@@ -500,6 +553,27 @@ def simulate_master_run(run_dir, header, netlist, vdd, trim, codes):
     if waves["time"][-1] < master_stop_ps(slots) * 1e-12 * 0.999:
         raise BenchError(f"{path} stopped at {waves['time'][-1] * 1e9:.2f} ns")
     return {(trim, code): value for code, value in master_decisions(waves, slots, vdd).items()}
+
+
+def sweep_end(decisions):
+    """Predicted last code of dly_cal's code search from the decisions so far at one trim,
+    {code: (hit_2ui, hit_90, delay in ps)}, or None before the 1 UI flip is among them.
+
+    The search ends where the 90 degree slicer reads low past 1 UI, at about half a UI more delay than
+    the 2 UI slicer's 1 UI flip; the delay is carried on from the last codes' slope."""
+    codes = sorted(code for code in decisions if code < CODES)
+    flip = next((code for low, code in zip(codes, codes[1:])
+                 if code == low + 1 and decisions[low][0] and not decisions[code][0]), None)
+    if flip is None or len(codes) < SLOPE_CODES + 1:
+        return None
+    last = codes[-1]
+    if codes[-SLOPE_CODES - 1] != last - SLOPE_CODES:
+        return None
+    target = (decisions[flip - 1][2] + decisions[flip][2]) / 2 + UI_PS / 2
+    slope = (decisions[last][2] - decisions[last - SLOPE_CODES][2]) / SLOPE_CODES
+    if not slope > 0:
+        return None
+    return last + max(0, math.ceil((target - decisions[last][2]) / slope)) + SWEEP_MARGIN
 
 
 class Master:
@@ -537,8 +611,15 @@ class Master:
                     self.code_trim = trim
                     if self.on_code:
                         self.on_code(trim)
+                # from the first code of its chunk not yet run, to the chunk's end or the search's
                 first = code - code % CHUNK
-                self.submit(trim, list(range(first, min(first + CHUNK, CODES + 1))))
+                while (trim, first) in self.decisions:
+                    first += 1
+                end = min(first - first % CHUNK + CHUNK, CODES + 1)
+                predicted = sweep_end({c: d for (t, c), d in self.decisions.items() if t == trim})
+                if predicted is not None and code <= predicted < end - 1:
+                    end = predicted + 1
+                self.submit(trim, list(range(first, end)))
             for key, (codes, job) in list(self.pending.items()):
                 if key[0] == trim and code in codes:
                     self.decisions.update(job.result())
@@ -862,6 +943,8 @@ def main():
     print(f"failed_codes = {len(failures)}")
     print(f"runtime_s = {time.time() - start:.0f}")
     print(f"cpu_s = {children_cpu_s():.0f}")
+    for kind, _ in RUN_KINDS:
+        print(f"cpu_{kind}_s = {cpu_by_kind.get(kind, 0.0):.0f}")
     if failures and not args.partial:
         print(f"delay bench failed: {len(failures)} code runs without the expected edges", file=sys.stderr)
         return 1

@@ -29,5 +29,7 @@ Xbias bias_p bias_n trim0 trim1 trim2 trim3 trim4 trim5 en VDD VSS dly_bias
 * @SELECTS
 
 .option method=trap
+* KLU takes the same time points as the default solver in less time
+.option klu
 * @CONTROL
 .end

@@ -55,5 +55,7 @@ XMdivn divck tclkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 
 * @SELECTS
 
 .option method=trap
+* KLU takes the same time points as the default solver in less time
+.option klu
 * @CONTROL
 .end

@@ -365,6 +365,37 @@ def test_bench_fails_without_its_inputs(tmp_path):
 
 # Trim and selects
 
+def test_run_kinds_of_the_deck_names():
+    assert delay.run_kind("master_t51_c160") == "master_trim"
+    assert delay.run_kind("master_t51_c160_p3") == "master_trim"
+    assert delay.run_kind("master_t51_c40") == "master_code"
+    assert delay.run_kind("master_t51_c100_p3") == "master_code"
+    assert delay.run_kind("delay_8") == "table"
+    assert delay.run_kind("supply_all_1") == "supply"
+    assert delay.run_kind("supply_line") == "supply"
+    assert delay.run_kind("train_126") == "train"
+    for name in ("master_c40", "delay_x", "train_", "lane_0", ""):
+        with pytest.raises(BenchError):
+            delay.run_kind(name)
+
+
+def test_run_cpu_goes_to_its_kind(tmp_path):
+    deck = tmp_path / "train_7.sp"
+    deck.write_text("* known answer\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n")
+    before = dict(delay.cpu_by_kind)
+    delay.run_ngspice(tmp_path, deck)
+    assert delay.cpu_by_kind["train"] > before.get("train", 0.0)
+    assert all(delay.cpu_by_kind[kind] == value for kind, value in before.items() if kind != "train")
+    assert (tmp_path / "train_7.log").read_text()
+    # a deck ngspice cannot read fails, and a deck of no known kind is not run
+    broken = tmp_path / "train_8.sp"
+    broken.write_text("* broken\nV1 a 0 1\n.control\nsource nofile.sp\nquit 1\n.endc\n.end\n")
+    with pytest.raises(BenchError):
+        delay.run_ngspice(tmp_path, broken)
+    with pytest.raises(BenchError):
+        delay.run_ngspice(tmp_path, tmp_path / "other.sp")
+
+
 def test_trim_sources_set_the_bits():
     lines = delay.trim_sources(37, VDD).splitlines()
     levels = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("Vtrim")}
@@ -472,8 +503,53 @@ def test_code_runs_split_at_jumps():
 def test_master_slots_leave_time_for_the_edge():
     slots = delay.master_slots([0, 1, 2])
     for before, after in zip(slots, slots[1:]):
+        assert after["start"] - before["edge"] == 2 * delay.PERIOD_PS - delay.SELECT_LEAD_PS
+        assert after["edge"] - after["start"] == delay.SELECT_LEAD_PS
+    # long slots leave the whole delay bound
+    slots = delay.master_slots([0, 1, 2], delay.LONG_SLOT_PERIODS)
+    for before, after in zip(slots, slots[1:]):
         assert before["edge"] + delay.MASTER_DELAY_MAX_PS <= after["start"]
         assert after["edge"] - after["start"] == delay.SELECT_LEAD_PS
+    with pytest.raises(BenchError):
+        delay.master_slots([0, 1], 1)
+
+
+def test_master_edge_still_in_the_line_fails():
+    slots = delay.master_slots([40, 41])
+    room = slots[1]["start"] - slots[0]["edge"]
+    early, late = room - 20.0, room + 20.0
+    # code 40's edge reaches the slicer clock 20 ps before code 41's selects move, then 20 ps after
+    result = delay.master_decisions(master_waves(slots, [early, early], [(1, 0), (0, 1)], filler=early), slots, VDD)
+    assert result[40][:2] == (1, 0) and result[41][:2] == (0, 1)
+    with pytest.raises(delay.SlotOverrun):
+        delay.master_decisions(master_waves(slots, [late, early], [(1, 0), (0, 1)], filler=early), slots, VDD)
+    # the last slot has no next selects
+    result = delay.master_decisions(master_waves(slots, [early, late], [(1, 0), (0, 1)], filler=early), slots, VDD)
+    assert result[41][:2] == (0, 1)
+
+
+def test_master_run_again_with_long_slots(monkeypatch):
+    calls = []
+
+    def run(run_dir, header, netlist, vdd, trim, codes, periods):
+        calls.append(periods)
+        if periods < overrun_below:
+            raise delay.SlotOverrun("edge still in the line")
+        return {(trim, code): (1, 0, 500.0) for code in codes}
+
+    monkeypatch.setattr(delay, "simulate_master_slots", run)
+    overrun_below = 0
+    assert delay.simulate_master_run(None, None, None, VDD, 40, [3, 4]) == {(40, 3): (1, 0, 500.0), (40, 4): (1, 0, 500.0)}
+    assert calls == [delay.SLOT_PERIODS]
+    calls.clear()
+    overrun_below = delay.LONG_SLOT_PERIODS
+    assert delay.simulate_master_run(None, None, None, VDD, 40, [3, 4])[(40, 4)] == (1, 0, 500.0)
+    assert calls == [delay.SLOT_PERIODS, delay.LONG_SLOT_PERIODS]
+    # an overrun with long slots too is an error
+    calls.clear()
+    overrun_below = delay.LONG_SLOT_PERIODS + 1
+    with pytest.raises(BenchError):
+        delay.simulate_master_run(None, None, None, VDD, 40, [3, 4])
 
 
 def test_master_swallowed_pulse_fails():
@@ -616,6 +692,50 @@ def test_master_runs_each_setting_once():
     assert sorted(codes[0] for trim, codes in calls if trim == 40) == [20, 40]
     # the found trim is handed on once, at the first code setting
     assert found == [40]
+
+
+def linear_decisions(codes, start=200.0, slope=5.0, flip_ps=600.0):
+    return {code: (int(start + slope * code < flip_ps), 1, start + slope * code) for code in codes}
+
+
+def test_sweep_end_known_answer():
+    # 1 UI flip between codes 79 and 80 (597.5 ps), so the search ends near 910 ps, code 142
+    assert delay.sweep_end(linear_decisions(range(0, 100))) == 99 + 43 + delay.SWEEP_MARGIN
+    # twice the slope, half the codes to go: flip between 39 and 40, end near 910 ps, code 71
+    assert delay.sweep_end(linear_decisions(range(0, 60), slope=10.0)) == 59 + 12 + delay.SWEEP_MARGIN
+    # past the predicted end already: no codes to go beyond the margin
+    assert delay.sweep_end(linear_decisions(range(0, 150))) == 149 + delay.SWEEP_MARGIN
+
+
+def test_sweep_end_needs_the_flip_and_a_slope():
+    assert delay.sweep_end(linear_decisions(range(0, 60))) is None           # no 1 UI flip yet
+    assert delay.sweep_end(linear_decisions(list(range(0, 90)) + [95])) is None   # gap at the end
+    assert delay.sweep_end(linear_decisions(range(0, 100), start=1200.0, slope=-5.0, flip_ps=1000.0)) is None
+    # a trim decision at code 160 is not part of the search
+    decisions = linear_decisions(range(0, 100))
+    decisions[160] = (1, 0, 5000.0)
+    assert delay.sweep_end(decisions) == 99 + 43 + delay.SWEEP_MARGIN
+
+
+def test_code_chunks_end_near_the_search_end(calibration_dir):
+    import concurrent.futures
+    calls = []
+    inner = behavioural_run(3.0)
+
+    def run(trim, codes):
+        calls.append((trim, tuple(codes)))
+        return inner(trim, codes)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        master = delay.Master(run, pool)
+        _, result = delay.calibrate(calibration_dir, master, "reset")
+        master.finish()
+    assert result["done"] == 1
+    chunks = sorted(codes for trim, codes in calls if trim == result["trim"] and codes != (160,))
+    # contiguous chunks from code 0, none run twice, the last ending a few codes past the search's end
+    assert chunks[0][0] == 0
+    assert all(after[0] == before[-1] + 1 for before, after in zip(chunks, chunks[1:]))
+    assert result["code_1p5ui"] <= chunks[-1][-1] <= result["code_1p5ui"] + delay.SWEEP_MARGIN + 2
 
 
 def test_master_failure_fails_only_a_used_decision():
