@@ -51,7 +51,12 @@ LONG_SLOT_PERIODS = 3
 LEAD_PERIODS = 2
 SELECT_LEAD_PS = 900.0
 MASTER_DELAY_MAX_PS = 2800.0
-CHUNK = 20
+# a master run first stops this long after its last decision edge plus 300 ps, and runs again to the whole
+# MASTER_DELAY_MAX_PS only when its last decision is not inside: at the lock the master takes about 1.6 ns
+SHORT_DELAY_MAX_PS = 2000.0
+# the slicers' outputs are read this long after their clock's rise
+DECISION_READ_PS = 500.0
+CHUNK = 40
 CODE_JUMP = 4
 # codes run past the predicted end of the code search, for the error of the prediction
 SWEEP_MARGIN = 2
@@ -384,7 +389,8 @@ def simulate_train(run_dir, name, header, netlist, supplies, vddq, trim, code, c
         raise BenchError(f"{path.name}: {error}") from None
 
 
-RUN_KINDS = (("master_trim", r"master_t\d+_c160(_p\d+)?"), ("master_code", r"master_t\d+_c\d+(_p\d+)?"),
+RUN_KINDS = (("master_trim", r"master_t\d+_c160(_p\d+)?(_full)?"),
+             ("master_code", r"master_t\d+_c\d+(_p\d+)?(_full)?"),
              ("table", r"delay_\d+"), ("supply", r"supply_\w+"), ("train", r"train_\d+"))
 cpu_by_kind = {}
 cpu_lock = threading.Lock()
@@ -435,14 +441,14 @@ def master_slots(codes, periods=SLOT_PERIODS):
     return slots
 
 
-def master_stop_ps(slots):
-    return slots[-1]["edge"] + MASTER_DELAY_MAX_PS + 300.0
+def master_stop_ps(slots, bound=MASTER_DELAY_MAX_PS):
+    return slots[-1]["edge"] + bound + 300.0
 
 
 MASTER_NODES = ("ck800", "xmaster.slice_clk", "xmaster.ck800_d", "xmaster.ck800b_d", "hit_2ui", "hit_90")
 
 
-def master_deck(header, netlist, vdd, trim, slots, data_file):
+def master_deck(header, netlist, vdd, trim, slots, data_file, bound=MASTER_DELAY_MAX_PS):
     bursts = [{"code": slot["code"], "start": slot["start"]} for slot in slots]
     instance = ("Xmaster VDD VSS bias_p bias_n ck800 ck800b ck800q ck800qb en hit_2ui hit_90\n+ "
                 + select_ports() + "\n+ dly_master")
@@ -453,7 +459,7 @@ def master_deck(header, netlist, vdd, trim, slots, data_file):
         "* @TRIM": trim_sources(trim, vdd),
         "* @MASTER": instance,
         "* @SELECTS": selects(bursts, vdd),
-        "* @CONTROL": control(master_stop_ps(slots), data_file, MASTER_NODES),
+        "* @CONTROL": control(master_stop_ps(slots, bound), data_file, MASTER_NODES),
     })
 
 
@@ -469,8 +475,13 @@ class SlotOverrun(BenchError):
     """A slot's decision edge was still in the line when the next slot's selects moved."""
 
 
-def master_decisions(waves, slots, vdd):
-    """Slicer decisions of each slot: {code: (hit_2ui, hit_90, master delay in ps)}.
+class ShortRun(BenchError):
+    """A run stopped at SHORT_DELAY_MAX_PS before its last decision was read."""
+
+
+def master_decisions(waves, slots, vdd, bound=MASTER_DELAY_MAX_PS):
+    """Slicer decisions of each slot: {code: (hit_2ui, hit_90, master delay in ps)}; bound is the delay
+    bound that the run's stop time left after the last decision edge.
 
     The line passes edges in order, so the n-th rise of the slicer clock comes from the n-th ck800 rise;
     each decision is the slicers' latched output after that rise. The master delay is the one the slicers
@@ -485,6 +496,11 @@ def master_decisions(waves, slots, vdd):
                                          "sampled clock")
     result = {}
     for slot, following_slot in zip(slots, slots[1:] + [None]):
+        if following_slot is None and bound < MASTER_DELAY_MAX_PS and (
+                slot["edge_number"] >= len(rises) or slot["edge_number"] + 1 >= len(rises)
+                and rises[slot["edge_number"]] + DECISION_READ_PS > stop * 1e12 - 20.0):
+            raise ShortRun(f"master code {slot['code']}: no decision within {bound:.0f} ps of the ck800 rise "
+                           f"at {slot['edge']:.0f} ps")
         if slot["edge_number"] >= len(rises):
             raise BenchError(f"master code {slot['code']}: no slicer clock for the ck800 rise at {slot['edge']:.0f} ps")
         if slot["edge_number"] >= len(sampled_rises):
@@ -504,7 +520,7 @@ def master_decisions(waves, slots, vdd):
         # below zero at a strong trim and a low code: the slicers then sample before the replica's copy
         delay = rise - slot["edge"] - replica
         following = rises[slot["edge_number"] + 1] if slot["edge_number"] + 1 < len(rises) else stop * 1e12
-        sample = min(rise + 500.0, following - 20.0) * 1e-12
+        sample = min(rise + DECISION_READ_PS, following - 20.0) * 1e-12
         index = next((n for n, t in enumerate(times) if t >= sample), None)
         if index is None:
             raise BenchError(f"master code {slot['code']}: the run ends before its decision")
@@ -533,26 +549,37 @@ def simulate_master(run_dir, header, netlist, vdd, trim, codes):
 
 
 def simulate_master_run(run_dir, header, netlist, vdd, trim, codes):
-    try:
-        return simulate_master_slots(run_dir, header, netlist, vdd, trim, codes, SLOT_PERIODS)
-    except SlotOverrun as error:
-        print(f"master run at trim {trim} from code {codes[0]} again with {LONG_SLOT_PERIODS} periods a slot: "
-              f"{error}", file=sys.stderr)
-        return simulate_master_slots(run_dir, header, netlist, vdd, trim, codes, LONG_SLOT_PERIODS)
+    """Decisions of one run of codes: short slots and stop time first, longer where an edge needs them."""
+    periods, bound = SLOT_PERIODS, SHORT_DELAY_MAX_PS
+    while True:
+        try:
+            return simulate_master_slots(run_dir, header, netlist, vdd, trim, codes, periods, bound)
+        except SlotOverrun as error:
+            if periods == LONG_SLOT_PERIODS:
+                raise
+            periods = LONG_SLOT_PERIODS
+            print(f"master run at trim {trim} from code {codes[0]} again with {periods} periods a slot: {error}",
+                  file=sys.stderr)
+        except ShortRun as error:
+            if bound == MASTER_DELAY_MAX_PS:
+                raise
+            bound = MASTER_DELAY_MAX_PS
+            print(f"master run at trim {trim} from code {codes[0]} again to {bound:.0f} ps: {error}", file=sys.stderr)
 
 
-def simulate_master_slots(run_dir, header, netlist, vdd, trim, codes, periods):
+def simulate_master_slots(run_dir, header, netlist, vdd, trim, codes, periods, bound=MASTER_DELAY_MAX_PS):
     slots = master_slots(codes, periods)
-    name = f"master_t{trim}_c{codes[0]}" + ("" if periods == SLOT_PERIODS else f"_p{periods}")
+    name = (f"master_t{trim}_c{codes[0]}" + ("" if periods == SLOT_PERIODS else f"_p{periods}")
+            + ("" if bound == SHORT_DELAY_MAX_PS else "_full"))
     data = run_dir / f"{name}.data"
     data.unlink(missing_ok=True)
     path = run_dir / f"{name}.sp"
-    path.write_text(master_deck(header, netlist, vdd, trim, slots, data.name))
+    path.write_text(master_deck(header, netlist, vdd, trim, slots, data.name, bound))
     run_ngspice(run_dir, path)
     waves = read_columns(data, [f"v({node})" for node in MASTER_NODES])
-    if waves["time"][-1] < master_stop_ps(slots) * 1e-12 * 0.999:
+    if waves["time"][-1] < master_stop_ps(slots, bound) * 1e-12 * 0.999:
         raise BenchError(f"{path} stopped at {waves['time'][-1] * 1e9:.2f} ns")
-    return {(trim, code): value for code, value in master_decisions(waves, slots, vdd).items()}
+    return {(trim, code): value for code, value in master_decisions(waves, slots, vdd, bound).items()}
 
 
 def sweep_end(decisions):

@@ -528,28 +528,91 @@ def test_master_edge_still_in_the_line_fails():
     assert result[41][:2] == (0, 1)
 
 
-def test_master_run_again_with_long_slots(monkeypatch):
+def test_master_run_again_with_long_slots_or_to_the_whole_bound(monkeypatch):
     calls = []
+    short, full, long = delay.SHORT_DELAY_MAX_PS, delay.MASTER_DELAY_MAX_PS, delay.LONG_SLOT_PERIODS
 
-    def run(run_dir, header, netlist, vdd, trim, codes, periods):
-        calls.append(periods)
-        if periods < overrun_below:
+    def run(run_dir, header, netlist, vdd, trim, codes, periods, bound):
+        calls.append((periods, bound))
+        if periods < needs[0]:
             raise delay.SlotOverrun("edge still in the line")
+        if bound < needs[1]:
+            raise delay.ShortRun("no decision inside the run")
         return {(trim, code): (1, 0, 500.0) for code in codes}
 
     monkeypatch.setattr(delay, "simulate_master_slots", run)
-    overrun_below = 0
-    assert delay.simulate_master_run(None, None, None, VDD, 40, [3, 4]) == {(40, 3): (1, 0, 500.0), (40, 4): (1, 0, 500.0)}
-    assert calls == [delay.SLOT_PERIODS]
-    calls.clear()
-    overrun_below = delay.LONG_SLOT_PERIODS
-    assert delay.simulate_master_run(None, None, None, VDD, 40, [3, 4])[(40, 4)] == (1, 0, 500.0)
-    assert calls == [delay.SLOT_PERIODS, delay.LONG_SLOT_PERIODS]
-    # an overrun with long slots too is an error
-    calls.clear()
-    overrun_below = delay.LONG_SLOT_PERIODS + 1
+    for needs, expected in (((0, 0), [(2, short)]),
+                            ((long, 0), [(2, short), (long, short)]),
+                            ((0, full), [(2, short), (2, full)]),
+                            ((long, full), [(2, short), (long, short), (long, full)])):
+        calls.clear()
+        assert delay.simulate_master_run(None, None, None, VDD, 40, [3, 4]) == {(40, 3): (1, 0, 500.0),
+                                                                               (40, 4): (1, 0, 500.0)}
+        assert calls == expected
+    # past long slots or past the whole bound it is an error
+    for needs in ((long + 1, 0), (0, full + 1)):
+        with pytest.raises(BenchError):
+            delay.simulate_master_run(None, None, None, VDD, 40, [3, 4])
+
+
+def cut_waves(waves, stop_ps):
+    keep = sum(1 for t in waves["time"] if t <= stop_ps * 1e-12)
+    return {name: values[:keep] for name, values in waves.items()}
+
+
+def test_short_master_run_reads_its_decision_or_asks_for_the_whole_bound():
+    slots = delay.master_slots([40, 41])
+    short = delay.SHORT_DELAY_MAX_PS
+    stop = delay.master_stop_ps(slots, short)
+    assert stop == slots[-1]["edge"] + short + 300.0
+    # the last decision read 500 ps after its rise, 280 ps before the stop: the same as the whole run
+    waves = master_waves(slots, [1500.0, 1500.0], [(1, 0), (0, 1)], filler=1500.0)
+    whole = delay.master_decisions(waves, slots, VDD)
+    assert delay.master_decisions(cut_waves(waves, stop), slots, VDD, short) == whole
+    assert whole[41][:2] == (0, 1)
+    # a rise too late for its read, or past the stop, asks for the whole bound; the whole run reads it
+    for late in (short - 200.0, short + 100.0):
+        waves = master_waves(slots, [1500.0, late], [(1, 0), (0, 1)], filler=1500.0)
+        with pytest.raises(delay.ShortRun):
+            delay.master_decisions(cut_waves(waves, stop), slots, VDD, short)
+        assert delay.master_decisions(waves, slots, VDD)[41][:2] == (0, 1)
+    waves = master_waves(slots, [1500.0, short + 400.0], [(1, 0), (0, 1)], filler=1500.0)
+    with pytest.raises(delay.ShortRun):
+        delay.master_decisions(cut_waves(waves, stop), slots, VDD, short)
+
+
+def test_code_runs_split_at_jumps():
+    assert delay.code_runs([0, 80, 160]) == [[0], [80], [160]]
+    assert delay.code_runs([20, 21, 22, 40, 41]) == [[20, 21, 22], [40, 41]]
+    assert delay.code_runs([160]) == [[160]]
+
+
+def test_master_slots_leave_time_for_the_edge():
+    slots = delay.master_slots([0, 1, 2])
+    for before, after in zip(slots, slots[1:]):
+        assert after["start"] - before["edge"] == 2 * delay.PERIOD_PS - delay.SELECT_LEAD_PS
+        assert after["edge"] - after["start"] == delay.SELECT_LEAD_PS
+    # long slots leave the whole delay bound
+    slots = delay.master_slots([0, 1, 2], delay.LONG_SLOT_PERIODS)
+    for before, after in zip(slots, slots[1:]):
+        assert before["edge"] + delay.MASTER_DELAY_MAX_PS <= after["start"]
+        assert after["edge"] - after["start"] == delay.SELECT_LEAD_PS
     with pytest.raises(BenchError):
-        delay.simulate_master_run(None, None, None, VDD, 40, [3, 4])
+        delay.master_slots([0, 1], 1)
+
+
+def test_master_edge_still_in_the_line_fails():
+    slots = delay.master_slots([40, 41])
+    room = slots[1]["start"] - slots[0]["edge"]
+    early, late = room - 20.0, room + 20.0
+    # code 40's edge reaches the slicer clock 20 ps before code 41's selects move, then 20 ps after
+    result = delay.master_decisions(master_waves(slots, [early, early], [(1, 0), (0, 1)], filler=early), slots, VDD)
+    assert result[40][:2] == (1, 0) and result[41][:2] == (0, 1)
+    with pytest.raises(delay.SlotOverrun):
+        delay.master_decisions(master_waves(slots, [late, early], [(1, 0), (0, 1)], filler=early), slots, VDD)
+    # the last slot has no next selects
+    result = delay.master_decisions(master_waves(slots, [early, late], [(1, 0), (0, 1)], filler=early), slots, VDD)
+    assert result[41][:2] == (0, 1)
 
 
 def test_master_swallowed_pulse_fails():
@@ -689,7 +752,7 @@ def test_master_runs_each_setting_once():
     assert sorted(calls) == sorted(set(calls))
     # one trim ahead of the search, and code chunks only as the search reaches them
     assert [trim for trim, codes in calls if codes == (160,)] == [63, 62, 61]
-    assert sorted(codes[0] for trim, codes in calls if trim == 40) == [20, 40]
+    assert sorted(codes[0] for trim, codes in calls if trim == 40) == sorted({c - c % delay.CHUNK for c in (25, 39, 41)})
     # the found trim is handed on once, at the first code setting
     assert found == [40]
 
