@@ -4,7 +4,7 @@ The delay bench (bench/delay.py with bench/delay_tb.sp) first finds the starving
 
 ## Calibration
 
-rtl/dly_cal.sv makes every decision of the trim search and the code search. bench/delay_cal_tb.sv runs it under Icarus; at each new setting of trim and master code it asks delay.py, on its standard input, for the master's decision, and delay.py answers from an ngspice run of bench/delay_master_tb.sp (dly_bias at that trim, spice/dly_master.sp on the bench's ck800 phases through 100 ohm). A trim setting is run alone at code 160; code settings run twenty to a transient, each code with its selects moved 900 ps before the ck800 edge whose slicer decisions it takes, two periods a code, so that edge leaves the line before the next code's selects move. The n-th rise of the master's slicer clock belongs to the n-th ck800 rise, since the line keeps edges in order; a rise missing or out of step fails the run. The trims and codes the search is likely to ask next run on the spare processes, and every answer is kept, so the calibration runs three times at the cost of one: after reset, after a first calibration against a stand-in master that never reaches 2 UI (trim pinned at 0, fail), and after one against a stand-in that locks at trim 32. All three must lock alike, or the bench fails.
+rtl/dly_cal.sv makes every decision of the trim search and the code search. bench/delay_cal_tb.sv runs it under Icarus; at each new setting of trim and master code it asks delay.py, on its standard input, for the master's decision, and delay.py answers from an ngspice run of bench/delay_master_tb.sp (dly_bias at that trim, spice/dly_master.sp on the bench's ck800 phases through 100 ohm). A trim setting is run alone at code 160; code settings run forty to a transient, each code with its selects moved 900 ps before the ck800 edge whose slicer decisions it takes, two periods a code, and a slot whose decision edge has not left the line when the next code's selects move fails the run, which then runs again at three periods a code (doc/notes/delay-bench-cost.md). The n-th rise of the master's slicer clock belongs to the n-th ck800 rise, since the line keeps edges in order; a rise missing or out of step fails the run. The trims and codes the search is likely to ask next run on the spare processes, and every answer is kept, so the calibration runs three times at the cost of one: after reset, after a first calibration against a stand-in master that never reaches 2 UI (trim pinned at 0, fail), and after one against a stand-in that locks at trim 32. All three must lock alike, or the bench fails.
 
 ## Method
 
@@ -31,4 +31,4 @@ Delays come from the waveforms (ngspice `wrdata` of dqs_t, dqs_c, clk, out and t
 
 With `tran 2p` ngspice holds its internal step at 2 ps: three codes took 7430 time points and 119 s. The bench now runs `tran 10p STOP 0 20p` with the trapezoidal method, and a `.spiceinit` with `set ngbehavior=hs` in the run folder cuts the model set-up. Against a run at the 2 ps step (a trial line at tt, codes 0, 1 and 80, schematic) a 10 ps limit moved every delay by at most 2 ps and the steps by 0.2 ps at most. On the first-cut circuit at tt a 10 ps and a 25 ps limit agreed within 2.8 ps at codes 0 and 1, and the step between them within 0.7 ps, against a 13 ps step. At codes 80 and 81, where the first cut's stages do not finish their swing, single edges moved by up to 17 ps and the first falling edge by up to 21 ps between limits, so figures there are only as good as that. The bench uses 20 ps. A whole run at tt (160 codes and eleven codes at the low supply) took 939 s of CPU, 480 s on two processes (`--jobs 2`), about 5.5 s of one core per code. That is six to ten times faster than before but still about fifteen minutes of one core, not the two minutes planned for the delay bench. The remaining cost is device evaluation: about 1,100 BSIM4 instances at every Newton iteration, 5.7 ms an iteration at tt.
 
-With the calibration in front, a whole corner took 949 s of CPU at ss (370 s on three processes), 1262 s at tt (572 s) and 1139 s at ff (553 s) in the sign-off runs (`signoff sim signoff/dapod.toml delay`, schematic), over the fifteen minutes aimed at for tt and ff. The trim search costs one master run of about 5 s a trim, and it steps from trim 63 down to the lock (51 at ss, 24 at tt, 5 at ff), so the fast corners pay most; the code search adds five or six runs of twenty codes at about 40 s, and the table of 161 codes with the supply steps the rest.
+With the calibration in front, a whole corner took 949 s of CPU at ss (370 s on three processes), 1262 s at tt (572 s) and 1139 s at ff (553 s) in the sign-off runs (`signoff sim signoff/dapod.toml delay`, schematic), over the fifteen minutes aimed at for tt and ff. The trim search costs one master run of about 5 s a trim, and it steps from trim 63 down to the lock (51 at ss, 24 at tt, 5 at ff), so the fast corners pay most; the code search adds five or six runs of twenty codes at about 40 s, and the table of 161 codes with the supply steps the rest. Those figures are from an earlier form of the bench; doc/notes/delay-bench-cost.md has the present split of its CPU.
