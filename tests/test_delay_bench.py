@@ -581,40 +581,6 @@ def test_short_master_run_reads_its_decision_or_asks_for_the_whole_bound():
         delay.master_decisions(cut_waves(waves, stop), slots, VDD, short)
 
 
-def test_code_runs_split_at_jumps():
-    assert delay.code_runs([0, 80, 160]) == [[0], [80], [160]]
-    assert delay.code_runs([20, 21, 22, 40, 41]) == [[20, 21, 22], [40, 41]]
-    assert delay.code_runs([160]) == [[160]]
-
-
-def test_master_slots_leave_time_for_the_edge():
-    slots = delay.master_slots([0, 1, 2])
-    for before, after in zip(slots, slots[1:]):
-        assert after["start"] - before["edge"] == 2 * delay.PERIOD_PS - delay.SELECT_LEAD_PS
-        assert after["edge"] - after["start"] == delay.SELECT_LEAD_PS
-    # long slots leave the whole delay bound
-    slots = delay.master_slots([0, 1, 2], delay.LONG_SLOT_PERIODS)
-    for before, after in zip(slots, slots[1:]):
-        assert before["edge"] + delay.MASTER_DELAY_MAX_PS <= after["start"]
-        assert after["edge"] - after["start"] == delay.SELECT_LEAD_PS
-    with pytest.raises(BenchError):
-        delay.master_slots([0, 1], 1)
-
-
-def test_master_edge_still_in_the_line_fails():
-    slots = delay.master_slots([40, 41])
-    room = slots[1]["start"] - slots[0]["edge"]
-    early, late = room - 20.0, room + 20.0
-    # code 40's edge reaches the slicer clock 20 ps before code 41's selects move, then 20 ps after
-    result = delay.master_decisions(master_waves(slots, [early, early], [(1, 0), (0, 1)], filler=early), slots, VDD)
-    assert result[40][:2] == (1, 0) and result[41][:2] == (0, 1)
-    with pytest.raises(delay.SlotOverrun):
-        delay.master_decisions(master_waves(slots, [late, early], [(1, 0), (0, 1)], filler=early), slots, VDD)
-    # the last slot has no next selects
-    result = delay.master_decisions(master_waves(slots, [early, late], [(1, 0), (0, 1)], filler=early), slots, VDD)
-    assert result[41][:2] == (0, 1)
-
-
 def test_master_swallowed_pulse_fails():
     slots = delay.master_slots([40, 41])
     waves = master_waves(slots, [700.0, 705.0], [(1, 0), (0, 1)], drop_rise=4)

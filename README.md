@@ -19,8 +19,10 @@ hold, since its switches and not its starving devices set the stage current (DR-
 cut, built here, locks at every corner (trim 52, 28 and 10 at ss, tt and ff, 98 to 104 codes per
 UI). The master's slicers sample ck800 through a replica of the master's own enable gate and clock
 buffer, so the lock holds the line itself at one clock period, and the line reaches 1.38 to 1.46 UI of
-range at the lock. Its stage is still partly switch-limited: 0.17 to 0.57% of delay per 1% of
-current against 0.8, and the strobe path moves 1.21 to 1.62% per 1% of core supply against 0.5.
+range at the lock. dly_bias takes its reference from an lvt diode's Vgs and dqs_rx its tails' from an
+lvt Vgs across a resistor, so neither current follows VDD by more than 0.2% for 1%. The stage is still
+partly switch-limited: 0.17 to 0.57% of delay per 1% of current against 0.8, and the strobe path moves
+0.85 to 1.43% per 1% of core supply against 0.5.
 
 ```
  16b @100M  RTL 16:8    8b @200M  ser_mux2 tree      pod_driver        pad_esd      channel        bench DRAM
