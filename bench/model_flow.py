@@ -559,6 +559,9 @@ def channel_deck(header, netlist, setup, pu_code, bits, lead, data_file):
     lines = ["* model bench: read channel with the terminating legs", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'pod_driver.sp'}", f".include {ROOT / 'channel' / 'channel.sp'}",
              f".include {ROOT / 'bench' / 'dram.sp'}", ".option klu",
+             # time-step tolerance at twice the default, as the lane runs: a third less CPU, the pulse's
+             # timing within 0.3 ps (note Model bench cost)
+             ".option trtol=14",
              f"vvdd VDD 0 {vdd}", f"vvddq VDDQ 0 {vddq}", f"vhi hi 0 {vdd}", "vlo lo 0 0"]
     lines += [f"vp{bit} p{bit} 0 {vdd if (pu_code >> bit) & 1 else 0}" for bit in range(6)]
     # read termination: four pull-up legs, the half finger on, no write
@@ -998,15 +1001,16 @@ def train_law(short, trains):
 
 
 def transistor_lock(setup, results):
-    """dly_cal's lock on the transistor master at the corner's own conditions, searched from the model's
-    lock: (transistor lock, model lock, decisions)."""
+    """dly_cal's lock on the transistor master at the corner's own conditions: at a grid point that point's
+    lock, else searched from the model's lock: (transistor lock, model lock or None at a grid point,
+    decisions)."""
+    point = grid_point(setup)
+    if point is not None:
+        t, s = point
+        return {"trim": results[("strobe", t, s)]["lock_trim"], "model_trim": None, "decisions": {},
+                "grid_point": 2 * t + s}
     model = Model(assemble(setup, results, None), setup.temp, setup.vdd, setup.vddq)
     start = model.lock_trim()
-    grid = setup.grid()
-    for t, s in [(t, s) for t in range(2) for s in range(2)]:
-        if (grid["temp"][t], grid["vdd"][s], grid["vddq"][s]) == (setup.temp, setup.vdd, setup.vddq):
-            return {"trim": results[("strobe", t, s)]["lock_trim"], "model_trim": start, "decisions": {},
-                    "grid_point": 2 * t + s}
     lock, seen = lock_search(lambda trim: master_decision(setup, f"corner_master_trim{trim}", setup.temp, setup.vdd,
                                                           setup.vddq, trim)[0], start)
     return {"trim": lock, "model_trim": start, "decisions": seen}
@@ -1014,36 +1018,116 @@ def transistor_lock(setup, results):
 
 # Fit over the grid, into the parameter file
 
-def characterise(setup, jobs=2):
+# Runs at once, ngspice and the Verilator build alike (the lane asks for four)
+JOBS = 3
+
+
+def run_jobs(jobs, tasks):
+    """tasks: {key: (priority, needs, work)}; work(done) -> result, where done holds the results of the
+    tasks finished so far, those in needs among them. Starts each task once its needs are done, at most
+    jobs at a time, the lowest priority first among those ready (in the given order on a tie). Returns
+    {key: result}. After a failure nothing more starts; the first error is raised once the running tasks
+    have ended."""
+    if jobs < 1:
+        raise FlowError(f"jobs must be at least 1, not {jobs}")
+    unknown = sorted(str(need) for _, needs, _ in tasks.values() for need in needs if need not in tasks)
+    if unknown:
+        raise FlowError(f"tasks need unknown tasks: {', '.join(unknown)}")
+    order = {key: index for index, key in enumerate(tasks)}
+    waiting, running, done, failure = dict(tasks), {}, {}, None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        while running or (waiting and failure is None):
+            if failure is None:
+                ready = sorted((entry[0], order[key], key) for key, entry in waiting.items()
+                               if all(need in done for need in entry[1]))
+                for _, _, key in ready[:jobs - len(running)]:
+                    running[pool.submit(waiting.pop(key)[2], dict(done))] = key
+            if not running:
+                raise FlowError(f"tasks wait on each other: {', '.join(sorted(map(str, waiting)))}")
+            finished, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in finished:
+                key = running.pop(future)
+                try:
+                    done[key] = future.result()
+                except Exception as error:  # noqa: BLE001 - raised again below, after the running tasks
+                    failure = failure or error
+    if failure is not None:
+        raise failure
+    return done
+
+
+def grid_point(setup):
+    """The grid point (t, s) at the corner's own temperature and supplies, or None."""
+    grid = setup.grid()
+    for t, s in [(t, s) for t in range(2) for s in range(2)]:
+        if (grid["temp"][t], grid["vdd"][s], grid["vddq"][s]) == (setup.temp, setup.vdd, setup.vddq):
+            return t, s
+    return None
+
+
+def leg_model(setup, results):
+    """The model's legs alone, from the four leg runs: the termination code and read levels need no more."""
     grid = setup.grid()
     points = [(t, s) for t in range(2) for s in range(2)]
+    params = {"temp_c_lo": grid["temp"][0], "temp_c_hi": grid["temp"][1], "vdd_lo": grid["vdd"][0],
+              "vdd_hi": grid["vdd"][1], "vddq_lo": grid["vddq"][0], "vddq_hi": grid["vddq"][1],
+              "dram_ohm": DRAM_OHM}
+    for name in LEG_NAMES:
+        params[name] = [results[("legs", t, s)][name] for t, s in points]
+    return Model(params, setup.temp, setup.vdd, setup.vddq)
+
+
+def characterise(setup, jobs=JOBS, extra=None):
+    """Block runs and fits at the corner, with the tasks in extra run beside them: (parameters, results).
+    The channel and slicer offset runs wait on the leg runs alone, and the read trains on the lock at the
+    corner's own conditions, which at a grid point is that point's: the longest chain, a strobe point and
+    the trains, starts first."""
+    grid = setup.grid()
+    points = [(t, s) for t in range(2) for s in range(2)]
+    legs = tuple(("legs", t, s) for t, s in points)
+    strobe = tuple(("strobe", t, s) for t, s in points)
+    corner_point = grid_point(setup)
     tasks = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        for t, s in points:
-            temp = grid["temp"][t]
-            tasks[("strobe", t, s)] = pool.submit(strobe_point, setup, f"strobe_t{t}_s{s}", temp, grid["vdd"][s],
-                                                  grid["vddq"][s])
-            tasks[("legs", t, s)] = pool.submit(leg_point, setup, f"legs_t{t}_s{s}", temp, grid["vdd"][1],
-                                                grid["vddq"][s])
-        tasks["vref"] = pool.submit(vref_point, setup)
-        tasks["slicer"] = pool.submit(slicer_point, setup)
-        results = {key: job.result() for key, job in tasks.items()}
+    for t, s in points:
+        temp = grid["temp"][t]
+        tasks[("legs", t, s)] = (0, (), lambda done, t=t, s=s, temp=temp: leg_point(
+            setup, f"legs_t{t}_s{s}", temp, grid["vdd"][1], grid["vddq"][s]))
+    for t, s in points:
+        temp = grid["temp"][t]
+        first = 1 if (t, s) == corner_point else 2
+        tasks[("strobe", t, s)] = (first, (), lambda done, t=t, s=s, temp=temp: strobe_point(
+            setup, f"strobe_t{t}_s{s}", temp, grid["vdd"][s], grid["vddq"][s]))
     # the channel run terminates with the code that ZQ would find at the corner's own conditions; the read
     # trains, at the corner's own conditions too, run at the trim that the transistor dly_cal locks to there
-    legs = Model(assemble(setup, results, None), setup.temp, setup.vdd, setup.vddq)
-    pu_code = termination_code(legs)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        channel = pool.submit(channel_point, setup, pu_code, setup.vddq - legs.low_v(pu_code))
-        offset = pool.submit(offset_point, setup, read_middle(legs, pu_code))
-        results["transistor_lock"] = transistor_lock(setup, results)
-        trains = [pool.submit(train_point, setup, f"train_c{code}", setup.temp, setup.vdd, setup.vddq, pu_code,
-                              results["transistor_lock"]["trim"], code) for code in TRAIN_CODES]
-        results["trains"] = [job.result() for job in trains]
-        results["channel"] = channel.result()
-        results["slicer_offset"] = offset.result()
-    results["channel"]["pu_code"] = pu_code
-    results["train"] = train_law(lambda code, trim: legs.short_ps(code, trim), results["trains"])
+    lock_needs = ((("strobe",) + corner_point,) if corner_point else strobe + legs + ("vref", "slicer"))
+    tasks["transistor_lock"] = (1, lock_needs, lambda done: transistor_lock(setup, done))
+    for code in TRAIN_CODES:
+        tasks[("train", code)] = (1, legs + ("transistor_lock",), lambda done, code=code: train_point(
+            setup, f"train_c{code}", setup.temp, setup.vdd, setup.vddq, termination_code(leg_model(setup, done)),
+            done["transistor_lock"]["trim"], code))
+    tasks.update(extra or {})
+
+    def channel(done):
+        model = leg_model(setup, done)
+        pu_code = termination_code(model)
+        return dict(channel_point(setup, pu_code, setup.vddq - model.low_v(pu_code)), pu_code=pu_code)
+
+    def offset(done):
+        model = leg_model(setup, done)
+        return offset_point(setup, read_middle(model, termination_code(model)))
+
+    tasks["channel"] = (3, legs, channel)
+    tasks["slicer_offset"] = (3, legs, offset)
+    tasks["vref"] = (4, (), lambda done: vref_point(setup))
+    tasks["slicer"] = (4, (), lambda done: slicer_point(setup))
+    results = run_jobs(jobs, tasks)
+    results["trains"] = [results.pop(("train", code)) for code in TRAIN_CODES]
+    model = Model(assemble(setup, results, None), setup.temp, setup.vdd, setup.vddq)
+    results["train"] = train_law(lambda code, trim: model.short_ps(code, trim), results["trains"])
     return assemble(setup, results, results["channel"]), results
+
+
+LEG_NAMES = ("pu_g0", "pu_g1", "pu_gh", "pu_kv", "pd_g0", "pd_g1", "pd_gh")
 
 
 def termination_code(model):
@@ -1064,7 +1148,7 @@ def assemble(setup, results, channel):
         params.update(train_code_lo=TRAIN_CODES[0], train_code_hi=TRAIN_CODES[1])
         for name in TRAIN_NAMES:
             params[name] = [results["train"][name]] * 4
-    for name in ("pu_g0", "pu_g1", "pu_gh", "pu_kv", "pd_g0", "pd_g1", "pd_gh"):
+    for name in LEG_NAMES:
         params[name] = [results[("legs", t, s)][name] for t, s in points]
     params.update({key: results["vref"][key] for key in ("vref_f0", "vref_f1")})
     params.update(dram_ohm=DRAM_OHM, overdrive_v=OVERDRIVE_V, noise_v=NOISE_V, clk_to_q_ps=results["slicer"]["clk_to_q_ps"],
@@ -1097,31 +1181,44 @@ def rtl_sources():
 VERILATOR_CXX = ["-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_SLOW=-O0", "-MAKEFLAGS", "OPT_GLOBAL=-O1"]
 
 
+def run_process(command, cwd, log):
+    """One program to its end -> (exit status, its standard output, CPU seconds of it and its children);
+    log gets the output and then the error stream. wait4 gives this program's own CPU time while other
+    runs go on beside it."""
+    errors = Path(str(log) + ".stderr")
+    with open(log, "w") as output, open(errors, "w") as error_stream:
+        process = subprocess.Popen(command, cwd=cwd, stdout=output, stderr=error_stream, text=True)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except KeyboardInterrupt:
+            process.kill()
+            raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = Path(log).read_text()
+    Path(log).write_text(text + errors.read_text())
+    errors.unlink()
+    return process.returncode, text, usage.ru_utime + usage.ru_stime
+
+
 def build_bench(folder):
     """Verilator build of dapod_top around the model, under build/ (no -march=native)."""
     folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-O2",
                "--top-module", "drift_bench", "-Mdir", str(folder), "-o", "drift_bench"] + VERILATOR_CXX + \
         [str(path) for path in rtl_sources()]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "build.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (folder / "drift_bench").is_file():
+    code, _, cpu = run_process(command, ROOT, folder / "build.log")
+    if code != 0 or not (folder / "drift_bench").is_file():
         raise FlowError(f"the Verilator build failed; see {folder / 'build.log'}")
-    return folder / "drift_bench", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return folder / "drift_bench", cpu
 
 
 def run_drift(binary, params_path, folder, extra=()):
     command = [str(binary), f"+model_params={params_path}", "+model_quiet=1"] + list(extra)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = folder / "drift.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise FlowError(f"the drift run failed (exit {result.returncode}); see {log}")
-    return result.stdout, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    code, output, cpu = run_process(command, folder, log)
+    if code != 0:
+        raise FlowError(f"the drift run failed (exit {code}); see {log}")
+    return output, cpu
 
 
 def parse_drift(text):
@@ -1209,16 +1306,21 @@ def build_folder(setup):
     return ROOT / "build" / "model" / setup.corner / "verilator"
 
 
-def run(setup, jobs=2, scan=False, given=None, drift_run=True):
+def run(setup, jobs=JOBS, scan=False, given=None, drift_run=True):
     """The model bench at one corner: block runs and fits (or a given parameter file), training by the RTL
     on the model at the corner's own conditions (the lane's codes) and, unless drift_run is false, the drift
-    run. Returns the trained codes, the drift (None without it) and the figures."""
+    run. The Verilator build runs beside the block runs. Returns the trained codes, the drift (None without
+    it) and the figures."""
     started = time.monotonic()
+    build = {"verilator_build": (3, (), lambda done: build_bench(build_folder(setup)))}
     if given:
         params, results, params_path = read_params(given), None, Path(given).resolve()
+        built = run_jobs(jobs, build)
     else:
-        params, results = characterise(setup, jobs)
+        params, results = characterise(setup, jobs, build)
+        built = results
         params_path = setup.folder / "model.params"
+    binary, setup.runs["verilator_build"] = built.pop("verilator_build")
     if not given:
         write_params(params_path, params, [
         f"Dapod model parameters, corner {setup.corner}, fitted by bench/model_flow.py from block runs at this",
@@ -1226,23 +1328,25 @@ def run(setup, jobs=2, scan=False, given=None, drift_run=True):
         f"Slicer offsets are the mean of the slicer bench's offset over mismatch seeds 1 to {OFFSET_SAMPLES} plus "
         f"its 3 sigma in a fixed pattern, and the noise ({NOISE_V * 1e3:.0f} mV rms) an estimate."])
         read_params(params_path)
-    binary, setup.runs["verilator_build"] = build_bench(build_folder(setup))
 
-    # codes at the corner's own conditions, for the lane; then the drift run from 0 degC at nominal supply
+    # codes at the corner's own conditions, for the lane; beside it the drift run from 0 degC at nominal supply
     corner_args = [f"+drift_start_c={setup.temp}", f"+drift_vdd={setup.vdd}", f"+drift_vddq={setup.vddq}",
                    "+drift_train_only"] + (["+drift_scan"] if scan else [])
-    folder = setup.folder / "corner_training"
-    folder.mkdir(parents=True, exist_ok=True)
-    text, setup.runs["corner_training"] = run_drift(binary, params_path, folder, corner_args)
-    corner = parse_drift(text)
-    corner["scan"] = parse_scan(text) if scan else None
-    drift = None
-    if drift_run:
-        folder = setup.folder / "drift"
+    drift_args = [f"+drift_vdd={NOMINAL['vdd']}", f"+drift_vddq={NOMINAL['vddq']}"]
+
+    def training(name, arguments):
+        folder = setup.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        text, setup.runs["drift"] = run_drift(binary, params_path, folder,
-                                              [f"+drift_vdd={NOMINAL['vdd']}", f"+drift_vddq={NOMINAL['vddq']}"])
-        drift = parse_drift(text)
+        text, setup.runs[name] = run_drift(binary, params_path, folder, arguments)
+        return text
+
+    tasks = {"corner_training": (0, (), lambda done: training("corner_training", corner_args))}
+    if drift_run:
+        tasks["drift"] = (0, (), lambda done: training("drift", drift_args))
+    logs = run_jobs(jobs, tasks)
+    corner = parse_drift(logs["corner_training"])
+    corner["scan"] = parse_scan(logs["corner_training"]) if scan else None
+    drift = parse_drift(logs["drift"]) if drift_run else None
     return {"params": params, "params_path": params_path, "results": results, "corner": corner,
             "drift": drift, "wall_seconds": time.monotonic() - started}
 
@@ -1374,7 +1478,7 @@ def report(setup, found, outcome):
 
 # For the transistor lane (bench/lane.py): one script serves bench model and bench lane
 
-def bench_for_lane(corner, vdd, vddq, temp, header, netlist, folder, jobs=2):
+def bench_for_lane(corner, vdd, vddq, temp, header, netlist, folder, jobs=JOBS):
     """Runs the model bench inside the lane's run folder and prints its figures. Returns the trained
     codes at the corner (training at the corner's own temperature and supplies), per bit, with the
     model's figures and everything compare_with_lane needs."""
@@ -1511,7 +1615,7 @@ def parameter_source(path):
     return f"behavioural model with {Path(path).name}, not a fit"
 
 
-def model_bench(corner="tt", jobs=2, trace=None, scan=None, params=None):
+def model_bench(corner="tt", jobs=JOBS, trace=None, scan=None, params=None):
     """Bench `model`: under signoff from its environment, else standalone at the corner. Returns the exit
     status."""
     try:
@@ -1541,7 +1645,7 @@ def model_bench(corner="tt", jobs=2, trace=None, scan=None, params=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="standalone corner when SIGNOFF_HEADER is not set")
-    parser.add_argument("--jobs", type=int, default=2, help="block runs at once")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="runs at once")
     parser.add_argument("--trace", default=None, help="draw the drift run's margin trace into this PNG")
     parser.add_argument("--scan", default=None, help="print the margin map and draw it into this PNG")
     parser.add_argument("--params", default=None, help="use this parameter file instead of the block runs")

@@ -69,5 +69,7 @@ XMbp clkbn strobe_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0
 XMbn clkbn strobe_b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 .option klu
+* time-step tolerance at twice the default, as the lane runs (note Model bench cost)
+.option trtol=14
 * @CONTROL
 .end

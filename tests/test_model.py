@@ -742,3 +742,179 @@ def test_fit_line_curvature_known_answer():
     assert fit["line_q_ps"] == pytest.approx(0.004, rel=1e-3)
     assert fit["line_b_ps"] == pytest.approx(10.0, rel=1e-3)
     assert model_flow.line_at(fit, 100) == pytest.approx(500 + 1000 + 40, rel=1e-4)
+
+
+# Scheduling of the block runs
+
+def test_run_jobs_waits_on_needs_and_keeps_the_limit():
+    import threading
+    import time
+    lock, state, started = threading.Lock(), {"running": 0, "most": 0}, []
+
+    def work(key, needs):
+        def body(done):
+            assert all(need in done for need in needs)
+            with lock:
+                started.append(key)
+                state["running"] += 1
+                state["most"] = max(state["most"], state["running"])
+            time.sleep(0.05)
+            with lock:
+                state["running"] -= 1
+            return key * 10
+        return body
+
+    tasks = {1: (5, (), work(1, ())), 2: (0, (), work(2, ())), 3: (1, (), work(3, ())),
+             4: (0, (1, 2), work(4, (1, 2))), 5: (9, (), work(5, ()))}
+    done = model_flow.run_jobs(2, tasks)
+    assert done == {key: key * 10 for key in tasks}
+    assert state["most"] == 2
+    # lowest priority first among the ready ones: 2 and 3, then 1; 4 waits for 1, so 5 takes the free slot
+    assert started == [2, 3, 1, 5, 4]
+    state["most"] = 0
+    model_flow.run_jobs(1, tasks)
+    assert state["most"] == 1
+
+
+def test_run_jobs_stops_on_a_failure_and_rejects_bad_tasks():
+    ran = []
+
+    def fail(done):
+        raise FlowError("run failed")
+
+    tasks = {"a": (0, (), fail), "b": (1, (), lambda done: ran.append("b")), "c": (2, ("a",), lambda done: ran.append("c"))}
+    with pytest.raises(FlowError, match="run failed"):
+        model_flow.run_jobs(1, tasks)
+    assert ran == []
+    with pytest.raises(FlowError, match="unknown"):
+        model_flow.run_jobs(2, {"a": (0, ("missing",), lambda done: 1)})
+    with pytest.raises(FlowError, match="wait on each other"):
+        model_flow.run_jobs(2, {"a": (0, ("b",), lambda done: 1), "b": (0, ("a",), lambda done: 2)})
+    with pytest.raises(FlowError):
+        model_flow.run_jobs(0, {"a": (0, (), lambda done: 1)})
+
+
+def test_grid_point_of_the_corners():
+    setup = lambda temp, vdd, vddq: model_flow.Setup(corner="x", vdd=vdd, vddq=vddq, temp=temp, header="",
+                                                     netlist=Path("cells.spice"), folder=Path("."))
+    assert model_flow.grid_point(setup(100.0, 1.71, 1.14)) == (1, 0)
+    assert model_flow.grid_point(setup(0.0, 1.89, 1.26)) == (0, 1)
+    assert model_flow.grid_point(setup(25.0, 1.8, 1.2)) is None
+    # the supplies of one grid point go together
+    assert model_flow.grid_point(setup(0.0, 1.71, 1.2)) is None
+
+
+def test_leg_model_gives_the_full_models_termination(tmp_path):
+    results = grid_results((30, 33, 26, 29))
+    for index, key in enumerate(sorted(key for key in results if key[0] == "legs")):
+        results[key] = dict(results[key], pu_g1=6e-5 * (1 + 0.1 * index), pu_kv=0.05 * index)
+    setup = fake_setup(tmp_path)
+    full = model_flow.Model(model_flow.assemble(setup, results, None), 25.0, 1.8, 1.2)
+    legs = model_flow.leg_model(setup, {key: value for key, value in results.items() if key[0] == "legs"})
+    code = model_flow.termination_code(full)
+    assert model_flow.termination_code(legs) == code
+    assert legs.low_v(code) == pytest.approx(full.low_v(code), rel=1e-12)
+    assert legs.low_v(code) < legs.low_v(code + 10)
+
+
+def fake_blocks(monkeypatch, lock_trims, corner_master=None):
+    """Block runs replaced by their results; records the order of the runs and the trains' inputs."""
+    results, log = grid_results(lock_trims), []
+    grid = [(t, s) for t in range(2) for s in range(2)]
+
+    def strobe_point(setup, name, temp, vdd, vddq):
+        log.append(name)
+        t, s = grid[[f"strobe_t{t}_s{s}" for t, s in grid].index(name)]
+        return dict(results[("strobe", t, s)], line_residual_ps=0.1, trim_residual=0.01, trims_left_out=0,
+                    master_runs=4)
+
+    def leg_point(setup, name, temp, vdd, vddq):
+        log.append(name)
+        t, s = grid[[f"legs_t{t}_s{s}" for t, s in grid].index(name)]
+        return dict(results[("legs", t, s)], pu_residual_pct=0.1, pd_residual_pct=0.1)
+
+    def train_point(setup, name, temp, vdd, vddq, pu_code, trim, code):
+        log.append((name, pu_code, trim))
+        return {"code": code, "trim": trim, "settled_rise_ps": 900.0 + code, "settled_fall_ps": 910.0 + code,
+                "lead_ps": 20.0, "edges": 8.0, "spread_ps": 25.0, "residual_ps": 0.2, "early_ps": 3.0,
+                "late_ps": 2.0}
+
+    monkeypatch.setattr(model_flow, "strobe_point", strobe_point)
+    monkeypatch.setattr(model_flow, "leg_point", leg_point)
+    monkeypatch.setattr(model_flow, "train_point", train_point)
+    monkeypatch.setattr(model_flow, "vref_point", lambda setup: log.append("vref") or dict(results["vref"],
+                                                                                           vref_residual_mv=0.1))
+    monkeypatch.setattr(model_flow, "slicer_point", lambda setup: log.append("slicer") or results["slicer"])
+    monkeypatch.setattr(model_flow, "channel_point", lambda setup, pu_code, swing: log.append(("channel", pu_code))
+                        or {"pulse": [1.0, 0.0], "pulse_start_ps": -625.0, "channel_fit_rms_mv": 1.0,
+                            "channel_eye_mv": 300.0})
+    monkeypatch.setattr(model_flow, "offset_point", lambda setup, incm: log.append(("offset", incm))
+                        or {"mean_v": 0.0, "three_sigma_v": 0.01, "incm": incm, "seeds": {1: 0.0}})
+    monkeypatch.setattr(model_flow, "master_decision", corner_master or (lambda *arguments: pytest.fail("no run")))
+    return results, log
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_characterise_at_a_grid_corner_trains_at_that_points_lock(monkeypatch, tmp_path, jobs):
+    results, log = fake_blocks(monkeypatch, (30, 33, 26, 29))
+    setup = model_flow.Setup(corner="ss", vdd=1.71, vddq=1.14, temp=100.0, header="", netlist=tmp_path / "cells.spice",
+                             folder=tmp_path)
+    params, found = model_flow.characterise(setup, jobs)
+    legs = model_flow.leg_model(setup, results)
+    code = model_flow.termination_code(legs)
+    trains = [entry for entry in log if isinstance(entry, tuple) and entry[0].startswith("train_")]
+    assert trains == [(f"train_c{train}", code, 26) for train in model_flow.TRAIN_CODES]
+    assert ("channel", code) in log and ("offset", model_flow.read_middle(legs, code)) in log
+    # the trains wait on the corner's own grid point only, which runs first of the strobe points
+    strobe = [entry for entry in log if isinstance(entry, str) and entry.startswith("strobe_")]
+    assert strobe[0] == "strobe_t1_s0" and len(strobe) == 4
+    if jobs == 1:
+        assert log.index(trains[0]) < log.index(strobe[1])
+    assert found["transistor_lock"]["trim"] == 26 and found["channel"]["pu_code"] == code
+    assert [train["code"] for train in found["trains"]] == list(model_flow.TRAIN_CODES)
+    assert params["train_code_lo"] == model_flow.TRAIN_CODES[0] and len(params["offset_v"]) == model_flow.DQ
+
+
+def test_characterise_off_the_grid_searches_the_lock_after_every_point(monkeypatch, tmp_path):
+    asked = []
+
+    def master_decision(setup, name, temp, vdd, vddq, trim):
+        asked.append(trim)
+        return int(trim <= 31), 0, 1250.0
+
+    results, log = fake_blocks(monkeypatch, (30, 33, 26, 29), master_decision)
+    found = model_flow.characterise(fake_setup(tmp_path), 3)[1]
+    assert found["transistor_lock"]["trim"] == 31 and asked
+    trains = [index for index, entry in enumerate(log) if isinstance(entry, tuple) and entry[0].startswith("train_")]
+    last_block = max(index for index, entry in enumerate(log) if isinstance(entry, str))
+    assert all(index > last_block for index in trains)
+    assert all(log[index][2] == 31 for index in trains)
+
+
+def test_run_process_counts_its_own_cpu(tmp_path):
+    import threading
+    burn = [sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass\nprint('done')"]
+    # a second program running beside it is not counted
+    beside = threading.Thread(target=model_flow.run_process, args=(burn, tmp_path, tmp_path / "beside.log"))
+    beside.start()
+    code, output, cpu = model_flow.run_process(burn, tmp_path, tmp_path / "burn.log")
+    beside.join()
+    assert code == 0 and output.strip() == "done"
+    assert 0.35 < cpu < 0.7
+    # the output is returned alone; the log holds the error stream after it
+    speak = [sys.executable, "-c", "import sys\nprint('out')\nprint('err', file=sys.stderr)\nraise SystemExit(3)"]
+    code, output, _ = model_flow.run_process(speak, tmp_path, tmp_path / "fail.log")
+    assert code == 3 and output == "out\n"
+    assert (tmp_path / "fail.log").read_text() == "out\nerr\n" and not (tmp_path / "fail.log.stderr").exists()
+
+
+
+def test_channel_and_train_decks_run_at_the_lanes_tolerance(tmp_path):
+    setup = fake_setup(tmp_path)
+    channel, _ = model_flow.channel_deck(tmp_path / "header.spice", setup.netlist, setup, 30, [1, 0, 1], 8, "c.txt")
+    train = model_flow.train_deck(tmp_path / "header.spice", setup.netlist, 1.8, 1.2, 30, 40, 100,
+                                  model_flow.train_plan(), "t.txt")
+    for deck in (channel, train):
+        options = [line for line in deck.splitlines() if "trtol" in line and not line.startswith("*")]
+        assert options == [".option trtol=14"]
+        assert deck.index(".option trtol=14") < deck.index(".control")
