@@ -1118,8 +1118,9 @@ def characterise(setup, jobs=JOBS, extra=None):
 
     tasks["channel"] = (3, legs, channel)
     tasks["slicer_offset"] = (3, legs, offset)
-    tasks["vref"] = (4, (), lambda done: vref_point(setup))
-    tasks["slicer"] = (4, (), lambda done: slicer_point(setup))
+    # short, and off the grid the lock search waits on them
+    tasks["vref"] = (2, (), lambda done: vref_point(setup))
+    tasks["slicer"] = (2, (), lambda done: slicer_point(setup))
     results = run_jobs(jobs, tasks)
     results["trains"] = [results.pop(("train", code)) for code in TRAIN_CODES]
     model = Model(assemble(setup, results, None), setup.temp, setup.vdd, setup.vddq)

@@ -13,7 +13,7 @@ schematic netlists, two jobs, beside other benches on the machine) took 1,096 CP
 | Master at code 160, the lock search and the trim law | 19 | 239 s |
 | Read trains at codes 40 and 130 | 2 | 278 s |
 | Channel with the terminating legs | 1 | 148 s |
-| Legs, reference ladder, slicer | 6 | 30 s |
+| Legs and slicer (the reference ladder's run records no CPU) | 5 | 29 s |
 | Slicer offset search, 20 mismatch seeds | 1 | 68 s |
 | Verilator build | 1 | 101 s |
 | Training at the corner, drift run | 2 | 58 s |
@@ -23,8 +23,8 @@ The transistor runs are one ngspice thread each. The Verilator build compiles it
 ## Time-step tolerance
 
 Each deck of the ss run was run again with `.option trtol=14`, as the lane runs, and measured by the
-bench's own code; the CPU of the first two rows is from runs alone one after the other, the trains'
-from the bench run against two runs side by side after it:
+bench's own code. The channel, master and strobe-path decks ran one after the other, once at each
+tolerance; the trains' CPU at trtol 7 is from the bench run, at trtol 14 from two runs side by side:
 
 | Deck | CPU, trtol 7 (default) | CPU, trtol 14 | Largest change of a figure |
 |---|---|---|---|
@@ -38,12 +38,21 @@ The channel and the read trains take the tolerance. The strobe-path deck gains n
 rows by more than 0.5 ps; the master gains a fifth of 12 s a run but moves the master's delay, from
 which the trim law and the model's master are fitted, by 0.8 ps. Both keep the default.
 
-The read trains' settling law is fitted on 40 edges whose delays scatter by 1.3 ps about it at the
-default tolerance (fit_train_residual_ps), so a single edge moving by 0.55 ps is within the deck's own
-scatter. What moves most is the law's edge count at code 40, 7.2 against 8.4 edges: with a lead of only
-6 ps and that scatter, the fit has a flat optimum. The model's train delays it gives, over codes 0 to
-160 and the train's data edges, move by at most 0.63 ps, and each sampling window's edges by at most
-0.52 ps.
+The trains' figures at trtol 14 lie within the deck's own time-step error. The same ff and ss train
+decks run at trtol 3.5 (`.option trtol=3.5`, 1.7 times the CPU) move the settled delays by 0.8 to 1.0 ps
+the other way; at trtol 14 they move by 0.1 to 0.5 ps:
+
+| Train | trtol 7: settled rise, fall, lead, edges | trtol 14 | trtol 3.5 |
+|---|---|---|---|
+| ss, code 40 | 1192.89, 1187.02, 6.19 ps, 7.25 | 1193.16, 1187.35, 5.77 ps, 8.37 | 1192.07, 1186.29, 5.89 ps, 8.11 |
+| ff, code 40 | 927.21, 953.66, 26.53 ps, 1.44 | 927.57, 954.18, 26.49 ps, 1.44 | 926.19, 952.90, 27.12 ps, 1.39 |
+| ff, code 130 | 1428.42, 1460.31, 27.26 ps, 2.40 | 1428.54, 1460.67, 27.86 ps, 2.33 | 1427.42, 1459.72, 28.84 ps, 2.25 |
+
+Each edge's delay moves by up to 0.85 ps from trtol 7 to 14 and by up to 1.4 ps from 7 to 3.5; the
+settling law's residual is 0.8 to 1.3 ps at every tolerance. Where the law's lead or edge count moves
+most (ss code 40, ff code 130) trtol 14 lands nearer the tighter run than the default does. The model's
+train delays, over codes 0 to 160 and a train's data edges, move by at most 0.63 ps at ss and 0.83 ps at
+ff, and each sampling window's edges by at most 0.52 and 0.47 ps.
 
 ## Order and parallel runs
 
@@ -53,37 +62,74 @@ run one after the other. The channel and the offset waited for every strobe poin
 legs alone, and the trains waited behind them. Now one list of runs starts each as soon as what it needs
 is done, at most `jobs` at a time, the longest chain first: the legs (a few seconds each), the strobe
 point at the corner's own conditions (at ss and ff a grid point, whose lock the trains take), the trains,
-the other strobe points, then the channel, the offset, the Verilator build, the reference ladder and the
-slicer. The training at the corner and the drift run go side by side. The bench's default is three jobs;
+the other strobe points with the reference ladder and the slicer (off the grid, at tt, the lock search
+waits on all of them), then the channel, the offset and the Verilator build. The training at the corner and the drift run go side by side. The bench's default is three jobs;
 the lane asks for four. Every run is the one it was, with the same inputs.
 
 ## Runs
 
-`signoff sim signoff/dapod.toml model --corner C` on the tree before the change; after it the same command
-line with the same header and cells (`bench/model_flow.py --jobs J` with the SIGNOFF_ variables of that
-run), schematic netlists, beside other helpers' and the coordinator's runs, which load the machine by
-different amounts from run to run:
+Before the change, `signoff sim signoff/dapod.toml model --corner C` with the bench's two jobs. After it,
+`bench/model_flow.py --jobs J` with the same header, cells and SIGNOFF_ variables as that run (at most
+three ngspice runs at a time beside other work). Schematic netlists; every run beside other benches,
+which load the machine by different amounts from run to run. The ss run at three jobs still started the
+reference ladder and the slicer last; the others ran the order above.
 
-| Figure | ss before | ss after |
-|---|---|---|
-| strobe_margin_ui | 0.238 (bit 5, step 201) | 0.238 (bit 5, step 201) |
-| drift_trained_margin_ui | 0.417 | 0.418 |
-| grid locks (t0s0, t0s1, t1s0, t1s1), corner lock | 51, 44, 51, 44; 51 | the same |
-| master runs, trims left out | 19, 0 | the same |
-| trained codes (vref, trim, pu, pd, DQ0..7) | 37, 51, 38, 54; 97 .. 123 | the same |
-| fit_insertion_ps | 953.38 | 953.66 |
-| train_c40 settled rise, fall | 1192.89, 1187.02 ps | 1193.16, 1187.35 ps |
-| train_c130 settled rise, fall | 1763.54, 1755.10 ps | 1763.80, 1755.34 ps |
-| fit_train_edges | 8.09 | 8.79 |
-| train_spread_ps | 13.38 | 13.29 |
-| pulse_start_ps, channel_eye_mv | −1776.00, 397.93 | −1775.78, 398.27 |
-| eye_mv, margin_dq0_ui | 405.41, 0.4637 | 405.75, 0.4641 |
-| legs, reference, slicer, offset, short-burst fit, master fits | | the same to the printed digit |
-| jobs | 2 | 3 |
-| CPU: channel, trains | 148 s, 278 s | 112 s, 252 s |
-| CPU: the unchanged runs | 643 s | 688 s |
-| CPU, wall | 1,096 s, 673 s | 1,072 s, 427 s |
+| Figure | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| strobe_margin_ui (bit, drift step) | 0.238 (5, 201) | 0.238 (5, 201) | 0.346 (1, 206) | 0.344 (6, 201) |
+| drift_trained_margin_ui | 0.417 | 0.418 | 0.383 | 0.384 |
+| wraps, drift PRBS errors | 1, 0 | 1, 0 | 3, 0 | 3, 0 |
+| grid locks t0s0, t0s1, t1s0, t1s1; corner lock | 51, 44, 51, 44; 51 | the same | 15, 12, 7, 4; 12 | the same |
+| master runs | 19 | 19 | 20 | 20 |
+| trained vref, trim, pu, pd; DQ0 and DQ7 codes | 37, 51, 38, 54; 97, 123 | the same | 37, 12, 5, 10; 33, 64 | the same |
+| fit_insertion_ps | 953.38 | 953.66 | 719.15 | 719.62 |
+| train_c40 settled rise, fall (ps) | 1192.89, 1187.02 | 1193.16, 1187.35 | 927.21, 953.66 | 927.57, 954.18 |
+| train_c130 settled rise, fall (ps) | 1763.54, 1755.10 | 1763.80, 1755.34 | 1428.42, 1460.31 | 1428.54, 1460.67 |
+| train_spread_ps | 13.38 | 13.29 | 51.95 | 51.89 |
+| pulse_start_ps | −1776.00 | −1775.78 | −1772.83 | −1772.57 |
+| channel_eye_mv | 397.93 | 398.27 | 446.06 | 446.51 |
+| eye_mv, margin_dq0_ui | 405.41, 0.4637 | 405.75, 0.4641 | 454.08, 0.4215 | 454.49, 0.4221 |
+| jobs | 2 | 3 / 2 | 2 | 1 |
+| CPU of the channel | 148 s | 112 s / 91 s | 152 s | 96 s |
+| CPU of the read trains | 278 s | 252 s / 239 s | 379 s | 311 s |
+| CPU of the unchanged runs | 643 s | 688 s / 610 s | 763 s | 733 s |
+| CPU, whole bench | 1,096 s | 1,072 s / 960 s | 1,329 s | 1,177 s |
+| wall | 673 s | 427 s / 547 s | 844 s | 1,236 s (one job) |
 
-Every other figure of the two runs' logs and every other value of model.params is the same. The unchanged
-runs took 7% more CPU in the second run than in the first, which is the machine's load; the channel and
-the trains took 15% less.
+The legs, reference ladder, slicer, slicer offset, short-burst and master fits and every other figure of
+the logs and value of model.params are the same in each pair. The drift run's worst margin at ff moved
+by 0.002 UI and to another bit: at step 201 bit 6 now trains one delay code away from where it did
+(0.353 against 0.344 UI), while the old worst, bit 1 at step 206, is 0.346 in both. A shift of a few
+tenths of a picosecond in the model decides such a code step somewhere in the 208 maintenances.
+
+The unchanged runs' CPU varies by 15% from run to run with the machine's load (the same master deck took
+12.8 s alone and 10 to 17 s inside bench runs). Across the three runs after the change, the channel took
+36 to 57 s less and the trains 26 to 68 s less than before: 60 to 125 s a corner, 6 to 9% of the bench.
+
+## Parallel runs
+
+At ss the order cut the wall time at two jobs from 673 s to 547 s, and three jobs to 427 s (three
+runs under different loads). More jobs
+start the same runs earlier and add none, so they cost no CPU beyond what the machine's load adds to
+every run. Three jobs keep the bench's ngspice runs within three at a time; four (as the lane asks) would
+start the second train beside the other strobe points; the chain of one strobe point and a read train,
+about 200 s of CPU at ss and ff, then bounds the block runs (an estimate; four jobs were not run here).
+
+## Not changed
+
+- The strobe path and master decks (the delay bench's) keep the default tolerance, as above.
+- The read train runs about 2 ns past its last sampling clock (its tail bounds the delay at code 160 at
+  the weakest lock); that is 3 to 5% of its time points. The half nanosecond of idle before the preamble
+  is 64 points. Neither was cut.
+- No decision is asked twice: each grid point's master runs are kept by trim, and at ss and ff the
+  corner's lock is its grid point's. At tt the corner is off the grid and its lock is searched on the
+  corner's own master, which the lane needs.
+- The Verilator build (about 100 s a run, nine times a sign-off), the slicer offset search (the slicer
+  bench's, 60 to 75 s) and the drift run (45 to 65 s) are as they were.
+- tt was not run before and after.
+
+## Open
+
+At the default tolerance the read trains' settled delays are about 1 ps later than at trtol 3.5, at both
+corners run. The train terms are differences against the short-burst decks, which were not run at a
+tighter tolerance; how much of that error cancels is not known.
