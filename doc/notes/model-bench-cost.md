@@ -102,6 +102,18 @@ by 0.002 UI and to another bit: at step 201 bit 6 now trains one delay code away
 (0.353 against 0.344 UI), while the old worst, bit 1 at step 206, is 0.346 in both. A shift of a few
 tenths of a picosecond in the model decides such a code step somewhere in the 208 maintenances.
 
+At tt the bench ran after the change (`signoff sim signoff/dapod.toml model --corner tt`, three jobs,
+1,130 CPU s, 437 s wall) and is compared with a run of the main tree's sources of the same cells, rtl/,
+model/ and model bench (1,273 CPU s, 886 s wall, two jobs), read from its run folder and not repeated
+here. The off-grid path ran: the lock search on the corner's master (trims 27 to 29) after the grid
+points. strobe_margin_ui (0.241), the locks (grid 31, 28, 28, 25; corner 28; model 27), the trained codes
+and every fit but the trains' and the channel's are the same. The settled delays move by 0.11 to 0.35 ps,
+pulse_start_ps by 0.24 ps, but the settling law's lead moves by −1.3 ps at code 40 and +2.8 ps at code
+130 while its edge count moves from 3.26 to 2.73 edges: the lead and the edge count trade against each
+other in the fit, which the first data edge (0.39 and 0.56 ps) pins far more tightly than either. The
+model's sampling windows move by at most 0.61 ps; its first data edge at code 0, extrapolated from the
+two train codes, by 2.3 ps. No tighter-tolerance train was run at tt.
+
 The unchanged runs' CPU varies by 15% from run to run with the machine's load (the same master deck took
 12.8 s alone and 10 to 17 s inside bench runs). Across the three runs after the change, the channel took
 36 to 57 s less and the trains 26 to 68 s less than before: 60 to 125 s a corner, 6 to 9% of the bench.
@@ -126,9 +138,12 @@ about 200 s of CPU at ss and ff, then bounds the block runs (an estimate; four j
   corner's own master, which the lane needs.
 - The Verilator build (about 100 s a run, nine times a sign-off), the slicer offset search (the slicer
   bench's, 60 to 75 s) and the drift run (45 to 65 s) are as they were.
-- tt was not run before and after.
 
 ## Open
+
+The settling law's lead and edge count are poorly pinned apart (above, at tt); a tolerance change of a
+few tenths of a picosecond on each edge moves the lead by up to 2.8 ps. Returning the read trains to the
+default tolerance (one line of bench/strobe_train_tb.sp) keeps the channel's saving alone.
 
 At the default tolerance the read trains' settled delays are about 1 ps later than at trtol 3.5, at both
 corners run. The train terms are differences against the short-burst decks, which were not run at a
