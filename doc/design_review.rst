@@ -333,9 +333,13 @@ DR-30 (the slicer's offset trim) is not.
        and fall and a settling law, and carries early and late in the margin and in training
        (doc/notes/model-strobe-trains.md). The lane compares both slicers: margin_error 5.9% at tt
        (fall slicer), 8.8% at ss and 11.5% at ff (rise slicer), eye error 1.7 to 1.8%, bench lane
-       in CI (doc/notes/lane-two-slicers.md). strobe_margin on the new fit: 0.205 and
-       0.329 UI at tt and ff, missed at ss (0.158 UI; doc/notes/strobe-margin-ss.md). The train
-       terms are measured at the corner's own conditions and held over the grid (listed).
+       in CI (doc/notes/lane-two-slicers.md); in the last CI run 5.3% (tt, fall), 9.0% (ss, rise)
+       and 11.7% (ff, rise), eye error 1.8 to 1.9%. strobe_margin on the new fit was 0.205 and
+       0.329 UI at tt and ff and missed at ss (0.158 UI); with dly_bias's and dqs_rx's references
+       made nearly independent of VDD and the reference search mended
+       (doc/notes/logic-reference-clipped-pass.md) it is 0.241, 0.238 and 0.344 UI at tt, ss and
+       ff, bench model in CI (doc/notes/strobe-margin-ss.md). The train terms are measured at the
+       corner's own conditions and held over the grid (listed).
    * - DR-29
      - The model's dly_cal locks 3 to 5 trim steps weaker than the transistor dly_cal (trims 25,
        47 and 8 against 28, 52 and 10), because the model times the master at mid-rail and the
@@ -346,8 +350,10 @@ DR-30 (the slicer's offset trim) is not.
      - The model bench places its master at the slicers' decision at each grid point (decision
        37 to 58 ps after mid-rail at tt) and searches the transistor lock beside its own:
        fit_lock_trim and transistor_lock_trim 29 and 29, 52 and 52, 11 and 11 at tt, ss and ff
-       (lock_step_error 0; model bench runs in doc/notes/model-strobe-trains.md). The lanes at ss
-       and ff ran at trims 52 and 11, the delay bench's dly_cal locks.
+       (lock_step_error 0; model bench runs in doc/notes/model-strobe-trains.md). With the
+       supply-stable references (last CI run) they are 27 and 28 at tt (one step), 51 and 51 at ss
+       and 12 and 12 at ff, and the delay bench's dly_cal locks at 51 and 12 at ss and ff, where
+       the lanes ran.
    * - DR-30
      - The model takes the slicer offset budget (20 mV, 3σ), while the slicer bench measures 25.0
        and 30.8 mV at 60 and 80% of VDDQ.
@@ -357,6 +363,7 @@ DR-30 (the slicer's offset trim) is not.
      - The model bench measures the offset over seeds 1 to 20 at the read swing's middle by a
        binary search (bench/slicer.py --offset --samples 20), and the model takes their mean and
        3σ (23.1 mV at tt, 24.2 mV at ss) in its pattern over the eight DQ
-       (doc/notes/slicer-offset-in-model.md). With it strobe_margin at ss is 0.158 UI, against
-       0.198 UI with the 20 mV budget (doc/notes/strobe-margin-ss.md). The offset trim is not
-       built; slicer_offset and strobe_margin are listed in signoff/pending.
+       (doc/notes/slicer-offset-in-model.md). With it strobe_margin at ss was 0.158 UI, against
+       0.198 UI with the 20 mV budget, and is 0.238 UI since the references and the reference
+       search were mended (doc/notes/strobe-margin-ss.md). The offset trim is not built;
+       slicer_offset is listed in signoff/pending.

@@ -16,13 +16,13 @@ one per byte) is held at one clock period (2 UI) by `dly_cal`, which steps the 6
 logic knows the codes per UI. The first cut rested on another premise, a starving current
 proportional to VDD so that the delay C·(VDD/2)/I would hold when the supply steps; that did not
 hold, since its switches and not its starving devices set the stage current (DR-18). The second
-cut, built here, locks at every corner (trim 52, 28 and 10 at ss, tt and ff, 98 to 104 codes per
+cut, built here, locks at every corner (trim 51, 28 and 12 at ss, tt and ff, 98 to 110 codes per
 UI). The master's slicers sample ck800 through a replica of the master's own enable gate and clock
-buffer, so the lock holds the line itself at one clock period, and the line reaches 1.38 to 1.46 UI of
+buffer, so the lock holds the line itself at one clock period, and the line reaches 1.36 to 1.46 UI of
 range at the lock. dly_bias takes its reference from an lvt diode's Vgs and dqs_rx its tails' from an
 lvt Vgs across a resistor, so neither current follows VDD by more than 0.2% for 1%. The stage is still
 partly switch-limited: 0.17 to 0.57% of delay per 1% of current against 0.8, and the strobe path moves
-0.85 to 1.43% per 1% of core supply against 0.5.
+0.85 to 1.42% per 1% of core supply against 0.5.
 
 ```
  16b @100M  RTL 16:8    8b @200M  ser_mux2 tree      pod_driver        pad_esd      channel        bench DRAM
@@ -55,34 +55,35 @@ to (DR-29). It reads its 127 bits as one train of eight bursts behind the two-cl
 half-clock postamble with no strobe edge after the data, and compares them at the slip and word offset
 trained on the model (DR-27). The model is compared with the transistors on both slicers of DQ0, and the
 worse margin error is the row's figure (DR-28). The figures come from bench `lane` in `.ci/run` on a
-clean clone of the commit that brought the read-train fit (`signoff run`, the three corners side by
-side with the other benches on one 8-core machine; below, CI).
+clean clone of the commit that brought the supply-stable references and the mended reference search
+(`signoff run`, the three corners side by side with the other benches on one 8-core machine; below,
+CI). At tt the model's dly_cal locks one trim step from the transistor's (27 against 28), so the tt
+lane ran at trim 27; at ss and ff the two agree.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 bits compared, errors | 254, 0 | 254, 0 | 254, 0 |
 | Bytes received from the read train, slip and offset trained / found in the data | 17 of 17; 0, 1 / 0, 1 | 17 of 17; 0, 1 / 0, 1 | 17 of 17; 1, 0 / 1, 0 |
-| Read eye at the slicer input over 0.55 UI: transistors, model, error (row 20%) | 421.4, 428.8 mV, 1.8% | 398.1, 405.4 mV, 1.8% | 446.7, 454.1 mV, 1.7% |
-| Sampling margin, rise slicer: transistors, model, error | 0.451, 0.465 UI, 2.9% | 0.441, 0.480 UI, 8.8% | 0.385, 0.429 UI, 11.5% |
-| Sampling margin, fall slicer: transistors, model, error | 0.462, 0.435 UI, 5.9% | 0.444, 0.472 UI, 6.3% | 0.439, 0.469 UI, 6.9% |
-| Margin error, worse slicer (row 20%) | 5.9% | 8.8% | 11.5% |
-| Sample phase after the pad crossing, rise and fall slicer: transistors; model | 0.478, 0.516; 0.499, 0.529 UI | 0.466, 0.469; 0.483, 0.475 UI | 0.409, 0.462; 0.432, 0.472 UI |
-| Rise slicer's sample against the read eye centre | 0.100 UI early | 0.112 UI early | 0.170 UI early |
-| Strobe insertion at the trained code, pad crossing to slicer clock, rise and fall | 1549, 1572 ps | 1541, 1543 ps | 880, 914 ps |
+| Read eye at the slicer input over 0.55 UI: transistors, model, error (row 20%) | 421.4, 429.2 mV, 1.8% | 398.1, 405.8 mV, 1.9% | 446.7, 454.5 mV, 1.8% |
+| Sampling margin, rise slicer: transistors, model, error | 0.454, 0.465 UI, 2.4% | 0.437, 0.476 UI, 9.0% | 0.378, 0.422 UI, 11.7% |
+| Sampling margin, fall slicer: transistors, model, error | 0.466, 0.441 UI, 5.3% | 0.437, 0.464 UI, 6.1% | 0.428, 0.464 UI, 8.4% |
+| Margin error, worse slicer (row 20%) | 5.3% | 9.0% | 11.7% |
+| Sample phase after the pad crossing, rise and fall slicer: transistors; model | 0.480, 0.512; 0.500, 0.523 UI | 0.461, 0.462; 0.479, 0.467 UI | 0.402, 0.452; 0.425, 0.467 UI |
+| Rise slicer's sample against the read eye centre | 0.098 UI early | 0.117 UI early | 0.177 UI early |
+| Strobe insertion at the trained code, pad crossing to slicer clock, rise and fall | 1550, 1570 ps | 1538, 1539 ps | 876, 907 ps |
 | Write eye at the DRAM pin over 0.55 UI | 369 mV | 329 mV | 401 mV |
 | DQ-DQS skew at the DRAM pin, mean and worst edge (DR-04) | -5.9, -35 ps | -7.9, -48 ps | -4.6, -26 ps |
 | Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | 11.1 pJ/bit |
-| Codes trained on the model: pull-up, pull-down, reference, delay trim, delay | 23, 30, 38, 29, 127 | 38, 54, 37, 52, 96 | 5, 10, 37, 11, 32 |
-| UI simulated (write, read), CPU seconds per UI | 298, 8.5 | 298, 8.5 | 298, 9.8 |
-| CPU and wall time of the write and read runs | 1293 / 2394, 1258 / 2374 s | 1254 / 2386, 1281 / 2423 s | 1576 / 2715, 1352 / 2506 s |
+| Codes trained on the model: pull-up, pull-down, reference, delay trim, delay | 23, 30, 38, 27, 125 | 38, 54, 37, 51, 97 | 5, 10, 37, 12, 33 |
+| UI simulated (write, read), CPU seconds per UI | 298, 7.2 | 298, 6.9 | 298, 8.3 |
+| CPU and wall time of the write and read runs | 1092 / 1811, 1049 / 1762 s | 1034 / 1767, 1034 / 1765 s | 1351 / 2055, 1133 / 1841 s |
 
 The model's margin now carries the read train's settling and spread, measured on 40-edge trains through
 the DRAM's driver, channel and pads at the transistor lock (`doc/notes/model-strobe-trains.md`), and the
 margin error fell from 18.8, 20.5 and 8.7% (the fit on four-edge bursts, last CI run before) to the
 figures above (`doc/notes/lane-two-slicers.md`). The lane decks run at twice ngspice's default
 time-step tolerance, which moved no read timing by more than 0.3 ps in a comparison run and cut a sixth
-of the CPU (`doc/notes/lane-sim-tolerance.md`); the CPU per UI stays over the 8 s budget (DR-20) where
-the machine is loaded.
+of the CPU (`doc/notes/lane-sim-tolerance.md`); the CPU per UI stays over the 8 s budget (DR-20) at ff.
 
 Row read_eye (at least 200 mV at ss) passes on the schematic. The specification holds it in the lane
 with the extracted delay cell, which is not drawn yet, so it stays listed in `signoff/pending`.
@@ -98,17 +99,17 @@ at tt and ss (the runs before the second cut; not redrawn).
 | RTT60 with four legs (54 to 66 ohm) | 60.2 ohm | 60.2 ohm | 60.2 ohm | same |
 | Ron over ten mismatch samples, worst | pull-up 34.68, pull-down 34.80 ohm at any of the three corners | | | same, `--samples 10` |
 | Long ZQ cycles (budget 448), CPU | 384, about 50 s | 384 | 384 | same |
-| Delay trim found by dly_cal (63 = most current) | 29 | 52 | 11 | bench `delay`: tt from `signoff sim signoff/dapod.toml delay --corner tt` beside other work; ss and ff from the `.ci/run` of the read-train fit (below, CI) |
-| Codes at 1 UI and 1.5 UI, codes per UI | 57, 108; 102 | 60, 109; 98 | 49, 103; 108 | same |
-| Largest delay step (row: 25 ps at ss) | 6.7 ps | 7.1 ps | 7.8 ps | same |
-| Delay range, codes 0 to 160 (row: 1.0 UI at ff; 1.3 UI for the wrap) | 1.41 UI | 1.46 UI | 1.38 UI | same |
-| Insertion, dqs_rx and line at code 0 (budget 750 ps at ss) | 669 ps | 777 ps | 605 ps | same |
-| First edge after idle against the settled delay of a 40-edge read train, worst of codes 30, 103, 126, 160 (budget 10 ps) | 19.5 ps | 47.8 ps | 23.9 ps | same |
-| Read train of 40 edges: spread of the sampling instants, edges to settle within 5 ps (worst code) | 47.3 ps, 3 | 53.1 ps, 2 | 53.6 ps, 3 | same |
-| Rise to fall difference, short bursts | 33.0 ps | 54.4 ps | 35.8 ps | same |
-| Strobe path, all supplies 5% down (budget 0.5 %/%, 35 ps) | 1.46 %/%, 105 ps | 1.63 %/%, 132 ps | 1.23 %/%, 86 ps | same |
-| Split at code 0: dqs_rx, line with dly_bias, clock splitters alone | 20, 30, 4 ps | 24, 36, 5 ps | 14, 26, 3 ps | same |
-| Delay bench CPU | 3,546 s (two jobs) | 2,792 s | 4,439 s | same |
+| Delay trim found by dly_cal (63 = most current) | 28 | 51 | 12 | bench `delay`: ss and ff from the last `.ci/run` (below, CI); tt from `signoff sim signoff/dapod.toml delay --corner tt` on the same commit after it |
+| Codes at 1 UI and 1.5 UI, codes per UI | 57, 108; 102 | 60, 109; 98 | 51, 106; 110 | same |
+| Largest delay step (row: 25 ps at ss) | 7.1 ps | 7.2 ps | 7.7 ps | same |
+| Delay range, codes 0 to 160 (row: 1.0 UI at ff; 1.3 UI for the wrap) | 1.41 UI | 1.46 UI | 1.36 UI | same |
+| Insertion, dqs_rx and line at code 0 (budget 750 ps at ss) | 664 ps | 768 ps | 599 ps | same |
+| First edge after idle against the settled delay of a 40-edge read train, worst of codes 30, 103, 126, 160 (budget 10 ps) | 17.9 ps | 44.3 ps | 21.2 ps | same |
+| Read train of 40 edges: spread of the sampling instants, edges to settle within 5 ps (worst code) | 41.4 ps, 3 | 43.8 ps, 2 | 51.4 ps, 3 | same |
+| Rise to fall difference, short bursts | 29.7 ps | 44.2 ps | 36.4 ps | same |
+| Strobe path, all supplies 5% down, worst used code (budget 0.5 %/%, 35 ps) | 1.09 %/%, 72 ps | 1.42 %/%, 115 ps | 0.85 %/%, 52 ps | same |
+| Split at code 0: dqs_rx, line with dly_bias, clock splitters alone | 13, 23, 3 ps | 16, 33, 5 ps | 10, 16, 2 ps | same |
+| Delay bench CPU | 1,493 s | 1,407 s | 2,332 s | same |
 | Slicer, 20 mV resolved at 60, 70, 80% of VDDQ (row 312.5 ps at ss) | | 246, 216, 220 ps | | `signoff sim signoff/dapod.toml slicer --corner ss` |
 | Slicer, worst of 20 mismatch samples at 60 and 80% | 217, 221 ps | | | same at tt, `--samples 20` |
 | Slicer offset, 3 sigma of seeds 1 to 20 as signoff draws them, at 60 and 80% (budget 20 mV) | 23.0, 25.0 mV | | | `python3 bench/slicer.py --offset --samples 20 --incm 0.6` (and `0.8`) |
@@ -141,7 +142,11 @@ toggle ends the first group, as in the model and the logic.
 `make burst` trains the codes on the model at the corner first (pull-up 23, pull-down 30, reference 37,
 trim 25, delay 126, slip 0, offset 1 at tt); the whole target took 1,534 CPU s. 48 bits were compared,
 which shows whole words arrive, not a bit error rate (`doc/notes/rx-burst-bench.md`). This run and the
-scan below were on the fit on four-edge bursts and the earlier dly_bias, and were not run again.
+scan below were on the fit on four-edge bursts and the earlier dly_bias. With dqs_rx's present tail
+reference, `python3 bench/burst.py --corner tt --codes FILE --jobs 2` at pull-up 23, pull-down 30,
+reference 37, trim 29, delay 126, slip 0, offset 1 read both runs whole again: 48 bits, no error, 18 of
+18 and 34 of 34 strobe edges while the gate was open, 482 CPU s (`doc/notes/strobe-rx-supply.md`); the
+scan was not run again.
 
 `make scan` at tt (JOBS=4) read one 16-bit burst on the receive path alone at every fourth delay code at
 the trained reference (code 37): the transistors fail at codes 60 and 160 and the model's DQ0 at codes
@@ -154,24 +159,25 @@ The row took 8,491 CPU s and the whole target 56 minutes of wall time.
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (60 cases, no listed miss) | | | `python3 bench/logic.py` (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`) |
-| Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.205 UI | 0.158 UI | 0.329 UI | bench `model` in the `.ci/run` of the read-train fit (below, CI): model fitted to schematic block runs and read trains |
-| Trained DQ0 margin at the corner, worse slicer | 0.435 UI | 0.472 UI | 0.429 UI | same |
-| Model's dly_cal lock, transistor dly_cal lock (searched in the model bench) | 29, 29 | 52, 52 | 11, 11 | same |
-| Read train of 40 data edges at code 40: settled rise, settled fall | 1046, 1061 ps | 1201, 1197 ps | 938, 964 ps | same |
-| Read train at code 130: settled rise, settled fall | 1581, 1599 ps | 1773, 1767 ps | 1447, 1482 ps | same |
-| Read train at code 130: spread of the sampling instants, earliest and latest edge against settled | 33.0 ps; 11.8, 2.5 ps | 11.8 ps; 6.9, 0.9 ps | 54.3 ps; 12.8, 7.1 ps | same |
+| Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.241 UI (DQ1) | 0.238 UI (DQ5) | 0.344 UI (DQ6) | bench `model` in the last `.ci/run` (below, CI): model fitted to schematic block runs and read trains |
+| Trained DQ0 margin at the corner, worse slicer | 0.441 UI | 0.464 UI | 0.422 UI | same |
+| Model's dly_cal lock, transistor dly_cal lock (searched in the model bench) | 27, 28 | 51, 51 | 12, 12 | same |
+| Read train of 40 data edges at code 40: settled rise, settled fall | 1042, 1054 ps | 1193, 1187 ps | 928, 954 ps | same |
+| Read train at code 130: settled rise, settled fall | 1575, 1590 ps | 1764, 1755 ps | 1429, 1461 ps | same |
+| Read train at code 130: spread of the sampling instants, earliest and latest edge against settled | 28.5 ps; 10.9, 2.7 ps | 13.3 ps; 6.1, 1.2 ps | 51.9 ps; 12.2, 7.6 ps | same |
 | Slicer offset in the model: 3 sigma of seeds 1 to 20 at the read swing's middle | 23.1 mV | 24.2 mV | 23.7 mV | same |
-| Model bench CPU | 1,357 s | 1,259 s | 1,434 s | same |
+| Model bench CPU and wall time (three jobs) | 875 s, 854 s | 817 s, 865 s | 967 s, 934 s | same |
 
 The model times the strobe path on read trains through the DRAM's driver, channel and pads at the
 transistor lock, and carries each train's settling edge by edge and its spread in the margin
 (`doc/notes/model-strobe-trains.md`); dly_bias's output branches, four times stronger, let a train's
-kick on the bias recover in two edges (`doc/notes/strobe-train-settling.md`). Row strobe_margin is
-missed at ss: DQ5 at the 5% VDD step at 100 °C, before the next re-trim. The measured slicer offset
-(DR-30) takes 0.040 UI of it (0.198 UI with the 20 mV budget on the same parameters), and the strobe
-path's 124 ps move for that step sets it up; the circuit fixes (the slicer's offset trim, a strobe path
-less sensitive to VDD) are not built (`doc/notes/strobe-margin-ss.md`). While the row is missed the
-planted fault dqs_rx_driver_width can catch nothing and is listed.
+kick on the bias recover in two edges (`doc/notes/strobe-train-settling.md`). The worst margin of
+the drift run comes at the 5% core supply step at 100 °C, before the next re-trim. Row strobe_margin was
+missed at ss (0.158 UI) until two changes: the references of dly_bias and dqs_rx no longer follow VDD,
+and the logic's reference search no longer splits its run of references at a bit whose pass run is
+clipped at the line's end (it had set the reference at 52 where its own margin map centres at 37,
+`doc/notes/logic-reference-clipped-pass.md`, `doc/notes/strobe-margin-ss.md`). The measured slicer
+offset (DR-30) is in the figures; the slicer's offset trim is not built.
 
 Isolated read bursts come back whole: before training the sequencer sets the DRAM to a two-clock
 read preamble with one toggle, whose falling edge samples the first bit of a DQ that the strobe
@@ -200,9 +206,9 @@ What missed are architecture budgets that the locked corners miss too, all liste
 insertion 756.6 ps at ss and 0 °C, first edge after idle 72.8 ps and rise to fall 86.5 ps at the fast,
 hot, low-supply crossing (the bias nodes kick by 34 to 46 mV in a burst,
 `doc/notes/strobe-bias-kick-and-tails.md`), supply step 167 ps at ss and 0 °C, and the model's lock 3
-trim steps from the transistor lock at ss and 0 °C. Those runs were on the earlier dly_bias and the
-model's fit on four-edge bursts with the 20 mV offset budget; the crossings were not run again on the
-read-train fit. The passives crossings of the delay and model benches and the lane at any crossing
+trim steps from the transistor lock at ss and 0 °C. Those runs were on the earlier dly_bias, dqs_rx
+and reference search, and the model's fit on four-edge bursts with the 20 mV offset budget; the
+crossings were not run again on the read-train fit or the supply-stable references. The passives crossings of the delay and model benches and the lane at any crossing
 were not run.
 
 ### Planted faults
@@ -210,12 +216,12 @@ were not run.
 Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project; its row is
 rerun there at every corner and must fail.
 
-| Fault | Slip | Row | Figures of the row with the fault (signoff's fault runs in the first `.ci/run` below) |
+| Fault | Slip | Row | Figures of the row with the fault (signoff's fault runs in the `.ci/run` below) |
 |---|---|---|---|
 | driver_leg_multiplier | pod_driver's grouped write-only legs at m=2 instead of m=3 | ron_pu | 40.15, 40.12, 40.15 ohm at tt, ss, ff |
 | logic_swap_for_slip | rx_gearbox swaps the bits of a strobe cycle instead of slipping one bit | logic_bench | 14 failed checks |
 | zq_divider_ratio | zq_cal's VDDQ/2 divider off ratio | ron_pu | 42.58, 42.54 ohm at tt, ss; at ff the search pins and the driver keeps codes 32, 32: 25.86 ohm with zq.cal_failed = 1 |
-| dqs_rx_driver_width | dqs_rx's clock driver pull-down drawn at a third of its width, so the strobe falls late | strobe_margin | 0.115, 0.136, 0.244 UI at tt, ss, ff (read-train fit) (model); listed in `signoff/pending` while strobe_margin is missed at ss without the fault |
+| dqs_rx_driver_width | dqs_rx's clock driver pull-down drawn at a third of its width, so the strobe falls late | strobe_margin | 0.154, 0.170, 0.249 UI at tt, ss, ff (model), against 0.241, 0.238, 0.344 UI without it |
 
 The zq bench measures the driver at the codes a pinned calibration keeps and prints zq.cal_failed beside
 the figures, so a slip that pins the search still gives a figure (`doc/notes/faults-zq-divider.md`).
@@ -229,7 +235,7 @@ absorbs it where the trim has room, and stops with no figure at ff where it has 
 
 | Figure | Value | Run |
 |---|---|---|
-| CI duration (DR-16) | 5,308 s (88 minutes) on 8 cores for the whole `.ci/run`, ending in SIGNOFF OPEN: spec 3,749 s, faults 1,413 s (four faults; dqs_rx_driver_width listed, since its row is missed at ss without it). The lanes took 55 to 61 minutes (about 15 for their model runs on four jobs, then 40 to 45 for the write and read runs side by side, under a load of 12 to 18 processes on the 8 cores); the delay bench at ff ended last. The spec's benches printed 25,430 CPU s in all. The run of the commit before this work passed in 6,385 s. The architecture aims at 30 minutes and calls a run past 60 minutes a fault to fix: the lanes, the delay bench's trim search and the model bench under the planted fault (three more model runs) set it | `.ci/run` on a clean clone (empty HOME, a copy of the shared folder beside it) |
+| CI duration (DR-16) | 3,444 s (57 minutes) on 8 cores for the whole `.ci/run`, ending in SIGNOFF OPEN: spec 2,538 s, faults 771 s (four faults, all caught), 21,576 CPU s of user time in all. The lanes set the spec phase: their model runs on four jobs, then the write and read runs side by side, about 30 minutes each under a load of up to 21 processes on the 8 cores. The delay bench took 1,407 and 2,332 CPU s at ss and ff (its code search at two clock periods a code, forty codes a run, KLU; `doc/notes/delay-bench-cost.md`) and the model bench 817 to 967 CPU s on three jobs with its runs started as their inputs are ready (`doc/notes/model-bench-cost.md`). The run before these changes took 5,308 s. The architecture aims at 30 minutes | `.ci/run` on a clean clone (empty HOME, a copy of the shared folder beside it, nothing else running) |
 
 The circuits still miss several budgets of the architecture, each listed in `signoff/pending` with
 its figure: the delay stage's starving (DR-18), first-edge error, supply sensitivity, range against

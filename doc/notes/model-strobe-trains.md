@@ -93,9 +93,9 @@ after dly_bias's output branches grew fourfold so that a train's kick on the bia
 The short-burst law underestimates the settled delay in a train by 9 to 130 ps, most at ss. The channel
 and pad slow the strobe's edges into dqs_rx, and the train's own settling adds the rest.
 
-At ss the drift run misses row strobe_margin: 0.158 UI on DQ5 at step 201, where VDD steps from 1.80 to
+At ss the drift run missed row strobe_margin on this fit: 0.158 UI on DQ5 at step 201, where VDD steps from 1.80 to
 1.71 V at 100 °C, before the re-trim that follows it (0.342 UI just before the step, 0.346 after the
-re-trim). The model's strobe path moves 124 ps there at code 96 and trim 52, from the short-burst fits at
+re-trim); doc/notes/strobe-margin-ss.md has how it was met. The model's strobe path moves 124 ps there at code 96 and trim 52, from the short-burst fits at
 the two supplies, against the 35 ps that the architecture budgets for the step. The train terms take about
 7 ps of it (early 6.9 ps, late 0.9 ps at code 130). The model's equations were not changed to recover it.
 
