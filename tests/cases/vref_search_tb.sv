@@ -63,7 +63,12 @@ module vref_search_unit_tb;
     repeat (2) @(negedge clk);
   endtask
 
-  task automatic expect_found(input string name, input int code);
+  // one search over bit 0's eye, expecting the reference at code
+  task automatic expect_found(input string name, input int ui_codes, input real eye_centre, input real eye_peak,
+                              input real eye_slope, input int widest, input int code);
+    codes_per_ui = 9'(ui_codes);
+    period = ui_codes; centre = eye_centre; peak = eye_peak; slope = eye_slope; middle = widest;
+    search();
     $display("%s: found %0b reference %0d", name, found, vref_code);
     if (!found || vref_code != 7'(code)) begin
       $display("FAIL: %s expected reference %0d", name, code);
@@ -80,26 +85,11 @@ module vref_search_unit_tb;
     case (scenario)
       // widest at reference 37, where the one fail window in range sits at code 0 and the next one
       // (101 to 103) falls between two points: the row must count as wide, not split the run
-      0: begin  // clipped_pass
-        codes_per_ui = 9'd102;
-        period = 102.0; centre = 51.0; peak = 100.0; slope = 2.0; middle = 37;
-        search();
-        expect_found("clipped_pass", 37);
-      end
+      0: expect_found("clipped_pass", 102, 51.0, 100.0, 2.0, 37, 37);
       // every eye whole, wide from reference 15 to 65
-      1: begin  // whole_windows
-        codes_per_ui = 9'd100;
-        period = 100.0; centre = 30.0; peak = 80.0; slope = 2.0; middle = 40;
-        search();
-        expect_found("whole_windows", 40);
-      end
+      1: expect_found("whole_windows", 100, 30.0, 80.0, 2.0, 40, 40);
       // at reference 37 both fail windows (1 to 3 and 101 to 103) fall between points: every point passes
-      2: begin  // all_pass
-        codes_per_ui = 9'd100;
-        period = 100.0; centre = 52.0; peak = 98.0; slope = 2.0; middle = 37;
-        search();
-        expect_found("all_pass", 37);
-      end
+      2: expect_found("all_pass", 100, 52.0, 98.0, 2.0, 37, 37);
       // no reference gives 0.3 UI
       3: begin  // none_wide
         codes_per_ui = 9'd100;
