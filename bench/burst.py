@@ -6,7 +6,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +19,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import corner_header  # noqa: E402
 import measure  # noqa: E402
 import model_flow  # noqa: E402
+from processes import run_timed  # noqa: E402
 # read timing, preamble and stimulus shapes as the lane plays them
 from lane import (BURST, CHANNEL_FLIGHT, DRAM_EDGE, MAX_STEP, POSTAMBLE_UI, PREAMBLE, TCK,  # noqa: E402
                   TOGGLE_EDGES, UI, code_bits, pwl, steps)
@@ -212,12 +212,10 @@ def simulate(bench, name, deck_name, text):
     log = folder / "ngspice.log"
     started = time.monotonic()
     with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    bench.runs[name] = (usage.ru_utime + usage.ru_stime, time.monotonic() - started)
+        code, cpu = run_timed(["ngspice", "-b", deck_name], folder, handle)
+    bench.runs[name] = (cpu, time.monotonic() - started)
     output = log.read_text()
-    if os.waitstatus_to_exitcode(status) != 0 or re.search(
+    if code != 0 or re.search(
             r"(?im)^\s*error|simulation interrupted|timestep too small", output):
         raise BurstError(f"ngspice run {name} failed; see {log}")
     return folder

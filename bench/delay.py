@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import corner_header  # noqa: E402
 from netlist_text import restore_ports  # noqa: E402
+from processes import run_timed  # noqa: E402
 TEMPLATE = ROOT / "bench" / "delay_tb.sp"
 MASTER_TEMPLATE = ROOT / "bench" / "delay_master_tb.sp"
 CAL_BENCH = ROOT / "bench" / "delay_cal_tb.sv"
@@ -408,17 +409,10 @@ def run_ngspice(run_dir, path):
     kind = run_kind(path.stem)
     log_path = run_dir / f"{path.stem}.log"
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        except BaseException:
-            process.kill()
-            process.wait()
-            raise
+        returncode, cpu = run_timed(["ngspice", "-b", path.name], run_dir, log)
     with cpu_lock:
-        cpu_by_kind[kind] = cpu_by_kind.get(kind, 0.0) + usage.ru_utime + usage.ru_stime
+        cpu_by_kind[kind] = cpu_by_kind.get(kind, 0.0) + cpu
     log = log_path.read_text()
-    returncode = os.waitstatus_to_exitcode(status)
     if returncode != 0:
         raise BenchError(f"ngspice failed on {path} (exit {returncode})")
     if re.search(r"^\s*Error|timestep too small|singular matrix", log, re.I | re.M):

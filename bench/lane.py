@@ -7,7 +7,6 @@ import os
 import re
 import resource
 import statistics
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +19,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import corner_header  # noqa: E402
 import measure  # noqa: E402
 import model_flow  # noqa: E402
+from processes import run_timed  # noqa: E402
 
 UI = 625e-12
 TCK = 2 * UI
@@ -189,13 +189,10 @@ def simulate(lane, name, text):
     log = folder / f"{name}.log"
     started = time.monotonic()
     with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        # wait4 gives this run's own CPU time while other runs go on beside it
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    lane.runs[name] = (usage.ru_utime + usage.ru_stime, time.monotonic() - started)
+        code, cpu = run_timed(["ngspice", "-b", path.name], folder, handle)
+    lane.runs[name] = (cpu, time.monotonic() - started)
     text = log.read_text()
-    if process.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+    if code != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
         raise LaneError(f"ngspice run {name} failed; see {log}")
     return folder
 

@@ -25,6 +25,7 @@ import corner_header  # noqa: E402
 import delay as delay_bench  # noqa: E402
 import measure  # noqa: E402
 from netlist_text import restore_ports  # noqa: E402
+from processes import run_timed  # noqa: E402
 
 UI_PS = 625.0
 DQ = 8
@@ -129,17 +130,11 @@ def ngspice(folder, deck_name, text):
     (folder / deck_name).write_text(text)
     started = time.monotonic()
     with open(folder / (Path(deck_name).stem + ".log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        except KeyboardInterrupt:
-            process.kill()
-            raise
+        code, cpu = run_timed(["ngspice", "-b", deck_name], folder, log)
     text = (folder / (Path(deck_name).stem + ".log")).read_text()
-    code = os.waitstatus_to_exitcode(status)
     if code != 0 or re.search(r"(?im)^\s*error|timestep too small|singular matrix", text):
         raise FlowError(f"ngspice run {folder / deck_name} failed (exit {code})")
-    return text, usage.ru_utime + usage.ru_stime, time.monotonic() - started
+    return text, cpu, time.monotonic() - started
 
 
 # Strobe path: the delay bench's decks at a few codes, each grid point
@@ -1067,14 +1062,8 @@ def grid_point(setup):
 
 def leg_model(setup, results):
     """The model's legs alone, from the four leg runs: the termination code and read levels need no more."""
-    grid = setup.grid()
-    points = [(t, s) for t in range(2) for s in range(2)]
-    params = {"temp_c_lo": grid["temp"][0], "temp_c_hi": grid["temp"][1], "vdd_lo": grid["vdd"][0],
-              "vdd_hi": grid["vdd"][1], "vddq_lo": grid["vddq"][0], "vddq_hi": grid["vddq"][1],
-              "dram_ohm": DRAM_OHM}
-    for name in LEG_NAMES:
-        params[name] = [results[("legs", t, s)][name] for t, s in points]
-    return Model(params, setup.temp, setup.vdd, setup.vddq)
+    return Model(dict(grid_params(setup), dram_ohm=DRAM_OHM, **leg_params(results)), setup.temp, setup.vdd,
+                 setup.vddq)
 
 
 def characterise(setup, jobs=JOBS, extra=None):
@@ -1135,10 +1124,21 @@ def termination_code(model):
     return min(range(64), key=lambda code: abs(model.pull_up_ohm(code) - 240.0))
 
 
+def grid_params(setup):
+    """The grid's temperatures and supplies, as the parameter file names them."""
+    grid = setup.grid()
+    return {"temp_c_lo": grid["temp"][0], "temp_c_hi": grid["temp"][1], "vdd_lo": grid["vdd"][0],
+            "vdd_hi": grid["vdd"][1], "vddq_lo": grid["vddq"][0], "vddq_hi": grid["vddq"][1]}
+
+
+def leg_params(results):
+    """The legs' fitted terms over the grid, from the four leg runs."""
+    return {name: [results[("legs", t, s)][name] for t in range(2) for s in range(2)] for name in LEG_NAMES}
+
+
 def assemble(setup, results, channel):
     grid = setup.grid()
-    params = {"temp_c_lo": grid["temp"][0], "temp_c_hi": grid["temp"][1], "vdd_lo": grid["vdd"][0],
-              "vdd_hi": grid["vdd"][1], "vddq_lo": grid["vddq"][0], "vddq_hi": grid["vddq"][1]}
+    params = grid_params(setup)
     points = [(t, s) for t in range(2) for s in range(2)]
     for name in ("line_a_ps", "line_b_ps", "line_q_ps", "line_tau", "line_alpha", "master_ps", "master_midrail_ps"):
         params[name] = [results[("strobe", t, s)][name] for t, s in points]
@@ -1149,8 +1149,7 @@ def assemble(setup, results, channel):
         params.update(train_code_lo=TRAIN_CODES[0], train_code_hi=TRAIN_CODES[1])
         for name in TRAIN_NAMES:
             params[name] = [results["train"][name]] * 4
-    for name in LEG_NAMES:
-        params[name] = [results[("legs", t, s)][name] for t, s in points]
+    params.update(leg_params(results))
     params.update({key: results["vref"][key] for key in ("vref_f0", "vref_f1")})
     params.update(dram_ohm=DRAM_OHM, overdrive_v=OVERDRIVE_V, noise_v=NOISE_V, clk_to_q_ps=results["slicer"]["clk_to_q_ps"],
                   latency_cycles=LATENCY_CYCLES, strobe_phase_ps=STROBE_PHASE_PS,
@@ -1184,21 +1183,14 @@ VERILATOR_CXX = ["-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_SLOW=-O0", "-M
 
 def run_process(command, cwd, log):
     """One program to its end -> (exit status, its standard output, CPU seconds of it and its children);
-    log gets the output and then the error stream. wait4 gives this program's own CPU time while other
-    runs go on beside it."""
+    log gets the output and then the error stream."""
     errors = Path(str(log) + ".stderr")
     with open(log, "w") as output, open(errors, "w") as error_stream:
-        process = subprocess.Popen(command, cwd=cwd, stdout=output, stderr=error_stream, text=True)
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        except KeyboardInterrupt:
-            process.kill()
-            raise
-    process.returncode = os.waitstatus_to_exitcode(status)
+        code, cpu = run_timed(command, cwd, output, error_stream)
     text = Path(log).read_text()
     Path(log).write_text(text + errors.read_text())
     errors.unlink()
-    return process.returncode, text, usage.ru_utime + usage.ru_stime
+    return code, text, cpu
 
 
 def build_bench(folder):
