@@ -4,8 +4,10 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+GDS := build/gds/dly_stage.gds
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup netlists lane zq logic delay stage drift burst scan test unit signoff clean
+.PHONY: all setup netlists gds layout lane zq logic delay stage drift burst scan test unit signoff clean
 all: netlists
 
 # Python packages the benches and tests import
@@ -55,8 +57,22 @@ test: setup netlists unit signoff
 unit: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists $(GDS)
 	signoff run signoff/dapod.toml
+
+# The drawn delay stage: drawn, checked by DRC and LVS and extracted on its own, then the lane at ss on
+# its extraction, with the read eye and the layout plotted
+layout: setup netlists $(GDS)
+	signoff run signoff/dly_stage.toml
+	klayout -zz -rd gds=$(GDS) -rd png=doc/plots/dly_stage_layout.png -r tools/plot_layout.py
+	signoff sim signoff/dapod.toml lane --corner ss
+	$(PYTHON) tools/plot_read_eye.py build/signoff/dapod.sim.lane/spec/lane/ss doc/plots/read_eye_ss_extracted.png
+
+gds: $(GDS)
+
+$(GDS): layout/dly_stage.py
+	@mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) layout/dly_stage.py $@
 
 netlists: $(NETLISTS)
 

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Delay stage bench: one dly_stage loaded as in the line, at the starving current that makes the stage
-at its top code a quarter UI, as the master holds it; prints its fixed load k, unit delay, current
-sensitivity and the starving devices' saturation margin."""
+"""Delay stage bench: one dly_stage loaded as in the line. By default at the starving current that makes
+the stage at its top code a quarter UI, as the master holds it: its fixed load k, unit delay, current
+sensitivity and the starving devices' saturation margin. With --step, biased by dly_bias at its trim of
+least current: the delay each unit adds, every unit stepped in one transient (bench stage)."""
 import argparse
 import concurrent.futures
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -18,9 +20,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from delay import BenchError, crossings, edges, read_columns, standalone_inputs  # noqa: E402
 from netlist_text import restore_ports  # noqa: E402
+from processes import run_timed  # noqa: E402
 
 TEMPLATE = ROOT / "bench" / "stage_tb.sp"
 CELLS = ("dly_stage",)
+BIAS_CELL = "dly_bias"
 UNITS = 20
 STAGES = 8
 CODES = 160
@@ -35,6 +39,17 @@ PMOS = "@m.xdut.xmpb.msky130_fd_pr__pfet_01v8_lvt"
 NMOS = "@m.xdut.xmnb.msky130_fd_pr__nfet_01v8"
 NODES = ("stage_in", "stage_out")
 PROBES = (f"{PMOS}[vds]", f"{PMOS}[vdsat]", f"{NMOS}[vds]", f"{NMOS}[vdsat]")
+# step run: dly_bias's trim of least current; each slot a select change, then two pulses. The edges are a
+# clock period apart: at 1 UI the stage at this trim does not finish its swing above about 12 units at ss.
+TRIM_BITS = 6
+STEP_TRIM = 0
+STEP_LEAD_PS = 400.0
+STEP_EDGES = 4
+STEP_SPACING_PS = 2 * UI_PS
+STEP_BOUND_PS = 1500.0
+STEP_MAX_STEP_PS = 20.0
+SELECT_RAMP_PS = 100.0
+STEP_NODES = ("stage_in", "stage_out", "next_out")
 
 
 def source_edges():
@@ -51,10 +66,13 @@ def source(vdd):
     return "Vsrc src 0 PWL(" + " ".join(f"{t:.0f}p {v}" for t, v in points) + ")"
 
 
-def stage_line(name, node_in, node_out, code):
-    selects = ["VDD" if unit < code else "VSS" for unit in range(UNITS)]
+def stage_line(name, node_in, node_out, selects):
     return (f"X{name} {node_in} {node_out}\n+ " + " ".join(selects[:10]) + "\n+ " + " ".join(selects[10:])
             + "\n+ bias_p bias_n VDD VSS dly_stage")
+
+
+def fixed_selects(code):
+    return ["VDD" if unit < code else "VSS" for unit in range(UNITS)]
 
 
 def control(data_file):
@@ -65,24 +83,30 @@ def control(data_file):
                       "quit", ".endc"])
 
 
+def fill(fills):
+    text = TEMPLATE.read_text()
+    for marker, value in fills.items():
+        if marker not in text:
+            raise BenchError(f"testbench template has no '{marker}' line")
+        text = text.replace(marker, value)
+    return text
+
+
 def deck(header, netlist, vdd, code, current, data_file):
-    fills = {
+    selects = fixed_selects(code)
+    return fill({
         "* @HEADER": f".include {header}",
         "* @NETLIST": f".include {netlist}",
         "* @PARAMS": f".param vdd_supply={vdd} iref={current:.6e}",
+        "* @BIAS": "Xbias bias_p bias_n VDD VSS mirror_bias",
         "* @SOURCE": source(vdd),
-        "* @STAGES": "\n".join([stage_line("prev", "drive", "stage_in", code),
-                                stage_line("dut", "stage_in", "stage_out", code),
-                                stage_line("next", "stage_out", "next_out", code)]),
-        "* @TAIL": stage_line("tail", "next_out", "tail_out", code),
+        "* @STAGES": "\n".join([stage_line("prev", "drive", "stage_in", selects),
+                                stage_line("dut", "stage_in", "stage_out", selects),
+                                stage_line("next", "stage_out", "next_out", selects)]),
+        "* @TAIL": stage_line("tail", "next_out", "tail_out", selects),
+        "* @SELECTS": "",
         "* @CONTROL": control(data_file),
-    }
-    text = TEMPLATE.read_text()
-    for marker, fill in fills.items():
-        if marker not in text:
-            raise BenchError(f"testbench template has no '{marker}' line")
-        text = text.replace(marker, fill)
-    return text
+    })
 
 
 def stage_delays(waves, vdd):
@@ -196,9 +220,217 @@ def crossed_header(run_dir, corner, temp, vdd, passives, corner_vdd):
     return path, corner_vdd if vdd is None else vdd
 
 
+# Step run: every unit of the stage under test turned on in turn within one transient
+
+def step_slots(units=UNITS):
+    """Slots of the step run. For each unit c the stage under test runs at codes c and c + 1, with the
+    stage before it at c + 1 and the stages after it at c, as when the line's code steps from 8c + j to
+    8c + j + 1 and unit c of stage j turns on. A slot changes the selects, then carries two pulses."""
+    slots, start = [], 0.0
+    for unit in range(units):
+        for code in (unit, unit + 1):
+            first = start + STEP_LEAD_PS
+            times = [first + n * STEP_SPACING_PS for n in range(STEP_EDGES)]
+            end = times[-1] + EDGE_PS + STEP_BOUND_PS
+            slots.append({"unit": unit, "codes": {"prev": unit + 1, "dut": code, "next": unit},
+                          "start": start, "edges": times, "end": end})
+            start = end
+    return slots
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.0f}p {v}" for t, v in points) + ")"
+
+
+def step_source(slots, vdd):
+    points, level = [(0.0, 0.0)], 0.0
+    for slot in slots:
+        for edge in slot["edges"]:
+            target = vdd if level == 0.0 else 0.0
+            points += [(edge, level), (edge + EDGE_PS, target)]
+            level = target
+    if level != 0.0:
+        raise BenchError("a slot must end with the source low")
+    return "Vsrc src 0 " + pwl(points)
+
+
+def step_selects(slots, vdd):
+    """Select sources of the three stage roles (the tail stage shares the next stage's), each through
+    1 kohm, stepped at the start of the slot that changes them."""
+    lines = []
+    for role in ("prev", "dut", "next"):
+        for unit in range(UNITS):
+            levels = [vdd if slot["codes"][role] > unit else 0.0 for slot in slots]
+            points = [(0.0, levels[0])]
+            for slot, before, after in zip(slots[1:], levels, levels[1:]):
+                if before != after:
+                    points += [(slot["start"], before), (slot["start"] + SELECT_RAMP_PS, after)]
+            value = pwl(points) if len(points) > 1 else f"{levels[0]}"
+            lines += [f"Vsel_{role}{unit} selsrc_{role}{unit} 0 {value}",
+                      f"Rsel_{role}{unit} selsrc_{role}{unit} sel_{role}{unit} 1k"]
+    return "\n".join(lines)
+
+
+def trim_sources(trim, vdd):
+    if not 0 <= trim < 2 ** TRIM_BITS:
+        raise BenchError(f"trim {trim} is outside 0..{2 ** TRIM_BITS - 1}")
+    lines = [f"Vtrim{bit} trimsrc{bit} 0 {vdd if trim >> bit & 1 else 0}\nRtrim{bit} trimsrc{bit} trim{bit} 1k"
+             for bit in range(TRIM_BITS)]
+    return "\n".join(lines + ["Ven en 0 {vdd_supply}",
+                              "Xbias bias_p bias_n " + " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
+                              + " en VDD VSS dly_bias"])
+
+
+def step_control(slots, data_file):
+    vectors = " ".join(f"v({node})" for node in STEP_NODES)
+    stop = slots[-1]["end"]
+    return "\n".join([".option klu", ".control", "set num_threads=1", "set noaskquit", "set wr_singlescale",
+                      "set wr_vecnames", f"save {vectors}", f"tran 1p {stop:.0f}p 0 {STEP_MAX_STEP_PS:.0f}p",
+                      f"wrdata {data_file} {vectors}", "quit", ".endc"])
+
+
+def step_deck(header, netlists, vdd, trim, slots, data_file):
+    def selects(role):
+        return [f"sel_{role}{unit}" for unit in range(UNITS)]
+    return fill({
+        "* @HEADER": f".include {header}",
+        "* @NETLIST": "\n".join(f".include {path}" for path in netlists),
+        "* @PARAMS": f".param vdd_supply={vdd}",
+        "* @BIAS": trim_sources(trim, vdd),
+        "* @SOURCE": step_source(slots, vdd),
+        "* @STAGES": "\n".join([stage_line("prev", "drive", "stage_in", selects("prev")),
+                                stage_line("dut", "stage_in", "stage_out", selects("dut")),
+                                stage_line("next", "stage_out", "next_out", selects("next"))]),
+        "* @TAIL": stage_line("tail", "next_out", "tail_out", selects("next")),
+        "* @SELECTS": step_selects(slots, vdd),
+        "* @CONTROL": step_control(slots, data_file),
+    })
+
+
+def step_delays(waves, slots, vdd):
+    """Delays in ps of each slot's second pulse (its third and fourth edges, the input rising then
+    falling): the stage under test alone (stage_in to stage_out) and with the stage it drives (stage_in to
+    next_out) -> one {"alone": (rise, fall), "pair": (rise, fall)} a slot, rise and fall of the input."""
+    times = waves["time"]
+    band = 0.2 * vdd
+    pattern = [1, -1] * (STEP_EDGES // 2)
+    found = {node: crossings(times, waves[f"v({node})"], vdd / 2, band, 0.0, times[-1] + 1.0)
+             for node in STEP_NODES}
+    results = []
+    for slot in slots:
+        start, stop = slot["start"] * 1e-12, slot["end"] * 1e-12
+
+        def inside(node, wanted):
+            try:
+                return edges([c for c in found[node] if start <= c[0] < stop], wanted)
+            except BenchError as error:
+                raise BenchError(f"slot at {slot['start']:.0f} ps, {node}: {error}") from None
+        inputs = inside("stage_in", pattern)
+        result = {}
+        for name, node, wanted in (("alone", "stage_out", [-d for d in pattern]), ("pair", "next_out", pattern)):
+            delays = [(o - i) * 1e12 for o, i in zip(inside(node, wanted), inputs)]
+            if min(delays) <= 0:
+                raise BenchError(f"slot at {slot['start']:.0f} ps: an edge of {node} comes before its input edge")
+            result[name] = (delays[2], delays[3])
+        results.append(result)
+    return results
+
+
+def step_figures(slots, results):
+    """The delay each unit adds to the line, from the stage under test and the stage it drives, for
+    either sense of the input; the stage alone at codes 0 and 20; the line's fixed load k from them."""
+    if len(slots) != len(results):
+        raise BenchError(f"{len(results)} results for {len(slots)} slots")
+    delays = {}
+    for slot, result in zip(slots, results):
+        delays[(slot["unit"], slot["codes"]["dut"])] = result
+    steps = []
+    for unit in range(UNITS):
+        if (unit, unit) not in delays or (unit, unit + 1) not in delays:
+            raise BenchError(f"unit {unit} has no pair of slots")
+        low, high = delays[(unit, unit)]["pair"], delays[(unit, unit + 1)]["pair"]
+        steps += [high[0] - low[0], high[1] - low[1]]
+    zero = sum(delays[(0, 0)]["alone"]) / 2
+    top_rise_fall = delays[(UNITS - 1, UNITS)]["alone"]
+    top = sum(top_rise_fall) / 2
+    unit_ps = sum(steps) / len(steps)
+    if not unit_ps > 0:
+        raise BenchError(f"units add no delay on average ({unit_ps:.2f} ps)")
+    return {
+        "step_ps": max(abs(step) for step in steps),
+        "step_min_ps": min(steps),
+        "unit_ps": unit_ps,
+        "delay_zero_ps": zero,
+        "delay_top_ps": top,
+        "rise_fall_top_ps": abs(top_rise_fall[1] - top_rise_fall[0]),
+        "k_units": STAGES * zero / unit_ps,
+    }
+
+
+def bias_netlist(run_dir):
+    """dly_bias's own netlist, built from its schematic, with its port lines restored."""
+    target = f"build/cells/{BIAS_CELL}.spice"
+    result = subprocess.run(["make", "-s", target], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{target} was not built: {result.stderr.strip()}")
+    path = run_dir / f"{BIAS_CELL}.spice"
+    path.write_text(restore_ports((ROOT / target).read_text()))
+    return path
+
+
+def run_step(run_dir, header, netlist, vdd, trim):
+    slots = step_slots()
+    data = run_dir / "stage_step.data"
+    data.unlink(missing_ok=True)
+    path = run_dir / "stage_step.sp"
+    path.write_text(step_deck(header, [netlist, bias_netlist(run_dir)], vdd, trim, slots, data.name))
+    with open(run_dir / "stage_step.log", "w") as log:
+        status, cpu = run_timed(["ngspice", "-b", path.name], run_dir, log)
+    text = (run_dir / "stage_step.log").read_text()
+    if status != 0:
+        raise BenchError(f"ngspice failed on {path} (exit {status})")
+    if re.search(r"^\s*Error|timestep too small|singular matrix", text, re.I | re.M):
+        raise BenchError(f"the simulation failed in {path}, see stage_step.log")
+    waves = read_columns(data, [f"v({node})" for node in STEP_NODES])
+    return step_figures(slots, step_delays(waves, slots, vdd)), cpu
+
+
+def run_search(args, run_dir, header, netlist, vdd):
+    def run(code, current, tag):
+        return simulate(run_dir, header, netlist, vdd, code, current, tag)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        if args.iref is None:
+            # search: the stage at its top code a quarter UI (or the given delay), as in the master at 2 UI
+            guesses = [START_CURRENT, START_CURRENT * 1.5]
+            results = list(pool.map(lambda c: run(UNITS, c[1], f"search{c[0]}"), enumerate(guesses)))
+            points = [(c, mean_delay(r)) for c, r in zip(guesses, results)]
+            for attempt in range(4):
+                current = next_current(points, args.target_ps)
+                top = run(UNITS, current, f"search{attempt + 2}")
+                points.append((current, mean_delay(top)))
+                if abs(points[-1][1] / args.target_ps - 1) < 0.005:
+                    break
+            else:
+                raise BenchError(f"no current gives a quarter UI at the top code: {points}")
+        else:
+            current = args.iref
+            top = run(UNITS, current, "top")
+        cases = {"zero": (0, current), "zero_low": (0, current / CURRENT_STEP),
+                 "zero_high": (0, current * CURRENT_STEP), "top_low": (UNITS, current / CURRENT_STEP),
+                 "top_high": (UNITS, current * CURRENT_STEP)}
+        jobs = {name: pool.submit(run, code, value, name) for name, (code, value) in cases.items()}
+        done = {name: job.result() for name, job in jobs.items()}
+    return figures(current, done["zero"], top, done["zero_low"], done["zero_high"],
+                   done["top_low"], done["top_high"])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="standalone corner when SIGNOFF_HEADER is not set")
+    parser.add_argument("--step", action="store_true",
+                        help="the delay each unit adds, biased by dly_bias at --trim (bench stage)")
+    parser.add_argument("--trim", type=int, default=STEP_TRIM, help="dly_bias trim of the step run (0: least current)")
     parser.add_argument("--iref", type=float, default=None, help="reference current in A; skips the search")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once")
     parser.add_argument("--target-ps", type=float, default=TARGET_PS,
@@ -223,40 +455,19 @@ def main():
             header, netlist, vdd, _ = standalone_inputs(args.corner, run_dir, CELLS)
             if args.temp is not None or args.vdd is not None or args.passives:
                 header, vdd = crossed_header(run_dir, args.corner, args.temp, args.vdd, args.passives, vdd)
-
-        def run(code, current, tag):
-            return simulate(run_dir, header, netlist, vdd, code, current, tag)
-
-        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            if args.iref is None:
-                # search: the stage at its top code a quarter UI (or the given delay), as in the master at 2 UI
-                guesses = [START_CURRENT, START_CURRENT * 1.5]
-                results = list(pool.map(lambda c: run(UNITS, c[1], f"search{c[0]}"), enumerate(guesses)))
-                points = [(c, mean_delay(r)) for c, r in zip(guesses, results)]
-                for attempt in range(4):
-                    current = next_current(points, args.target_ps)
-                    top = run(UNITS, current, f"search{attempt + 2}")
-                    points.append((current, mean_delay(top)))
-                    if abs(points[-1][1] / args.target_ps - 1) < 0.005:
-                        break
-                else:
-                    raise BenchError(f"no current gives a quarter UI at the top code: {points}")
-            else:
-                current = args.iref
-                top = run(UNITS, current, "top")
-            cases = {"zero": (0, current), "zero_low": (0, current / CURRENT_STEP),
-                     "zero_high": (0, current * CURRENT_STEP), "top_low": (UNITS, current / CURRENT_STEP),
-                     "top_high": (UNITS, current * CURRENT_STEP)}
-            jobs = {name: pool.submit(run, code, value, name) for name, (code, value) in cases.items()}
-            done = {name: job.result() for name, job in jobs.items()}
-        result = figures(current, done["zero"], top, done["zero_low"], done["zero_high"],
-                         done["top_low"], done["top_high"])
+        if args.step:
+            result, ngspice_cpu = run_step(run_dir, header, netlist, vdd, args.trim)
+            result["ngspice_cpu_s"] = ngspice_cpu
+        else:
+            result = run_search(args, run_dir, header, netlist, vdd)
     except (BenchError, OSError, KeyError, ValueError) as error:
         print(f"stage bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     print(f"runtime_s = {time.time() - start:.0f}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
     return 0
 
 

@@ -66,10 +66,6 @@ C {devices/lab_pin.sym} -180 130 0 1 {name=l14 lab=sn}
 C {devices/lab_pin.sym} -180 190 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} -180 160 0 1 {name=l16 lab=VSS}
 T {W=160 L=0.35: 4x the bias diode} -150 110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 0 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l17 lab=out}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l18 lab=VSS}
-T {wire load} 30 -50 0 0 0.2 0.2 {}
 T {Unit k: 3.3x3.3 um MIM from out to u_k, grounded by MU_k when sel_k=1.} -260 260 0 0 0.2 0.2 {}
 T {MV_k shorts the off unit so its bottom plate follows out and never goes below ground.} -260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=C0 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}

@@ -183,3 +183,161 @@ def test_crossed_header_needs_the_kit(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(BenchError):
         stage.crossed_header(tmp_path, "ss", 0, None, None, 1.71)
+
+
+# Step run (bench stage)
+
+def step_waves(slots, alone, pair, first_input=150.0, swap=None, drop=None):
+    """Waves of a step run: in each slot stage_in follows the source edges by first_input ps, stage_out
+    the input by alone(slot) ps (inverted) and next_out by pair(slot) ps. swap names a node drawn with
+    the other sense; drop a node that loses the first slot's second pulse."""
+    stop = slots[-1]["end"]
+    times = [float(t) for t in range(0, int(stop) + 1, 2)]
+    nodes = {"stage_in": [], "stage_out": [], "next_out": []}
+    for slot in slots:
+        inputs = [edge + first_input for edge in slot["edges"]]
+        centres = {"stage_in": inputs,
+                   "stage_out": [i + d for i, d in zip(inputs, alone(slot))],
+                   "next_out": [i + d for i, d in zip(inputs, pair(slot))]}
+        for node, edges in centres.items():
+            if node == drop and slot is slots[0]:
+                edges = edges[:2]
+            nodes[node].append(edges)
+    waves = {"time": [t * 1e-12 for t in times]}
+    for node, per_slot in nodes.items():
+        centres = [edge for edges in per_slot for edge in edges]
+        rising_first = (node != "stage_out") != (node == swap)
+        waves[f"v({node})"] = [pwl_value(ramps(centres, rising_first, 40.0), t) for t in times]
+    return waves
+
+
+def test_step_slots_follow_the_line_order():
+    slots = stage.step_slots()
+    assert len(slots) == 2 * stage.UNITS
+    for index, slot in enumerate(slots):
+        unit = index // 2
+        assert slot["unit"] == unit
+        assert slot["codes"] == {"prev": unit + 1, "dut": unit + index % 2, "next": unit}
+        assert len(slot["edges"]) == stage.STEP_EDGES
+        assert slot["edges"][1] - slot["edges"][0] == pytest.approx(2 * stage.UI_PS)
+        assert slot["edges"][0] > slot["start"] and slot["edges"][-1] < slot["end"]
+    assert all(a["end"] == b["start"] for a, b in zip(slots, slots[1:]))
+
+
+def test_step_delays_known_answer():
+    slots = stage.step_slots(units=2)
+    waves = step_waves(slots, lambda s: [100.0, 130.0, 100.0 + s["codes"]["dut"], 130.0 + 2 * s["codes"]["dut"]],
+                       lambda s: [200.0, 210.0, 200.0 + 5 * s["codes"]["dut"], 210.0 + 3 * s["codes"]["dut"]])
+    results = stage.step_delays(waves, slots, VDD)
+    assert len(results) == 4
+    for slot, result in zip(slots, results):
+        code = slot["codes"]["dut"]
+        assert result["alone"] == pytest.approx((100.0 + code, 130.0 + 2 * code), abs=0.5)
+        assert result["pair"] == pytest.approx((200.0 + 5 * code, 210.0 + 3 * code), abs=0.5)
+
+
+def test_step_delays_reject_swapped_and_swallowed_edges():
+    slots = stage.step_slots(units=1)
+
+    def delays(_):
+        return [100.0, 120.0, 100.0, 120.0]
+    for node in ("stage_in", "stage_out", "next_out"):
+        with pytest.raises(BenchError):
+            stage.step_delays(step_waves(slots, delays, delays, swap=node), slots, VDD)
+        with pytest.raises(BenchError):
+            stage.step_delays(step_waves(slots, delays, delays, drop=node), slots, VDD)
+
+
+def step_results(pair_steps, base=(200.0, 220.0)):
+    """Slots and results whose pair delay rises by pair_steps[unit] = (rise, fall) as unit turns on."""
+    slots = stage.step_slots()
+    results, total = [], [0.0, 0.0]
+    for unit in range(stage.UNITS):
+        for code in (unit, unit + 1):
+            if code == unit + 1:
+                total = [total[0] + pair_steps[unit][0], total[1] + pair_steps[unit][1]]
+            pair = (base[0] + total[0], base[1] + total[1])
+            alone = (60.0 + 10.0 * code, 80.0 + 12.0 * code)
+            results.append({"alone": alone, "pair": pair})
+    return slots, results
+
+
+def test_step_figures_known_answer():
+    pair_steps = [(10.0, 12.0)] * stage.UNITS
+    slots, results = step_results(pair_steps)
+    result = stage.step_figures(slots, results)
+    assert result["step_ps"] == pytest.approx(12.0)
+    assert result["step_min_ps"] == pytest.approx(10.0)
+    assert result["unit_ps"] == pytest.approx(11.0)
+    assert result["delay_zero_ps"] == pytest.approx(70.0)
+    assert result["delay_top_ps"] == pytest.approx((60.0 + 200.0 + 80.0 + 240.0) / 2)
+    assert result["rise_fall_top_ps"] == pytest.approx(60.0)
+    assert result["k_units"] == pytest.approx(stage.STAGES * 70.0 / 11.0)
+
+
+def test_step_figures_find_the_largest_step_in_either_order():
+    for unit in (1, stage.UNITS - 2):
+        for sense in (0, 1):
+            pair_steps = [(10.0, 11.0)] * stage.UNITS
+            pair_steps[unit] = (24.0, 11.0) if sense == 0 else (10.0, 24.0)
+            slots, results = step_results(pair_steps)
+            assert stage.step_figures(slots, results)["step_ps"] == pytest.approx(24.0)
+    # a step that lowers the delay counts by its size, and sets the smallest step
+    pair_steps = [(10.0, 11.0)] * stage.UNITS
+    pair_steps[3] = (-30.0, 11.0)
+    slots, results = step_results(pair_steps)
+    result = stage.step_figures(slots, results)
+    assert result["step_ps"] == pytest.approx(30.0)
+    assert result["step_min_ps"] == pytest.approx(-30.0)
+
+
+def test_step_figures_reject_missing_slots_and_no_delay():
+    slots, results = step_results([(10.0, 11.0)] * stage.UNITS)
+    with pytest.raises(BenchError):
+        stage.step_figures(slots, results[:-1])
+    with pytest.raises(BenchError):
+        stage.step_figures(slots[:-2], results[:-2])
+    slots, results = step_results([(0.0, 0.0)] * stage.UNITS)
+    with pytest.raises(BenchError):
+        stage.step_figures(slots, results)
+
+
+def pwl_points(text):
+    body = text[text.index("PWL(") + 4:text.rindex(")")].split()
+    return [(float(t.rstrip("p")), float(v)) for t, v in zip(body[0::2], body[1::2])]
+
+
+def test_step_selects_turn_units_on_as_the_slots_say():
+    slots = stage.step_slots()
+    lines = stage.step_selects(slots, VDD).split("\n")
+    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
+    assert len(sources) == 3 * stage.UNITS
+    for role in ("prev", "dut", "next"):
+        for unit in (0, 7, stage.UNITS - 1):
+            text = sources[f"Vsel_{role}{unit}"]
+            for slot in slots:
+                middle = (slot["start"] + slot["edges"][0]) / 2 + stage.SELECT_RAMP_PS
+                wanted = VDD if slot["codes"][role] > unit else 0.0
+                value = pwl_value(pwl_points(text), middle) if "PWL" in text else float(text.split()[-1])
+                assert value == pytest.approx(wanted)
+    assert any(line.startswith("Rsel_dut19 selsrc_dut19 sel_dut19 1k") for line in lines)
+
+
+def test_trim_sources_at_least_current():
+    text = stage.trim_sources(0, VDD)
+    assert all(f"Vtrim{bit} trimsrc{bit} 0 0" in text for bit in range(stage.TRIM_BITS))
+    assert "trim0 trim1 trim2 trim3 trim4 trim5 en VDD VSS dly_bias" in text
+    assert f"Vtrim5 trimsrc5 0 {VDD}" in stage.trim_sources(32, VDD)
+    for trim in (-1, 64):
+        with pytest.raises(BenchError):
+            stage.trim_sources(trim, VDD)
+
+
+def test_step_bench_fails_without_its_inputs(tmp_path):
+    env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "absent.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "absent_netlist.spice"), SIGNOFF_VDD="1.71",
+               SIGNOFF_CORNER="ss", SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / "stage.py"), "--step"], env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "stage bench failed" in result.stderr
