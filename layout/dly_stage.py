@@ -22,15 +22,17 @@ MU_W, MV_W, SWITCH_L = 1.5, 0.42, 0.15
 # Source and drain strips 0.29 um long, as the schematic's junction areas assume
 SD = 0.29
 CUT = 0.17
-# MIM units: capm pitch with 1.34 um from any other unit's bottom plate (Magic's capm.11)
+# MIM units: capm 1.34 um from any other unit's bottom plate (Magic's capm.11), in two rows
 PITCH = 4.78
-COLUMNS = 10
+ROW_GAP = 1.48
+COLUMNS = UNITS // 2
 ARRAY_X = 3.0
 OUT_X = ARRAY_X + 48.0
-# bottom switch row and the lower unit row; the upper ones are their mirror about MIRROR / 2
+# lower switch row and unit row; the upper ones are their mirror, y to MIRROR - y. A plate's tab of
+# CAPM_Y - PLATE_LOW towards its switches holds the via2 of u.
 CAPM_Y = 26.25
 PLATE_LOW = 25.80
-MIRROR = PLATE_LOW + (CAPM_Y + 2 * UNIT_SIDE + 1.48 + 0.45)
+MIRROR = PLATE_LOW + CAPM_Y + 2 * UNIT_SIDE + ROW_GAP + (CAPM_Y - PLATE_LOW)
 TOP = 40.2
 
 

@@ -55,7 +55,7 @@ all of it: out's wiring is worth 21 ps, the units' u_k wiring 11 ps and in's 4 p
 ## Attempts at a smaller fixed load
 
 The extra fixed load raises k, the line's fixed load in units, so it narrows the range and lengthens the
-insertion. Bench `stage` at ss and trim 0 puts k at 71.0 on the extraction against 54.8 on the schematic
+insertion. Bench `stage` at ss and trim 0 puts k at 71.0 on the extraction against 55.1 on the schematic
 less CW1 (doc/notes/layout-stage-bench.md).
 
 1. Met4 per unit with a 0.5 um bar along each row, in place of strips over the whole row: out's wiring
@@ -72,13 +72,44 @@ What is left is the cell's own: interleaved fingers, a bus of the array's width 
 A smaller fixed load needs another floorplan (one switch row between the two unit rows, with the sel
 lines through the gaps between plates) or a different stage.
 
+## The line on the extraction
+
+Bench `delay` at ss on the extracted stage: `python3 bench/delay.py --jobs 1` with the corner header and
+the cells' netlist that `signoff sim signoff/dapod.toml delay --corner ss` had written (that run was
+stopped once they were written, to keep to one process; its netlist holds dly_stage as Magic extracted
+it). The schematic's figures are from the last CI run (README, Blocks).
+
+| Figure at ss | Schematic with CW1 | Extracted stage |
+|---|---|---|
+| Trim found by dly_cal, codes at 1 and 1.5 UI, codes per UI | 51; 60, 109; 98 | 58; 52, 104; 104 |
+| Largest delay step (row delay_step: 25 ps) | 7.2 ps | 6.6 ps |
+| Range, codes 0 to 160 | 1.46 UI | 1.36 UI |
+| Insertion, dqs_rx and line at code 0 (budget 750 ps) | 768 ps | 837 ps |
+| First edge after idle against the settled train, worst code | 44.3 ps | 36.3 ps |
+| Strobe path, all supplies 5% down, worst used code | 1.42 %/%, 115 ps | 1.48 %/%, 126 ps |
+| Bench CPU | 1,407 s (three processes) | 2,585 s (one process, 34 minutes) |
+
+The master holds the line at one clock period, so the larger fixed load shows as a longer insertion, a
+narrower range and a stronger lock (seven trims fewer to spare at ss) rather than as a longer step. By
+range = 2 x 160 / (160 + k), k at ss went from about 59 to about 76. At ff, where row delay_range is held,
+the same 28% on k would leave an estimated 1.25 UI against the architecture's 1.3 UI for the wrap (the
+specification's 1 UI still holds); bench `delay` was not run at ff or tt on the extraction.
+
 ## Cost of the extraction in simulation
 
 Magic extracts each finger as a device, so the stage has 132 devices and 260 wiring capacitors against
 64 devices in the schematic, where MPB, MPS, MNS and MNB are one device each with nf. Bench `stage` took
 157 CPU s on the extraction against 62 s on the schematic with the same deck (10 ps time-step limit); at
-20 ps and with KLU it takes 85 s. Every bench of signoff/dapod.toml that holds dly_stage (delay, model,
-lane) now simulates the extraction.
+20 ps and with KLU 85 s against 40 s. Bench `delay` at ss took 2,585 CPU s against 1,407 s in the last
+CI run. Every bench of signoff/dapod.toml that holds dly_stage (delay, model, lane) now simulates the
+extraction, so each costs more.
+
+The fingers, not the capacitors, set the cost: the extracted netlist with each of MPB's, MPS's, MNS's and
+MNB's fingers merged into one device with nf (a scratch script, junction areas summed) ran four slots of
+the stage deck in 5.5 CPU s against 12.1 s for the extraction and 5.2 s for the schematic, with delays
+within 6 ps of the extraction's and steps within 0.4 ps. signoff takes a project's own extraction with
+`extracted = "path"` where it matches the schematic and holds at least half of Magic's capacitance; that
+is not done here.
 
 ## Failures met
 

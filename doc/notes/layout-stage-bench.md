@@ -29,12 +29,12 @@ ss, trim 0, bench stage's own deck:
 
 | Figure | Schematic, CW1 removed | Extracted layout |
 |---|---|---|
-| stage_step: largest step (row: 25 ps) | SCHEMATIC_STEP | 18.66 ps |
-| smallest step, mean step | SCHEMATIC_MIN | 11.83 ps, 15.78 ps |
-| stage alone at code 0, at code 20 | SCHEMATIC_DELAYS | 140.1 ps, 430.8 ps |
-| rise to fall at code 20 | SCHEMATIC_RISEFALL | 110.3 ps |
-| k at this trim | SCHEMATIC_K | 71.0 |
-| CPU | SCHEMATIC_CPU | 85 s |
+| stage_step: largest step (row: 25 ps) | 18.24 ps | 18.66 ps |
+| smallest step, mean step | 13.03 ps, 15.98 ps | 11.83 ps, 15.78 ps |
+| stage alone at code 0, at code 20 | 110.1 ps, 407.1 ps | 140.1 ps, 430.8 ps |
+| rise to fall at code 20 | 101.8 ps | 110.3 ps |
+| k at this trim | 55.1 | 71.0 |
+| CPU | 40 s | 85 s |
 
 Extracted: `signoff run signoff/dly_stage.toml` (SIGNOFF PASS). Schematic: `python3 bench/stage.py
 --step --corner ss`.
