@@ -111,6 +111,16 @@ within 6 ps of the extraction's and steps within 0.4 ps. signoff takes a project
 `extracted = "path"` where it matches the schematic and holds at least half of Magic's capacitance; that
 is not done here.
 
+## Plots
+
+`make layout` redraws doc/plots/dly_stage_layout.png (tools/plot_layout.py under `klayout -zz`) and, after
+the lane at ss on the extraction (`signoff sim signoff/dapod.toml lane --corner ss`), draws the read eye
+from that run's folder into doc/plots/read_eye_ss_extracted.png (tools/plot_read_eye.py). The delay
+against code comes from bench delay's tables: `python3 tools/plot_delay_codes.py OUT.png FOLDER...` with
+one run folder a corner, for example build/signoff/dapod/spec/delay/tt, ss and ff after a `signoff run`.
+Each title names its run folder and says whether that run's netlist held the extracted dly_stage or its
+schematic, which the scripts read from the run's own netlist.
+
 ## Failures met
 
 - LVS first found two nets of one gate each: the met1 that takes bias_p and bias_n to the left edge
