@@ -5,6 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 GDS := build/gds/dly_stage.gds
+EXTRACTED := build/extracted/dly_stage_nf.spice
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: all setup netlists gds layout lane zq logic delay stage drift burst scan test unit signoff clean
@@ -57,18 +58,24 @@ test: setup netlists unit signoff
 unit: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists $(GDS)
+signoff: setup netlists $(EXTRACTED)
 	signoff run signoff/dapod.toml
 
 # The drawn delay stage: drawn, checked by DRC and LVS and extracted on its own, then the lane at ss on
 # its extraction, with the read eye and the layout plotted
-layout: setup netlists $(GDS)
+layout: setup netlists $(EXTRACTED)
 	signoff run signoff/dly_stage.toml
 	klayout -zz -rd gds=$(GDS) -rd png=doc/plots/dly_stage_layout.png -r tools/plot_layout.py
 	signoff sim signoff/dapod.toml lane --corner ss
 	$(PYTHON) tools/plot_read_eye.py build/signoff/dapod.sim.lane/spec/lane/ss doc/plots/read_eye_ss_extracted.png
 
 gds: $(GDS)
+
+# Magic extracts each finger as a device of its own, which doubles the stage's devices; every bench
+# simulates the same extraction with the parallel fingers merged into one device each
+$(EXTRACTED): $(GDS) build/cells/dly_stage.spice tools/merge_fingers.py
+	signoff extract signoff/dly_stage.toml dly_stage
+	$(PYTHON) tools/merge_fingers.py build/extracted/dly_stage.spice $@
 
 $(GDS): layout/dly_stage.py
 	@mkdir -p $(dir $@)
