@@ -4,8 +4,14 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+# Sign-off configurations, run side by side by make test and make signoff
+CONFIGS := dapod dly_stage
+RUNS := $(CONFIGS:%=signoff-%)
+# the makes that the tests and sign-off start (a planted fault's netlist build, Verilator's) run as they do
+# alone, outside the job slots of the make that runs them side by side
+ALONE := env -u MAKEFLAGS -u MFLAGS
 
-.PHONY: all setup netlists lane zq logic delay stage drift burst scan test unit signoff clean
+.PHONY: all setup netlists lane zq logic delay stage drift burst scan test unit signoff $(RUNS) clean
 all: netlists
 
 # Python packages the benches and tests import
@@ -49,14 +55,24 @@ burst: setup netlists
 scan: setup netlists
 	$(PYTHON) bench/burst.py --scan --corner $(CORNER) --plot doc/plots/margin_map.png $(if $(JOBS),--jobs $(JOBS))
 
-# Unit tests, then the whole sign-off
-test: setup netlists unit signoff
+# Unit tests and both sign-off configurations, side by side, each printed whole when it ends; a
+# configuration that is missing or fails fails the target
+test: setup netlists
+	$(MAKE) --no-print-directory -j $(words unit $(RUNS)) --output-sync=target unit $(RUNS)
 
 unit: setup netlists
-	$(PYTHON) -m pytest -q tests
+	$(ALONE) $(PYTHON) -m pytest -q tests
 
 signoff: setup netlists
-	signoff run signoff/dapod.toml
+	$(MAKE) --no-print-directory -j $(words $(RUNS)) --output-sync=target $(RUNS)
+
+$(RUNS): signoff-%: setup netlists
+	$(ALONE) signoff run $(if $(SIGNOFF_CORES),-j $(SIGNOFF_CORES)) signoff/$*.toml
+
+# signoff counts one core for each bench run, though the lane, delay and model benches start two to four
+# simulations each, and gives each planted fault an equal share of its cores: at 12 the model fault's three
+# corners run at once instead of two and then one
+signoff-dapod: SIGNOFF_CORES = 12
 
 netlists: $(NETLISTS)
 

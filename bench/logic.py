@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Logic bench: the self-checking Verilator benches of rtl/ around the model, and the Icarus reset test."""
 import argparse
+import concurrent.futures
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -39,6 +41,9 @@ RUNS = [
 
 # Cases that fail and stay in, each with the note that gives its cause
 LISTED_MISSES = {}
+
+# The three builds side by side, each compiling four files at a time, then the runs four at a time
+JOBS = 4
 
 CASE_LINE = re.compile(r"^case (\S+): (pass|MISS) \((.*)\)$")
 FIGURE_LINE = re.compile(r"^(bench\.failures|bench\.zq_open_flagged|logic\.reset_unknowns) = (-?\d+)$")
@@ -96,7 +101,7 @@ def build_verilator(root, top, files, folder, log):
         shutil.rmtree(folder)
     os.makedirs(folder)
     # C++ at -O1, as the model bench builds: a quarter less build CPU
-    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "2",
+    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", str(JOBS),
          "-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_SLOW=-O0", "-MAKEFLAGS", "OPT_GLOBAL=-O1",
          "--top-module", top, "-Mdir", folder] + files, root, log)
     binary = os.path.join(folder, "V" + top)
@@ -105,12 +110,22 @@ def build_verilator(root, top, files, folder, log):
     return binary
 
 
+def side_by_side(jobs, work):
+    """The results of the calls in work, in order, at most jobs at a time; the first error is raised once all
+    have ended."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(call) for call in work]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=".", help="project root holding rtl/, model/ and tests/cases/")
     parser.add_argument("--out", default=None, help="build and run folder (default: $SIGNOFF_DIR/logic, else "
                         "ROOT/build/logic)")
     parser.add_argument("--only", nargs="*", help="model runs to make (default: all)")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="runs at once")
     args = parser.parse_args()
     root = os.path.abspath(args.root)
     # under signoff the run folder is the bench's own; alone, build/logic
@@ -128,31 +143,41 @@ def main():
         centre = sources(root, ["rtl/bench/centre_bench.sv"])
         reset = sources(root, ["rtl/bench/reset_test.sv"])
 
+        if args.jobs < 1:
+            raise BenchError(f"--jobs must be at least 1, not {args.jobs}")
+
         # Builds
-        logic_binary = build_verilator(root, "logic_bench", model + rtl + bench, os.path.join(out, "logic_bench"),
-                                       os.path.join(out, "build_logic_bench.log"))
-        centre_binary = build_verilator(root, "centre_bench", rtl + centre, os.path.join(out, "centre_bench"),
-                                        os.path.join(out, "build_centre_bench.log"))
         reset_binary = os.path.join(out, "reset_test.vvp")
         if os.path.exists(reset_binary):
             os.remove(reset_binary)
-        run(["iverilog", "-g2012", "-o", reset_binary] + rtl + reset, root, os.path.join(out, "build_reset.log"))
+        logic_binary, centre_binary, _ = side_by_side(3, [
+            lambda: build_verilator(root, "logic_bench", model + rtl + bench, os.path.join(out, "logic_bench"),
+                                    os.path.join(out, "build_logic_bench.log")),
+            lambda: build_verilator(root, "centre_bench", rtl + centre, os.path.join(out, "centre_bench"),
+                                    os.path.join(out, "build_centre_bench.log")),
+            lambda: run(["iverilog", "-g2012", "-o", reset_binary] + rtl + reset, root,
+                        os.path.join(out, "build_reset.log"))])
         built = time.time()
 
-        # Runs
+        # Runs, each in its own log; read in the order of RUNS
         runs = [(name, plusargs) for name, plusargs in RUNS if not args.only or name in args.only]
+        work = [lambda name=name, plusargs=plusargs: run(
+            [logic_binary, f"+model_params={params}", "+model_quiet=1"] + plusargs, root, os.path.join(out, f"{name}.log"))
+            for name, plusargs in runs]
+        if not args.only:
+            work.append(lambda: run([centre_binary], root, os.path.join(out, "centre_bench.log")))
+        work.append(lambda: run(["vvp", "-n", reset_binary], root, os.path.join(out, "reset_test.log")))
+        texts = side_by_side(args.jobs, work)
         results = []
         zq_open_flagged = 0
-        for name, plusargs in runs:
-            text = run([logic_binary, f"+model_params={params}", "+model_quiet=1"] + plusargs, root,
-                       os.path.join(out, f"{name}.log"))
+        for (name, _), text in zip(runs, texts):
             cases, figures = parse(text, name)
             results += cases
             zq_open_flagged += figures["bench.zq_open_flagged"]
         if not args.only:
-            cases, figures = parse(run([centre_binary], root, os.path.join(out, "centre_bench.log")), "centre")
+            cases, figures = parse(texts[len(runs)], "centre")
             results += cases
-        text = run(["vvp", "-n", reset_binary], root, os.path.join(out, "reset_test.log"))
+        text = texts[-1]
         unknowns = [int(match.group(2)) for match in map(FIGURE_LINE.match, text.splitlines())
                     if match and match.group(1) == "logic.reset_unknowns"]
         if len(unknowns) != 1:
@@ -177,6 +202,8 @@ def main():
     print(f"zq_open_flagged = {zq_open_flagged}")
     print(f"reset_unknowns = {unknowns[0]}")
     print(f"listed_misses = {listed}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     return 0
 
 

@@ -73,12 +73,34 @@ class Setup:
     netlist: Path
     folder: Path
     runs: dict = field(default_factory=dict)
+    # fit only the grid points that the corner's own conditions weigh (training at the corner needs no more)
+    corner_only: bool = False
 
     def grid(self):
         """Temperatures and supplies the model is fitted on: 0 and 100 C, the low limit and the nominal
         (or the corner's, where that is higher)."""
         return {"temp": TEMPS, "vdd": (LOW["vdd"], max(NOMINAL["vdd"], self.vdd)),
                 "vddq": (LOW["vddq"], max(NOMINAL["vddq"], self.vddq))}
+
+    def axes(self):
+        """The grid's temperature and supply indices that the fit takes: both of each, or with corner_only
+        the one at the corner's own value where the corner lies on it."""
+        grid, temps, supplies = self.grid(), [0, 1], [0, 1]
+        if self.corner_only:
+            temps = [t for t in temps if grid["temp"][t] == self.temp] or temps
+            supplies = [s for s in supplies if (grid["vdd"][s], grid["vddq"][s]) == (self.vdd, self.vddq)] or supplies
+        return temps, supplies
+
+    def points(self):
+        temps, supplies = self.axes()
+        return [(t, s) for t in temps for s in supplies]
+
+    def over_grid(self, value):
+        """value(t, s) at the parameter file's four grid entries (index 2*t + s); where the fit takes one
+        value of an axis, its low and high entries are that point, and the file's range of it is empty."""
+        temps, supplies = self.axes()
+        return [value(temps[min(t, len(temps) - 1)], supplies[min(s, len(supplies) - 1)])
+                for t in range(2) for s in range(2)]
 
 
 # Set-up
@@ -198,20 +220,31 @@ def line_at(fit, code):
 
 def master_decision(setup, name, temp, vdd, vddq, trim):
     """The transistor master at code 160, from the delay bench's master deck: (hit_2ui, hit_90, delay in
-    ps at the slicer clock's mid-rail less the replica's)."""
+    ps at the slicer clock's mid-rail less the replica's). The run stops as the delay bench's first master
+    runs do, and runs again to the whole delay bound where its decision is not read inside that."""
+    try:
+        return master_run(setup, name, temp, vdd, vddq, trim, delay_bench.SHORT_DELAY_MAX_PS)
+    except delay_bench.ShortRun as error:
+        print(f"master run {name} again to {delay_bench.MASTER_DELAY_MAX_PS:.0f} ps: {error}", file=sys.stderr)
+    return master_run(setup, f"{name}_full", temp, vdd, vddq, trim, delay_bench.MASTER_DELAY_MAX_PS)
+
+
+def master_run(setup, name, temp, vdd, vddq, trim, bound):
     folder = setup.folder / name
     header = header_at(setup, name, temp, vdd, vddq)
     slots = delay_bench.master_slots([160])
     try:
-        text = delay_bench.master_deck(header, setup.netlist, vdd, trim, slots, "master.data")
+        text = delay_bench.master_deck(header, setup.netlist, vdd, trim, slots, "master.data", bound)
     except delay_bench.BenchError as error:
         raise FlowError(f"master run {name}: {error}") from None
     _, setup.runs[name], _ = ngspice(folder, "master.sp", text)
     try:
         waves = delay_bench.read_columns(folder / "master.data", [f"v({node})" for node in delay_bench.MASTER_NODES])
-        if waves["time"][-1] < delay_bench.master_stop_ps(slots) * 1e-12 * 0.999:
+        if waves["time"][-1] < delay_bench.master_stop_ps(slots, bound) * 1e-12 * 0.999:
             raise delay_bench.BenchError(f"the run stopped at {waves['time'][-1] * 1e9:.2f} ns")
-        return delay_bench.master_decisions(waves, slots, vdd)[160]
+        return delay_bench.master_decisions(waves, slots, vdd, bound)[160]
+    except delay_bench.ShortRun:
+        raise
     except delay_bench.BenchError as error:
         raise FlowError(f"master run {name}: {error}") from None
 
@@ -701,6 +734,11 @@ def read_params(path):
 
 # Model equations, as model/dapod_model.sv writes them, for the comparison with the transistor lane
 
+def weight(value, low, high):
+    """Position of value between a grid axis's low and high values; an axis of one value weighs its one point."""
+    return (value - low) / (high - low) if high > low else 0.0
+
+
 class Model:
     def __init__(self, params, temp, vdd, vddq):
         self.p = params
@@ -713,8 +751,8 @@ class Model:
 
     def _grid(self, name, supply, low, high):
         values = self.p[name]
-        t = (self.temp - self.p["temp_c_lo"]) / (self.p["temp_c_hi"] - self.p["temp_c_lo"])
-        s = (supply - low) / (high - low)
+        t = weight(self.temp, self.p["temp_c_lo"], self.p["temp_c_hi"])
+        s = weight(supply, low, high)
         return ((1 - t) * (1 - s) * values[0] + (1 - t) * s * values[1] + t * (1 - s) * values[2]
                 + t * s * values[3])
 
@@ -1054,7 +1092,7 @@ def run_jobs(jobs, tasks):
 def grid_point(setup):
     """The grid point (t, s) at the corner's own temperature and supplies, or None."""
     grid = setup.grid()
-    for t, s in [(t, s) for t in range(2) for s in range(2)]:
+    for t, s in setup.points():
         if (grid["temp"][t], grid["vdd"][s], grid["vddq"][s]) == (setup.temp, setup.vdd, setup.vddq):
             return t, s
     return None
@@ -1062,7 +1100,7 @@ def grid_point(setup):
 
 def leg_model(setup, results):
     """The model's legs alone, from the four leg runs: the termination code and read levels need no more."""
-    return Model(dict(grid_params(setup), dram_ohm=DRAM_OHM, **leg_params(results)), setup.temp, setup.vdd,
+    return Model(dict(grid_params(setup), dram_ohm=DRAM_OHM, **leg_params(setup, results)), setup.temp, setup.vdd,
                  setup.vddq)
 
 
@@ -1072,7 +1110,7 @@ def characterise(setup, jobs=JOBS, extra=None):
     corner's own conditions, which at a grid point is that point's: the longest chain, a strobe point and
     the trains, starts first."""
     grid = setup.grid()
-    points = [(t, s) for t in range(2) for s in range(2)]
+    points = setup.points()
     legs = tuple(("legs", t, s) for t, s in points)
     strobe = tuple(("strobe", t, s) for t, s in points)
     corner_point = grid_point(setup)
@@ -1125,35 +1163,34 @@ def termination_code(model):
 
 
 def grid_params(setup):
-    """The grid's temperatures and supplies, as the parameter file names them."""
-    grid = setup.grid()
-    return {"temp_c_lo": grid["temp"][0], "temp_c_hi": grid["temp"][1], "vdd_lo": grid["vdd"][0],
-            "vdd_hi": grid["vdd"][1], "vddq_lo": grid["vddq"][0], "vddq_hi": grid["vddq"][1]}
+    """The fitted grid's temperatures and supplies, as the parameter file names them."""
+    grid, (temps, supplies) = setup.grid(), setup.axes()
+    return {"temp_c_lo": grid["temp"][temps[0]], "temp_c_hi": grid["temp"][temps[-1]],
+            "vdd_lo": grid["vdd"][supplies[0]], "vdd_hi": grid["vdd"][supplies[-1]],
+            "vddq_lo": grid["vddq"][supplies[0]], "vddq_hi": grid["vddq"][supplies[-1]]}
 
 
-def leg_params(results):
-    """The legs' fitted terms over the grid, from the four leg runs."""
-    return {name: [results[("legs", t, s)][name] for t in range(2) for s in range(2)] for name in LEG_NAMES}
+def leg_params(setup, results):
+    """The legs' fitted terms over the grid, from the leg runs."""
+    return {name: setup.over_grid(lambda t, s: results[("legs", t, s)][name]) for name in LEG_NAMES}
 
 
 def assemble(setup, results, channel):
     grid = setup.grid()
     params = grid_params(setup)
-    points = [(t, s) for t in range(2) for s in range(2)]
-    for name in ("line_a_ps", "line_b_ps", "line_q_ps", "line_tau", "line_alpha", "master_ps", "master_midrail_ps"):
-        params[name] = [results[("strobe", t, s)][name] for t, s in points]
-    for name in ("rx_ps", "duty_ps"):
-        params[name] = [results[("strobe", t, s)][name] for t, s in points]
+    for name in ("line_a_ps", "line_b_ps", "line_q_ps", "line_tau", "line_alpha", "master_ps", "master_midrail_ps",
+                 "rx_ps", "duty_ps"):
+        params[name] = setup.over_grid(lambda t, s: results[("strobe", t, s)][name])
     # the train terms are measured at the corner's own conditions and held over the grid
     if "train" in results:
         params.update(train_code_lo=TRAIN_CODES[0], train_code_hi=TRAIN_CODES[1])
         for name in TRAIN_NAMES:
             params[name] = [results["train"][name]] * 4
-    params.update(leg_params(results))
+    params.update(leg_params(setup, results))
     params.update({key: results["vref"][key] for key in ("vref_f0", "vref_f1")})
     params.update(dram_ohm=DRAM_OHM, overdrive_v=OVERDRIVE_V, noise_v=NOISE_V, clk_to_q_ps=results["slicer"]["clk_to_q_ps"],
                   latency_cycles=LATENCY_CYCLES, strobe_phase_ps=STROBE_PHASE_PS,
-                  temp_start_c=grid["temp"][0])
+                  temp_start_c=params["temp_c_lo"])
     if "slicer_offset" in results:
         offset = results["slicer_offset"]
         params["offset_v"] = [offset["mean_v"] + offset["three_sigma_v"] * sign for sign in OFFSET_PATTERN]
@@ -1304,6 +1341,8 @@ def run(setup, jobs=JOBS, scan=False, given=None, drift_run=True):
     on the model at the corner's own conditions (the lane's codes) and, unless drift_run is false, the drift
     run. The Verilator build runs beside the block runs. Returns the trained codes, the drift (None without
     it) and the figures."""
+    if setup.corner_only and drift_run:
+        raise FlowError("the drift run leaves the corner's own conditions, so it needs the whole grid")
     started = time.monotonic()
     build = {"verilator_build": (3, (), lambda done: build_bench(build_folder(setup)))}
     if given:
@@ -1319,7 +1358,9 @@ def run(setup, jobs=JOBS, scan=False, given=None, drift_run=True):
         f"Dapod model parameters, corner {setup.corner}, fitted by bench/model_flow.py from block runs at this",
         "corner (schematic netlists); grid index 2*t + s, t = 0 cold, 1 hot, s = 0 low supply, 1 high supply.",
         f"Slicer offsets are the mean of the slicer bench's offset over mismatch seeds 1 to {OFFSET_SAMPLES} plus "
-        f"its 3 sigma in a fixed pattern, and the noise ({NOISE_V * 1e3:.0f} mV rms) an estimate."])
+        f"its 3 sigma in a fixed pattern, and the noise ({NOISE_V * 1e3:.0f} mV rms) an estimate."]
+        + ([f"Fitted at the grid points that the corner's own conditions weigh, (t, s) in {setup.points()}; an axis "
+            "of one value has the same low and high entries."] if setup.corner_only else []))
         read_params(params_path)
 
     # codes at the corner's own conditions, for the lane; beside it the drift run from 0 degC at nominal supply
@@ -1359,10 +1400,10 @@ def figures(setup, outcome):
         "fit_codes_per_ui": per_ui,
         "fit_range_ui": (model.line_ps(160, lock) - model.line_ps(0, lock)) / UI_PS,
         "fit_insertion_ps": model.strobe_ps(0, lock),
-        "fit_line_residual_ps": max(results[("strobe", t, s)]["line_residual_ps"] for t in range(2) for s in range(2)),
-        "fit_trim_residual": max(results[("strobe", t, s)]["trim_residual"] for t in range(2) for s in range(2)),
-        "fit_trims_left_out": sum(results[("strobe", t, s)]["trims_left_out"] for t in range(2) for s in range(2)),
-        "fit_master_runs": sum(results[("strobe", t, s)]["master_runs"] for t in range(2) for s in range(2)),
+        "fit_line_residual_ps": max(results[("strobe", t, s)]["line_residual_ps"] for t, s in setup.points()),
+        "fit_trim_residual": max(results[("strobe", t, s)]["trim_residual"] for t, s in setup.points()),
+        "fit_trims_left_out": sum(results[("strobe", t, s)]["trims_left_out"] for t, s in setup.points()),
+        "fit_master_runs": sum(results[("strobe", t, s)]["master_runs"] for t, s in setup.points()),
         "fit_master_decision_ps": model.core("master_ps") - model.core("master_midrail_ps"),
         "transistor_lock_trim": results["transistor_lock"]["trim"],
         "lock_step_error": lock - results["transistor_lock"]["trim"],
@@ -1375,7 +1416,7 @@ def figures(setup, outcome):
         "fit_leg_pu_ohm_code32": model.pull_up_ohm(32, 0),
         "fit_leg_pd_ohm_code32": model.pull_down_ohm(32, 0),
         "fit_leg_residual_pct": max(max(results[("legs", t, s)]["pu_residual_pct"],
-                                        results[("legs", t, s)]["pd_residual_pct"]) for t in range(2) for s in range(2)),
+                                        results[("legs", t, s)]["pd_residual_pct"]) for t, s in setup.points()),
         "fit_vref_bottom_pct": params["vref_f0"] * 100,
         "fit_vref_step_pct": params["vref_f1"] * 100,
         "fit_vref_residual_mv": results["vref"]["vref_residual_mv"],
@@ -1393,11 +1434,10 @@ def figures(setup, outcome):
     if results is not None:
         for seed, offset in results["slicer_offset"]["seeds"].items():
             found[f"fit_slicer_offset_seed{seed}_mv"] = offset * 1e3
-        for t in range(2):
-            for s in range(2):
-                strobe = results[("strobe", t, s)]
-                found.update({f"grid_t{t}_s{s}_lock_trim": strobe["lock_trim"],
-                              f"grid_t{t}_s{s}_master_decision_ps": strobe["master_ps"] - strobe["master_midrail_ps"]})
+        for t, s in setup.points():
+            strobe = results[("strobe", t, s)]
+            found.update({f"grid_t{t}_s{s}_lock_trim": strobe["lock_trim"],
+                          f"grid_t{t}_s{s}_master_decision_ps": strobe["master_ps"] - strobe["master_midrail_ps"]})
         for train in results["trains"]:
             code, trim = train["code"], train["trim"]
             early, late = model.sample_window_ps(code, trim)
@@ -1463,7 +1503,7 @@ def report(setup, found, outcome):
         print(f"cpu_{name}_s = {cpu:.1f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_seconds = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
     print(f"wall_seconds = {outcome['wall_seconds']:.1f}")
 
 
@@ -1480,8 +1520,9 @@ def bench_for_lane(corner, vdd, vddq, temp, header, netlist, folder, jobs=JOBS):
     fixed = folder / "model_cells.spice"
     fixed.write_text(restore_ports(Path(netlist).read_text()))
     setup = Setup(corner=corner, vdd=vdd, vddq=vddq, temp=temp, header=Path(header).read_text(),
-                  netlist=fixed, folder=folder)
-    # the lane needs the corner's codes only; the drift run is the model bench's
+                  netlist=fixed, folder=folder, corner_only=True)
+    # the lane needs the corner's codes only, so the grid points that weigh nothing there and the drift run
+    # are the model bench's
     outcome = run(setup, jobs, drift_run=False)
     found = figures(setup, outcome)
     report(setup, found, outcome)

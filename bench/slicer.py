@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import shutil
 import statistics
 import subprocess
@@ -335,6 +336,12 @@ def run_capacitance(folder, header, netlist, vddq, incm):
     return capacitance_figures(values)
 
 
+def cpu_s():
+    """CPU seconds of this bench: its own and its finished simulations'."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner for a standalone run (default tt)")
@@ -381,6 +388,7 @@ def main():
         return 1
     for name in names:
         print(f"{name} = {result[name]}" if isinstance(result[name], int) else f"{name} = {result[name]:.1f}")
+    print(f"cpu_s = {cpu_s():.1f}")
     return 0
 
 

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -150,6 +151,12 @@ def run_deck(deck, folder, log):
     return output, time.monotonic() - started
 
 
+def cpu_s():
+    """CPU seconds of this bench: its own and its finished simulations'."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def standalone_inputs(corner, vddq, folder):
     try:
         inputs = corner_header.standalone(corner, folder, ["vref_ladder"])
@@ -225,6 +232,7 @@ def bench(args):
     print(f"settle_ns = {max(rise, fall) * 1e9:.2f}")
     print(f"kick_mv = {kick * 1e3:.3f}")
     print(f"run_s = {time.monotonic() - started:.1f}")
+    print(f"cpu_s = {cpu_s():.1f}")
 
 
 # known-answer checks of the measurements

@@ -327,8 +327,8 @@ def main():
     print(f"leg_pu_ohm = {ron_pu * LEGS:.2f}")
     print(f"leg_pd_ohm = {ron_pd * LEGS:.2f}")
     print(f"rtt_leg_ohm = {rtt * RTT_LEGS:.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     return 0
 
 

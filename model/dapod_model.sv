@@ -171,13 +171,25 @@ module dapod_model #(
   endfunction
 
   // The DRAM's 34 ohm pull-down against four terminating pull-up legs, whose conductance falls as the pad
-  // moves below VDDQ/2: v = VDDQ * 34 / (34 + R(v) / 4), solved by a few fixed-point steps
+  // moves below VDDQ/2: v = VDDQ * 34 / (34 + R(v) / 4), solved by a few fixed-point steps. Every read
+  // decision asks for it, so the last answer is kept with the inputs it came from.
+  real low_kept_v, low_kept_temp, low_kept_vddq;
+  int  low_kept_code = -1;
+  bit  low_kept_half;
+
   function automatic real low_v();
     real level = vddq / 2.0;
+    if (low_kept_code == int'(pu_code) && low_kept_half == zq_half && low_kept_temp == temp_c && low_kept_vddq == vddq)
+      return low_kept_v;
     for (int k = 0; k < 6; k++) begin
       real conductance = (1.0 + io(pu_kv) * (level - vddq / 2.0) / vddq) / pull_up_ohm(int'(pu_code), zq_half);
       level = vddq * dram_ohm / (dram_ohm + 1.0 / (TERM_LEGS * conductance));
     end
+    low_kept_v = level;
+    low_kept_temp = temp_c;
+    low_kept_vddq = vddq;
+    low_kept_code = int'(pu_code);
+    low_kept_half = zq_half;
     return level;
   endfunction
 
@@ -385,8 +397,9 @@ module dapod_model #(
     vdd_hi = get("vdd_hi");
     vddq_lo = get("vddq_lo");
     vddq_hi = get("vddq_hi");
-    if (!(temp_hi > temp_lo && vdd_hi > vdd_lo && vddq_hi > vddq_lo))
-      $fatal(1, "model: the parameter file's grid is empty");
+    // an axis of one value (low equal to high) is a fit at that value alone, as the lane's training needs
+    if (!(temp_hi >= temp_lo && vdd_hi >= vdd_lo && vddq_hi >= vddq_lo))
+      $fatal(1, "model: the parameter file's grid runs from high to low");
     read_grid("rx_ps", rx_ps);
     read_grid("duty_ps", duty_ps);
     read_grid("line_a_ps", line_a_ps);

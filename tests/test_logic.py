@@ -161,3 +161,41 @@ def test_script_fails_on_broken_build(tmp_path):
     assert result.returncode != 0
     assert "exited with" in result.stderr
     assert "failures =" not in result.stdout
+
+
+def test_side_by_side_keeps_the_order_and_the_limit():
+    import threading
+    import time
+    running, most, lock = [0], [0], threading.Lock()
+
+    def work(value, pause):
+        def call():
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(pause)
+            with lock:
+                running[0] -= 1
+            return value
+        return call
+
+    # the later calls finish first, and the results still come in the given order
+    assert logic.side_by_side(2, [work(value, 0.05 * (4 - value)) for value in range(4)]) == [0, 1, 2, 3]
+    assert most[0] == 2
+
+
+def test_side_by_side_raises_after_every_call_ended():
+    finished = []
+
+    def fail():
+        raise BenchError("a run failed")
+
+    def slow():
+        import time
+        time.sleep(0.1)
+        finished.append(1)
+        return 1
+
+    with pytest.raises(BenchError, match="a run failed"):
+        logic.side_by_side(2, [fail, slow])
+    assert finished == [1]

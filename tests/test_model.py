@@ -471,6 +471,24 @@ def test_strobe_point_leaves_out_a_failing_weak_trim(monkeypatch, tmp_path):
         model_flow.strobe_point(fake_setup(tmp_path), "strobe", 0.0, 1.8, 1.2)
 
 
+def test_master_decision_stops_short_and_runs_again_to_the_whole_bound(monkeypatch, tmp_path):
+    bounds = []
+
+    def master_run(setup, name, temp, vdd, vddq, trim, bound):
+        bounds.append((name, bound))
+        if trim == 20 and bound < model_flow.delay_bench.MASTER_DELAY_MAX_PS:
+            raise model_flow.delay_bench.ShortRun("no decision within the short bound")
+        return 1, 0, 1500.0 + trim
+
+    monkeypatch.setattr(model_flow, "master_run", master_run)
+    short, whole = model_flow.delay_bench.SHORT_DELAY_MAX_PS, model_flow.delay_bench.MASTER_DELAY_MAX_PS
+    setup = fake_setup(tmp_path)
+    assert model_flow.master_decision(setup, "m30", 0.0, 1.8, 1.2, 30) == (1, 0, 1530.0)
+    assert bounds == [("m30", short)]
+    assert model_flow.master_decision(setup, "m20", 0.0, 1.8, 1.2, 20) == (1, 0, 1520.0)
+    assert bounds[1:] == [("m20", short), ("m20_full", whole)]
+
+
 def test_lock_search_known_answer_from_either_side():
     for lock in (5, 28, 52, 62):
         for start in (lock - 4, lock, lock + 1, lock + 5):
@@ -889,6 +907,90 @@ def test_characterise_off_the_grid_searches_the_lock_after_every_point(monkeypat
     last_block = max(index for index, entry in enumerate(log) if isinstance(entry, str))
     assert all(index > last_block for index in trains)
     assert all(log[index][2] == 31 for index in trains)
+
+
+def test_corner_only_takes_the_grid_points_that_the_corner_weighs():
+    setup = lambda temp, vdd, vddq, corner_only: model_flow.Setup(
+        corner="x", vdd=vdd, vddq=vddq, temp=temp, header="", netlist=Path("cells.spice"), folder=Path("."),
+        corner_only=corner_only)
+    everything = [(t, s) for t in range(2) for s in range(2)]
+    for temp, vdd, vddq, points in ((100.0, 1.71, 1.14, [(1, 0)]), (0.0, 1.89, 1.26, [(0, 1)]),
+                                    (25.0, 1.8, 1.2, [(0, 1), (1, 1)]), (50.0, 1.75, 1.17, everything)):
+        assert setup(temp, vdd, vddq, False).points() == everything
+        assert setup(temp, vdd, vddq, True).points() == points
+    # one temperature: each supply's low and high entries are the point itself
+    assert setup(100.0, 1.71, 1.14, True).over_grid(lambda t, s: (t, s)) == [(1, 0)] * 4
+    assert setup(25.0, 1.8, 1.2, True).over_grid(lambda t, s: (t, s)) == [(0, 1), (0, 1), (1, 1), (1, 1)]
+    assert setup(25.0, 1.8, 1.2, False).over_grid(lambda t, s: (t, s)) == everything
+
+
+def distinct_points(results):
+    """Every grid point's strobe and leg terms made different, so that a point taken for another shows."""
+    for index, (t, s) in enumerate([(t, s) for t in range(2) for s in range(2)]):
+        results[("strobe", t, s)].update(rx_ps=400.0 + 7 * index, duty_ps=20.0 + index, line_a_ps=300.0 + 11 * index,
+                                         line_b_ps=4.0 + 0.1 * index)
+        results[("legs", t, s)].update(pu_g0=1e-4 * (1 + 0.05 * index), pd_g1=6e-5 * (1 + 0.03 * index),
+                                       pu_kv=0.1 + 0.01 * index)
+
+
+@pytest.mark.parametrize("temp, vdd, vddq, runs", [(100.0, 1.71, 1.14, ["t1_s0"]), (0.0, 1.89, 1.26, ["t0_s1"]),
+                                                    (25.0, 1.8, 1.2, ["t0_s1", "t1_s1"])])
+def test_characterise_corner_only_gives_the_full_models_corner(monkeypatch, tmp_path, temp, vdd, vddq, runs):
+    def master_decision(setup, name, temp, vdd, vddq, trim):
+        return int(trim <= 31), 0, 1250.0
+
+    fitted = {}
+    for corner_only in (False, True):
+        results, log = fake_blocks(monkeypatch, (30, 33, 26, 29), master_decision)
+        distinct_points(results)
+        folder = tmp_path / str(corner_only)
+        setup = model_flow.Setup(corner="x", vdd=vdd, vddq=vddq, temp=temp, header="", netlist=tmp_path / "cells.spice",
+                                 folder=folder, corner_only=corner_only)
+        params, found = model_flow.characterise(setup, 2)
+        fitted[corner_only] = model_flow.Model(params, temp, vdd, vddq), found, log, params
+    full, corner = fitted[False][0], fitted[True][0]
+    ran = lambda log, kind: sorted(entry[len(kind) + 1:] for entry in log if isinstance(entry, str) and entry.startswith(kind))
+    assert ran(fitted[False][2], "strobe") == ["t0_s0", "t0_s1", "t1_s0", "t1_s1"]
+    assert ran(fitted[True][2], "strobe") == runs and ran(fitted[True][2], "legs") == runs
+    for name in model_flow.GRID_NAMES:
+        grid = corner.io if name.startswith(("pu_", "pd_")) else corner.core
+        assert grid(name) == (full.io(name) if name.startswith(("pu_", "pd_")) else full.core(name)), name
+    assert corner.lock_trim() == full.lock_trim()
+    assert corner.low_v(30) == full.low_v(30) and corner.strobe_ps(100, 28) == full.strobe_ps(100, 28)
+    assert fitted[True][1]["transistor_lock"]["trim"] == fitted[False][1]["transistor_lock"]["trim"]
+    # the parameter file's grid holds the points that were run
+    params = fitted[True][3]
+    if len(runs) == 1:
+        assert params["temp_c_lo"] == params["temp_c_hi"] == temp and params["vdd_lo"] == params["vdd_hi"] == vdd
+    else:
+        assert (params["temp_c_lo"], params["temp_c_hi"]) == (0.0, 100.0) and params["vddq_lo"] == params["vddq_hi"] == vddq
+    model_flow.write_params(tmp_path / "corner.params", params)
+    assert model_flow.read_params(tmp_path / "corner.params")["rx_ps"] == params["rx_ps"]
+
+
+def test_corner_only_runs_no_drift(tmp_path):
+    setup = model_flow.Setup(corner="ss", vdd=1.71, vddq=1.14, temp=100.0, header="", netlist=tmp_path / "cells.spice",
+                             folder=tmp_path, corner_only=True)
+    with pytest.raises(FlowError, match="whole grid"):
+        model_flow.run(setup, 1)
+
+
+def test_model_weighs_the_one_point_of_a_one_value_axis():
+    params = model_flow.read_params(PARAMS)
+    one = dict(params, temp_c_lo=40.0, temp_c_hi=40.0, rx_ps=[300.0, 301.0, 350.0, 351.0])
+    assert model_flow.Model(one, 40.0, params["vdd_lo"], params["vddq_lo"]).core("rx_ps") == 300.0
+    assert model_flow.Model(one, 40.0, params["vdd_hi"], params["vddq_hi"]).core("rx_ps") == 301.0
+    with pytest.raises(FlowError):
+        model_flow.Model(one, 41.0, params["vdd_hi"], params["vddq_hi"])
+
+
+def test_report_prints_the_cpu_of_each_run_and_of_the_bench(tmp_path, capsys):
+    setup = fake_setup(tmp_path)
+    setup.runs.update({"legs_t0_s0": 2.5, "train_c40": 80.25})
+    model_flow.report(setup, {"eye_mv": 400.0}, {"drift": None, "wall_seconds": 12.0})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["eye_mv"] == "400" and printed["cpu_legs_t0_s0_s"] == "2.5" and printed["cpu_train_c40_s"] == "80.2"
+    assert float(printed["cpu_s"]) > 0 and printed["wall_seconds"] == "12.0"
 
 
 def test_run_process_counts_its_own_cpu(tmp_path):

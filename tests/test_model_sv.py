@@ -230,3 +230,26 @@ def test_outside_the_grid_fails(binary):
     assert result.returncode != 0
     assert "outside the fitted grid" in result.stdout + result.stderr
     assert simulate(binary, f"+model_params={PARAMS}", "+model_vdd=1.62").returncode != 0
+
+
+def test_an_axis_of_one_value_weighs_its_one_point(binary, tmp_path, model):
+    # the lane's fit at its corner alone: temperature fixed at the cold points, whose entries the hot ones
+    # repeat; damaged hot entries would show in every strobe figure
+    params = model_flow.read_params(PARAMS)
+    one = dict(params, temp_c_hi=params["temp_c_lo"], temp_start_c=params["temp_c_lo"])
+    for name in model_flow.GRID_NAMES:
+        one[name] = [params[name][0], params[name][1], params[name][0], params[name][1]]
+    path = tmp_path / "one.params"
+    model_flow.write_params(path, one)
+    result = simulate(binary, f"+model_params={path}")
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    full = {row[0]: row[1:] for row in lines(simulate(binary, f"+model_params={PARAMS}").stdout, "margin")}
+    rows = lines(result.stdout, "margin")
+    assert len(rows) == 17 and all(row[1:] == full[row[0]] for row in rows)
+    assert model_flow.Model(one, params["temp_c_lo"], params["vdd_hi"], params["vddq_hi"]).strobe_ps(100, 48) == \
+        pytest.approx(model.strobe_ps(100, 48), abs=1e-9)
+    # a grid from high to low is refused
+    backwards = dict(params, temp_c_lo=params["temp_c_hi"], temp_c_hi=params["temp_c_lo"])
+    model_flow.write_params(tmp_path / "backwards.params", backwards)
+    result = simulate(binary, f"+model_params={tmp_path / 'backwards.params'}")
+    assert result.returncode != 0 and "high to low" in result.stdout + result.stderr

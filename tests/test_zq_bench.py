@@ -195,6 +195,8 @@ def test_command_line_known_answer(tmp_path):
     assert values["cal_failed"] == 0
     assert "calibration failed" not in result.stderr
     assert (tmp_path / "run" / ".spiceinit").read_text() == "set ngbehavior=hs\n"
+    # the bench's CPU, the stand-in simulator's included
+    assert 0 < values["cpu_s"] < 60
 
 
 def test_command_line_pinned_search_gives_figures(tmp_path):
