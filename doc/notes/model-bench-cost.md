@@ -148,3 +148,88 @@ default tolerance (one line of bench/strobe_train_tb.sp) keeps the channel's sav
 At the default tolerance the read trains' settled delays are about 1 ps later than at trtol 3.5, at both
 corners run. The train terms are differences against the short-burst decks, which were not run at a
 tighter tolerance; how much of that error cancels is not known.
+
+## Second pass
+
+### Where the CPU goes
+
+Bench `model` at tt before and after the changes below, each `python3 bench/model_flow.py --corner tt
+--jobs 1` on its own tree (this one and a copy of it at the commit before), both started together so that
+they ran under the same load of other work (5 to 6 on 8 cores); schematic netlists:
+
+| Part | Runs | CPU before | CPU after |
+|---|---|---|---|
+| Strobe path on short bursts, one deck a grid point | 4 | 68.1 s | 67.0 s |
+| Master at code 160, grid points and the corner | 21 | 130.6 s | 120.6 s |
+| Read trains at codes 40 and 130 | 2 | 184.9 s | 199.0 s |
+| Channel with the terminating legs | 1 | 60.5 s | 64.5 s |
+| Slicer offset search, 20 mismatch seeds | 1 | 44.8 s | 44.4 s |
+| Legs and slicer (the reference ladder's run records no CPU) | 5 | 20.0 s | 18.5 s |
+| Verilator build | 1 | 79.8 s | 79.2 s |
+| Training at the corner, drift run | 2 | 46.5 s | 36.5 s |
+| Whole bench (`cpu_s`), wall | | 652.1 s, 652 s | 648.3 s, 649 s |
+
+The two trains are the same decks before and after and took 14 s more after: run to run the load moves a
+deck's CPU by up to a tenth, more than the changes save here. The transistor runs are 75% of the bench, and
+a train alone (31.6 ns, 3,700 time points, 7,869 equations) spends three quarters of its analysis in device
+evaluation, 400 of its 911 transistors in the four terminating pod_leg instances of the two strobe pads.
+
+### Changes
+
+| Change | Effect |
+|---|---|
+| Master runs stop 2,000 ps after their decision edge plus 300 ps (the delay bench's first bound), 5.0 ns in all against 5.8 ns, and run again to the whole 2,800 ps only where the decision is not read inside it | 426 time points against 490 at trim 63, grid point 0; no run at tt was repeated; masters 131 to 121 s |
+| The model keeps its read level (`low_v`, six fixed-point steps with four grid look-ups each, asked at every read decision) with the code, half finger, temperature and VDDQ it came from | drift run 36.5 to 28.8 s, training 10.0 to 7.7 s; the drift bench alone on the example parameter file, old and new build in turn: 39.8 and 36.9 s against 30.6 and 24.4 s, the same log line for line |
+| The lane's model run (`bench_for_lane`, also `make burst`) fits only the grid points that its corner weighs: one of four at ss and ff, the two at nominal supply at tt. A grid axis of one value has equal low and high entries, which the model weighs as its one point (`model/dapod_model.sv` refuses a grid from high to low) | below |
+
+The block runs that remain are the same decks, run at the same conditions, as before.
+
+### Figures at tt
+
+All 122 figures of the two runs above are the same to the last digit printed, model.params is the same
+byte for byte, and so is the drift run's log: strobe_margin_ui 0.241 (bit 1, step 201), trained DQ0
+margin 0.441 UI, locks 31, 28, 28, 25 on the grid and 28 at the corner (model 27), trained codes 38, 27, 23,
+30 (reference, trim, pull-up, pull-down), DQ0 at code 125, eye 429.2 mV, trains settled at 1041.67 /
+1054.21 ps (code 40) and 1575.32 / 1590.24 ps (code 130), slicer offset 3 sigma 23.1 mV.
+
+### The lane's model run at ss
+
+`bench_for_lane` at ss with the corner's standalone header, one job, on both trees at once as above:
+
+| | Before (whole grid) | After (the corner's point) |
+|---|---|---|
+| Strobe points, master runs | 4, 19 | 1, 6 |
+| Leg runs | 4 | 1 |
+| Trained codes: reference, trim, pull-up, pull-down; DQ0 to DQ7 | 37, 51, 38, 54; 97, 100, 103, 107, 110, 114, 120, 123 | the same |
+| Figures at the corner (eye, margins, sample phases, fits, trains, offsets: 102) | | the same |
+| Figures that differ | the grid's other points, and the worst line, trim and leg residual over the points run | |
+| CPU (`cpu_s`), wall | 561 s, 563 s | 414 s, 414 s |
+
+The model's grid terms at the corner, its pulse and its offsets are the same numbers in both parameter
+files. The tt case (two points) is covered by the unit test on fake block runs, not run on transistors.
+
+### Tried and left out
+
+| Variant | Effect | Why left out |
+|---|---|---|
+| Read train at code 40 (tt) with a 15 ps and a 20 ps largest step in place of 10 ps | 71 and 66 s of CPU against 97 s | settled rise 1.2 and 1.5 ps later, the settling law's lead 16.8 and 14.6 ps against 19.4 ps, an edge's delay up to 1.5 and 2.6 ps; the lane's decks run at 10 ps, which the channel's step-size note sets |
+| Verilator: all C++ in one file (`VM_PARALLEL_BUILDS=0`) | build 51 and 58 s against 53 and 63 s; drift run 43 and 41 s against 38 and 43 s | inside the load's spread |
+| Verilator: the model's C++ at -O2 | build 77 and 89 s; drift run 33 and 31 s | the build costs more than the run saves, and the lane builds without a drift run |
+| Verilator's runtime library at -O0, -O2, -O3 | run 64 s; build 74 and 76 s with runs of 36 and 46 s | slower, or inside the spread |
+| Verilator `-O3` | build 66 s, run 43 s | no gain |
+
+### Jobs
+
+A list schedule of the runs in run_jobs's order, with the task times of the run at two jobs before the
+changes (an estimate; that run took 322 s against the schedule's 315 s), gives for the block runs and the
+training:
+
+| Jobs | 1 | 2 | 3 | 4 | 5 to 8 |
+|---|---|---|---|---|---|
+| tt, off the grid | 564 s | 315 s | 236 s | 213 s | 190 s |
+| a grid corner | 546 s | 305 s | 208 s | 181 s | 161 s |
+
+Beyond five jobs the chain bounds the bench: a strobe point with its master search, the trains and the
+drift run. Three jobs stay the default: inside a sign-off the bench runs beside the other benches, where
+more jobs add processes and memory (about 430 MB an ngspice run) but no CPU, and the fault on row
+strobe_margin now runs its three corners at once (note CI run length).
