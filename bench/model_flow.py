@@ -12,7 +12,7 @@ import shutil
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -1035,14 +1035,14 @@ def train_law(short, trains):
 
 def transistor_lock(setup, results):
     """dly_cal's lock on the transistor master at the corner's own conditions: at a grid point that point's
-    lock, else searched from the model's lock: (transistor lock, model lock or None at a grid point,
-    decisions)."""
+    lock, else searched from the model's lock, which the grid points that the corner weighs give alone:
+    (transistor lock, model lock or None at a grid point, decisions)."""
     point = grid_point(setup)
     if point is not None:
         t, s = point
         return {"trim": results[("strobe", t, s)]["lock_trim"], "model_trim": None, "decisions": {},
                 "grid_point": 2 * t + s}
-    model = Model(assemble(setup, results, None), setup.temp, setup.vdd, setup.vddq)
+    model = Model(assemble(replace(setup, corner_only=True), results, None), setup.temp, setup.vdd, setup.vddq)
     start = model.lock_trim()
     lock, seen = lock_search(lambda trim: master_decision(setup, f"corner_master_trim{trim}", setup.temp, setup.vdd,
                                                           setup.vddq, trim)[0], start)
@@ -1107,13 +1107,14 @@ def leg_model(setup, results):
 def characterise(setup, jobs=JOBS, extra=None):
     """Block runs and fits at the corner, with the tasks in extra run beside them: (parameters, results).
     The channel and slicer offset runs wait on the leg runs alone, and the read trains on the lock at the
-    corner's own conditions, which at a grid point is that point's: the longest chain, a strobe point and
-    the trains, starts first."""
+    corner's own conditions, which at a grid point is that point's and off the grid needs the points that
+    the corner weighs: the longest chain, those strobe points and the trains, starts first."""
     grid = setup.grid()
     points = setup.points()
     legs = tuple(("legs", t, s) for t, s in points)
-    strobe = tuple(("strobe", t, s) for t, s in points)
     corner_point = grid_point(setup)
+    # the grid points that the corner's own conditions weigh: the lock there, and so the trains, need no others
+    weighed = replace(setup, corner_only=True).points()
     tasks = {}
     for t, s in points:
         temp = grid["temp"][t]
@@ -1121,12 +1122,14 @@ def characterise(setup, jobs=JOBS, extra=None):
             setup, f"legs_t{t}_s{s}", temp, grid["vdd"][1], grid["vddq"][s]))
     for t, s in points:
         temp = grid["temp"][t]
-        first = 1 if (t, s) == corner_point else 2
+        first = 1 if (t, s) in weighed else 2
         tasks[("strobe", t, s)] = (first, (), lambda done, t=t, s=s, temp=temp: strobe_point(
             setup, f"strobe_t{t}_s{s}", temp, grid["vdd"][s], grid["vddq"][s]))
     # the channel run terminates with the code that ZQ would find at the corner's own conditions; the read
     # trains, at the corner's own conditions too, run at the trim that the transistor dly_cal locks to there
-    lock_needs = ((("strobe",) + corner_point,) if corner_point else strobe + legs + ("vref", "slicer"))
+    lock_needs = tuple(("strobe", t, s) for t, s in weighed)
+    if not corner_point:
+        lock_needs += tuple(("legs", t, s) for t, s in weighed) + ("vref", "slicer")
     tasks["transistor_lock"] = (1, lock_needs, lambda done: transistor_lock(setup, done))
     for code in TRAIN_CODES:
         tasks[("train", code)] = (1, legs + ("transistor_lock",), lambda done, code=code: train_point(
@@ -1146,8 +1149,8 @@ def characterise(setup, jobs=JOBS, extra=None):
     tasks["channel"] = (3, legs, channel)
     tasks["slicer_offset"] = (3, legs, offset)
     # short, and off the grid the lock search waits on them
-    tasks["vref"] = (2, (), lambda done: vref_point(setup))
-    tasks["slicer"] = (2, (), lambda done: slicer_point(setup))
+    tasks["vref"] = (2 if corner_point else 1, (), lambda done: vref_point(setup))
+    tasks["slicer"] = (2 if corner_point else 1, (), lambda done: slicer_point(setup))
     results = run_jobs(jobs, tasks)
     results["trains"] = [results.pop(("train", code)) for code in TRAIN_CODES]
     model = Model(assemble(setup, results, None), setup.temp, setup.vdd, setup.vddq)

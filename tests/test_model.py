@@ -893,7 +893,8 @@ def test_characterise_at_a_grid_corner_trains_at_that_points_lock(monkeypatch, t
     assert params["train_code_lo"] == model_flow.TRAIN_CODES[0] and len(params["offset_v"]) == model_flow.DQ
 
 
-def test_characterise_off_the_grid_searches_the_lock_after_every_point(monkeypatch, tmp_path):
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_characterise_off_the_grid_searches_the_lock_after_the_points_it_weighs(monkeypatch, tmp_path, jobs):
     asked = []
 
     def master_decision(setup, name, temp, vdd, vddq, trim):
@@ -901,12 +902,19 @@ def test_characterise_off_the_grid_searches_the_lock_after_every_point(monkeypat
         return int(trim <= 31), 0, 1250.0
 
     results, log = fake_blocks(monkeypatch, (30, 33, 26, 29), master_decision)
-    found = model_flow.characterise(fake_setup(tmp_path), 3)[1]
+    distinct_points(results)
+    setup = fake_setup(tmp_path)
+    params, found = model_flow.characterise(setup, jobs)
     assert found["transistor_lock"]["trim"] == 31 and asked
+    # searched from the lock of the whole model at tt, which weighs the grid points at nominal supply alone
+    assert found["transistor_lock"]["model_trim"] == model_flow.Model(params, 25.0, 1.8, 1.2).lock_trim()
     trains = [index for index, entry in enumerate(log) if isinstance(entry, tuple) and entry[0].startswith("train_")]
-    last_block = max(index for index, entry in enumerate(log) if isinstance(entry, str))
-    assert all(index > last_block for index in trains)
+    weighed = max(log.index(name) for name in ("strobe_t0_s1", "strobe_t1_s1", "vref", "slicer"))
+    assert all(index > weighed for index in trains)
     assert all(log[index][2] == 31 for index in trains)
+    if jobs == 1:
+        # the low-supply points, which weigh nothing at tt, run after the trains have started
+        assert min(trains) < min(log.index("strobe_t0_s0"), log.index("strobe_t1_s0"))
 
 
 def test_corner_only_takes_the_grid_points_that_the_corner_weighs():
