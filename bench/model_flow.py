@@ -1099,7 +1099,7 @@ def grid_point(setup):
 
 
 def leg_model(setup, results):
-    """The model's legs alone, from the four leg runs: the termination code and read levels need no more."""
+    """The model's legs alone, from the leg runs: the termination code and read levels need no more."""
     return Model(dict(grid_params(setup), dram_ohm=DRAM_OHM, **leg_params(setup, results)), setup.temp, setup.vdd,
                  setup.vddq)
 
@@ -1179,7 +1179,6 @@ def leg_params(setup, results):
 
 
 def assemble(setup, results, channel):
-    grid = setup.grid()
     params = grid_params(setup)
     for name in ("line_a_ps", "line_b_ps", "line_q_ps", "line_tau", "line_alpha", "master_ps", "master_midrail_ps",
                  "rx_ps", "duty_ps"):

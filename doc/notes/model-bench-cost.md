@@ -180,6 +180,7 @@ evaluation, 400 of its 911 transistors in the four terminating pod_leg instances
 |---|---|
 | Master runs stop 2,000 ps after their decision edge plus 300 ps (the delay bench's first bound), 5.0 ns in all against 5.8 ns, and run again to the whole 2,800 ps only where the decision is not read inside it | 426 time points against 490 at trim 63, grid point 0; no run at tt was repeated; masters 131 to 121 s |
 | The model keeps its read level (`low_v`, six fixed-point steps with four grid look-ups each, asked at every read decision) with the code, half finger, temperature and VDDQ it came from | drift run 36.5 to 28.8 s, training 10.0 to 7.7 s; the drift bench alone on the example parameter file, old and new build in turn: 39.8 and 36.9 s against 30.6 and 24.4 s, the same log line for line |
+| Off the grid (tt) the corner's lock search starts from the lock of the points that the corner weighs, the two at nominal supply, which is the whole model's lock there, so it and the trains no longer wait on the two low-supply points; the reference ladder and the slicer, which it also needs, run ahead of those | by the schedule below, 218 s against 236 s at three jobs; the same start, so the same decisions |
 | The lane's model run (`bench_for_lane`, also `make burst`) fits only the grid points that its corner weighs: one of four at ss and ff, the two at nominal supply at tt. A grid axis of one value has equal low and high entries, which the model weighs as its one point (`model/dapod_model.sv` refuses a grid from high to low) | below |
 
 The block runs that remain are the same decks, run at the same conditions, as before.
@@ -213,6 +214,7 @@ files. The tt case (two points) is covered by the unit test on fake block runs, 
 | Variant | Effect | Why left out |
 |---|---|---|
 | Read train at code 40 (tt) with a 15 ps and a 20 ps largest step in place of 10 ps | 71 and 66 s of CPU against 97 s | settled rise 1.2 and 1.5 ps later, the settling law's lead 16.8 and 14.6 ps against 19.4 ps, an edge's delay up to 1.5 and 2.6 ps; the lane's decks run at 10 ps, which the channel's step-size note sets |
+| `.option bypass=1` (a device whose terminals have not moved keeps its last evaluation) in the train and channel decks | train at code 40 alone 77.5 s against 97.5 s run beside it; channel 54 s against 63 s | the channel's levels within 0.12 mV, but the trains' settled delays 0.5 ps earlier, the code-130 train's lead 17.4 ps against 20.9 ps and its edge count 3.6 against 2.7, and in a whole bench run at tt the drift run's trained margin 0.395 UI against 0.402 UI |
 | Verilator: all C++ in one file (`VM_PARALLEL_BUILDS=0`) | build 51 and 58 s against 53 and 63 s; drift run 43 and 41 s against 38 and 43 s | inside the load's spread |
 | Verilator: the model's C++ at -O2 | build 77 and 89 s; drift run 33 and 31 s | the build costs more than the run saves, and the lane builds without a drift run |
 | Verilator's runtime library at -O0, -O2, -O3 | run 64 s; build 74 and 76 s with runs of 36 and 46 s | slower, or inside the spread |
@@ -230,6 +232,7 @@ training:
 | a grid corner | 546 s | 305 s | 208 s | 181 s | 161 s |
 
 Beyond five jobs the chain bounds the bench: a strobe point with its master search, the trains and the
-drift run. Three jobs stay the default: inside a sign-off the bench runs beside the other benches, where
+drift run. With the changes above the same schedule gives 303, 218, 207 and 179 s at tt for two, three,
+four and five or more jobs. Three jobs stay the default: inside a sign-off the bench runs beside the other benches, where
 more jobs add processes and memory (about 430 MB an ngspice run) but no CPU, and the fault on row
 strobe_margin now runs its three corners at once (note CI run length).
