@@ -56,8 +56,8 @@ spec phase; the model bench runs nine times in a sign-off (its own three, inside
 | `make test` runs the unit tests and both configurations side by side (`--output-sync=target`, each printed whole when it ends); a missing or failing configuration fails it | the unit tests' 83 s of wall go inside the spec phase |
 | signoff/dapod.toml runs at `-j 12` | each fault gets three cores: the model fault's three corners run at once |
 | The lane's model run fits only the grid points that its corner weighs | 414 s against 561 s at ss (note Model bench cost); one point at ss and ff, two at tt |
-| Master runs of the model bench stop at the delay bench's short bound; the model keeps its read level between decisions | 8% off the master runs, a fifth off the training and the drift run; the model bench's whole CPU moved by less than the load's spread |
-| The logic bench builds its three images side by side and runs four at a time; its model runs are a third shorter with the kept read level | 316 against 396 CPU s, 199 against 355 s of wall, every case's log the same |
+| Master runs of the model bench stop at the delay bench's short bound; the model keeps its read level between decisions; off the grid the trains wait only on the grid points that the corner weighs | 8% off the master runs, a fifth off the training and the drift run; the model bench's whole CPU moved by less than the load's spread, every figure the same |
+| The logic bench builds its three images side by side, four files at a time each, and runs four at a time; its model runs take 113 s against 182 s with the kept read level | 305 against 396 CPU s, 162 against 355 s of wall (`python3 bench/logic.py`, each alone on the shared machine), every case's log the same |
 | Time-outs: lane 50, model 20, logic 15 minutes, doubled by `patience` | a hung bench is named before CI's own cut at 120 minutes |
 
 ## Estimate
