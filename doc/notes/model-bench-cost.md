@@ -207,7 +207,10 @@ margin 0.441 UI, locks 31, 28, 28, 25 on the grid and 28 at the corner (model 27
 | CPU (`cpu_s`), wall | 561 s, 563 s | 414 s, 414 s |
 
 The model's grid terms at the corner, its pulse and its offsets are the same numbers in both parameter
-files. The tt case (two points) is covered by the unit test on fake block runs, not run on transistors.
+files. At tt (two points, two jobs, this tree) `bench_for_lane` took 452 CPU s and 232 s of wall, with 9
+master runs against 18, and its 104 figures at the corner (codes 38, 27, 23, 30; DQ0 to DQ7 at 125, 128,
+132, 27, 31, 35, 38, 41; eye 429.19 mV; DQ0 margin 0.4409 UI) are those of the whole bench's run at tt
+above; the bench's own run took 637 CPU s and 350 s with its two extra strobe points and the drift run.
 
 ### Tried and left out
 
