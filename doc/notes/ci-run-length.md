@@ -45,7 +45,7 @@ machine shared with other work, before the changes below.
 | fault logic_swap_for_slip | logic | as bench logic | 396 s | |
 
 The spec phase is bound by CPU: its runs sum to about 17,400 s, and it took 2,538 s on 8 cores, 0.146 s of
-wall a CPU second (1.16 / 8); the lanes end it. The faults phase is bound by the model fault's two waves,
+wall a CPU second (1.17 / 8); the lanes end it. The faults phase is bound by the model fault's two waves,
 each about one model bench's wall under part load. The lanes and the delay bench are three quarters of the
 spec phase; the model bench runs nine times in a sign-off (its own three, inside each lane, the fault).
 
@@ -70,12 +70,12 @@ idle machine, about 350 s under the fault phase's load). An estimate, not a run:
 |---|---|---|---|---|
 | Last CI run | 2,538 s | 771 s | 135 s | 3,444 s (57 min) |
 | With the changes above, signoff at 8 cores | 16,800 CPU s: 2,440 s | two waves: about 640 s | 50 s | about 3,130 s (52 min) |
-| The same at 12 cores | 2,440 s | 3,250 CPU s at once: about 470 s | 50 s | about 2,960 s (49 min) |
+| The same at 12 signoff cores, as the Makefile runs it | 2,440 s | 3,250 CPU s at once: about 470 s | 50 s | about 2,960 s (49 min) |
 | And the dly_stage configuration beside it (DRC, LVS, extraction, the stage bench and its layout fault: about 450 CPU s, not measured) | +65 s | | | about 3,030 s (50 min) |
 | And the extracted stage in every bench (assumed 10% more CPU in the strobe-path decks: the delay bench, the lanes' reads and the model's strobe runs, about 9,000 CPU s in the spec phase and 1,600 in the faults; not measured) | +130 s | +25 s | | about 3,190 s (53 min) |
 
 Runs of one configuration have varied by a fifth with the machine (57 to 70 minutes), so the last line can
 reach about 65 minutes. To stay within 60 minutes at that spread the nominal run must be near 49 minutes:
-about 2,000 CPU s more must go from the spec phase, where the lanes' write and read runs (6,690 s) and the
-delay bench (3,739 s) are the rest of it. The OpenROAD flow on the logic (DR-36), at up to 20 minutes on 8
+about 2,000 CPU s more must go from the spec phase, whose largest parts are the lanes' write and read runs
+(6,690 s) and the delay bench (3,739 s). The OpenROAD flow on the logic (DR-36), at up to 20 minutes on 8
 cores, is in neither configuration and not in this estimate.
