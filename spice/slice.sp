@@ -1,9 +1,11 @@
 * Dapod slice: DQ0 with its DQS strobe, drivers, receivers, reference and pads
-* Supplies of the DQ and DQS transmitters are separate ports so that write energy can be measured;
-* the slice ties nothing together that the chip's grid would not. Supplies come first in the port list,
-* because ngspice mapped a supply port wrongly behind a long list of selects.
+* Supplies of the DQ and DQS transmitters and of each receive block are separate ports so that write
+* and read energy can be measured block by block; the slice ties nothing together that the chip's grid
+* would not. VDDQ feeds the pads' ESD diodes. Supplies come first in the port list, because ngspice
+* mapped a supply port wrongly behind a long list of selects.
 .subckt slice
-+ vdd_dq vddq_dq vdd_dqs vddq_dqs VDD VDDQ VSS
++ vdd_dq vddq_dq vdd_dqs vddq_dqs vdd_dqs_rx vdd_dqs_load vdd_bias vdd_line vdd_receiver
++ vdd_reference vddq_reference VDDQ VSS
 + d0 d1 d2 d3 d4 d5 d6 d7 strobe_t0 strobe_t1 strobe_c0 strobe_c1
 + ck200 ck200b ck400 ck400b ck800 ck800b ck800q ck800qb
 + wr_en term4 term2 term1 half
@@ -40,10 +42,10 @@ Xstrobe_c_driver dqs_c_serial wr_en term4 term2 term1 pu_trim0 pu_trim1 pu_trim2
 Xdqs_c_pad dqs_c dqs_c_core VDDQ VSS pad_esd
 
 * Strobe receiver at the byte's load
-Xstrobe_rx dqs_t_core dqs_c_core gate strobe strobe_b VDD VDDQ VSS dqs_rx
-Xstrobe_load strobe bias_p bias_n VDD VSS dqs_load
-Xdelay_bias bias_p bias_n trim0 trim1 trim2 trim3 trim4 trim5 bias_en VDD VSS dly_bias
-Xdelay strobe strobe_delayed bias_p bias_n VDD VSS
+Xstrobe_rx dqs_t_core dqs_c_core gate strobe strobe_b vdd_dqs_rx VDDQ VSS dqs_rx
+Xstrobe_load strobe bias_p bias_n vdd_dqs_load VSS dqs_load
+Xdelay_bias bias_p bias_n trim0 trim1 trim2 trim3 trim4 trim5 bias_en vdd_bias VSS dly_bias
+Xdelay strobe strobe_delayed bias_p bias_n vdd_line VSS
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47
@@ -57,8 +59,8 @@ Xdelay strobe strobe_delayed bias_p bias_n VDD VSS
 + dly_line
 
 * DQ receiver and reference
-Xreceiver dq_core vref strobe_delayed rx_rst q0 q1 q2 q3 q4 q5 q6 q7 rx_clk VDD VSS rx_dq
-Xreference code0 code1 code2 code3 code4 code5 code6 vref VDD VDDQ VSS vref_ladder
+Xreceiver dq_core vref strobe_delayed rx_rst q0 q1 q2 q3 q4 q5 q6 q7 rx_clk vdd_receiver VSS rx_dq
+Xreference code0 code1 code2 code3 code4 code5 code6 vref vdd_reference vddq_reference VSS vref_ladder
 
 * ZQ pad; the calibration block behind it is not built yet
 Xzq_pad zq zq_core VDDQ VSS pad_esd

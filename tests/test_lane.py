@@ -84,7 +84,8 @@ def changes_of(body, prefix):
 
 def read_body(bits=None):
     bits = measure.prbs7(lane.BURST_BITS) if bits is None else bits
-    return lane.lane_body(SimpleNamespace(vdd=1.8, vddq=1.2), CODES, bits, "read")
+    plan = lane.plan_of(bits, "read")
+    return lane.lane_body(SimpleNamespace(vdd=1.8, vddq=1.2), CODES, plan), plan
 
 
 def test_read_is_one_train_of_eight_bursts_ending_in_the_prbs():
@@ -155,11 +156,40 @@ def test_gate_opens_in_the_quiet_clock_with_the_receiver_reset_released():
 
 def test_write_plan_keeps_the_dram_off():
     sent = measure.prbs7(lane.BURST_BITS)
-    body, plan = lane.lane_body(SimpleNamespace(vdd=1.8, vddq=1.2), CODES, sent, "write")
-    assert plan["stop"] == plan["turn"]
+    plan = lane.plan_of(sent, "write")
+    body = lane.lane_body(SimpleNamespace(vdd=1.8, vddq=1.2), CODES, plan)
+    assert plan["stop"] < plan["turn"]
     for pin in ("dqs_t", "dqs_c", "dq"):
         assert changes_of(body, f"Ven_{pin} ")[0][0] > plan["stop"]
     assert changes_of(body, "Vgate ")[0][0] > plan["stop"]
+
+
+
+def test_split_read_is_four_chunks_of_whole_bursts_with_their_lead():
+    sent = measure.prbs7(lane.BURST_BITS)
+    train = lane.read_train(sent)
+    plans = lane.read_plans(sent, whole=False)
+    assert [plan["first"] for plan in plans] == [0, 32, 64, 96]
+    assert [plan["count"] for plan in plans] == [32, 32, 32, 31]
+    assert [plan["lead"] for plan in plans] == [0, 16, 16, 16]
+    for plan in plans:
+        start = plan["first"] - plan["lead"]
+        assert len(plan["bits"]) % lane.BURST == 0
+        assert plan["bits"] == train[start:start + len(plan["bits"])]
+        assert plan["bits"][plan["lead"]:plan["lead"] + plan["count"]] == sent[plan["first"]:plan["first"] + plan["count"]]
+        assert plan["end"] == pytest.approx(plan["first_edge"] + len(plan["bits"]) * lane.UI)
+    # the last chunk ends the train; only the first waits behind the idle strobe
+    assert plans[-1]["bits"][-1] == train[-1] and len(plans[-1]["bits"]) == 48
+    assert plans[0]["preamble"] - plans[0]["turn"] == pytest.approx(lane.READ_IDLE)
+    assert all(plan["preamble"] == pytest.approx(plan["turn"]) for plan in plans[1:])
+    assert lane.read_plans(sent, whole=True)[0]["bits"] == train
+
+
+def test_read_that_does_not_fit_is_refused():
+    sent = measure.prbs7(lane.BURST_BITS)
+    for first, count, lead in ((0, 128, 0), (16, 16, 17), (120, 0, 0)):
+        with pytest.raises(lane.LaneError):
+            lane.plan_of(sent, "read", first, count, lead)
 
 
 # Word alignment as rx_gearbox forms it
@@ -259,6 +289,22 @@ def test_compare_words_counts_a_word_not_received():
     assert errors == missing
 
 
+def test_compare_words_skips_the_lead():
+    stream = measure.prbs7(128)
+    words = measure.gearbox_words(bytes_of(stream, 1), 1, 0)
+    wrong = [1 - bit for bit in stream[:16]] + stream[16:48]
+    assert measure.compare_words(words, wrong) == (16, 0)
+    assert measure.compare_words(words, wrong, 16) == (0, 0)
+    assert measure.compare_words(words, wrong, 15) == (1, 0)
+    errors = measure.alignment_errors(bytes_of(stream, 1), wrong, 16)
+    assert len(errors) == 16 and errors[1] == 0 and min(errors[:1] + errors[2:]) > 5
+    assert measure.best_word_alignment(bytes_of(stream, 1), wrong, 16) == (1, 0, 0)
+    # a read that stops short: what no word holds is missing, the lead is not counted
+    short = measure.gearbox_words(bytes_of(stream, 1)[:3], 1, 0)
+    assert measure.compare_words(short, wrong, 16) == (32, 32)
+    assert measure.compare_words(short, wrong, 0) == (32 + 16, 32)
+
+
 @pytest.mark.parametrize("received,slip,offset", [
     ([], 0, 0),
     (None, 0, 0),
@@ -286,6 +332,9 @@ def test_compare_and_search_refuse_bad_input():
         measure.best_word_alignment([], [0] * 16)
     with pytest.raises(measure.MeasureError):
         measure.best_word_alignment([PREAMBLE_BYTE, BYTE_1, BYTE_2], None)
+    for first in (16, -1, 1.5, None):
+        with pytest.raises(measure.MeasureError):
+            measure.compare_words([[0] * 16], [0] * 16, first)
 
 
 # Read measurement on a waveform built by hand
@@ -294,14 +343,15 @@ STEP = 1e-12
 
 
 def read_waves(sent, shift, insertion_ps=1100.0, first_late_ps=0.0, last_group=True, strobe_edges=None,
-               fall_insertion_ps=None):
+               fall_insertion_ps=None, plan=None):
     """A read as the pad and the receive path show it: the DRAM's train a channel flight later at the
     pad, the slicer clock insertion_ps after each rising crossing (the first first_late_ps later still), its
     inverse rising fall_insertion_ps (insertion_ps + 40 unless given) after each falling crossing,
     and a receive tree whose delayed edge e samples train bit e + shift and hands each group of four
-    strobe cycles over at the rx_clk rise after its last falling edge, the preamble's toggle first."""
+    strobe cycles over at the rx_clk rise after its last falling edge, the preamble's toggle first. Every
+    supply draws nothing. The whole train unless a plan of one of its chunks is given."""
     ui = lane.UI
-    plan = lane.plan_of(sent, "read")
+    plan = lane.plan_of(sent, "read") if plan is None else plan
     train = plan["bits"]
     flight = lane.CHANNEL_FLIGHT
     time_axis = np.arange(0.0, plan["stop"], STEP)
@@ -359,6 +409,8 @@ def read_waves(sent, shift, insertion_ps=1100.0, first_late_ps=0.0, last_group=T
     data["v(rx_clk)"] = rx_clk
     for bit in range(8):
         data[f"v(q{bit})"] = q[bit]
+    for name in lane.CORE_SUPPLIES + lane.IO_SUPPLIES:
+        data[f"i(v{name})"] = np.zeros_like(time_axis)
     return data, plan
 
 
@@ -366,11 +418,17 @@ def reader(tmp_path, slip, offset):
     return SimpleNamespace(vdd=1.8, vddq=1.2, corner="tt", folder=tmp_path, codes={"slip": slip, "offset": offset})
 
 
+def figures_of(tmp_path, slip, offset, *runs):
+    """The read's figures from its runs, each (waveform, plan), measured at the given slip and offset."""
+    bench = reader(tmp_path, slip, offset)
+    return lane.read_figures(bench, [lane.measure_read(bench, data, plan) for data, plan in runs])
+
+
 @pytest.mark.parametrize("shift", [0, 1, 2])
 def test_read_reads_back_at_the_trained_setting(tmp_path, shift):
     sent = measure.prbs7(lane.BURST_BITS)
     data, plan = read_waves(sent, shift)
-    result = lane.measure_read(reader(tmp_path, shift % 2, shift // 2), data, plan, sent)
+    result = figures_of(tmp_path, shift % 2, shift // 2, (data, plan))
     assert result["read_errors"] == 0 and result["read_bits"] == 127 and result["read_bits_missing"] == 0
     assert result["read_bytes"] == 17
     assert (result["read_slip_found"], result["read_offset_found"], result["read_found_errors"]) == \
@@ -386,7 +444,7 @@ def test_read_reads_back_at_the_trained_setting(tmp_path, shift):
 def test_read_at_another_setting_counts_errors_and_shows_the_right_one(tmp_path, shift, trained):
     sent = measure.prbs7(lane.BURST_BITS)
     data, plan = read_waves(sent, shift)
-    result = lane.measure_read(reader(tmp_path, *trained), data, plan, sent)
+    result = figures_of(tmp_path, *trained, (data, plan))
     assert result["read_errors"] > 30
     assert (result["read_slip_found"], result["read_offset_found"], result["read_found_errors"]) == \
         (shift % 2, shift // 2, 0)
@@ -395,7 +453,7 @@ def test_read_at_another_setting_counts_errors_and_shows_the_right_one(tmp_path,
 def test_read_counts_a_last_word_left_in_the_tree(tmp_path):
     sent = measure.prbs7(lane.BURST_BITS)
     data, plan = read_waves(sent, 1, last_group=False)
-    result = lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+    result = figures_of(tmp_path, 1, 0, (data, plan))
     assert result["read_bytes"] == 16
     assert result["read_bits_missing"] == 127 - 112
     assert result["read_errors"] >= 15
@@ -404,7 +462,7 @@ def test_read_counts_a_last_word_left_in_the_tree(tmp_path):
 def test_steady_insertion_ignores_a_late_first_edge_after_idle(tmp_path):
     sent = measure.prbs7(lane.BURST_BITS)
     data, plan = read_waves(sent, 1, insertion_ps=1000.0, first_late_ps=200.0)
-    result = lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+    result = figures_of(tmp_path, 1, 0, (data, plan))
     assert result["strobe_insertion_first_ps"] == pytest.approx(1200.0, abs=2.0)
     assert result["strobe_insertion_ps"] == pytest.approx(1000.0, abs=2.0)
 
@@ -412,7 +470,7 @@ def test_steady_insertion_ignores_a_late_first_edge_after_idle(tmp_path):
 def test_steady_insertion_is_not_halved_or_doubled(tmp_path):
     sent = measure.prbs7(lane.BURST_BITS)
     data, plan = read_waves(sent, 2, insertion_ps=1700.0)
-    result = lane.measure_read(reader(tmp_path, 0, 1), data, plan, sent)
+    result = figures_of(tmp_path, 0, 1, (data, plan))
     assert result["strobe_insertion_ps"] == pytest.approx(1700.0, abs=2.0)
 
 
@@ -420,7 +478,7 @@ def test_read_fails_with_too_few_strobe_edges(tmp_path):
     sent = measure.prbs7(lane.BURST_BITS)
     data, plan = read_waves(sent, 1, strobe_edges=100)
     with pytest.raises(lane.LaneError):
-        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+        figures_of(tmp_path, 1, 0, (data, plan))
 
 
 def test_read_fails_when_rx_clk_never_rises(tmp_path):
@@ -428,7 +486,7 @@ def test_read_fails_when_rx_clk_never_rises(tmp_path):
     data, plan = read_waves(sent, 1)
     data["v(rx_clk)"] = np.zeros_like(data["time"])
     with pytest.raises(lane.LaneError):
-        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+        figures_of(tmp_path, 1, 0, (data, plan))
 
 
 def test_read_fails_on_a_garbled_tree_output(tmp_path):
@@ -436,7 +494,7 @@ def test_read_fails_on_a_garbled_tree_output(tmp_path):
     data, plan = read_waves(sent, 1)
     data["v(q3)"][5000] = np.nan
     with pytest.raises(measure.MeasureError):
-        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+        figures_of(tmp_path, 1, 0, (data, plan))
 
 
 # Fall slicer timing and the comparison over both slicers
@@ -445,7 +503,7 @@ def test_read_times_both_slicers(tmp_path):
     sent = measure.prbs7(lane.BURST_BITS)
     for rise_ps, fall_ps in ((1100.0, 1185.0), (1185.0, 1100.0)):
         data, plan = read_waves(sent, 1, insertion_ps=rise_ps, fall_insertion_ps=fall_ps, first_late_ps=150.0)
-        result = lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+        result = figures_of(tmp_path, 1, 0, (data, plan))
         assert result["strobe_insertion_ps"] == pytest.approx(rise_ps, abs=2.0)
         assert result["strobe_insertion_fall_ps"] == pytest.approx(fall_ps, abs=2.0)
         assert result["sample_phase_rise_ui"] == pytest.approx((rise_ps % 625.0) / 625.0, abs=0.005)
@@ -458,11 +516,11 @@ def test_read_fails_without_the_fall_slicer_clock(tmp_path):
     data, plan = read_waves(sent, 1)
     del data["v(xslice.xreceiver.slicer_clkb)"]
     with pytest.raises(lane.LaneError, match="slicer_clkb"):
-        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+        figures_of(tmp_path, 1, 0, (data, plan))
     data, plan = read_waves(sent, 1)
     data["v(xslice.xreceiver.slicer_clkb)"] = np.full_like(data["time"], 1.8)
     with pytest.raises(lane.LaneError, match="never rose"):
-        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+        figures_of(tmp_path, 1, 0, (data, plan))
 
 
 def test_read_fails_when_the_fall_clock_pairs_with_the_wrong_edge(tmp_path):
@@ -470,7 +528,7 @@ def test_read_fails_when_the_fall_clock_pairs_with_the_wrong_edge(tmp_path):
     sent = measure.prbs7(lane.BURST_BITS)
     data, plan = read_waves(sent, 1, insertion_ps=1100.0, fall_insertion_ps=1500.0)
     with pytest.raises(lane.LaneError, match="fall slicer's clock is 1500 ps"):
-        lane.measure_read(reader(tmp_path, 1, 0), data, plan, sent)
+        figures_of(tmp_path, 1, 0, (data, plan))
 
 
 def model_lane():
@@ -510,3 +568,118 @@ def test_compare_rejects_a_missing_phase():
     model_flow, params, codes, waves, rise, fall = model_lane()
     with pytest.raises(model_flow.FlowError):
         model_flow.compare_with_lane(params, 25.0, 1.8, 1.2, codes, *waves, rise, float("nan"))
+
+
+# A read split into chunks, and the read energy
+
+def test_split_read_reads_back_as_the_whole_train(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    plans = lane.read_plans(sent, whole=False)
+    runs = [read_waves(sent, 1, plan=plan) for plan in plans]
+    result = figures_of(tmp_path, 1, 0, *runs)
+    assert (result["read_errors"], result["read_bits"], result["read_bits_missing"]) == (0, 127, 0)
+    assert result["read_bytes"] == 5 + 7 + 7 + 7 and result["read_runs"] == 4
+    assert (result["read_slip_found"], result["read_offset_found"], result["read_found_errors"]) == (1, 0, 0)
+    assert len(result["compare"][2]) == len(result["compare"][3]) == 127
+    assert result["compare"][3] == sent
+    whole = figures_of(tmp_path, 1, 0, read_waves(sent, 1))
+    for name in ("read_eye_mv", "strobe_insertion_ps", "strobe_insertion_fall_ps", "sample_phase_rise_ui",
+                 "sample_phase_fall_ui", "reference_v"):
+        assert result[name] == pytest.approx(whole[name], abs=1e-3), name
+    # the chunks in any order, and at a wrong setting every chunk counts its errors
+    assert figures_of(tmp_path, 1, 0, *runs[::-1])["compare"][3] == sent
+    assert figures_of(tmp_path, 0, 1, *runs)["read_errors"] > 30
+
+
+def test_split_read_counts_a_chunk_that_lost_its_last_word(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    plans = lane.read_plans(sent, whole=False)
+    runs = [read_waves(sent, 1, plan=plan, last_group=index != 2) for index, plan in enumerate(plans)]
+    result = figures_of(tmp_path, 1, 0, *runs)
+    # the third chunk's last word holds 16 compared bits
+    assert result["read_bits_missing"] == 16 and result["read_errors"] >= 16
+
+
+CHARGE = 1e-12
+
+
+def energy_waves(sent, insertion_ps=1100.0, pulses=True):
+    """A read whose supplies draw known currents: constants, and on the line one pulse of CHARGE a bit, half
+    a UI into each compared bit's window down the strobe path, with ten times that just before the first."""
+    data, plan = read_waves(sent, 1, insertion_ps=insertion_ps)
+    time_axis = data["time"]
+    for name, amperes in (("vddq_dq", 10e-3), ("vddq_dqs", 12.8e-3), ("vdd_dqs_rx", 8e-3), ("vdd_bias", 4.8e-3),
+                          ("vdd_receiver", 2e-3), ("vddq_reference", 0.5e-3)):
+        data[f"i(v{name})"] = np.full_like(time_axis, -amperes)
+    first = plan["first_edge"] + lane.CHANNEL_FLIGHT
+    line = np.zeros_like(time_axis)
+    width = 20
+    height = CHARGE / (width * STEP)
+    shift = insertion_ps * 1e-12 / 2
+    moments = [first + shift - lane.UI / 4] + [first + k * lane.UI + shift + lane.UI / 2 for k in range(127)]
+    for index, moment in enumerate(moments if pulses else []):
+        at = int(round(moment / STEP))
+        line[at:at + width] = -height * (10 if index == 0 else 1)
+    data["i(vvdd_line)"] = line
+    return data, plan
+
+
+def test_read_energy_of_each_part_and_in_all(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    result = figures_of(tmp_path, 1, 0, energy_waves(sent))
+    ui = lane.UI
+    expected = {"termination": 1.2 * 10e-3 * ui, "strobe_termination": 1.2 * 12.8e-3 * ui / 8, "pads": 0.0,
+                "dqs_rx": 1.8 * 8e-3 * ui / 8, "dly_bias": 1.8 * 4.8e-3 * ui / 8, "line": 1.8 * CHARGE,
+                "receiver": 1.8 * 2e-3 * ui, "reference": 1.2 * 0.5e-3 * ui}
+    for name, joules in expected.items():
+        assert result[f"read_energy_{name}_pj"] == pytest.approx(joules * 1e12, rel=1e-3, abs=1e-9), name
+    assert result["read_energy_pj"] == pytest.approx(sum(expected.values()) * 1e12, rel=1e-3)
+    assert result["read_energy_pj"] == pytest.approx(7.5 + 1.2 + 1.125 + 0.675 + 1.8 + 2.25 + 0.375, rel=1e-3)
+
+
+def test_read_energy_window_follows_the_strobe_path(tmp_path):
+    # the line's pulses sit half an 1100 ps insertion down the strobe path; a window placed for twice that
+    # insertion loses bit 0's pulse, and one at the pad takes in the early pulse and loses the last bit's
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = energy_waves(sent)
+    bench = reader(tmp_path, 1, 0)
+    starts = lane.measure_read(bench, data, plan)["starts"]
+    for insertion, pulses in ((1100e-12, 127), (2200e-12, 126), (0.0, 126 + 10)):
+        line = lane.read_energy(bench, data, starts, insertion)["line"]
+        assert line == pytest.approx(1.8 * CHARGE * pulses, rel=1e-3), insertion
+
+
+def test_read_energy_fails_on_a_missing_or_garbled_supply(tmp_path):
+    sent = measure.prbs7(lane.BURST_BITS)
+    data, plan = energy_waves(sent)
+    del data["i(vvdd_line)"]
+    with pytest.raises(lane.LaneError, match="vvdd_line"):
+        figures_of(tmp_path, 1, 0, (data, plan))
+    data, plan = energy_waves(sent)
+    data["i(vvdd_bias)"][len(data["time"]) // 2] = np.nan
+    with pytest.raises(measure.MeasureError):
+        figures_of(tmp_path, 1, 0, (data, plan))
+
+
+# Cost of a run from its ngspice log
+
+RUSAGE = """Total analysis time (seconds) = 864.396
+Transient analysis time = 862.016
+Transient load time = 636.9
+Transient iterations = 42748
+Transient timepoints = 11362
+Transient iterations for the last time point = 0
+"""
+
+
+def test_simulator_cost_from_the_rusage_report():
+    cost = lane.simulator_cost("Reference value : 1e-9\n" + RUSAGE + "ngspice-45 done\n")
+    assert cost == {"timepoints": 11362, "iterations": 42748, "analysis_s": 862.016, "load_s": 636.9}
+
+
+@pytest.mark.parametrize("text", [RUSAGE.replace("Transient load time = 636.9\n", ""),
+                                  RUSAGE + "Transient timepoints = 11362\n",
+                                  RUSAGE.replace("= 42748", "= 42,748"), ""])
+def test_simulator_cost_fails_on_a_missing_or_garbled_report(text):
+    with pytest.raises(lane.LaneError):
+        lane.simulator_cost(text)

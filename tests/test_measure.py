@@ -410,6 +410,42 @@ def test_energy_returned_current_subtracts():
     assert energy * 1e12 == pytest.approx(450 / 80, rel=1e-9, abs=0)
 
 
+def parts_case():
+    time, vddq_current, vdd_current = energy_case()
+    currents = {"i(vq)": vddq_current, "i(vd)": vdd_current}
+    voltages = {"i(vq)": 1.2, "i(vd)": 1.8}
+    windows = {"early": (20e-9, 70e-9), "late": (30e-9, 80e-9)}
+    return time, currents, voltages, windows
+
+
+def test_part_energies_by_window_and_share():
+    # early: 600 and 81 pJ as above; late: 1.8 V x 2 mA x (80^2 - 30^2) / 200 ns = 99 pJ
+    time, currents, voltages, windows = parts_case()
+    parts = [("both", ("i(vq)", "i(vd)"), 1.0, "early"), ("core_late", ("i(vd)",), 1.0, "late"),
+             ("core_eighth", ("i(vd)",), 0.125, "early")]
+    energies = measure.part_energies(time, currents, voltages, parts, windows)
+    assert energies["both"] * 1e12 == pytest.approx(681, rel=1e-9)
+    assert energies["core_late"] * 1e12 == pytest.approx(99, rel=1e-9)
+    assert energies["core_eighth"] * 1e12 == pytest.approx(81 / 8, rel=1e-9)
+
+
+def test_part_energies_bad_input():
+    time, currents, voltages, windows = parts_case()
+    for parts in ([("x", ("i(vz)",), 1.0, "early")], [("x", (), 1.0, "early")],
+                  [("x", ("i(vd)",), 1.0, "middle")], [("x", ("i(vd)",), 0.0, "early")],
+                  [("x", ("i(vd)",), 2.0, "early")], [("x", ("i(vd)",), math.nan, "early")]):
+        with pytest.raises(MeasureError):
+            measure.part_energies(time, currents, voltages, parts, windows)
+    with pytest.raises(MeasureError):
+        measure.part_energies(time, currents, {"i(vq)": 1.2}, [("x", ("i(vd)",), 1.0, "early")], windows)
+    bad = dict(currents, **{"i(vd)": np.where(time > 50e-9, math.nan, currents["i(vd)"])})
+    with pytest.raises(MeasureError):
+        measure.part_energies(time, bad, voltages, [("x", ("i(vd)",), 1.0, "early")], windows)
+    with pytest.raises(MeasureError):
+        measure.part_energies(time, currents, voltages, [("x", ("i(vd)",), 1.0, "late")],
+                              {"late": (30e-9, 120e-9)})
+
+
 def test_energy_bad_input():
     time, vddq_current, vdd_current = energy_case()
     with pytest.raises(MeasureError):

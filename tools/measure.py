@@ -473,6 +473,30 @@ def energy_per_bit(time, currents, voltages, t0, t1, bits):
     return energy / bits
 
 
+def part_energies(time, currents, voltages, parts, windows):
+    """Energy of each part of a circuit over its own window -> {part: joules}, its share applied.
+
+    parts lists (name, supplies, share, window): the part draws currents[supply] (positive when drawn)
+    at voltages[supply] from each of its supplies, over windows[window] = (t0, t1), and share is the
+    fraction of that energy that the part is charged with.
+    """
+    result = {}
+    for name, supplies, share, window in parts:
+        share = _finite_number(share, f"share of {name}")
+        if not 0 < share <= 1:
+            raise MeasureError(f"share of {name} must be in (0, 1]: {share}")
+        if window not in windows:
+            raise MeasureError(f"no window '{window}' for {name}")
+        absent = [supply for supply in supplies if supply not in currents or supply not in voltages]
+        if not supplies or absent:
+            raise MeasureError(f"{name}: no current or voltage for supplies {absent or supplies}")
+        t0, t1 = windows[window]
+        energy = energy_per_bit(time, [currents[supply] for supply in supplies],
+                                [voltages[supply] for supply in supplies], t0, t1, 1)
+        result[name] = share * energy
+    return result
+
+
 # Receive word alignment
 
 WORD_BITS = 16
@@ -527,13 +551,17 @@ def gearbox_words(received_bytes, slip, offset):
     return words
 
 
-def compare_words(words, sent):
+def compare_words(words, sent, first=0):
     """Aligned words against the bits sent -> (errors, missing).
 
-    Bit k of the train is bit k mod 16 of word k // 16. A bit sent that no word holds is missing,
-    and counts as an error too; bits received past the last one sent are not compared.
+    Bit k of the train is bit k mod 16 of word k // 16; bits before first are not compared (a read's lead).
+    A bit compared that no word holds is missing, and counts as an error too; bits received past the last
+    one sent are not compared.
     """
     sent = _bit_list(sent, "sent")
+    first = _whole_number(first, "first", 0)
+    if first >= len(sent):
+        raise MeasureError(f"no bit to compare: first {first} of {len(sent)} sent")
     if words is None:
         raise MeasureError("words missing")
     received = []
@@ -542,25 +570,28 @@ def compare_words(words, sent):
         if len(bits) != WORD_BITS:
             raise MeasureError(f"word {position} holds {len(bits)} bits, not {WORD_BITS}")
         received += bits
-    compared = min(len(received), len(sent))
+    compared = max(first, min(len(received), len(sent)))
     missing = len(sent) - compared
-    errors = sum(1 for index in range(compared) if received[index] != sent[index])
+    errors = sum(1 for index in range(first, compared) if received[index] != sent[index])
     return errors + missing, missing
 
 
-def best_word_alignment(received_bytes, sent):
+def alignment_errors(received_bytes, sent, first=0):
+    """Errors of the aligned words against the bits sent at each of the sixteen settings, listed by
+    2 * offset + slip."""
+    received_bytes = _received_bytes(received_bytes)
+    sent = _bit_list(sent, "sent")
+    return [compare_words(gearbox_words(received_bytes, shift % 2, shift // 2), sent, first)[0]
+            for shift in range(SLIP_SETTINGS * OFFSET_SETTINGS)]
+
+
+def best_word_alignment(received_bytes, sent, first=0):
     """The slip and offset at which the aligned words hold the bits sent with the fewest errors
     -> (slip, offset, errors). Every one of the sixteen settings is tried; on a tie the lowest
     2 * offset + slip wins."""
-    received_bytes = _received_bytes(received_bytes)
-    sent = _bit_list(sent, "sent")
-    best = None
-    for shift in range(SLIP_SETTINGS * OFFSET_SETTINGS):
-        slip, offset = shift % 2, shift // 2
-        errors, _ = compare_words(gearbox_words(received_bytes, slip, offset), sent)
-        if best is None or errors < best[2]:
-            best = (slip, offset, errors)
-    return best
+    errors = alignment_errors(received_bytes, sent, first)
+    best = min(range(len(errors)), key=lambda shift: (errors[shift], shift))
+    return best % 2, best // 2, errors[best]
 
 
 # Capture timing of the receive tree

@@ -1,0 +1,61 @@
+# Lane: read energy per bit
+
+The read run measures what a bit costs while it is read (DR-34) and prints it as `read_energy_pj` beside
+`write_energy_pj`, with each part. Every receive block of the slice has its own supply port for it, as
+the transmitters had for the write energy, and each part is the energy that its supplies deliver over the
+compared bits, divided by their count.
+
+| Part (`read_energy_NAME_pj`) | Supplies | Share of the bit | Window |
+|---|---|---|---|
+| termination: our 60 ohm against the DRAM's 34 ohm driver | vddq_dq, vdd_dq | whole | the bits at the pad |
+| strobe_termination: the same on DQS_t and DQS_c | vddq_dqs, vdd_dqs | one eighth | the bits at the pad |
+| pads: the ESD diodes to VDDQ of the four pads | vddq | whole | the bits at the pad |
+| dqs_rx | vdd_dqs_rx | one eighth | down the strobe path |
+| dly_bias | vdd_bias | one eighth | down the strobe path |
+| line: the bit's dly_line and its switched MIM units | vdd_line | whole | down the strobe path |
+| receiver: both slicers, the clock splitters and the 2:4:8 tree | vdd_receiver | whole | down the strobe path |
+| reference: vref_ladder | vdd_reference, vddq_reference | whole | down the strobe path |
+
+dqs_rx, dly_bias and the strobe serve the byte's eight bits, so each bit is charged an eighth of them, as
+the write energy charges an eighth of the strobe. The master (dly_master) is not in the slice. dly_cal
+raises master_en only during long calibration and a re-trim, so in a read the master's line rests and
+costs only its leakage and its share of dly_bias's current, which the dly_bias part already holds whole.
+A re-trim's energy falls between reads and is not a cost of a read bit. dqs_load's seven dummy first stages
+stand for the byte's other lines, each of which counts its own line, so they are not in this bit's figure.
+
+The termination is taken over the compared bits as they cross the pad. A bit's events in the strobe path
+spread from its crossing at the pad (dqs_rx) to the slicer clock a whole insertion later (about 1.55 ns at
+tt, 2.5 UI), so that window is shifted by half the measured insertion: every block of the path then sees
+the compared bits' strobe edges within about one. A continuous train draws the same energy on every strobe
+edge, so one edge more or less moves a strobe part by under 1%.
+
+## Run at tt
+
+`python3 bench/lane.py --corner tt --codes FILE --jobs 2` at the codes of the last CI lane at tt (trained
+delay code 125, trim 27), schematic netlists with estimated wire loads, one train of 127 compared bits:
+
+| Part | pJ/bit | Architecture's estimate |
+|---|---|---|
+| termination | 4.72 | 4.8 |
+| strobe_termination (one eighth) | 1.19 | not in the estimate |
+| pads | 0.00 | |
+| dqs_rx (one eighth) | 0.38 | about 1 for dqs_rx, slicers and tree |
+| dly_bias (one eighth) | 0.67 | 0.7 |
+| line | 7.23 | 4 to 5 |
+| receiver | 0.80 | (with dqs_rx above) |
+| reference | 0.10 | not in the estimate |
+| read_energy_pj | 15.10 | about 11 |
+
+The line is half again the estimate: at code 125 it switches about 4.5 pF of units, stages and wire a
+strobe cycle for 7.2 pJ/bit at 1.8 V, against the 126 units alone in the review's estimate, and the
+starved stages' slow edges add crowbar current. The strobe's termination, an eighth of two terminated
+pins of which one is always low, adds 1.2 pJ/bit that the estimate left out.
+
+## Tests
+
+tests/test_measure.py checks `measure.part_energies` on currents with a known integral, over two windows
+and with a share of one eighth, and refuses an unknown supply, window or share and a NaN. tests/test_lane.py
+checks every part and the total of a hand-built read whose supplies draw known constant currents (a
+factor of two in any share or part shows), that the strobe window follows the measured insertion (a
+window at the pad, or one shifted by the whole insertion, counts other pulses of the line than the ones
+placed half an insertion down), and that a missing or garbled supply current fails.
