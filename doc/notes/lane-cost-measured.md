@@ -87,6 +87,28 @@ The whole lane at tt after the changes, at the same codes (`python3 bench/lane.p
 Iterations fell by 10% in the read and 8% in the write. The CPU did not follow on this machine, whose load
 rose during the second pair of runs; the figures moved by 0.3 ps and 0.25 mV at most.
 
+## Runs on the final tree
+
+`LANE_JOBS=3 signoff sim signoff/dapod.toml lane --corner C` (the model bench inside the lane on three jobs,
+then the write and the read side by side), each alone on the lane's part of the shared machine:
+
+| Figure | ss | ff |
+|---|---|---|
+| Model bench inside the lane: CPU, wall | 517 s, 185 s | 731 s, 328 s |
+| Write: simulated, time points per ns, iterations per point, CPU, wall | 90.3 ns, 118.5, 3.75, 783 s, 786 s | 90.3 ns, 132.6, 3.82, 975 s, 977 s |
+| Read: simulated, time points per ns, iterations per point, CPU, wall | 90.5 ns, 111.0, 3.71, 737 s, 740 s | 90.5 ns, 110.9, 3.97, 861 s, 863 s |
+| Device load in the analysis, write and read | 74%, 75% | 75%, 75% |
+| CPU per simulated UI (write and read, 289 UI) | 5.3 s | 6.3 s |
+| Lane CPU in all (`cpu_s`), wall | 2,040 s, about 17 minutes | 2,570 s, about 22 minutes |
+
+ff stays the dearest corner. Its write rejected 792 time points and spent 1,021 iterations on its
+operating point, and its read 1,983 on its operating point (dynamic gmin stepping, about 50 s), where tt
+needs 47 and 86. On a 20 ns cut of the ff write, a charge tolerance of 1 pC in place of 0.1 pC removed the
+last rejections for 5% fewer iterations with every crossing within 0.25 ps; it was not taken, since it
+leaves the truncation test nearly no node of the slice. For the read's operating point at ff, spice3 gmin
+stepping followed by source stepping took 1,034 iterations (25 s) against 2,041 (53 s); a different
+stepping can leave a latch in another state, so it was not taken either.
+
 ## What is left, and where
 
 Three quarters of the time is device evaluation at a step that the channel holds at 10 ps, so what is left

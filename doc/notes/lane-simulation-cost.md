@@ -22,3 +22,13 @@ loads as instances with `m` (5,600 device instances of the slice become 3,950), 
 transmit clocks still in the read run. A whole lane (a 24-bit probe read, the write and the read,
 367 UI) then cost 4.8 to 6.2 CPU seconds per simulated UI at the three corners, and each write or
 read run 11 to 17 minutes of wall time with the three corners run side by side on 8 cores.
+
+## Third pass
+
+The runs were measured again block by block and setting by setting (lane-cost-measured.md). Three
+quarters of a run is device evaluation, about 15 ms a Newton iteration for the slice's 2,895 MOSFETs, and
+the 10 ps cap that the channel needs sets the step. A charge tolerance of 0.1 pC stopped the smallest nodes
+from rejecting and shortening steps, the write's operating point lost its gmin stepping, and the write
+ends at its last strobe edge: 10% fewer Newton iterations in the read and 8% in the write, with every figure
+within 0.3 ps and 0.25 mV. Splitting the read into chunks side by side (lane-split-read.md) shortens the
+read but not the lane, and costs 58% more read CPU.
