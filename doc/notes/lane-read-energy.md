@@ -29,27 +29,30 @@ tt, 2.5 UI), so that window is shifted by half the measured insertion: every blo
 the compared bits' strobe edges within about one. A continuous train draws the same energy on every strobe
 edge, so one edge more or less moves a strobe part by under 1%.
 
-## Run at tt
+## Runs
 
-`python3 bench/lane.py --corner tt --codes FILE --jobs 2` at the codes of the last CI lane at tt (trained
-delay code 125, trim 27), schematic netlists with estimated wire loads, one train of 127 compared bits:
+tt: `python3 bench/lane.py --corner tt --codes FILE --jobs 2` at the codes of the last CI lane at tt (delay
+code 125, trim 27). ss and ff: `LANE_JOBS=3 signoff sim signoff/dapod.toml lane --corner C` at the codes
+trained on the model there (delay codes 97 and 33, trims 51 and 12). Schematic netlists with estimated
+wire loads, one train of 127 compared bits each.
 
-| Part | pJ/bit | Architecture's estimate |
-|---|---|---|
-| termination | 4.72 | 4.8 |
-| strobe_termination (one eighth) | 1.19 | not in the estimate |
-| pads | 0.00 | |
-| dqs_rx (one eighth) | 0.38 | about 1 for dqs_rx, slicers and tree |
-| dly_bias (one eighth) | 0.67 | 0.7 |
-| line | 7.23 | 4 to 5 |
-| receiver | 0.80 | (with dqs_rx above) |
-| reference | 0.10 | not in the estimate |
-| read_energy_pj | 15.10 | about 11 |
+| Part, pJ/bit | tt | ss | ff | Architecture's estimate at tt |
+|---|---|---|---|---|
+| termination | 4.72 | 4.23 | 5.18 | 4.8 |
+| strobe_termination (one eighth) | 1.19 | 1.07 | 1.31 | not in the estimate |
+| pads | 0.00 | 0.00 | 0.00 | |
+| dqs_rx (one eighth) | 0.38 | 0.33 | 0.47 | about 1 for dqs_rx, slicers and tree |
+| dly_bias (one eighth) | 0.67 | 1.07 | 0.56 | 0.7 |
+| line | 7.23 | 6.25 | 4.24 | 4 to 5 |
+| receiver | 0.80 | 0.73 | 0.88 | (with dqs_rx above) |
+| reference | 0.10 | 0.08 | 0.13 | not in the estimate |
+| read_energy_pj | 15.10 | 13.76 | 12.75 | about 11 |
 
-The line is half again the estimate: at code 125 it switches about 4.5 pF of units, stages and wire a
-strobe cycle for 7.2 pJ/bit at 1.8 V, against the 126 units alone in the review's estimate, and the
-starved stages' slow edges add crowbar current. The strobe's termination, an eighth of two terminated
-pins of which one is always low, adds 1.2 pJ/bit that the estimate left out.
+At tt the line is half again the estimate: 7.2 pJ/bit at code 125 is what about 4.5 pF charged to 1.8 V
+once a strobe cycle would draw, where the review's estimate counted the 126 units alone. How much of it is
+the stages' own capacitance and how much crossover current in the starved stages was not measured. The strobe's termination, an eighth of two terminated
+pins of which one is always low, adds 1.2 pJ/bit that the estimate left out. The line's part follows
+the trained code (125, 97 and 33 at tt, ss and ff).
 
 ## Tests
 
