@@ -176,7 +176,8 @@ def test_split_read_is_four_chunks_of_whole_bursts_with_their_lead():
         start = plan["first"] - plan["lead"]
         assert len(plan["bits"]) % lane.BURST == 0
         assert plan["bits"] == train[start:start + len(plan["bits"])]
-        assert plan["bits"][plan["lead"]:plan["lead"] + plan["count"]] == sent[plan["first"]:plan["first"] + plan["count"]]
+        compared = slice(plan["first"], plan["first"] + plan["count"])
+        assert plan["bits"][plan["lead"]:plan["lead"] + plan["count"]] == sent[compared]
         assert plan["end"] == pytest.approx(plan["first_edge"] + len(plan["bits"]) * lane.UI)
     # the last chunk ends the train; only the first waits behind the idle strobe
     assert plans[-1]["bits"][-1] == train[-1] and len(plans[-1]["bits"]) == 48
