@@ -471,7 +471,7 @@ def main():
         folder = ROOT / "build" / "burst" / (args.corner + ("_overdrive" if args.overdrive is not None else ""))
         bench = standalone(args.corner, folder)
         print(f"receive path at corner {bench.corner}: VDD {bench.vdd} V, VDDQ {bench.vddq} V, {bench.temp} C, "
-              f"schematic netlists with estimated wire loads")
+              + corner_header.netlist_source(bench.netlist))
         if args.tree:
             figures = tree(bench, args.overdrive)
             report(figures)

@@ -38,7 +38,11 @@ MAX_STEP = 10e-12
 # The model bench's jobs inside the lane: the lane's own runs wait for its codes
 MODEL_JOBS = 4
 LEVELS = ["spice/ser_tree.sp", "spice/pod_driver.sp", "spice/dly_line.sp", "spice/strobe_path.sp",
-          "spice/des_tree.sp", "spice/rx_dq.sp", "spice/slice.sp"]
+          "spice/des_tree.sp", "spice/rx_dq.sp"]
+SLICE = ROOT / "spice" / "slice.sp"
+# pod_driver's view for each run, whose enables hold one setting throughout (spice/pod_driver.sp)
+DRIVER_VIEWS = {"write": "pod_driver_write", "read": "pod_driver_term4"}
+DRIVERS = 3
 
 
 class LaneError(RuntimeError):
@@ -157,9 +161,18 @@ def driven(name, node, waveform, ohm=SOURCE_OHM):
 
 # Deck
 
-def deck(lane, title, body, stop, vectors, data_file):
+def slice_view(phase):
+    """slice.sp with its three drivers on pod_driver's view for the run."""
+    text, count = re.subn(r"(?m) pod_driver$", " " + DRIVER_VIEWS[phase], SLICE.read_text())
+    if count != DRIVERS:
+        raise LaneError(f"slice.sp has {count} pod_driver instances, not {DRIVERS}")
+    return text.splitlines()
+
+
+def deck(lane, title, body, stop, vectors, data_file, phase):
     includes = [f".include {lane.header}", f".include {lane.netlist}"]
     includes += [f".include {ROOT / level}" for level in LEVELS]
+    includes += slice_view(phase)
     includes += [f".include {ROOT / 'channel' / 'channel.sp'}", f".include {ROOT / 'bench' / 'dram.sp'}"]
     # KLU: the sparse solver is most of the time per step with three channels and the whole slice
     includes.append(".option klu")
@@ -704,7 +717,8 @@ def plot_eye(lane, time_axis, value, starts, phases, height):
     axes.set_xlabel("time from the strobe crossing at the pad (UI)")
     axes.set_ylabel("slicer input (V)")
     axes.set_title(f"Read eye at the slicer input, corner {lane.corner}: {height * 1e3:.0f} mV over 0.55 UI\n"
-                   f"transistor lane (schematic), {len(starts)} PRBS7 bits, bench/lane.py", fontsize=9)
+                   f"transistor lane (dly_stage extracted, other blocks schematic), {len(starts)} PRBS7 bits, "
+                 "bench/lane.py", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
@@ -716,7 +730,8 @@ def plot_eye(lane, time_axis, value, starts, phases, height):
 
 def run_phase(lane, plan, name):
     body = lane_body(lane, lane.codes, plan)
-    text = deck(lane, f"* Dapod lane: {plan['phase']}", body, plan["stop"], VECTORS, f"{name}.txt")
+    text = deck(lane, f"* Dapod lane: {plan['phase']}", body, plan["stop"], VECTORS, f"{name}.txt",
+                plan["phase"])
     folder = simulate(lane, name, text)
     lane.runs[name]["stop"] = plan["stop"]
     data = measure.read_wrdata(folder / f"{name}.txt", VECTORS)
@@ -826,7 +841,7 @@ def main():
                 raise LaneError(str(error)) from None
         lane = from_signoff() if os.environ.get("SIGNOFF_HEADER") else standalone(args.corner, args.folder)
         print(f"lane at corner {lane.corner}: VDD {lane.vdd} V, VDDQ {lane.vddq} V, {lane.temp} C, "
-              f"schematic netlists with estimated wire loads")
+              + corner_header.netlist_source(lane.netlist))
         written, read = run(lane, not args.split, args.jobs, codes)
         report(lane, written, read)
     except (LaneError, measure.MeasureError, OSError) as error:

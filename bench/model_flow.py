@@ -1358,7 +1358,7 @@ def run(setup, jobs=JOBS, scan=False, given=None, drift_run=True):
     if not given:
         write_params(params_path, params, [
         f"Dapod model parameters, corner {setup.corner}, fitted by bench/model_flow.py from block runs at this",
-        "corner (schematic netlists); grid index 2*t + s, t = 0 cold, 1 hot, s = 0 low supply, 1 high supply.",
+        f"corner ({corner_header.netlist_source(setup.netlist)}); grid index 2*t + s, t = 0 cold, 1 hot, s = 0 low supply, 1 high supply.",
         f"Slicer offsets are the mean of the slicer bench's offset over mismatch seeds 1 to {OFFSET_SAMPLES} plus "
         f"its 3 sigma in a fixed pattern, and the noise ({NOISE_V * 1e3:.0f} mV rms) an estimate."]
         + ([f"Fitted at the grid points that the corner's own conditions weigh, (t, s) in {setup.points()}; an axis "
@@ -1656,8 +1656,8 @@ def model_bench(corner="tt", jobs=JOBS, trace=None, scan=None, params=None):
     status."""
     try:
         setup = from_signoff() if os.environ.get("SIGNOFF_HEADER") else standalone(corner)
-        print(f"model bench at corner {setup.corner}: block runs on schematic netlists over "
-              f"{setup.grid()}; model, training by rtl/ and drift run")
+        print(f"model bench at corner {setup.corner}: block runs on {corner_header.netlist_source(setup.netlist)} "
+              f"over {setup.grid()}; model, training by rtl/ and drift run")
         if params:
             print(f"parameters from {params}, not from block runs at this corner")
         outcome = run(setup, jobs, scan=bool(scan), given=params)

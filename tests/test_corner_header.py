@@ -40,3 +40,21 @@ def test_standalone_without_kit_root_fails(tmp_path, monkeypatch):
 def test_standalone_unknown_cell_fails(tmp_path):
     with pytest.raises(corner_header.StandaloneError, match="cell netlists failed"):
         corner_header.standalone("tt", tmp_path, ["nocell"])
+
+
+def test_netlist_source_names_an_extracted_stage(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* dly_stage, extracted by the project\n.subckt dly_stage in out\n.ends\n"
+                       "** sch_path: dly_bias.sch\n.subckt dly_bias a\n.ends\n")
+    assert corner_header.netlist_source(netlist).endswith(", dly_stage extracted from its layout")
+
+
+def test_netlist_source_of_schematics_alone(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("** sch_path: dly_stage.sch\n.subckt dly_stage in out\n* not extracted\n.ends\n")
+    assert corner_header.netlist_source(netlist) == "schematic netlists with estimated wire loads"
+
+
+def test_netlist_source_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        corner_header.netlist_source(tmp_path / "none.spice")

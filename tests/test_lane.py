@@ -684,3 +684,18 @@ def test_simulator_cost_from_the_rusage_report():
 def test_simulator_cost_fails_on_a_missing_or_garbled_report(text):
     with pytest.raises(lane.LaneError):
         lane.simulator_cost(text)
+
+
+def test_slice_view_puts_every_driver_on_the_run_view():
+    for phase, view in lane.DRIVER_VIEWS.items():
+        text = "\n".join(lane.slice_view(phase))
+        assert text.count(f" {view}\n") == lane.DRIVERS
+        assert " pod_driver\n" not in text
+
+
+def test_slice_view_fails_on_a_slice_with_another_driver_count(tmp_path, monkeypatch):
+    slice_file = tmp_path / "slice.sp"
+    slice_file.write_text(".subckt slice a\nXdq a b pod_driver\n.ends slice\n")
+    monkeypatch.setattr(lane, "SLICE", slice_file)
+    with pytest.raises(lane.LaneError, match="1 pod_driver"):
+        lane.slice_view("read")

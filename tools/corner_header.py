@@ -2,6 +2,7 @@
 """Write the ngspice model header of one corner of signoff/dapod.limits.toml."""
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -64,6 +65,18 @@ class StandaloneError(RuntimeError):
     pass
 
 
+# Drawn cells: standalone benches simulate the extraction that signoff/dapod.toml gives them
+EXTRACTED = {"dly_stage": "build/extracted/dly_stage_nf.spice"}
+
+
+def netlist_source(netlist):
+    """How a bench's cell netlist was made, for the bench's first line."""
+    text = Path(netlist).read_text()
+    drawn = [cell for cell in EXTRACTED if re.search(rf"(?m)^\* {cell}\b.*extracted", text)]
+    return ("schematic netlists with estimated wire loads"
+            + "".join(f", {cell} extracted from its layout" for cell in drawn))
+
+
 def standalone(name, folder, cells=None):
     """A bench's inputs outside signoff: the corner's header and its cells' netlists (all of cells/ unless
     named), built by make and written into folder -> the corner's values and the two files."""
@@ -75,7 +88,7 @@ def standalone(name, folder, cells=None):
     if not pdk_root:
         raise StandaloneError("PDK_ROOT is not set")
     names = cells or sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
-    targets = [f"build/cells/{cell}.spice" for cell in names]
+    targets = [EXTRACTED.get(cell, f"build/cells/{cell}.spice") for cell in names]
     result = subprocess.run(["make", "-s"] + targets, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise StandaloneError(f"cell netlists failed: {result.stderr.strip()}")
