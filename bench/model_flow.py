@@ -592,8 +592,9 @@ def channel_deck(header, netlist, setup, pu_code, bits, lead, data_file):
              ".option trtol=14",
              f"vvdd VDD 0 {vdd}", f"vvddq VDDQ 0 {vddq}", f"vhi hi 0 {vdd}", "vlo lo 0 0"]
     lines += [f"vp{bit} p{bit} 0 {vdd if (pu_code >> bit) & 1 else 0}" for bit in range(6)]
-    # read termination: four pull-up legs, the half finger on, no write
-    lines += [f"xterm lo lo hi lo lo {trim} {trim} hi dq_core VDD VDDQ 0 pod_driver",
+    # read termination: four pull-up legs, the half finger on, no write, on pod_driver's view for a read
+    # with term4 (doc/notes/lane-driver-views.md)
+    lines += [f"xterm lo lo hi lo lo {trim} {trim} hi dq_core VDD VDDQ 0 pod_driver_term4",
               "xpad dq dq_core VDDQ 0 pad_esd",
               f"cslicers dq_core 0 {SLICER_LOAD_F:.3g}",
               "xchannel dq dq_pin 0 channel",

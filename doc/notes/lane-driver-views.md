@@ -33,3 +33,9 @@ schematic stage, codes of the last CI run at tt: pu 23, pd 30, reference 38, tri
 Every figure moved by less than 0.01 ps, 0.01 mV or 0.02% (the receiver's read energy by 0.25%, its
 window of the same waveform cut at another time point), and the runs cost a third (write) and a fifth (read)
 less.
+
+The model bench's channel run (bench/model_flow.py, channel_deck) reads through the same termination and
+now takes pod_driver_term4 too. Its channel point at tt (pull-up code 23, standalone inputs, the two decks
+run one after the other): pulse start -1774.1878 ps, low level 455.6846 mV, swing 734.6666 mV, fit
+residual 2.0651 mV, eye 421.4304 mV and the pulse's sum the same to nine digits in both; 60.1 s of CPU on
+pod_driver against 25.4 s on the view.
