@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Strobe path delay bench: the trim search by rtl/dly_cal.sv on the transistor master, then dqs_rx at its
-byte load, dly_bias at the found trim, dly_line and rx_dq's clock splitters over every code."""
+"""Strobe path delay bench: the trim search by rtl/dly_cal.sv on the transistor master, the trim stepped
+into the lock and across the range boundary nearest it in one transient at dly_cal's timing, dly_bias alone
+at every trim, then dqs_rx at its byte load, dly_bias at the found trim, dly_line and rx_dq's clock
+splitters over every code."""
 import argparse
 import concurrent.futures
 import csv
@@ -22,6 +24,7 @@ from netlist_text import restore_ports  # noqa: E402
 from processes import run_timed  # noqa: E402
 TEMPLATE = ROOT / "bench" / "delay_tb.sp"
 MASTER_TEMPLATE = ROOT / "bench" / "delay_master_tb.sp"
+BIAS_TEMPLATE = ROOT / "bench" / "delay_bias_tb.sp"
 CAL_BENCH = ROOT / "bench" / "delay_cal_tb.sv"
 CAL_RTL = ROOT / "rtl" / "dly_cal.sv"
 CELLS = ("dqs_rx", "dly_stage", "dly_bias", "clk_split", "slicer")
@@ -72,6 +75,13 @@ TRAIN_LEAD_PS = 1000.0
 TRAIN_SETTLED = 8
 # an edge further than this from its sense's settled delay is still settling
 SETTLE_BAND_PS = 5.0
+# trim steps in one transient: dly_cal's clock, the ck800 periods before the first change, the trims above
+# the lock that the search run starts from, and the trims below dly_bias's range boundaries
+CLK_PS = 10000.0
+STEPS_LEAD_PERIODS = 4
+STEPS_ABOVE = 2
+BOUNDARIES = (15, 31, 47)
+TRIM_MAX = 2 ** TRIM_BITS - 1
 
 
 class BenchError(Exception):
@@ -392,6 +402,7 @@ def simulate_train(run_dir, name, header, netlist, supplies, vddq, trim, code, c
 
 RUN_KINDS = (("master_trim", r"master_t\d+_c160(_p\d+)?(_full)?"),
              ("master_code", r"master_t\d+_c\d+(_p\d+)?(_full)?"),
+             ("master_steps", r"master_steps_(search|boundary)"), ("bias", r"bias_dc"),
              ("table", r"delay_\d+"), ("supply", r"supply_\w+"), ("train", r"train_\d+"))
 cpu_by_kind = {}
 cpu_lock = threading.Lock()
@@ -727,6 +738,257 @@ def agreed_lock(results):
     return locks.pop()
 
 
+# Trim steps at the logic's timing, in one transient
+
+def cal_settle(path=CAL_RTL):
+    """dly_cal's SETTLE: its clk cycles from a trim change to the decision."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"no dly_cal source: {error}")
+    found = re.findall(r"parameter\s+int\s+SETTLE\s*=\s*(\d+)", text)
+    if len(found) != 1 or int(found[0]) < 2:
+        raise BenchError(f"{Path(path).name} does not give one SETTLE of at least 2: {found}")
+    return int(found[0])
+
+
+def step_plans(lock):
+    """Trims of the two one-transient runs, the first of each its settled start: the trim search's last
+    STEPS_ABOVE steps down to the lock, and the range boundary nearest the lock crossed down and back up."""
+    if not 0 <= lock < TRIM_MAX:
+        raise BenchError(f"lock {lock} is outside 0..{TRIM_MAX - 1}")
+    low = min(BOUNDARIES, key=lambda boundary: abs(boundary + 0.5 - lock))
+    return {"search": list(range(min(lock + STEPS_ABOVE, TRIM_MAX), lock - 1, -1)),
+            "boundary": [low + 1, low, low + 1]}
+
+
+def step_times(count, settle):
+    """Times in ps of a run's trim changes (count trims, the first settled) and of each trim's decision:
+    dly_cal moves the trim on a clk edge every SETTLE + 1 cycles and reads the slicers through two flops,
+    so a decision is the slicers' output as it stood at the clk edge SETTLE - 1 cycles after the change.
+    The settled first trim is read just before the first change."""
+    first = CLOCK_FIRST_PS + STEPS_LEAD_PERIODS * PERIOD_PS
+    changes = [first + index * (settle + 1) * CLK_PS for index in range(count - 1)]
+    reads = [first] + [change + (settle - 1) * CLK_PS for change in changes]
+    return changes, reads
+
+
+def steps_trim_sources(trims, changes, vdd):
+    """Trim bits through 1 kohm, each change a 100 ps ramp at its time."""
+    if len(changes) != len(trims) - 1:
+        raise BenchError(f"{len(trims)} trims need {len(trims) - 1} change times, not {len(changes)}")
+    for trim in trims:
+        if not 0 <= trim < 2 ** TRIM_BITS:
+            raise BenchError(f"trim {trim} is outside 0..{2 ** TRIM_BITS - 1}")
+    lines = []
+    for bit in range(TRIM_BITS):
+        level = [vdd if trim >> bit & 1 else 0 for trim in trims]
+        points = [(0, level[0])]
+        for change, before, after in zip(changes, level, level[1:]):
+            points += [(change, before), (change + 100, after)]
+        lines += [f"Vtrim{bit} trimsrc{bit} 0 {pwl(points)}", f"Rtrim{bit} trimsrc{bit} trim{bit} 1k"]
+    return "\n".join(lines)
+
+
+def steps_deck(header, netlist, vdd, trims, changes, stop_ps, data_file):
+    """The master deck at code 160 with the trim stepped at the given times."""
+    instance = ("Xmaster VDD VSS bias_p bias_n ck800 ck800b ck800q ck800qb en hit_2ui hit_90\n+ "
+                + select_ports() + "\n+ dly_master")
+    return fill(MASTER_TEMPLATE, {
+        "* @HEADER": f".include {header}",
+        "* @NETLIST": includes(netlist),
+        "* @PARAMS": f".param vdd_supply={vdd}",
+        "* @TRIM": steps_trim_sources(trims, changes, vdd),
+        "* @MASTER": instance,
+        "* @SELECTS": selects([{"code": CODES, "start": 0.0}], vdd),
+        "* @CONTROL": control(stop_ps, data_file, MASTER_NODES),
+    })
+
+
+def step_decisions(waves, reads, vdd):
+    """The decision dly_cal reads at each read time: [(hit_2ui, hit_90, master delay in ps)].
+
+    A decision is the slicers' latched output after the last slicer clock rise that comes at least
+    DECISION_READ_PS before the read, read at that rise plus DECISION_READ_PS. The n-th rise of the slicer
+    clock comes from the n-th ck800 rise, and the delay is taken as master_decisions takes it."""
+    times = waves["time"]
+    stop = times[-1]
+    rises = rises_a_period_apart(crossings(times, waves["v(xmaster.slice_clk)"], vdd / 2, 0.2 * vdd, 0.0,
+                                           stop + 1.0), "master clock")
+    sampled = [t - c for t, c in zip(waves["v(xmaster.ck800_d)"], waves["v(xmaster.ck800b_d)"])]
+    sampled_rises = rises_a_period_apart(crossings(times, sampled, 0.0, 0.2 * vdd, 0.0, stop + 1.0),
+                                         "sampled clock")
+    result = []
+    for read in reads:
+        if read > stop * 1e12 + 1.0:
+            raise BenchError(f"the run ends at {stop * 1e12:.0f} ps, before its read at {read:.0f} ps")
+        latched = [number for number, rise in enumerate(rises) if rise + DECISION_READ_PS <= read]
+        if not latched:
+            raise BenchError(f"no slicer decision before the read at {read:.0f} ps")
+        number = latched[-1]
+        if number >= len(sampled_rises):
+            raise BenchError(f"no sampled clock for ck800 rise {number}")
+        edge = CLOCK_FIRST_PS + number * PERIOD_PS
+        replica = sampled_rises[number] - edge
+        if not 0 < replica < PERIOD_PS:
+            raise BenchError(f"sampled clock {replica:.0f} ps after ck800 rise {number}, outside 0..{PERIOD_PS:.0f}")
+        if not 0 < rises[number] - edge < MASTER_DELAY_MAX_PS:
+            raise BenchError(f"ck800 rise {number}: delay {rises[number] - edge:.0f} ps outside "
+                             f"0..{MASTER_DELAY_MAX_PS:.0f}")
+        sample = (rises[number] + DECISION_READ_PS) * 1e-12
+        index = next((n for n, t in enumerate(times) if t >= sample), None)
+        if index is None:
+            raise BenchError(f"the run ends before the decision of ck800 rise {number}")
+        result.append((int(waves["v(hit_2ui)"][index] > vdd / 2), int(waves["v(hit_90)"][index] > vdd / 2),
+                       rises[number] - edge - replica))
+    return result
+
+
+def simulate_steps(run_dir, name, header, netlist, vdd, trims, settle):
+    """One run of trim steps: [(trim, hit_2ui, hit_90, delay in ps)] at each decision, the first settled."""
+    changes, reads = step_times(len(trims), settle)
+    stop = reads[-1] + 100.0
+    data = run_dir / f"{name}.data"
+    data.unlink(missing_ok=True)
+    path = run_dir / f"{name}.sp"
+    path.write_text(steps_deck(header, netlist, vdd, trims, changes, stop, data.name))
+    run_ngspice(run_dir, path)
+    waves = read_columns(data, [f"v({node})" for node in MASTER_NODES])
+    if waves["time"][-1] < stop * 1e-12 * 0.999:
+        raise BenchError(f"{path} stopped at {waves['time'][-1] * 1e9:.2f} ns")
+    return [(trim,) + decision for trim, decision in zip(trims, step_decisions(waves, reads, vdd))]
+
+
+def step_figures(runs, settled, lock):
+    """Figures of the one-transient runs against the settled circuit.
+
+    runs: {name: [(trim, hit_2ui, hit_90, delay ps)]}, each run's first entry its settled start; settled:
+    {trim: (hit_2ui, hit_90, delay ps)} from the runs of one trim each at its own operating point. A step's
+    error is the delay at its decision less the settled delay of its trim, and in steps, against the
+    settled delay's move from the trim before (positive past the new delay, negative short of it). The
+    search run's lock is its first trim read high after a low, which must be the calibration's lock."""
+    if "search" not in runs or "boundary" not in runs:
+        raise BenchError(f"step runs {sorted(runs)} lack the search or the boundary run")
+    worst_ps, worst_steps, equal, rows = 0.0, 0.0, 1, []
+    for name, decisions in runs.items():
+        if len(decisions) < 2:
+            raise BenchError(f"step run {name} has no trim change")
+        for index, (trim, hit_2ui, hit_90, delay) in enumerate(decisions):
+            if trim not in settled:
+                raise BenchError(f"no settled decision for trim {trim}")
+            if not math.isfinite(delay) or delay <= 0:
+                raise BenchError(f"step run {name}: bad delay {delay} at trim {trim}")
+            error = delay - settled[trim][2]
+            step = None
+            if index:
+                before = decisions[index - 1][0]
+                if before not in settled or abs(before - trim) != 1:
+                    raise BenchError(f"step run {name} moves from trim {before} to {trim}, not by one step")
+                step = settled[trim][2] - settled[before][2]
+                if step == 0:
+                    raise BenchError(f"settled delays of trims {before} and {trim} are equal")
+                worst_steps = max(worst_steps, abs(error / step))
+            worst_ps = max(worst_ps, abs(error))
+            same = hit_2ui == settled[trim][0]
+            equal &= int(same)
+            rows.append({"run": name, "index": index, "trim": trim, "hit_2ui": hit_2ui,
+                         "settled_hit_2ui": settled[trim][0], "delay_ps": delay, "settled_delay_ps": settled[trim][2],
+                         "error_ps": error, "error_steps": error / step if step else 0.0})
+    reads = [hit for _, hit, _, _ in runs["search"]]
+    found = next((runs["search"][n][0] for n in range(1, len(reads)) if reads[n] and not reads[n - 1]), None)
+    return {"steps_decisions_equal": equal, "steps_lock": found if found is not None else -1,
+            "steps_lock_equal": int(found == lock), "steps_delay_error_ps": worst_ps,
+            "steps_error_steps": worst_steps, "steps_boundary": runs["boundary"][1][0]}, rows
+
+
+# Bias alone
+
+def bias_deck(header, netlist, vdd, low_vdd):
+    lines = [".control", "set num_threads=1", "set noaskquit"]
+    for supply_name, supply in (("nominal", vdd), ("low", low_vdd)):
+        lines += [f"alter VDD dc={supply}", f"alter Ven dc={supply}"]
+        for trim in range(2 ** TRIM_BITS):
+            lines += [f"alter Vtrim{bit} dc={supply if trim >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
+            lines += ["op", f"echo bias {supply_name} {trim} $&i(Vdrain_n) $&i(Vdrain_p) $&v(xbias.fb) "
+                            "$&v(xbias.vref) $&i(Vcell)"]
+    lines += ["rusage all", "quit", ".endc"]
+    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS))
+    return fill(BIAS_TEMPLATE, {
+        "* @HEADER": f".include {header}",
+        "* @NETLIST": includes(netlist),
+        "* @PARAMS": f".param vdd_supply={vdd}",
+        "* @TRIM": trims,
+        "* @CONTROL": "\n".join(lines),
+    })
+
+
+BIAS_LINE = re.compile(r"^bias (nominal|low) (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+
+
+def read_bias(text):
+    """The bias run's lines -> {"nominal"|"low": {trim: (stage n current, stage p current, fb, vref, cell
+    current)}} in A and V, currents positive; every trim at both supplies exactly once, else an error."""
+    table = {"nominal": {}, "low": {}}
+    for line in text.splitlines():
+        if not line.startswith("bias "):
+            continue
+        match = BIAS_LINE.match(line)
+        if not match:
+            raise BenchError(f"garbled bias line: {line.strip()!r}")
+        supply, trim = match.group(1), int(match.group(2))
+        try:
+            i_n, i_p, fb, vref, i_cell = (float(match.group(n)) for n in range(3, 8))
+        except ValueError:
+            raise BenchError(f"unparsed bias line: {line.strip()!r}")
+        if not all(math.isfinite(v) for v in (i_n, i_p, fb, vref, i_cell)):
+            raise BenchError(f"bias line is not finite: {line.strip()!r}")
+        if trim > TRIM_MAX or trim in table[supply]:
+            raise BenchError(f"bias trim {trim} at the {supply} supply is out of range or there twice")
+        # the n device sinks current out of its drain source, the p device sources it in
+        current_n, current_p = -i_n, i_p
+        if not (current_n > 0 and current_p > 0 and i_cell > 0):
+            raise BenchError(f"bias trim {trim} at the {supply} supply: a current has the wrong sign: {line.strip()!r}")
+        table[supply][trim] = (current_n, current_p, fb, vref, i_cell)
+    for supply, rows in table.items():
+        missing = [trim for trim in range(2 ** TRIM_BITS) if trim not in rows]
+        if missing:
+            raise BenchError(f"bias run lacks trims {missing[:4]}{'...' if len(missing) > 4 else ''} at the {supply} supply")
+    return table
+
+
+def bias_figures(table, lock):
+    """dly_bias's figures: span (trim 63 over 0), largest step (%), monotonic, supply sensitivity (%/% of
+    VDD, worst of both outputs, at the lock and over all trims), loop error |fb - vref| (mV, both supplies)
+    and the cell's supply current (mA, at the lock and at trim 63)."""
+    nominal, low = table["nominal"], table["low"]
+    if lock not in nominal:
+        raise BenchError(f"no bias figures at the lock {lock}")
+    top = 2 ** TRIM_BITS - 1
+    steps = [(nominal[trim + 1][side] / nominal[trim][side] - 1) * 100 for trim in range(top) for side in (0, 1)]
+
+    def sensitivity(trim):
+        return max(sensitivity_figure(nominal[trim][side], low[trim][side]) for side in (0, 1))
+
+    return {
+        "bias_span_n": nominal[top][0] / nominal[0][0],
+        "bias_span_p": nominal[top][1] / nominal[0][1],
+        "bias_step_pct": max(steps),
+        "bias_monotonic": int(min(steps) > 0),
+        "bias_supply_sensitivity": max(sensitivity(trim) for trim in nominal),
+        "bias_supply_sensitivity_lock": sensitivity(lock),
+        "bias_loop_error_mv": max(abs(row[2] - row[3]) for rows in (nominal, low) for row in rows.values()) * 1e3,
+        "bias_current_ma": nominal[lock][4] * 1e3,
+        "bias_current_top_ma": nominal[top][4] * 1e3,
+    }
+
+
+def simulate_bias(run_dir, header, netlist, vdd, low_vdd):
+    path = run_dir / "bias_dc.sp"
+    path.write_text(bias_deck(header, netlist, vdd, low_vdd))
+    run_ngspice(run_dir, path)
+    return read_bias((run_dir / "bias_dc.log").read_text())
+
+
 # Figures
 
 def figures(rows, sensitivity):
@@ -825,7 +1087,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="standalone corner when SIGNOFF_HEADER is not set")
     parser.add_argument("--codes", default=f"0-{CODES}", help="codes to run, e.g. 0-160 or 0,8,16")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("DELAY_JOBS", "3")),
+                        help="ngspice processes at once beside the code search's one (default 3, or DELAY_JOBS)")
     parser.add_argument("--per-run", type=int, default=20, help="codes in one transient")
     parser.add_argument("--trim", type=int, default=None, help="use this trim and skip the calibration")
     parser.add_argument("--no-supply", action="store_true", help="skip the supply steps")
@@ -869,10 +1132,22 @@ def main():
                          for block in BLOCKS]
             train_codes = [] if args.no_train else [code for code in TRAIN_CODES if code in codes]
             jobs, train_jobs, started = [], [], []
+            settle = cal_settle()
+            step_jobs, settled_jobs, bias_job, master = {}, {}, [], None
 
             def start_runs(found):
-                """The table, supply and train runs at the found trim, on the spare processes."""
+                """The step, bias, table, supply and train runs at the found trim, on the spare processes; the
+                step runs first, as the longest, with the settled runs of their trims that the search left."""
                 started.append(found)
+                plans = step_plans(found)
+                for name, trims in plans.items():
+                    step_jobs[name] = pool.submit(simulate_steps, run_dir, f"master_steps_{name}", header, netlist,
+                                                  vdd, trims, settle)
+                for step_trim in sorted({trim for trims in plans.values() for trim in trims}):
+                    if master is None or (step_trim, CODES) not in master.decisions:
+                        settled_jobs[step_trim] = pool.submit(simulate_master, run_dir, header, netlist, vdd,
+                                                              step_trim, [CODES])
+                bias_job.append(pool.submit(simulate_bias, run_dir, header, netlist, vdd, low_vdd))
                 jobs.extend((kind, pool.submit(simulate, run_dir, name, header, netlist, supplies, vddq, found, group))
                             for name, kind, supplies, group in runs)
                 train_jobs.extend((code, pool.submit(simulate_train, run_dir, f"train_{code}", header, netlist,
@@ -917,6 +1192,13 @@ def main():
                     trains[code] = train_figures(train_delays[code]["sclk"])
                 except BenchError as error:
                     failures[(code, "train")] = str(error)
+            # the one-transient runs against the settled circuit, and the bias alone
+            settled = {trim: job.result()[(trim, CODES)] for trim, job in settled_jobs.items()}
+            if master is not None:
+                settled.update({trim: value for (trim, code), value in master.decisions.items() if code == CODES})
+            step_runs = {name: job.result() for name, job in step_jobs.items()}
+            steps, step_rows = step_figures(step_runs, settled, trim)
+            bias = bias_figures(bias_job[0].result(), trim)
         # a code whose edges failed stays out of the figures, and the bench fails below
         for (code, kind), text in sorted(failures.items()):
             print(f"code {code} ({kind}): {text}", file=sys.stderr)
@@ -930,6 +1212,9 @@ def main():
             for code in SPLIT_CODES:
                 if code in tables.get(block, {}) and code in rows:
                     shifts[f"split_{block}{code}_ps"] = supply_shift_ps(rows, tables[block], code)
+        result.update(steps)
+        result["steps_settle_cycles"] = settle
+        result.update(bias)
         result.update(figures(rows, sensitivity))
         result["supply_step_ps"] = step_ps
         result.update(shifts)
@@ -953,6 +1238,14 @@ def main():
             values = rows[code]
             low = f"{(low_all[code][2] + low_all[code][3]) / 2:.2f}" if code in low_all else ""
             writer.writerow([code, f"{(values[2] + values[3]) / 2:.2f}"] + [f"{v:.2f}" for v in values] + [low])
+    with open(run_dir / "master_steps.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["run", "decision", "trim", "hit_2ui", "settled_hit_2ui", "delay_ps", "settled_delay_ps",
+                         "error_ps", "error_steps"])
+        for row in step_rows:
+            writer.writerow([row["run"], row["index"], row["trim"], row["hit_2ui"], row["settled_hit_2ui"],
+                             f"{row['delay_ps']:.2f}", f"{row['settled_delay_ps']:.2f}", f"{row['error_ps']:.2f}",
+                             f"{row['error_steps']:.3f}"])
     with open(run_dir / "train_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "edge", "sense", "out_ps", "clk_ps", "sampling_ps"])

@@ -8,7 +8,6 @@
 module delay_cal_tb;
 
   localparam int STDIN = 32'h8000_0000;
-  localparam int SETTLE = 16;
 
   logic clk = 0, rst_n = 0, start = 0, retrim = 0;
   logic hit_2ui = 0, hit_90 = 0;
@@ -17,7 +16,7 @@ module delay_cal_tb;
   logic [8:0] codes_per_ui;
   logic master_en, busy, done, fail;
 
-  dly_cal #(.SETTLE(SETTLE)) dut (.*);
+  dly_cal dut (.*);
 
   always #5000 clk = ~clk;
 

@@ -45,7 +45,7 @@ module dapod_model #(
   localparam real TERM_LEGS = 4.0;
   localparam int  VREF_TOP  = 73;
   localparam int  TRIM_MAX  = 63;
-  localparam real MASTER_SETTLE_PS = 2000.0;
+  localparam real MASTER_SETTLE_PS = 27000.0;   // dly_bias to a quarter step (24.4 ns worst), then the line
   localparam real ZQ_SETTLE_PS     = 20000.0;
   localparam real RAMP_STEP_PS     = 100000.0;
   localparam real EYE_STEP_PS      = 1.0;

@@ -1,7 +1,8 @@
 // Training sequencer of the byte: one phase at a time, each with a time-out at twice its budget.
 // A start sets the DRAM's two-clock read preamble, then runs the delay calibration, long ZQ, gate training,
 // the reference search, centring on 0x55 and on PRBS and word alignment, and sets done; after that, every
-// interval or on request and only between reads, it runs a short ZQ, one re-trim step and a re-centring.
+// interval or on request and only between reads, it runs a short ZQ, one re-trim step and, once the bias
+// has settled, a re-centring.
 // A re-centring that loses an edge or finds no window is followed by the PRBS centring sweep and the word
 // alignment, as in training.
 // Reads go out as trains of back-to-back bursts with the codes changed in the gap between trains at the
@@ -10,7 +11,10 @@
 `timescale 1ps / 1ps
 
 module dapod_ctrl #(
-  parameter int N = 8
+  parameter int N = 8,
+  // clk cycles after a re-trim before re-centring: dly_cal's SETTLE, so the bias has settled as it has
+  // for dly_cal's own decisions
+  parameter int RETRIM_WAIT = 6
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -89,12 +93,14 @@ module dapod_ctrl #(
   localparam int PERIOD       = TRAIN + 4;   // and four idle cycles for the code change
   localparam int GATE_SLOTS   = 64;
   localparam int GATE_PERIOD  = 40;          // one gate probe in flight at a time
+  localparam int WAIT_BITS    = (RETRIM_WAIT > 0) ? $clog2(RETRIM_WAIT + 1) : 1;
 
 
   logic [3:0]  state;
   logic [1:0]  step;          // 0: enter, 1: running, 2: decide, 3: close
   logic [19:0] phase_timer;
   logic [19:0] interval_timer;
+  logic [WAIT_BITS-1:0] retrim_wait;
 
   // ---------------------------------------------------------------- read engine
   logic        engine_go, engine_run, engine_stop, engine_write, engine_user;
@@ -305,6 +311,7 @@ module dapod_ctrl #(
       step              <= '0;
       phase_timer       <= '0;
       interval_timer    <= '0;
+      retrim_wait       <= '0;
       engine_go         <= 1'b0;
       mode_set          <= 1'b0;
       engine_stop       <= 1'b0;
@@ -457,17 +464,24 @@ module dapod_ctrl #(
               else cal_retrim <= 1'b1;
               step <= 2'd1;
             end
-            2'd1: step <= 2'd2;
+            2'd1: begin
+              retrim_wait <= WAIT_BITS'(RETRIM_WAIT);
+              step        <= 2'd2;
+            end
             default: if (!cal_busy && !cal_start && !cal_retrim) begin
-              phase_cycles[state] <= phase_timer;
-              phase_timer <= '0;
-              step <= '0;
-              if (cal_fail || !cal_done) begin
-                train_fail <= 1'b1;
-                fail_phase <= state;
-                done       <= 1'b0;
-                state      <= PHASE_IDLE;
-              end else state <= (state == PHASE_DELAY_CAL) ? PHASE_LONG_ZQ : PHASE_RECENTRE;
+              // a re-trim's last step may move the trim as dly_cal finishes
+              if (state == PHASE_RETRIM && retrim_wait != '0) retrim_wait <= retrim_wait - 1'b1;
+              else begin
+                phase_cycles[state] <= phase_timer;
+                phase_timer <= '0;
+                step <= '0;
+                if (cal_fail || !cal_done) begin
+                  train_fail <= 1'b1;
+                  fail_phase <= state;
+                  done       <= 1'b0;
+                  state      <= PHASE_IDLE;
+                end else state <= (state == PHASE_DELAY_CAL) ? PHASE_LONG_ZQ : PHASE_RECENTRE;
+              end
             end
           endcase
         end

@@ -7,7 +7,13 @@
 `timescale 1ps / 1ps
 
 module dly_cal #(
-  parameter int SETTLE = 16
+  // clk cycles from a trim or code change to its decision, which reads the slicers through two flops
+  // (SETTLE - 1) cycles after the change: 50 ns against dly_bias's 24.4 ns from a one-step change to a
+  // quarter step of its settled current at its worst crossing (ss, low R and C, 100 C, 1.71 V), 2.0 times over
+  parameter int SETTLE = 6,
+  // clk cycles before the first decision of a long calibration, after the jump to trim 63 from wherever
+  // the trim was: 143 ns to a quarter step from trim 0 at the same crossing, 2.1 times over
+  parameter int START_SETTLE = 32
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -28,7 +34,7 @@ module dly_cal #(
 
   localparam logic [7:0] TOP_CODE = 8'd160;
   localparam logic [5:0] TRIM_MAX = 6'd63;
-  localparam int COUNT_BITS = $clog2(SETTLE + 1);
+  localparam int COUNT_BITS = $clog2((START_SETTLE > SETTLE ? START_SETTLE : SETTLE) + 1);
 
   typedef enum logic [2:0] {
     IDLE,
@@ -68,7 +74,7 @@ module dly_cal #(
     end else if (start) begin
       // a start always begins again from the strongest end, whatever trim was left
       state       <= TRIM_STEP;
-      wait_count  <= COUNT_BITS'(SETTLE);
+      wait_count  <= COUNT_BITS'(START_SETTLE);
       trim        <= TRIM_MAX;
       master_code <= TOP_CODE;
       master_en   <= 1'b1;

@@ -921,3 +921,286 @@ def test_worst_train_in_either_order():
                          "train_last_edge_error_ps": 9.0, "train_settle_edges": 12}
     with pytest.raises(BenchError):
         delay.worst_train({})
+
+
+# Trim steps in one transient
+
+def test_cal_settle_reads_the_logic(tmp_path):
+    source = tmp_path / "dly_cal.sv"
+    source.write_text("module dly_cal #(\n  // cycles\n  parameter int SETTLE = 7\n) ();\nendmodule\n")
+    assert delay.cal_settle(source) == 7
+    assert delay.cal_settle() >= 2
+    for text in ("module dly_cal #(parameter int SETTLE = x) ();", "module dly_cal;",
+                 "parameter int SETTLE = 5\nparameter int SETTLE = 6", "parameter int SETTLE = 1"):
+        source.write_text(text)
+        with pytest.raises(BenchError):
+            delay.cal_settle(source)
+    with pytest.raises(BenchError):
+        delay.cal_settle(tmp_path / "absent.sv")
+
+
+def test_step_plans_start_above_the_lock_and_cross_the_nearest_boundary():
+    assert delay.step_plans(40) == {"search": [42, 41, 40], "boundary": [48, 47, 48]}
+    assert delay.step_plans(39) == {"search": [41, 40, 39], "boundary": [32, 31, 32]}
+    assert delay.step_plans(16) == {"search": [18, 17, 16], "boundary": [16, 15, 16]}
+    assert delay.step_plans(62) == {"search": [63, 62], "boundary": [48, 47, 48]}
+    assert delay.step_plans(0) == {"search": [2, 1, 0], "boundary": [16, 15, 16]}
+    for lock in (-1, 63, 64):
+        with pytest.raises(BenchError):
+            delay.step_plans(lock)
+
+
+def test_step_times_follow_the_logic():
+    changes, reads = delay.step_times(3, 5)
+    first = delay.CLOCK_FIRST_PS + delay.STEPS_LEAD_PERIODS * delay.PERIOD_PS
+    assert changes == [first, first + 60000.0]
+    assert reads == [first, first + 40000.0, first + 100000.0]
+    changes, reads = delay.step_times(2, 16)
+    assert changes == [first] and reads == [first, first + 150000.0]
+
+
+def test_steps_trim_sources_change_each_bit_at_its_time():
+    text = delay.steps_trim_sources([32, 31, 32], [1000.0, 61000.0], VDD)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    # trim 32 -> 31 -> 32: bit 5 falls and rises, bits 0 to 4 rise and fall
+    assert f"PWL(0p {VDD} 1000p {VDD} 1100p 0 61000p 0 61100p {VDD})" in lines["Vtrim5"]
+    assert f"PWL(0p 0 1000p 0 1100p {VDD} 61000p {VDD} 61100p 0)" in lines["Vtrim0"]
+    assert "Rtrim3 trimsrc3 trim3 1k" in text
+    with pytest.raises(BenchError):
+        delay.steps_trim_sources([32, 31], [1000.0, 2000.0], VDD)
+    with pytest.raises(BenchError):
+        delay.steps_trim_sources([64, 63], [1000.0], VDD)
+
+
+def step_waves(delays, levels, replica=150.0, drop_sampled=None):
+    """Master waveforms edge by edge: the slicer clock rises delays[n] after the n-th ck800 rise and the
+    slicers' outputs go to levels[n] 100 ps after it; the sampled phases cross replica ps after each
+    ck800 rise and fall."""
+    rises = [delay.CLOCK_FIRST_PS + number * delay.PERIOD_PS + shift for number, shift in enumerate(delays)]
+    stop = rises[-1] + delay.PERIOD_PS
+    line, hit_2ui, hit_90 = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    for rise, level in zip(rises, levels):
+        line += [(rise - 20, 0.0), (rise + 20, VDD), (rise + 580, VDD), (rise + 620, 0.0)]
+        hit_2ui += [(rise + 90, hit_2ui[-1][1]), (rise + 110, level[0] * VDD)]
+        hit_90 += [(rise + 90, hit_90[-1][1]), (rise + 110, level[1] * VDD)]
+    sampled = [(0.0, 0.0)]
+    for number in range(int(stop // delay.PERIOD_PS) + 1):
+        if number == drop_sampled:
+            continue
+        rise = delay.CLOCK_FIRST_PS + number * delay.PERIOD_PS + replica
+        sampled += [(rise - 20, 0.0), (rise + 20, VDD), (rise + delay.UI_PS - 20, VDD), (rise + delay.UI_PS + 20, 0.0)]
+    times = [float(t) for t in range(0, int(stop) + 1)]
+    true = [pwl_value(sampled, t) for t in times]
+    return {"time": [t * 1e-12 for t in times],
+            "v(xmaster.slice_clk)": [pwl_value(line, t) for t in times],
+            "v(xmaster.ck800_d)": true,
+            "v(xmaster.ck800b_d)": [VDD - v for v in true],
+            "v(hit_2ui)": [pwl_value(hit_2ui, t) for t in times],
+            "v(hit_90)": [pwl_value(hit_90, t) for t in times]}
+
+
+def test_step_decisions_read_the_last_latched_edge():
+    # edges 0 to 9 at delays 1000 + 10 n ps; the 2 UI slicer reads high only after edges 4 and 7
+    delays = [1000.0 + 10 * n for n in range(10)]
+    levels = [(int(n in (4, 7)), int(n == 7)) for n in range(10)]
+    waves = step_waves(delays, levels)
+    rise = [delay.CLOCK_FIRST_PS + n * delay.PERIOD_PS + delays[n] for n in range(10)]
+    # a read DECISION_READ_PS after edge 4's slicer rise takes edge 4; one ps earlier, edge 3
+    result = delay.step_decisions(waves, [rise[4] + delay.DECISION_READ_PS, rise[4] + delay.DECISION_READ_PS - 1,
+                                          rise[7] + 600.0], VDD)
+    assert result[0][:2] == (1, 0) and result[0][2] == pytest.approx(delays[4] - 150.0, abs=0.5)
+    assert result[1][:2] == (0, 0) and result[1][2] == pytest.approx(delays[3] - 150.0, abs=0.5)
+    assert result[2][:2] == (1, 1) and result[2][2] == pytest.approx(delays[7] - 150.0, abs=0.5)
+
+
+def test_step_decisions_fail_without_a_decision_or_a_sampled_edge():
+    delays = [1000.0] * 6
+    levels = [(0, 0)] * 6
+    waves = step_waves(delays, levels)
+    with pytest.raises(BenchError):
+        delay.step_decisions(waves, [delay.CLOCK_FIRST_PS + 1000.0], VDD)
+    with pytest.raises(BenchError):
+        delay.step_decisions(waves, [waves["time"][-1] * 1e12 + 5000.0], VDD)
+    with pytest.raises(BenchError):
+        delay.step_decisions(step_waves(delays, levels, drop_sampled=2), [5000.0], VDD)
+
+
+def settled_master(trims=range(10, 50), top=1200.0, step=30.0, lock=None):
+    """Settled decisions {trim: (hit_2ui, hit_90, delay)}: delay falls by step a trim; high at and below lock."""
+    return {trim: (int(lock is not None and trim <= lock), 0, top + step * (60 - trim)) for trim in trims}
+
+
+def step_run(trims, settled, errors, hits=None):
+    return [(trim, settled[trim][0] if hits is None else hits[n], 0, settled[trim][2] + errors[n])
+            for n, trim in enumerate(trims)]
+
+
+def test_step_figures_known_answer():
+    settled = settled_master(lock=40)
+    runs = {"search": step_run([42, 41, 40], settled, [0.0, 6.0, -3.0]),
+            "boundary": step_run([48, 47, 48], settled, [0.0, 1.5, -7.5])}
+    figures, rows = delay.step_figures(runs, settled, 40)
+    assert figures["steps_decisions_equal"] == 1
+    assert figures["steps_lock"] == 40 and figures["steps_lock_equal"] == 1
+    assert figures["steps_delay_error_ps"] == pytest.approx(7.5)
+    # the delay moves 30 ps a trim: 7.5 ps is a quarter step
+    assert figures["steps_error_steps"] == pytest.approx(0.25)
+    assert figures["steps_boundary"] == 47
+    assert [row["trim"] for row in rows] == [42, 41, 40, 48, 47, 48]
+    # 6 ps past the settled delay of 41, in the direction of the 30 ps move from 42: a fifth of a step past
+    assert rows[1]["error_steps"] == pytest.approx(0.2)
+    assert rows[2]["error_steps"] == pytest.approx(-0.1)
+
+
+def test_step_figures_pick_the_worst_in_either_order():
+    settled = settled_master(lock=40)
+    for first, second in ((4.0, -9.0), (-9.0, 4.0)):
+        runs = {"search": step_run([42, 41, 40], settled, [0.0, first, 0.0]),
+                "boundary": step_run([48, 47, 48], settled, [0.0, second, 0.0])}
+        figures, _ = delay.step_figures(runs, settled, 40)
+        assert figures["steps_delay_error_ps"] == pytest.approx(9.0)
+        assert figures["steps_error_steps"] == pytest.approx(0.3)
+
+
+def test_step_figures_catch_an_unequal_decision_and_a_wrong_lock():
+    settled = settled_master(lock=40)
+    # the boundary run reads high at 47 where the settled circuit reads low
+    runs = {"search": step_run([42, 41, 40], settled, [0.0, 0.0, 0.0]),
+            "boundary": step_run([48, 47, 48], settled, [0.0, 0.0, 0.0], hits=[0, 1, 0])}
+    figures, _ = delay.step_figures(runs, settled, 40)
+    assert figures["steps_decisions_equal"] == 0 and figures["steps_lock_equal"] == 1
+    # the search run reads high one trim early: it locks at 41
+    runs = {"search": step_run([42, 41, 40], settled, [0.0, 0.0, 0.0], hits=[0, 1, 1]),
+            "boundary": step_run([48, 47, 48], settled, [0.0, 0.0, 0.0])}
+    figures, _ = delay.step_figures(runs, settled, 40)
+    assert figures["steps_decisions_equal"] == 0
+    assert figures["steps_lock"] == 41 and figures["steps_lock_equal"] == 0
+
+
+def test_step_figures_reject_bad_runs():
+    settled = settled_master(lock=40)
+    good = {"search": step_run([42, 41, 40], settled, [0.0] * 3),
+            "boundary": step_run([48, 47, 48], settled, [0.0] * 3)}
+    bad_runs = [
+        {"search": good["search"]},
+        dict(good, boundary=good["boundary"][:1]),
+        dict(good, search=step_run([42, 40], settled, [0.0, 0.0])),
+        dict(good, search=[(42, 0, 0, float("nan"))] + good["search"][1:]),
+        dict(good, boundary=step_run([48, 47, 48], settled, [0.0] * 3) + [(9, 0, 0, 1000.0)]),
+    ]
+    for runs in bad_runs:
+        with pytest.raises(BenchError):
+            delay.step_figures(runs, settled, 40)
+    flat = {**settled, 41: settled[42]}
+    with pytest.raises(BenchError):
+        delay.step_figures(good, flat, 40)
+
+
+def test_run_kinds_of_the_step_and_bias_runs():
+    assert delay.run_kind("master_steps_search") == "master_steps"
+    assert delay.run_kind("master_steps_boundary") == "master_steps"
+    assert delay.run_kind("bias_dc") == "bias"
+    for name in ("master_steps_", "master_steps_other", "bias_dc_1"):
+        with pytest.raises(BenchError):
+            delay.run_kind(name)
+
+
+def test_steps_deck_holds_code_160_and_the_stepped_trim():
+    text = delay.steps_deck("h.spice", "n.spice", VDD, [42, 41, 40], [5200.0, 65200.0], 105300.0, "s.data")
+    assert "Xbias bias_p bias_n trim0" in text and "dly_master" in text
+    assert sum(1 for line in text.splitlines() if line.startswith("Vsel") and line.endswith(f" 0 {VDD}")) == 160
+    assert "tran 10p 105300p 0 20p" in text and "PWL(" in text
+    assert "* @" not in text
+
+
+# Bias alone
+
+def bias_log(current_n, current_p, low_scale=(1.0, 1.0), loop=(0.002, 0.003), cell=0.006, skip=None, extra=""):
+    """Bias run output: stage currents by trim at the nominal supply, scaled at the low supply; fb and vref
+    apart by loop (nominal, low); ngspice's sign of each probe's current."""
+    lines = ["Circuit: bias", "Doing analysis at TEMP = 27.000000"]
+    for supply, index in (("nominal", 0), ("low", 1)):
+        for trim in range(64):
+            if (supply, trim) == skip:
+                continue
+            scale = 1.0 if index == 0 else low_scale
+            n = current_n(trim) * (scale if index == 0 else scale[0])
+            p = current_p(trim) * (scale if index == 0 else scale[1])
+            lines.append(f"bias {supply} {trim} {-n:.9e} {p:.9e} {0.66 + loop[index]:.6f} 0.66 {cell:.6e}")
+    return "\n".join(lines) + extra + "\nngspice-45 done\n"
+
+
+def geometric(start, ratio):
+    return lambda trim: start * ratio ** trim
+
+
+def test_read_bias_known_answer():
+    table = delay.read_bias(bias_log(geometric(1e-3, 1.03), geometric(1.2e-3, 1.025)))
+    assert table["nominal"][0][0] == pytest.approx(1e-3) and table["nominal"][63][1] == pytest.approx(1.2e-3 * 1.025 ** 63)
+    assert table["low"][5][2] - table["low"][5][3] == pytest.approx(0.003)
+    assert table["nominal"][7][4] == pytest.approx(0.006)
+
+
+@pytest.mark.parametrize("text", [
+    bias_log(geometric(1e-3, 1.03), geometric(1e-3, 1.03), skip=("low", 17)),
+    bias_log(geometric(1e-3, 1.03), geometric(1e-3, 1.03), extra="\nbias nominal 3 1e-3 1e-3 0.66"),
+    bias_log(geometric(1e-3, 1.03), geometric(1e-3, 1.03), extra="\nbias nominal 3 -1e-3 1e-3 0.66 0.66 1e-3"),
+    bias_log(geometric(1e-3, 1.03), geometric(1e-3, 1.03), extra="\nbias low 64 -1e-3 1e-3 0.66 0.66 1e-3"),
+    bias_log(geometric(1e-3, 1.03), geometric(1e-3, 1.03), extra="\nbias low 2 -nan 1e-3 0.66 0.66 1e-3"),
+    bias_log(geometric(1e-3, 1.03), geometric(1e-3, 1.03), extra="\nbias low 2 -1e-3 x 0.66 0.66 1e-3"),
+    # the n probe's current with the p probe's sign, and the other way
+    bias_log(geometric(-1e-3, 1.03), geometric(1e-3, 1.03)),
+    bias_log(geometric(1e-3, 1.03), geometric(-1e-3, 1.03)),
+    bias_log(geometric(1e-3, 1.03), geometric(1e-3, 1.03), cell=-0.006),
+    "",
+])
+def test_read_bias_rejects_bad_output(text):
+    with pytest.raises(BenchError):
+        delay.read_bias(text)
+
+
+def test_bias_figures_known_answer():
+    table = delay.read_bias(bias_log(geometric(1e-3, 1.03), geometric(2e-3, 1.025), low_scale=(0.99, 0.995),
+                                     loop=(0.002, -0.004), cell=0.005))
+    figures = delay.bias_figures(table, 30)
+    assert figures["bias_span_n"] == pytest.approx(1.03 ** 63)
+    assert figures["bias_span_p"] == pytest.approx(1.025 ** 63)
+    assert figures["bias_step_pct"] == pytest.approx(3.0)
+    assert figures["bias_monotonic"] == 1
+    # 1% down for 5% of VDD on the n side is 0.2 %/%, the worse of the two
+    assert figures["bias_supply_sensitivity"] == pytest.approx(0.2)
+    assert figures["bias_supply_sensitivity_lock"] == pytest.approx(0.2)
+    assert figures["bias_loop_error_mv"] == pytest.approx(4.0)
+    assert figures["bias_current_ma"] == pytest.approx(5.0) and figures["bias_current_top_ma"] == pytest.approx(5.0)
+
+
+def test_bias_figures_pick_the_worst_in_either_order():
+    for scales in ((0.99, 0.97), (0.97, 0.99)):
+        table = delay.read_bias(bias_log(geometric(1e-3, 1.03), geometric(1e-3, 1.03), low_scale=scales))
+        assert delay.bias_figures(table, 20)["bias_supply_sensitivity"] == pytest.approx(0.6)
+    table = delay.read_bias(bias_log(geometric(1e-3, 1.03), geometric(1e-3, 1.03)))
+    # one trim moving more with the supply than the rest: the worst over trims, not the lock's
+    table["low"][50] = (table["nominal"][50][0] * 0.98,) + table["low"][50][1:]
+    figures = delay.bias_figures(table, 20)
+    assert figures["bias_supply_sensitivity"] == pytest.approx(0.4)
+    assert figures["bias_supply_sensitivity_lock"] == pytest.approx(0.0, abs=1e-9)
+    for larger in (2, 40):
+        steps = delay.read_bias(bias_log(lambda t: 1e-3 * 1.02 ** t * (1.05 if t > larger else 1.0),
+                                         geometric(1e-3, 1.02)))
+        assert delay.bias_figures(steps, 20)["bias_step_pct"] == pytest.approx((1.02 * 1.05 - 1) * 100)
+
+
+def test_bias_figures_catch_a_falling_step_and_a_missing_lock():
+    table = delay.read_bias(bias_log(lambda t: 1e-3 * 1.03 ** t * (0.9 if t >= 16 else 1.0), geometric(1e-3, 1.03)))
+    assert delay.bias_figures(table, 20)["bias_monotonic"] == 0
+    with pytest.raises(BenchError):
+        delay.bias_figures(table, 64)
+
+
+def test_bias_deck_runs_every_trim_at_both_supplies():
+    text = delay.bias_deck("h.spice", "n.spice", 1.8, 1.71)
+    assert text.count("\nop\n") == 128
+    assert "alter VDD dc=1.71" in text and "alter Vtrim5 dc=1.8" in text
+    assert "echo bias low 63 " in text and "echo bias nominal 0 " in text
+    assert "Xbias bias_p bias_n trim0 trim1 trim2 trim3 trim4 trim5 en VDD_BIAS VSS dly_bias" in text
+    assert "* @" not in text

@@ -490,7 +490,7 @@ module logic_bench;
   endtask
 
   // Re-trims during traffic: the trim moves only while the gate is shut, one step a re-trim,
-  // each followed at once by a re-centring
+  // each followed by a re-centring once dly_cal's SETTLE has passed since the trim's last move
   int  trim_moves = 0, trim_moves_open = 0;
   logic [5:0] trim_before;
   always @(chip.dly_trim) begin
@@ -500,16 +500,20 @@ module logic_bench;
     end
   end
 
-  int retrims = 0, retrim_steps_over = 0, retrim_not_recentred = 0, reacquisitions = 0;
-  logic [5:0] trim_at_retrim;
+  int retrims = 0, retrim_steps_over = 0, retrim_not_recentred = 0, retrim_early = 0, reacquisitions = 0;
+  int trim_age = 0;   // clk cycles since the trim last moved
+  logic [5:0] trim_at_retrim, trim_seen = '0;
   logic [3:0] phase_before = '0;
   always @(posedge clk) begin
+    trim_age = (chip.dly_trim == trim_seen) ? trim_age + 1 : 0;
+    trim_seen = chip.dly_trim;
     if (chip.dut.phase == PHASE_RETRIM && phase_before != PHASE_RETRIM) trim_at_retrim = chip.dly_trim;
     if (phase_before == PHASE_RETRIM && chip.dut.phase != PHASE_RETRIM) begin
       int moved = int'(chip.dly_trim) - int'(trim_at_retrim);
       retrims++;
       if (moved > 1 || moved < -1) retrim_steps_over++;
       if (chip.dut.phase != PHASE_RECENTRE) retrim_not_recentred++;
+      else if (trim_age < chip.dut.delay_cal.SETTLE) retrim_early++;
     end
     if (phase_before == PHASE_RECENTRE && chip.dut.phase == PHASE_CENTRE_PRBS) reacquisitions++;
     phase_before = chip.dut.phase;
@@ -538,10 +542,11 @@ module logic_bench;
     show_state(s);
     check_phase_cycles("maintenance_cycles", s, PHASE_SHORT_ZQ, PHASE_RECENTRE);
     report("retrim_traffic", s.done && !s.train_fail && trim_moves > 0 && trim_moves_open == 0 &&
-                             retrim_steps_over == 0 && retrim_not_recentred == 0 && errors == 0 && missing == 0,
-           $sformatf("trim %0d to %0d, %0d trim moves (%0d with the gate open), %0d re-trims (%0d over one step, %0d not followed by re-centring), %0d bits, %0d errors, %0d words missing, temperature %.1f C",
+                             retrim_steps_over == 0 && retrim_not_recentred == 0 && retrim_early == 0 &&
+                             errors == 0 && missing == 0,
+           $sformatf("trim %0d to %0d, %0d trim moves (%0d with the gate open), %0d re-trims (%0d over one step, %0d not followed by re-centring, %0d re-centred before the bias settled), %0d bits, %0d errors, %0d words missing, temperature %.1f C",
                      start_trim, s.trim, trim_moves, trim_moves_open, retrims, retrim_steps_over,
-                     retrim_not_recentred, bits, errors, missing, chip.model.temp_c));
+                     retrim_not_recentred, retrim_early, bits, errors, missing, chip.model.temp_c));
   endtask
 
   // Jumps past the track span: bit 0, trained from its fail window with one edge on the line, moves by

@@ -1,4 +1,4 @@
-// Module test of dly_cal with a behavioural master line (Icarus, driven from tests/test_dly_cal.py).
+// Module test of dly_cal with a behavioural master line (Icarus, driven from tests/test_rtl_modules.py).
 // The master's delay at code c and trim t is (K + c) units, a unit growing by STEP a trim step below 63;
 // its bias follows the trim with a lag and its slicer decisions reach dly_cal through a synchroniser.
 `timescale 1ps / 1ps
@@ -6,9 +6,9 @@
 module delay_cal_unit_tb;
 
   localparam real UI = 625.0;
-  localparam int SETTLE = 16;
-  localparam int LAG = 3;          // bias time constant in clk cycles
-  localparam int SYNC = 3;         // synchroniser depth
+  localparam int SETTLE = 6;
+  localparam int LAG = 2;          // bias: half its error left each clk cycle (dly_bias: a quarter step in 24 ns)
+  localparam int SYNC = 2;         // dapod_top's two synchroniser flops
 
   logic clk = 0, rst_n = 0, start = 0, retrim = 0;
   logic hit_2ui, hit_90;
@@ -47,7 +47,8 @@ module delay_cal_unit_tb;
   endfunction
 
   always @(posedge clk) begin
-    bias_trim <= bias_trim + (trim - bias_trim) / LAG;
+    // the first flop samples the master as the bias stands at the edge
+    bias_trim = bias_trim + (trim - bias_trim) / LAG;
     sync_2ui <= {sync_2ui[SYNC-2:0], master_en & level_2ui(master_ps(bias_trim, master_code))};
     sync_90 <= {sync_90[SYNC-2:0], master_en & level_90(master_ps(bias_trim, master_code))};
   end
