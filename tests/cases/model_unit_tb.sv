@@ -36,7 +36,7 @@ module model_unit_tb;
     // master slicers against trim
     for (int trim = 63; trim >= 0; trim -= 3) begin
       dly_trim = 6'(trim);
-      #5000;
+      #30000;
       $display("master %0d %.3f %0d %0d", trim, model.master_delay_ps(), master_hit_2ui, master_hit_90);
     end
 
