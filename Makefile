@@ -7,6 +7,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 GDS := build/gds/dly_stage.gds
 EXTRACTED := build/extracted/dly_stage_nf.spice
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+# corners of the delay against code plot
+DELAY_CORNERS := tt ss ff
 # Sign-off configurations, run side by side by make test and make signoff
 CONFIGS := dapod dly_stage
 RUNS := $(CONFIGS:%=signoff-%)
@@ -14,7 +16,7 @@ RUNS := $(CONFIGS:%=signoff-%)
 # alone, outside the job slots of the make that runs them side by side
 ALONE := env -u MAKEFLAGS -u MFLAGS
 
-.PHONY: all setup netlists gds layout lane zq logic delay stage drift burst scan test unit signoff $(RUNS) clean
+.PHONY: all setup netlists gds layout layout-eye $(DELAY_CORNERS:%=delay-table-%) lane zq logic delay stage drift burst scan test unit signoff $(RUNS) clean
 all: netlists
 
 # Python packages the benches and tests import
@@ -77,13 +79,21 @@ $(RUNS): signoff-%: setup netlists $(EXTRACTED)
 # corners run at once instead of two and then one
 signoff-dapod: SIGNOFF_CORES = 12
 
-# The drawn delay stage: drawn, checked by DRC and LVS and extracted on its own, then the lane at ss on
-# its extraction, with the read eye and the layout plotted
+# The drawn delay stage: drawn, checked by DRC and LVS and extracted on its own, then the lane at ss and
+# the delay bench at the three corners on its extraction, side by side; plots of the layout, the read eye
+# and the delay against code
 layout: setup netlists $(EXTRACTED)
 	signoff run signoff/dly_stage.toml
 	klayout -zz -rd gds=$(GDS) -rd png=doc/plots/dly_stage_layout.png -r tools/plot_layout.py
+	$(MAKE) --no-print-directory -j 4 --output-sync=target layout-eye $(DELAY_CORNERS:%=delay-table-%)
+	$(PYTHON) tools/plot_delay_codes.py doc/plots/delay_codes.png $(DELAY_CORNERS:%=build/delay/%)
+
+layout-eye: setup netlists $(EXTRACTED)
 	signoff sim signoff/dapod.toml lane --corner ss
 	$(PYTHON) tools/plot_read_eye.py build/signoff/dapod.sim.lane/spec/lane/ss doc/plots/read_eye_ss_extracted.png
+
+$(DELAY_CORNERS:%=delay-table-%): delay-table-%: setup netlists $(EXTRACTED)
+	$(PYTHON) bench/delay.py --corner $* --dir build/delay/$* --jobs 2
 
 gds: $(GDS)
 

@@ -453,19 +453,25 @@ def master_stop_ps(slots, bound=MASTER_DELAY_MAX_PS):
 MASTER_NODES = ("ck800", "xmaster.slice_clk", "xmaster.ck800_d", "xmaster.ck800b_d", "hit_2ui", "hit_90")
 
 
-def master_deck(header, netlist, vdd, trim, slots, data_file, bound=MASTER_DELAY_MAX_PS):
-    bursts = [{"code": slot["code"], "start": slot["start"]} for slot in slots]
+def master_fill(header, netlist, vdd, trim_lines, bursts, stop_ps, data_file):
+    """The master deck with the given trim sources and select bursts."""
     instance = ("Xmaster VDD VSS bias_p bias_n ck800 ck800b ck800q ck800qb en hit_2ui hit_90\n+ "
                 + select_ports() + "\n+ dly_master")
     return fill(MASTER_TEMPLATE, {
         "* @HEADER": f".include {header}",
         "* @NETLIST": includes(netlist),
         "* @PARAMS": f".param vdd_supply={vdd}",
-        "* @TRIM": trim_sources(trim, vdd),
+        "* @TRIM": trim_lines,
         "* @MASTER": instance,
         "* @SELECTS": selects(bursts, vdd),
-        "* @CONTROL": control(master_stop_ps(slots, bound), data_file, MASTER_NODES),
+        "* @CONTROL": control(stop_ps, data_file, MASTER_NODES),
     })
+
+
+def master_deck(header, netlist, vdd, trim, slots, data_file, bound=MASTER_DELAY_MAX_PS):
+    bursts = [{"code": slot["code"], "start": slot["start"]} for slot in slots]
+    return master_fill(header, netlist, vdd, trim_sources(trim, vdd), bursts, master_stop_ps(slots, bound),
+                       data_file)
 
 
 def rises_a_period_apart(found, name):
@@ -792,17 +798,8 @@ def steps_trim_sources(trims, changes, vdd):
 
 def steps_deck(header, netlist, vdd, trims, changes, stop_ps, data_file):
     """The master deck at code 160 with the trim stepped at the given times."""
-    instance = ("Xmaster VDD VSS bias_p bias_n ck800 ck800b ck800q ck800qb en hit_2ui hit_90\n+ "
-                + select_ports() + "\n+ dly_master")
-    return fill(MASTER_TEMPLATE, {
-        "* @HEADER": f".include {header}",
-        "* @NETLIST": includes(netlist),
-        "* @PARAMS": f".param vdd_supply={vdd}",
-        "* @TRIM": steps_trim_sources(trims, changes, vdd),
-        "* @MASTER": instance,
-        "* @SELECTS": selects([{"code": CODES, "start": 0.0}], vdd),
-        "* @CONTROL": control(stop_ps, data_file, MASTER_NODES),
-    })
+    return master_fill(header, netlist, vdd, steps_trim_sources(trims, changes, vdd),
+                       [{"code": CODES, "start": 0.0}], stop_ps, data_file)
 
 
 def step_decisions(waves, reads, vdd):

@@ -415,6 +415,25 @@ def test_top_code_turns_every_unit_on():
 
 # Master decisions
 
+def master_wave_set(line, hit_2ui, hit_90, stop, replica, drop_sampled):
+    """Waveforms from the slicer clock's and slicers' corners, with the sampled phases crossing replica ps
+    after each ck800 rise and fall (one period dropped where drop_sampled names it)."""
+    sampled = [(0.0, 0.0)]
+    for number in range(int(stop // delay.PERIOD_PS) + 1):
+        if number == drop_sampled:
+            continue
+        rise = delay.CLOCK_FIRST_PS + number * delay.PERIOD_PS + replica
+        sampled += [(rise - 20, 0.0), (rise + 20, VDD), (rise + delay.UI_PS - 20, VDD), (rise + delay.UI_PS + 20, 0.0)]
+    times = [float(t) for t in range(0, int(stop) + 1)]
+    true = [pwl_value(sampled, t) for t in times]
+    return {"time": [t * 1e-12 for t in times],
+            "v(xmaster.slice_clk)": [pwl_value(line, t) for t in times],
+            "v(xmaster.ck800_d)": true,
+            "v(xmaster.ck800b_d)": [VDD - v for v in true],
+            "v(hit_2ui)": [pwl_value(hit_2ui, t) for t in times],
+            "v(hit_90)": [pwl_value(hit_90, t) for t in times]}
+
+
 def master_waves(slots, delays, decisions, other=(0, 0), drop_rise=None, replica=150.0, drop_sampled=None,
                  filler=650.0):
     """Master waveforms: line_out rises at every ck800 rise plus its delay; the slicers' outputs change 100 ps
@@ -436,20 +455,7 @@ def master_waves(slots, delays, decisions, other=(0, 0), drop_rise=None, replica
         level = decisions[by_edge[number]] if number in by_edge and drop_rise is None else other
         hit_2ui += [(rise + 90, hit_2ui[-1][1]), (rise + 110, level[0] * VDD)]
         hit_90 += [(rise + 90, hit_90[-1][1]), (rise + 110, level[1] * VDD)]
-    sampled = [(0.0, 0.0)]
-    for number in range(int(stop // delay.PERIOD_PS) + 1):
-        if number == drop_sampled:
-            continue
-        rise = delay.CLOCK_FIRST_PS + number * delay.PERIOD_PS + replica
-        sampled += [(rise - 20, 0.0), (rise + 20, VDD), (rise + delay.UI_PS - 20, VDD), (rise + delay.UI_PS + 20, 0.0)]
-    times = [float(t) for t in range(0, int(stop) + 1)]
-    true = [pwl_value(sampled, t) for t in times]
-    return {"time": [t * 1e-12 for t in times],
-            "v(xmaster.slice_clk)": [pwl_value(line, t) for t in times],
-            "v(xmaster.ck800_d)": true,
-            "v(xmaster.ck800b_d)": [VDD - v for v in true],
-            "v(hit_2ui)": [pwl_value(hit_2ui, t) for t in times],
-            "v(hit_90)": [pwl_value(hit_90, t) for t in times]}
+    return master_wave_set(line, hit_2ui, hit_90, stop, replica, drop_sampled)
 
 
 def test_master_decisions_known_answer():
@@ -983,20 +989,7 @@ def step_waves(delays, levels, replica=150.0, drop_sampled=None):
         line += [(rise - 20, 0.0), (rise + 20, VDD), (rise + 580, VDD), (rise + 620, 0.0)]
         hit_2ui += [(rise + 90, hit_2ui[-1][1]), (rise + 110, level[0] * VDD)]
         hit_90 += [(rise + 90, hit_90[-1][1]), (rise + 110, level[1] * VDD)]
-    sampled = [(0.0, 0.0)]
-    for number in range(int(stop // delay.PERIOD_PS) + 1):
-        if number == drop_sampled:
-            continue
-        rise = delay.CLOCK_FIRST_PS + number * delay.PERIOD_PS + replica
-        sampled += [(rise - 20, 0.0), (rise + 20, VDD), (rise + delay.UI_PS - 20, VDD), (rise + delay.UI_PS + 20, 0.0)]
-    times = [float(t) for t in range(0, int(stop) + 1)]
-    true = [pwl_value(sampled, t) for t in times]
-    return {"time": [t * 1e-12 for t in times],
-            "v(xmaster.slice_clk)": [pwl_value(line, t) for t in times],
-            "v(xmaster.ck800_d)": true,
-            "v(xmaster.ck800b_d)": [VDD - v for v in true],
-            "v(hit_2ui)": [pwl_value(hit_2ui, t) for t in times],
-            "v(hit_90)": [pwl_value(hit_90, t) for t in times]}
+    return master_wave_set(line, hit_2ui, hit_90, stop, replica, drop_sampled)
 
 
 def test_step_decisions_read_the_last_latched_edge():

@@ -62,3 +62,10 @@ The clean pass was still in the lane's transistor runs at tt and ss after 40 min
 there, so the check's own verdict (faults 0 of 4, each an error from the stopped clean pass) says
 nothing more. The same benches alone, one or two at a time, printed their figures well within these
 time-outs (the tables above), so this check needs a machine without other work or longer time-outs.
+
+## The unit capacitor patch removed
+
+Every bench now simulates dly_stage's extraction, so a patch of the stage's schematic changes no
+simulated circuit; it would only make LVS fail on the drawn cell, which is not the slip it stood for.
+The patch is removed. The drawn cell's own planted fault is layout_upper_plates_unmirrored in
+signoff/dly_stage.toml, caught by LVS.
