@@ -48,6 +48,13 @@ def test_stage_source_tells_extracted_from_schematic(tmp_path):
     other.write_text(".subckt dly_bias a b\n.ends\n")
     assert run_folder.stage_source([other, extracted]) == "extracted"
     assert run_folder.stage_source([schematic, other]) == "schematic"
+    # the project's own extraction as signoff writes it into a run's netlist
+    project = tmp_path / "p.spice"
+    project.write_text(".ends\n* dly_stage, extracted by the project\n* dly_stage\n" + EXTRACTED.split("\n", 1)[1])
+    assert run_folder.stage_source([project]) == "extracted"
+    # a comment block above the schematic cell that names no extraction
+    project.write_text("* dly_stage\n* extracted below: nothing\n" + SCHEMATIC)
+    assert run_folder.stage_source([project]) == "schematic"
     for paths in ([other], [extracted, schematic], [tmp_path / "absent.spice"]):
         with pytest.raises(RunFolderError):
             run_folder.stage_source(paths)

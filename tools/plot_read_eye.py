@@ -67,15 +67,16 @@ def main():
     for start in starts[:-1]:
         inside = (time_axis >= start - ui / 2) & (time_axis <= start + 1.5 * ui)
         axes.plot((time_axis[inside] - start) / ui, value[inside], color="tab:blue", linewidth=0.5, alpha=0.5)
-    for phase, colour, slicer in zip(phases, ("tab:red", "tab:orange"), ("rise", "fall")):
-        axes.axvline(phase, color=colour, linewidth=1.0, label=f"{slicer} slicer sampling instant")
-        axes.axvline(phase + 1, color=colour, linewidth=1.0)
+    # the fall slicer dashed, so that both show where the two sample at nearly the same phase
+    for phase, colour, style, slicer in zip(phases, ("tab:red", "tab:orange"), ("-", "--"), ("rise", "fall")):
+        axes.axvline(phase, color=colour, linestyle=style, linewidth=1.0, label=f"{slicer} slicer sampling instant")
+        axes.axvline(phase + 1, color=colour, linestyle=style, linewidth=1.0)
     axes.set_xlabel("time from the strobe crossing at the pad (UI)")
     axes.set_ylabel("slicer input (V)")
     stage = "the extracted dly_stage layout" if source == "extracted" else "the dly_stage schematic"
     run = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     axes.set_title(f"Read eye at the slicer input, corner {folder.name}: {eye:.0f} mV over 0.55 UI\n"
-                   f"transistor lane with {stage}, {bits} PRBS7 bits, run {run}", fontsize=8)
+                   f"transistor lane with {stage}, {bits} PRBS7 bits\nrun {run}", fontsize=8)
     axes.grid(alpha=0.3)
     axes.legend(loc="lower right", fontsize=8)
     figure_.tight_layout()

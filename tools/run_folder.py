@@ -3,7 +3,8 @@ import math
 import re
 from pathlib import Path
 
-EXTRACTED_MARK = "extracted by Magic"
+# what signoff writes above an extracted subcircuit: its own extraction, or the project's named by extracted
+EXTRACTED_MARK = re.compile(r"^\*.*\bextracted by (Magic|the project)\b")
 
 
 class RunFolderError(ValueError):
@@ -51,8 +52,12 @@ def stage_source(paths):
             raise RunFolderError(f"no netlist: {error}") from None
         for index, line in enumerate(lines):
             if re.match(r"\.subckt\s+dly_stage\s", line, re.I):
-                above = lines[index - 1] if index else ""
-                found.append("extracted" if EXTRACTED_MARK in above else "schematic")
+                # the comment block right above the subcircuit
+                start = index
+                while start and lines[start - 1].startswith("*"):
+                    start -= 1
+                marked = any(EXTRACTED_MARK.match(above) for above in lines[start:index])
+                found.append("extracted" if marked else "schematic")
     if len(found) != 1:
         raise RunFolderError(f"{len(found)} definitions of dly_stage in {', '.join(str(p) for p in paths)}")
     return found[0]

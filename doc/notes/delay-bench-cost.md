@@ -114,3 +114,24 @@ the delay bound (1,100 ps plus 9 ps a code) before the next code's selects move;
 idle that the next burst's first edges recover from, so shortening it would move burst_first_edge_error_ps.
 The trim search is one run a trim from 63 down to the lock, so the fast corners, which lock at low trims,
 pay most there; each run now costs about 5 ns of simulation and 2 to 3 s of set-up.
+
+## On the drawn stage
+
+The benches now simulate the extraction with its parallel fingers merged (doc/notes/layout-merged-fingers.md)
+and add the stepped master runs and the bias alone (doc/notes/strobe-bias-trim-and-supply.md). `make
+layout` ran the bench at the three corners side by side, two processes each, on an otherwise idle 8-core
+machine:
+
+| CPU s | tt | ss | ff |
+|---|---|---|---|
+| Trim search (master, one run a trim from 63) | 217 | 46 | 403 |
+| Code search | 162 | 145 | 183 |
+| Stepped master runs (search's last steps, boundary) | 146 | 135 | 173 |
+| Table | 386 | 354 | 404 |
+| Bias alone | 48 | 48 | 57 |
+| Supply steps | 59 | 54 | 61 |
+| Trains | 67 | 56 | 83 |
+| Whole bench (wall) | 1,084 (527 s) | 838 (412 s) | 1,364 (668 s) |
+
+Against the architecture's 20 minutes only ff is over, by its trim search: lock 17 is 46 trims below the
+search's start at 63, and its master runs take 403 s.
