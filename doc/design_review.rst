@@ -367,3 +367,172 @@ DR-30 (the slicer's offset trim) is not.
        0.198 UI with the 20 mV budget, and is 0.238 UI since the references and the reference
        search were mended (doc/notes/strobe-margin-ss.md). The offset trim is not built;
        slicer_offset is listed in signoff/pending.
+
+Review of the slice before the drawn stage
+------------------------------------------
+
+The slice after the whole-burst and read-train work was read as netlists, logic and model, with short
+decks of dly_bias stepped through its trims in one transient, DC runs over the corners and crossings,
+start-up ramps and gate_timer alone in Icarus; DR-36 comes from a trial of the stock flow on the logic.
+DR-31, DR-33, DR-34 and DR-35 are built with the drawn stage; DR-32 and DR-36 are open and come with
+the gapped reads and the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-31
+     - A trim step across a range of dly_bias (15/16, 31/32, 47/48) switched the loop's reference
+       resistor and jumped the output by −37% or +60%, then waited 150 to 250 ns for the loop,
+       while dly_cal decided 160 ns after a step and the sequencer re-centred with no wait.
+     - serious
+     - dly_bias holds one fixed reference current in its loop and switches the trim at its output
+       units, in four ranges behind two series switches a group, with a regulated cascode on the
+       reference finger; dly_cal waits SETTLE = 6 cycles a step (50 ns against 24.4 ns to a
+       quarter step at the slowest condition, ss transistors with low passives) and 32 after a
+       start, the sequencer 6 cycles before re-centring after a re-trim, and the model's master
+       answers 27 ns after a change (doc/notes/strobe-bias-trim-and-supply.md).
+     - Bench delay steps the master's trim in one transient at dly_cal's timing, the search's last
+       two steps into the lock and the range boundary nearest the lock down and back, on the
+       extracted stage (`python3 bench/delay.py --corner C --jobs 2`, as `make layout` runs it):
+       lock 32 across 31/32 at tt, 58 across 47/48 at ss, 17 across 15/16 at ff; every decision
+       equals the settled circuit's, the stepped search locks where the settled one does, and the
+       largest delay error at a decision is 0.056, 0.068 and 0.086 step (1.0, 0.7 and 2.0 ps).
+       The logic bench's re-trim case checks the wait before re-centring. Still missed: a step
+       down across a boundary first moves the current the wrong way by 0.19 to 0.22 step, 0.36
+       with ff transistors and high passives, for about a nanosecond (scratch decks of the bias
+       alone); listed in signoff/pending.
+   * - DR-32
+     - A read that follows another by one to three idle clk cycles keeps the gate open through
+       its own preamble toggle and is framed a strobe cycle off.
+     - serious
+     - The receive path framed afresh at every preamble, the model following the same rule.
+     - Not built; comes with the gapped reads (logic bench at 0 to 5 idle cycles, `make burst`
+       at one idle cycle). Listed in signoff/pending with the flow.
+   * - DR-33
+     - dly_bias followed VDD by 0.38 to 0.78%/% at the corners and 1.23%/% at the fast, hot,
+       low-supply crossing, where its loop no longer regulated; the README said 0.2%/%.
+     - moderate
+     - The loop's amplifier has an nfet lvt input pair, the reference finger and the DAC units see
+       the same drain voltage through the regulator, and the outputs leave through lvt cascodes;
+       the README and the notes give the measured figures.
+     - Bench delay prints the bias current's supply sensitivity at the worst trim and the loop's
+       error: 0.060, 0.127 and 0.075%/% and 4.9, 4.7 and 6.4 mV at tt, ss and ff (runs as for
+       DR-31). At the crossings (scratch decks of the bias alone) the loop error stays within
+       8 mV and the sensitivity is under 0.16%/% at five of seven conditions; at the fast, hot,
+       low-supply crossing it is 0.391%/% at trims 60 to 63 and with ss transistors and low
+       passives 0.580%/% at trims 51 to 63, against 0.3%/%, with three recorded attempts;
+       listed in signoff/pending.
+   * - DR-34
+     - The read side had no power figure, while dly_bias alone draws about 5 to 8 mA all the time.
+     - moderate
+     - The lane prints read energy per bit, each block on its own supply port, the byte's shared
+       blocks (dqs_rx, dly_bias, the master) divided over eight bits, beside write energy.
+     - Bench lane: read energy 16.1, 14.7 and 13.5 pJ/bit at tt, ss and ff against the about 11 pJ/bit
+       that the architecture expects, the line's MIM units the largest part
+       (doc/notes/lane-read-energy.md); listed in signoff/pending. The datasheet is not built.
+   * - DR-35
+     - CI ran 70 to 106 minutes against its 120-minute cap before the drawn stage added its own
+       configuration and the extraction.
+     - moderate
+     - Each bench prints its CPU; the lane runs on pod_driver views with the legs of equal inputs
+       as one instance, the delay and model benches start their runs as their inputs are ready,
+       and the extraction's parallel fingers are merged into one device each.
+     - `.ci/run` on a clean clone with both configurations and the
+       extracted stage: 1,495 s (25 minutes) on 8 cores, 11,133 CPU s, SIGNOFF PASS on
+       signoff/dly_stage.toml and SIGNOFF OPEN on signoff/dapod.toml. The README gives each bench's CPU at each corner
+       against the architecture's verification table; those over it are listed in
+       signoff/pending.
+   * - DR-36
+     - The stock OpenROAD flow on rtl/ (39,513 cells) was still in detailed routing after 58
+       minutes.
+     - serious
+     - The logic at most 20,000 cells and the flow's settings from trial runs.
+     - Not built; comes with the flow. Listed in signoff/pending.
+
+Wire loads and rows on the extraction
+-------------------------------------
+
+The schematic of dly_stage carried one estimated wire load, CW1 (5 fF on out). The extraction of the
+drawn cell (`signoff extract signoff/dly_stage.toml dly_stage`, capacitance only) gives
+(doc/notes/layout-dly-stage.md):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Node
+     - Estimate in the schematic
+     - Extracted wiring
+   * - out, to fixed nets (sp 11.2, VSS 10.3, VDD 6.3, sn 4.2, sel 2.8, in 1.5 fF)
+     - CW1, 5 fF
+     - 36.4 fF
+   * - out, to the units' bottom plates
+     - none
+     - 27.9 fF in all, 1.4 fF a unit
+   * - u_k, to nets other than out
+     - none
+     - 1.53 to 1.64 fF a unit
+   * - in, inside the cell
+     - none
+     - 4.6 fF
+   * - between stages, outside the cell (dly_line's Cwire)
+     - 3 fF
+     - not drawn; the estimate stays
+
+Bench stage at ss and trim 0 puts the line's fixed load at 71.0 units on the extraction against 55.1 on
+the schematic less CW1. The rows and budgets that moved, from the schematic with CW1 and the previous
+dly_bias (last CI run before the drawn stage) to the extracted stage with the present dly_bias (runs as
+for DR-31, and the `.ci/run` that the README's CI section names):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Schematic, previous bias
+     - Extracted, present bias
+   * - Trim locked by dly_cal at tt, ss, ff
+     - 28, 51, 12
+     - 32, 58, 17
+   * - Codes per UI at tt, ss, ff
+     - 102, 98, 110
+     - 110, 108, 120
+   * - Row delay_step at ss (at most 25 ps)
+     - 7.2 ps
+     - 6.44 ps
+   * - Row delay_range at ff (at least 1.0 UI; 1.3 UI for the wrap)
+     - 1.36 UI
+     - 1.25 UI
+   * - Insertion at ss (budget 750 ps)
+     - 768 ps
+     - 835 ps
+   * - First edge after idle against the settled train at tt, ss, ff (budget 10 ps)
+     - 17.9, 44.3, 21.2 ps
+     - 17.1, 35.2, 19.8 ps
+   * - Strobe path supply sensitivity at tt, ss, ff (budget 0.5 %/%)
+     - 1.09, 1.42, 0.85 %/%
+     - 1.03, 1.34, 0.59 %/%
+   * - Row stage_step at ss, trim 0 (at most 25 ps)
+     - 18.24 ps (schematic less CW1)
+     - 18.69 ps
+   * - Row read_eye at ss (at least 200 mV)
+     - 398.1 mV
+     - 398.2 mV
+   * - Rows prbs and prbs_bits at every corner
+     - 0 errors in 254 bits
+     - 0 errors in 254 bits
+   * - Row strobe_margin at tt, ss, ff (at least 0.17 UI)
+     - 0.241, 0.238, 0.344 UI
+     - 0.297, 0.244, 0.345 UI
+   * - Row margin_agreement, worst corner (at most 20%)
+     - 11.7% (ff)
+     - 12.2% (ff)
+   * - Row eye_agreement, worst corner (at most 20%)
+     - 1.9% (ss)
+     - 1.9% (ss)

@@ -16,13 +16,15 @@ one per byte) is held at one clock period (2 UI) by `dly_cal`, which steps the 6
 logic knows the codes per UI. The first cut rested on another premise, a starving current
 proportional to VDD so that the delay C·(VDD/2)/I would hold when the supply steps; that did not
 hold, since its switches and not its starving devices set the stage current (DR-18). The second
-cut, built here, locks at every corner (trim 51, 28 and 12 at ss, tt and ff, 98 to 110 codes per
-UI). The master's slicers sample ck800 through a replica of the master's own enable gate and clock
-buffer, so the lock holds the line itself at one clock period, and the line reaches 1.36 to 1.46 UI of
-range at the lock. dly_bias takes its reference from an lvt diode's Vgs and dqs_rx its tails' from an
-lvt Vgs across a resistor, so neither current follows VDD by more than 0.2% for 1%. The stage is still
+cut, built here on the drawn stage, locks at every corner (trims 58, 32 and 17 at ss, tt and ff, 108 to
+120 codes per UI). The master's slicers sample ck800 through a replica of the master's own enable gate
+and clock buffer, so the lock holds the line itself at one clock period, and the line reaches 1.25 to
+1.35 UI of range at the lock. dly_bias holds one fixed reference current in its loop and switches its
+trim at the output units, so a one-step trim change, across a range boundary too, settles to within a
+quarter step in at most 24.4 ns, and its current moves at most 0.13% for 1% of VDD at the three
+corners. dly_stage is the one block drawn: every bench simulates its extraction. The stage is still
 partly switch-limited: 0.17 to 0.57% of delay per 1% of current against 0.8, and the strobe path moves
-0.85 to 1.42% per 1% of core supply against 0.5.
+0.59 to 1.34% per 1% of core supply against 0.5.
 
 ```
  16b @100M  RTL 16:8    8b @200M  ser_mux2 tree      pod_driver        pad_esd      channel        bench DRAM
@@ -42,12 +44,13 @@ partly switch-limited: 0.17 to 0.57% of delay per 1% of current against 0.8, and
 ## Results
 
 The tables give what has been run. Each figure names the run that made it and says where it comes
-from: the schematic netlists with estimated wire loads (no block is drawn or extracted yet) or the
-behavioural model fitted to schematic block runs. A short run proves no low error rate: the lane
-compares 254 bits at each corner (127 written, 127 read), which shows the path works, not a bit
-error rate.
+from: dly_stage extracted from its layout (capacitance only) with every other block from its
+schematic netlist with estimated wire loads, the schematic alone where a run predates the drawn
+stage, or the behavioural model fitted to block runs. A short run proves no low error rate: the lane
+compares 254 bits at each corner (127 written, 127 read), which shows the path works, not a bit error
+rate.
 
-### Lane (schematic)
+### Lane (extracted stage)
 
 The lane takes its codes from training by `rtl/` on the model at the same corner (DR-21); the model's
 master is placed at the slicers' decision, so training runs the trim that the transistor dly_cal locks
@@ -55,62 +58,83 @@ to (DR-29). It reads its 127 bits as one train of eight bursts behind the two-cl
 half-clock postamble with no strobe edge after the data, and compares them at the slip and word offset
 trained on the model (DR-27). The model is compared with the transistors on both slicers of DQ0, and the
 worse margin error is the row's figure (DR-28). The figures come from bench `lane` in `.ci/run` on a
-clean clone of the commit that brought the supply-stable references and the mended reference search
-(`signoff run`, the three corners side by side with the other benches on one 8-core machine; below,
-CI). At tt the model's dly_cal locks one trim step from the transistor's (27 against 28), so the tt
-lane ran at trim 27; at ss and ff the two agree.
+clean clone of the commit that brought the plots of the extracted stage (below, CI), the three corners
+side by side with the other benches on one 8-core machine.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 bits compared, errors | 254, 0 | 254, 0 | 254, 0 |
 | Bytes received from the read train, slip and offset trained / found in the data | 17 of 17; 0, 1 / 0, 1 | 17 of 17; 0, 1 / 0, 1 | 17 of 17; 1, 0 / 1, 0 |
-| Read eye at the slicer input over 0.55 UI: transistors, model, error (row 20%) | 421.4, 429.2 mV, 1.8% | 398.1, 405.8 mV, 1.9% | 446.7, 454.5 mV, 1.8% |
-| Sampling margin, rise slicer: transistors, model, error | 0.454, 0.465 UI, 2.4% | 0.437, 0.476 UI, 9.0% | 0.378, 0.422 UI, 11.7% |
-| Sampling margin, fall slicer: transistors, model, error | 0.466, 0.441 UI, 5.3% | 0.437, 0.464 UI, 6.1% | 0.428, 0.464 UI, 8.4% |
-| Margin error, worse slicer (row 20%) | 5.3% | 9.0% | 11.7% |
-| Sample phase after the pad crossing, rise and fall slicer: transistors; model | 0.480, 0.512; 0.500, 0.523 UI | 0.461, 0.462; 0.479, 0.467 UI | 0.402, 0.452; 0.425, 0.467 UI |
-| Rise slicer's sample against the read eye centre | 0.098 UI early | 0.117 UI early | 0.177 UI early |
-| Strobe insertion at the trained code, pad crossing to slicer clock, rise and fall | 1550, 1570 ps | 1538, 1539 ps | 876, 907 ps |
-| Write eye at the DRAM pin over 0.55 UI | 369 mV | 329 mV | 401 mV |
-| DQ-DQS skew at the DRAM pin, mean and worst edge (DR-04) | -5.9, -35 ps | -7.9, -48 ps | -4.6, -26 ps |
+| Row read_eye: eye at the slicer input over 0.55 UI (at least 200 mV at ss): transistors, model, error (row 20%) | 421.7, 429.2 mV, 1.8% | 398.2, 405.8 mV, 1.9% | 446.9, 454.5 mV, 1.7% |
+| Sampling margin, rise slicer: transistors, model, error | 0.454, 0.466 UI, 2.6% | 0.430, 0.473 UI, 9.9% | 0.390, 0.438 UI, 12.2% |
+| Sampling margin, fall slicer: transistors, model, error | 0.474, 0.443 UI, 6.5% | 0.430, 0.461 UI, 7.3% | 0.445, 0.469 UI, 5.5% |
+| Margin error, worse slicer (row 20%) | 6.5% | 9.9% | 12.2% |
+| Sample phase after the pad crossing, rise and fall slicer: transistors; model | 0.479, 0.509; 0.500, 0.523 UI | 0.455, 0.454; 0.476, 0.464 UI | 0.414, 0.468; 0.441, 0.472 UI |
+| Rise slicer's sample against the read eye centre | 0.099 UI early | 0.123 UI early | 0.165 UI early |
+| Strobe insertion at the trained code, pad crossing to slicer clock, rise and fall | 1549, 1568 ps | 1534, 1534 ps | 884, 918 ps |
+| Write eye at the DRAM pin over 0.55 UI | 369 mV | 328 mV | 401 mV |
+| DQ-DQS skew at the DRAM pin, mean and worst edge (DR-04) | -5.9, -35 ps | -7.9, -48 ps | -4.5, -26 ps |
 | Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | 11.1 pJ/bit |
-| Codes trained on the model: pull-up, pull-down, reference, delay trim, delay | 23, 30, 38, 27, 125 | 38, 54, 37, 51, 97 | 5, 10, 37, 12, 33 |
-| UI simulated (write, read), CPU seconds per UI | 298, 7.2 | 298, 6.9 | 298, 8.3 |
-| CPU and wall time of the write and read runs | 1092 / 1811, 1049 / 1762 s | 1034 / 1767, 1034 / 1765 s | 1351 / 2055, 1133 / 1841 s |
+| Read energy per bit: whole; termination (DQ, one eighth of DQS), line, dly_bias and dqs_rx (one eighth each), receiver and reference | 16.1; 4.72, 1.19, 7.98, 0.94, 0.39, 0.90 pJ | 14.7; 4.23, 1.07, 6.79, 1.51, 0.33, 0.81 pJ | 13.5; 5.18, 1.31, 4.75, 0.82, 0.48, 1.01 pJ |
+| Codes trained on the model: pull-up, pull-down, reference, delay trim, delay | 23, 30, 37, 32, 123 | 38, 54, 37, 58, 92 | 5, 10, 37, 17, 24 |
+| UI simulated (write, read), CPU seconds per UI (budget 8) | 289, 3.1 | 289, 3.0 | 289, 3.3 |
+| CPU of the model run, write run and read run; wall time of the write and read runs side by side | 436, 432, 469 s; 759 s | 338, 420, 460 s; 795 s | 394, 478, 480 s; 756 s |
 
-The model's margin now carries the read train's settling and spread, measured on 40-edge trains through
-the DRAM's driver, channel and pads at the transistor lock (`doc/notes/model-strobe-trains.md`), and the
-margin error fell from 18.8, 20.5 and 8.7% (the fit on four-edge bursts, last CI run before) to the
-figures above (`doc/notes/lane-two-slicers.md`). The lane decks run at twice ngspice's default
-time-step tolerance, which moved no read timing by more than 0.3 ps in a comparison run and cut a sixth
-of the CPU (`doc/notes/lane-sim-tolerance.md`); the CPU per UI stays over the 8 s budget (DR-20) at ff.
+Read energy counts every block on its own supply port over the read run: the termination of the DQ and
+of one eighth of the strobe pair, the pads, and the byte's shared blocks (dqs_rx and dly_bias; the
+master rests in a read) divided over its eight bits (DR-34, `doc/notes/lane-read-energy.md`). The line's MIM units swung at
+800 MHz are the largest part, and the figure passes the architecture's expected 11 pJ/bit (listed). The
+lane runs on views of pod_driver whose legs with equal inputs for the run are one instance
+(`doc/notes/lane-driver-views.md`), at twice ngspice's default time-step tolerance
+(`doc/notes/lane-sim-tolerance.md`). Row read_eye (at least 200 mV at ss) is met on the extracted stage.
+Plot: `doc/plots/read_eye_ss_extracted.png`, the read eye of the lane at ss on the extracted stage
+(`make layout`, which runs `signoff sim signoff/dapod.toml lane --corner ss` on the same tree:
+398.2 mV, 0 errors in 254 bits); `doc/plots/read_eye_tt.png` is the first-cut lane at tt, not redrawn.
 
-Row read_eye (at least 200 mV at ss) passes on the schematic. The specification holds it in the lane
-with the extracted delay cell, which is not drawn yet, so it stays listed in `signoff/pending`.
-Plots: `doc/plots/read_eye_tt.png` and `doc/plots/read_eye_ss.png`, read eyes of the first-cut lane
-at tt and ss (the runs before the second cut; not redrawn).
+### Drawn delay stage
 
-### Blocks (schematic)
+`layout/dly_stage.py` draws dly_stage with KLayout's Python, device for device as its schematic has it:
+the twenty 3.3 × 3.3 µm MIM units in two rows of ten with their switch pairs in a row below and above,
+the starving and switch devices below the array, taps, and every port labelled on metal
+(`doc/notes/layout-dly-stage.md`). The GDS is built, never committed. signoff/dly_stage.toml checks it
+on its own; every bench of signoff/dapod.toml simulates its extraction with the parallel fingers merged
+into one device each (`tools/merge_fingers.py`, `doc/notes/layout-merged-fingers.md`).
+
+| Figure | Value | Run |
+|---|---|---|
+| Sign-off of the drawn stage | SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS 64 devices and 26 ports matched, the planted layout fault caught by LVS | `signoff run signoff/dly_stage.toml` in `make layout` and in CI |
+| Cell | 51.2 × 40.2 µm, 2,060 µm² | same |
+| Wiring capacitance, whole cell | 336.8 fF | same |
+| Row stage_step: largest delay one unit adds, ss, trim 0 (at most 25 ps) | 18.69 ps | bench `stage`, same, in CI |
+| Line's fixed load in units at ss, trim 0 | 71.7 | same |
+| Fixed wiring on out, against the schematic's 5 fF estimate | 36.4 fF, and 1.4 fF a unit to the bottom plates | `signoff extract signoff/dly_stage.toml dly_stage` |
+| Bench stage CPU (plan: 2 minutes) | 82 s | same |
+
+On the previous dly_bias at trim 0 the same bench gave 18.66 ps and 71.0 units on the extraction, and
+18.24 ps and 55.1 units on the schematic less its wire estimate (`doc/notes/layout-stage-bench.md`).
+`doc/design_review.rst` gives each estimated wire load against its extraction and the rows that moved.
+Plot: `doc/plots/dly_stage_layout.png` (`make layout`).
+
+### Blocks
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| ZQ codes pull-up, pull-down | 22, 29 | 38, 55 | 5, 10 | `signoff sim signoff/dapod.toml zq --corner C` |
+| ZQ codes pull-up, pull-down | 22, 29 | 38, 55 | 5, 10 | `signoff sim signoff/dapod.toml zq --corner C` (schematic) |
 | Ron pull-up, pull-down after long ZQ (30.6 to 37.4 ohm) | 34.4, 34.4 ohm | 34.4, 34.3 ohm | 34.4, 34.2 ohm | same |
 | RTT60 with four legs (54 to 66 ohm) | 60.2 ohm | 60.2 ohm | 60.2 ohm | same |
 | Ron over ten mismatch samples, worst | pull-up 34.68, pull-down 34.80 ohm at any of the three corners | | | same, `--samples 10` |
-| Long ZQ cycles (budget 448), CPU | 384, about 50 s | 384 | 384 | same |
-| Delay trim found by dly_cal (63 = most current) | 28 | 51 | 12 | bench `delay`: ss and ff from the last `.ci/run` (below, CI); tt from `signoff sim signoff/dapod.toml delay --corner tt` on the same commit after it |
-| Codes at 1 UI and 1.5 UI, codes per UI | 57, 108; 102 | 60, 109; 98 | 51, 106; 110 | same |
-| Largest delay step (row: 25 ps at ss) | 7.1 ps | 7.2 ps | 7.7 ps | same |
-| Delay range, codes 0 to 160 (row: 1.0 UI at ff; 1.3 UI for the wrap) | 1.41 UI | 1.46 UI | 1.36 UI | same |
-| Insertion, dqs_rx and line at code 0 (budget 750 ps at ss) | 664 ps | 768 ps | 599 ps | same |
-| First edge after idle against the settled delay of a 40-edge read train, worst of codes 30, 103, 126, 160 (budget 10 ps) | 17.9 ps | 44.3 ps | 21.2 ps | same |
-| Read train of 40 edges: spread of the sampling instants, edges to settle within 5 ps (worst code) | 41.4 ps, 3 | 43.8 ps, 2 | 51.4 ps, 3 | same |
-| Rise to fall difference, short bursts | 29.7 ps | 44.2 ps | 36.4 ps | same |
-| Strobe path, all supplies 5% down, worst used code (budget 0.5 %/%, 35 ps) | 1.09 %/%, 72 ps | 1.42 %/%, 115 ps | 0.85 %/%, 52 ps | same |
-| Split at code 0: dqs_rx, line with dly_bias, clock splitters alone | 13, 23, 3 ps | 16, 33, 5 ps | 10, 16, 2 ps | same |
-| Delay bench CPU | 1,493 s | 1,407 s | 2,332 s | same |
-| Slicer, 20 mV resolved at 60, 70, 80% of VDDQ (row 312.5 ps at ss) | | 246, 216, 220 ps | | `signoff sim signoff/dapod.toml slicer --corner ss` |
+| Long ZQ cycles (budget 448) | 384 | 384 | 384 | same |
+| Delay trim found by dly_cal from trims 63, 0 and 32 (63 = most current) | 32 | 58 | 17 | bench `delay` on the extracted stage: `python3 bench/delay.py --corner C --dir build/delay/C --jobs 2` in `make layout`, the three corners side by side; ss and ff also in CI (same figures) |
+| Codes at 1 UI and 1.5 UI, codes per UI | 46, 101; 110 | 52, 106; 108 | 41, 101; 120 | same |
+| Row delay_step: largest delay step (at most 25 ps at ss) | 6.33 ps | 6.44 ps | 7.09 ps | same |
+| Row delay_range: codes 0 to 160 (at least 1.0 UI at ff; 1.3 UI for the wrap) | 1.32 UI | 1.35 UI | 1.25 UI | same |
+| Insertion, dqs_rx and line at code 0 (budget 750 ps at ss) | 735 ps | 835 ps | 664 ps | same |
+| First edge after idle against the settled delay of a 40-edge read train, worst of codes 30, 103, 126, 160 (budget 10 ps) | 17.1 ps | 35.2 ps | 19.8 ps | same |
+| Read train of 40 edges: spread of the sampling instants, edges to settle within 5 ps (worst code) | 41.4 ps, 3 | 39.0 ps, 2 | 50.1 ps, 3 | same |
+| Rise to fall difference, short bursts | 28.2 ps | 37.2 ps | 35.2 ps | same |
+| Strobe path, all supplies 5% down, worst used code (budget 0.5 %/%, 35 ps) | 1.03 %/%, 66.9 ps | 1.34 %/%, 112.5 ps | 0.59 %/%, 26.0 ps | same |
+| Split at code 0: dqs_rx, line with dly_bias, clock splitters alone | 14.7, 24.4, 4.7 ps | 17.2, 35.9, 5.1 ps | 9.4, 9.2, 3.1 ps | same |
+| Slicer, 20 mV resolved at 60, 70, 80% of VDDQ (row 312.5 ps at ss) | | 246, 216, 220 ps | | `signoff sim signoff/dapod.toml slicer --corner ss` (schematic) |
 | Slicer, worst of 20 mismatch samples at 60 and 80% | 217, 221 ps | | | same at tt, `--samples 20` |
 | Slicer offset, 3 sigma of seeds 1 to 20 as signoff draws them, at 60 and 80% (budget 20 mV) | 23.0, 25.0 mV | | | `python3 bench/slicer.py --offset --samples 20 --incm 0.6` (and `0.8`) |
 | Reference ladder, lowest and highest tap (DR-15) | 44.74% and 92.76% of VDDQ at 1.14 and 1.26 V | | | `signoff run`, bench vref |
@@ -118,16 +142,45 @@ at tt and ss (the runs before the second cut; not redrawn).
 | Channel loss at 800 MHz | 3.00 dB | | | `python3 channel/channel_check.py` |
 
 ZQ is calibrated by `rtl/zq_fsm.sv` in Icarus deciding on the transistor comparator's outputs, and
-the delay trim by `rtl/dly_cal.sv` deciding on the transistor master's slicers, which locks to the
-same trim from trims 63, 0 and 32. Rows delay_step and delay_range pass on the schematic; the specification
-holds them on the extracted delay cell, so they stay listed.
+the delay trim by `rtl/dly_cal.sv` deciding on the transistor master's slicers. The drawn stage's fixed
+load (71 units at ss against 55 on the schematic) shows as a longer insertion, a narrower range and a
+stronger lock, not as a longer step: the range at ff, 1.25 UI, meets the specification's 1 UI but not the
+1.3 UI that every wrap needs to land inside the line (listed). Plot: `doc/plots/delay_codes.png`, the
+delay and its step against code at the three corners from the runs above.
+
+### Strobe bias and trim steps
+
+dly_bias's loop holds one fixed reference current, an lvt diode's Vgs across a resistor; the trim
+switches groups of identical units at the output in four ranges, each group behind two series switches,
+and a regulator holds the reference finger's drain at the units' (`doc/notes/strobe-bias-trim-and-supply.md`).
+dly_cal waits SETTLE = 6 clk cycles after each trim step (its slicers are then read 50 ns after the
+change, against 24.4 ns to a quarter step at the slowest condition) and 32 after a start, and the
+sequencer waits 6 cycles after a re-trim before it re-centres (DR-31).
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Stepped master runs: range boundary crossed down and back | 31/32 | 47/48 | 15/16 | bench `delay` as in Blocks |
+| Decisions equal to the settled circuit's; lock of the stepped search equal to the settled lock | yes; 32 | yes; 58 | yes; 17 | same |
+| Largest delay error at a decision, in steps and ps (a quarter step allowed) | 0.056, 1.0 ps | 0.068, 0.7 ps | 0.086, 2.0 ps | same |
+| Bias current's supply sensitivity, worst trim and at the lock (at most 0.3 %/%) | 0.060, 0.037 %/% | 0.127, 0.087 %/% | 0.075, 0.068 %/% | same |
+| Loop error fb − vref, worst trim | 4.9 mV | 4.7 mV | 6.4 mV | same |
+| Trim span, largest step of current (n side) | 6.52, 3.82% | 6.47, 3.81% | 6.53, 3.82% | same |
+| Cell supply current at the lock | 6.66 mA | 11.27 mA | 5.54 mA | same |
+
+At the crossings (scratch decks of dly_bias alone with the byte's load, the note above) the loop error
+stays within 8 mV and a one-step change settles within a quarter step in at most 24.4 ns everywhere;
+the current moves 0.391 %/% with VDD at the fast, hot, low-supply crossing (trims 60 to 63) and 0.580 %/%
+with ss transistors and low passives (trims 51 to 63), and a step down across a boundary first moves it
+the wrong way by up to 0.36 step for about a nanosecond. Both stay listed with their attempts. The
+cell draws 6.1 mA at tt and trim 28, against 4.9 mA for the previous cell.
 
 ### Receive path (schematic)
 
 The receive tree hands each word of four strobe cycles over at the falling edge that ends its group
 (DR-27, `doc/notes/rx-word-framing.md`), so a burst's last word arrives with no strobe edge after the
 half-clock postamble. Both of its dividers are held low while the gate is shut, so the preamble's
-toggle ends the first group, as in the model and the logic.
+toggle ends the first group, as in the model and the logic. The runs of this section predate the
+drawn stage and the present dly_bias and were not run again on them.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -158,15 +211,15 @@ The row took 8,491 CPU s and the whole target 56 minutes of wall time.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (60 cases, no listed miss) | | | `python3 bench/logic.py` (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`) |
-| Strobe margin, worst bit over the drift run (row 0.17 UI) | 0.241 UI (DQ1) | 0.238 UI (DQ5) | 0.344 UI (DQ6) | bench `model` in the last `.ci/run` (below, CI): model fitted to schematic block runs and read trains |
-| Trained DQ0 margin at the corner, worse slicer | 0.441 UI | 0.464 UI | 0.422 UI | same |
-| Model's dly_cal lock, transistor dly_cal lock (searched in the model bench) | 27, 28 | 51, 51 | 12, 12 | same |
-| Read train of 40 data edges at code 40: settled rise, settled fall | 1042, 1054 ps | 1193, 1187 ps | 928, 954 ps | same |
-| Read train at code 130: settled rise, settled fall | 1575, 1590 ps | 1764, 1755 ps | 1429, 1461 ps | same |
-| Read train at code 130: spread of the sampling instants, earliest and latest edge against settled | 28.5 ps; 10.9, 2.7 ps | 13.3 ps; 6.1, 1.2 ps | 51.9 ps; 12.2, 7.6 ps | same |
+| Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (60 cases, no listed miss) | | | bench `logic` in CI (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`) |
+| Row strobe_margin: worst bit over the drift run (at least 0.17 UI) | 0.297 UI (DQ1) | 0.244 UI (DQ5) | 0.345 UI (DQ1) | bench `model` in CI: model fitted to block runs (dly_stage extracted) and read trains |
+| Where the worst margin falls | step 201, 100 °C, VDD 1.71 V | step 201, 100 °C, VDD 1.71 V | step 118, 59 °C | same |
+| Wraps in the drift run, drift steps with a fail flag | 3, 0 of 208 | 0, 0 | 4, 0 | same |
+| Model's dly_cal lock, transistor dly_cal lock (searched in the model bench) | 32, 32 | 58, 58 | 17, 17 | same |
+| Locks over the grid (0 and 100 °C, nominal and low supplies) | 32 to 34 | 49 to 58 | 17 | same |
+| Line range at the lock in the fit | 1.36 UI | 1.42 UI | 1.24 UI | same |
 | Slicer offset in the model: 3 sigma of seeds 1 to 20 at the read swing's middle | 23.1 mV | 24.2 mV | 23.7 mV | same |
-| Model bench CPU and wall time (three jobs) | 875 s, 854 s | 817 s, 865 s | 967 s, 934 s | same |
+| Model bench CPU and wall time (three jobs) | 586 s, 579 s | 564 s, 546 s | 608 s, 581 s | same |
 
 The model times the strobe path on read trains through the DRAM's driver, channel and pads at the
 transistor lock, and carries each train's settling edge by edge and its spread in the margin
@@ -184,11 +237,13 @@ read preamble with one toggle, whose falling edge samples the first bit of a DQ 
 insertion has slipped by one bit (`doc/notes/logic-isolated-bursts.md`). A re-centring that loses a
 tracked edge after a jump sweeps again as in training (`doc/notes/logic-recentre-jump.md`).
 The drift run's worst bit takes the 5% core step at 100 °C, which moves the strobe path by more than
-the architecture's 35 ps; with 1.4 UI of range at the lock the wraps now land inside the line at every
-corner, and no maintenance ends with train_fail (`doc/notes/strobe-master-replica.md`,
+the architecture's 35 ps. At ff the line has 1.24 to 1.25 UI of range at the lock, under the 1.3 UI that
+the architecture asks for every wrap; the drift run's four wraps there still landed inside the line,
+and no maintenance at any corner ends with train_fail (`doc/notes/strobe-master-replica.md`,
 `doc/notes/model-drift-supply-step.md`). The margins are model estimates from one run of 208 steps.
-Plots from the model at tt: `doc/plots/training_trace.png` (drift run)
-and `doc/plots/margin_map.png` (reference code against delay code).
+Plots from the model at tt: `doc/plots/training_trace.png` (drift run) and `doc/plots/margin_map.png`
+(reference code against delay code), both from earlier models of the first cuts and not redrawn; the
+training trace there shows maintenances ending in train_fail, which the drift runs above do not.
 
 ### Crossed corners
 
@@ -208,39 +263,65 @@ hot, low-supply crossing (the bias nodes kick by 34 to 46 mV in a burst,
 `doc/notes/strobe-bias-kick-and-tails.md`), supply step 167 ps at ss and 0 °C, and the model's lock 3
 trim steps from the transistor lock at ss and 0 °C. Those runs were on the earlier dly_bias, dqs_rx
 and reference search, and the model's fit on four-edge bursts with the 20 mV offset budget; the
-crossings were not run again on the read-train fit or the supply-stable references. The passives crossings of the delay and model benches and the lane at any crossing
-were not run.
+crossings were not run again on the read-train fit, the supply-stable references, the present dly_bias or
+the drawn stage, except dly_bias alone (Strobe bias and trim steps, above). The passives crossings of the
+delay and model benches and the lane at any crossing were not run.
 
 ### Planted faults
 
 Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project; its row is
-rerun there at every corner and must fail.
+rerun there at every corner and must fail. The figures are those of signoff's fault runs in the CI run
+below.
 
-| Fault | Slip | Row | Figures of the row with the fault (signoff's fault runs in the `.ci/run` below) |
+| Fault | Slip | Row | Figures of the row with the fault |
 |---|---|---|---|
-| driver_leg_multiplier | pod_driver's grouped write-only legs at m=2 instead of m=3 | ron_pu | 40.15, 40.12, 40.15 ohm at tt, ss, ff |
-| logic_swap_for_slip | rx_gearbox swaps the bits of a strobe cycle instead of slipping one bit | logic_bench | 14 failed checks |
-| zq_divider_ratio | zq_cal's VDDQ/2 divider off ratio | ron_pu | 42.58, 42.54 ohm at tt, ss; at ff the search pins and the driver keeps codes 32, 32: 25.86 ohm with zq.cal_failed = 1 |
-| dqs_rx_driver_width | dqs_rx's clock driver pull-down drawn at a third of its width, so the strobe falls late | strobe_margin | 0.154, 0.170, 0.249 UI at tt, ss, ff (model), against 0.241, 0.238, 0.344 UI without it |
+| driver_leg_multiplier | pod_driver's grouped write-only legs at m=2 instead of m=3 | ron_pu | 40.15, 40.12, 40.15 ohm at tt, ss, ff: caught |
+| logic_swap_for_slip | rx_gearbox swaps the bits of a strobe cycle instead of slipping one bit | logic_bench | 14 failed checks: caught |
+| zq_divider_ratio | zq_cal's VDDQ/2 divider off ratio | ron_pu | 42.58, 42.54 ohm at tt, ss; at ff the search pins and the driver keeps codes 32, 32: 25.86 ohm with zq.cal_failed = 1: caught |
+| dqs_rx_driver_width | dqs_rx's clock driver pull-down drawn at a third of its width, so the strobe falls late | strobe_margin | 0.188, 0.183, 0.257 UI at tt, ss, ff (model), against 0.297, 0.244, 0.345 UI without it: not caught, listed in `signoff/pending` |
+| layout_upper_plates_unmirrored (signoff/dly_stage.toml) | the via2 from each switch to its unit's bottom plate drawn without the upper row's mirror, so units 10 to 19 lose their switches | LVS of the drawn stage | LVS mismatch: caught |
 
-The zq bench measures the driver at the codes a pinned calibration keeps and prints zq.cal_failed beside
-the figures, so a slip that pins the search still gives a figure (`doc/notes/faults-zq-divider.md`).
-The model bench sees the strobe path through dqs_rx, dly_bias, the line and the clock splitter's true
-output, so a fall slicer clocked from the wrong output of clk_split would move no model figure
-(`doc/notes/faults-model-row.md`). The delay unit capacitor fault stays out: the master's calibration
-absorbs it where the trim has room, and stops with no figure at ff where it has none
+The dqs_rx fault still costs about a tenth of a UI at tt, as before, but the margin without it has grown
+with the present dly_bias, whose current follows VDD far less, so the drift run's 5% core step takes less
+(`doc/notes/faults-model-row.md`). It stays in the configuration as it is. The zq bench measures the
+driver at the codes a pinned calibration keeps and prints zq.cal_failed beside the figures, so a slip
+that pins the search still gives a figure (`doc/notes/faults-zq-divider.md`). The model bench sees the
+strobe path through dqs_rx, dly_bias, the line and the clock splitter's true output, so a fall slicer
+clocked from the wrong output of clk_split would move no model figure (`doc/notes/faults-model-row.md`).
+The stage's schematic unit capacitor fault is gone: no bench simulates that schematic now
 (`doc/notes/faults-no-figure.md`).
 
 ### CI
 
-| Figure | Value | Run |
-|---|---|---|
-| CI duration (DR-16) | 3,444 s (57 minutes) on 8 cores for the whole `.ci/run`, ending in SIGNOFF OPEN: spec 2,538 s, faults 771 s (four faults, all caught), 21,576 CPU s of user time in all. The lanes set the spec phase: their model runs on four jobs, then the write and read runs side by side, about 30 minutes each under a load of up to 21 processes on the 8 cores. The delay bench took 1,407 and 2,332 CPU s at ss and ff (its code search at two clock periods a code, forty codes a run, KLU; `doc/notes/delay-bench-cost.md`) and the model bench 817 to 967 CPU s on three jobs with its runs started as their inputs are ready (`doc/notes/model-bench-cost.md`). The run before these changes took 5,308 s. The architecture aims at 30 minutes | `.ci/run` on a clean clone (empty HOME, a copy of the shared folder beside it, nothing else running) |
+`.ci/run` on a clean clone of the commit that brought the plots of the extracted stage (empty HOME, the
+shared folder beside it, nothing else running, 8 cores) took 1,495 s (25 minutes) and ended with
+SIGNOFF PASS on signoff/dly_stage.toml and SIGNOFF OPEN on signoff/dapod.toml (the flow's rows and the
+dqs_rx fault open): 11,133 CPU s of user time, unit tests 160 s, dapod's spec 1,221 s and faults 269 s,
+dly_stage's whole run about 220 s beside them. Each bench prints its CPU; against the architecture's
+verification table (CPU at one corner; all from that run but the delay bench at tt, from `make layout`):
+
+| Bench | Plan | tt | ss | ff |
+|---|---|---|---|---|
+| zq | 1 min | 39 s | 38 s | 45 s |
+| vref | 1 min | 17 to 18 s | 13 s | 17 s |
+| slicer | 0.5 min | 4.8 to 5.3 s a sample | 5.0 to 5.2 s | |
+| delay | 20 min | 1,084 s | 1,110 s | 1,586 s |
+| model | 15 min | 586 s | 564 s | 608 s |
+| lane, with its model run | 40 min | 1,338 s | 1,220 s | 1,354 s |
+| logic | 10 min, no corner | 214 s | | |
+| stage (signoff/dly_stage.toml) | 2 min | | 82 s | |
+| burst (make target, not in CI) | 10 min | 582 s, on the earlier bias and the schematic stage | | |
+| flow | 20 min on 8 cores | not built | | |
+
+The delay bench at ff is over its plan by its trim search, one master run a trim from 63 down to the
+lock at 17 (574 s of it in CI, `doc/notes/delay-bench-cost.md`); it is listed. The architecture aims
+at 30 minutes for the whole run.
 
 The circuits still miss several budgets of the architecture, each listed in `signoff/pending` with
 its figure: the delay stage's starving (DR-18), first-edge error, supply sensitivity, range against
-1.3 UI and insertion, and the slicer's offset. The notes in `doc/notes/` give each failure met so
-far with its cause and fix or its status.
+1.3 UI at ff and insertion; dly_bias's supply sensitivity at two crossings and its wrong-way kick across
+a range boundary; the read energy against the expected 11 pJ/bit; and the slicer's offset. The notes in
+`doc/notes/` give each failure met so far with its cause and fix or its status.
 
 ## How the lane is run
 
@@ -264,8 +345,17 @@ no strobe edge after the data. The bytes that the receive tree hands over are fo
 rx_gearbox forms them, at the slip and word offset that `rtl/` trained on the model at the corner,
 and compared with the bits sent; the best of the sixteen alignments in the data is printed beside
 the trained one. The read drives the bits the DRAM stored; it starts with the bits sent, and a
-second read run follows if the DRAM stored anything else. The transmit clocks are held still in the read run. The slice
-leaves zq_cal out: ZQ has its own bench, and the lane drives the codes.
+second read run follows if the DRAM stored anything else. The transmit clocks are held still in the
+read run, and the write run's driver is enabled 1 ns in and cut 2.5 ns after the last strobe edge. The
+slice leaves zq_cal out: ZQ has its own bench, and the lane drives the codes. Each run takes the view of
+pod_driver that suits it, with the legs whose inputs are equal for the run as one instance (all seven
+legs driving in the write, four and three terminating in the read).
+
+Every block of the slice has its own supply port, so the lane prints write energy and read energy per
+bit by block. Read energy counts the termination of the DQ and one eighth of the strobe pair's, the
+pads, the line and receiver of the DQ, and the byte's shared blocks (dqs_rx and dly_bias) divided over
+eight bits. The master is not in the slice: its clock is gated outside calibration and re-trims, so in
+a read it costs only its share of dly_bias's current, which the dly_bias part holds.
 
 Last, the lane compares the model with its own read at the same codes (`compare_with_lane` in
 `bench/model_flow.py`): the eye height over 0.55 UI at the slicer input, and the sampling margin, the
@@ -307,9 +397,10 @@ the self-checking Verilator bench around the model and the Icarus reset test.
 | Command | What it does |
 |---|---|
 | `make lane` | The transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): 127 bits of PRBS7 written through the slice and channel into the bench DRAM model, read back through the receiver, and compared bit by bit. |
-| `make test` | Builds the cell netlists from the xschem sources, runs the unit tests, then `signoff run signoff/dapod.toml`, whole. |
+| `make test` | Builds the cell netlists from the xschem sources and the drawn stage's GDS and extraction, then runs the unit tests, `signoff run signoff/dapod.toml` and `signoff run signoff/dly_stage.toml` side by side, each whole. |
+| `make layout` | Draws dly_stage, signs it off on its own (DRC, LVS, bench stage, its layout fault) and extracts it, then runs the lane at ss and the delay bench at tt, ss and ff on the extraction side by side, and plots the layout, the read eye at ss and the delay against code (`doc/plots/`). About 16 minutes on 8 cores. |
 | `make zq` | Long ZQ calibration by `zq_fsm` on the transistor comparator, then Ron and RTT60, at `CORNER`. |
-| `make delay`, `make stage` | The delay bench (trim by `dly_cal`, every code, supply split) and the one-stage bench, at `CORNER`. |
+| `make delay`, `make stage` | The delay bench (trim by `dly_cal`, the stepped master runs, every code, supply split, dly_bias alone, read trains) on the extracted stage and the one-stage bench's current search on the schematic, at `CORNER`. |
 | `make logic` | The logic bench and the reset test. |
 | `make drift` | The model bench at `CORNER` with the training trace (`doc/plots/training_trace.png`). |
 | `make burst` | The receive path alone at `CORNER` (tt by default) at the codes trained on the model: an isolated 16-bit read burst and a two-burst gate probe, each behind the two-clock preamble and ending in the half-clock postamble, every word read and compared (`CODES=file` takes the codes from a file). |
@@ -318,7 +409,8 @@ the self-checking Verilator bench around the model and the Icarus reset test.
 Both `make lane` and `make test` do their own set-up: they install the Python packages the benches
 import (numpy, scipy, matplotlib and pytest) and build the cell netlists. The tools the project
 needs on the machine are ngspice, xschem, Icarus Verilog (iverilog, vvp, and ngspice's d_cosim code
-model), Verilator 5, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Only a run
+model), Verilator 5, KLayout with its Python module (`PYTHON_EXE`), Magic and Netgen, the SKY130 kit
+under `PDK_ROOT`, and `signoff`, the sign-off command. Only a run
 whose last line reads SIGNOFF PASS is signed off. While rows stay open the run ends in SIGNOFF OPEN,
 and `signoff/pending` lists each one with its reason.
 
@@ -327,12 +419,13 @@ and `signoff/pending` lists each one with its reason.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, one block each |
+| `layout/` | the layout script of dly_stage, the one block drawn |
 | `spice/` | SPICE levels above the cells: ser_tree, pod_driver, dly_line, dly_master, strobe_path (the byte load dqs_load), des_tree, rx_dq, zq_cal, slice |
 | `rtl/` | the byte's training logic; `rtl/bench/` its Verilator and Icarus benches |
 | `model/` | the behavioural model of the byte and its parameter reader |
 | `channel/` | our RLGC channel model, its .ac bench and the loss and pulse checks |
 | `bench/` | the bench DRAM model, block benches, the model flow and the lane script |
-| `tools/` | corner header writer, netlist repair and the lane measurements |
+| `tools/` | corner header writer, netlist repair, the extraction's finger merge, the lane measurements and the plot scripts |
 | `tests/` | unit tests; `tests/cases/` holds inputs we wrote, `tests/faults/` the planted faults |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the configurations of the slice and of the drawn stage, and the pending list |
 | `doc/` | design review table, design notes and plots |

@@ -72,3 +72,21 @@ figure at every corner and misses at tt and ss. At tt and ff the model locks at 
 it locks at 39 instead of 47, and the line's fit leaves 30 ps of residual; the fit includes code 159,
 whose edge came early in the run above. The clean run's residual at ss is not in these runs, so that
 cause of the weaker lock is not confirmed.
+
+## On the drawn stage and the present dly_bias
+
+The CI run of the tree that brought the drawn stage and the present dly_bias reported the fault not
+caught: no item of strobe_margin went from pass to fail. One `signoff run signoff/dapod.toml --only
+faults` on the same tree gave the fault's figures (model, fitted to the schematic blocks and the
+extracted stage); the figures without it are bench model's in the CI run that the README's CI section
+names, which gave the fault's figures again unchanged:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| strobe_margin with the fault (row: at least 0.17 UI) | 0.188 UI (bit 1, step 201) | 0.183 UI (bit 0, step 201) | 0.257 UI (bit 1, step 96) |
+| strobe_margin without it | 0.297 UI (bit 1, step 201) | 0.244 UI (bit 5, step 201) | 0.345 UI (bit 1, step 118) |
+
+The fault still costs about a tenth of a UI at tt, as before (0.241 to 0.154 UI), but the margin
+without it has grown: dly_bias's current now moves at most 0.13 %/% with VDD against 0.38 to 0.78 %/%,
+so the drift run's 5% core step at 100 °C, where the worst margin falls, takes less. The fault stays
+in the configuration as it is and is listed in signoff/pending as not caught.

@@ -54,6 +54,28 @@ the stages' own capacitance and how much crossover current in the starved stages
 pins of which one is always low, adds 1.2 pJ/bit that the estimate left out. The line's part follows
 the trained code (125, 97 and 33 at tt, ss and ff).
 
+## On the drawn stage and the present dly_bias
+
+Bench lane in the CI run that the README's CI section names, dly_stage extracted, at the codes trained
+on the model there (delay codes 123, 92 and 24, trims 32, 58 and 17):
+
+| Part, pJ/bit | tt | ss | ff |
+|---|---|---|---|
+| termination | 4.72 | 4.23 | 5.18 |
+| strobe_termination (one eighth) | 1.19 | 1.07 | 1.31 |
+| dqs_rx (one eighth) | 0.39 | 0.33 | 0.48 |
+| dly_bias (one eighth) | 0.94 | 1.51 | 0.82 |
+| line | 7.98 | 6.79 | 4.75 |
+| receiver | 0.80 | 0.73 | 0.88 |
+| reference | 0.10 | 0.08 | 0.13 |
+| read_energy_pj | 16.13 | 14.74 | 13.54 |
+
+The line costs 0.5 to 0.75 pJ/bit more than on the schematic with its 5 fF estimate on out, where the
+drawn stage has 36 fF of fixed wiring; the locks are stronger too (trims 32, 58 and 17 against 27, 51 and
+12), and how the increase divides between the wiring and the starving current was not measured.
+dly_bias's share rose with the present cell, which draws 6.1 against 4.9 mA at tt and trim
+28 for its loop, regulator and cascode bias.
+
 ## Tests
 
 tests/test_measure.py checks `measure.part_energies` on currents with a known integral, over two windows

@@ -159,15 +159,28 @@ costs 70 ns of master simulation (about 35 CPU s) and a step's error is under 0.
 under 0.03 by 97 ns at every condition above, so the steps before the second one add little; the jump to
 63 is the start's own case, covered by START_SETTLE above. The bench also runs
 dly_bias alone at every trim at the corner's VDD and 5% below, with the probes above, for the bias's
-supply sensitivity, loop error, span, steps and supply current. Figures from the bench runs are in the
-note "Delay bench: where the CPU goes".
+supply sensitivity, loop error, span, steps and supply current. The bench's CPU is in
+doc/notes/delay-bench-cost.md.
+
+Bench delay on the extracted stage, as `make layout` runs it (`python3 bench/delay.py --corner C --dir
+build/delay/C --jobs 2`); ss and ff gave the same figures in CI:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock; boundary crossed down and back | 32; 31/32 | 58; 47/48 | 17; 15/16 |
+| Decisions equal to the settled runs'; stepped lock equal to the settled lock | yes; yes | yes; yes | yes; yes |
+| Largest delay error at a decision (steps, ps) | 0.056, 1.02 | 0.068, 0.69 | 0.086, 1.96 |
+| Bias supply sensitivity, worst trim and at the lock | 0.060, 0.037 %/% | 0.127, 0.087 %/% | 0.075, 0.068 %/% |
+| Loop error, worst trim | 4.9 mV | 4.7 mV | 6.4 mV |
+| Span (n), largest step | 6.52, 3.82% | 6.47, 3.81% | 6.53, 3.82% |
+| Cell supply current at the lock, at trim 63 | 6.66, 15.39 mA | 11.27, 12.73 mA | 5.54, 18.22 mA |
 
 ## Attempts
 
 At the rows that stay missed, in the order tried; each on the scratch decks above at the conditions
 named.
 
-Monotonic move (DR-31) — wrong-way excursion of up to 0.39 step:
+Monotonic move (DR-31) — wrong-way excursion of up to 0.36 step (table above):
 
 1. Per-range loops (the previous cell's ranges kept, each range's resistor in its own loop, the output
    switched between loops): the idle loops drift while off and the switch-over still jumps; dropped.
