@@ -77,13 +77,14 @@ side by side with the other benches on one 8-core machine.
 | Write energy with termination and one eighth of the strobe | 10.4 pJ/bit | 9.9 pJ/bit | 11.1 pJ/bit |
 | Read energy per bit: whole; termination (DQ, one eighth of DQS), line, dly_bias and dqs_rx (one eighth each), receiver and reference | 16.1; 4.72, 1.19, 7.98, 0.94, 0.39, 0.90 pJ | 14.7; 4.23, 1.07, 6.79, 1.51, 0.33, 0.81 pJ | 13.5; 5.18, 1.31, 4.75, 0.82, 0.48, 1.01 pJ |
 | Codes trained on the model: pull-up, pull-down, reference, delay trim, delay | 23, 30, 37, 32, 123 | 38, 54, 37, 58, 92 | 5, 10, 37, 17, 24 |
-| UI simulated (write, read), CPU seconds per UI (budget 8) | 289, 3.1 | 289, 3.0 | 289, 3.3 |
+| UI simulated in the write and read runs, CPU seconds per UI (budget 8) | 289, 3.1 | 289, 3.0 | 289, 3.3 |
 | CPU of the model run, write run and read run; wall time of the write and read runs side by side | 436, 432, 469 s; 759 s | 338, 420, 460 s; 795 s | 394, 478, 480 s; 756 s |
 
 Read energy counts every block on its own supply port over the read run: the termination of the DQ and
 of one eighth of the strobe pair, the pads, and the byte's shared blocks (dqs_rx and dly_bias; the
 master rests in a read) divided over its eight bits (DR-34, `doc/notes/lane-read-energy.md`). The line's MIM units swung at
-800 MHz are the largest part, and the figure passes the architecture's expected 11 pJ/bit (listed). The
+800 MHz are the largest part, and the whole is above the 11 pJ/bit that the architecture expects
+(listed). The
 lane runs on views of pod_driver whose legs with equal inputs for the run are one instance
 (`doc/notes/lane-driver-views.md`), at twice ngspice's default time-step tolerance
 (`doc/notes/lane-sim-tolerance.md`). Row read_eye (at least 200 mV at ss) is met on the extracted stage.
