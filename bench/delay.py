@@ -490,21 +490,54 @@ class ShortRun(BenchError):
     """A run stopped at SHORT_DELAY_MAX_PS before its last decision was read."""
 
 
+def master_rises(waves, vdd):
+    """The slicer clock's rises and the crossings of the sampled phases (ck800_d against ck800b_d, the
+    replica's copy of each ck800 rise) in ps, each checked to come a clock period apart."""
+    times = waves["time"]
+    stop = times[-1]
+    rises = rises_a_period_apart(crossings(times, waves["v(xmaster.slice_clk)"], vdd / 2, 0.2 * vdd, 0.0,
+                                           stop + 1.0), "master clock")
+    sampled = [t - c for t, c in zip(waves["v(xmaster.ck800_d)"], waves["v(xmaster.ck800b_d)"])]
+    sampled_rises = rises_a_period_apart(crossings(times, sampled, 0.0, 0.2 * vdd, 0.0, stop + 1.0),
+                                         "sampled clock")
+    return rises, sampled_rises
+
+
+def edge_delay(rises, sampled_rises, number, edge, label):
+    """(slicer clock rise, master delay) in ps for the number-th ck800 rise, at edge ps: the delay the
+    slicers see, the slicer clock's rise less the sampled phases' crossing, so the master's overhead and
+    the replica's delay are both in it. Below zero at a strong trim and a low code: the slicers then sample
+    before the replica's copy."""
+    if number >= len(rises):
+        raise BenchError(f"{label}: no slicer clock for the ck800 rise at {edge:.0f} ps")
+    if number >= len(sampled_rises):
+        raise BenchError(f"{label}: no sampled clock for the ck800 rise at {edge:.0f} ps")
+    rise = rises[number]
+    replica = sampled_rises[number] - edge
+    if not 0 < replica < PERIOD_PS:
+        raise BenchError(f"{label}: sampled clock {replica:.0f} ps after ck800, outside 0..{PERIOD_PS:.0f}")
+    if not 0 < rise - edge < MASTER_DELAY_MAX_PS:
+        raise BenchError(f"{label}: delay {rise - edge:.0f} ps outside 0..{MASTER_DELAY_MAX_PS:.0f}")
+    return rise, rise - edge - replica
+
+
+def latched_decision(waves, vdd, sample_ps, label):
+    """(hit_2ui, hit_90) at the first time point from sample_ps on."""
+    sample = sample_ps * 1e-12
+    index = next((n for n, t in enumerate(waves["time"]) if t >= sample), None)
+    if index is None:
+        raise BenchError(f"{label}: the run ends before its decision")
+    return int(waves["v(hit_2ui)"][index] > vdd / 2), int(waves["v(hit_90)"][index] > vdd / 2)
+
+
 def master_decisions(waves, slots, vdd, bound=MASTER_DELAY_MAX_PS):
     """Slicer decisions of each slot: {code: (hit_2ui, hit_90, master delay in ps)}; bound is the delay
     bound that the run's stop time left after the last decision edge.
 
     The line passes edges in order, so the n-th rise of the slicer clock comes from the n-th ck800 rise;
-    each decision is the slicers' latched output after that rise. The master delay is the one the slicers
-    see: the slicer clock's rise less the crossing of the sampled phases (ck800_d against ck800b_d, the
-    replica's copy of that ck800 rise), so the master's overhead and the replica's delay are both in it."""
-    times = waves["time"]
-    stop = times[-1]
-    found = crossings(times, waves["v(xmaster.slice_clk)"], vdd / 2, 0.2 * vdd, 0.0, stop + 1.0)
-    rises = rises_a_period_apart(found, "master clock")
-    sampled = [t - c for t, c in zip(waves["v(xmaster.ck800_d)"], waves["v(xmaster.ck800b_d)"])]
-    sampled_rises = rises_a_period_apart(crossings(times, sampled, 0.0, 0.2 * vdd, 0.0, stop + 1.0),
-                                         "sampled clock")
+    each decision is the slicers' latched output after that rise."""
+    stop = waves["time"][-1]
+    rises, sampled_rises = master_rises(waves, vdd)
     result = {}
     for slot, following_slot in zip(slots, slots[1:] + [None]):
         if following_slot is None and bound < MASTER_DELAY_MAX_PS and (
@@ -512,31 +545,15 @@ def master_decisions(waves, slots, vdd, bound=MASTER_DELAY_MAX_PS):
                 and rises[slot["edge_number"]] + DECISION_READ_PS > stop * 1e12 - 20.0):
             raise ShortRun(f"master code {slot['code']}: no decision within {bound:.0f} ps of the ck800 rise "
                            f"at {slot['edge']:.0f} ps")
-        if slot["edge_number"] >= len(rises):
-            raise BenchError(f"master code {slot['code']}: no slicer clock for the ck800 rise at {slot['edge']:.0f} ps")
-        if slot["edge_number"] >= len(sampled_rises):
-            raise BenchError(f"master code {slot['code']}: no sampled clock for the ck800 rise at {slot['edge']:.0f} ps")
-        rise = rises[slot["edge_number"]]
-        replica = sampled_rises[slot["edge_number"]] - slot["edge"]
-        if not 0 < replica < PERIOD_PS:
-            raise BenchError(f"master code {slot['code']}: sampled clock {replica:.0f} ps after ck800, "
-                             f"outside 0..{PERIOD_PS:.0f}")
-        if not 0 < rise - slot["edge"] < MASTER_DELAY_MAX_PS:
-            raise BenchError(f"master code {slot['code']}: delay {rise - slot['edge']:.0f} ps outside "
-                             f"0..{MASTER_DELAY_MAX_PS:.0f}")
+        label = f"master code {slot['code']}"
+        rise, delay = edge_delay(rises, sampled_rises, slot["edge_number"], slot["edge"], label)
         # the slicer clock comes after the line's output, so this is later than the edge leaving the line
         if following_slot and rise >= following_slot["start"]:
             raise SlotOverrun(f"master code {slot['code']}: its edge reaches the slicer clock at {rise:.0f} ps, "
                               f"after code {following_slot['code']}'s selects move at {following_slot['start']:.0f} ps")
-        # below zero at a strong trim and a low code: the slicers then sample before the replica's copy
-        delay = rise - slot["edge"] - replica
         following = rises[slot["edge_number"] + 1] if slot["edge_number"] + 1 < len(rises) else stop * 1e12
-        sample = min(rise + DECISION_READ_PS, following - 20.0) * 1e-12
-        index = next((n for n, t in enumerate(times) if t >= sample), None)
-        if index is None:
-            raise BenchError(f"master code {slot['code']}: the run ends before its decision")
-        result[slot["code"]] = (int(waves["v(hit_2ui)"][index] > vdd / 2), int(waves["v(hit_90)"][index] > vdd / 2),
-                                delay)
+        result[slot["code"]] = latched_decision(waves, vdd, min(rise + DECISION_READ_PS, following - 20.0),
+                                                label) + (delay,)
     return result
 
 
@@ -808,13 +825,8 @@ def step_decisions(waves, reads, vdd):
     A decision is the slicers' latched output after the last slicer clock rise that comes at least
     DECISION_READ_PS before the read, read at that rise plus DECISION_READ_PS. The n-th rise of the slicer
     clock comes from the n-th ck800 rise, and the delay is taken as master_decisions takes it."""
-    times = waves["time"]
-    stop = times[-1]
-    rises = rises_a_period_apart(crossings(times, waves["v(xmaster.slice_clk)"], vdd / 2, 0.2 * vdd, 0.0,
-                                           stop + 1.0), "master clock")
-    sampled = [t - c for t, c in zip(waves["v(xmaster.ck800_d)"], waves["v(xmaster.ck800b_d)"])]
-    sampled_rises = rises_a_period_apart(crossings(times, sampled, 0.0, 0.2 * vdd, 0.0, stop + 1.0),
-                                         "sampled clock")
+    stop = waves["time"][-1]
+    rises, sampled_rises = master_rises(waves, vdd)
     result = []
     for read in reads:
         if read > stop * 1e12 + 1.0:
@@ -823,21 +835,9 @@ def step_decisions(waves, reads, vdd):
         if not latched:
             raise BenchError(f"no slicer decision before the read at {read:.0f} ps")
         number = latched[-1]
-        if number >= len(sampled_rises):
-            raise BenchError(f"no sampled clock for ck800 rise {number}")
-        edge = CLOCK_FIRST_PS + number * PERIOD_PS
-        replica = sampled_rises[number] - edge
-        if not 0 < replica < PERIOD_PS:
-            raise BenchError(f"sampled clock {replica:.0f} ps after ck800 rise {number}, outside 0..{PERIOD_PS:.0f}")
-        if not 0 < rises[number] - edge < MASTER_DELAY_MAX_PS:
-            raise BenchError(f"ck800 rise {number}: delay {rises[number] - edge:.0f} ps outside "
-                             f"0..{MASTER_DELAY_MAX_PS:.0f}")
-        sample = (rises[number] + DECISION_READ_PS) * 1e-12
-        index = next((n for n, t in enumerate(times) if t >= sample), None)
-        if index is None:
-            raise BenchError(f"the run ends before the decision of ck800 rise {number}")
-        result.append((int(waves["v(hit_2ui)"][index] > vdd / 2), int(waves["v(hit_90)"][index] > vdd / 2),
-                       rises[number] - edge - replica))
+        label = f"ck800 rise {number}"
+        rise, delay = edge_delay(rises, sampled_rises, number, CLOCK_FIRST_PS + number * PERIOD_PS, label)
+        result.append(latched_decision(waves, vdd, rise + DECISION_READ_PS, label) + (delay,))
     return result
 
 
