@@ -108,9 +108,13 @@ def line_instance():
     return "\n".join(lines)
 
 
+def check_trim(trim):
+    if not 0 <= trim <= TRIM_MAX:
+        raise BenchError(f"trim {trim} is outside 0..{TRIM_MAX}")
+
+
 def trim_sources(trim, vdd):
-    if not 0 <= trim < 2 ** TRIM_BITS:
-        raise BenchError(f"trim {trim} is outside 0..{2 ** TRIM_BITS - 1}")
+    check_trim(trim)
     return "\n".join(f"Vtrim{bit} trimsrc{bit} 0 {vdd if trim >> bit & 1 else 0}\nRtrim{bit} trimsrc{bit} trim{bit} 1k"
                      for bit in range(TRIM_BITS))
 
@@ -801,8 +805,7 @@ def steps_trim_sources(trims, changes, vdd):
     if len(changes) != len(trims) - 1:
         raise BenchError(f"{len(trims)} trims need {len(trims) - 1} change times, not {len(changes)}")
     for trim in trims:
-        if not 0 <= trim < 2 ** TRIM_BITS:
-            raise BenchError(f"trim {trim} is outside 0..{2 ** TRIM_BITS - 1}")
+        check_trim(trim)
     lines = []
     for bit in range(TRIM_BITS):
         level = [vdd if trim >> bit & 1 else 0 for trim in trims]
@@ -960,7 +963,7 @@ def bias_figures(table, lock):
     nominal, low = table["nominal"], table["low"]
     if lock not in nominal:
         raise BenchError(f"no bias figures at the lock {lock}")
-    top = 2 ** TRIM_BITS - 1
+    top = TRIM_MAX
     steps = [(nominal[trim + 1][side] / nominal[trim][side] - 1) * 100 for trim in range(top) for side in (0, 1)]
 
     def sensitivity(trim):
