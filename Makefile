@@ -50,10 +50,11 @@ stage: setup netlists
 drift: setup netlists
 	$(PYTHON) bench/model_flow.py --corner $(CORNER) --trace doc/plots/training_trace.png
 
-# Receive path alone: an isolated read burst and a two-burst gate probe at the codes trained on the model
-# (CODES=file takes them from a codes file instead)
+# Receive path alone: an isolated read burst, a two-burst gate probe and two reads one idle clk cycle apart
+# at the codes trained on the model (CODES=file takes them from a codes file instead; JOBS runs at once,
+# three unless given)
 burst: setup netlists
-	$(PYTHON) bench/burst.py --corner $(CORNER) $(if $(CODES),--codes $(CODES))
+	$(PYTHON) bench/burst.py --corner $(CORNER) $(if $(CODES),--codes $(CODES)) $(if $(JOBS),--jobs $(JOBS))
 
 # Margin map of the byte on the model after training, reference code against delay code, then the
 # transistor row at the trained reference (JOBS transistor runs at once, nproc unless given)

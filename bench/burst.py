@@ -3,6 +3,7 @@
 the line and rx_dq at the codes trained by rtl/ on the model, every word received and compared as rx_gearbox
 aligns it. Also the receive tree's own bench (--tree) and the transistor row of the margin scan (--scan)."""
 import argparse
+import math
 import os
 import re
 import resource
@@ -11,6 +12,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -31,17 +34,26 @@ GATE_TAIL = 3.5e-9
 STOP_AFTER_GATE = 0.5e-9
 LEVELS = ["spice/dly_line.sp", "spice/strobe_path.sp", "spice/des_tree.sp", "spice/rx_dq.sp"]
 CODE_NAMES = ("pu_code", "pd_code", "vref_code", "trim", "delay_code", "slip", "offset")
-READS = {"isolated": 1, "probe": 2}
+# Reads as trains of bursts: a train of two is gate training's probe; the gapped read is two single
+# bursts one idle clk cycle apart, each behind its own preamble, with the gate open through the gap
+READS = {"isolated": [1], "probe": [2], "gapped": [1, 1]}
+GAP_CYCLES = 1
 SCAN_CODES = tuple(range(0, 161, 4))
-SCAN_BURSTS = 1
+SCAN_TRAINS = [1]
 # Tree bench: strobe to slicer clock at each corner (bench/slicer.py), and the DQ low level of a
 # 34 ohm pull-down against 60 ohm to VDDQ
 TREE_SPLIT_PS = {"tt": 68, "ss": 86, "ff": 57}
+# dly_bias's trim at the corner, as dly_cal locks it in bench delay and training finds it on the model
+TREE_TRIM = {"tt": 32, "ss": 58, "ff": 17}
 TREE_LOW = 34 / (34 + 60)
+# the preamble's byte and eight words of the first read, then the second read's preamble byte and two words
+TREE_WORDS = 12
 TREE_VECTORS = ["v(strobe)", "v(rst)", "v(xrx.slicer_clk)", "v(xrx.d_rise)", "v(xrx.d_fall)",
-                "v(xrx.xtree.half_clk)", "v(rx_clk)"] + [f"v(q{bit})" for bit in range(8)]
+                "v(xrx.xtree.half_clk)", "v(xrx.tree_clkb)", "v(xrx.xtree.preset)", "v(xrx.xtree.xquiet.t)",
+                "v(rx_clk)"] + [f"v(q{bit})" for bit in range(8)]
 VECTORS = ["v(dqs_t)", "v(dqs_c)", "v(strobe_delayed)", "v(xreceiver.slicer_clk)", "v(xreceiver.d_rise)",
-           "v(xreceiver.d_fall)", "v(xreceiver.xtree.half_clk)", "v(rx_clk)", "v(rx_rst)",
+           "v(xreceiver.d_fall)", "v(xreceiver.xtree.half_clk)", "v(xreceiver.tree_clkb)",
+           "v(xreceiver.xtree.preset)", "v(xreceiver.xtree.xquiet.t)", "v(rx_clk)", "v(rx_rst)",
            "v(gate)"] + [f"v(q{bit})" for bit in range(8)]
 
 
@@ -141,27 +153,56 @@ def write_codes(path, codes, source):
 
 # Stimulus
 
-def plan_of(bursts):
-    """One read of back-to-back bursts behind the preamble, ending in the half-clock postamble."""
-    bits = measure.prbs7(bursts * BURST)
-    preamble = IDLE
-    first_edge = preamble + len(PREAMBLE) * UI
-    last_fall = first_edge + (len(bits) - 1) * UI
-    end = last_fall + POSTAMBLE_UI * UI
-    gate_open = preamble + CHANNEL_FLIGHT + TCK / 2
-    gate_shut = end + CHANNEL_FLIGHT + GATE_TAIL
-    return {"bits": bits, "preamble": preamble, "first_edge": first_edge, "last_fall": last_fall, "end": end,
-            "gate_open": gate_open, "gate_shut": gate_shut, "stop": gate_shut + STOP_AFTER_GATE}
+def plan_of(trains, gap=GAP_CYCLES):
+    """One read: trains of back-to-back bursts, each behind its own preamble and ending in the half-clock
+    postamble, the DRAM releasing DQS and DQ between them; a train's first bit comes gap idle clk cycles
+    (one burst each) after the last bit of the train before. The bits are one PRBS7 sequence across the
+    trains. The gate opens in the first preamble's quiet clock and shuts after the last postamble."""
+    if (not isinstance(trains, (list, tuple)) or not trains
+            or any(not isinstance(bursts, int) or bursts < 1 for bursts in trains) or (len(trains) > 1 and gap < 1)):
+        raise BurstError(f"a read of trains {trains} with {gap} idle clk cycles between them")
+    bits = measure.prbs7(sum(trains) * BURST)
+    plan_trains, taken, first_edge = [], 0, IDLE + len(PREAMBLE) * UI
+    for bursts in trains:
+        count = bursts * BURST
+        last_fall = first_edge + (count - 1) * UI
+        plan_trains.append({"bits": bits[taken:taken + count], "preamble": first_edge - len(PREAMBLE) * UI,
+                            "first_edge": first_edge, "last_fall": last_fall,
+                            "end": last_fall + POSTAMBLE_UI * UI})
+        taken += count
+        first_edge += (count + gap * BURST) * UI
+    first, last = plan_trains[0], plan_trains[-1]
+    gate_open = first["preamble"] + CHANNEL_FLIGHT + TCK / 2
+    gate_shut = last["end"] + CHANNEL_FLIGHT + GATE_TAIL
+    return {"bits": bits, "trains": plan_trains, "preamble": first["preamble"], "first_edge": first["first_edge"],
+            "last_fall": last["last_fall"], "end": last["end"], "gate_open": gate_open, "gate_shut": gate_shut,
+            "stop": gate_shut + STOP_AFTER_GATE}
+
+
+def read_levels(plan):
+    """The DRAM's strobe (true side) and DQ levels, one a UI: the strobe from the first preamble on, DQ from
+    two UI before the first bit on; the released time between trains holds the idle levels."""
+    strobe, data = [], []
+    for train in plan["trains"]:
+        strobe += [0] * (round((train["preamble"] - plan["preamble"]) / UI) - len(strobe))
+        data += [1] * (round((train["first_edge"] - plan["first_edge"]) / UI) - len(data))
+        strobe += PREAMBLE + [1, 0] * (len(train["bits"]) // 2) + [0] * POSTAMBLE_UI
+        data += [1, 1] + train["bits"]
+    return strobe, data
 
 
 def fills(bench, codes, plan, data_file):
     vdd, vddq = bench.vdd, bench.vddq
-    strobe = PREAMBLE + [1, 0] * (len(plan["bits"]) // 2) + [0] * POSTAMBLE_UI
+    strobe, data = read_levels(plan)
+    strobe_enable = [(0.0, 0)] + [change for train in plan["trains"]
+                                  for change in ((train["preamble"], 1), (train["end"], 0))]
+    data_enable = [(0.0, 0)] + [change for train in plan["trains"]
+                                for change in ((train["first_edge"] - UI, 1), (train["end"], 0))]
     dram = [f"Vsrc_t src_t 0 {pwl(strobe, plan['preamble'], UI, 0, vddq, DRAM_EDGE, start=0)}",
             f"Vsrc_c src_c 0 {pwl([1 - level for level in strobe], plan['preamble'], UI, 0, vddq, DRAM_EDGE, start=vddq)}",
-            f"Vsrc_dq src_dq 0 {pwl([1, 1] + plan['bits'], plan['first_edge'] - 2 * UI, UI, 0, vddq, DRAM_EDGE, start=vddq)}",
-            f"Ven_strobe en_strobe 0 {steps([(0.0, 0), (plan['preamble'], 1), (plan['end'], 0)])}",
-            f"Ven_dq en_dq 0 {steps([(0.0, 0), (plan['first_edge'] - UI, 1), (plan['end'], 0)])}"]
+            f"Vsrc_dq src_dq 0 {pwl(data, plan['first_edge'] - 2 * UI, UI, 0, vddq, DRAM_EDGE, start=vddq)}",
+            f"Ven_strobe en_strobe 0 {steps(strobe_enable)}",
+            f"Ven_dq en_dq 0 {steps(data_enable)}"]
     gate = [f"Vgate gate_source 0 {steps([(0.0, 0), (plan['gate_open'], vdd), (plan['gate_shut'], 0)])}",
             f"Vrx_rst rx_rst_source 0 {steps([(0.0, vdd), (plan['gate_open'], 0), (plan['gate_shut'], vdd)])}"]
     driver = [f"Vpu_trim{bit} pu_trim{bit} 0 {vdd if level else 0}"
@@ -233,8 +274,72 @@ def transitions(time_axis, data, names, half):
     return sorted(float(moment) for moments in found for moment in moments)
 
 
+def quiet_preset(time_axis, waves, released, shut, half):
+    """The divider preset between the receiver's release and its reset: how long after the strobe's last
+    falling edge and after the last word it asserts, how early before the divider's next clock edge it
+    releases, and the detector's timing node at its highest in each train, from the release to the train's
+    last falling edge. waves holds the strobe, preset, node, rx_clk and divider_clock waveforms."""
+    rises = measure.crossings(time_axis, waves["preset"], half, "rise")
+    rises = rises[(rises > released) & (rises < shut)]
+    falls = measure.crossings(time_axis, waves["preset"], half, "fall")
+    falls = falls[(falls > released) & (falls < shut)]
+    strobe_falls = measure.crossings(time_axis, waves["strobe"], half, "fall")
+    figures = {"quiet_asserts": len(rises), "quiet_releases": len(falls)}
+    if len(falls):
+        clock_rises = measure.crossings(time_axis, waves["divider_clock"], half, "rise")
+        figures["quiet_release_margin_ps"] = measure.event_leads(falls, clock_rises)[0] * 1e12
+    if len(rises):
+        shortest, longest = measure.event_delays(strobe_falls, rises)
+        captures = measure.crossings(time_axis, waves["rx_clk"], half, "rise")
+        figures.update({"quiet_assert_after_fall_min_ps": shortest * 1e12,
+                        "quiet_assert_after_fall_max_ps": longest * 1e12,
+                        "quiet_assert_after_word_ps": measure.event_delays(captures, rises)[0] * 1e12})
+    starts, stops = [], []
+    for fall in falls:
+        end = next((moment for moment in rises if moment > fall), shut)
+        inside = strobe_falls[(strobe_falls > fall) & (strobe_falls < end)]
+        if len(inside):
+            starts.append(fall)
+            stops.append(inside[-1])
+    if starts:
+        figures["quiet_node_peak_in_train_v"] = measure.peak_between(time_axis, waves["node"], starts, stops)
+    return figures
+
+
+def by_train(captures, plan):
+    """The read's capture times shared out to its trains: a train's are those after its toggle's rising edge
+    at the pad and before the next train's -> one list of indices into captures a train."""
+    toggles = [train["preamble"] + PREAMBLE.index(1) * UI + CHANNEL_FLIGHT for train in plan["trains"]]
+    bounds = toggles[1:] + [math.inf]
+    return [[index for index, moment in enumerate(captures) if (number == 0 or moment > toggles[number])
+             and moment < bounds[number]] for number in range(len(toggles))]
+
+
+def compare_trains(received, plan, codes):
+    """Each train's bytes formed into words as rx_gearbox forms them, at the trained slip and offset and at
+    the best alignment of the whole read -> (errors, missing, (slip, offset, errors)). A train whose bytes
+    are all lost counts every bit missing at every alignment."""
+    errors = missing = 0
+    settings = measure.SLIP_SETTINGS * measure.OFFSET_SETTINGS
+    by_setting = [0] * settings
+    for train, train_bytes in zip(plan["trains"], received):
+        sent = train["bits"]
+        if not train_bytes:
+            errors, missing = errors + len(sent), missing + len(sent)
+            by_setting = [count + len(sent) for count in by_setting]
+            continue
+        train_errors, train_missing = measure.compare_words(
+            measure.gearbox_words(train_bytes, codes["slip"], codes["offset"]), sent)
+        errors, missing = errors + train_errors, missing + train_missing
+        by_setting = [count + found for count, found in
+                      zip(by_setting, measure.alignment_errors(train_bytes, sent))]
+    best = min(range(settings), key=lambda shift: (by_setting[shift], shift))
+    return errors, missing, (best % 2, best // 2, by_setting[best])
+
+
 def measure_read(bench, data, plan, codes, timing=True):
-    """Bytes of one read and their compare; with timing, the tree's margins in the read too."""
+    """Bytes of one read and their compare, train by train; with timing, the tree's margins and the divider
+    preset in the read too."""
     time_axis = data["time"]
     half = bench.vdd / 2
     released = measure.crossings(time_axis, data["v(rx_rst)"], half, "fall")
@@ -243,56 +348,69 @@ def measure_read(bench, data, plan, codes, timing=True):
         raise BurstError("the receiver reset was not released and raised once each")
     released, shut = released[0], shut[0]
 
-    # strobe edges at the pad up to the DRAM's release, and delayed edges while the gate is open
+    # strobe edges at the pad while the DRAM drives it, and delayed edges while the gate is open
     pad = measure.crossings(time_axis, data["v(dqs_t)"] - data["v(dqs_c)"], 0.0, "both")
-    pad = pad[(pad > released) & (pad < plan["end"] + CHANNEL_FLIGHT)]
+    driven = np.zeros(pad.shape, dtype=bool)
+    for train in plan["trains"]:
+        driven |= (pad > train["preamble"] + CHANNEL_FLIGHT) & (pad < train["end"] + CHANNEL_FLIGHT)
+    pad = pad[driven & (pad > released)]
     delayed = measure.crossings(time_axis, data["v(strobe_delayed)"], half, "both")
     delayed = delayed[(delayed > released) & (delayed < shut)]
 
-    # bytes at each rx_clk rise while the gate is open; none is a lost read, not a broken bench
+    # bytes at each rx_clk rise while the gate is open, shared out to the trains; none is a lost read,
+    # not a broken bench
     captures = measure.crossings(time_axis, data["v(rx_clk)"], half, "rise")
     captures = captures[(captures > released) & (captures < shut)]
     received = received_bytes(time_axis, data, captures, half) if len(captures) else []
+    shares = by_train(captures, plan)
+    received_by_train = [[received[index] for index in share] for share in shares]
+    errors, missing, found = compare_trains(received_by_train, plan, codes)
     sent = plan["bits"]
-    if received:
-        errors, missing = measure.compare_words(
-            measure.gearbox_words(received, codes["slip"], codes["offset"]), sent)
-        found = measure.best_word_alignment(received, sent)
-    else:
-        errors, missing, found = len(sent), len(sent), (-1, -1, len(sent))
-    result = {"bytes": len(received), "bytes_expected": 1 + len(sent) // 8, "bits": len(sent), "errors": errors,
+    result = {"bytes": len(received), "bytes_expected": sum(1 + len(train["bits"]) // 8 for train in plan["trains"]),
+              "bytes_by_train": [len(share) for share in shares],
+              "bytes_expected_by_train": [1 + len(train["bits"]) // 8 for train in plan["trains"]],
+              "bits": len(sent), "errors": errors,
               "missing": missing, "slip_found": found[0], "offset_found": found[1], "found_errors": found[2],
               "pad_edges": len(pad), "strobe_edges": len(delayed),
-              "strobe_edges_expected": TOGGLE_EDGES + len(sent),
+              "strobe_edges_expected": TOGGLE_EDGES * len(plan["trains"]) + len(sent),
               "gate_before_toggle_ui": (pad[0] - released) / UI if len(pad) else float("nan"),
               "rx_clk_low_after_gate": int(data["v(rx_clk)"][-1] < half), "received": received}
     if not timing or not received:
         return result
 
-    # the last byte after the last delayed falling edge and before the gate shuts; q against rx_clk
+    # each train's last byte after its last delayed falling edge, the last before the gate shuts; q against
+    # rx_clk
     falls = measure.crossings(time_axis, data["v(strobe_delayed)"], half, "fall")
     falls = falls[(falls > released) & (falls < shut)]
+    last_words = [captures[share[-1]] for share in shares if share]
+    last_word_after_fall = measure.event_delays(falls, last_words)[1] if len(falls) else float("nan")
     words = [moment for moment in transitions(time_axis, data, [f"v(q{bit})" for bit in range(8)], half)
              if released < moment < shut]
     word_setup, word_hold = measure.capture_margins(captures, words)
 
-    # samples against the 2:4 stage's edges: the fall sample settled before, the next rise sample after
+    # samples against the 2:4 stage's edges from strobe falling edges, not the preset's clearing of it: the
+    # fall sample settled before, the next rise sample after
+    preset = data["v(xreceiver.xtree.preset)"]
     edges = measure.crossings(time_axis, data["v(xreceiver.xtree.half_clk)"], half, "both")
     edges = edges[(edges > released) & (edges < shut)]
+    edges = edges[np.asarray(measure.sample_bits(time_axis, preset, edges, half)) == 0]
     fall_setup, fall_hold = measure.capture_margins(
         edges, transitions(time_axis, data, ["v(xreceiver.d_fall)"], half))
     rise_setup, rise_hold = measure.capture_margins(
         edges, transitions(time_axis, data, ["v(xreceiver.d_rise)"], half))
-    result.update({"last_word_after_fall_ps": (captures[-1] - falls[-1]) * 1e12 if len(falls) else float("nan"),
+    result.update({"last_word_after_fall_ps": last_word_after_fall * 1e12,
                    "gate_shut_after_last_word_ps": (shut - captures[-1]) * 1e12,
                    "word_setup_ps": word_setup * 1e12, "word_hold_ps": word_hold * 1e12,
                    "fall_sample_setup_ps": fall_setup * 1e12, "rise_sample_hold_ps": rise_hold * 1e12,
                    "rise_sample_setup_ps": rise_setup * 1e12, "fall_sample_hold_ps": fall_hold * 1e12})
+    waves = {"strobe": data["v(strobe_delayed)"], "preset": preset, "node": data["v(xreceiver.xtree.xquiet.t)"],
+             "rx_clk": data["v(rx_clk)"], "divider_clock": data["v(xreceiver.tree_clkb)"]}
+    result.update(quiet_preset(time_axis, waves, released, shut, half))
     return result
 
 
-def run_read(bench, codes, name, bursts, timing=True):
-    plan = plan_of(bursts)
+def run_read(bench, codes, name, trains, timing=True):
+    plan = plan_of(trains)
     template = (ROOT / "bench" / "burst_tb.sp").read_text()
     text = fill(template, fills(bench, codes, plan, f"{name}.txt"))
     folder = simulate(bench, name, f"{name}.sp", text)
@@ -301,7 +419,7 @@ def run_read(bench, codes, name, bursts, timing=True):
 
 
 def passed(result):
-    return (result["bytes"] == result["bytes_expected"] and result["errors"] == 0
+    return (result["bytes_by_train"] == result["bytes_expected_by_train"] and result["errors"] == 0
             and result["strobe_edges"] == result["strobe_edges_expected"])
 
 
@@ -309,17 +427,26 @@ def passed(result):
 
 def burst(bench, codes, jobs):
     with ThreadPoolExecutor(jobs) as pool:
-        futures = {name: pool.submit(run_read, bench, codes, name, bursts) for name, bursts in READS.items()}
+        futures = {name: pool.submit(run_read, bench, codes, name, trains) for name, trains in READS.items()}
         results = {name: future.result() for name, future in futures.items()}
     figures = {}
     for name, result in results.items():
         print(f"{name}: bytes " + " ".join("".join(str(bit) for bit in byte) for byte in result["received"])
               + " (q0 first)")
-        print(f"{name}: trained slip {codes['slip']}, offset {codes['offset']}: {result['errors']} errors in "
+        print(f"{name}: bytes by train " + " + ".join(str(count) for count in result["bytes_by_train"])
+              + f"; trained slip {codes['slip']}, offset {codes['offset']}: {result['errors']} errors in "
               f"{result['bits']} bits ({result['missing']} not received); best in the data slip "
               f"{result['slip_found']}, offset {result['offset_found']}: {result['found_errors']} errors")
+        if "quiet_assert_after_fall_min_ps" in result:
+            print(f"{name}: divider preset {result['quiet_assert_after_fall_min_ps'] / 1e3:.3f} ns after the "
+                  f"last falling edge, {result['quiet_assert_after_word_ps'] / 1e3:.3f} ns after the last word")
+        if "quiet_release_margin_ps" in result:
+            print(f"{name}: preset released {result['quiet_release_margin_ps']:.0f} ps before the divider's "
+                  "clock edge at the toggle's fall")
         for key, value in result.items():
-            if key != "received":
+            if key == "bytes_by_train":
+                figures.update({f"{name}_train{number}_bytes": count for number, count in enumerate(value, 1)})
+            elif key not in ("received", "bytes_expected_by_train"):
                 figures[f"{name}_{key}"] = value
         figures[f"{name}_pass"] = int(passed(result))
         figures[f"{name}_cpu_seconds"] = bench.runs[name][0]
@@ -331,10 +458,11 @@ def burst(bench, codes, jobs):
 # The receive tree's own bench
 
 def tree(bench, overdrive=None):
-    """bench/rx_tb.sp at the corner: its own word check, and the tree's timing from its waveforms. DQ swings
-    between the read levels, or by the overdrive (V) either side of VREF."""
-    if bench.corner not in TREE_SPLIT_PS:
-        raise BurstError(f"no strobe-to-slicer-clock figure for corner {bench.corner}")
+    """bench/rx_tb.sp at the corner: its own word check, and the tree's timing from its waveforms, the
+    divider preset between the two reads included. DQ swings between the read levels, or by the overdrive
+    (V) either side of VREF."""
+    if bench.corner not in TREE_SPLIT_PS or bench.corner not in TREE_TRIM:
+        raise BurstError(f"no strobe-to-slicer-clock figure or trim for corner {bench.corner}")
     folder = bench.folder / "tree"
     folder.mkdir(parents=True, exist_ok=True)
     low, high = TREE_LOW * bench.vddq, bench.vddq
@@ -349,21 +477,24 @@ def tree(bench, overdrive=None):
                                                  for level in ("spice/des_tree.sp", "spice/rx_dq.sp")))
     (folder / "params.spice").write_text(
         f".param vddq={bench.vddq}\n.param lo={low:.4f}\n.param hi={high:.4f}\n"
-        f".param vref={reference:.4f}\n.param tsplit={TREE_SPLIT_PS[bench.corner]}p\n")
+        f".param vref={reference:.4f}\n.param tsplit={TREE_SPLIT_PS[bench.corner]}p\n"
+        + "".join(f".param trim{bit}={level}\n" for bit, level in enumerate(code_bits(TREE_TRIM[bench.corner], 6))))
     simulate(bench, "tree", "rx_tb.sp", (ROOT / "bench" / "rx_tb.sp").read_text())
     log = (folder / "ngspice.log").read_text()
     checked = re.findall(r"(?m)^bits_checked = (\d+)", log)
     errors = re.findall(r"(?m)^bit_errors = (\d+)", log)
     words = re.findall(r"(?m)^word (\d+) at (\S+) s = (\d+)", log)
-    if len(checked) != 1 or len(errors) != 1 or len(words) != 9:
+    if len(checked) != 1 or len(errors) != 1 or len(words) != TREE_WORDS:
         raise BurstError(f"the tree bench printed no complete word check; see {folder / 'ngspice.log'}")
     data = measure.read_wrdata(folder / "rx_tb.txt", TREE_VECTORS)
     time_axis, half = data["time"], bench.vdd / 2
     released = measure.crossings(time_axis, data["v(rst)"], half, "fall")[0]
     shut = measure.crossings(time_axis, data["v(rst)"], half, "rise")[-1]
 
+    # the half-rate clock's edges from strobe falling edges, not the preset's clearing of it
     edges = measure.crossings(time_axis, data["v(xrx.xtree.half_clk)"], half, "both")
     edges = edges[(edges > released) & (edges < shut)]
+    edges = edges[np.asarray(measure.sample_bits(time_axis, data["v(xrx.xtree.preset)"], edges, half)) == 0]
     captures = measure.crossings(time_axis, data["v(rx_clk)"], half, "rise")
     falls = measure.crossings(time_axis, data["v(strobe)"], half, "fall")
     slicer_clock = measure.crossings(time_axis, data["v(xrx.slicer_clk)"], half, "rise")
@@ -374,7 +505,9 @@ def tree(bench, overdrive=None):
     words_moved = [moment for moment in transitions(time_axis, data, [f"v(q{bit})" for bit in range(8)], half)
                    if moment > released]
     word_setup, word_hold = measure.capture_margins(captures, words_moved)
-    shortest, longest = measure.event_delays(slicer_clock, rise_samples)
+    # a slicer latch that the operating point left undecided may settle before the first clock edge
+    shortest, longest = measure.event_delays(slicer_clock, [moment for moment in rise_samples
+                                                            if moment > slicer_clock[0]])
     divider_short, divider_long = measure.event_delays(falls, edges)
     figures = {"bits_checked": int(checked[0]), "bit_errors": int(errors[0]), "words": len(captures[captures > released]),
                "fall_sample_setup_ps": fall_setup * 1e12, "rise_sample_hold_ps": rise_hold * 1e12,
@@ -384,8 +517,11 @@ def tree(bench, overdrive=None):
                "slicer_clock_to_q_min_ps": shortest * 1e12, "slicer_clock_to_q_max_ps": longest * 1e12,
                "half_clock_after_strobe_fall_min_ps": divider_short * 1e12,
                "half_clock_after_strobe_fall_max_ps": divider_long * 1e12,
-               "rx_clk_low_after_reset": int(data["v(rx_clk)"][-1] < half),
-               "cpu_seconds": bench.runs["tree"][0]}
+               "rx_clk_low_after_reset": int(data["v(rx_clk)"][-1] < half)}
+    waves = {"strobe": data["v(strobe)"], "preset": data["v(xrx.xtree.preset)"], "node": data["v(xrx.xtree.xquiet.t)"],
+             "rx_clk": data["v(rx_clk)"], "divider_clock": data["v(xrx.tree_clkb)"]}
+    figures.update(quiet_preset(time_axis, waves, released, shut, half))
+    figures["cpu_seconds"] = bench.runs["tree"][0]
     return figures
 
 
@@ -393,7 +529,7 @@ def tree(bench, overdrive=None):
 
 def scan_point(bench, codes, code):
     point = dict(codes, delay_code=code)
-    result = run_read(bench, point, f"scan_{code:03d}", SCAN_BURSTS, timing=False)
+    result = run_read(bench, point, f"scan_{code:03d}", SCAN_TRAINS, timing=False)
     # pass as the logic's scan judges a point: every word received and the PRBS whole at some offset
     whole = result["bytes"] == result["bytes_expected"] and result["found_errors"] == 0
     return code, int(whole), result
@@ -475,7 +611,8 @@ def main():
         if args.tree:
             figures = tree(bench, args.overdrive)
             report(figures)
-            if figures["bit_errors"] or figures["words"] != 9 or not figures["rx_clk_low_after_reset"]:
+            if (figures["bit_errors"] or figures["words"] != TREE_WORDS or not figures["rx_clk_low_after_reset"]
+                    or figures["quiet_asserts"] != 2 or figures["quiet_releases"] != 2):
                 print("burst failed: the tree bench lost or corrupted a word", file=sys.stderr)
                 return 1
             return 0
@@ -500,7 +637,7 @@ def main():
     except (BurstError, measure.MeasureError, model_flow.FlowError, OSError) as error:
         print(f"burst failed: {error}", file=sys.stderr)
         return 1
-    if not args.scan and not (figures["isolated_pass"] and figures["probe_pass"]):
+    if not args.scan and not all(figures[f"{name}_pass"] for name in READS):
         print("burst failed: a read lost or corrupted a word", file=sys.stderr)
         return 1
     return 0

@@ -67,7 +67,7 @@ Xdelay strobe strobe_delayed bias_p bias_n VDD 0
 
 * DQ receiver and reference at the code
 * @REFERENCE
-Xreceiver dq_core vref strobe_delayed rx_rst q0 q1 q2 q3 q4 q5 q6 q7 rx_clk VDD 0 rx_dq
+Xreceiver dq_core vref strobe_delayed rx_rst bias_p q0 q1 q2 q3 q4 q5 q6 q7 rx_clk VDD 0 rx_dq
 Xreference code0 code1 code2 code3 code4 code5 code6 vref VDD VDDQ 0 vref_ladder
 
 * the logic's load on the tree

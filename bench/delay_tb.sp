@@ -40,8 +40,9 @@ Xbias bias_p bias_n trim0 trim1 trim2 trim3 trim4 trim5 en VDD_LINE VSS dly_bias
 
 * next stages: rx_dq's two clock splitters on out. The slicer splitter clocks the rise slicer from sclk
 * and the fall slicer from sclkb, each a slicer cell deciding a fixed input. The tree splitter's tclkb
-* clocks des_tree's half-rate div2, whose clock input is one 0.84/0.42 inverter, drawn here; tclk and
-* dqs_rx's clkb have nothing on them in the slice.
+* clocks des_tree's half-rate div2, whose clock input is one 0.84/0.42 inverter, drawn here; tclk clocks
+* the tree's quiet detector, whose switch (pfet 0.84) and clearing device (nfet 2) are drawn here as an
+* inverter; dqs_rx's clkb has nothing on it in the slice.
 Xsplit_slicer out sclk sclkb VDD_SPLIT VSS clk_split
 Xsplit_tree out tclk tclkb VDD_SPLIT VSS clk_split
 Vdq_load dq_load 0 {0.8 * vddq_supply}
@@ -50,6 +51,8 @@ Xslicer_rise dq_load vref_load sclk rise_q rise_qb VDD_SPLIT VSS slicer
 Xslicer_fall dq_load vref_load sclkb fall_q fall_qb VDD_SPLIT VSS slicer
 XMdivp divck tclkb VDD_SPLIT VDD_SPLIT sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
 XMdivn divck tclkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+XMquietp quiet tclk VDD_SPLIT VDD_SPLIT sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+XMquietn quiet tclk VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * selects, stepped between bursts through 1 kohm
 * @SELECTS

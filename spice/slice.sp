@@ -59,7 +59,7 @@ Xdelay strobe strobe_delayed bias_p bias_n vdd_line VSS
 + dly_line
 
 * DQ receiver and reference
-Xreceiver dq_core vref strobe_delayed rx_rst q0 q1 q2 q3 q4 q5 q6 q7 rx_clk vdd_receiver VSS rx_dq
+Xreceiver dq_core vref strobe_delayed rx_rst bias_p q0 q1 q2 q3 q4 q5 q6 q7 rx_clk vdd_receiver VSS rx_dq
 Xreference code0 code1 code2 code3 code4 code5 code6 vref vdd_reference vddq_reference VSS vref_ladder
 
 * ZQ pad; the calibration block behind it is not built yet

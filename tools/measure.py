@@ -648,3 +648,40 @@ def event_delays(edges, events):
         raise MeasureError(f"event at {events[0]:.6g} s comes before the first edge")
     delays = events - edges[position - 1]
     return float(delays.min()), float(delays.max())
+
+
+def event_leads(events, edges):
+    """Shortest and longest time from each event to the first edge after it -> (shortest, longest).
+
+    An edge at the same instant as the event does not count; an event with no later edge raises.
+    """
+    events = _event_times(events, "events")
+    edges = _event_times(edges, "edges")
+    if edges.size == 0 or events.size == 0:
+        raise MeasureError("no edges or no events")
+    position = np.searchsorted(edges, events, side="right")
+    if position[-1] == edges.size:
+        raise MeasureError(f"event at {events[-1]:.6g} s has no edge after it")
+    leads = edges[position] - events
+    return float(leads.min()), float(leads.max())
+
+
+def peak_between(time, value, starts, stops):
+    """Highest value inside the windows from each start to the stop paired with it -> float.
+
+    Windows are taken as given, start before stop; one that holds no time point raises.
+    """
+    time, value = _waveform(time, value)
+    starts = _event_times(starts, "window starts")
+    stops = _event_times(stops, "window stops")
+    if starts.size == 0 or starts.size != stops.size:
+        raise MeasureError(f"{starts.size} window starts against {stops.size} stops")
+    peak = -math.inf
+    for start, stop in zip(starts, stops):
+        if not start < stop:
+            raise MeasureError(f"window from {start:.6g} s to {stop:.6g} s is empty")
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise MeasureError(f"no time point from {start:.6g} s to {stop:.6g} s")
+        peak = max(peak, float(value[inside].max()))
+    return peak
