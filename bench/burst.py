@@ -318,7 +318,11 @@ def by_train(captures, plan):
 def compare_trains(received, plan, codes):
     """Each train's bytes formed into words as rx_gearbox forms them, at the trained slip and offset and at
     the best alignment of the whole read -> (errors, missing, (slip, offset, errors)). A train whose bytes
-    are all lost counts every bit missing at every alignment."""
+    are all lost counts every bit missing at every alignment; a read with no byte at all has no alignment
+    (slip and offset -1)."""
+    if not any(received):
+        bits = sum(len(train["bits"]) for train in plan["trains"])
+        return bits, bits, (-1, -1, bits)
     errors = missing = 0
     settings = measure.SLIP_SETTINGS * measure.OFFSET_SETTINGS
     by_setting = [0] * settings

@@ -463,6 +463,7 @@ def test_read_with_no_word_at_all_counts_every_bit_missing():
     bench = burst.Bench("tt", 1.8, 1.2, 25.0, Path("h"), Path("n"), Path("."))
     result = burst.measure_read(bench, data, burst.plan_of([1]), CODES, timing=False)
     assert (result["bytes"], result["errors"], result["missing"]) == (0, 16, 16)
+    assert (result["slip_found"], result["offset_found"], result["found_errors"]) == (-1, -1, 16)
 
 
 def test_read_with_the_reset_never_released_fails():

@@ -6,20 +6,41 @@
 
 The bench DRAM (bench/dram.sp: 34 ohm drive, 60 ps edges, 1.0 pF pins) drives DQ, DQS_T and DQS_C through three copies of the channel (channel/channel.sp) into pad_esd. Each pad carries the read termination as the slice holds its driver during a read: four pull-up legs on at the trained pull-up code (one pod_leg instance with m = 4) and the three write-only legs off. dqs_rx drives its byte load (dqs_load), the line (dly_line) at the trained code with dly_bias at the trained trim, and rx_dq with vref_ladder at the trained reference code.
 
-Each read is one train of 16-bit PRBS7 bursts behind the two-clock preamble with one toggle, ending in the half-clock postamble, after which the DRAM releases DQS and DQ together. The gate opens and the receiver leaves reset in the middle of the quiet clock as the pad sees it (the channel's flight delay, 1.09 ns, from its S21), and both close 3.5 ns after the released strobe reaches the pad.
+Each read is one or more trains of 16-bit PRBS7 bursts, each train behind the two-clock preamble with one toggle and ending in the half-clock postamble, after which the DRAM releases DQS and DQ together. The gate opens and the receiver leaves reset in the middle of the first quiet clock as the pad sees it (the channel's flight delay, 1.09 ns, from its S21), and both close 3.5 ns after the last released strobe reaches the pad, so the gate stays open between trains, as the logic holds it when reads come one to three idle clk cycles apart.
 
 | Read | Bursts | Bytes expected |
 |---|---|---|
 | isolated | 1 | 3: the preamble's byte and two burst bytes |
 | probe (gate training's probe) | 2, back to back | 5: the preamble's byte and four burst bytes |
+| gapped | 1, then 1 after one idle clk cycle (commands 20 ns apart), the PRBS7 sequence continued | 3 + 3: each burst's preamble byte and its two burst bytes |
 
-The bytes are taken at each rx_clk rise while the gate is open and formed into words as rx_gearbox forms them (tools/measure.py, gearbox_words) at the trained slip and word offset of DQ0. The best of the sixteen alignments in the data is printed beside it. A read passes when every byte arrives, no bit differs at the trained alignment, and the delayed strobe shows exactly the toggle's and the bursts' edges while the gate is open. The bench also prints the tree's margins in the read (as in the note on word framing) and the time from the last word to the gate's closing.
+The bytes are taken at each rx_clk rise while the gate is open, shared out to the trains at each train's toggle as the pad sees it, and formed into words train by train as rx_gearbox forms them (tools/measure.py, gearbox_words) at the trained slip and word offset of DQ0, so the second burst of the gapped read must be framed by its own toggle. The best of the sixteen alignments in the data, one for the whole read, is printed beside it. A read passes when every train's bytes arrive, no bit differs at the trained alignment, and the delayed strobe shows exactly the toggles' and the bursts' edges while the gate is open. The bench also prints the tree's margins in the read (as in the note on word framing), the time from the last word to the gate's closing, and the divider preset's timing (the note on the receive tree preset): when it asserts after the last falling edge and after the last word, and how early it releases before the divider's clock edge at each toggle's fall.
 
 Codes come from training by rtl/ on the model at the corner (model_flow.bench_for_lane, as the lane trains, about 10 minutes on two cores). `make burst CODES=file` or `python3 bench/burst.py --codes file` takes them from a file of `name = value` lines instead; each run writes the codes it used to build/burst/CORNER/codes.txt in that form.
 
 ## Result at tt
 
-`make burst` at tt, trained codes pu_code 23, pd_code 30, vref_code 37, trim 25, delay_code 126 (DQ0), slip 0, offset 1:
+`make burst CORNER=tt CODES=file JOBS=2` on the tree with the quiet detector, at the codes trained by rtl/ on the model at tt in the lane's CI run (pu_code 23, pd_code 30, vref_code 37, trim 32, delay_code 123, slip 0, offset 1):
+
+| Figure | isolated | probe | gapped |
+|---|---|---|---|
+| bytes received / expected | 3 / 3 | 5 / 5 | 3 + 3 / 3 + 3 |
+| bits compared, errors at the trained slip and offset | 16, 0 | 32, 0 | 32, 0 |
+| slip and offset found in the data | 0, 1 | 0, 1 | 0, 1 |
+| delayed strobe edges while the gate is open / expected | 18 / 18 | 34 / 34 | 36 / 36 |
+| last word's rx_clk rise after the last delayed falling edge | 977 ps | 979 ps | 979 ps |
+| gate closing after the last word | 1.66 ns | 1.66 ns | 1.66 ns |
+| fall sample settled before the load / next rise sample after it | 265 / 294 ps | 266 / 294 ps | 265 / 294 ps |
+| q0..q7 settled before / held after rx_clk rising | 285 / 2198 ps | 285 / 2146 ps | 285 / 2146 ps |
+| divider preset after the first burst's last delayed falling edge / last word | | | 3.951 / 2.974 ns |
+| preset released before the divider's clock edge at a toggle's fall | 478 ps | 478 ps | 476 ps |
+| CPU | 71 s | 113 s | 129 s |
+
+80 bits were compared, with no error; a short run proves no low error rate. The three runs took 313 CPU s and 200 s of wall time, two at a time. On the previous tree, whose dividers only `rst` reset, the gapped read returned 3 + 2 bytes and lost its second burst's 16 bits (a scratch copy of the previous commit with this bench).
+
+## Earlier result at tt
+
+`make burst` at tt on the tree before the quiet detector, trained codes pu_code 23, pd_code 30, vref_code 37, trim 25, delay_code 126 (DQ0), slip 0, offset 1:
 
 | Figure | isolated | probe |
 |---|---|---|

@@ -12,10 +12,11 @@ All figures below come from schematic simulations (kit devices with junction are
 | clk_split | in, clk, clkb, VDD, VSS | clk in phase with in, clkb inverted, both through one equal output stage |
 | div2 | clk, rst, q, qb, VDD, VSS | toggles q on clk rising, behind a two-inverter clock delay; q = 0 and qb = 1 while rst is high, without a clock |
 | des_demux2 | d, clk, clkb, q0, q1, VDD, VSS | q0 = d sampled at clk falling, q1 = d sampled at the next clk rising; both change after clk rising and hold for one clk period |
-| des_tree | d_rise, d_fall, strobe_clk, strobe_clkb, rst, q0..q7, rx_clk, VDD, VSS | 2:4:8 deserialiser, q0 first received, one word for each group of four strobe cycles (strobe_clk unused) |
-| rx_dq | dq, vref, strobe, rst, q0..q7, rx_clk, VDD, VSS | clk_split, rise and fall slicers, des_tree |
+| strobe_quiet | clk, rst, bias_p, preset, VDD, VSS | preset = rst, or clk low for longer than T_q (3.1 to 3.9 ns), timed by a copy of the lines' starving current; falls at clk's next rising edge |
+| des_tree | d_rise, d_fall, strobe_clk, strobe_clkb, rst, bias_p, q0..q7, rx_clk, VDD, VSS | 2:4:8 deserialiser, q0 first received, one word for each group of four strobe cycles; its dividers preset by strobe_quiet |
+| rx_dq | dq, vref, strobe, rst, bias_p, q0..q7, rx_clk, VDD, VSS | clk_split, rise and fall slicers, des_tree |
 
-All inputs other than dq and vref are CMOS levels of the core supply; rst is active high.
+All inputs other than dq, vref and bias_p are CMOS levels of the core supply; rst is active high. bias_p is dly_bias's output to the lines.
 
 ## Deserialiser
 
@@ -23,9 +24,9 @@ The rise slicer's output changes just after the strobe rising edge and the fall 
 
 ## Timing contract
 
-Count strobe falling edges from the first one after rst falls (edge 1). Each group of four strobe cycles ends at a falling edge, and the first group ends at edge 1, the read preamble's toggle. The rise slicer samples bit 2k on rising edge k of the burst and the fall slicer bit 2k+1 on the falling edge that follows it. Word n holds the eight samples of group n in arrival order on q0 to q7, q0 the group's first rising-edge sample. rx_clk rises after falling edges 1, 5, 9 ... (0.73 to 1.21 ns after the edge, ff to ss), when the group's last sample is on q7, and falls after falling edges 3, 7, 11 .... Word 0 holds six stale bits and the toggle's rise and fall samples on q6 and q7. No strobe edge is needed after a group's last falling edge, so the last word of a burst leaves with its last bit.
+Count strobe falling edges from the first one after the dividers' preset falls (edge 1): after rst falls, or at each read's preamble toggle, since the preset comes back whenever the strobe has been low for T_q. Each group of four strobe cycles ends at a falling edge, and the first group ends at edge 1, the read preamble's toggle. The rise slicer samples bit 2k on rising edge k of the burst and the fall slicer bit 2k+1 on the falling edge that follows it. Word n holds the eight samples of group n in arrival order on q0 to q7, q0 the group's first rising-edge sample. rx_clk rises after falling edges 1, 5, 9 ... (0.73 to 1.21 ns after the edge, ff to ss), when the group's last sample is on q7, and falls after falling edges 3, 7, 11 .... Word 0 holds six stale bits and the toggle's rise and fall samples on q6 and q7. No strobe edge is needed after a group's last falling edge, so the last word of a burst leaves with its last bit.
 
-rst must be released while the strobe is idle low (the gate shut). rx_clk is low during reset and its first edge after release is a rising one.
+rst must be released while the strobe is idle low (the gate shut). rx_clk is low during the preset and its first edge after release is a rising one. The preset comes T_q after a burst's last falling edge, so the last word holds on q0..q7 for T_q less the rx_clk delay after rx_clk rises (about 2 ns at ss), and q0..q3 then take q4..q7 at the forced rx_clk fall.
 
 The figures of the first tree (a retimer on the rise stream, words captured four rising edges after their last bit) are in the history of this file; bench/rx_tb.sp now runs the read as a DRAM ends it, which that tree could not pass.
 

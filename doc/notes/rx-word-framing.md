@@ -17,11 +17,11 @@ The slicers hold their decisions for a whole strobe period: the rise slicer's sa
 | xrise, xfall | des_demux2 | half_clk | 2:4: after each half_clk rising edge, the samples of the two cycles just ended (q4 to q7) |
 | xhold0..3 | des_demux2 (q1 only) | clk = quarter_clkb | the word's first half (q0 to q3), taken from q4..q7 when rx_clk falls |
 
-Both dividers are reset low while the gate is shut (`rst` high). In that state the first strobe falling edge after the release raises half_clk, which raises rx_clk, so the toggle's falling edge ends the first group as the model's preset divider does. rx_clk rises after the 1st, 5th, 9th ... falling edge and falls after the 3rd, 7th ..., and it is low while `rst` is high. The first word holds six stale bits, then the toggle's rise and fall samples on q6 and q7.
+Both dividers are preset low while the gate is shut (`rst` high) and, since a read can follow another with the gate open, whenever the strobe has been low for longer than any low inside a burst (the quiet detector, in the note on the receive tree preset). In that state the first strobe falling edge after the release raises half_clk, which raises rx_clk, so the toggle's falling edge ends the first group as the model's preset divider does. rx_clk rises after the 1st, 5th, 9th ... falling edge and falls after the 3rd, 7th ..., and it is low while the dividers are preset. The first word holds six stale bits, then the toggle's rise and fall samples on q6 and q7.
 
 A group's last falling edge raises half_clk, which makes xrise and xfall take the group's last two samples and present the cycles 2 and 3 samples on q4..q7. The same half_clk edge raises rx_clk one divider delay later. The cycles 0 and 1 samples were moved to q0..q3 at the rx_clk falling edge in the middle of the group. So the word is whole before rx_clk rises, with no strobe edge after the group's last falling edge.
 
-No retiming stage is needed, and the tree is six des_demux2 and two div2 (the first tree had seven des_demux2). The ports of des_tree, rx_dq and slice are unchanged; des_tree's strobe_clk port is no longer used.
+No retiming stage is needed, and the tree is six des_demux2, two div2 and the quiet detector (the first tree had seven des_demux2). The detector takes strobe_clk and the lines' bias_p, so des_tree and rx_dq have a bias_p input; the slice's ports are unchanged.
 
 ## Word load timing
 
@@ -37,7 +37,7 @@ The 0.3 µm pair moved half_clk 180 ps at tt and 138 ps at ff; at ss it would ha
 
 ## Results
 
-`python3 bench/burst.py --tree --corner C` runs bench/rx_tb.sp: 64 bits of PRBS7 through rx_dq behind the two-clock preamble's toggle, the strobe stopped at its postamble (low from the last falling edge on), the reset held until the quiet clock and raised again after the train. The deck reads all nine words at rx_clk rising and checks the toggle's two samples and all 64 bits. `--overdrive 0.02` drives DQ 20 mV either side of VREF instead of the read swing. Times are at VDD/2 on the des_demux2 and output nodes, so they do not include the latches' own setup and hold.
+`python3 bench/burst.py --tree --corner C` runs bench/rx_tb.sp: 64 bits of PRBS7 through rx_dq behind the two-clock preamble's toggle, the strobe stopped at its postamble (low from the last falling edge on), the reset held until the quiet clock and raised again after the train. The figures in the table below come from that deck; it now also reads a second, 16-bit read one idle clk cycle later (all twelve words checked), whose figures are in the note on the receive tree preset. `--overdrive 0.02` drives DQ 20 mV either side of VREF instead of the read swing. Times are at VDD/2 on the des_demux2 and output nodes, so they do not include the latches' own setup and hold.
 
 | bench/rx_tb.sp, schematic | tt | ss | ff |
 |---|---|---|---|
