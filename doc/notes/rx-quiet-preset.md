@@ -121,7 +121,8 @@ group, its 16 bits were not received, and the read failed.
 bits behind one preamble with the preset in the tree: 254 bits compared (127 written, 127 read) with no error,
 17 of 17 bytes, slip 0 and offset 1 trained and found, read eye 421.653 mV, sampling margins 0.454 and
 0.474 UI (rise and fall slicer), margin error against the model 6.5%, read energy 16.14 pJ/bit of which the
-receiver takes 0.811 pJ. These equal the figures before the change to within 0.02 pJ and 0.1 mV. The run took
+receiver and reference take 0.914 pJ (0.90 pJ before). These equal the figures before the change to within
+0.02 pJ and 0.1 mV, and its training gave the codes that the burst bench took. The run took
 985 CPU s (model 297 s, write 327 s, read 360 s) and 8 min 42 s of wall time. strobe_margin comes from the
 model bench, which simulates no part of rx_dq, and was not run again.
 
@@ -148,7 +149,7 @@ ff the whole trim range keeps T_q inside 2.0 to 5.0 ns, so these corners meet it
 the range runs from 1.98 ns (trim 63) to 7.2 ns (trim 0), so only a tt lock about 30 steps from 32 would leave
 it. The locks of the present dly_bias at the crossings are not known.
 
-For the model: T_q is 3.1 to 3.9 ns after the delayed strobe's last falling edge at the three corners (tree
+For the model: T_q is 3.19 to 3.95 ns after the delayed strobe's last falling edge at the three corners (tree
 and burst benches), and 3.05 to 3.89 ns at the corners' trims over the supply and temperature range.
 
 ## What the logic and the model see

@@ -12,7 +12,7 @@ All figures below come from schematic simulations (kit devices with junction are
 | clk_split | in, clk, clkb, VDD, VSS | clk in phase with in, clkb inverted, both through one equal output stage |
 | div2 | clk, rst, q, qb, VDD, VSS | toggles q on clk rising, behind a two-inverter clock delay; q = 0 and qb = 1 while rst is high, without a clock |
 | des_demux2 | d, clk, clkb, q0, q1, VDD, VSS | q0 = d sampled at clk falling, q1 = d sampled at the next clk rising; both change after clk rising and hold for one clk period |
-| strobe_quiet | clk, rst, bias_p, preset, VDD, VSS | preset = rst, or clk low for longer than T_q (3.1 to 3.9 ns), timed by a copy of the lines' starving current; falls at clk's next rising edge |
+| strobe_quiet | clk, rst, bias_p, preset, VDD, VSS | preset = rst, or clk low for longer than T_q (3.2 to 4.0 ns), timed by a copy of the lines' starving current; falls at clk's next rising edge |
 | des_tree | d_rise, d_fall, strobe_clk, strobe_clkb, rst, bias_p, q0..q7, rx_clk, VDD, VSS | 2:4:8 deserialiser, q0 first received, one word for each group of four strobe cycles; its dividers preset by strobe_quiet |
 | rx_dq | dq, vref, strobe, rst, bias_p, q0..q7, rx_clk, VDD, VSS | clk_split, rise and fall slicers, des_tree |
 
