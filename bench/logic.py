@@ -11,7 +11,7 @@ import sys
 import time
 
 # RTL in dependency order; dly_cal and zq_fsm come with the others
-RTL = ["dapod_pkg", "window_track", "prbs7", "train_check", "rx_gearbox", "tx_gearbox", "gate_timer",
+RTL = ["dapod_pkg", "window_track", "prbs7", "train_check", "rx_gearbox", "rx_framer", "tx_gearbox", "gate_timer",
        "gate_train", "margin_scan", "read_centre", "vref_search", "dapod_ctrl", "dapod_regs", "dly_cal",
        "zq_fsm", "dapod_top"]
 MODEL = ["model/model_params.sv", "model/dapod_model.sv", "model/dapod_harness.sv"]
@@ -42,7 +42,8 @@ RUNS = [
 # Cases that fail and stay in, each with the note that gives its cause
 LISTED_MISSES = {}
 
-# The three builds side by side, each compiling four files at a time, then the runs four at a time
+# The three builds side by side, each compiling four files at a time, then the runs four at a time;
+# LOGIC_JOBS or --jobs sets another count (below four, each build compiles one file at a time)
 JOBS = 4
 
 CASE_LINE = re.compile(r"^case (\S+): (pass|MISS) \((.*)\)$")
@@ -96,12 +97,12 @@ def sources(root, names):
     return paths
 
 
-def build_verilator(root, top, files, folder, log):
+def build_verilator(root, top, files, folder, log, jobs=JOBS):
     if os.path.isdir(folder):
         shutil.rmtree(folder)
     os.makedirs(folder)
     # C++ at -O1, as the model bench builds: a quarter less build CPU
-    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", str(JOBS),
+    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", str(jobs),
          "-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_SLOW=-O0", "-MAKEFLAGS", "OPT_GLOBAL=-O1",
          "--top-module", top, "-Mdir", folder] + files, root, log)
     binary = os.path.join(folder, "V" + top)
@@ -125,7 +126,7 @@ def main():
     parser.add_argument("--out", default=None, help="build and run folder (default: $SIGNOFF_DIR/logic, else "
                         "ROOT/build/logic)")
     parser.add_argument("--only", nargs="*", help="model runs to make (default: all)")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="runs at once")
+    parser.add_argument("--jobs", type=int, default=None, help="builds and runs at once (default $LOGIC_JOBS, else 4)")
     args = parser.parse_args()
     root = os.path.abspath(args.root)
     # under signoff the run folder is the bench's own; alone, build/logic
@@ -143,6 +144,11 @@ def main():
         centre = sources(root, ["rtl/bench/centre_bench.sv"])
         reset = sources(root, ["rtl/bench/reset_test.sv"])
 
+        if args.jobs is None:
+            text = os.environ.get("LOGIC_JOBS", str(JOBS))
+            if not text.isdigit():
+                raise BenchError(f"LOGIC_JOBS must be a whole number, not {text!r}")
+            args.jobs = int(text)
         if args.jobs < 1:
             raise BenchError(f"--jobs must be at least 1, not {args.jobs}")
 
@@ -150,11 +156,12 @@ def main():
         reset_binary = os.path.join(out, "reset_test.vvp")
         if os.path.exists(reset_binary):
             os.remove(reset_binary)
-        logic_binary, centre_binary, _ = side_by_side(3, [
+        compile_jobs = args.jobs if args.jobs >= JOBS else 1
+        logic_binary, centre_binary, _ = side_by_side(min(3, args.jobs), [
             lambda: build_verilator(root, "logic_bench", model + rtl + bench, os.path.join(out, "logic_bench"),
-                                    os.path.join(out, "build_logic_bench.log")),
+                                    os.path.join(out, "build_logic_bench.log"), compile_jobs),
             lambda: build_verilator(root, "centre_bench", rtl + centre, os.path.join(out, "centre_bench"),
-                                    os.path.join(out, "build_centre_bench.log")),
+                                    os.path.join(out, "build_centre_bench.log"), compile_jobs),
             lambda: run(["iverilog", "-g2012", "-o", reset_binary] + rtl + reset, root,
                         os.path.join(out, "build_reset.log"))])
         built = time.time()

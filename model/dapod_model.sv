@@ -60,7 +60,7 @@ module dapod_model #(
   real train_early_lo_ps[4], train_early_hi_ps[4], train_late_lo_ps[4], train_late_hi_ps[4];
   real train_code_lo, train_code_hi;
   real pu_g0[4], pu_g1[4], pu_gh[4], pu_kv[4], pd_g0[4], pd_g1[4], pd_gh[4];
-  real vref_f0, vref_f1, dram_ohm, overdrive_v, noise_v, clk_to_q_ps, zq_offset_v;
+  real vref_f0, vref_f1, dram_ohm, overdrive_v, noise_v, clk_to_q_ps, zq_offset_v, quiet_ps;
   real offset_v[N];
   real pulse[];
   real pulse_start_ps, pulse_step_ps;
@@ -98,6 +98,7 @@ module dapod_model #(
   // Receiver state per DQ
   logic [7:0] shift[N];
   int         falls[N];
+  real        last_edge_ps[N];         // the last delayed strobe edge that passed the gate
   bit         gate_seen[RING][TOGGLE + BURST];
   real        edge_delay[RING][TOGGLE + BURST][N];
 
@@ -438,6 +439,11 @@ module dapod_model #(
     noise_v = get("noise_v");
     clk_to_q_ps = get("clk_to_q_ps");
     zq_offset_v = get_or("zq_offset_v", 0.0);
+    // the receive tree's quiet time: longer than the strobe's low inside a burst (one UI) and shorter than
+    // its low between two reads one idle clock apart less a UI for the delay's change (14 UI)
+    quiet_ps = get_or("quiet_ps", 3000.0);
+    if (!(quiet_ps > UI && quiet_ps < 14.0 * UI))
+      $fatal(1, "model: quiet_ps = %.1f is outside %.0f to %.0f ps", quiet_ps, UI, 14.0 * UI);
     for (int k = 0; k < N; k++) offset_v[k] = item("offset_v", k);
     latency_cycles = int'(get("latency_cycles"));
     strobe_phase_ps = get("strobe_phase_ps");
@@ -518,6 +524,7 @@ module dapod_model #(
       prbs_state[k] = 7'h7F ^ 7'(k);
       shift[k] = '0;
       falls[k] = 0;
+      last_edge_ps[k] = -1.0e9;
     end
     load_parameters();
     build_eye();
@@ -702,12 +709,15 @@ module dapod_model #(
   endtask
 
   // One DQ's delayed strobe through one burst: sample, count falling edges, divide by four. With the
-  // two-clock preamble the divider is preset while the gate is shut so that the first delayed falling edge
-  // after the gate opens, the toggle's, ends a group: rx_clk rises after the 1st, 5th, 9th ... falling edge
-  // and falls after the 3rd, 7th ..., and the burst's own strobe cycles fill whole groups after it. With
-  // the one-clock preamble it is cleared, and rx_clk rises after the 4th, 8th ... and falls after the 2nd,
-  // 6th ...
+  // two-clock preamble the divider is preset while the gate is shut, and once the delayed strobe has been
+  // low for longer than quiet_ps, so that the first delayed falling edge after the gate opens or after a
+  // gap between reads, the toggle's, ends a group: rx_clk rises after the 1st, 5th, 9th ... falling edge and
+  // falls after the 3rd, 7th ..., and the burst's own strobe cycles fill whole groups after it. With the
+  // one-clock preamble it is cleared, and rx_clk rises after the 4th, 8th ... and falls after the 2nd,
+  // 6th ... Inside a burst the strobe is never low for more than one UI, and the quiet preset also takes
+  // rx_clk low.
   task automatic receive(int dq, int slot, real t0, int first);
+    bit passed = 1'b0;
     for (int edge_index = first; edge_index < BURST; edge_index++) begin
       bit rising = ((TOGGLE + edge_index) % 2) == 0;
       real entry = t0 + real'(edge_index) * UI + 1.0;
@@ -719,6 +729,8 @@ module dapod_model #(
         falls[dq] = 0;
         rx_clk[dq] = 1'b0;
       end else if (gate_seen[slot][TOGGLE + edge_index]) begin
+        passed = 1'b1;
+        last_edge_ps[dq] = $realtime;
         shift[dq] = {decide(dq, $realtime), shift[dq][7:1]};
         if (!rising) begin
           falls[dq]++;
@@ -732,6 +744,16 @@ module dapod_model #(
             rx_clk[dq] = 1'b0;
           end
         end
+      end
+    end
+
+    // The burst's last edge is a fall; unless a later burst's edges follow, the strobe stays low
+    if (passed) begin
+      real stamp = last_edge_ps[dq];
+      if (stamp + quiet_ps > $realtime) #(stamp + quiet_ps - $realtime);
+      if (last_edge_ps[dq] == stamp) begin
+        falls[dq] = 0;
+        rx_clk[dq] = 1'b0;
       end
     end
   endtask

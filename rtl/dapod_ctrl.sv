@@ -29,6 +29,8 @@ module dapod_ctrl #(
   input  logic                  traffic_write,
   input  logic [1:0]            traffic_pattern,
   input  logic [4:0]            traffic_bursts,
+  input  logic [3:0]            traffic_trains,
+  input  logic [3:0]            traffic_gap,
   // delay calibration
   output logic                  cal_start,
   output logic                  cal_retrim,
@@ -103,7 +105,8 @@ module dapod_ctrl #(
   logic [WAIT_BITS-1:0] retrim_wait;
 
   // ---------------------------------------------------------------- read engine
-  logic        engine_go, engine_run, engine_stop, engine_write, engine_user;
+  logic        engine_go, engine_run, engine_stop, engine_write, engine_user, engine_join;
+  logic        joined;
   logic [11:0] engine_points, issue_count, apply_count, result_count;
   logic [4:0]  engine_bursts, bursts_left;
   logic [5:0]  engine_period, issue_timer;
@@ -119,6 +122,9 @@ module dapod_ctrl #(
   assign result = train_end && engine_run;
   assign engine_done = engine_run && (issue_count == engine_points || engine_stop)
                      && bursts_left == '0 && in_flight == '0;
+
+  // Traffic with no gap: each later train continues the one before, as one longer train
+  assign joined = engine_join && issue_count != '0;
 
   // The gate opens 5 to 10 ns before a train's first edge, and the previous train's last delayed edge
   // comes at least 37 ns before that edge; codes change as early in that gap as is safe, one clk cycle
@@ -174,14 +180,14 @@ module dapod_ctrl #(
           bursts_left <= bursts_left - 1'b1;
         end
         if (issue_timer != '0) issue_timer <= issue_timer - 1'b1;
-        else if (issue_count != engine_points && !engine_stop && in_flight < 3'd3 && !queue_full) begin
+        else if (issue_count != engine_points && !engine_stop && (joined || (in_flight < 3'd4 && !queue_full))) begin
           issue_count <= issue_count + 1'b1;
           issue_timer <= engine_period - 1'b1;
           cmd_pattern <= engine_pattern;
           if (engine_write) cmd_write <= 1'b1;
           else begin
             cmd_read    <= 1'b1;
-            train_issue <= 1'b1;
+            train_issue <= !joined;
             train_prbs  <= (engine_pattern == PATTERN_PRBS);
             train_user  <= engine_user;
             burst_issue <= (engine_pattern == PATTERN_PRBS);
@@ -317,6 +323,7 @@ module dapod_ctrl #(
       engine_stop       <= 1'b0;
       engine_write      <= 1'b0;
       engine_user       <= 1'b0;
+      engine_join       <= 1'b0;
       engine_points     <= '0;
       engine_bursts     <= '0;
       engine_period     <= '0;
@@ -450,9 +457,10 @@ module dapod_ctrl #(
             engine_stop    <= 1'b0;
             engine_write   <= traffic_write;
             engine_user    <= 1'b1;
-            engine_points  <= 12'd1;
+            engine_join    <= (traffic_gap == '0) && !traffic_write;
+            engine_points  <= (traffic_trains == '0) ? 12'd1 : 12'(traffic_trains);
             engine_bursts  <= (traffic_bursts == '0) ? 5'd1 : traffic_bursts;
-            engine_period  <= 6'(traffic_bursts) + 6'd4;
+            engine_period  <= ((traffic_bursts == '0) ? 6'd1 : 6'(traffic_bursts)) + 6'(traffic_gap);
             engine_pattern <= traffic_pattern;
           end
         end
@@ -516,6 +524,7 @@ module dapod_ctrl #(
               engine_stop    <= 1'b0;
               engine_write   <= 1'b0;
               engine_user    <= 1'b0;
+              engine_join    <= 1'b0;
               engine_bursts  <= 5'(TRAIN);
               engine_period  <= 6'(PERIOD);
               engine_pattern <= PATTERN_PRBS;

@@ -21,6 +21,8 @@ module dapod_regs #(
   output logic                  traffic_write,
   output logic [1:0]            traffic_pattern,
   output logic [4:0]            traffic_bursts,
+  output logic [3:0]            traffic_trains,
+  output logic [3:0]            traffic_gap,
   output logic                  clear_errors,
   output logic                  reseed,
   // status
@@ -83,6 +85,8 @@ module dapod_regs #(
       traffic_write     <= 1'b0;
       traffic_pattern   <= '0;
       traffic_bursts    <= 5'd1;
+      traffic_trains    <= 4'd1;
+      traffic_gap       <= '0;
       clear_errors      <= 1'b0;
       reseed            <= 1'b0;
     end else begin
@@ -110,6 +114,8 @@ module dapod_regs #(
             traffic_write   <= reg_wdata[0];
             traffic_pattern <= reg_wdata[2:1];
             traffic_bursts  <= reg_wdata[8:4];
+            traffic_trains  <= reg_wdata[15:12];
+            traffic_gap     <= reg_wdata[19:16];
           end
           SCAN: scan_reference <= reg_wdata[6:0];
           default: ;
@@ -128,7 +134,8 @@ module dapod_regs #(
     case (reg_addr)
       CONTROL:     reg_rdata = '0;
       INTERVAL:    reg_rdata = {maintain_enable, 11'd0, maintain_interval};
-      TRAFFIC:     reg_rdata = {23'd0, traffic_bursts, 1'b0, traffic_pattern, traffic_write};
+      TRAFFIC:     reg_rdata = {12'd0, traffic_gap, traffic_trains, 3'd0, traffic_bursts, 1'b0, traffic_pattern,
+                                traffic_write};
       SCAN:        reg_rdata = {25'd0, scan_reference};
       STATUS:      reg_rdata = {12'd0, phase, 1'b0, fail_bit, fail_phase, 1'b0, cal_done, cal_fail,
                                 timeout, train_fail, zq_fail, busy, done};

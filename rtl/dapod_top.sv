@@ -79,6 +79,7 @@ module dapod_top #(
   logic [6:0]  scan_reference;
   logic [1:0]  traffic_pattern;
   logic [4:0]  traffic_bursts;
+  logic [3:0]  traffic_trains, traffic_gap;
   logic        cal_start, cal_retrim, cal_busy, cal_done, cal_fail;
   logic [7:0]  code_1ui, code_1p5ui;
   logic [8:0]  codes_per_ui;
@@ -104,7 +105,8 @@ module dapod_top #(
   dapod_regs #(.N(N)) regs (
     .clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .start_training, .maintain_enable, .maintain_now, .maintain_interval, .scan_start, .scan_reference,
-    .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts, .clear_errors, .reseed,
+    .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts, .traffic_trains, .traffic_gap,
+    .clear_errors, .reseed,
     .done, .busy, .zq_fail, .train_fail, .timeout, .cal_fail, .cal_done, .phase, .fail_phase, .fail_bit,
     .vref_code, .dly_trim, .pu_code, .pd_code, .codes_per_ui, .code_1ui, .code_1p5ui, .open_slot,
     .code_delay, .ref_width_min, .dly_code(trained_code), .slip, .offset, .left_edge, .right_edge,
@@ -113,7 +115,8 @@ module dapod_top #(
 
   dapod_ctrl #(.N(N)) ctrl (
     .clk, .rst_n, .start_training, .maintain_enable, .maintain_now, .maintain_interval, .scan_start,
-    .scan_reference, .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts,
+    .scan_reference, .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts, .traffic_trains,
+    .traffic_gap,
     .cal_start, .cal_retrim, .cal_busy, .cal_done, .cal_fail, .codes_per_ui,
     .zq_start_long, .zq_start_short, .zq_busy, .zq_done, .zq_fail_in(zq_fail_raw),
     .cmd_read, .cmd_write, .cmd_pattern, .train_issue, .burst_issue, .train_prbs, .train_user,
@@ -137,34 +140,37 @@ module dapod_top #(
   );
 
   // ---------------------------------------------------------------- gate and receive
-  logic        toggle_taken, toggle_before, close_taken, close_before;
+  logic        toggle_taken, toggle_before, end_taken, end_before;
   logic        word_new, word_new_late;
   logic [N-1:0][15:0] raw_taken, raw_late, aligned_taken, tx_word;
   logic [1:0]  end_delay;
   logic [3:0]  user_queue;
-  logic [2:0]  user_write, user_read;
+  logic [2:0]  user_write, user_read, user_next;
   logic        user_head;
-  logic        close_toggle;
-  logic [N-1:0] ready, word_toggle;
+  logic        read_slot, word_toggle, end_toggle;
+  logic        pop, pop_history, pop_second, flush;
+  logic [N-1:0] ready;
   logic [N-1:0][15:0] raw_word, aligned_word;
-  logic        pop;
   logic        read_command;
 
   // cmd_read with cmd_write is a mode-register write, not a read
   assign read_command = cmd_read && !cmd_write;
 
   gate_timer gate_timing (
-    .clk2x, .rst_n, .clk_phase, .cmd_read(read_command), .open_slot, .gate, .close_toggle
+    .clk2x, .rst_n, .clk_phase, .cmd_read(read_command), .open_slot, .gate, .slot(read_slot)
   );
 
   // Bytes leave every FIFO in step; the strobe is common, so each DQ holds as many
-  assign pop = &ready;
+  rx_framer framing (
+    .clk2x, .rst_n, .slot(read_slot), .gate, .ready_all(&ready), .ready_any(|ready), .pop,
+    .history(pop_history), .second(pop_second), .flush, .word_toggle, .end_toggle
+  );
 
   for (genvar i = 0; i < N; i++) begin : lane
     rx_gearbox receive (
-      .rx_clk(rx_clk[i]), .rx_des(rx_des[i]), .clk2x, .rst_n, .gate, .pop,
-      .slip(slip[i]), .offset(offset[i]), .ready(ready[i]), .word_toggle(word_toggle[i]),
-      .raw_word(raw_word[i]), .aligned_word(aligned_word[i])
+      .rx_clk(rx_clk[i]), .rx_des(rx_des[i]), .clk2x, .rst_n, .pop, .history(pop_history), .second(pop_second),
+      .flush, .slip(slip[i]), .offset(offset[i]), .ready(ready[i]), .raw_word(raw_word[i]),
+      .aligned_word(aligned_word[i])
     );
 
     tx_gearbox transmit (
@@ -185,8 +191,8 @@ module dapod_top #(
     if (!rst_n) begin
       toggle_taken  <= 1'b0;
       toggle_before <= 1'b0;
-      close_taken   <= 1'b0;
-      close_before  <= 1'b0;
+      end_taken     <= 1'b0;
+      end_before    <= 1'b0;
       raw_taken     <= '1;
       raw_late      <= '1;
       word_new_late <= 1'b0;
@@ -195,16 +201,16 @@ module dapod_top #(
       end_delay     <= '0;
       tx_word       <= '0;
     end else begin
-      toggle_taken  <= word_toggle[0];
+      toggle_taken  <= word_toggle;
       toggle_before <= toggle_taken;
-      close_taken   <= close_toggle;
-      close_before  <= close_taken;
+      end_taken     <= end_toggle;
+      end_before    <= end_taken;
       raw_taken     <= raw_word;
       rd_data       <= (word_new && user_head) ? aligned_taken : rd_data;
       rd_valid      <= word_new && user_head;
       raw_late      <= raw_taken;
       word_new_late <= word_new;
-      end_delay     <= {end_delay[0], close_taken != close_before};
+      end_delay     <= {end_delay[0], end_taken != end_before};
       tx_word       <= wr_data;
     end
   end
@@ -216,8 +222,14 @@ module dapod_top #(
 
   assign word_new  = (toggle_taken != toggle_before);
 
-  // Only traffic reaches rd_data: one flag a train in flight, in issue order
-  assign user_head = (user_write != user_read) && user_queue[user_read[1:0]];
+  // A train's end toggle flips with its last word, and train_check takes that word a cycle after word_new,
+  // so the train ends one cycle later still; the next train's first word comes no earlier than that cycle
+  assign train_end = end_delay[1];
+
+  // Only traffic reaches rd_data: one flag a train in flight, in issue order, taken past a train that ends
+  // in the cycle of the next train's first word
+  assign user_next = user_read + 3'(train_end && user_write != user_read);
+  assign user_head = (user_write != user_next) && user_queue[user_next[1:0]];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -229,10 +241,8 @@ module dapod_top #(
         user_queue[user_write[1:0]] <= train_user;
         user_write <= user_write + 1'b1;
       end
-      if (train_end && user_write != user_read) user_read <= user_read + 1'b1;
+      user_read <= user_next;
     end
   end
-  // the gate shuts well after the last byte, so a train ends after its last word
-  assign train_end = end_delay[1];
 
 endmodule

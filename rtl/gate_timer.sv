@@ -1,10 +1,13 @@
-// dqs_rx gate in clk2x steps: open a set number of clk2x cycles after each read command, held open
-// through back-to-back bursts, shut a fixed tail after the last one so the FIFO is read before its
-// pointers clear.
+// dqs_rx gate in clk2x steps: open a set number of clk2x cycles after each read command, held open through
+// back-to-back bursts and short gaps, shut a fixed tail after the last one once its last delayed edge has
+// passed. Each read's slot also arms its burst in rx_framer; the gate's closing frames nothing.
 `timescale 1ps / 1ps
 
 module gate_timer #(
-  parameter int TAIL = 7          // clk2x cycles after a burst's two cycles: the last delayed edge and the FIFO
+  // clk2x cycles after a burst's two cycles. The gate shuts 45 ns after the last slot, 23 ns or more after
+  // the last delayed edge (15 to 22 ns after the slot), and before the train's end, 35 ns or more after that
+  // edge, lets the sequencer move a trim.
+  parameter int TAIL = 7
 ) (
   input  logic       clk2x,
   input  logic       rst_n,
@@ -12,7 +15,7 @@ module gate_timer #(
   input  logic       cmd_read,    // clk domain
   input  logic [5:0] open_slot,   // clk domain, static while reads are in flight
   output logic       gate,
-  output logic       close_toggle // flips as the gate shuts
+  output logic       slot         // a read's slot: the gate opens or stays open
 );
 
   localparam int HOLD = 2 + TAIL;
@@ -24,6 +27,7 @@ module gate_timer #(
 
   // The first clk2x rise after a clk rise sees clk_phase change; clk-domain levels are stable there
   assign first_half = (clk_phase != phase_before);
+  assign slot       = pending[open_slot];
 
   always_ff @(posedge clk2x or negedge rst_n) begin
     if (!rst_n) begin
@@ -31,19 +35,14 @@ module gate_timer #(
       pending      <= '0;
       hold         <= '0;
       gate         <= 1'b0;
-      close_toggle <= 1'b0;
     end else begin
       phase_before <= clk_phase;
       pending      <= {pending[62:0], first_half & cmd_read};
-      if (pending[open_slot]) begin
+      if (slot) begin
         hold <= 4'(HOLD - 1);
         gate <= 1'b1;
-      end else if (hold != '0) begin
-        hold <= hold - 1'b1;
-      end else if (gate) begin
-        gate         <= 1'b0;
-        close_toggle <= ~close_toggle;
-      end
+      end else if (hold != '0) hold <= hold - 1'b1;
+      else gate <= 1'b0;
     end
   end
 

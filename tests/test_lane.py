@@ -225,7 +225,8 @@ def test_gearbox_words_match_rx_gearbox(tmp_path):
                                                 for byte in received))
     image = tmp_path / "gearbox.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "rx_gearbox.sv"),
-                            str(ROOT / "tests" / "cases" / "lane_gearbox_tb.sv")], capture_output=True, text=True)
+                            str(ROOT / "rtl" / "rx_framer.sv"), str(ROOT / "tests" / "cases" / "lane_gearbox_tb.sv")],
+                           capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
     result = subprocess.run(["vvp", "-n", str(image), f"+bytes={tmp_path / 'bytes.hex'}", f"+count={len(received)}"],
                             capture_output=True, text=True, timeout=120)

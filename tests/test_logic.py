@@ -18,14 +18,14 @@ import logic  # noqa: E402
 from logic import BenchError  # noqa: E402
 
 
-def icarus(tmp_path, sources, name):
+def icarus(tmp_path, sources, name, arguments=()):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp are needed for the logic tests")
     image = tmp_path / f"{name}.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    ran = subprocess.run(["vvp", "-n", str(image)] + list(arguments), capture_output=True, text=True, timeout=300)
     assert ran.returncode == 0, ran.stdout + ran.stderr
     return ran.stdout
 
@@ -49,10 +49,18 @@ def test_read_centre_window_choice(tmp_path):
     assert "bench.failures = 0" in output
 
 
+# The receive chain's long-train scenario of tests/cases/rx_gearbox_tb.sv: a known stream at five settings
+LONG_TRAIN = "+scenario=8"
+
+
+def receive_chain(gearbox):
+    return [RTL / "gate_timer.sv", RTL / "rx_framer.sv", gearbox, ROOT / "tests" / "cases" / "rx_gearbox_tb.sv"]
+
+
 def test_rx_gearbox_slip_and_offset(tmp_path):
-    output = icarus(tmp_path, [RTL / "rx_gearbox.sv", ROOT / "tests" / "cases" / "rx_gearbox_tb.sv"], "rx")
+    output = icarus(tmp_path, receive_chain(RTL / "rx_gearbox.sv"), "rx", [LONG_TRAIN])
     assert output.count("PASS slip") == 5, output
-    assert "rx_gearbox failures = 0" in output
+    assert "PASS scenario 8" in output
 
 
 def test_rx_gearbox_swap_is_caught(tmp_path):
@@ -65,7 +73,7 @@ def test_rx_gearbox_swap_is_caught(tmp_path):
                            f" : {word};")
     assert swapped != text
     copy.write_text(swapped)
-    output = icarus(tmp_path, [copy, ROOT / "tests" / "cases" / "rx_gearbox_tb.sv"], "rx_swap")
+    output = icarus(tmp_path, receive_chain(copy), "rx_swap", [LONG_TRAIN])
     assert "FAIL slip 1 offset 0" in output, output
 
 

@@ -165,6 +165,65 @@ def test_open_dq_reads_ones(plain, binary):
     assert received(result.stdout, 0) != [1] * 32
 
 
+def gapped(text):
+    """After the gapped reads start: the rx_clk rises of DQ0 as (time, samples in arrival order), its falls,
+    and the model's clock-to-output."""
+    marker = text.index("gapped ")
+    after = text[marker:].splitlines()
+    clk_to_q = float(after[0].split()[1])
+    rises = [(int(row[1]), [int(bit) for bit in reversed(row[2])]) for row in
+             (line.split()[1:] for line in after if line.startswith("word 0 "))]
+    falls = [int(line.split()[2]) for line in after if line.startswith("low 0 ")]
+    return rises, falls, clk_to_q
+
+
+@pytest.mark.parametrize("gap", [0, 1, 2, 3, 5])
+def test_reads_after_a_gap_are_framed_afresh(plain, binary, gap):
+    # With the gate open throughout, the divider is preset once the delayed strobe has been quiet for
+    # quiet_ps (3,000 ps unless the file says), so each read gives its preamble byte and two bytes; two reads
+    # with no gap are one train. The bytes after each preamble byte hold the burst's PRBS at the DQ's shift.
+    code = best_code(plain)
+    result = simulate(binary, f"+model_params={PARAMS}", f"+code={code}", f"+gap={gap}")
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    rises, falls, clk_to_q = gapped(result.stdout)
+    trains = [rises] if gap == 0 else [rises[:3], rises[3:]]
+    assert len(rises) == (5 if gap == 0 else 6), rises
+    sent = measure.prbs7(48)[16:48]
+    bursts = [sent] if gap == 0 else [sent[:16], sent[16:]]
+    for train, bits in zip(trains, bursts):
+        # edge e samples bit e + shift, an idle one past the train; the preamble byte ends with edges -2, -1
+        taken = train[0][1][6:] + [bit for _, byte in train[1:] for bit in byte]
+        assert any(taken == ([1] * 2 + bits + [1] * 2)[2 - shift:2 - shift + len(taken)] for shift in range(3)), taken
+    # the preset takes rx_clk low quiet_ps after each train's last delayed falling edge
+    for train in trains:
+        last_fall = train[-1][0] - clk_to_q - 20.0
+        low = min(time for time in falls if time > train[-1][0])
+        assert low - last_fall == pytest.approx(3000.0, abs=1.0)
+
+
+def test_quiet_time_comes_from_the_parameter_file(plain, binary, tmp_path):
+    code = best_code(plain)
+    path = tmp_path / "quiet.params"
+    path.write_text(PARAMS.read_text() + "quiet_ps = 2000\n")
+    result = simulate(binary, f"+model_params={path}", f"+code={code}", "+gap=2")
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    rises, falls, clk_to_q = gapped(result.stdout)
+    assert len(rises) == 6
+    for train in (rises[:3], rises[3:]):
+        low = min(time for time in falls if time > train[-1][0])
+        assert low - (train[-1][0] - clk_to_q - 20.0) == pytest.approx(2000.0, abs=1.0)
+
+
+@pytest.mark.parametrize("value", ["500", "625", "8750", "20000", "3e3x"])
+def test_quiet_time_outside_its_range_fails(binary, tmp_path, value):
+    # longer than the strobe's low inside a burst (one UI) and shorter than 14 UI; a garbled value fails too
+    path = tmp_path / "quiet.params"
+    path.write_text(PARAMS.read_text() + f"quiet_ps = {value}\n")
+    result = simulate(binary, f"+model_params={path}")
+    assert result.returncode != 0
+    assert "model:" in result.stdout + result.stderr
+
+
 def train_params(tmp_path, lead, early=0.0, late=0.0):
     params = model_flow.read_params(PARAMS)
     params.update(train_rise_lo_ps=[15.0] * 4, train_rise_hi_ps=[25.0] * 4, train_duty_lo_ps=[20.0] * 4,

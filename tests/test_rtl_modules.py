@@ -1,5 +1,6 @@
-"""Module tests of rtl/dly_cal.sv, rtl/zq_fsm.sv and rtl/vref_search.sv: Icarus with behavioural masters,
-replica legs and synthetic eyes."""
+"""Module tests of rtl/dly_cal.sv, rtl/zq_fsm.sv, rtl/vref_search.sv and the receive chain (gate_timer,
+rx_framer, rx_gearbox): Icarus with behavioural masters, replica legs, synthetic eyes and bytes timed as the
+receive tree gives them."""
 
 import shutil
 import subprocess
@@ -15,9 +16,13 @@ BENCHES = {
     "zq_fsm": ("zq_fsm_tb.sv", ["nominal", "strong_pd", "offset", "open", "weak_legs", "short_track",
                                 "short_hold", "busy_start", "reset_outputs", "pd_pinned"]),
     "vref_search": ("vref_search_tb.sv", ["clipped_pass", "whole_windows", "all_pass", "none_wide"]),
+    "rx_framer": ("rx_framer_tb.sv", ["end_spacing", "short_trains", "odd_byte_dropped", "continuation",
+                                      "stray_byte"]),
+    "rx_gearbox": ("rx_gearbox_tb.sv", ["gap_0", "gap_1", "gap_2", "gap_3", "gap_4", "gap_5", "short_then_whole",
+                                        "pointers_kept", "long_train"]),
 }
-# modules that a module under test instantiates
-USES = {"vref_search": ["window_track"]}
+# modules that a module under test instantiates, or that its bench wires to it
+USES = {"vref_search": ["window_track"], "rx_gearbox": ["gate_timer", "rx_framer"]}
 CASES = [(module, number, name) for module, (_, names) in BENCHES.items() for number, name in enumerate(names)]
 
 
@@ -25,16 +30,25 @@ CASES = [(module, number, name) for module, (_, names) in BENCHES.items() for nu
 def images(tmp_path_factory):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp are needed for the RTL module tests")
-    built = {}
-    for module, (bench, _) in BENCHES.items():
-        image = tmp_path_factory.mktemp(module) / f"{module}.vvp"
-        sources = [ROOT / "rtl" / f"{name}.sv" for name in [module] + USES.get(module, [])]
-        sources.append(ROOT / "tests" / "cases" / bench)
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
-                                capture_output=True, text=True)
-        assert result.returncode == 0, result.stderr
-        built[module] = image
-    return built
+    return {module: build(tmp_path_factory.mktemp(module), module) for module in BENCHES}
+
+
+def build(tmp_path, module, replace=None):
+    """An image of one bench; replace = (file, old, new) builds it on a copy of that RTL file with one edit."""
+    bench, _ = BENCHES[module]
+    sources = [ROOT / "rtl" / f"{name}.sv" for name in [module] + USES.get(module, [])]
+    if replace:
+        name, old, new = replace
+        text = (ROOT / "rtl" / f"{name}.sv").read_text()
+        assert text.count(old) >= 1, old
+        copy = tmp_path / f"{name}.sv"
+        copy.write_text(text.replace(old, new, 1))
+        sources = [copy if path.name == copy.name else path for path in sources]
+    image = tmp_path / f"{module}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources]
+                            + [str(ROOT / "tests" / "cases" / bench)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return image
 
 
 def run(image, number):
@@ -62,3 +76,15 @@ def test_unknown_scenario_fails(images, module):
     _, output = run(images[module], len(BENCHES[module][1]))
     assert "PASS" not in output
     assert "FAIL" in output
+
+
+def test_framing_by_the_gate_alone_misses_gapped_reads(tmp_path):
+    # A framer that returns to the history byte only when a train ends short, as framing by the gate's closing
+    # did, takes the second train's preamble byte into a word whenever the gate stays open between the reads
+    image = build(tmp_path, "rx_gearbox", ("rx_framer", "            expect_history <= 1'b1;\n", ""))
+    names = BENCHES["rx_gearbox"][1]
+    for gap in (1, 2, 3):
+        code, output = run(image, names.index(f"gap_{gap}"))
+        assert f"FAIL scenario {names.index(f'gap_{gap}')}" in output, output
+    _, output = run(image, names.index("gap_0"))
+    assert "PASS scenario 0" in output, output

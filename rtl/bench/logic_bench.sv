@@ -103,11 +103,17 @@ module logic_bench;
     end
   end
 
-  task automatic request(input bit write, input logic [1:0] pattern, input int bursts);
+  // Traffic: trains of bursts each, gap idle clk cycles apart
+  task automatic request_trains(input bit write, input logic [1:0] pattern, input int bursts, input int trains,
+                                input int gap);
     bit finished;
     chip.wait_idle(TRAIN_CYCLES, finished);
-    chip.write_register(8'h02, {23'd0, 5'(bursts), 1'b0, pattern, write});
+    chip.write_register(8'h02, {12'd0, 4'(gap), 4'(trains), 3'd0, 5'(bursts), 1'b0, pattern, write});
     chip.write_register(8'h00, 32'h10);
+  endtask
+
+  task automatic request(input bit write, input logic [1:0] pattern, input int bursts);
+    request_trains(write, pattern, bursts, 1, 0);
   endtask
 
   // One train of back-to-back reads; words are what rd_data gave, in order
@@ -121,6 +127,26 @@ module logic_bench;
     repeat (bursts + 60) @(posedge clk);
     capturing = 0;
     got = captured_count;
+  endtask
+
+  // Reads of one burst each, gap idle clk cycles apart; words are what rd_data gave, in order
+  int gate_closings = 0;
+  always @(negedge chip.gate) if (capturing) gate_closings++;
+
+  task automatic read_spaced(input logic [1:0] pattern, input int trains, input int gap, output int got,
+                             output int closings);
+    bit finished;
+    chip.wait_idle(TRAIN_CYCLES, finished);
+    repeat (40) @(posedge clk);
+    captured_count = 0;
+    sent_count = 0;
+    capturing = 1;
+    gate_closings = 0;
+    request_trains(1'b0, pattern, 1, trains, gap);
+    repeat (trains * (1 + gap) + 60) @(posedge clk);
+    capturing = 0;
+    got = captured_count;
+    closings = gate_closings;
   endtask
 
   // What the DRAM sent for each traffic burst, taken from the model as it takes the command
@@ -272,6 +298,52 @@ module logic_bench;
                      s.code[0], expected, path, s.from_fail[0] ? "fail window" : "pass window"));
   endtask
 
+  // ---------------------------------------------------------------- reads after a gap
+  // Two one-burst reads 0 to 5 idle clk cycles apart, of PRBS and of stored data: every bit of both against
+  // what the DRAM sent, at the slips and offsets trained now
+  task automatic check_gaps(input string name);
+    state_t s;
+    int bits = 0, errors = 0, missing = 0;
+    string per_gap = "", settings = "";
+    bit seen[16];
+    read_state(s);
+    for (int k = 0; k < 16; k++) seen[k] = 0;
+    for (int i = 0; i < N; i++) seen[2 * s.offset[i] + s.slip[i]] = 1;
+    for (int k = 0; k < 16; k++) if (seen[k]) settings = {settings, $sformatf(" %0d/%0d", k % 2, k / 2)};
+    for (int gap = 0; gap <= 5; gap++) begin
+      int gap_errors = 0, gap_missing = 0, closings = 0;
+      for (int stored_data = 0; stored_data < 2; stored_data++) begin
+        int got, shut;
+        if (stored_data) begin
+          logic [N-1:0][15:0] written;
+          for (int i = 0; i < N; i++) written[i] = 16'($urandom());
+          chip.wr_data = written;
+          request(1'b1, 2'd0, 1);
+          repeat (20) @(posedge clk);
+        end
+        read_spaced(stored_data ? PATTERN_STORED : PATTERN_PRBS, 2, gap, got, shut);
+        closings += shut;
+        if (got != 2 || sent_count != 2) gap_missing += (got > sent_count) ? got - sent_count : 2 - got;
+        for (int j = 0; j < got && j < sent_count && j < 2; j++)
+          for (int i = 0; i < N; i++) begin
+            bits += 16;
+            gap_errors += $countones(captured[j][i] ^ sent[j][i]);
+          end
+      end
+      errors += gap_errors;
+      missing += gap_missing;
+      per_gap = {per_gap, $sformatf(" %0d:%0d/%0d/%0d", gap, gap_errors, gap_missing, closings)};
+    end
+    report({name, "_gaps"}, errors == 0 && missing == 0 && bits == 6 * 2 * 2 * N * 16,
+           $sformatf("slip/offset covered:%s; %0d bits checked, %0d errors, %0d words missing; gap:errors/missing/gate closings%s",
+                     settings, bits, errors, missing, per_gap));
+  endtask
+
+  task automatic check_gaps_trained(input string name, input bit finished, input state_t s);
+    if (finished && s.done) check_gaps(name);
+    else report({name, "_gaps"}, 0, "not trained");
+  endtask
+
   // ---------------------------------------------------------------- drift: a DQ's arrival ramps
   // Maintenance every interval; before each, the named bits' skews move by their steps, and after each
   // a PRBS train is read and checked
@@ -334,6 +406,7 @@ module logic_bench;
     chip.model.toggle_edges_shut = 0;
     report("wrapped_bit_present", slipped > 0, $sformatf("%0d of %0d bits slipped", slipped, N));
     check_prbs("prbs_wrapped", 4);
+    check_gaps_trained("nominal", finished, s);
 
     // Margin scan row at the trained reference: each bit passes at the column nearest its code
     begin
@@ -403,6 +476,7 @@ module logic_bench;
     show_state(s);
     check_training($sformatf("reset_phase_%0d_training", seed), finished, s);
     check_prbs($sformatf("reset_phase_%0d_prbs", seed), 4);
+    check_gaps_trained($sformatf("reset_phase_%0d", seed), finished, s);
     $display("reset released %0d ps into a clk cycle, strobe phase %.0f ps", release_ps, chip.model.strobe_phase_ps);
   endtask
 
@@ -429,6 +503,7 @@ module logic_bench;
     check_training({case_name, "_training"}, finished, s);
     check_geometry(case_name, expect_fail_window, s);
     if (finished && s.done) check_prbs({case_name, "_prbs"}, 2);
+    check_gaps_trained(case_name, finished, s);
   endtask
 
   // The reference that centres the byte on the model's eye: middle of the band where every bit is 0.3 UI wide
@@ -442,6 +517,7 @@ module logic_bench;
     read_state(s);
     show_state(s);
     check_training("reference_085_training", finished, s);
+    check_gaps_trained("reference_085", finished, s);
     for (int code = 0; code <= VREF_TOP; code++) begin
       bit wide = 1;
       for (int i = 0; i < N; i++) begin
@@ -474,8 +550,10 @@ module logic_bench;
     read_state(s);
     show_state(s);
     check_training({name, "_training"}, finished, s);
+    check_gaps_trained(name, finished, s);
     if (!(finished && s.done)) begin
       report(name, 0, "not trained");
+      report({name, "_end_gaps"}, 0, "not trained");
       return;
     end
     for (int i = 0; i < N; i++) step_ps[i] = 0.0;
@@ -487,6 +565,7 @@ module logic_bench;
     report(name, wraps_low >= 1 && wraps_high >= 1 && errors == 0 && least >= least_margin,
            $sformatf("%0d wraps at the low end (bit %0d), %0d at the high end (bit %0d), %0d PRBS errors, least margin %.3f UI against %.2f",
                      wraps_low, low_bit, wraps_high, high_bit, errors, least, least_margin));
+    check_gaps({name, "_end"});
   endtask
 
   // Re-trims during traffic: the trim moves only while the gate is shut, one step a re-trim,
@@ -528,6 +607,7 @@ module logic_bench;
     read_state(s);
     show_state(s);
     check_training("retrim_traffic_training", finished, s);
+    check_gaps_trained("retrim_traffic", finished, s);
     start_trim = s.trim;
     chip.write_register(8'h01, 32'h8000_0000 | 32'd1500);
     for (int k = 0; k < 150; k++) begin
@@ -547,6 +627,7 @@ module logic_bench;
            $sformatf("trim %0d to %0d, %0d trim moves (%0d with the gate open), %0d re-trims (%0d over one step, %0d not followed by re-centring, %0d re-centred before the bias settled), %0d bits, %0d errors, %0d words missing, temperature %.1f C",
                      start_trim, s.trim, trim_moves, trim_moves_open, retrims, retrim_steps_over,
                      retrim_not_recentred, retrim_early, bits, errors, missing, chip.model.temp_c));
+    check_gaps_trained("retrim_traffic_end", s.done && !s.train_fail, s);
   endtask
 
   // Jumps past the track span: bit 0, trained from its fail window with one edge on the line, moves by
@@ -562,8 +643,10 @@ module logic_bench;
     read_state(s);
     show_state(s);
     check_training({case_name, "_training"}, finished, s);
+    check_gaps_trained(case_name, finished, s);
     if (!(finished && s.done)) begin
       report(case_name, 0, "not trained");
+      report({case_name, "_end_gaps"}, 0, "not trained");
       return;
     end
     for (int i = 0; i < N; i++) step_ps[i] = 0.0;
@@ -574,6 +657,7 @@ module logic_bench;
     report(case_name, errors == 0 && least >= 0.30 && reacquisitions >= 1,
            $sformatf("bit 0 moved %.0f ps (%.2f UI) before each of 5 maintenances: %0d new sweeps, %0d PRBS errors or failed maintenances, least margin %.3f UI against 0.30",
                      jump_ps, jump_ps / UI, reacquisitions, errors, least));
+    check_gaps({case_name, "_end"});
   endtask
 
   // ---------------------------------------------------------------- main

@@ -27,9 +27,10 @@ module model_unit_tb;
   for (genvar i = 0; i < N; i++) begin : words
     always @(posedge rx_clk[i]) $display("word %0d %0d %b", i, $time, rx_des[i]);
   end
+  always @(negedge rx_clk[0]) $display("low 0 %0d", $time);
 
   initial begin
-    int code;
+    int code, gap;
     wait (model.loaded);
     if ($value$plusargs("temp=%d", code)) model.set_conditions(real'(code), model.vdd, model.vddq);
 
@@ -78,6 +79,30 @@ module model_unit_tb;
     for (int slot = 0; slot < 2; slot++)
       for (int e = 0; e < 16; e++)
         $display("edge %0d %0d %.3f", slot, e, model.edge_delay[slot][2 + e][0]);
+
+    // with +gap: the two-clock preamble, then two PRBS reads of a burst each, gap idle clk cycles apart, the
+    // gate open throughout after a closing
+    if ($value$plusargs("gap=%d", gap)) begin
+      gate <= 1'b0;
+      @(posedge clk);
+      cmd_read <= 1'b1;
+      cmd_write <= 1'b1;
+      cmd_pattern <= 2'd1;
+      @(posedge clk);
+      cmd_read <= 1'b0;
+      cmd_write <= 1'b0;
+      repeat (4) @(posedge clk);
+      $display("gapped %.1f", model.clk_to_q_ps);
+      gate <= 1'b1;
+      cmd_read <= 1'b1;
+      @(posedge clk);
+      cmd_read <= 1'b0;
+      repeat (gap) @(posedge clk);
+      cmd_read <= 1'b1;
+      @(posedge clk);
+      cmd_read <= 1'b0;
+      #80000;
+    end
     $display("done");
     $finish;
   end
