@@ -149,6 +149,7 @@ module dapod_ctrl #(
       burst_issue  <= 1'b0;
       train_prbs   <= 1'b0;
       train_user   <= 1'b0;
+      gate_slot_probe <= '0;
     end else begin
       cmd_read    <= 1'b0;
       cmd_write   <= 1'b0;
@@ -183,6 +184,9 @@ module dapod_ctrl #(
         else if (issue_count != engine_points && !engine_stop && (joined || (in_flight < 3'd4 && !queue_full))) begin
           issue_count <= issue_count + 1'b1;
           issue_timer <= engine_period - 1'b1;
+          // gate_timer counts each read once at its slot, so a gate probe's slot is set with its first
+          // command and holds until the next probe
+          gate_slot_probe <= issue_count[5:0];
           cmd_pattern <= engine_pattern;
           if (engine_write) cmd_write <= 1'b1;
           else begin
@@ -345,7 +349,6 @@ module dapod_ctrl #(
       sweep_vref        <= '0;
       vref_trained      <= 7'd36;
       gate_slot_trained <= '0;
-      gate_slot_probe   <= '0;
       row_apply         <= '0;
       column_apply      <= '0;
       row_result        <= '0;
@@ -391,7 +394,6 @@ module dapod_ctrl #(
       // Codes applied for the next train
       if (apply) begin
         case (state)
-          PHASE_GATE: gate_slot_probe <= apply_count[5:0];
           PHASE_REFERENCE, PHASE_SCAN: begin
             for (int i = 0; i < N; i++)
               sweep_code[i] <= (column_apply == '0) ? 8'd0 : 8'((column_apply - 6'd1) << 2);

@@ -385,6 +385,47 @@ module logic_bench;
     end
   endtask
 
+  // ---------------------------------------------------------------- gate slots
+  // Every read command arms one burst at its gate slot, in every phase
+  int reads_issued = 0, slots_seen = 0;
+  always @(posedge clk) if (chip.rst_n && chip.cmd_read && !chip.cmd_write) reads_issued++;
+  always @(posedge chip.clk2x) if (chip.rst_n && chip.dut.read_slot) slots_seen++;
+
+  // ---------------------------------------------------------------- gate closing
+  // While watching: the least time from the newest delayed strobe edge to a gate closing, and from a closing
+  // to the end of the last train in flight, after which the sequencer may move codes and trims; a train that
+  // ends with none left in flight and the gate open is counted
+  bit  watch_gate = 0;
+  real last_closing = -1.0e9, edge_to_closing = 1.0e9, closing_to_end = 1.0e9;
+  int  closings_watched = 0, ends_watched = 0, ends_gate_open = 0;
+
+  always @(negedge chip.gate) if (watch_gate) begin
+    real newest = -1.0e9;
+    for (int i = 0; i < N; i++) if (chip.model.last_edge_ps[i] > newest) newest = chip.model.last_edge_ps[i];
+    if ($realtime - newest < edge_to_closing) edge_to_closing = $realtime - newest;
+    last_closing = $realtime;
+    closings_watched++;
+  end
+
+  always @(posedge clk)
+    if (watch_gate && chip.dut.train_end && chip.dut.ctrl.in_flight == 3'd1 && !chip.dut.train_issue) begin
+      ends_watched++;
+      if (chip.gate) ends_gate_open++;
+      else if ($realtime - last_closing < closing_to_end) closing_to_end = $realtime - last_closing;
+    end
+
+  // The tree hands a group's byte over up to 1.21 ns after its last falling edge (ss), so the gate stays
+  // open a clk2x cycle past the newest edge at least
+  task automatic check_gate_closing(input string name);
+    logic [31:0] gate_register;
+    chip.read_register(8'h13, gate_register);
+    report(name, closings_watched > 0 && ends_watched > 0 && ends_gate_open == 0 && edge_to_closing >= 5000.0 &&
+                 closing_to_end > 0.0,
+           $sformatf("gate slot %0d: %0d closings, newest delayed edge to a closing %.1f ns at least; %0d ends of the last train in flight, %0d with the gate open, %.1f ns after the closing at least",
+                     gate_register[5:0], closings_watched, edge_to_closing / 1000.0, ends_watched, ends_gate_open,
+                     closing_to_end / 1000.0));
+  endtask
+
   // ---------------------------------------------------------------- cases
   task automatic case_nominal();
     state_t s;
@@ -402,6 +443,7 @@ module logic_bench;
                                                                chip.model.preamble_two ? 2 : 1));
     for (int i = 0; i < N; i++) slipped += s.slip[i];
     // from here on every preamble toggle edge must meet an open gate
+    watch_gate = 1;
     chip.model.toggle_edges = 0;
     chip.model.toggle_edges_shut = 0;
     report("wrapped_bit_present", slipped > 0, $sformatf("%0d of %0d bits slipped", slipped, N));
@@ -450,6 +492,7 @@ module logic_bench;
     report("gate_before_toggle", chip.model.toggle_edges > 0 && chip.model.toggle_edges_shut == 0,
            $sformatf("%0d preamble toggle edges after training, %0d of them with the gate shut",
                      chip.model.toggle_edges, chip.model.toggle_edges_shut));
+    check_gate_closing("gate_closing");
   endtask
 
   task automatic case_zq_open();
@@ -685,6 +728,9 @@ module logic_bench;
         failures++;
       end
     endcase
+    repeat (100) @(posedge clk);
+    report("one_slot_a_read", slots_seen == reads_issued,
+           $sformatf("%0d read commands, %0d gate slots", reads_issued, slots_seen));
     $display("bench.failures = %0d", failures);
     $display("bench.zq_open_flagged = %0d", zq_open_flagged);
     $finish;
