@@ -40,7 +40,10 @@ The DRAM plays a two-clock read preamble with one toggle, and the receive path f
   cycle as before and the aligned word of a slipped DQ takes its bit 0 from the toggle's fall sample. The
   word framing, the 0x55 parity, read_centre and the word alignment are as before; only the history before
   a train's first word changed. The one-clock preamble is no longer a mode the logic supports; the model
-  keeps it, with the divider cleared instead of preset, for its own unit test.
+  keeps it, with the divider cleared instead of preset, for its own unit test. Reads one to three idle clk
+  cycles apart keep the gate open, so the divider is now also preset once the strobe has been quiet, and
+  each train's first byte is found by counting bytes against the reads issued, not from the gate's opening
+  (the note "Logic: reads after a gap").
 - Gate. A gate probe passes only when every DQ returns both words, which now needs the toggle's falling
   edge to pass the gate. The last passing slot opens the gate less than one clk2x cycle (5 ns) before that
   edge, and the gate opens one slot earlier, 5 to 10 ns before it. That is 3.1 to 8.1 ns before the

@@ -8,7 +8,7 @@ the sequencer's phase and, after a failure, the failing phase and bit. Addresses
 |---|---|---|
 | 0x00 | control (write) | 0 start training, 2 maintain now, 3 scan a row, 4 start the traffic train, 5 clear error counts, 6 restart the PRBS checkers from their seeds |
 | 0x01 | interval | 19:0 clk cycles between maintenances, 31 periodic maintenance on |
-| 0x02 | traffic | 0 write (else read), 2:1 pattern (0 0x55, 1 PRBS7, 2 stored data), 8:4 bursts in the train |
+| 0x02 | traffic | 0 write (else read), 2:1 pattern (0 0x55, 1 PRBS7, 2 stored data), 8:4 bursts in a train, 15:12 trains, 19:16 idle clk cycles between trains |
 | 0x03 | scan | 6:0 reference code of the row |
 | 0x10 | status | 0 done, 1 busy, 2 zq_fail, 3 train_fail, 4 timeout, 5 delay calibration failed, 6 delay calibration done, 11:8 failing phase, 14:12 failing bit, 19:16 phase now |
 | 0x11 | codes | 6:0 reference, 13:8 delay trim, 21:16 pull-up, 29:24 pull-down |
@@ -32,6 +32,12 @@ the sequencer's phase and, after a failure, the failing phase and bit. Addresses
 | re-trim | 9 | two trim steps of 17 | 80 |
 | re-centring | 10 | 34 points × 12 | 4,000 |
 | margin scan row | 11 | 42 points × 12 | 1,008 |
+
+A traffic request issues its trains one after another, each of the bursts given (0 reads as one), with the
+given number of idle clk cycles from one train's last read command to the next train's first. With no idle
+cycle the trains join into one longer train, as the DRAM plays no preamble between them. A train waits while
+four are in flight (the PRBS checkers and rd_data's traffic flags hold four), so short trains close together
+can come further apart than asked. For example, 0x0001_2012 reads two PRBS bursts one idle clk cycle apart.
 
 A re-centring that finds an edge moved past its probe span, or no window, goes on to the centring on PRBS
 and the word alignment (phases 6 and 7) before the maintenance ends, each with its own time-out.
