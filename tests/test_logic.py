@@ -1,6 +1,7 @@
 """Tests of the byte logic: read_centre's window choice, rx_gearbox's slip, dly_decode, the reset test and
 the logic bench script."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -169,6 +170,18 @@ def test_script_fails_on_broken_build(tmp_path):
     assert result.returncode != 0
     assert "exited with" in result.stderr
     assert "failures =" not in result.stdout
+
+
+@pytest.mark.parametrize("jobs", ["two", "0"])
+def test_script_refuses_a_bad_job_count(tmp_path, jobs):
+    # LOGIC_JOBS sets how many builds and runs go at once; a garbled or zero count stops before any build
+    environment = dict(os.environ, LOGIC_JOBS=jobs)
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / "logic.py"), "--out", str(tmp_path)],
+                            capture_output=True, text=True, timeout=120, env=environment)
+    assert result.returncode != 0
+    assert "LOGIC_JOBS" in result.stderr or "--jobs" in result.stderr, result.stderr
+    assert "failures =" not in result.stdout
+    assert not (tmp_path / "logic_bench").exists()
 
 
 def test_side_by_side_keeps_the_order_and_the_limit():

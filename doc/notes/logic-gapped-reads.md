@@ -84,6 +84,10 @@ continuation and a stray byte. tests/test_model_sv.py reads the model's gapped b
 their bits, and rx_clk going low exactly quiet_ps after the last delayed falling edge, 3,000 ps by default
 and 2,000 ps from the file; a value outside its range or garbled fails.
 
+A plain Yosys mapping of rtl/ (read_slang, dapod_top flattened, the typical sky130hd Liberty, one process,
+41 CPU s) gives 38,325 cells with 4,922 flops, against 38,522 cells and 4,905 flops before: rx_framer's
+state replaces each DQ's framing flops, word toggle and gate-driven clears.
+
 The planted slip fault (tests/faults/logic_swap_for_slip.patch, context moved to the new gearbox) still
 fails the nominal run: `prbs_wrapped`, `nominal_gaps` and `isolated_bursts` (131 CPU s).
 
