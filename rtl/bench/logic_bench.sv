@@ -133,28 +133,36 @@ module logic_bench;
   int gate_closings = 0;
   always @(negedge chip.gate) if (capturing) gate_closings++;
 
-  task automatic read_spaced(input logic [1:0] pattern, input int trains, input int gap, output int got,
-                             output int closings);
+  task automatic read_spaced(input logic [1:0] pattern, input int bursts, input int trains, input int gap,
+                             output int got, output int closings);
     bit finished;
     chip.wait_idle(TRAIN_CYCLES, finished);
     repeat (40) @(posedge clk);
     captured_count = 0;
     sent_count = 0;
+    command_count = 0;
     capturing = 1;
     gate_closings = 0;
-    request_trains(1'b0, pattern, 1, trains, gap);
-    repeat (trains * (1 + gap) + 60) @(posedge clk);
+    request_trains(1'b0, pattern, bursts, trains, gap);
+    repeat (trains * (bursts + gap) + 60) @(posedge clk);
     capturing = 0;
     got = captured_count;
     closings = gate_closings;
   endtask
 
-  // What the DRAM sent for each traffic burst, taken from the model as it takes the command
+  // What the DRAM sent for each traffic burst, taken from the model as it takes the command, and the clk
+  // cycle of each command
   logic [15:0] sent [64][N];
   int          sent_count = 0;
+  int          clk_cycles = 0;
+  int          command_cycle [8];
+  int          command_count = 0;
 
   always @(posedge clk) begin
+    clk_cycles++;
     if (chip.cmd_read && !chip.cmd_write && chip.dut.ctrl.engine_run && chip.dut.ctrl.engine_user && capturing) begin
+      if (command_count < 8) command_cycle[command_count] = clk_cycles;
+      command_count++;
       #1;
       if (sent_count < 64)
         for (int i = 0; i < N; i++) sent[sent_count][i] = chip.model.burst_bits[(chip.model.burst_count - 1) % 8][i];
@@ -321,7 +329,7 @@ module logic_bench;
           request(1'b1, 2'd0, 1);
           repeat (20) @(posedge clk);
         end
-        read_spaced(stored_data ? PATTERN_STORED : PATTERN_PRBS, 2, gap, got, shut);
+        read_spaced(stored_data ? PATTERN_STORED : PATTERN_PRBS, 1, 2, gap, got, shut);
         closings += shut;
         if (got != 2 || sent_count != 2) gap_missing += (got > sent_count) ? got - sent_count : 2 - got;
         for (int j = 0; j < got && j < sent_count && j < 2; j++)
@@ -337,6 +345,32 @@ module logic_bench;
     report({name, "_gaps"}, errors == 0 && missing == 0 && bits == 6 * 2 * 2 * N * 16,
            $sformatf("slip/offset covered:%s; %0d bits checked, %0d errors, %0d words missing; gap:errors/missing/gate closings%s",
                      settings, bits, errors, missing, per_gap));
+  endtask
+
+  // Four PRBS trains of two bursts 1, 2 and 3 idle clk cycles apart, then eight of one burst one cycle apart:
+  // every word against what the DRAM sent, and the widest gap between the read commands as issued (a train
+  // waits while four are in flight)
+  task automatic check_train_series(input string name);
+    int bits = 0, errors = 0, missing = 0;
+    string spacing = "";
+    for (int series = 0; series < 4; series++) begin
+      int got, shut, widest = 0;
+      int bursts = (series < 3) ? 2 : 1;
+      int gap = (series < 3) ? series + 1 : 1;
+      read_spaced(PATTERN_PRBS, bursts, 8 / bursts, gap, got, shut);
+      if (got != 8 || sent_count != 8) missing += (got > sent_count) ? got - sent_count : 8 - got;
+      for (int j = 0; j < got && j < sent_count && j < 8; j++)
+        for (int i = 0; i < N; i++) begin
+          bits += 16;
+          errors += $countones(captured[j][i] ^ sent[j][i]);
+        end
+      for (int k = 1; k < command_count && k < 8; k++)
+        if (command_cycle[k] - command_cycle[k - 1] - 1 > widest) widest = command_cycle[k] - command_cycle[k - 1] - 1;
+      spacing = {spacing, $sformatf(" %0dx%0d:%0d:%0d", 8 / bursts, bursts, gap, widest)};
+    end
+    report(name, errors == 0 && missing == 0 && bits == 4 * 8 * N * 16,
+           $sformatf("%0d bits checked, %0d errors, %0d words missing; trains x bursts:gap asked:widest gap issued%s",
+                     bits, errors, missing, spacing));
   endtask
 
   task automatic check_gaps_trained(input string name, input bit finished, input state_t s);
@@ -449,6 +483,7 @@ module logic_bench;
     report("wrapped_bit_present", slipped > 0, $sformatf("%0d of %0d bits slipped", slipped, N));
     check_prbs("prbs_wrapped", 4);
     check_gaps_trained("nominal", finished, s);
+    check_train_series("train_series");
 
     // Margin scan row at the trained reference: each bit passes at the column nearest its code
     begin

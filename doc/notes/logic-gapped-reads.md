@@ -56,15 +56,16 @@ one train counted in flight for ever. `margin_scan` and `isolated_bursts` failed
 
 ## Results
 
-`LOGIC_JOBS=2 python3 bench/logic.py` (model, 96 cases, 0 failures, no listed miss, 206.5 CPU s: builds 121 s
-and runs 40 s of wall time on two processes; 184.6 CPU s and 60 cases before the change):
+`LOGIC_JOBS=2 python3 bench/logic.py` (model, 97 cases, 0 failures, no listed miss, 216.7 CPU s: builds 126 s
+and runs 42 s of wall time on two processes; 184.6 CPU s and 60 cases before the change):
 
 | Case | Figure |
 |---|---|
 | `*_gaps` (19 cases: after training in each of the 15 runs that train, and again at the end of the four drift and jump runs and of the re-trim run) | two one-burst reads 0, 1, 2, 3, 4 and 5 idle clk cycles apart, of PRBS and of stored data, every bit of both against what the DRAM sent: 3,072 bits a case, 58,368 in all, 0 errors, 0 words missing |
 | slips and offsets covered (slip/offset) | 1/0 in 13 cases, 0/0 and 1/0 in 5, 0/0, 1/0 and 0/1 in `wrap_drift_end_gaps`: every setting the bench trains |
 | gate closings a pair of reads | 2 at gaps 0 to 3 (the gate stays open between the reads), 4 at gaps 4 and 5 |
-| `gate_closing` (nominal) | gate slot 3; from the newest delayed strobe edge to a closing 25.1 ns at least, 5 ns asked; the last train in flight ended 22.5 ns after the closing at least, never with the gate open (25 ends) |
+| `train_series` (nominal) | four PRBS trains of two bursts 1, 2 and 3 idle cycles apart and eight of one burst one cycle apart, 4,096 bits, 0 errors; the two-burst trains went out at the gaps asked, the one-burst trains with gaps of up to three cycles, as a train waits while four are in flight |
+| `gate_closing` (nominal) | gate slot 3; from the newest delayed strobe edge to a closing 25.1 ns at least, 5 ns asked; the last train in flight ended 22.5 ns after the closing at least, never with the gate open (29 ends) |
 | `one_slot_a_read` (every run) | as many gate slots as read commands, for example 27,860 in the nominal run |
 | `gate_before_toggle` | 152 preamble toggle edges after training, none with the gate shut |
 

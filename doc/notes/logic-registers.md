@@ -37,7 +37,8 @@ A traffic request issues its trains one after another, each of the bursts given 
 given number of idle clk cycles from one train's last read command to the next train's first. With no idle
 cycle the trains join into one longer train, as the DRAM plays no preamble between them. A train waits while
 four are in flight (the PRBS checkers and rd_data's traffic flags hold four), so short trains close together
-can come further apart than asked. For example, 0x0001_2012 reads two PRBS bursts one idle clk cycle apart.
+can come further apart than asked: eight one-burst trains asked one cycle apart went out with gaps of up to
+three cycles on the model. For example, 0x0001_2012 reads two PRBS bursts one idle clk cycle apart.
 
 A re-centring that finds an edge moved past its probe span, or no window, goes on to the centring on PRBS
 and the word alignment (phases 6 and 7) before the maintenance ends, each with its own time-out.
