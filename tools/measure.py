@@ -535,8 +535,8 @@ def gearbox_words(received_bytes, slip, offset):
     """Aligned 16-bit words from the bytes that a receive tree hands over, as rx_gearbox forms them
     -> list of words, each a list of 16 bits, first received first.
 
-    Each byte holds eight samples in arrival order (q0 first). The first byte after the gate opens
-    goes into the history only, behind eight ones (the reset value). The bytes after it pair into raw
+    Each byte holds eight samples in arrival order (q0 first), and the bytes are one read train's. Its
+    first byte (the preamble toggle's) goes into the history only, behind eight ones (the reset value). The bytes after it pair into raw
     words, and each aligned word starts 2 * offset + slip bits before the newest raw word, so it takes
     that many bits from the end of the word before. A last byte with no partner gives no word.
     """
