@@ -1,6 +1,7 @@
 """Tests of the byte logic: read_centre's window choice, rx_gearbox's slip, dly_decode, the reset test and
 the logic bench script."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -18,14 +19,14 @@ import logic  # noqa: E402
 from logic import BenchError  # noqa: E402
 
 
-def icarus(tmp_path, sources, name):
+def icarus(tmp_path, sources, name, arguments=()):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp are needed for the logic tests")
     image = tmp_path / f"{name}.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    ran = subprocess.run(["vvp", "-n", str(image)] + list(arguments), capture_output=True, text=True, timeout=300)
     assert ran.returncode == 0, ran.stdout + ran.stderr
     return ran.stdout
 
@@ -49,10 +50,18 @@ def test_read_centre_window_choice(tmp_path):
     assert "bench.failures = 0" in output
 
 
+# The receive chain's long-train scenario of tests/cases/rx_gearbox_tb.sv: a known stream at five settings
+LONG_TRAIN = "+scenario=8"
+
+
+def receive_chain(gearbox):
+    return [RTL / "gate_timer.sv", RTL / "rx_framer.sv", gearbox, ROOT / "tests" / "cases" / "rx_gearbox_tb.sv"]
+
+
 def test_rx_gearbox_slip_and_offset(tmp_path):
-    output = icarus(tmp_path, [RTL / "rx_gearbox.sv", ROOT / "tests" / "cases" / "rx_gearbox_tb.sv"], "rx")
+    output = icarus(tmp_path, receive_chain(RTL / "rx_gearbox.sv"), "rx", [LONG_TRAIN])
     assert output.count("PASS slip") == 5, output
-    assert "rx_gearbox failures = 0" in output
+    assert "PASS scenario 8" in output
 
 
 def test_rx_gearbox_swap_is_caught(tmp_path):
@@ -65,7 +74,7 @@ def test_rx_gearbox_swap_is_caught(tmp_path):
                            f" : {word};")
     assert swapped != text
     copy.write_text(swapped)
-    output = icarus(tmp_path, [copy, ROOT / "tests" / "cases" / "rx_gearbox_tb.sv"], "rx_swap")
+    output = icarus(tmp_path, receive_chain(copy), "rx_swap", [LONG_TRAIN])
     assert "FAIL slip 1 offset 0" in output, output
 
 
@@ -161,6 +170,18 @@ def test_script_fails_on_broken_build(tmp_path):
     assert result.returncode != 0
     assert "exited with" in result.stderr
     assert "failures =" not in result.stdout
+
+
+@pytest.mark.parametrize("jobs", ["two", "0"])
+def test_script_refuses_a_bad_job_count(tmp_path, jobs):
+    # LOGIC_JOBS sets how many builds and runs go at once; a garbled or zero count stops before any build
+    environment = dict(os.environ, LOGIC_JOBS=jobs)
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / "logic.py"), "--out", str(tmp_path)],
+                            capture_output=True, text=True, timeout=120, env=environment)
+    assert result.returncode != 0
+    assert "LOGIC_JOBS" in result.stderr or "--jobs" in result.stderr, result.stderr
+    assert "failures =" not in result.stdout
+    assert not (tmp_path / "logic_bench").exists()
 
 
 def test_side_by_side_keeps_the_order_and_the_limit():

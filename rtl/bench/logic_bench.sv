@@ -103,11 +103,17 @@ module logic_bench;
     end
   end
 
-  task automatic request(input bit write, input logic [1:0] pattern, input int bursts);
+  // Traffic: trains of bursts each, gap idle clk cycles apart
+  task automatic request_trains(input bit write, input logic [1:0] pattern, input int bursts, input int trains,
+                                input int gap);
     bit finished;
     chip.wait_idle(TRAIN_CYCLES, finished);
-    chip.write_register(8'h02, {23'd0, 5'(bursts), 1'b0, pattern, write});
+    chip.write_register(8'h02, {12'd0, 4'(gap), 4'(trains), 3'd0, 5'(bursts), 1'b0, pattern, write});
     chip.write_register(8'h00, 32'h10);
+  endtask
+
+  task automatic request(input bit write, input logic [1:0] pattern, input int bursts);
+    request_trains(write, pattern, bursts, 1, 0);
   endtask
 
   // One train of back-to-back reads; words are what rd_data gave, in order
@@ -123,12 +129,40 @@ module logic_bench;
     got = captured_count;
   endtask
 
-  // What the DRAM sent for each traffic burst, taken from the model as it takes the command
+  // Reads of one burst each, gap idle clk cycles apart; words are what rd_data gave, in order
+  int gate_closings = 0;
+  always @(negedge chip.gate) if (capturing) gate_closings++;
+
+  task automatic read_spaced(input logic [1:0] pattern, input int bursts, input int trains, input int gap,
+                             output int got, output int closings);
+    bit finished;
+    chip.wait_idle(TRAIN_CYCLES, finished);
+    repeat (40) @(posedge clk);
+    captured_count = 0;
+    sent_count = 0;
+    command_count = 0;
+    capturing = 1;
+    gate_closings = 0;
+    request_trains(1'b0, pattern, bursts, trains, gap);
+    repeat (trains * (bursts + gap) + 60) @(posedge clk);
+    capturing = 0;
+    got = captured_count;
+    closings = gate_closings;
+  endtask
+
+  // What the DRAM sent for each traffic burst, taken from the model as it takes the command, and the clk
+  // cycle of each command
   logic [15:0] sent [64][N];
   int          sent_count = 0;
+  int          clk_cycles = 0;
+  int          command_cycle [8];
+  int          command_count = 0;
 
   always @(posedge clk) begin
+    clk_cycles++;
     if (chip.cmd_read && !chip.cmd_write && chip.dut.ctrl.engine_run && chip.dut.ctrl.engine_user && capturing) begin
+      if (command_count < 8) command_cycle[command_count] = clk_cycles;
+      command_count++;
       #1;
       if (sent_count < 64)
         for (int i = 0; i < N; i++) sent[sent_count][i] = chip.model.burst_bits[(chip.model.burst_count - 1) % 8][i];
@@ -272,6 +306,78 @@ module logic_bench;
                      s.code[0], expected, path, s.from_fail[0] ? "fail window" : "pass window"));
   endtask
 
+  // ---------------------------------------------------------------- reads after a gap
+  // Two one-burst reads 0 to 5 idle clk cycles apart, of PRBS and of stored data: every bit of both against
+  // what the DRAM sent, at the slips and offsets trained now
+  task automatic check_gaps(input string name);
+    state_t s;
+    int bits = 0, errors = 0, missing = 0;
+    string per_gap = "", settings = "";
+    bit seen[16];
+    read_state(s);
+    for (int k = 0; k < 16; k++) seen[k] = 0;
+    for (int i = 0; i < N; i++) seen[2 * s.offset[i] + s.slip[i]] = 1;
+    for (int k = 0; k < 16; k++) if (seen[k]) settings = {settings, $sformatf(" %0d/%0d", k % 2, k / 2)};
+    for (int gap = 0; gap <= 5; gap++) begin
+      int gap_errors = 0, gap_missing = 0, closings = 0;
+      for (int stored_data = 0; stored_data < 2; stored_data++) begin
+        int got, shut;
+        if (stored_data) begin
+          logic [N-1:0][15:0] written;
+          for (int i = 0; i < N; i++) written[i] = 16'($urandom());
+          chip.wr_data = written;
+          request(1'b1, 2'd0, 1);
+          repeat (20) @(posedge clk);
+        end
+        read_spaced(stored_data ? PATTERN_STORED : PATTERN_PRBS, 1, 2, gap, got, shut);
+        closings += shut;
+        if (got != 2 || sent_count != 2) gap_missing += (got > sent_count) ? got - sent_count : 2 - got;
+        for (int j = 0; j < got && j < sent_count && j < 2; j++)
+          for (int i = 0; i < N; i++) begin
+            bits += 16;
+            gap_errors += $countones(captured[j][i] ^ sent[j][i]);
+          end
+      end
+      errors += gap_errors;
+      missing += gap_missing;
+      per_gap = {per_gap, $sformatf(" %0d:%0d/%0d/%0d", gap, gap_errors, gap_missing, closings)};
+    end
+    report({name, "_gaps"}, errors == 0 && missing == 0 && bits == 6 * 2 * 2 * N * 16,
+           $sformatf("slip/offset covered:%s; %0d bits checked, %0d errors, %0d words missing; gap:errors/missing/gate closings%s",
+                     settings, bits, errors, missing, per_gap));
+  endtask
+
+  // Four PRBS trains of two bursts 1, 2 and 3 idle clk cycles apart, then eight of one burst one cycle apart:
+  // every word against what the DRAM sent, and the widest gap between the read commands as issued (a train
+  // waits while four are in flight)
+  task automatic check_train_series(input string name);
+    int bits = 0, errors = 0, missing = 0;
+    string spacing = "";
+    for (int series = 0; series < 4; series++) begin
+      int got, shut, widest = 0;
+      int bursts = (series < 3) ? 2 : 1;
+      int gap = (series < 3) ? series + 1 : 1;
+      read_spaced(PATTERN_PRBS, bursts, 8 / bursts, gap, got, shut);
+      if (got != 8 || sent_count != 8) missing += (got > sent_count) ? got - sent_count : 8 - got;
+      for (int j = 0; j < got && j < sent_count && j < 8; j++)
+        for (int i = 0; i < N; i++) begin
+          bits += 16;
+          errors += $countones(captured[j][i] ^ sent[j][i]);
+        end
+      for (int k = 1; k < command_count && k < 8; k++)
+        if (command_cycle[k] - command_cycle[k - 1] - 1 > widest) widest = command_cycle[k] - command_cycle[k - 1] - 1;
+      spacing = {spacing, $sformatf(" %0dx%0d:%0d:%0d", 8 / bursts, bursts, gap, widest)};
+    end
+    report(name, errors == 0 && missing == 0 && bits == 4 * 8 * N * 16,
+           $sformatf("%0d bits checked, %0d errors, %0d words missing; trains x bursts:gap asked:widest gap issued%s",
+                     bits, errors, missing, spacing));
+  endtask
+
+  task automatic check_gaps_trained(input string name, input bit finished, input state_t s);
+    if (finished && s.done) check_gaps(name);
+    else report({name, "_gaps"}, 0, "not trained");
+  endtask
+
   // ---------------------------------------------------------------- drift: a DQ's arrival ramps
   // Maintenance every interval; before each, the named bits' skews move by their steps, and after each
   // a PRBS train is read and checked
@@ -313,6 +419,47 @@ module logic_bench;
     end
   endtask
 
+  // ---------------------------------------------------------------- gate slots
+  // Every read command arms one burst at its gate slot, in every phase
+  int reads_issued = 0, slots_seen = 0;
+  always @(posedge clk) if (chip.rst_n && chip.cmd_read && !chip.cmd_write) reads_issued++;
+  always @(posedge chip.clk2x) if (chip.rst_n && chip.dut.read_slot) slots_seen++;
+
+  // ---------------------------------------------------------------- gate closing
+  // While watching: the least time from the newest delayed strobe edge to a gate closing, and from a closing
+  // to the end of the last train in flight, after which the sequencer may move codes and trims; a train that
+  // ends with none left in flight and the gate open is counted
+  bit  watch_gate = 0;
+  real last_closing = -1.0e9, edge_to_closing = 1.0e9, closing_to_end = 1.0e9;
+  int  closings_watched = 0, ends_watched = 0, ends_gate_open = 0;
+
+  always @(negedge chip.gate) if (watch_gate) begin
+    real newest = -1.0e9;
+    for (int i = 0; i < N; i++) if (chip.model.last_edge_ps[i] > newest) newest = chip.model.last_edge_ps[i];
+    if ($realtime - newest < edge_to_closing) edge_to_closing = $realtime - newest;
+    last_closing = $realtime;
+    closings_watched++;
+  end
+
+  always @(posedge clk)
+    if (watch_gate && chip.dut.train_end && chip.dut.ctrl.in_flight == 3'd1 && !chip.dut.train_issue) begin
+      ends_watched++;
+      if (chip.gate) ends_gate_open++;
+      else if ($realtime - last_closing < closing_to_end) closing_to_end = $realtime - last_closing;
+    end
+
+  // The tree hands a group's byte over up to 1.21 ns after its last falling edge (ss), so the gate stays
+  // open a clk2x cycle past the newest edge at least
+  task automatic check_gate_closing(input string name);
+    logic [31:0] gate_register;
+    chip.read_register(8'h13, gate_register);
+    report(name, closings_watched > 0 && ends_watched > 0 && ends_gate_open == 0 && edge_to_closing >= 5000.0 &&
+                 closing_to_end > 0.0,
+           $sformatf("gate slot %0d: %0d closings, newest delayed edge to a closing %.1f ns at least; %0d ends of the last train in flight, %0d with the gate open, %.1f ns after the closing at least",
+                     gate_register[5:0], closings_watched, edge_to_closing / 1000.0, ends_watched, ends_gate_open,
+                     closing_to_end / 1000.0));
+  endtask
+
   // ---------------------------------------------------------------- cases
   task automatic case_nominal();
     state_t s;
@@ -330,10 +477,13 @@ module logic_bench;
                                                                chip.model.preamble_two ? 2 : 1));
     for (int i = 0; i < N; i++) slipped += s.slip[i];
     // from here on every preamble toggle edge must meet an open gate
+    watch_gate = 1;
     chip.model.toggle_edges = 0;
     chip.model.toggle_edges_shut = 0;
     report("wrapped_bit_present", slipped > 0, $sformatf("%0d of %0d bits slipped", slipped, N));
     check_prbs("prbs_wrapped", 4);
+    check_gaps_trained("nominal", finished, s);
+    check_train_series("train_series");
 
     // Margin scan row at the trained reference: each bit passes at the column nearest its code
     begin
@@ -377,6 +527,7 @@ module logic_bench;
     report("gate_before_toggle", chip.model.toggle_edges > 0 && chip.model.toggle_edges_shut == 0,
            $sformatf("%0d preamble toggle edges after training, %0d of them with the gate shut",
                      chip.model.toggle_edges, chip.model.toggle_edges_shut));
+    check_gate_closing("gate_closing");
   endtask
 
   task automatic case_zq_open();
@@ -403,6 +554,7 @@ module logic_bench;
     show_state(s);
     check_training($sformatf("reset_phase_%0d_training", seed), finished, s);
     check_prbs($sformatf("reset_phase_%0d_prbs", seed), 4);
+    check_gaps_trained($sformatf("reset_phase_%0d", seed), finished, s);
     $display("reset released %0d ps into a clk cycle, strobe phase %.0f ps", release_ps, chip.model.strobe_phase_ps);
   endtask
 
@@ -429,6 +581,7 @@ module logic_bench;
     check_training({case_name, "_training"}, finished, s);
     check_geometry(case_name, expect_fail_window, s);
     if (finished && s.done) check_prbs({case_name, "_prbs"}, 2);
+    check_gaps_trained(case_name, finished, s);
   endtask
 
   // The reference that centres the byte on the model's eye: middle of the band where every bit is 0.3 UI wide
@@ -442,6 +595,7 @@ module logic_bench;
     read_state(s);
     show_state(s);
     check_training("reference_085_training", finished, s);
+    check_gaps_trained("reference_085", finished, s);
     for (int code = 0; code <= VREF_TOP; code++) begin
       bit wide = 1;
       for (int i = 0; i < N; i++) begin
@@ -474,8 +628,10 @@ module logic_bench;
     read_state(s);
     show_state(s);
     check_training({name, "_training"}, finished, s);
+    check_gaps_trained(name, finished, s);
     if (!(finished && s.done)) begin
       report(name, 0, "not trained");
+      report({name, "_end_gaps"}, 0, "not trained");
       return;
     end
     for (int i = 0; i < N; i++) step_ps[i] = 0.0;
@@ -487,6 +643,7 @@ module logic_bench;
     report(name, wraps_low >= 1 && wraps_high >= 1 && errors == 0 && least >= least_margin,
            $sformatf("%0d wraps at the low end (bit %0d), %0d at the high end (bit %0d), %0d PRBS errors, least margin %.3f UI against %.2f",
                      wraps_low, low_bit, wraps_high, high_bit, errors, least, least_margin));
+    check_gaps({name, "_end"});
   endtask
 
   // Re-trims during traffic: the trim moves only while the gate is shut, one step a re-trim,
@@ -528,6 +685,7 @@ module logic_bench;
     read_state(s);
     show_state(s);
     check_training("retrim_traffic_training", finished, s);
+    check_gaps_trained("retrim_traffic", finished, s);
     start_trim = s.trim;
     chip.write_register(8'h01, 32'h8000_0000 | 32'd1500);
     for (int k = 0; k < 150; k++) begin
@@ -547,6 +705,7 @@ module logic_bench;
            $sformatf("trim %0d to %0d, %0d trim moves (%0d with the gate open), %0d re-trims (%0d over one step, %0d not followed by re-centring, %0d re-centred before the bias settled), %0d bits, %0d errors, %0d words missing, temperature %.1f C",
                      start_trim, s.trim, trim_moves, trim_moves_open, retrims, retrim_steps_over,
                      retrim_not_recentred, retrim_early, bits, errors, missing, chip.model.temp_c));
+    check_gaps_trained("retrim_traffic_end", s.done && !s.train_fail, s);
   endtask
 
   // Jumps past the track span: bit 0, trained from its fail window with one edge on the line, moves by
@@ -562,8 +721,10 @@ module logic_bench;
     read_state(s);
     show_state(s);
     check_training({case_name, "_training"}, finished, s);
+    check_gaps_trained(case_name, finished, s);
     if (!(finished && s.done)) begin
       report(case_name, 0, "not trained");
+      report({case_name, "_end_gaps"}, 0, "not trained");
       return;
     end
     for (int i = 0; i < N; i++) step_ps[i] = 0.0;
@@ -574,6 +735,7 @@ module logic_bench;
     report(case_name, errors == 0 && least >= 0.30 && reacquisitions >= 1,
            $sformatf("bit 0 moved %.0f ps (%.2f UI) before each of 5 maintenances: %0d new sweeps, %0d PRBS errors or failed maintenances, least margin %.3f UI against 0.30",
                      jump_ps, jump_ps / UI, reacquisitions, errors, least));
+    check_gaps({case_name, "_end"});
   endtask
 
   // ---------------------------------------------------------------- main
@@ -601,6 +763,9 @@ module logic_bench;
         failures++;
       end
     endcase
+    repeat (100) @(posedge clk);
+    report("one_slot_a_read", slots_seen == reads_issued,
+           $sformatf("%0d read commands, %0d gate slots", reads_issued, slots_seen));
     $display("bench.failures = %0d", failures);
     $display("bench.zq_open_flagged = %0d", zq_open_flagged);
     $finish;
