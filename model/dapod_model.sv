@@ -440,8 +440,9 @@ module dapod_model #(
     clk_to_q_ps = get("clk_to_q_ps");
     zq_offset_v = get_or("zq_offset_v", 0.0);
     // the receive tree's quiet time: longer than the strobe's low inside a burst (one UI) and shorter than
-    // its low between two reads one idle clock apart less a UI for the delay's change (14 UI)
-    quiet_ps = get_or("quiet_ps", 3000.0);
+    // its low between two reads one idle clock apart less a UI for the delay's change (14 UI); by default
+    // strobe_quiet's T_q at tt, 3.87 ns (tree bench, schematic; 3.20 and 3.48 ns at ss and ff)
+    quiet_ps = get_or("quiet_ps", 3870.0);
     if (!(quiet_ps > UI && quiet_ps < 14.0 * UI))
       $fatal(1, "model: quiet_ps = %.1f is outside %.0f to %.0f ps", quiet_ps, UI, 14.0 * UI);
     for (int k = 0; k < N; k++) offset_v[k] = item("offset_v", k);

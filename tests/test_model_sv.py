@@ -180,7 +180,7 @@ def gapped(text):
 @pytest.mark.parametrize("gap", [0, 1, 2, 3, 5])
 def test_reads_after_a_gap_are_framed_afresh(plain, binary, gap):
     # With the gate open throughout, the divider is preset once the delayed strobe has been quiet for
-    # quiet_ps (3,000 ps unless the file says), so each read gives its preamble byte and two bytes; two reads
+    # quiet_ps (3,870 ps unless the file says), so each read gives its preamble byte and two bytes; two reads
     # with no gap are one train. The bytes after each preamble byte hold the burst's PRBS at the DQ's shift.
     code = best_code(plain)
     result = simulate(binary, f"+model_params={PARAMS}", f"+code={code}", f"+gap={gap}")
@@ -198,7 +198,7 @@ def test_reads_after_a_gap_are_framed_afresh(plain, binary, gap):
     for train in trains:
         last_fall = train[-1][0] - clk_to_q - 20.0
         low = min(time for time in falls if time > train[-1][0])
-        assert low - last_fall == pytest.approx(3000.0, abs=1.0)
+        assert low - last_fall == pytest.approx(3870.0, abs=1.0)
 
 
 def test_quiet_time_comes_from_the_parameter_file(plain, binary, tmp_path):

@@ -13,7 +13,7 @@ on the example parameters (tests/cases/model_params_example.txt); no transistor 
   more than 0.625 ns, and between two reads one idle clk cycle apart it is low for 9.4 ns, so the toggle's
   falling edge of every preamble ends the first group, as after a gate opening. Each train gives one
   preamble byte and then two bytes a burst.
-- The model does the same with its parameter quiet_ps (3,000 ps unless the parameter file gives it). The
+- The model does the same with its parameter quiet_ps (3,870 ps, strobe_quiet's T_q at tt, unless the parameter file gives it). The
   reader refuses a value outside 1 to 14 UI, the strobe's low inside a burst and between reads one idle
   clock apart less a UI for the delay's change. After its last passing edge each burst waits quiet_ps, and
   if no later edge has come it presets the DQ's count and takes rx_clk low.
@@ -82,7 +82,7 @@ never cleared); and an eleven-burst train of a known stream at five settings. A 
 back to the history byte only after a short train, as framing by the gate did, fails the gaps of 1 to 3.
 rx_framer's own bench (tests/cases/rx_framer_tb.sv) checks the end spacing, short ends, the flush, the
 continuation and a stray byte. tests/test_model_sv.py reads the model's gapped bursts at gaps 0, 1, 2, 3 and 5 with
-their bits, and rx_clk going low exactly quiet_ps after the last delayed falling edge, 3,000 ps by default
+their bits, and rx_clk going low exactly quiet_ps after the last delayed falling edge, 3,870 ps by default
 and 2,000 ps from the file; a value outside its range or garbled fails.
 
 A plain Yosys mapping of rtl/ (read_slang, dapod_top flattened, the typical sky130hd Liberty, one process,

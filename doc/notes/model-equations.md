@@ -26,7 +26,7 @@ outside the grid is fatal.
 | Read levels | high VDDQ; low v = VDDQ·34/(34 + R_pu(v)/4), with 1/R_pu(v) = (1/R_pu)·(1 + k·(v − VDDQ/2)/VDDQ), solved by fixed-point steps | k: the terminating leg's DC current at 0.36·VDDQ against VDDQ/2, every code; the bench DRAM's 34 ohm |
 | Reference | VREF = VDDQ·(f0 + f1·min(code, 73)) | the reference bench's DC deck at the corner's VDDQ |
 | Channel | v(t) = V_low + (VDDQ − V_low)·(1 − Σ over zero bits of h(t − t_n)), t_n the bit's strobe crossing at the pad plus the DQ's skew | h: least-squares pulse response of a 127-bit PRBS7 read through the channel, pad and four terminating legs, 5 ps grid, 10 UI, in units of the settled swing that the legs give (it sums to a little under one, the rest being the slow tail past 10 UI); time zero at the pad's mid-swing crossing |
-| Receive divider | each DQ counts the falling edges of its delayed strobe that pass the gate, and rx_clk rises after the 1st, 5th, 9th ... (the preamble toggle's fall ends the first group); the count is preset while the gate is shut and once the delayed strobe has been low for longer than quiet_ps, which also takes rx_clk low | quiet_ps: the receive tree's quiet time, 3,000 ps unless the parameter file gives it; refused outside 1 to 14 UI |
+| Receive divider | each DQ counts the falling edges of its delayed strobe that pass the gate, and rx_clk rises after the 1st, 5th, 9th ... (the preamble toggle's fall ends the first group); the count is preset while the gate is shut and once the delayed strobe has been low for longer than quiet_ps, which also takes rx_clk low | quiet_ps: the receive tree's quiet time, 3,870 ps (strobe_quiet's T_q at tt on the tree bench; 3,195 and 3,480 ps at ss and ff) unless the parameter file gives it; refused outside 1 to 14 UI |
 | Slicer | a sample decides by the sign of v + n − (VREF + offset), n seeded Gaussian noise of 1 mV rms; clock-to-Q from the slicer bench at 20 mV | offsets: the slicer bench's systematic offset at 70% of VDDQ plus the architecture's 20 mV (3σ) mismatch budget in a fixed pattern over the byte (no mismatch samples are run here); the noise an estimate |
 
 The waveform is written as the high level less the pulse of every zero, since a DQ idles high and PRBS7's
