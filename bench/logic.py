@@ -11,9 +11,9 @@ import sys
 import time
 
 # RTL in dependency order; dly_cal and zq_fsm come with the others
-RTL = ["dapod_pkg", "window_track", "prbs7", "train_check", "rx_gearbox", "tx_gearbox", "gate_timer",
-       "gate_train", "margin_scan", "read_centre", "vref_search", "dapod_ctrl", "dapod_regs", "dly_cal",
-       "zq_fsm", "dapod_top"]
+RTL = ["dapod_pkg", "window_track", "width_track", "prbs7", "train_check", "train_queue", "rx_gearbox",
+       "tx_gearbox", "gate_timer", "gate_train", "margin_scan", "read_centre", "vref_search", "dapod_ctrl",
+       "dapod_regs", "dly_cal", "zq_fsm", "dapod_top"]
 MODEL = ["model/model_params.sv", "model/dapod_model.sv", "model/dapod_harness.sv"]
 PARAMS = "tests/cases/model_params_example.txt"
 
@@ -42,7 +42,8 @@ RUNS = [
 # Cases that fail and stay in, each with the note that gives its cause
 LISTED_MISSES = {}
 
-# The three builds side by side, each compiling four files at a time, then the runs four at a time
+# The three builds side by side, each compiling four files at a time, then the runs four at a time; --jobs
+# sets both limits
 JOBS = 4
 
 CASE_LINE = re.compile(r"^case (\S+): (pass|MISS) \((.*)\)$")
@@ -96,12 +97,12 @@ def sources(root, names):
     return paths
 
 
-def build_verilator(root, top, files, folder, log):
+def build_verilator(root, top, files, folder, log, jobs=JOBS):
     if os.path.isdir(folder):
         shutil.rmtree(folder)
     os.makedirs(folder)
     # C++ at -O1, as the model bench builds: a quarter less build CPU
-    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", str(JOBS),
+    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", str(jobs),
          "-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_SLOW=-O0", "-MAKEFLAGS", "OPT_GLOBAL=-O1",
          "--top-module", top, "-Mdir", folder] + files, root, log)
     binary = os.path.join(folder, "V" + top)
@@ -150,11 +151,11 @@ def main():
         reset_binary = os.path.join(out, "reset_test.vvp")
         if os.path.exists(reset_binary):
             os.remove(reset_binary)
-        logic_binary, centre_binary, _ = side_by_side(3, [
+        logic_binary, centre_binary, _ = side_by_side(min(3, args.jobs), [
             lambda: build_verilator(root, "logic_bench", model + rtl + bench, os.path.join(out, "logic_bench"),
-                                    os.path.join(out, "build_logic_bench.log")),
+                                    os.path.join(out, "build_logic_bench.log"), args.jobs),
             lambda: build_verilator(root, "centre_bench", rtl + centre, os.path.join(out, "centre_bench"),
-                                    os.path.join(out, "build_centre_bench.log")),
+                                    os.path.join(out, "build_centre_bench.log"), args.jobs),
             lambda: run(["iverilog", "-g2012", "-o", reset_binary] + rtl + reset, root,
                         os.path.join(out, "build_reset.log"))])
         built = time.time()

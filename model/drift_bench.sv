@@ -11,7 +11,8 @@ module drift_bench;
 
   localparam int N = 8;
   localparam int TRAIN_CYCLES = 400000;
-  localparam int MAINTAIN_CYCLES = 20000;
+  // the sum of the maintenance phases' time-outs, a re-centring that sweeps every bit again included
+  localparam int MAINTAIN_CYCLES = 40000;
 
   logic                clk;
 
@@ -113,17 +114,17 @@ module drift_bench;
     if (!finished) errors = -1;
   endtask
 
-  // Margin map: the logic's scan at every reference code, pass per bit over delay codes 0, 4 .. 160
+  // Margin map: the logic's scan at every reference code, one row a bit, pass over delay codes 0, 4 .. 160
   task automatic scan_map();
     logic [31:0] low, high;
     bit finished;
     for (int reference = 0; reference <= 73; reference++) begin
-      chip.write_register(8'h03, 32'(reference));
-      chip.write_register(8'h00, 32'h8);
-      chip.wait_idle(MAINTAIN_CYCLES, finished);
       for (int i = 0; i < N; i++) begin
-        chip.read_register(8'h40 + 8'(2 * i), low);
-        chip.read_register(8'h41 + 8'(2 * i), high);
+        chip.write_register(8'h03, {21'd0, 3'(i), 1'b0, 7'(reference)});
+        chip.write_register(8'h00, 32'h8);
+        chip.wait_idle(MAINTAIN_CYCLES, finished);
+        chip.read_register(8'h40, low);
+        chip.read_register(8'h41, high);
         $display("scan %0d bit %0d row %b%b finished %0d", reference, i, high[8:0], low, finished);
       end
     end

@@ -3,8 +3,10 @@
 // the reference search, centring on 0x55 and on PRBS and word alignment, and sets done; after that, every
 // interval or on request and only between reads, it runs a short ZQ, one re-trim step and, once the bias
 // has settled, a re-centring.
-// A re-centring that loses an edge or finds no window is followed by the PRBS centring sweep and the word
-// alignment, as in training.
+// The centring sweeps take the bits in turn through one decision engine; a re-centring probes every bit at
+// once and decides bit by bit. The word alignment compares one word offset a train, all bits at once, over
+// sixteen trains. A re-centring that loses an edge or finds no window is followed by the PRBS centring sweep
+// of the bits it lost and the word alignment, as in training.
 // Reads go out as trains of back-to-back bursts with the codes changed in the gap between trains at the
 // pins, and a phase that finds nothing or times out keeps the codes it had and ends the sequence with its
 // phase and bit recorded.
@@ -25,6 +27,7 @@ module dapod_ctrl #(
   input  logic [19:0]           maintain_interval,
   input  logic                  scan_start,
   input  logic [6:0]            scan_reference,
+  input  logic [2:0]            scan_bit,
   input  logic                  traffic_start,
   input  logic                  traffic_write,
   input  logic [1:0]            traffic_pattern,
@@ -55,22 +58,23 @@ module dapod_ctrl #(
   output logic [4:0]            code_delay,
   // train results
   input  logic                  train_end,
-  input  logic [N-1:0][4:0]     words,
+  input  logic [4:0]            words,           // of the train, the same on every bit
   input  logic [N-1:0]          clean_55,
   input  logic [N-1:0]          odd,
   input  logic [N-1:0]          stream_ok,
-  input  logic [N-1:0][15:0]    align_ok,
+  input  logic [N-1:0]          prbs_clean,
   // codes
   output logic [N-1:0][7:0]     dly_code,
   output logic [6:0]            vref_code,
   output logic [N-1:0][7:0]     trained_code,
-  output logic [N-1:0]          slip,
+  output logic [N-1:0]          slip,            // trained
   output logic [N-1:0][2:0]     offset,
-  output logic [N-1:0][7:0]     left_edge,
-  output logic [N-1:0][7:0]     right_edge,
+  output logic [N-1:0][3:0]     line_align,      // 2 * word offset + slip that each receive path applies
+  output logic [N-1:0][10:0]    left_edge,       // may lie outside the line after a wrap
+  output logic [N-1:0][10:0]    right_edge,
   output logic [N-1:0][3:0]     wraps,
   output logic [N-1:0]          from_fail,
-  output logic [N-1:0][40:0]    scan_row,
+  output logic [40:0]           scan_row,
   // status
   output logic                  done,
   output logic                  busy,
@@ -93,6 +97,7 @@ module dapod_ctrl #(
   localparam int PERIOD       = TRAIN + 4;   // and four idle cycles for the code change
   localparam int GATE_SLOTS   = 64;
   localparam int GATE_PERIOD  = 40;          // one gate probe in flight at a time
+  localparam int ALIGN_TRIALS = 16;          // word offsets tried, one a train
   localparam int WAIT_BITS    = (RETRIM_WAIT > 0) ? $clog2(RETRIM_WAIT + 1) : 1;
 
 
@@ -193,7 +198,9 @@ module dapod_ctrl #(
     end
   end
 
-  // ---------------------------------------------------------------- per-bit centring
+  // ---------------------------------------------------------------- centring
+  logic [6:0]  row_apply, row_result;
+  logic [7:0]  column_apply, column_result, column_last;
   logic [7:0]  min_width, wrap_margin;
   logic [15:0] width_product, margin_product;
   assign width_product  = 16'(codes_per_ui) * 16'd77;    // 0.30 UI
@@ -202,69 +209,90 @@ module dapod_ctrl #(
   assign wrap_margin = margin_product[15:8];
 
   logic        sweep_clear, sweep_decide, use_parity;
-  logic        sweep_sample;
-  logic        track_clear, track_sample, track_decide;
+  logic        sweep_sample, sweep_row_end;
+  logic        track_clear, track_sample, track_row_end, track_decide;
   logic [N-1:0] bit_pass, align_set, missed, lost;
-  logic [N-1:0][3:0] align_value;
-  logic [N-1:0][7:0] track_code;
-  logic [N-1:0][7:0] sweep_code;
+  logic [7:0]  probe_code;
+  logic [7:0]  sweep_code;     // one code for the lines that sweep
+  logic [2:0]  sweep_line;     // the line that sweeps alone, in a re-centring
+  logic        sweep_all;      // every line sweeps
+  logic [N-1:0] sweep_mask;    // bits a centring sweep takes, in turn
+  logic [2:0]  select;         // bit whose results come in
+  logic [2:0]  select_next;
   logic [6:0]  sweep_vref, vref_trained;
   logic        sweeping, sweep_reference;
 
-  for (genvar i = 0; i < N; i++) begin : per_bit
-    read_centre #(.TRACK_SPAN(TRACK_SPAN)) centre (
-      .clk, .rst_n, .codes_per_ui, .min_width, .wrap_margin,
-      .sweep_clear, .sweep_sample, .sweep_code(result_count[7:0]), .use_parity, .sweep_decide,
-      .track_clear, .track_point(apply_count[5:0]), .sample_point(result_count[5:0]),
-      .track_sample, .track_decide, .track_code(track_code[i]),
-      .pass(bit_pass[i]), .parity(odd[i]),
-      .align_set(align_set[i]), .align_value(align_value[i]),
-      .code(trained_code[i]), .slip(slip[i]), .offset(offset[i]),
-      .left_edge(left_edge[i]), .right_edge(right_edge[i]), .missed(missed[i]), .lost(lost[i]),
-      .from_fail(from_fail[i]),
-      .wraps(wraps[i])
-    );
+  read_centre #(.N(N), .TRACK_SPAN(TRACK_SPAN)) centre (
+    .clk, .rst_n, .codes_per_ui, .min_width, .wrap_margin, .select,
+    .pass(bit_pass[select]), .parity(odd[select]),
+    .sweep_clear, .sweep_sample, .sweep_code(column_result), .use_parity, .sweep_decide,
+    .probe_bit(row_apply[2:0]), .probe_point(column_apply[5:0]), .probe_code,
+    .track_clear, .track_sample, .sample_point(column_result[5:0]), .track_decide,
+    .align_set, .align_value(result_count[3:0]),
+    .code(trained_code), .slip, .offset, .left_edge, .right_edge, .missed, .lost, .from_fail, .wraps
+  );
 
-    always_comb begin
-      align_value[i] = '0;
-      for (int a = 15; a >= 0; a--) if (align_ok[i][a]) align_value[i] = 4'(a);
+  // Bits of the sweep: how many, the first, and the next after the one selected
+  logic [3:0] sweep_count;
+  logic [2:0] sweep_first;
+  always_comb begin
+    sweep_count = '0;
+    sweep_first = '0;
+    select_next = select;
+    for (int i = N - 1; i >= 0; i--) begin
+      sweep_count = sweep_count + 4'(sweep_mask[i]);
+      if (sweep_mask[i]) sweep_first = 3'(i);
+      if (sweep_mask[i] && 3'(i) > select) select_next = 3'(i);
     end
   end
 
   always_comb begin
     for (int i = 0; i < N; i++) begin
       case (state)
-        PHASE_CENTRE_55: bit_pass[i] = (words[i] == 5'(TRAIN)) && clean_55[i];
-        default:         bit_pass[i] = (words[i] == 5'(TRAIN)) && stream_ok[i];
+        PHASE_CENTRE_55: bit_pass[i] = (words == 5'(TRAIN)) && clean_55[i];
+        default:         bit_pass[i] = (words == 5'(TRAIN)) && stream_ok[i];
+      endcase
+    end
+  end
+
+  // Alignment in the receive paths: the trained one, except in the phases that read. The word alignment
+  // tries offset k on train k, and each bit takes the first that matches; the other reading phases take
+  // the words as framed, which their checks and the 0x55 parity assume.
+  for (genvar i = 0; i < N; i++) begin : alignment
+    always_comb begin
+      case (state)
+        PHASE_ALIGN: line_align[i] = result_count[3:0];
+        PHASE_GATE, PHASE_REFERENCE, PHASE_CENTRE_55, PHASE_CENTRE_PRBS, PHASE_RECENTRE, PHASE_SCAN:
+          line_align[i] = '0;
+        default: line_align[i] = {offset[i], slip[i]};
       endcase
     end
   end
 
   // ---------------------------------------------------------------- reference, gate, scan
-  logic [6:0]  row_apply, row_result;
-  logic [5:0]  column_apply, column_result;
-  logic        reference_found, gate_finished, gate_found;
+  logic        reference_found, reference_busy, gate_finished, gate_found;
   logic [6:0]  reference_code;
   logic [2:0]  reference_fail_bit;
   logic [7:0]  row_width_min;
   logic [5:0]  gate_open;
   logic        search_clear, gate_clear, scan_clear;
 
+  // Grid of the reference search and the scan: a settling point, then codes 0, 4 .. 160; of a centring
+  // sweep: codes 0 .. 160, one row a bit; of a re-centring: the probes, one row a bit
+  assign column_last = (state == PHASE_CENTRE_55 || state == PHASE_CENTRE_PRBS) ? 8'(TOP_CODE)
+                     : (state == PHASE_RECENTRE) ? 8'(TRACK_POINTS - 1) : 8'(REF_COLUMNS - 1);
+
   vref_search #(.N(N)) reference (
     .clk, .rst_n, .clear(search_clear), .codes_per_ui, .min_width,
     .sample(result && state == PHASE_REFERENCE && column_result != '0), .pass(bit_pass),
-    .delay_code(8'((column_result - 6'd1) << 2)), .row_code(row_result),
-    .row_last(column_result == 6'(REF_COLUMNS - 1)),
+    .row_code(row_result), .row_last(column_result == 8'(REF_COLUMNS - 1)), .busy(reference_busy),
     .found(reference_found), .vref_code(reference_code), .fail_bit(reference_fail_bit),
     .row_width_min
   );
   assign ref_width_min = row_width_min[6:0];
 
   logic gate_pass;
-  always_comb begin
-    gate_pass = 1'b1;
-    for (int i = 0; i < N; i++) if (words[i] != 5'd2) gate_pass = 1'b0;
-  end
+  assign gate_pass = (words == 5'd2);
 
   gate_train gate (
     .clk, .rst_n, .clear(gate_clear), .probe(result && state == PHASE_GATE),
@@ -272,18 +300,32 @@ module dapod_ctrl #(
     .finished(gate_finished), .found(gate_found), .open_slot(gate_open)
   );
 
-  margin_scan #(.N(N), .COLUMNS(41)) scan (
+  margin_scan #(.COLUMNS(41)) scan (
     .clk, .rst_n, .clear(scan_clear), .sample(result && state == PHASE_SCAN && column_result != '0),
-    .column(column_result - 6'd1), .pass(bit_pass), .row(scan_row)
+    .pass(bit_pass[scan_bit]), .row(scan_row)
   );
 
   assign open_slot = (state == PHASE_GATE) ? gate_slot_probe : gate_slot_trained;
 
   // Codes at the pins
   always_comb begin
-    for (int i = 0; i < N; i++) dly_code[i] = sweeping ? sweep_code[i] : trained_code[i];
+    for (int i = 0; i < N; i++)
+      dly_code[i] = (sweeping && (sweep_all || sweep_line == 3'(i))) ? sweep_code : trained_code[i];
     vref_code = sweep_reference ? sweep_vref : vref_trained;
   end
+
+  // Clk cycles of each phase, following the phase timer while the phase runs; each record is as wide as
+  // its time-out
+  for (genvar p = 1; p < PHASES; p++) begin : record
+    localparam int WIDTH = $clog2(int'(phase_limit(phase_t'(p))) + 1);
+    logic [WIDTH-1:0] cycles;
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n) cycles <= '0;
+      else if (state == 4'(p)) cycles <= WIDTH'(phase_timer);
+    end
+    assign phase_cycles[p] = 20'(cycles);
+  end
+  assign phase_cycles[0] = '0;
 
   // ---------------------------------------------------------------- sequencer
   logic [2:0]   fail_bit_next;
@@ -296,11 +338,13 @@ module dapod_ctrl #(
   end
 
   // Results are valid only in the train_end cycle, so they are taken there
-  assign sweep_sample = result && (state == PHASE_CENTRE_55 || state == PHASE_CENTRE_PRBS);
-  assign track_sample = result && (state == PHASE_RECENTRE);
+  assign sweep_sample  = result && (state == PHASE_CENTRE_55 || state == PHASE_CENTRE_PRBS);
+  assign sweep_row_end = sweep_sample && (column_result == 8'(TOP_CODE));
+  assign track_sample  = result && (state == PHASE_RECENTRE);
+  assign track_row_end = track_sample && (column_result == 8'(TRACK_POINTS - 1));
   always_comb begin
     for (int i = 0; i < N; i++)
-      align_set[i] = result && (state == PHASE_ALIGN) && (align_ok[i] != '0) && (words[i] == 5'(TRAIN));
+      align_set[i] = result && (state == PHASE_ALIGN) && !aligned[i] && prbs_clean[i] && (words == 5'(TRAIN));
   end
 
   assign timed_out = (state != PHASE_IDLE) && (phase_timer >= phase_limit(phase_t'(state)));
@@ -331,7 +375,6 @@ module dapod_ctrl #(
       timeout           <= 1'b0;
       fail_phase        <= '0;
       fail_bit          <= '0;
-      phase_cycles      <= '0;
       sweeping          <= 1'b0;
       sweep_reference   <= 1'b0;
       sweep_code        <= '0;
@@ -345,6 +388,8 @@ module dapod_ctrl #(
       column_result     <= '0;
       sweep_clear       <= 1'b0;
       sweep_decide      <= 1'b0;
+      sweep_mask        <= '1;
+      select            <= '0;
       use_parity        <= 1'b0;
       track_clear       <= 1'b0;
       track_decide      <= 1'b0;
@@ -367,33 +412,45 @@ module dapod_ctrl #(
       gate_clear     <= 1'b0;
       scan_clear     <= 1'b0;
 
-      // Reference and scan grid: apply side and result side
+      // Grid: apply side and result side
       if (apply) begin
-        if (column_apply == 6'(REF_COLUMNS - 1)) begin
+        if (column_apply == column_last) begin
           column_apply <= '0;
           row_apply    <= row_apply + 1'b1;
         end else column_apply <= column_apply + 1'b1;
       end
       if (result) begin
-        if (column_result == 6'(REF_COLUMNS - 1)) begin
+        if (column_result == column_last) begin
           column_result <= '0;
           row_result    <= row_result + 1'b1;
         end else column_result <= column_result + 1'b1;
       end
 
-      // Codes applied for the next train
+      // Centring and re-centring: each bit's row decided after its last point, then the next bit
+      if (sweep_row_end) begin
+        sweep_decide <= 1'b1;
+        sweep_clear  <= 1'b1;
+      end
+      if (track_row_end) begin
+        track_decide <= 1'b1;
+        track_clear  <= 1'b1;
+      end
+      if (sweep_decide || track_decide) select <= select_next;
+
+      // Codes applied for the next train; the lines leave their trained codes with the first
       if (apply) begin
+        if (state != PHASE_GATE && state != PHASE_ALIGN && state != PHASE_IDLE) sweeping <= 1'b1;
         case (state)
           PHASE_GATE: gate_slot_probe <= apply_count[5:0];
           PHASE_REFERENCE, PHASE_SCAN: begin
-            for (int i = 0; i < N; i++)
-              sweep_code[i] <= (column_apply == '0) ? 8'd0 : 8'((column_apply - 6'd1) << 2);
+            sweep_code <= (column_apply == '0) ? 8'd0 : 8'((column_apply - 8'd1) << 2);
             sweep_vref <= (state == PHASE_SCAN) ? scan_reference : row_apply;
           end
-          PHASE_CENTRE_55, PHASE_CENTRE_PRBS:
-            for (int i = 0; i < N; i++) sweep_code[i] <= apply_count[7:0];
-          PHASE_RECENTRE:
-            for (int i = 0; i < N; i++) sweep_code[i] <= track_code[i];
+          PHASE_CENTRE_55, PHASE_CENTRE_PRBS: sweep_code <= column_apply;
+          PHASE_RECENTRE: begin
+            sweep_code <= probe_code;
+            sweep_line <= row_apply[2:0];
+          end
           default: ;
         endcase
       end
@@ -414,7 +471,6 @@ module dapod_ctrl #(
         fail_phase  <= state;
         engine_stop <= 1'b1;
         done        <= 1'b0;
-        phase_cycles[state] <= phase_timer;
         state       <= PHASE_IDLE;
         step        <= 2'd3;
       end else case (state)
@@ -472,7 +528,6 @@ module dapod_ctrl #(
               // a re-trim's last step may move the trim as dly_cal finishes
               if (state == PHASE_RETRIM && retrim_wait != '0) retrim_wait <= retrim_wait - 1'b1;
               else begin
-                phase_cycles[state] <= phase_timer;
                 phase_timer <= '0;
                 step <= '0;
                 if (cal_fail || !cal_done) begin
@@ -495,7 +550,6 @@ module dapod_ctrl #(
             end
             2'd1: step <= 2'd2;
             default: if (!zq_busy) begin
-              phase_cycles[state] <= phase_timer;
               phase_timer <= '0;
               step <= '0;
               if (zq_fail_in || !zq_done) begin
@@ -523,9 +577,8 @@ module dapod_ctrl #(
               column_apply   <= '0;
               row_result     <= '0;
               column_result  <= '0;
-              for (int i = 0; i < N; i++) sweep_code[i] <= trained_code[i];
               sweep_vref     <= vref_trained;
-              sweeping       <= (state != PHASE_GATE && state != PHASE_ALIGN);
+              sweep_all      <= (state != PHASE_RECENTRE);
               sweep_reference <= (state == PHASE_REFERENCE || state == PHASE_SCAN);
               case (state)
                 PHASE_GATE: begin
@@ -539,21 +592,20 @@ module dapod_ctrl #(
                   engine_points <= 12'((VREF_TOP + 1) * REF_COLUMNS);
                   search_clear  <= 1'b1;
                 end
-                PHASE_CENTRE_55: begin
-                  engine_points  <= 12'(TOP_CODE + 1);
-                  engine_pattern <= PATTERN_55;
+                PHASE_CENTRE_55, PHASE_CENTRE_PRBS: begin
+                  // every bit in training; after a re-centring, the bits it missed or lost
+                  engine_points  <= 12'(sweep_count) * 12'(TOP_CODE + 1);
+                  if (state == PHASE_CENTRE_55) engine_pattern <= PATTERN_55;
                   sweep_clear    <= 1'b1;
-                  use_parity     <= 1'b1;
+                  use_parity     <= (state == PHASE_CENTRE_55);
+                  select         <= sweep_first;
                 end
-                PHASE_CENTRE_PRBS: begin
-                  engine_points <= 12'(TOP_CODE + 1);
-                  sweep_clear   <= 1'b1;
-                  use_parity    <= 1'b0;
-                end
-                PHASE_ALIGN:    engine_points <= 12'd1;
+                PHASE_ALIGN:    engine_points <= 12'(ALIGN_TRIALS);
                 PHASE_RECENTRE: begin
-                  engine_points <= 12'(TRACK_POINTS);
+                  engine_points <= 12'(N * TRACK_POINTS);
                   track_clear   <= 1'b1;
+                  sweep_mask    <= '1;
+                  select        <= '0;
                 end
                 default: begin
                   engine_points <= 12'(REF_COLUMNS);
@@ -564,13 +616,9 @@ module dapod_ctrl #(
             end
             2'd1: begin
               if (state == PHASE_GATE && gate_finished) engine_stop <= 1'b1;
-              if (engine_done) begin
-                if (state == PHASE_CENTRE_55 || state == PHASE_CENTRE_PRBS) sweep_decide <= 1'b1;
-                if (state == PHASE_RECENTRE) track_decide <= 1'b1;
-                step <= 2'd2;
-              end
+              if (engine_done) step <= 2'd2;
             end
-            2'd2: step <= 2'd3;   // decisions settle
+            2'd2: if (!reference_busy) step <= 2'd3;   // decisions settle
             default: begin
               logic failed, reacquire;
               logic [2:0] bit_index;
@@ -608,7 +656,6 @@ module dapod_ctrl #(
               endcase
               sweeping        <= 1'b0;
               sweep_reference <= 1'b0;
-              phase_cycles[state] <= phase_timer;
               phase_timer <= '0;
               step        <= '0;
               if (failed) begin
@@ -620,14 +667,23 @@ module dapod_ctrl #(
               end else begin
                 case (state)
                   PHASE_GATE:        state <= PHASE_REFERENCE;
-                  PHASE_REFERENCE:   state <= PHASE_CENTRE_55;
-                  PHASE_CENTRE_55:   state <= PHASE_CENTRE_PRBS;
+                  PHASE_REFERENCE: begin
+                    sweep_mask <= '1;
+                    state      <= PHASE_CENTRE_55;
+                  end
+                  PHASE_CENTRE_55: begin
+                    sweep_mask <= '1;
+                    state      <= PHASE_CENTRE_PRBS;
+                  end
                   PHASE_CENTRE_PRBS: state <= PHASE_ALIGN;
                   PHASE_ALIGN: begin
                     done  <= 1'b1;
                     state <= PHASE_IDLE;
                   end
-                  PHASE_RECENTRE:    state <= reacquire ? PHASE_CENTRE_PRBS : PHASE_IDLE;
+                  PHASE_RECENTRE: begin
+                    sweep_mask <= missed | lost;
+                    state      <= reacquire ? PHASE_CENTRE_PRBS : PHASE_IDLE;
+                  end
                   default: state <= PHASE_IDLE;
                 endcase
               end

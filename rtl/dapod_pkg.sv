@@ -31,12 +31,12 @@ package dapod_pkg;
       PHASE_LONG_ZQ:     return 20'd896;     // 2 x 7 steps x 32
       PHASE_GATE:        return 20'd5120;    // 64 slots x 40
       PHASE_REFERENCE:   return 20'd72000;   // 74 references x 40 delay points x 12
-      PHASE_CENTRE_55:   return 20'd30800;   // 8 bits x 160 codes x 12
+      PHASE_CENTRE_55:   return 20'd30800;   // 8 bits x 160 codes x 12, the bits in turn
       PHASE_CENTRE_PRBS: return 20'd30800;
-      PHASE_ALIGN:       return 20'd256;     // one train
+      PHASE_ALIGN:       return 20'd384;     // 16 offsets x 12, one a train
       PHASE_SHORT_ZQ:    return 20'd128;     // 64
       PHASE_RETRIM:      return 20'd80;      // two trim steps of 17
-      PHASE_RECENTRE:    return 20'd4000;    // 2,000
+      PHASE_RECENTRE:    return 20'd6600;    // 8 bits x 34 probes x 12, the bits in turn, and the last train
       PHASE_SCAN:        return 20'd1008;    // 42 points x 12
       default:           return 20'hFFFFF;
     endcase

@@ -17,6 +17,7 @@ module dapod_regs #(
   output logic [19:0]           maintain_interval,
   output logic                  scan_start,
   output logic [6:0]            scan_reference,
+  output logic [2:0]            scan_bit,
   output logic                  traffic_start,
   output logic                  traffic_write,
   output logic [1:0]            traffic_pattern,
@@ -47,13 +48,13 @@ module dapod_regs #(
   input  logic [N-1:0][7:0]     dly_code,
   input  logic [N-1:0]          slip,
   input  logic [N-1:0][2:0]     offset,
-  input  logic [N-1:0][7:0]     left_edge,
-  input  logic [N-1:0][7:0]     right_edge,
+  input  logic [N-1:0][10:0]    left_edge,       // may lie outside the line after a wrap
+  input  logic [N-1:0][10:0]    right_edge,
   input  logic [N-1:0][15:0]    error_count,
   input  logic [N-1:0][3:0]     wraps,
   input  logic [N-1:0]          from_fail,
   input  logic [dapod_pkg::PHASES-1:0][19:0] phase_cycles,
-  input  logic [N-1:0][40:0]    scan_row
+  input  logic [40:0]           scan_row
 );
 
   import dapod_pkg::*;
@@ -69,7 +70,8 @@ module dapod_regs #(
   localparam logic [7:0] BITS        = 8'h20;   // 0x20 + bit
   localparam logic [7:0] ERRORS      = 8'h28;   // 0x28 + bit
   localparam logic [7:0] CYCLES      = 8'h30;   // 0x30 + phase
-  localparam logic [7:0] SCAN_ROW    = 8'h40;   // 0x40 + 2 * bit, low and high
+  localparam logic [7:0] SCAN_LOW    = 8'h40;
+  localparam logic [7:0] SCAN_HIGH   = 8'h41;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -79,6 +81,7 @@ module dapod_regs #(
       maintain_interval <= 20'd20000;
       scan_start        <= 1'b0;
       scan_reference    <= '0;
+      scan_bit          <= '0;
       traffic_start     <= 1'b0;
       traffic_write     <= 1'b0;
       traffic_pattern   <= '0;
@@ -111,15 +114,20 @@ module dapod_regs #(
             traffic_pattern <= reg_wdata[2:1];
             traffic_bursts  <= reg_wdata[8:4];
           end
-          SCAN: scan_reference <= reg_wdata[6:0];
+          SCAN: begin
+            scan_reference <= reg_wdata[6:0];
+            scan_bit       <= reg_wdata[10:8];
+          end
           default: ;
         endcase
       end
     end
   end
 
-  logic [40:0] scan_selected;
-  assign scan_selected = scan_row[reg_addr[3:1]];
+  // An edge as the bit register shows it: clipped to the line
+  function automatic logic [7:0] on_line(input logic signed [10:0] edge_code);
+    return (edge_code < 0) ? 8'd0 : (edge_code > TOP_CODE) ? 8'(TOP_CODE) : edge_code[7:0];
+  endfunction
 
   always_comb begin
     logic [2:0] index;
@@ -129,22 +137,22 @@ module dapod_regs #(
       CONTROL:     reg_rdata = '0;
       INTERVAL:    reg_rdata = {maintain_enable, 11'd0, maintain_interval};
       TRAFFIC:     reg_rdata = {23'd0, traffic_bursts, 1'b0, traffic_pattern, traffic_write};
-      SCAN:        reg_rdata = {25'd0, scan_reference};
+      SCAN:        reg_rdata = {21'd0, scan_bit, 1'b0, scan_reference};
       STATUS:      reg_rdata = {12'd0, phase, 1'b0, fail_bit, fail_phase, 1'b0, cal_done, cal_fail,
                                 timeout, train_fail, zq_fail, busy, done};
       CODES:       reg_rdata = {2'd0, pd_code, 2'd0, pu_code, 2'd0, dly_trim, 1'b0, vref_code};
       CALIBRATION: reg_rdata = {code_1p5ui, code_1ui, 7'd0, codes_per_ui};
       GATE:        reg_rdata = {9'd0, ref_width_min, 3'd0, code_delay, 2'd0, open_slot};
+      SCAN_LOW:    reg_rdata = scan_row[31:0];
+      SCAN_HIGH:   reg_rdata = {23'd0, scan_row[40:32]};
       default: begin
         if (reg_addr[7:3] == BITS[7:3] && 32'(index) < N)
-          reg_rdata = {right_edge[index], left_edge[index], 3'd0, from_fail[index], offset[index], slip[index],
-                       dly_code[index]};
+          reg_rdata = {on_line(right_edge[index]), on_line(left_edge[index]), 3'd0, from_fail[index],
+                       offset[index], slip[index], dly_code[index]};
         else if (reg_addr[7:3] == ERRORS[7:3] && 32'(index) < N)
           reg_rdata = {12'd0, wraps[index], error_count[index]};
         else if (reg_addr[7:4] == CYCLES[7:4] && 32'(reg_addr[3:0]) < PHASES)
           reg_rdata = {12'd0, phase_cycles[reg_addr[3:0]]};
-        else if (reg_addr[7:4] == SCAN_ROW[7:4] && 32'(reg_addr[3:1]) < N)
-          reg_rdata = reg_addr[0] ? {23'd0, scan_selected[40:32]} : scan_selected[31:0];
       end
     endcase
   end

@@ -77,6 +77,7 @@ module dapod_top #(
   logic        traffic_write, clear_errors, reseed;
   logic [19:0] maintain_interval;
   logic [6:0]  scan_reference;
+  logic [2:0]  scan_bit;
   logic [1:0]  traffic_pattern;
   logic [4:0]  traffic_bursts;
   logic        cal_start, cal_retrim, cal_busy, cal_done, cal_fail;
@@ -84,18 +85,21 @@ module dapod_top #(
   logic [8:0]  codes_per_ui;
   logic        zq_start_long, zq_start_short, zq_busy, zq_done, zq_fail_raw;
   logic        train_issue, burst_issue, train_prbs, train_user;
-  logic [N-1:0] queue_full;
+  logic        queue_full, queue_push, head_prbs, first_word, held_valid, held_first;
+  logic [1:0]  push_slot, head_slot;
   logic [5:0]  open_slot;
   logic [4:0]  code_delay;
   logic        train_end;
-  logic [N-1:0][4:0]  words;
-  logic [N-1:0]       clean_55, odd, stream_ok, slip;
-  logic [N-1:0][15:0] align_ok, error_count;
-  logic [N-1:0][2:0]  offset;
-  logic [N-1:0][7:0]  left_edge, right_edge, trained_code;
+  logic [4:0]         words;
+  logic [N-1:0]       clean_55, odd, stream_ok, prbs_clean, slip, trained_slip;
+  logic [N-1:0][3:0]  line_align;
+  logic [N-1:0][15:0] error_count;
+  logic [N-1:0][2:0]  offset, trained_offset;
+  logic [N-1:0][7:0]  trained_code;
+  logic [N-1:0][10:0] left_edge, right_edge;
   logic [N-1:0][3:0]  wraps;
   logic [N-1:0]       from_fail;
-  logic [N-1:0][40:0] scan_row;
+  logic [40:0] scan_row;
   logic [3:0]  phase, fail_phase;
   logic [2:0]  fail_bit;
   logic [6:0]  ref_width_min;
@@ -104,25 +108,33 @@ module dapod_top #(
   dapod_regs #(.N(N)) regs (
     .clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .start_training, .maintain_enable, .maintain_now, .maintain_interval, .scan_start, .scan_reference,
-    .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts, .clear_errors, .reseed,
+    .scan_bit, .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts, .clear_errors, .reseed,
     .done, .busy, .zq_fail, .train_fail, .timeout, .cal_fail, .cal_done, .phase, .fail_phase, .fail_bit,
     .vref_code, .dly_trim, .pu_code, .pd_code, .codes_per_ui, .code_1ui, .code_1p5ui, .open_slot,
-    .code_delay, .ref_width_min, .dly_code(trained_code), .slip, .offset, .left_edge, .right_edge,
+    .code_delay, .ref_width_min, .dly_code(trained_code), .slip(trained_slip), .offset(trained_offset),
+    .left_edge, .right_edge,
     .error_count, .wraps, .from_fail, .phase_cycles, .scan_row
   );
 
   dapod_ctrl #(.N(N)) ctrl (
     .clk, .rst_n, .start_training, .maintain_enable, .maintain_now, .maintain_interval, .scan_start,
-    .scan_reference, .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts,
+    .scan_reference, .scan_bit, .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts,
     .cal_start, .cal_retrim, .cal_busy, .cal_done, .cal_fail, .codes_per_ui,
     .zq_start_long, .zq_start_short, .zq_busy, .zq_done, .zq_fail_in(zq_fail_raw),
     .cmd_read, .cmd_write, .cmd_pattern, .train_issue, .burst_issue, .train_prbs, .train_user,
-    .queue_full(|queue_full), .open_slot, .code_delay,
-    .train_end, .words, .clean_55, .odd, .stream_ok, .align_ok,
-    .dly_code, .vref_code, .trained_code, .slip, .offset, .left_edge, .right_edge, .wraps, .from_fail, .scan_row,
+    .queue_full, .open_slot, .code_delay,
+    .train_end, .words, .clean_55, .odd, .stream_ok, .prbs_clean,
+    .dly_code, .vref_code, .trained_code, .slip(trained_slip), .offset(trained_offset), .line_align,
+    .left_edge, .right_edge, .wraps, .from_fail, .scan_row,
     .done, .busy, .train_fail, .zq_fail, .timeout, .phase, .fail_phase, .fail_bit, .ref_width_min,
     .phase_cycles
   );
+
+  // The receive paths apply the sequencer's alignment; the registers show the trained one
+  for (genvar i = 0; i < N; i++) begin : alignment
+    assign slip[i]   = line_align[i][0];
+    assign offset[i] = line_align[i][3:1];
+  end
 
   dly_cal delay_cal (
     .clk, .rst_n, .start(cal_start), .retrim(cal_retrim), .hit_2ui(hit_2ui_sync), .hit_90(hit_90_sync),
@@ -172,10 +184,10 @@ module dapod_top #(
     );
 
     train_check #(.SEED(7'h7F ^ 7'(i))) check (
-      .clk, .rst_n, .reseed, .train_issue, .burst_issue, .train_prbs, .queue_full(queue_full[i]),
-      .word_valid(word_new_late), .raw_word(raw_late[i]), .train_end, .align({offset[i], slip[i]}),
-      .clear_count(clear_errors), .words(words[i]), .clean_55(clean_55[i]), .odd(odd[i]),
-      .stream_ok(stream_ok[i]), .align_ok(align_ok[i]), .error_count(error_count[i])
+      .clk, .rst_n, .reseed, .burst_issue, .push(queue_push), .push_slot,
+      .word_valid(word_new), .word(aligned_taken[i]), .first_word, .held_valid, .held_first, .head_slot,
+      .head_prbs, .train_end, .align(line_align[i]), .clear_count(clear_errors), .clean_55(clean_55[i]),
+      .odd(odd[i]), .stream_ok(stream_ok[i]), .prbs_clean(prbs_clean[i]), .error_count(error_count[i])
     );
   end
 
@@ -234,5 +246,12 @@ module dapod_top #(
   end
   // the gate shuts well after the last byte, so a train ends after its last word
   assign train_end = end_delay[1];
+
+  // ---------------------------------------------------------------- read trains
+  // The trains in flight and the framing of the one received, the same for every bit's checker
+  train_queue trains (
+    .clk, .rst_n, .reseed, .train_issue, .train_prbs, .queue_full, .push(queue_push), .push_slot,
+    .word_valid(word_new), .train_end, .head_slot, .head_prbs, .words, .first_word, .held_valid, .held_first
+  );
 
 endmodule

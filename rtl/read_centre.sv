@@ -1,238 +1,225 @@
-// Read centring of one bit: its delay code, slip, word offset and eye edges. A sweep centres in the
-// lowest whole pass window of at least 0.3 UI, the 0x55 data's parity setting the slip, or else half a UI
-// from the middle of the lowest whole fail window, on the side in range (farther from the ends if both).
-// A track probes either side of each stored edge in range, follows the edges it sees and wraps by one
-// measured UI, the alignment moving one bit with it, when the centre comes within 0.1 UI of an end and the
-// wrap lands on the line. An edge whose probes all pass or all fail has moved past the probe span; the
-// track flags it as lost, so that the sequencer can find the window again with a sweep.
+// Read centring of the byte: each bit's delay code, slip, word offset and eye edges, with one engine that the
+// bits take in turn. A sweep of the selected bit centres it in the lowest whole pass window of at least
+// 0.3 UI, the 0x55 data's parity setting the slip, or else half a UI from the middle of the lowest whole fail
+// window, on the side in range (farther from the ends if both). A track of the selected bit probes either
+// side of each stored edge in range, follows the edges it sees and wraps by one measured UI, the alignment
+// moving one bit with it, when the centre comes within 0.1 UI of an end and the wrap lands on the line. An
+// edge whose probes all pass or all fail has moved past the probe span; the track flags it as lost, so that
+// the sequencer can find the window again with a sweep. The probe codes are given for the bit being applied,
+// which runs up to a few trains ahead of the selected bit.
 `timescale 1ps / 1ps
 
 module read_centre #(
+  parameter int N = 8,
   parameter int TRACK_SPAN = 8
 ) (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic [8:0]  codes_per_ui,
-  input  logic [7:0]  min_width,       // 0.3 UI in codes
-  input  logic [7:0]  wrap_margin,     // 0.1 UI in codes
+  input  logic                 clk,
+  input  logic                 rst_n,
+  input  logic [8:0]           codes_per_ui,
+  input  logic [7:0]           min_width,       // 0.3 UI in codes
+  input  logic [7:0]           wrap_margin,     // 0.1 UI in codes
+  input  logic [$clog2(N)-1:0] select,          // bit whose results come in and are decided
+  input  logic                 pass,            // the selected bit's result
+  input  logic                 parity,
   // sweep over codes 0..160
-  input  logic        sweep_clear,
-  input  logic        sweep_sample,
-  input  logic [7:0]  sweep_code,
-  input  logic        use_parity,      // 0x55 sweep: the data's parity sets the slip
-  input  logic        sweep_decide,    // after the last point
+  input  logic                 sweep_clear,
+  input  logic                 sweep_sample,
+  input  logic [7:0]           sweep_code,
+  input  logic                 use_parity,      // 0x55 sweep: the data's parity sets the slip
+  input  logic                 sweep_decide,    // after the selected bit's last point
   // track around the stored edges
-  input  logic        track_clear,
-  input  logic [5:0]  track_point,     // point being applied
-  input  logic [5:0]  sample_point,    // point being reported
-  input  logic        track_sample,
-  input  logic        track_decide,
-  output logic [7:0]  track_code,      // code for track_point
-  // both modes
-  input  logic        pass,
-  input  logic        parity,
+  input  logic [$clog2(N)-1:0] probe_bit,       // bit being applied
+  input  logic [5:0]           probe_point,     // point being applied
+  output logic [7:0]           probe_code,      // code of probe_bit at probe_point
+  input  logic                 track_clear,
+  input  logic                 track_sample,
+  input  logic [5:0]           sample_point,    // point being reported
+  input  logic                 track_decide,    // after the selected bit's last point
   // word alignment
-  input  logic        align_set,
-  input  logic [3:0]  align_value,
-  // state
-  output logic [7:0]  code,
-  output logic        slip,
-  output logic [2:0]  offset,
-  output logic [7:0]  left_edge, right_edge,
-  output logic        missed,          // the last sweep or track found nothing
-  output logic        lost,            // the last track saw no transition across a probed edge
-  output logic        from_fail,       // the code came from a fail window
-  output logic [3:0]  wraps
+  input  logic [N-1:0]         align_set,
+  input  logic [3:0]           align_value,
+  // state of each bit
+  output logic [N-1:0][7:0]    code,
+  output logic [N-1:0]         slip,
+  output logic [N-1:0][2:0]    offset,
+  output logic [N-1:0][10:0]   left_edge,       // may lie outside the line after a wrap
+  output logic [N-1:0][10:0]   right_edge,
+  output logic [N-1:0]         missed,          // the last sweep or track found nothing
+  output logic [N-1:0]         lost,            // the last track saw no transition across a probed edge
+  output logic [N-1:0]         from_fail,       // the code came from a fail window
+  output logic [N-1:0][3:0]    wraps
 );
 
   import dapod_pkg::*;
 
+  localparam int SPAN_POINTS = 2 * TRACK_SPAN + 1;
 
-  logic        lowest_found, lowest_parity, widest_found, fail_found, parity_below, parity_above;
-  logic [7:0]  lowest_start, lowest_end, widest_start, widest_end, widest_width;
-  logic [7:0]  fail_start, fail_end, fail_width;
-  logic signed [10:0] left, right;      // may lie outside the line after a wrap
-  logic [7:0]  width;
-  logic signed [10:0] last_fail_left, first_fail_right;
-  logic [3:0]  align;
+  // The eye's width is right - left + 1 after every sweep and track, so it is not kept
+  typedef struct packed {
+    logic [7:0]         code;
+    logic [3:0]         align;
+    logic signed [10:0] left;
+    logic signed [10:0] right;
+    logic               missed;
+    logic               lost;
+    logic               from_fail;
+    logic [3:0]         wraps;
+  } bit_state_t;
 
-  window_track #(.BITS(8)) windows (
-    .clk, .rst_n, .clear(sweep_clear), .sample(sweep_sample), .code(sweep_code),
-    .pass, .parity(use_parity & parity), .step(8'd1), .min_width,
-    .lowest_found, .lowest_start, .lowest_end, .lowest_parity,
-    .widest_found, .widest_start, .widest_end, .widest_width,
-    .fail_found, .fail_start, .fail_end, .fail_width, .parity_below, .parity_above, .all_pass(), .longest_pass()
-  );
+  bit_state_t [N-1:0] state;
+  bit_state_t now, sweep_next, track_next, decided;
 
   // Edges in range for tracking: the whole probe span lies on the line
-  logic left_live, right_live;
-  assign left_live  = (left >= TRACK_SPAN) && (left <= TOP_CODE - TRACK_SPAN);
-  assign right_live = (right >= TRACK_SPAN) && (right <= TOP_CODE - TRACK_SPAN);
-
-  // Probe code of a track point: the left span, then the right span
-  function automatic logic signed [10:0] probe(input logic [5:0] point);
-    if (point < 6'(2 * TRACK_SPAN + 1)) return left - 11'(TRACK_SPAN) + 11'(point);
-    return right - 11'(TRACK_SPAN) + 11'(point) - 11'(2 * TRACK_SPAN + 1);
+  function automatic logic live(input logic signed [10:0] edge_code);
+    return (edge_code >= TRACK_SPAN) && (edge_code <= TOP_CODE - TRACK_SPAN);
   endfunction
 
-  logic        apply_left, point_left;
-  logic signed [10:0] apply_code, point_code;
-  assign apply_left = (track_point < 6'(2 * TRACK_SPAN + 1));
-  assign apply_code = probe(track_point);
-  assign point_left = (sample_point < 6'(2 * TRACK_SPAN + 1));
-  assign point_code = probe(sample_point);
-  assign track_code = ((apply_left && left_live) || (!apply_left && right_live)) ? apply_code[7:0] : code;
+  // ---------------------------------------------------------------- probe codes of the bit being applied
+  always_comb begin
+    logic               left_span;
+    logic signed [10:0] edge_code, probe;
+    left_span  = (probe_point < 6'(SPAN_POINTS));
+    edge_code  = left_span ? state[probe_bit].left : state[probe_bit].right;
+    probe      = edge_code - 11'(TRACK_SPAN) + 11'(left_span ? probe_point : probe_point - 6'(SPAN_POINTS));
+    probe_code = live(edge_code) ? probe[7:0] : state[probe_bit].code;
+  end
+
+  // ---------------------------------------------------------------- the selected bit
+  assign now = state[select];
+
+  // Probes of a track, as indices into each span: the last failing probe left of the eye, plus one (0: none
+  // failed), and the first failing probe right of it (SPAN_POINTS: none failed)
+  logic [4:0] left_fail, right_fail;
+  logic       point_left;
+  logic [4:0] point_index;
+  assign point_left  = (sample_point < 6'(SPAN_POINTS));
+  assign point_index = point_left ? sample_point[4:0] : 5'(sample_point - 6'(SPAN_POINTS));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      left_fail  <= '0;
+      right_fail <= 5'(SPAN_POINTS);
+    end else if (track_clear) begin
+      left_fail  <= '0;
+      right_fail <= 5'(SPAN_POINTS);
+    end else if (track_sample && !pass) begin
+      if (point_left) left_fail <= point_index + 5'd1;
+      else if (right_fail > point_index) right_fail <= point_index;
+    end
+  end
+
+  // Windows of the sweep
+  logic       lowest_found, lowest_parity, fail_found, parity_below, parity_above;
+  logic [7:0] lowest_start, lowest_end, fail_start, fail_end;
+
+  window_track windows (
+    .clk, .rst_n, .clear(sweep_clear), .sample(sweep_sample), .code(sweep_code),
+    .pass, .parity(use_parity & parity), .min_width,
+    .lowest_found, .lowest_start, .lowest_end, .lowest_parity,
+    .fail_found, .fail_start, .fail_end, .parity_below, .parity_above
+  );
 
   // Sweep decision
-  logic        sweep_found, sweep_parity;
-  logic signed [10:0] sweep_centre, sweep_left, sweep_right;
-  logic [7:0]  sweep_width;
   always_comb begin
-    logic signed [10:0] middle, half, below, above;
-    logic below_ok, above_ok;
-    middle = (11'(fail_start) + 11'(fail_end)) >>> 1;
-    half   = 11'(codes_per_ui) >>> 1;
-    below  = middle - half;
-    above  = middle + half;
-    below_ok = (below >= 0);
-    above_ok = (above <= TOP_CODE);
-    sweep_found  = 1'b0;
-    sweep_parity = 1'b0;
-    sweep_centre = 11'(code);
-    sweep_left   = left;
-    sweep_right  = right;
-    sweep_width  = width;
+    logic signed [10:0] middle, half, below, above, width, base;
+    logic below_ok, above_ok, take_below;
+    middle     = (11'(fail_start) + 11'(fail_end)) >>> 1;
+    half       = 11'(codes_per_ui) >>> 1;
+    below      = middle - half;
+    above      = middle + half;
+    below_ok   = (below >= 0);
+    above_ok   = (above <= TOP_CODE);
+    take_below = below_ok && (!above_ok || below >= TOP_CODE - above);
+    width      = 11'(codes_per_ui) - 11'(8'(fail_end - fail_start + 8'd1));
+    // the eye half a UI from the fail window's middle: below it ends at fail_start - 1, above it starts at
+    // fail_end + 1, and it is one UI less the fail window wide
+    base       = 11'(take_below ? fail_start : fail_end);
+    sweep_next        = now;
+    sweep_next.missed = 1'b1;
+    sweep_next.lost   = 1'b0;
     if (lowest_found) begin
-      sweep_found  = 1'b1;
-      sweep_parity = lowest_parity;
-      sweep_centre = (11'(lowest_start) + 11'(lowest_end)) >>> 1;
-      sweep_left   = 11'(lowest_start);
-      sweep_right  = 11'(lowest_end);
-      sweep_width  = lowest_end - lowest_start + 8'd1;
+      sweep_next.missed    = 1'b0;
+      sweep_next.from_fail = 1'b0;
+      sweep_next.code      = 8'((9'(lowest_start) + 9'(lowest_end)) >> 1);
+      sweep_next.left      = 11'(lowest_start);
+      sweep_next.right     = 11'(lowest_end);
+      if (use_parity) sweep_next.align = {3'd0, lowest_parity};
     end else if (fail_found && (below_ok || above_ok)) begin
-      sweep_found = 1'b1;
-      sweep_width = 8'(codes_per_ui - 9'(fail_width));
-      if (below_ok && (!above_ok || below >= TOP_CODE - above)) begin
-        sweep_centre = below;
-        sweep_parity = parity_below;
-        sweep_right  = 11'(fail_start) - 11'sd1;
-        sweep_left   = 11'(fail_start) - 11'(sweep_width);
-      end else begin
-        sweep_centre = above;
-        sweep_parity = parity_above;
-        sweep_left   = 11'(fail_end) + 11'sd1;
-        sweep_right  = 11'(fail_end) + 11'(sweep_width);
-      end
+      sweep_next.missed    = 1'b0;
+      sweep_next.from_fail = 1'b1;
+      sweep_next.code      = take_below ? below[7:0] : above[7:0];
+      sweep_next.left      = base + (take_below ? -width : 11'sd1);
+      sweep_next.right     = base + (take_below ? -11'sd1 : width);
+      if (use_parity) sweep_next.align = {3'd0, take_below ? parity_below : parity_above};
     end
   end
 
   // Track decision
-  logic        track_found, track_lost;
-  logic signed [10:0] track_centre, track_left, track_right;
-  logic [7:0]  track_width;
-  logic signed [1:0] track_turn;
   always_comb begin
-    logic signed [10:0] seen_left, seen_right, unit;
-    seen_left  = last_fail_left + 11'sd1;
-    seen_right = first_fail_right - 11'sd1;
+    logic signed [10:0] seen_left, seen_right, width, anchor, other, unit, centre, shift;
+    logic signed [10:0] left, right;
+    logic left_live, right_live, found;
+    left_live  = live(now.left);
+    right_live = live(now.right);
+    // one code inside the last failing probe on each side
+    seen_left  = now.left - 11'(TRACK_SPAN) + 11'(left_fail);
+    seen_right = now.right - 11'(TRACK_SPAN) - 11'sd1 + 11'(right_fail);
+    width      = 11'($unsigned(8'(now.right - now.left + 11'sd1)));
+    // with one edge in range the other lies the eye's width from it
+    anchor     = left_live ? seen_left : seen_right;
+    other      = left_live ? anchor + (width - 11'sd1) : anchor - (width - 11'sd1);
     unit       = 11'(codes_per_ui);
-    track_found  = 1'b1;
-    track_left   = left;
-    track_right  = right;
-    track_width  = width;
-    track_centre = 11'(code);
-    track_turn   = 2'sd0;
-    if (left_live && right_live) begin
-      track_left   = seen_left;
-      track_right  = seen_right;
-      track_width  = 8'(seen_right - seen_left + 11'sd1);
-      track_centre = (seen_left + seen_right) >>> 1;
-      if (seen_right - seen_left + 11'sd1 < 11'(min_width)) track_found = 1'b0;
-    end else if (left_live) begin
-      track_left   = seen_left;
-      track_right  = seen_left + 11'(width) - 11'sd1;
-      track_centre = seen_left + (11'(width) >>> 1);
-    end else if (right_live) begin
-      track_right  = seen_right;
-      track_left   = seen_right - 11'(width) + 11'sd1;
-      track_centre = seen_right - (11'(width) >>> 1);
-    end else track_found = 1'b0;
+    found      = left_live || right_live;
+    left       = left_live ? seen_left : right_live ? other : now.left;
+    right      = right_live ? seen_right : left_live ? other : now.right;
+    // the middle; from the left edge alone it rounds up, as left + width / 2
+    centre     = (left + right + 11'(left_live && !right_live)) >>> 1;
+    if (left_live && right_live && right - left + 11'sd1 < 11'(min_width)) found = 1'b0;
     // Wrap by one UI the other way, the alignment moving with it; a line shorter than a UI and the
     // margin has no room for the wrap, and the centre then stays where the edges put it
-    if (track_centre < 11'(wrap_margin) && track_centre + unit <= TOP_CODE) begin
-      track_centre = track_centre + unit;
-      track_left   = track_left + unit;
-      track_right  = track_right + unit;
-      track_turn   = 2'sd1;
-    end else if (track_centre > TOP_CODE - 11'(wrap_margin) && track_centre - unit >= 0) begin
-      track_centre = track_centre - unit;
-      track_left   = track_left - unit;
-      track_right  = track_right - unit;
-      track_turn   = -2'sd1;
+    track_next = now;
+    shift      = '0;
+    if (centre < 11'(wrap_margin) && centre + unit <= TOP_CODE) begin
+      shift            = unit;
+      track_next.align = now.align + 4'd1;
+      track_next.wraps = now.wraps + 4'd1;
+    end else if (centre > TOP_CODE - 11'(wrap_margin) && centre - unit >= 0) begin
+      shift            = -unit;
+      track_next.align = now.align - 4'd1;
+      track_next.wraps = now.wraps + 4'd1;
     end
-    if (track_centre < 0 || track_centre > TOP_CODE) track_found = 1'b0;
+    centre = centre + shift;
+    track_next.left  = left + shift;
+    track_next.right = right + shift;
+    track_next.code  = centre[7:0];
+    if (centre < 0 || centre > TOP_CODE) found = 1'b0;
+    // nothing found: the bit keeps its codes
+    if (!found) track_next = now;
+    track_next.missed = !found;
     // An edge is lost when no probe of its span failed, or the probe nearest the eye's middle did
-    track_lost = (left_live && (last_fail_left == left - 11'(TRACK_SPAN) - 11'sd1
-                                || last_fail_left == left + 11'(TRACK_SPAN)))
-              || (right_live && (first_fail_right == right + 11'(TRACK_SPAN) + 11'sd1
-                                 || first_fail_right == right - 11'(TRACK_SPAN)));
+    track_next.lost = (left_live && (left_fail == 5'd0 || left_fail == 5'(SPAN_POINTS)))
+                   || (right_live && (right_fail == 5'(SPAN_POINTS) || right_fail == 5'd0));
   end
 
-  assign slip   = align[0];
-  assign offset = align[3:1];
-  assign left_edge  = (left < 0) ? 8'd0 : (left > TOP_CODE) ? 8'(TOP_CODE) : left[7:0];
-  assign right_edge = (right < 0) ? 8'd0 : (right > TOP_CODE) ? 8'(TOP_CODE) : right[7:0];
+  // ---------------------------------------------------------------- state
+  assign decided = sweep_decide ? sweep_next : track_next;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      code             <= '0;
-      align            <= '0;
-      left             <= '0;
-      right            <= '0;
-      width            <= '0;
-      missed           <= 1'b0;
-      lost             <= 1'b0;
-      from_fail        <= 1'b0;
-      wraps            <= '0;
-      last_fail_left   <= '0;
-      first_fail_right <= '0;
-    end else begin
-      if (sweep_decide) begin
-        missed <= !sweep_found;
-        lost   <= 1'b0;
-        if (sweep_found) begin
-          from_fail <= !lowest_found;
-          code  <= sweep_centre[7:0];
-          left  <= sweep_left;
-          right <= sweep_right;
-          width <= sweep_width;
-          if (use_parity) align <= {3'd0, sweep_parity};
-        end
-      end
-      if (align_set) align <= align_value;
-      if (track_clear) begin
-        last_fail_left   <= left - 11'(TRACK_SPAN) - 11'sd1;
-        first_fail_right <= right + 11'(TRACK_SPAN) + 11'sd1;
-      end
-      if (track_sample) begin
-        if (point_left && !pass) last_fail_left <= point_code;
-        if (!point_left && !pass && first_fail_right > point_code) first_fail_right <= point_code;
-      end
-      if (track_decide) begin
-        missed <= !track_found;
-        lost   <= track_lost;
-        if (track_found) begin
-          code  <= track_centre[7:0];
-          left  <= track_left;
-          right <= track_right;
-          width <= track_width;
-          if (track_turn != 0) begin
-            align <= align + {{2{track_turn[1]}}, track_turn};
-            wraps <= wraps + 1'b1;
-          end
-        end
-      end
+  for (genvar i = 0; i < N; i++) begin : per_bit
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n) state[i] <= '0;
+      else if ((sweep_decide || track_decide) && select == i) state[i] <= decided;
+      else if (align_set[i]) state[i].align <= align_value;
     end
+
+    assign code[i]       = state[i].code;
+    assign slip[i]       = state[i].align[0];
+    assign offset[i]     = state[i].align[3:1];
+    assign left_edge[i]  = state[i].left;
+    assign right_edge[i] = state[i].right;
+    assign missed[i]     = state[i].missed;
+    assign lost[i]       = state[i].lost;
+    assign from_fail[i]  = state[i].from_fail;
+    assign wraps[i]      = state[i].wraps;
   end
 
 endmodule

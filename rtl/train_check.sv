@@ -1,5 +1,8 @@
-// Result of one read train on one DQ: words received, the 0x55 check with the parity the data shows,
-// the PRBS self-check and the PRBS match at each of the sixteen word offsets.
+// Result of one read train on one DQ: the 0x55 check with the parity the data shows, the PRBS self-check and
+// the PRBS match. The words come aligned by the receive path, at the offset in use or the one the word
+// alignment is trying; the reading phases other than the word alignment take them as framed, which the
+// 0x55 parity and the self-check's start assume. The train's framing (first word, word count) is the byte's
+// train_queue.
 `timescale 1ps / 1ps
 
 module train_check #(
@@ -8,72 +11,60 @@ module train_check #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        reseed,
-  input  logic        train_issue,
+  // issue side, from train_queue
   input  logic        burst_issue,
-  input  logic        train_prbs,
-  output logic        queue_full,
+  input  logic        push,
+  input  logic [1:0]  push_slot,
+  // receive side
   input  logic        word_valid,
-  input  logic [15:0] raw_word,
+  input  logic [15:0] word,
+  input  logic        first_word,
+  input  logic        held_valid,
+  input  logic        held_first,
+  input  logic [1:0]  head_slot,
+  input  logic        head_prbs,
   input  logic        train_end,
-  input  logic [3:0]  align,
+  input  logic [3:0]  align,         // offset the receive path applies: 2 * word offset + slip
   input  logic        clear_count,
   // valid while train_end is high
-  output logic [4:0]  words,
   output logic        clean_55,      // every word alternates, all with one parity
   output logic        odd,           // the first bit of the stream is a zero of 0x55
   output logic        stream_ok,     // PRBS self-check passed (and the train read PRBS)
-  output logic [15:0] align_ok,
+  output logic        prbs_clean,    // PRBS matched at the offset applied (and the train read PRBS)
   output logic [15:0] error_count
 );
 
-  logic [15:0] raw_before;
-  logic        first_word;
-  logic        word_clean, word_odd;
-  logic        prbs_train, prbs_stream_ok;
-
-  // 0x55 read LSB first: a word is checked once the next word of its train has come, because a
-  // strobe delay past one UI puts the top bits of a train's last word after the burst
+  // The word before the newest one, kept for both checks. 0x55 read LSB first: a word is checked once the
+  // next word of its train has come, because a strobe delay past one UI puts the top bits of a train's last
+  // word after the burst
   logic [15:0] held;
-  logic        held_valid;
-  assign word_odd   = ~raw_word[0];
+  logic        word_clean;
+  logic        prbs_stream_ok, prbs_match;
   assign word_clean = (held == 16'h5555) || (held == 16'hAAAA);
+
+  // held is read only once written (held_valid), so it has no reset
+  always_ff @(posedge clk) if (word_valid) held <= word;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      raw_before <= '1;
-      held       <= '0;
-      held_valid <= 1'b0;
-      first_word <= 1'b1;
-      words      <= '0;
-      clean_55   <= 1'b1;
-      odd        <= 1'b0;
+      clean_55 <= 1'b1;
+      odd      <= 1'b0;
     end else begin
       if (word_valid) begin
-        raw_before <= raw_word;
-        held       <= raw_word;
-        held_valid <= 1'b1;
-        first_word <= 1'b0;
-        if (words != 5'd31) words <= words + 1'b1;
-        if (first_word) odd <= word_odd;
+        if (first_word) odd <= ~word[0];
         if (held_valid && !first_word) clean_55 <= clean_55 && word_clean && (~held[0] == odd);
       end
-      if (train_end) begin
-        held_valid <= 1'b0;
-        first_word <= 1'b1;
-        words      <= '0;
-        clean_55   <= 1'b1;
-      end
+      if (train_end) clean_55 <= 1'b1;
     end
   end
 
   prbs7 #(.SEED(SEED)) generator (
-    .clk, .rst_n, .reseed,
-    .train_issue, .burst_issue, .train_prbs, .queue_full,
-    .word_valid, .raw_word, .raw_before, .first_word, .train_end,
-    .align, .clear_count,
-    .train_is_prbs(prbs_train), .stream_ok(prbs_stream_ok), .align_ok, .error_count
+    .clk, .rst_n, .reseed, .burst_issue, .push, .push_slot,
+    .word_valid, .word, .first_word, .held, .held_valid, .held_first, .head_slot, .head_prbs, .train_end,
+    .align, .clear_count, .stream_ok(prbs_stream_ok), .clean(prbs_match), .error_count
   );
 
-  assign stream_ok = prbs_train && prbs_stream_ok;
+  assign stream_ok  = head_prbs && prbs_stream_ok;
+  assign prbs_clean = head_prbs && prbs_match;
 
 endmodule

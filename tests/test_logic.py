@@ -37,15 +37,17 @@ def rtl_files(root, names):
 def test_read_centre_window_choice(tmp_path):
     # Directed pass maps: the lowest whole window wins over a later one a code wider, the fail-window
     # path lands half a UI from the fail window's middle, a wrap moves the slip both ways, an edge moved
-    # past the probe span is flagged lost, and a line too short for the wrap keeps the centre
+    # past the probe span is flagged lost, a line too short for the wrap keeps the centre, and a sweep of
+    # one bit through the shared engine leaves the others as they were
     output = icarus(tmp_path, rtl_files(ROOT, ["dapod_pkg", "window_track", "read_centre"])
                     + [RTL / "bench" / "centre_bench.sv"], "centre")
     cases = re.findall(r"^case (\S+): (pass|MISS)", output, re.M)
-    assert len(cases) == 18, output
+    assert len(cases) == 21, output
     assert all(result == "pass" for _, result in cases), output
     assert "case later_window_wider: pass (code 39 want 39" in output
     assert "case track_past_span: pass (code 74, lost 1" in output
     assert "case short_line_no_wrap: pass (code 14 want 14, missed 0" in output
+    assert "case other_bit_kept: pass (bit 0 code 6 edges -22..34" in output
     assert "bench.failures = 0" in output
 
 

@@ -14,10 +14,11 @@ BENCHES = {
                                     "pinned", "past_2ui"]),
     "zq_fsm": ("zq_fsm_tb.sv", ["nominal", "strong_pd", "offset", "open", "weak_legs", "short_track",
                                 "short_hold", "busy_start", "reset_outputs", "pd_pinned"]),
-    "vref_search": ("vref_search_tb.sv", ["clipped_pass", "whole_windows", "all_pass", "none_wide"]),
+    "vref_search": ("vref_search_tb.sv", ["clipped_pass", "whole_windows", "all_pass", "none_wide", "fewest_bit_0",
+                                          "fewest_bit_1"]),
 }
 # modules that a module under test instantiates
-USES = {"vref_search": ["window_track"]}
+USES = {"vref_search": ["window_track", "width_track"]}
 CASES = [(module, number, name) for module, (_, names) in BENCHES.items() for number, name in enumerate(names)]
 
 

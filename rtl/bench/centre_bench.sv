@@ -1,31 +1,56 @@
-// Directed bench of read_centre: window choice and wrapping on pass maps written here, no model.
+// Directed bench of read_centre: window choice and wrapping on pass maps written here, no model. The pass
+// map belongs to one bit of the eight at a time, and the sequencer's order is kept: a sweep of that bit
+// alone, a track of every bit in turn, the other bits passing at every probe.
 `timescale 1ps / 1ps
 
 module centre_bench;
 
+  localparam int N = 8;
   localparam int PER_UI = 116;
 
   logic       clk = 0, rst_n = 0;
   logic       sweep_clear = 0, sweep_sample = 0, use_parity = 1, sweep_decide = 0;
   logic       track_clear = 0, track_sample = 0, track_decide = 0;
-  logic [7:0] sweep_code = 0, track_code;
+  logic [7:0] sweep_code = 0;
   logic [5:0] track_point = 0, sample_point = 0;
-  logic       pass = 0, parity = 0, align_set = 0;
-  logic [3:0] align_value = 0;
-  logic [7:0] code, left_edge, right_edge;
-  logic       slip, missed, lost, from_fail;
+  logic       pass = 0, parity = 0;
+  logic [N-1:0] align_set = '0;
+  logic [3:0] align_value = '0;
+  logic [7:0] probe_code;
+  logic [N-1:0][7:0] codes;
+  logic [N-1:0][10:0] left_edges, right_edges;
+  logic [N-1:0] slips, misses, losses, from_fails;
+  logic [N-1:0][2:0] offsets;
+  logic [N-1:0][3:0] wrap_counts;
+  logic [2:0] select = 0;
   logic [8:0] per_ui = 9'(PER_UI);
+
+  read_centre #(.N(N), .TRACK_SPAN(8)) dut (
+    .clk, .rst_n, .codes_per_ui(per_ui), .min_width(8'((18'(per_ui) * 77) >> 8)),
+    .wrap_margin(8'((18'(per_ui) * 26) >> 8)), .select, .pass, .parity,
+    .sweep_clear, .sweep_sample, .sweep_code, .use_parity, .sweep_decide,
+    .probe_bit(select), .probe_point(track_point), .probe_code,
+    .track_clear, .track_sample, .sample_point, .track_decide, .align_set, .align_value,
+    .code(codes), .slip(slips), .offset(offsets), .left_edge(left_edges), .right_edge(right_edges),
+    .missed(misses), .lost(losses), .from_fail(from_fails), .wraps(wrap_counts)
+  );
+
+  // The bit under test, whose pass map the windows below give
+  int under = 0;
+  logic [7:0] code;
+  logic signed [10:0] left_edge, right_edge;
+  logic       slip, missed, lost, from_fail;
   logic [2:0] offset;
   logic [3:0] wraps;
-
-  read_centre #(.TRACK_SPAN(8)) dut (
-    .clk, .rst_n, .codes_per_ui(per_ui), .min_width(8'((18'(per_ui) * 77) >> 8)),
-    .wrap_margin(8'((18'(per_ui) * 26) >> 8)),
-    .sweep_clear, .sweep_sample, .sweep_code, .use_parity, .sweep_decide,
-    .track_clear, .track_point, .sample_point, .track_sample, .track_decide, .track_code,
-    .pass, .parity, .align_set, .align_value,
-    .code, .slip, .offset, .left_edge, .right_edge, .missed, .lost, .from_fail, .wraps
-  );
+  assign code       = codes[under];
+  assign left_edge  = left_edges[under];
+  assign right_edge = right_edges[under];
+  assign slip       = slips[under];
+  assign missed     = misses[under];
+  assign lost       = losses[under];
+  assign from_fail  = from_fails[under];
+  assign offset     = offsets[under];
+  assign wraps      = wrap_counts[under];
 
   always #5000 clk = ~clk;
 
@@ -57,8 +82,10 @@ module centre_bench;
     second_parity = odd2;
   endtask
 
+  // A sweep of the bit under test alone
   task automatic sweep();
     @(negedge clk);
+    select = 3'(under);
     sweep_clear = 1;
     @(negedge clk);
     sweep_clear = 0;
@@ -75,23 +102,29 @@ module centre_bench;
     @(negedge clk);
   endtask
 
+  // A track of every bit in turn, each decided after its last probe
   task automatic track();
-    @(negedge clk);
-    track_clear = 1;
-    @(negedge clk);
-    track_clear = 0;
-    for (int k = 0; k < 34; k++) begin
-      track_point = 6'(k);
-      #1;
-      sample_point = 6'(k);
-      {pass, parity} = passes(int'(track_code));
-      track_sample = 1;
+    logic [1:0] map;
+    for (int i = 0; i < N; i++) begin
       @(negedge clk);
+      select = 3'(i);
+      track_clear = 1;
+      @(negedge clk);
+      track_clear = 0;
+      for (int k = 0; k < 34; k++) begin
+        track_point = 6'(k);
+        #1;
+        sample_point = 6'(k);
+        map = passes(int'(probe_code));
+        pass = (i == under) ? map[1] : 1'b1;
+        track_sample = 1;
+        @(negedge clk);
+      end
+      track_sample = 0;
+      track_decide = 1;
+      @(negedge clk);
+      track_decide = 0;
     end
-    track_sample = 0;
-    track_decide = 1;
-    @(negedge clk);
-    track_decide = 0;
     @(negedge clk);
   endtask
 
@@ -214,6 +247,36 @@ module centre_bench;
     track();
     report("short_line_off_end", missed,
            $sformatf("code %0d, missed %0d want 1 once the centre would leave the line", code, missed));
+
+    // The engine is shared: a sweep of bit 5 leaves bit 0 as it was, and a track then moves bit 5 as it
+    // moved bit 0
+    begin
+      logic [7:0] kept_code;
+      logic [10:0] kept_left, kept_right;
+      logic [3:0] kept_wraps;
+      logic       kept_missed;
+      kept_code   = codes[0];
+      kept_left   = left_edges[0];
+      kept_right  = right_edges[0];
+      kept_wraps  = wrap_counts[0];
+      kept_missed = misses[0];
+      per_ui = 9'(PER_UI);
+      under = 5;
+      windows(20, 100, 1, -1, -1, 0);
+      sweep();
+      expect_sweep("other_bit_sweep", 60, 0, 0, 1);
+      report("other_bit_kept", codes[0] == kept_code && left_edges[0] == kept_left && right_edges[0] == kept_right
+                               && wrap_counts[0] == kept_wraps && misses[0] == kept_missed,
+             $sformatf("bit 0 code %0d edges %0d..%0d wraps %0d missed %0d, before bit 5's sweep %0d, %0d..%0d, %0d, %0d",
+                       codes[0], $signed(left_edges[0]), $signed(right_edges[0]), wrap_counts[0], misses[0],
+                       kept_code, $signed(kept_left), $signed(kept_right), kept_wraps, kept_missed));
+      windows(26, 106, 1, -1, -1, 0);
+      track();
+      report("other_bit_track", code == 8'd66 && !lost && !missed,
+             $sformatf("bit 5 code %0d want 66, lost %0d, missed %0d, edges %0d..%0d", code, lost, missed, left_edge,
+                       right_edge));
+      under = 0;
+    end
 
     $display("bench.failures = %0d", failures);
     $display("bench.zq_open_flagged = 0");

@@ -335,19 +335,19 @@ module logic_bench;
     report("wrapped_bit_present", slipped > 0, $sformatf("%0d of %0d bits slipped", slipped, N));
     check_prbs("prbs_wrapped", 4);
 
-    // Margin scan row at the trained reference: each bit passes at the column nearest its code
+    // Margin scan rows at the trained reference, one bit a row: each bit passes at the column nearest its code
     begin
       logic [31:0] low, high, value;
       string map = "";
       bit ok = 1;
-      chip.write_register(8'h03, 32'(s.reference));
-      chip.write_register(8'h00, 32'h8);
-      chip.wait_idle(TRAIN_CYCLES, finished);
       for (int i = 0; i < N; i++) begin
         logic [40:0] row;
         int ones;
-        chip.read_register(8'h40 + 8'(2 * i), low);
-        chip.read_register(8'h41 + 8'(2 * i), high);
+        chip.write_register(8'h03, {21'd0, 3'(i), 1'b0, 7'(s.reference)});
+        chip.write_register(8'h00, 32'h8);
+        chip.wait_idle(TRAIN_CYCLES, finished);
+        chip.read_register(8'h40, low);
+        chip.read_register(8'h41, high);
         row = {high[8:0], low};
         ones = $countones(row);
         if (!row[(s.code[i] + 2) / 4] || ones < 20 || ones > 40) ok = 0;

@@ -1,6 +1,7 @@
 // Module test of vref_search with synthetic eyes (Icarus, driven from tests/test_rtl_modules.py).
 // Bit 0's eye is width(r) codes wide at reference r, centred at a fixed code and repeating every period;
-// bit 1 is wide at every reference. Each row sweeps codes 0, 4 .. 160 as the logic does.
+// bit 1 is wide at every reference unless a scenario narrows it. Each row sweeps codes 0, 4 .. 160 as the
+// logic does.
 `timescale 1ps / 1ps
 
 module vref_search_unit_tb;
@@ -14,7 +15,7 @@ module vref_search_unit_tb;
   logic [N-1:0] pass;
   logic [7:0] delay_code;
   logic [6:0] row_code;
-  logic       found;
+  logic       found, busy;
   logic [6:0] vref_code;
   logic [2:0] fail_bit;
   logic [7:0] row_width_min;
@@ -24,8 +25,8 @@ module vref_search_unit_tb;
 
   always #5000 clk = ~clk;
 
-  // Eyes
-  real period, centre, peak, slope;
+  // Eyes; bit 1's is width1 codes wide at every reference
+  real period, centre, peak, slope, width1 = -1.0;
   int  middle;
 
   function automatic real width_at(int reference);
@@ -51,13 +52,14 @@ module vref_search_unit_tb;
         row_code   = 7'(reference);
         row_last   = (code == 160);
         pass[0]    = passes(code, centre, width_at(reference));
-        pass[1]    = passes(code, centre + 10.0, 0.9 * period);
+        pass[1]    = passes(code, centre + 10.0, (width1 < 0.0) ? 0.9 * period : width1);
       end
-      // the row is judged the cycle after its last point
+      // the row is judged after its last point, one bit a cycle, before the next row's first point
       @(negedge clk) begin
         sample   = 0;
         row_last = 0;
       end
+      while (busy) @(negedge clk);
       @(negedge clk);
     end
     repeat (2) @(negedge clk);
@@ -98,6 +100,24 @@ module vref_search_unit_tb;
         $display("none_wide: found %0b", found);
         if (found) begin
           $display("FAIL: none_wide found reference %0d", vref_code);
+          errors++;
+        end
+      end
+      // one bit 24 codes wide at every reference, the other 90: no reference passes, the narrow bit is
+      // reported, and the last row's narrowest width is the narrow bit's whole window, in both orders: six
+      // points (40 to 60) around bit 0's centre at 50, five (52 to 68) around bit 1's at 60
+      4, 5: begin  // fewest_bit_0, fewest_bit_1
+        int narrow, points;
+        narrow = scenario - 4;
+        points = (narrow == 0) ? 6 : 5;
+        codes_per_ui = 9'd100;
+        period = 100.0; centre = 50.0; middle = 37; slope = 0.0;
+        peak   = (narrow == 0) ? 24.0 : 90.0;
+        width1 = (narrow == 0) ? 90.0 : 24.0;
+        search();
+        $display("fewest_bit_%0d: found %0b fail_bit %0d row_width_min %0d", narrow, found, fail_bit, row_width_min);
+        if (found || fail_bit != 3'(narrow) || row_width_min != 8'(4 * points)) begin
+          $display("FAIL: fewest_bit_%0d expected bit %0d and a narrowest width of %0d", narrow, narrow, 4 * points);
           errors++;
         end
       end
