@@ -275,7 +275,7 @@ module dapod_ctrl #(
   logic [2:0]  reference_fail_bit;
   logic [7:0]  row_width_min;
   logic [5:0]  gate_open;
-  logic        search_clear, gate_clear, scan_clear;
+  logic        search_clear, gate_clear;
 
   // Grid of the reference search and the scan: a settling point, then codes 0, 4 .. 160; of a centring
   // sweep: codes 0 .. 160, one row a bit; of a re-centring: the probes, one row a bit
@@ -301,7 +301,7 @@ module dapod_ctrl #(
   );
 
   margin_scan #(.COLUMNS(41)) scan (
-    .clk, .rst_n, .clear(scan_clear), .sample(result && state == PHASE_SCAN && column_result != '0),
+    .clk, .rst_n, .sample(result && state == PHASE_SCAN && column_result != '0),
     .pass(bit_pass[scan_bit]), .row(scan_row)
   );
 
@@ -315,15 +315,17 @@ module dapod_ctrl #(
   end
 
   // Clk cycles of each phase, following the phase timer while the phase runs; each record is as wide as
-  // its time-out
+  // its time-out. A record has no reset and reads 0 until its phase has run.
   for (genvar p = 1; p < PHASES; p++) begin : record
     localparam int WIDTH = $clog2(int'(phase_limit(phase_t'(p))) + 1);
     logic [WIDTH-1:0] cycles;
+    logic             recorded;
+    always_ff @(posedge clk) if (state == 4'(p)) cycles <= WIDTH'(phase_timer);
     always_ff @(posedge clk or negedge rst_n) begin
-      if (!rst_n) cycles <= '0;
-      else if (state == 4'(p)) cycles <= WIDTH'(phase_timer);
+      if (!rst_n) recorded <= 1'b0;
+      else if (state == 4'(p)) recorded <= 1'b1;
     end
-    assign phase_cycles[p] = 20'(cycles);
+    assign phase_cycles[p] = recorded ? 20'(cycles) : '0;
   end
   assign phase_cycles[0] = '0;
 
@@ -395,7 +397,6 @@ module dapod_ctrl #(
       track_decide      <= 1'b0;
       search_clear      <= 1'b0;
       gate_clear        <= 1'b0;
-      scan_clear        <= 1'b0;
       aligned           <= '0;
     end else begin
       engine_go      <= 1'b0;
@@ -410,7 +411,6 @@ module dapod_ctrl #(
       track_decide   <= 1'b0;
       search_clear   <= 1'b0;
       gate_clear     <= 1'b0;
-      scan_clear     <= 1'b0;
 
       // Grid: apply side and result side
       if (apply) begin
@@ -607,10 +607,7 @@ module dapod_ctrl #(
                   sweep_mask    <= '1;
                   select        <= '0;
                 end
-                default: begin
-                  engine_points <= 12'(REF_COLUMNS);
-                  scan_clear    <= 1'b1;
-                end
+                default: engine_points <= 12'(REF_COLUMNS);
               endcase
               step <= 2'd1;
             end

@@ -69,4 +69,34 @@ package dapod_pkg;
     return {next, bits};
   endfunction
 
+  // The state after a number of steps
+  function automatic logic [6:0] prbs7_advance(input logic [6:0] state, input int steps);
+    logic [6:0] moved;
+    moved = state;
+    for (int n = 0; n < steps; n++) moved = prbs7_step(moved);
+    return moved;
+  endfunction
+
+  // The polynomial is primitive, so every nonzero state lies on the one sequence of 127: each DQ's DRAM
+  // generator runs DQ0's sequence a fixed number of steps ahead, and the logic follows DQ0's alone
+  localparam logic [6:0] PRBS7_SEED = 7'h7F;    // DQ0's generator at its reset
+
+  // A number of steps as a linear map: the state moved from each single bit, bit b's in bits 7b + 6 .. 7b
+  function automatic logic [48:0] prbs7_columns(input int steps);
+    logic [48:0] columns;
+    for (int b = 0; b < 7; b++) columns[7 * b +: 7] = prbs7_advance(7'(1 << b), steps);
+    return columns;
+  endfunction
+
+  // Steps from DQ0's seed to a DQ's seed
+  function automatic int prbs7_phase(input logic [6:0] seed);
+    logic [6:0] state;
+    state = PRBS7_SEED;
+    for (int n = 0; n < 127; n++) begin
+      if (state == seed) return n;
+      state = prbs7_step(state);
+    end
+    return -1;
+  endfunction
+
 endpackage

@@ -85,8 +85,8 @@ module dapod_top #(
   logic [8:0]  codes_per_ui;
   logic        zq_start_long, zq_start_short, zq_busy, zq_done, zq_fail_raw;
   logic        train_issue, burst_issue, train_prbs, train_user;
-  logic        queue_full, queue_push, head_prbs, first_word, held_valid, held_first;
-  logic [1:0]  push_slot, head_slot;
+  logic        queue_full, head_prbs, first_word;
+  logic [6:0]  head_state;
   logic [5:0]  open_slot;
   logic [4:0]  code_delay;
   logic        train_end;
@@ -184,10 +184,9 @@ module dapod_top #(
     );
 
     train_check #(.SEED(7'h7F ^ 7'(i))) check (
-      .clk, .rst_n, .reseed, .burst_issue, .push(queue_push), .push_slot,
-      .word_valid(word_new), .word(aligned_taken[i]), .first_word, .held_valid, .held_first, .head_slot,
-      .head_prbs, .train_end, .align(line_align[i]), .clear_count(clear_errors), .clean_55(clean_55[i]),
-      .odd(odd[i]), .stream_ok(stream_ok[i]), .prbs_clean(prbs_clean[i]), .error_count(error_count[i])
+      .clk, .rst_n, .reseed, .word_valid(word_new), .word(aligned_taken[i]), .first_word, .head_prbs,
+      .head_state, .train_end,
+      .align(line_align[i]), .clear_count(clear_errors), .clean_55(clean_55[i]), .odd(odd[i]), .stream_ok(stream_ok[i]), .prbs_clean(prbs_clean[i]), .error_count(error_count[i])
     );
   end
 
@@ -250,8 +249,8 @@ module dapod_top #(
   // ---------------------------------------------------------------- read trains
   // The trains in flight and the framing of the one received, the same for every bit's checker
   train_queue trains (
-    .clk, .rst_n, .reseed, .train_issue, .train_prbs, .queue_full, .push(queue_push), .push_slot,
-    .word_valid(word_new), .train_end, .head_slot, .head_prbs, .words, .first_word, .held_valid, .held_first
+    .clk, .rst_n, .reseed, .train_issue, .burst_issue, .train_prbs, .queue_full,
+    .word_valid(word_new), .train_end, .head_prbs, .head_state, .words, .first_word
   );
 
 endmodule

@@ -1,8 +1,8 @@
-// PRBS7 generator and checker of one DQ. The issue side follows the DRAM's generator, one 16-bit step for
-// every PRBS burst issued, and queues its state at the start of each read train. The receive side reloads
-// that state at a train's first word and compares each word, as the receive path aligned it, with the
-// generator's; the first word of a train holds bits from before the burst unless the offset is 0. It also
-// checks the stream on its own (each bit the XOR of the bits six and seven back), which needs no alignment.
+// PRBS7 checker of one DQ. At a train's first word it takes the state that DQ0's DRAM generator had at the
+// train's start, kept by the byte's train_queue, and moves it the fixed number of steps by which this DQ's
+// generator runs ahead; it then compares each word, as the receive path aligned it, with the generator's.
+// The first word of a train holds bits from before the burst unless the offset is 0. It also checks the
+// stream on its own (each bit the XOR of the bits six and seven back), which needs no alignment.
 `timescale 1ps / 1ps
 
 module prbs7 #(
@@ -10,20 +10,12 @@ module prbs7 #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        reseed,          // restart both sides from the seed
-  // issue side
-  input  logic        burst_issue,     // any PRBS burst issued (the DRAM steps its generator)
-  input  logic        push,            // a read train issued, queued in push_slot
-  input  logic [1:0]  push_slot,
-  // receive side
+  input  logic        reseed,          // the generators restart from their seeds
   input  logic        word_valid,
   input  logic [15:0] word,            // aligned by the receive path
   input  logic        first_word,      // first word of a train
-  input  logic [15:0] held,            // the word before it
-  input  logic        held_valid,      // held is a word of this train
-  input  logic        held_first,      // held is the train's first word
-  input  logic [1:0]  head_slot,       // queue slot of the train being received
-  input  logic        head_prbs,       // and it reads PRBS
+  input  logic        head_prbs,       // the train being received reads PRBS
+  input  logic [6:0]  head_state,      // and DQ0's generator state at its start
   input  logic        train_end,       // the train's last word has been taken
   input  logic [3:0]  align,           // offset of the words: 2 * word offset + slip
   input  logic        clear_count,
@@ -34,39 +26,40 @@ module prbs7 #(
 
   import dapod_pkg::*;
 
-  logic [6:0] issue_state;
-  logic [6:0] queue_state [4];
-  logic [6:0] expect_state;
-
-  logic [22:0] issue_next;
-  assign issue_next = prbs7_word(issue_state);
-
-  // Issue side
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) issue_state <= SEED;
-    else if (reseed) issue_state <= SEED;
-    else if (burst_issue) issue_state <= issue_next[22:16];
+  // Steps from DQ0's generator to this DQ's, as a fixed linear map
+  localparam int PHASE = prbs7_phase(SEED);
+  localparam logic [48:0] AHEAD = prbs7_columns(PHASE);
+  if (PHASE < 0) begin : seed_off_sequence
+    $error("prbs7: the seed is not on the PRBS7 sequence");
   end
 
-  // Queued states are written before they are read, so they have no reset
-  always_ff @(posedge clk) if (push) queue_state[push_slot] <= issue_state;
+  function automatic logic [6:0] ahead(input logic [6:0] state);
+    logic [6:0] moved;
+    moved = '0;
+    for (int b = 0; b < 7; b++) if (state[b]) moved ^= AHEAD[7 * b +: 7];
+    return moved;
+  endfunction
+
+  logic [6:0] expect_state;
 
   // Receive side
   logic [22:0] expected;
   logic [15:0] stream_errors;
-  logic [15:0] held_before;
+  logic [6:0]  last_top;      // bits 15..9 of the word before
+  logic        word_stream;   // the last word's self-check, counted once the next word of its train comes
   logic [4:0]  bit_errors;
 
-  assign expected = prbs7_word(first_word ? queue_state[head_slot] : expect_state);
+  assign expected = prbs7_word(first_word ? ahead(head_state) : expect_state);
 
-  // Self-check of a word once the next word of its train has come: the last word of a train is never
-  // checked, because a strobe delay past one UI puts its top bits after the burst
+  // Self-check of each word against the seven bits before it; it counts once the next word of its train
+  // has come, so the last word of a train is never checked, because a strobe delay past one UI puts its
+  // top bits after the burst
   always_comb begin
     logic [22:0] bits;
-    bits = {held, held_before[15:9]};
+    bits = {word, last_top};
     stream_errors = '0;
     for (int n = 0; n < 16; n++)
-      if (!(held_first && n < 7)) stream_errors[n] = bits[n + 7] ^ bits[n + 1] ^ bits[n];
+      if (!(first_word && n < 7)) stream_errors[n] = bits[n + 7] ^ bits[n + 1] ^ bits[n];
   end
 
   always_comb begin
@@ -82,22 +75,24 @@ module prbs7 #(
   always_ff @(posedge clk) begin
     if (word_valid && !reseed) begin
       expect_state <= expected[22:16];
-      held_before  <= held;
+      last_top     <= word[15:9];
     end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      stream_ok     <= 1'b1;
-      clean         <= 1'b1;
-      error_count   <= '0;
+      stream_ok   <= 1'b1;
+      clean       <= 1'b1;
+      word_stream <= 1'b1;
+      error_count <= '0;
     end else if (reseed) begin
-      stream_ok     <= 1'b1;
-      clean         <= 1'b1;
+      stream_ok   <= 1'b1;
+      clean       <= 1'b1;
     end else begin
       if (word_valid) begin
+        word_stream <= (stream_errors == '0);
         if (head_prbs) begin
-          if (held_valid && !first_word) stream_ok <= stream_ok && (stream_errors == '0);
+          if (!first_word) stream_ok <= stream_ok && word_stream;
           if (!first_word && bit_errors != '0) clean <= 1'b0;
           // a train's first word holds bits from before the burst unless the offset is 0
           if (!first_word || align == '0) error_count <= error_sum[16] ? 16'hFFFF : error_sum[15:0];

@@ -11,18 +11,12 @@ module train_check #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        reseed,
-  // issue side, from train_queue
-  input  logic        burst_issue,
-  input  logic        push,
-  input  logic [1:0]  push_slot,
-  // receive side
   input  logic        word_valid,
   input  logic [15:0] word,
+  // the train being received, from train_queue
   input  logic        first_word,
-  input  logic        held_valid,
-  input  logic        held_first,
-  input  logic [1:0]  head_slot,
   input  logic        head_prbs,
+  input  logic [6:0]  head_state,
   input  logic        train_end,
   input  logic [3:0]  align,         // offset the receive path applies: 2 * word offset + slip
   input  logic        clear_count,
@@ -34,33 +28,28 @@ module train_check #(
   output logic [15:0] error_count
 );
 
-  // The word before the newest one, kept for both checks. 0x55 read LSB first: a word is checked once the
-  // next word of its train has come, because a strobe delay past one UI puts the top bits of a train's last
-  // word after the burst
-  logic [15:0] held;
-  logic        word_clean;
-  logic        prbs_stream_ok, prbs_match;
-  assign word_clean = (held == 16'h5555) || (held == 16'hAAAA);
-
-  // held is read only once written (held_valid), so it has no reset
-  always_ff @(posedge clk) if (word_valid) held <= word;
+  // 0x55 read LSB first. A word's check counts only once the next word of its train has come, because a
+  // strobe delay past one UI puts the top bits of a train's last word after the burst: each word's verdict
+  // waits in word_55 until then
+  logic word_55, prbs_stream_ok, prbs_match;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       clean_55 <= 1'b1;
       odd      <= 1'b0;
+      word_55  <= 1'b1;
     end else begin
       if (word_valid) begin
         if (first_word) odd <= ~word[0];
-        if (held_valid && !first_word) clean_55 <= clean_55 && word_clean && (~held[0] == odd);
+        word_55 <= (word == 16'h5555 || word == 16'hAAAA) && (first_word || ~word[0] == odd);
+        if (!first_word) clean_55 <= clean_55 && word_55;
       end
       if (train_end) clean_55 <= 1'b1;
     end
   end
 
   prbs7 #(.SEED(SEED)) generator (
-    .clk, .rst_n, .reseed, .burst_issue, .push, .push_slot,
-    .word_valid, .word, .first_word, .held, .held_valid, .held_first, .head_slot, .head_prbs, .train_end,
+    .clk, .rst_n, .reseed, .word_valid, .word, .first_word, .head_prbs, .head_state, .train_end,
     .align, .clear_count, .stream_ok(prbs_stream_ok), .clean(prbs_match), .error_count
   );
 

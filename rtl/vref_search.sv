@@ -29,14 +29,18 @@ module vref_search #(
   localparam int MIN_REFERENCES = 8;
 
   // ---------------------------------------------------------------- every bit's windows
-  logic [N-1:0][5:0] widest, fail, longest;
-  logic [N-1:0]      all_pass;
+  logic [N-1:0][5:0] widest, fail;
+  logic [N-1:0]      all_pass, long_pass;
   logic              row_done, row_next;
+  logic [6:0]        ui_points;
+
+  // a pass run of more than ui_points points, four codes each, spans more than one UI
+  assign ui_points = 7'(codes_per_ui >> 2);
 
   for (genvar i = 0; i < N; i++) begin : per_bit
     width_track widths (
-      .clk, .rst_n, .clear(clear | row_done), .sample, .pass(pass[i]),
-      .widest(widest[i]), .fail(fail[i]), .all_pass(all_pass[i]), .longest(longest[i])
+      .clk, .rst_n, .clear(clear | row_done), .sample, .pass(pass[i]), .ui_points,
+      .widest(widest[i]), .fail(fail[i]), .all_pass(all_pass[i]), .long_pass(long_pass[i])
     );
   end
 
@@ -49,15 +53,14 @@ module vref_search #(
 
   // widths in codes: four a point
   always_comb begin
-    logic [5:0] w, f, l;
+    logic [5:0] w, f;
     w = widest[judged];
     f = fail[judged];
-    l = longest[judged];
     if (w != '0) bit_width = {w, 2'b00};
     else if (f != '0 && 9'({f, 2'b00}) < codes_per_ui) bit_width = 8'(codes_per_ui - 9'({f, 2'b00}));
     // every point passed, or a pass run clipped at an end spans more than one UI: the fail window
     // between two eyes fell between two points, so it is narrower than one step
-    else if (all_pass[judged] || 9'({l, 2'b00}) > codes_per_ui) bit_width = 8'(codes_per_ui - 9'd4);
+    else if (all_pass[judged] || long_pass[judged]) bit_width = 8'(codes_per_ui - 9'd4);
     else bit_width = '0;
     wide = (bit_width >= min_width);
   end
