@@ -828,7 +828,10 @@ def main():
     parser.add_argument("--folder", default=None, help="run folder outside signoff (build/lane/CORNER)")
     args = parser.parse_args()
     if args.model:
-        return model_flow.model_bench(args.corner)
+        if args.jobs is not None and args.jobs < 1:
+            print("lane failed: --jobs must be at least 1", file=sys.stderr)
+            return 1
+        return model_flow.model_bench(args.corner, args.jobs or model_flow.JOBS)
     try:
         if args.jobs is not None and args.jobs < 1:
             raise LaneError("--jobs must be at least 1")

@@ -1,5 +1,5 @@
-"""Tests of the byte logic: read_centre's window choice, rx_gearbox's slip, dly_decode, the reset test and
-the logic bench script."""
+"""Tests of the byte logic: read_centre's window choice, rx_gearbox's slip, dly_decode, margin_scan's row order,
+the reset test and the logic bench script."""
 
 import re
 import shutil
@@ -94,6 +94,35 @@ endmodule
     output = icarus(tmp_path, [RTL / "dly_decode.sv", bench], "decode")
     for code, ones in [(0, 0), (1, 1), (80, 80), (160, 160), (200, 160)]:
         assert f"code {code} ones {ones} lowest_off {ones}" in output, output
+
+
+def test_margin_scan_row_order(tmp_path):
+    # Points shifted in at rising codes: a row that passes only at columns 3 and 38 ends with exactly those
+    # bits set, so a reversed or shifted row fails
+    bench = tmp_path / "scan_tb.sv"
+    bench.write_text("""
+module scan_tb;
+  logic clk = 0, rst_n = 0, sample = 0, pass = 0;
+  logic [40:0] row;
+  margin_scan #(.COLUMNS(41)) dut (.clk, .rst_n, .sample, .pass, .row);
+  always #5 clk = ~clk;
+  initial begin
+    #12 rst_n = 1;
+    $display("after reset %h", row);
+    for (int c = 0; c < 41; c++) begin
+      @(negedge clk);
+      sample = 1;
+      pass = (c == 3 || c == 38);
+    end
+    @(negedge clk) sample = 0;
+    @(negedge clk) $display("row %h", row);
+    $finish;
+  end
+endmodule
+""")
+    output = icarus(tmp_path, [RTL / "margin_scan.sv", bench], "scan")
+    assert "after reset 00000000000" in output, output
+    assert f"row {(1 << 3) | (1 << 38):011x}" in output, output
 
 
 def test_reset_test_counts_unknowns(tmp_path):

@@ -1,5 +1,5 @@
-"""Module tests of rtl/dly_cal.sv, rtl/zq_fsm.sv and rtl/vref_search.sv: Icarus with behavioural masters,
-replica legs and synthetic eyes."""
+"""Module tests of rtl/dly_cal.sv, rtl/zq_fsm.sv, rtl/vref_search.sv and rtl/train_check.sv with the byte's
+train_queue: Icarus with behavioural masters, replica legs, synthetic eyes and the DRAM's PRBS streams."""
 
 import shutil
 import subprocess
@@ -16,9 +16,11 @@ BENCHES = {
                                 "short_hold", "busy_start", "reset_outputs", "pd_pinned"]),
     "vref_search": ("vref_search_tb.sv", ["clipped_pass", "whole_windows", "all_pass", "none_wide", "fewest_bit_0",
                                           "fewest_bit_1"]),
+    "train_check": ("train_check_tb.sv", ["clean_trains", "one_error", "first_word_offset_3", "first_word_offset_0",
+                                          "full_and_reseed", "check_55"]),
 }
-# modules that a module under test instantiates
-USES = {"vref_search": ["window_track", "width_track"]}
+# modules that a module under test instantiates, in compile order
+USES = {"vref_search": ["width_track"], "train_check": ["dapod_pkg", "train_queue", "prbs7"]}
 CASES = [(module, number, name) for module, (_, names) in BENCHES.items() for number, name in enumerate(names)]
 
 
@@ -29,7 +31,7 @@ def images(tmp_path_factory):
     built = {}
     for module, (bench, _) in BENCHES.items():
         image = tmp_path_factory.mktemp(module) / f"{module}.vvp"
-        sources = [ROOT / "rtl" / f"{name}.sv" for name in [module] + USES.get(module, [])]
+        sources = [ROOT / "rtl" / f"{name}.sv" for name in USES.get(module, []) + [module]]
         sources.append(ROOT / "tests" / "cases" / bench)
         result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
                                 capture_output=True, text=True)
