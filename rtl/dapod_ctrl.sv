@@ -3,10 +3,10 @@
 // the reference search, centring on 0x55 and on PRBS and word alignment, and sets done; after that, every
 // interval or on request and only between reads, it runs a short ZQ, one re-trim step and, once the bias
 // has settled, a re-centring.
-// The centring sweeps take the bits in turn through one decision engine; a re-centring probes every bit at
-// once and decides bit by bit. The word alignment compares one word offset a train, all bits at once, over
-// sixteen trains. A re-centring that loses an edge or finds no window is followed by the PRBS centring sweep
-// of the bits it lost and the word alignment, as in training.
+// The centring sweeps and the re-centring take the bits in turn through one decision engine. The word
+// alignment tries one word offset a train, all bits at once, over sixteen trains. A re-centring that loses
+// an edge or finds no window is followed by the PRBS centring sweep of the bits it lost and the word
+// alignment, as in training.
 // Reads go out as trains of back-to-back bursts with the codes changed in the gap between trains at the
 // pins, and a phase that finds nothing or times out keeps the codes it had and ends the sequence with its
 // phase and bit recorded.
@@ -346,7 +346,8 @@ module dapod_ctrl #(
   assign track_row_end = track_sample && (column_result == 8'(TRACK_POINTS - 1));
   always_comb begin
     for (int i = 0; i < N; i++)
-      align_set[i] = result && (state == PHASE_ALIGN) && !aligned[i] && prbs_clean[i] && (words == 5'(TRAIN));
+      align_set[i] = result && (state == PHASE_ALIGN) && !aligned[i] && prbs_clean[i]
+                  && (words == 5'(TRAIN));
   end
 
   assign timed_out = (state != PHASE_IDLE) && (phase_timer >= phase_limit(phase_t'(state)));
@@ -380,6 +381,8 @@ module dapod_ctrl #(
       sweeping          <= 1'b0;
       sweep_reference   <= 1'b0;
       sweep_code        <= '0;
+      sweep_line        <= '0;
+      sweep_all         <= 1'b1;
       sweep_vref        <= '0;
       vref_trained      <= 7'd36;
       gate_slot_trained <= '0;

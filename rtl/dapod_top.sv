@@ -185,8 +185,8 @@ module dapod_top #(
 
     train_check #(.SEED(7'h7F ^ 7'(i))) check (
       .clk, .rst_n, .reseed, .word_valid(word_new), .word(aligned_taken[i]), .first_word, .head_prbs,
-      .head_state, .train_end,
-      .align(line_align[i]), .clear_count(clear_errors), .clean_55(clean_55[i]), .odd(odd[i]), .stream_ok(stream_ok[i]), .prbs_clean(prbs_clean[i]), .error_count(error_count[i])
+      .head_state, .train_end, .align(line_align[i]), .clear_count(clear_errors), .clean_55(clean_55[i]),
+      .odd(odd[i]), .stream_ok(stream_ok[i]), .prbs_clean(prbs_clean[i]), .error_count(error_count[i])
     );
   end
 

@@ -265,16 +265,18 @@ module centre_bench;
       windows(20, 100, 1, -1, -1, 0);
       sweep();
       expect_sweep("other_bit_sweep", 60, 0, 0, 1);
-      report("other_bit_kept", codes[0] == kept_code && left_edges[0] == kept_left && right_edges[0] == kept_right
-                               && wrap_counts[0] == kept_wraps && misses[0] == kept_missed,
-             $sformatf("bit 0 code %0d edges %0d..%0d wraps %0d missed %0d, before bit 5's sweep %0d, %0d..%0d, %0d, %0d",
+      report("other_bit_kept", codes[0] == kept_code && left_edges[0] == kept_left
+                               && right_edges[0] == kept_right && wrap_counts[0] == kept_wraps
+                               && misses[0] == kept_missed,
+             $sformatf({"bit 0 code %0d edges %0d..%0d wraps %0d missed %0d, ",
+                        "before bit 5's sweep %0d, %0d..%0d, %0d, %0d"},
                        codes[0], $signed(left_edges[0]), $signed(right_edges[0]), wrap_counts[0], misses[0],
                        kept_code, $signed(kept_left), $signed(kept_right), kept_wraps, kept_missed));
       windows(26, 106, 1, -1, -1, 0);
       track();
       report("other_bit_track", code == 8'd66 && !lost && !missed,
-             $sformatf("bit 5 code %0d want 66, lost %0d, missed %0d, edges %0d..%0d", code, lost, missed, left_edge,
-                       right_edge));
+             $sformatf("bit 5 code %0d want 66, lost %0d, missed %0d, edges %0d..%0d", code, lost, missed,
+                       left_edge, right_edge));
       under = 0;
     end
 

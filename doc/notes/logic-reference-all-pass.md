@@ -12,5 +12,5 @@ touching an end is never whole.
 ## Fix
 
 A bit whose every point passed over more than one UI is given a width of codes per UI less one step
-(`rtl/vref_search.sv`, `all_pass` from `rtl/window_track.sv`), since its fail window is narrower than that
+(`rtl/vref_search.sv`, `all_pass` from each bit's width tracker, now `rtl/width_track.sv`), since its fail window is narrower than that
 step. Read centring sweeps every code and still requires a whole window.

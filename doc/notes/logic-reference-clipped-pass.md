@@ -21,7 +21,8 @@ cover a fail window that the sweep hits only at an end.
 
 ## Fix
 
-rtl/window_track.sv also keeps the longest pass run of the sweep, clipped runs included, and
+Each bit's width tracker in the search (rtl/width_track.sv since the logic was shared, rtl/window_track.sv
+before) also notes whether a pass run of the sweep, clipped runs included, is longer than one UI, and
 rtl/vref_search.sv gives a bit whose pass run spans more than one UI the width of codes per UI less one
 step, as for a bit that passed everywhere: a pass run longer than one UI can only mean that a fail window
 fell between two points. The module test of vref_search (tests/test_rtl_modules.py with
