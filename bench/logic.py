@@ -11,9 +11,9 @@ import sys
 import time
 
 # RTL in dependency order; dly_cal and zq_fsm come with the others
-RTL = ["dapod_pkg", "window_track", "prbs7", "train_check", "rx_gearbox", "rx_framer", "tx_gearbox", "gate_timer",
-       "gate_train", "margin_scan", "read_centre", "vref_search", "dapod_ctrl", "dapod_regs", "dly_cal",
-       "zq_fsm", "dapod_top"]
+RTL = ["dapod_pkg", "window_track", "width_track", "prbs7", "train_check", "train_queue", "rx_gearbox",
+       "rx_framer", "tx_gearbox", "gate_timer", "gate_train", "margin_scan", "read_centre", "vref_search",
+       "dapod_ctrl", "dapod_regs", "dly_cal", "zq_fsm", "dapod_top"]
 MODEL = ["model/model_params.sv", "model/dapod_model.sv", "model/dapod_harness.sv"]
 PARAMS = "tests/cases/model_params_example.txt"
 

@@ -31,12 +31,12 @@ package dapod_pkg;
       PHASE_LONG_ZQ:     return 20'd896;     // 2 x 7 steps x 32
       PHASE_GATE:        return 20'd5120;    // 64 slots x 40
       PHASE_REFERENCE:   return 20'd72000;   // 74 references x 40 delay points x 12
-      PHASE_CENTRE_55:   return 20'd30800;   // 8 bits x 160 codes x 12
+      PHASE_CENTRE_55:   return 20'd30800;   // 8 bits x 160 codes x 12, the bits in turn
       PHASE_CENTRE_PRBS: return 20'd30800;
-      PHASE_ALIGN:       return 20'd256;     // one train
+      PHASE_ALIGN:       return 20'd384;     // 16 offsets x 12, one a train
       PHASE_SHORT_ZQ:    return 20'd128;     // 64
       PHASE_RETRIM:      return 20'd80;      // two trim steps of 17
-      PHASE_RECENTRE:    return 20'd4000;    // 2,000
+      PHASE_RECENTRE:    return 20'd6600;    // 8 bits x 34 probes x 12, the bits in turn, and the last train
       PHASE_SCAN:        return 20'd1008;    // 42 points x 12
       default:           return 20'hFFFFF;
     endcase
@@ -67,6 +67,36 @@ package dapod_pkg;
       bits[n] = next[0];
     end
     return {next, bits};
+  endfunction
+
+  // The state after a number of steps
+  function automatic logic [6:0] prbs7_advance(input logic [6:0] state, input int steps);
+    logic [6:0] moved;
+    moved = state;
+    for (int n = 0; n < steps; n++) moved = prbs7_step(moved);
+    return moved;
+  endfunction
+
+  // The polynomial is primitive, so every nonzero state lies on the one sequence of 127: each DQ's DRAM
+  // generator runs DQ0's sequence a fixed number of steps ahead, and the logic follows DQ0's alone
+  localparam logic [6:0] PRBS7_SEED = 7'h7F;    // DQ0's generator at its reset
+
+  // A number of steps as a linear map: the state moved from each single bit, bit b's in bits 7b + 6 .. 7b
+  function automatic logic [48:0] prbs7_columns(input int steps);
+    logic [48:0] columns;
+    for (int b = 0; b < 7; b++) columns[7 * b +: 7] = prbs7_advance(7'(1 << b), steps);
+    return columns;
+  endfunction
+
+  // Steps from DQ0's seed to a DQ's seed
+  function automatic int prbs7_phase(input logic [6:0] seed);
+    logic [6:0] state;
+    state = PRBS7_SEED;
+    for (int n = 0; n < 127; n++) begin
+      if (state == seed) return n;
+      state = prbs7_step(state);
+    end
+    return -1;
   endfunction
 
 endpackage

@@ -77,6 +77,7 @@ module dapod_top #(
   logic        traffic_write, clear_errors, reseed;
   logic [19:0] maintain_interval;
   logic [6:0]  scan_reference;
+  logic [2:0]  scan_bit;
   logic [1:0]  traffic_pattern;
   logic [4:0]  traffic_bursts;
   logic [3:0]  traffic_trains, traffic_gap;
@@ -85,18 +86,21 @@ module dapod_top #(
   logic [8:0]  codes_per_ui;
   logic        zq_start_long, zq_start_short, zq_busy, zq_done, zq_fail_raw;
   logic        train_issue, burst_issue, train_prbs, train_user;
-  logic [N-1:0] queue_full;
+  logic        queue_full, head_prbs, first_word;
+  logic [6:0]  head_state;
   logic [5:0]  open_slot;
   logic [4:0]  code_delay;
   logic        train_end;
-  logic [N-1:0][4:0]  words;
-  logic [N-1:0]       clean_55, odd, stream_ok, slip;
-  logic [N-1:0][15:0] align_ok, error_count;
-  logic [N-1:0][2:0]  offset;
-  logic [N-1:0][7:0]  left_edge, right_edge, trained_code;
+  logic [4:0]         words;
+  logic [N-1:0]       clean_55, odd, stream_ok, prbs_clean, slip, trained_slip;
+  logic [N-1:0][3:0]  line_align;
+  logic [N-1:0][15:0] error_count;
+  logic [N-1:0][2:0]  offset, trained_offset;
+  logic [N-1:0][7:0]  trained_code;
+  logic [N-1:0][10:0] left_edge, right_edge;
   logic [N-1:0][3:0]  wraps;
   logic [N-1:0]       from_fail;
-  logic [N-1:0][40:0] scan_row;
+  logic [40:0] scan_row;
   logic [3:0]  phase, fail_phase;
   logic [2:0]  fail_bit;
   logic [6:0]  ref_width_min;
@@ -105,27 +109,35 @@ module dapod_top #(
   dapod_regs #(.N(N)) regs (
     .clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .start_training, .maintain_enable, .maintain_now, .maintain_interval, .scan_start, .scan_reference,
-    .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts, .traffic_trains, .traffic_gap,
-    .clear_errors, .reseed,
+    .scan_bit, .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts, .traffic_trains,
+    .traffic_gap, .clear_errors, .reseed,
     .done, .busy, .zq_fail, .train_fail, .timeout, .cal_fail, .cal_done, .phase, .fail_phase, .fail_bit,
     .vref_code, .dly_trim, .pu_code, .pd_code, .codes_per_ui, .code_1ui, .code_1p5ui, .open_slot,
-    .code_delay, .ref_width_min, .dly_code(trained_code), .slip, .offset, .left_edge, .right_edge,
+    .code_delay, .ref_width_min, .dly_code(trained_code), .slip(trained_slip), .offset(trained_offset),
+    .left_edge, .right_edge,
     .error_count, .wraps, .from_fail, .phase_cycles, .scan_row
   );
 
   dapod_ctrl #(.N(N)) ctrl (
     .clk, .rst_n, .start_training, .maintain_enable, .maintain_now, .maintain_interval, .scan_start,
-    .scan_reference, .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts, .traffic_trains,
-    .traffic_gap,
+    .scan_reference, .scan_bit, .traffic_start, .traffic_write, .traffic_pattern, .traffic_bursts,
+    .traffic_trains, .traffic_gap,
     .cal_start, .cal_retrim, .cal_busy, .cal_done, .cal_fail, .codes_per_ui,
     .zq_start_long, .zq_start_short, .zq_busy, .zq_done, .zq_fail_in(zq_fail_raw),
     .cmd_read, .cmd_write, .cmd_pattern, .train_issue, .burst_issue, .train_prbs, .train_user,
-    .queue_full(|queue_full), .open_slot, .code_delay,
-    .train_end, .words, .clean_55, .odd, .stream_ok, .align_ok,
-    .dly_code, .vref_code, .trained_code, .slip, .offset, .left_edge, .right_edge, .wraps, .from_fail, .scan_row,
+    .queue_full, .open_slot, .code_delay,
+    .train_end, .words, .clean_55, .odd, .stream_ok, .prbs_clean,
+    .dly_code, .vref_code, .trained_code, .slip(trained_slip), .offset(trained_offset), .line_align,
+    .left_edge, .right_edge, .wraps, .from_fail, .scan_row,
     .done, .busy, .train_fail, .zq_fail, .timeout, .phase, .fail_phase, .fail_bit, .ref_width_min,
     .phase_cycles
   );
+
+  // The receive paths apply the sequencer's alignment; the registers show the trained one
+  for (genvar i = 0; i < N; i++) begin : alignment
+    assign slip[i]   = line_align[i][0];
+    assign offset[i] = line_align[i][3:1];
+  end
 
   dly_cal delay_cal (
     .clk, .rst_n, .start(cal_start), .retrim(cal_retrim), .hit_2ui(hit_2ui_sync), .hit_90(hit_90_sync),
@@ -141,9 +153,9 @@ module dapod_top #(
 
   // ---------------------------------------------------------------- gate and receive
   logic        toggle_taken, toggle_before, end_taken, end_before;
-  logic        word_new, word_new_late;
-  logic [N-1:0][15:0] raw_taken, raw_late, aligned_taken, tx_word;
-  logic [1:0]  end_delay;
+  logic        word_new;
+  logic [N-1:0][15:0] aligned_taken, tx_word;
+  logic        end_delay;
   logic [3:0]  user_queue;
   logic [2:0]  user_write, user_read, user_next;
   logic        user_head;
@@ -178,10 +190,9 @@ module dapod_top #(
     );
 
     train_check #(.SEED(7'h7F ^ 7'(i))) check (
-      .clk, .rst_n, .reseed, .train_issue, .burst_issue, .train_prbs, .queue_full(queue_full[i]),
-      .word_valid(word_new_late), .raw_word(raw_late[i]), .train_end, .align({offset[i], slip[i]}),
-      .clear_count(clear_errors), .words(words[i]), .clean_55(clean_55[i]), .odd(odd[i]),
-      .stream_ok(stream_ok[i]), .align_ok(align_ok[i]), .error_count(error_count[i])
+      .clk, .rst_n, .reseed, .word_valid(word_new), .word(aligned_taken[i]), .first_word, .head_prbs,
+      .head_state, .train_end, .align(line_align[i]), .clear_count(clear_errors), .clean_55(clean_55[i]),
+      .odd(odd[i]), .stream_ok(stream_ok[i]), .prbs_clean(prbs_clean[i]), .error_count(error_count[i])
     );
   end
 
@@ -193,24 +204,18 @@ module dapod_top #(
       toggle_before <= 1'b0;
       end_taken     <= 1'b0;
       end_before    <= 1'b0;
-      raw_taken     <= '1;
-      raw_late      <= '1;
-      word_new_late <= 1'b0;
       rd_data       <= '0;
       rd_valid      <= 1'b0;
-      end_delay     <= '0;
+      end_delay     <= 1'b0;
       tx_word       <= '0;
     end else begin
       toggle_taken  <= word_toggle;
       toggle_before <= toggle_taken;
       end_taken     <= end_toggle;
       end_before    <= end_taken;
-      raw_taken     <= raw_word;
       rd_data       <= (word_new && user_head) ? aligned_taken : rd_data;
       rd_valid      <= word_new && user_head;
-      raw_late      <= raw_taken;
-      word_new_late <= word_new;
-      end_delay     <= {end_delay[0], end_taken != end_before};
+      end_delay     <= (end_taken != end_before);
       tx_word       <= wr_data;
     end
   end
@@ -222,9 +227,9 @@ module dapod_top #(
 
   assign word_new  = (toggle_taken != toggle_before);
 
-  // A train's end toggle flips with its last word, and train_check takes that word a cycle after word_new,
-  // so the train ends one cycle later still; the next train's first word comes no earlier than that cycle
-  assign train_end = end_delay[1];
+  // A train's end toggle flips with its last word, which the checkers take with word_new, so the train ends
+  // the cycle after; the framer leaves the next train's first word at least two cycles after this one's last
+  assign train_end = end_delay;
 
   // Only traffic reaches rd_data: one flag a train in flight, in issue order, taken past a train that ends
   // in the cycle of the next train's first word
@@ -244,5 +249,12 @@ module dapod_top #(
       user_read <= user_next;
     end
   end
+
+  // ---------------------------------------------------------------- read trains
+  // The trains in flight and the framing of the one received, the same for every bit's checker
+  train_queue trains (
+    .clk, .rst_n, .reseed, .train_issue, .burst_issue, .train_prbs, .queue_full,
+    .word_valid(word_new), .train_end, .head_prbs, .head_state, .words, .first_word
+  );
 
 endmodule

@@ -1,6 +1,6 @@
-"""Module tests of rtl/dly_cal.sv, rtl/zq_fsm.sv, rtl/vref_search.sv and the receive chain (gate_timer,
-rx_framer, rx_gearbox): Icarus with behavioural masters, replica legs, synthetic eyes and bytes timed as the
-receive tree gives them."""
+"""Module tests of rtl/dly_cal.sv, rtl/zq_fsm.sv, rtl/vref_search.sv, rtl/train_check.sv with the byte's
+train_queue, and the receive chain (gate_timer, rx_framer, rx_gearbox): Icarus with behavioural masters,
+replica legs, synthetic eyes, the DRAM's PRBS streams and bytes timed as the receive tree gives them."""
 
 import shutil
 import subprocess
@@ -15,14 +15,18 @@ BENCHES = {
                                     "pinned", "past_2ui"]),
     "zq_fsm": ("zq_fsm_tb.sv", ["nominal", "strong_pd", "offset", "open", "weak_legs", "short_track",
                                 "short_hold", "busy_start", "reset_outputs", "pd_pinned"]),
-    "vref_search": ("vref_search_tb.sv", ["clipped_pass", "whole_windows", "all_pass", "none_wide"]),
+    "vref_search": ("vref_search_tb.sv", ["clipped_pass", "whole_windows", "all_pass", "none_wide", "fewest_bit_0",
+                                          "fewest_bit_1"]),
+    "train_check": ("train_check_tb.sv", ["clean_trains", "one_error", "first_word_offset_3", "first_word_offset_0",
+                                          "full_and_reseed", "check_55"]),
     "rx_framer": ("rx_framer_tb.sv", ["end_spacing", "short_trains", "odd_byte_dropped", "continuation",
                                       "stray_byte"]),
     "rx_gearbox": ("rx_gearbox_tb.sv", ["gap_0", "gap_1", "gap_2", "gap_3", "gap_4", "gap_5", "short_then_whole",
                                         "pointers_kept", "long_train"]),
 }
-# modules that a module under test instantiates, or that its bench wires to it
-USES = {"vref_search": ["window_track"], "rx_gearbox": ["gate_timer", "rx_framer"]}
+# modules that a module under test instantiates, or that its bench wires to it, in compile order
+USES = {"vref_search": ["width_track"], "train_check": ["dapod_pkg", "train_queue", "prbs7"],
+        "rx_gearbox": ["gate_timer", "rx_framer"]}
 CASES = [(module, number, name) for module, (_, names) in BENCHES.items() for number, name in enumerate(names)]
 
 
@@ -36,7 +40,7 @@ def images(tmp_path_factory):
 def build(tmp_path, module, replace=None):
     """An image of one bench; replace = (file, old, new) builds it on a copy of that RTL file with one edit."""
     bench, _ = BENCHES[module]
-    sources = [ROOT / "rtl" / f"{name}.sv" for name in [module] + USES.get(module, [])]
+    sources = [ROOT / "rtl" / f"{name}.sv" for name in USES.get(module, []) + [module]]
     if replace:
         name, old, new = replace
         text = (ROOT / "rtl" / f"{name}.sv").read_text()
