@@ -34,8 +34,8 @@ partly switch-limited: 0.17 to 0.57% of delay per 1% of current against 0.8, and
                                                                       | ODT: 4/2/1 pull-up legs
  16b @100M  RTL 8:16    8b       des_demux2 tree    slicer x2  <------+ (DQ)
  rd_data <- rx_gearbox <- 2:4:8 <--------------- rise/fall <-- vref_ladder (VREF, decap)
-                         div2 (reset while           ^
-                         the gate is shut)     dly_line (8 x dly_stage) <- dqs_rx (gate) <- DQS pads
+                         div2 (preset: gate shut     ^
+                         or strobe quiet)      dly_line (8 x dly_stage) <- dqs_rx (gate) <- DQS pads
                                                      ^ dly_bias (6-bit trim) <- dly_cal
  byte: dly_master = dly_line on ck800 + two slicers against ck800 and ck800q (1, 2 and 1.5 UI)
  ZQ pad -- 240 ohm bench resistor; zq_cal: replica pod_legs + zq_comp + VDDQ/2 divider <- zq_fsm

@@ -118,8 +118,9 @@ costs nothing in this run. In the field a re-centring now ends 33 µs after it s
 
 ## Open
 
-- raw_taken, raw_late and word_new_late in dapod_top's clk2x-to-clk section have no reader since the
-  checkers take the aligned words; synthesis drops them (128 + 128 + 1 flops).
+- raw_taken, raw_late and word_new_late in dapod_top's clk2x-to-clk section had no reader once the
+  checkers took the aligned words; they were taken out when this logic joined the gapped-read framing,
+  and a train now ends the cycle after its last word reaches the checkers.
 - The stock flow was not run on this logic here; the 20-minute routing target is still to be measured.
 - The training trace and the margin map plots (`make drift`, `make scan`) are from the logic before; they
   were not drawn again.
