@@ -411,9 +411,23 @@ the gapped reads and the flow.
      - A read that follows another by one to three idle clk cycles keeps the gate open through
        its own preamble toggle and is framed a strobe cycle off.
      - serious
-     - The receive path framed afresh at every preamble, the model following the same rule.
-     - Not built; comes with the gapped reads (logic bench at 0 to 5 idle cycles, `make burst`
-       at one idle cycle). Listed in signoff/pending with the flow.
+     - The receive tree presets its dividers by itself once the delayed strobe has been low for a
+       quiet time T_q (strobe_quiet, its charging current a copy of the lines' starving current),
+       as well as while the gate is shut, so every preamble's toggle ends the first group: a gate
+       or reset placed in clk2x steps cannot do it at every strobe phase, since gate training knows
+       the toggle only to within 5 ns against a 6.4 ns gap (doc/notes/rx-quiet-preset.md). The
+       model presets its group count after quiet_ps (T_q at tt, 3.87 ns). rx_gearbox's FIFO keeps
+       its pointers across bursts and gate closings, and rx_framer frames each train by count from
+       the read commands' gate slots, ending a train with its last word rather than on the gate's
+       tail (doc/notes/logic-gapped-reads.md).
+     - Tree bench with a second read one idle cycle after the first (`python3 bench/burst.py
+       --tree --corner C`, schematic): T_q 3.87, 3.20 and 3.48 ns at tt, ss and ff, the dividers
+       released 498, 450 and 523 ps before the toggle's falling edge, 84 bits, no error at each
+       corner. `make burst` at tt on the trained codes reads two single bursts one idle cycle
+       apart whole (3 + 3 bytes, 32 bits, no error); the tree before the change lost the second
+       burst's last word. Logic bench (model): two reads 0 to 5 idle cycles apart after training in
+       every run that trains, 19 gap cases, 58,368 bits, no error, every slip and offset trained
+       (1/0, 0/0, 0/1) covered.
    * - DR-33
      - dly_bias followed VDD by 0.38 to 0.78%/% at the corners and 1.23%/% at the fast, hot,
        low-supply crossing, where its loop no longer regulated; the README said 0.2%/%.

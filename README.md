@@ -179,30 +179,37 @@ cell draws 6.1 mA at tt and trim 28, against 4.9 mA for the previous cell.
 
 The receive tree hands each word of four strobe cycles over at the falling edge that ends its group
 (DR-27, `doc/notes/rx-word-framing.md`), so a burst's last word arrives with no strobe edge after the
-half-clock postamble. Both of its dividers are held low while the gate is shut, so the preamble's
-toggle ends the first group, as in the model and the logic. The runs of this section predate the
-drawn stage and the present dly_bias and were not run again on them.
+half-clock postamble. Its dividers are preset while the gate is shut and, by `strobe_quiet`, once the
+delayed strobe has been low for a quiet time T_q, so the toggle of every read's preamble ends the first
+group, however soon the read follows the one before (DR-32, `doc/notes/rx-quiet-preset.md`). T_q comes
+from a copy of the lines' starving current charging one MIM unit, so it follows the UI that dly_cal
+holds. The logic frames the bytes of each read train by count (below), and the model presets its group
+count after the same quiet time.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Tree alone, 64 PRBS7 bits behind the toggle, strobe stopped at its postamble: bits checked, errors, words | 66, 0, 9 | 66, 0, 9 | 66, 0, 9 | `python3 bench/burst.py --tree --corner C` (bench/rx_tb.sp), also with `--overdrive 0.02` |
-| Last sample settled before the word load, read swing / 20 mV | 275 / 237 ps | 355 / 324 ps | 218 / 183 ps | same |
-| Next group's first sample after the load, read swing / 20 mV | 310 / 333 ps | 207 / 231 ps | 377 / 400 ps | same |
-| Isolated 16-bit burst through channel and pad: bytes, bits, errors at the trained slip and offset | 3 of 3, 16, 0 | | | `make burst` |
-| Gate probe, two bursts: bytes, bits, errors | 5 of 5, 32, 0 | | | same |
-| Delayed strobe edges while the gate is open, against expected | 18 of 18, 34 of 34 | | | same |
-| CPU of the two transistor runs (plan: 5 minutes) | 582 s | | | same |
+| Tree alone, 64 PRBS7 bits behind the toggle, then a 16-bit read one idle clk cycle later: bits checked, errors, words | 84, 0, 12 | 84, 0, 12 | 84, 0, 12 | `python3 bench/burst.py --tree --corner C` (bench/rx_tb.sp, dly_bias at the corner's lock), 134 to 142 CPU s a corner |
+| Quiet time T_q after the last falling edge (2.0 to 5.0 ns needed), preset after the last word | 3.87, 2.94 ns | 3.20, 1.99 ns | 3.48, 2.75 ns | same |
+| Dividers released before the next toggle's falling edge | 498 ps | 450 ps | 523 ps | same |
+| Last sample settled before the word load, read swing / 20 mV (first read, earlier tree) | 275 / 237 ps | 355 / 324 ps | 218 / 183 ps | same, also with `--overdrive 0.02`, before the quiet detector |
+| Isolated 16-bit burst through channel and pad: bytes, bits, errors at the trained slip and offset | 3 of 3, 16, 0 | | | `make burst` (codes trained by rtl/ on the model at tt, dly_stage extracted) |
+| Gate probe, two bursts back to back: bytes, bits, errors | 5 of 5, 32, 0 | | | same |
+| Two single bursts one idle clk cycle apart, gate open throughout: bytes, bits, errors | 3 + 3 of 3 + 3, 32, 0 | | | same |
+| Delayed strobe edges while the gate is open, against expected (isolated, probe, gapped) | 18, 34, 36 of 18, 34, 36 | | | same |
+| Preset between the two gapped reads: after the first's last falling edge, after its last word; release before the second toggle's fall | 3.95 ns, 2.97 ns; 476 ps | | | same |
+| CPU of the three transistor runs (plan: 10 minutes) | 321 s (75, 113, 133 s) | | | same |
 
-`make burst` trains the codes on the model at the corner first (pull-up 23, pull-down 30, reference 37,
-trim 25, delay 126, slip 0, offset 1 at tt); the whole target took 1,534 CPU s. 48 bits were compared,
-which shows whole words arrive, not a bit error rate (`doc/notes/rx-burst-bench.md`). This run and the
-scan below were on the fit on four-edge bursts and the earlier dly_bias. With dqs_rx's present tail
-reference, `python3 bench/burst.py --corner tt --codes FILE --jobs 2` at pull-up 23, pull-down 30,
-reference 37, trim 29, delay 126, slip 0, offset 1 read both runs whole again: 48 bits, no error, 18 of
-18 and 34 of 34 strobe edges while the gate was open, 482 CPU s (`doc/notes/strobe-rx-supply.md`); the
-scan was not run again.
+`make burst` trained the codes on the model at tt with the present logic (pull-up 23, pull-down 30,
+reference 37, trim 32, delay 123, slip 0, offset 1); the whole target took 602 CPU s and 313 s of wall
+time on two jobs. 80 bits were compared, which shows whole words arrive, not a bit error rate
+(`doc/notes/rx-burst-bench.md`). The same gapped read on the tree before the quiet detector returned
+3 + 2 bytes, the second burst's last word lost. The detector draws 4.3 to 6.2 µA a DQ while a train is
+read (about 5 to 7 fJ/bit) and under 2.2 nA idle. Over trims 0 to 63 T_q stays within 2.0 to 5.0 ns at
+ss and ff; at tt it does so within about 30 trim steps of the lock (trims 0 and 63 give 7.2 and 1.98 ns);
+the crossed corners were not run with it.
 
-`make scan` at tt (JOBS=4) read one 16-bit burst on the receive path alone at every fourth delay code at
+`make scan` at tt (JOBS=4), on the schematic stage, the earlier dly_bias, the model's fit on four-edge
+bursts and the logic before its size was cut, read one 16-bit burst on the receive path alone at every fourth delay code at
 the trained reference (code 37): the transistors fail at codes 60 and 160 and the model's DQ0 at codes
 68, 72 and 76, so the two rows agree on 36 of 41 points. The transistors cross the bit boundary about 12
 codes (about 70 ps) earlier than the model, the offset that DR-28 puts in the model's strobe timing.
@@ -212,7 +219,8 @@ The row took 8,491 CPU s and the whole target 56 minutes of wall time.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (60 cases, no listed miss) | | | bench `logic` in CI (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`) |
+| Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (100 cases, no listed miss) | | | bench `logic` (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`), `python3 bench/logic.py --jobs 3`, 281 CPU s |
+| Logic bench: two reads 0, 1, 2, 3, 4 and 5 idle clk cycles apart after training, PRBS and stored data, every bit checked | 19 cases, 58,368 bits, 0 errors, 0 words missing; slip and offset 1/0, 0/0 and 0/1 covered (every setting the bench trains) | | | same |
 | Row strobe_margin: worst bit over the drift run (at least 0.17 UI) | 0.297 UI (DQ1) | 0.244 UI (DQ5) | 0.345 UI (DQ1) | bench `model` in CI: model fitted to block runs (dly_stage extracted) and read trains |
 | Where the worst margin falls | step 201, 100 °C, VDD 1.71 V | step 201, 100 °C, VDD 1.71 V | step 118, 59 °C | same |
 | Wraps in the drift run, drift steps with a fail flag | 3, 0 of 208 | 0, 0 | 4, 0 | same |
@@ -233,6 +241,14 @@ clipped at the line's end (it had set the reference at 52 where its own margin m
 `doc/notes/logic-reference-clipped-pass.md`, `doc/notes/strobe-margin-ss.md`). The measured slicer
 offset (DR-30) is in the figures; the slicer's offset trim is not built.
 
+Reads come back whole after any gap. rx_gearbox's FIFO keeps its pointers across bursts and gate
+closings, and `rx_framer` frames each train by count: each read's gate slot arms one burst, a slot one
+clk cycle after the one before continues its train, the first byte of a train (its preamble toggle's) goes
+to the history and two bytes make a word, and a train ends with its last word, not on the gate's tail. A
+gate that shuts on a train short of bytes (a gate probe opened too late) ends it once the FIFOs are
+empty. The TRAFFIC register gives a number of trains and the idle clk cycles between them
+(`doc/notes/logic-gapped-reads.md`, `doc/notes/logic-registers.md`).
+
 Isolated read bursts come back whole: before training the sequencer sets the DRAM to a two-clock
 read preamble with one toggle, whose falling edge samples the first bit of a DQ that the strobe
 insertion has slipped by one bit (`doc/notes/logic-isolated-bursts.md`). A re-centring that loses a
@@ -245,6 +261,32 @@ and no maintenance at any corner ends with train_fail (`doc/notes/strobe-master-
 Plots from the model at tt: `doc/plots/training_trace.png` (drift run) and `doc/plots/margin_map.png`
 (reference code against delay code), both from earlier models of the first cuts and not redrawn; the
 training trace there shows maintenances ending in train_fail, which the drift runs above do not.
+
+### Logic size and sequencer budgets
+
+The byte's logic keeps per bit only what a bit needs of its own (codes, slip, offset, window edges, its
+receive path and PRBS check) and shares the rest: one centring engine that the bits take in turn, one
+reference-row evaluator over per-bit point counters, the word alignment on the receive paths' own shift
+(one offset a train), one PRBS generator and train queue for the byte, and a margin scan that stores one
+bit's row (`doc/notes/logic-size.md`). A plain Yosys mapping of rtl/ (read_slang, flattened, typical
+sky130hd Liberty) gives 14,871 cells, against 38,522 before.
+
+Sharing lengthens the centring, the word alignment and the re-centring. The sequencer's budgets in clk
+cycles, with the cycles each phase took in the logic bench's nominal and re-trim cases (model, `python3 bench/logic.py --jobs 3`):
+
+| Phase | Budget | Logic bench | Time-out |
+|---|---|---|---|
+| long ZQ | 2 × 7 steps × 32 = 448 | 386 | 896 |
+| short ZQ | 64 | 30 | 128 |
+| reference search | 74 codes × 42 points × 12 ≈ 37,300 | 37,312 | 72,000 |
+| centring on 0x55, on PRBS | 8 bits × 161 codes × 12 ≈ 15,500 each | 15,464 each | 30,800 |
+| word alignment | 16 offsets × 12 = 192 (one train before) | 200 | 384 |
+| re-centring | 8 bits × 34 points × 12 ≈ 3,300 (2,000 before) | 3,272 | 6,600 |
+| training, phases 1 to 7 | | 69,892 (42,663 before) | |
+
+A re-centring now lasts 33 µs against 4 µs, during which the drift run's fastest ramp (0.5 °C per
+200 µs maintenance interval) moves the temperature by 0.08 °C; the drift run moves temperature and
+supply between maintenances, and its margins at each corner are in the table above.
 
 ### Crossed corners
 
