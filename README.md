@@ -353,7 +353,7 @@ verification table (CPU at one corner; all from that run but the delay bench at 
 | lane, with its model run | 40 min | 1,338 s | 1,220 s | 1,354 s |
 | logic | 10 min, no corner | 214 s | | |
 | stage (signoff/dly_stage.toml) | 2 min | | 82 s | |
-| burst (make target, not in CI) | 10 min | 582 s, on the earlier bias and the schematic stage | | |
+| burst (make target, not in CI) | 10 min | 321 s, its three transistor runs (602 s with the training) | | |
 | flow | 20 min on 8 cores | not built | | |
 
 The delay bench at ff is over its plan by its trim search, one master run a trim from 63 down to the
@@ -446,7 +446,7 @@ the self-checking Verilator bench around the model and the Icarus reset test.
 | `make delay`, `make stage` | The delay bench (trim by `dly_cal`, the stepped master runs, every code, supply split, dly_bias alone, read trains) on the extracted stage and the one-stage bench's current search on the schematic, at `CORNER`. |
 | `make logic` | The logic bench and the reset test. |
 | `make drift` | The model bench at `CORNER` with the training trace (`doc/plots/training_trace.png`). |
-| `make burst` | The receive path alone at `CORNER` (tt by default) at the codes trained on the model: an isolated 16-bit read burst and a two-burst gate probe, each behind the two-clock preamble and ending in the half-clock postamble, every word read and compared (`CODES=file` takes the codes from a file). |
+| `make burst` | The receive path alone at `CORNER` (tt by default) at the codes trained on the model: an isolated 16-bit read burst, a two-burst gate probe and two single bursts one idle clk cycle apart, each read behind the two-clock preamble and ending in the half-clock postamble, every word read and compared (`CODES=file` takes the codes from a file, `JOBS` the runs at once). |
 | `make scan` | The margin map of the byte from the model (`doc/plots/margin_map.png`), then the reference row on the transistor read path: every fourth delay code at the trained reference, each a short read burst of the receive path alone, side by side on `JOBS` cores, compared with the model's row. |
 
 Both `make lane` and `make test` do their own set-up: they install the Python packages the benches
