@@ -228,6 +228,7 @@ module dapod_ctrl #(
   logic        sweep_all;      // every line sweeps
   logic [N-1:0] sweep_mask;    // bits a centring sweep takes, in turn
   logic [2:0]  select;         // bit whose results come in
+  logic        centre_pending; // a centring decision is being taken
   logic [2:0]  select_next;
   logic [6:0]  sweep_vref, vref_trained;
   logic        sweeping, sweep_reference;
@@ -239,7 +240,8 @@ module dapod_ctrl #(
     .probe_bit(row_apply[2:0]), .probe_point(column_apply[5:0]), .probe_code,
     .track_clear, .track_sample, .sample_point(column_result[5:0]), .track_decide,
     .align_set, .align_value(result_count[3:0]),
-    .code(trained_code), .slip, .offset, .left_edge, .right_edge, .missed, .lost, .from_fail, .wraps
+    .code(trained_code), .slip, .offset, .left_edge, .right_edge, .missed, .lost, .from_fail, .wraps,
+    .pending(centre_pending)
   );
 
   // Bits of the sweep: how many, the first, and the next after the one selected
@@ -267,14 +269,16 @@ module dapod_ctrl #(
 
   // Alignment in the receive paths: the trained one, except in the phases that read. The word alignment
   // tries offset k on train k, and each bit takes the first that matches; the other reading phases take
-  // the words as framed, which their checks and the 0x55 parity assume.
+  // the words as framed, which their checks and the 0x55 parity assume. It is registered, as the receive
+  // paths take it in clk2x half a clk cycle later; the trains of the word alignment leave four idle cycles.
   for (genvar i = 0; i < N; i++) begin : alignment
-    always_comb begin
-      case (state)
-        PHASE_ALIGN: line_align[i] = result_count[3:0];
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n) line_align[i] <= '0;
+      else case (state)
+        PHASE_ALIGN: line_align[i] <= result_count[3:0] + 4'(result);
         PHASE_GATE, PHASE_REFERENCE, PHASE_CENTRE_55, PHASE_CENTRE_PRBS, PHASE_RECENTRE, PHASE_SCAN:
-          line_align[i] = '0;
-        default: line_align[i] = {offset[i], slip[i]};
+          line_align[i] <= '0;
+        default: line_align[i] <= {offset[i], slip[i]};
       endcase
     end
   end
@@ -629,7 +633,7 @@ module dapod_ctrl #(
               if (state == PHASE_GATE && gate_finished) engine_stop <= 1'b1;
               if (engine_done) step <= 2'd2;
             end
-            2'd2: if (!reference_busy) step <= 2'd3;   // decisions settle
+            2'd2: if (!reference_busy && !centre_pending) step <= 2'd3;   // decisions settle
             default: begin
               logic failed, reacquire;
               logic [2:0] bit_index;

@@ -15,7 +15,7 @@ module gate_timer #(
   input  logic       cmd_read,    // clk domain
   input  logic [5:0] open_slot,   // clk domain, static while reads are in flight
   output logic       gate,
-  output logic       slot         // a read's slot: the gate opens or stays open
+  output logic       slot         // a read's slot, one clk2x cycle after the gate opens or stays open for it
 );
 
   localparam int HOLD = 2 + TAIL;
@@ -24,10 +24,11 @@ module gate_timer #(
   logic        first_half;
   logic [63:0] pending;
   logic [3:0]  hold;
+  logic        open_now;
 
   // The first clk2x rise after a clk rise sees clk_phase change; clk-domain levels are stable there
   assign first_half = (clk_phase != phase_before);
-  assign slot       = pending[open_slot];
+  assign open_now   = pending[open_slot];
 
   always_ff @(posedge clk2x or negedge rst_n) begin
     if (!rst_n) begin
@@ -35,10 +36,13 @@ module gate_timer #(
       pending      <= '0;
       hold         <= '0;
       gate         <= 1'b0;
+      slot         <= 1'b0;
     end else begin
       phase_before <= clk_phase;
       pending      <= {pending[62:0], first_half & cmd_read};
-      if (slot) begin
+      // registered for rx_framer, which arms the read's burst a cycle later: its bytes come 25 ns after
+      slot <= open_now;
+      if (open_now) begin
         hold <= 4'(HOLD - 1);
         gate <= 1'b1;
       end else if (hold != '0) hold <= hold - 1'b1;

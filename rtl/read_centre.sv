@@ -6,12 +6,16 @@
 // moving one bit with it, when the centre comes within 0.1 UI of an end and the wrap lands on the line. An
 // edge whose probes all pass or all fail has moved past the probe span; the track flags it as lost, so that
 // the sequencer can find the window again with a sweep. The probe codes are given for the bit being applied,
-// which runs up to a few trains ahead of the selected bit.
+// which runs up to a few trains ahead of the selected bit. A decision is taken from a snapshot of its inputs
+// and written DECIDE_CYCLES later (pending meanwhile): the decision logic is a multicycle path in the
+// flow's constraints, from the snapshot registers (snapshot_*) to the bits' state.
 `timescale 1ps / 1ps
 
 module read_centre #(
   parameter int N = 8,
-  parameter int TRACK_SPAN = 8
+  parameter int TRACK_SPAN = 8,
+  // clk cycles from a decision's snapshot to its write: the flow's multicycle setup count on that path
+  parameter int DECIDE_CYCLES = 4
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -47,7 +51,8 @@ module read_centre #(
   output logic [N-1:0]         missed,          // the last sweep or track found nothing
   output logic [N-1:0]         lost,            // the last track saw no transition across a probed edge
   output logic [N-1:0]         from_fail,       // the code came from a fail window
-  output logic [N-1:0][3:0]    wraps
+  output logic [N-1:0][3:0]    wraps,
+  output logic                 pending          // a decision is being taken
 );
 
   import dapod_pkg::*;
@@ -119,38 +124,88 @@ module read_centre #(
     .fail_found, .fail_start, .fail_end, .parity_below, .parity_above
   );
 
+  // ---------------------------------------------------------------- snapshot of a decision's inputs
+  // Every input of a decision is held here from its request until its write, so the decision logic has
+  // DECIDE_CYCLES clk cycles; the sequencer waits on pending before it reads the bits' state.
+  logic [$bits(bit_state_t)-1:0] snapshot_state;
+  logic [$clog2(N)-1:0] snapshot_bit;
+  logic       snapshot_sweep, snapshot_use_parity;
+  logic       snapshot_lowest_found, snapshot_lowest_parity, snapshot_fail_found;
+  logic       snapshot_parity_below, snapshot_parity_above;
+  logic [7:0] snapshot_lowest_start, snapshot_lowest_end, snapshot_fail_start, snapshot_fail_end;
+  logic [4:0] snapshot_left_fail, snapshot_right_fail;
+  logic [8:0] snapshot_codes_per_ui;
+  logic [7:0] snapshot_min_width, snapshot_wrap_margin;
+  logic [$clog2(DECIDE_CYCLES + 1)-1:0] decide_wait;
+  logic       decide_write;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) decide_wait <= '0;
+    else if (sweep_decide || track_decide) decide_wait <= ($clog2(DECIDE_CYCLES + 1))'(DECIDE_CYCLES);
+    else if (decide_wait != '0) decide_wait <= decide_wait - 1'b1;
+  end
+  assign decide_write = (decide_wait == 1);
+  assign pending      = (decide_wait != '0);
+
+  // Loaded only with a request, so they need no reset
+  always_ff @(posedge clk) begin
+    if (sweep_decide || track_decide) begin
+      snapshot_state         <= now;
+      snapshot_bit           <= select;
+      snapshot_sweep         <= sweep_decide;
+      snapshot_use_parity    <= use_parity;
+      snapshot_lowest_found  <= lowest_found;
+      snapshot_lowest_parity <= lowest_parity;
+      snapshot_lowest_start  <= lowest_start;
+      snapshot_lowest_end    <= lowest_end;
+      snapshot_fail_found    <= fail_found;
+      snapshot_fail_start    <= fail_start;
+      snapshot_fail_end      <= fail_end;
+      snapshot_parity_below  <= parity_below;
+      snapshot_parity_above  <= parity_above;
+      snapshot_left_fail     <= left_fail;
+      snapshot_right_fail    <= right_fail;
+      snapshot_codes_per_ui  <= codes_per_ui;
+      snapshot_min_width     <= min_width;
+      snapshot_wrap_margin   <= wrap_margin;
+    end
+  end
+
+  bit_state_t held;
+  assign held = bit_state_t'(snapshot_state);
+
   // Sweep decision
   always_comb begin
     logic signed [10:0] middle, half, below, above, width, base;
     logic below_ok, above_ok, take_below;
-    middle     = (11'(fail_start) + 11'(fail_end)) >>> 1;
-    half       = 11'(codes_per_ui) >>> 1;
+    middle     = (11'(snapshot_fail_start) + 11'(snapshot_fail_end)) >>> 1;
+    half       = 11'(snapshot_codes_per_ui) >>> 1;
     below      = middle - half;
     above      = middle + half;
     below_ok   = (below >= 0);
     above_ok   = (above <= TOP_CODE);
     take_below = below_ok && (!above_ok || below >= TOP_CODE - above);
-    width      = 11'(codes_per_ui) - 11'(8'(fail_end - fail_start + 8'd1));
-    // the eye half a UI from the fail window's middle: below it ends at fail_start - 1, above it starts at
-    // fail_end + 1, and it is one UI less the fail window wide
-    base       = 11'(take_below ? fail_start : fail_end);
-    sweep_next        = now;
+    width      = 11'(snapshot_codes_per_ui) - 11'(8'(snapshot_fail_end - snapshot_fail_start + 8'd1));
+    // the eye half a UI from the fail window's middle: below it ends at the window's start - 1, above it
+    // starts at its end + 1, and it is one UI less the fail window wide
+    base       = 11'(take_below ? snapshot_fail_start : snapshot_fail_end);
+    sweep_next        = held;
     sweep_next.missed = 1'b1;
     sweep_next.lost   = 1'b0;
-    if (lowest_found) begin
+    if (snapshot_lowest_found) begin
       sweep_next.missed    = 1'b0;
       sweep_next.from_fail = 1'b0;
-      sweep_next.code      = 8'((9'(lowest_start) + 9'(lowest_end)) >> 1);
-      sweep_next.left      = 11'(lowest_start);
-      sweep_next.right     = 11'(lowest_end);
-      if (use_parity) sweep_next.align = {3'd0, lowest_parity};
-    end else if (fail_found && (below_ok || above_ok)) begin
+      sweep_next.code      = 8'((9'(snapshot_lowest_start) + 9'(snapshot_lowest_end)) >> 1);
+      sweep_next.left      = 11'(snapshot_lowest_start);
+      sweep_next.right     = 11'(snapshot_lowest_end);
+      if (snapshot_use_parity) sweep_next.align = {3'd0, snapshot_lowest_parity};
+    end else if (snapshot_fail_found && (below_ok || above_ok)) begin
       sweep_next.missed    = 1'b0;
       sweep_next.from_fail = 1'b1;
       sweep_next.code      = take_below ? below[7:0] : above[7:0];
       sweep_next.left      = base + (take_below ? -width : 11'sd1);
       sweep_next.right     = base + (take_below ? -11'sd1 : width);
-      if (use_parity) sweep_next.align = {3'd0, take_below ? parity_below : parity_above};
+      if (snapshot_use_parity) sweep_next.align = {3'd0, take_below ? snapshot_parity_below : snapshot_parity_above};
     end
   end
 
@@ -159,34 +214,34 @@ module read_centre #(
     logic signed [10:0] seen_left, seen_right, width, anchor, other, unit, centre, shift;
     logic signed [10:0] left, right;
     logic left_live, right_live, found;
-    left_live  = live(now.left);
-    right_live = live(now.right);
+    left_live  = live(held.left);
+    right_live = live(held.right);
     // one code inside the last failing probe on each side
-    seen_left  = now.left - 11'(TRACK_SPAN) + 11'(left_fail);
-    seen_right = now.right - 11'(TRACK_SPAN) - 11'sd1 + 11'(right_fail);
-    width      = 11'($unsigned(8'(now.right - now.left + 11'sd1)));
+    seen_left  = held.left - 11'(TRACK_SPAN) + 11'(snapshot_left_fail);
+    seen_right = held.right - 11'(TRACK_SPAN) - 11'sd1 + 11'(snapshot_right_fail);
+    width      = 11'($unsigned(8'(held.right - held.left + 11'sd1)));
     // with one edge in range the other lies the eye's width from it
     anchor     = left_live ? seen_left : seen_right;
     other      = left_live ? anchor + (width - 11'sd1) : anchor - (width - 11'sd1);
-    unit       = 11'(codes_per_ui);
+    unit       = 11'(snapshot_codes_per_ui);
     found      = left_live || right_live;
-    left       = left_live ? seen_left : right_live ? other : now.left;
-    right      = right_live ? seen_right : left_live ? other : now.right;
+    left       = left_live ? seen_left : right_live ? other : held.left;
+    right      = right_live ? seen_right : left_live ? other : held.right;
     // the middle; from the left edge alone it rounds up, as left + width / 2
     centre     = (left + right + 11'(left_live && !right_live)) >>> 1;
-    if (left_live && right_live && right - left + 11'sd1 < 11'(min_width)) found = 1'b0;
+    if (left_live && right_live && right - left + 11'sd1 < 11'(snapshot_min_width)) found = 1'b0;
     // Wrap by one UI the other way, the alignment moving with it; a line shorter than a UI and the
     // margin has no room for the wrap, and the centre then stays where the edges put it
-    track_next = now;
+    track_next = held;
     shift      = '0;
-    if (centre < 11'(wrap_margin) && centre + unit <= TOP_CODE) begin
+    if (centre < 11'(snapshot_wrap_margin) && centre + unit <= TOP_CODE) begin
       shift            = unit;
-      track_next.align = now.align + 4'd1;
-      track_next.wraps = now.wraps + 4'd1;
-    end else if (centre > TOP_CODE - 11'(wrap_margin) && centre - unit >= 0) begin
+      track_next.align = held.align + 4'd1;
+      track_next.wraps = held.wraps + 4'd1;
+    end else if (centre > TOP_CODE - 11'(snapshot_wrap_margin) && centre - unit >= 0) begin
       shift            = -unit;
-      track_next.align = now.align - 4'd1;
-      track_next.wraps = now.wraps + 4'd1;
+      track_next.align = held.align - 4'd1;
+      track_next.wraps = held.wraps + 4'd1;
     end
     centre = centre + shift;
     track_next.left  = left + shift;
@@ -194,20 +249,20 @@ module read_centre #(
     track_next.code  = centre[7:0];
     if (centre < 0 || centre > TOP_CODE) found = 1'b0;
     // nothing found: the bit keeps its codes
-    if (!found) track_next = now;
+    if (!found) track_next = held;
     track_next.missed = !found;
     // An edge is lost when no probe of its span failed, or the probe nearest the eye's middle did
-    track_next.lost = (left_live && (left_fail == 5'd0 || left_fail == 5'(SPAN_POINTS)))
-                   || (right_live && (right_fail == 5'(SPAN_POINTS) || right_fail == 5'd0));
+    track_next.lost = (left_live && (snapshot_left_fail == 5'd0 || snapshot_left_fail == 5'(SPAN_POINTS)))
+                   || (right_live && (snapshot_right_fail == 5'(SPAN_POINTS) || snapshot_right_fail == 5'd0));
   end
 
   // ---------------------------------------------------------------- state
-  assign decided = sweep_decide ? sweep_next : track_next;
+  assign decided = snapshot_sweep ? sweep_next : track_next;
 
   for (genvar i = 0; i < N; i++) begin : per_bit
     always_ff @(posedge clk or negedge rst_n) begin
       if (!rst_n) state[i] <= '0;
-      else if ((sweep_decide || track_decide) && select == i) state[i] <= decided;
+      else if (decide_write && snapshot_bit == i) state[i] <= decided;
       else if (align_set[i]) state[i].align <= align_value;
     end
 

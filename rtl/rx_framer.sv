@@ -22,7 +22,7 @@ module rx_framer #(
   output logic history,        // the byte taken is a train's first
   output logic second,         // the byte taken completes a word
   output logic flush,          // each DQ drops a byte it holds
-  output logic word_toggle,    // flips with each word, in the edge that forms it
+  output logic word_toggle,    // flips with each word, in the edge that forms it, a cycle after its last pop
   output logic end_toggle      // flips as a train ends: with its last word, or once a short train has drained
 );
 
@@ -34,6 +34,7 @@ module rx_framer #(
   logic [1:0]       shut_cycles;
   logic             expect_history, half, rest;
   logic             armed, settled, take, short_end;
+  logic             word_flip, end_flip;
 
   assign armed   = (arm_write != arm_read);
   assign settled = !gate && (shut_cycles == 2'd3);
@@ -56,8 +57,8 @@ module rx_framer #(
       expect_history <= 1'b1;
       half           <= 1'b0;
       rest           <= 1'b0;
-      word_toggle    <= 1'b0;
-      end_toggle     <= 1'b0;
+      word_flip      <= 1'b0;
+      end_flip       <= 1'b0;
     end else begin
       slot_before <= {slot_before[0], slot};
       shut_cycles <= gate ? 2'd0 : (shut_cycles == 2'd3) ? 2'd3 : shut_cycles + 1'b1;
@@ -77,10 +78,10 @@ module rx_framer #(
         else if (!half) half <= 1'b1;
         else begin
           half        <= 1'b0;
-          word_toggle <= ~word_toggle;
+          word_flip   <= ~word_flip;
           arm_read    <= arm_read + 1'b1;
           if (last[arm_read[AW-1:0]]) begin
-            end_toggle     <= ~end_toggle;
+            end_flip       <= ~end_flip;
             expect_history <= 1'b1;
             rest           <= 1'b1;
           end
@@ -88,12 +89,24 @@ module rx_framer #(
       end else if (short_end) begin
         arm_read <= arm_read + 1'b1;
         if (last[arm_read[AW-1:0]]) begin
-          end_toggle     <= ~end_toggle;
+          end_flip       <= ~end_flip;
           expect_history <= 1'b1;
           half           <= 1'b0;
           rest           <= 1'b1;
         end
       end
+    end
+  end
+
+  // The gearboxes form a word in the cycle after its last pop, from the byte they took, so both toggles
+  // follow a cycle late
+  always_ff @(posedge clk2x or negedge rst_n) begin
+    if (!rst_n) begin
+      word_toggle <= 1'b0;
+      end_toggle  <= 1'b0;
+    end else begin
+      word_toggle <= word_flip;
+      end_toggle  <= end_flip;
     end
   end
 

@@ -66,18 +66,34 @@ module rx_gearbox (
     end
   end
 
-  // 8:16
+  // Byte taken: the only path from the FIFO's entries, so the crossing is one entry mux long
+  logic [7:0] taken;
+  logic       taken_valid, taken_history, taken_second;
+  always_ff @(posedge clk2x or negedge rst_n) begin
+    if (!rst_n) begin
+      taken_valid   <= 1'b0;
+      taken_history <= 1'b0;
+      taken_second  <= 1'b0;
+    end else begin
+      taken_valid   <= pop;
+      taken_history <= history;
+      taken_second  <= second;
+    end
+  end
+  always_ff @(posedge clk2x) if (pop) taken <= entry[read_binary[1:0]];
+
+  // 8:16, a cycle after the pop
   always_ff @(posedge clk2x or negedge rst_n) begin
     if (!rst_n) begin
       first_byte   <= '0;
       raw_word     <= '1;
       aligned_word <= '1;
-    end else if (pop) begin
-      if (history) raw_word <= {entry[read_binary[1:0]], raw_word[15:8]};
-      else if (!second) first_byte <= entry[read_binary[1:0]];
+    end else if (taken_valid) begin
+      if (taken_history) raw_word <= {taken, raw_word[15:8]};
+      else if (!taken_second) first_byte <= taken;
       else begin
         logic [31:0] pair;
-        pair         = {entry[read_binary[1:0]], first_byte, raw_word};
+        pair         = {taken, first_byte, raw_word};
         raw_word     <= pair[31:16];
         aligned_word <= pair[5'(16 - {offset, slip}) +: 16];
       end

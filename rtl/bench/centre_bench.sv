@@ -24,6 +24,7 @@ module centre_bench;
   logic [N-1:0][3:0] wrap_counts;
   logic [2:0] select = 0;
   logic [8:0] per_ui = 9'(PER_UI);
+  logic       pending;
 
   read_centre #(.N(N), .TRACK_SPAN(8)) dut (
     .clk, .rst_n, .codes_per_ui(per_ui), .min_width(8'((18'(per_ui) * 77) >> 8)),
@@ -32,7 +33,7 @@ module centre_bench;
     .probe_bit(select), .probe_point(track_point), .probe_code,
     .track_clear, .track_sample, .sample_point, .track_decide, .align_set, .align_value,
     .code(codes), .slip(slips), .offset(offsets), .left_edge(left_edges), .right_edge(right_edges),
-    .missed(misses), .lost(losses), .from_fail(from_fails), .wraps(wrap_counts)
+    .missed(misses), .lost(losses), .from_fail(from_fails), .wraps(wrap_counts), .pending
   );
 
   // The bit under test, whose pass map the windows below give
@@ -99,6 +100,7 @@ module centre_bench;
     sweep_decide = 1;
     @(negedge clk);
     sweep_decide = 0;
+    while (pending) @(negedge clk);
     @(negedge clk);
   endtask
 
@@ -124,6 +126,7 @@ module centre_bench;
       track_decide = 1;
       @(negedge clk);
       track_decide = 0;
+      while (pending) @(negedge clk);
     end
     @(negedge clk);
   endtask

@@ -116,7 +116,8 @@ module rx_framer_tb;
         expect_that(end_cycle.size() == 3 && end_cycle[0] == word_cycle[0] && end_cycle[1] == word_cycle[1]
                     && end_cycle[2] == word_cycle[3], "ends with the last words");
         expect_that(end_to_word() >= 4, "four cycles from an end to the next word");
-        expect_that(history_cycle.size() == 3 && history_cycle[1] > end_cycle[0] + 1 && history_cycle[2] > end_cycle[1] + 1,
+        // the toggles follow the last pop by a cycle, and a rest cycle comes before the next history pop
+        expect_that(history_cycle.size() == 3 && history_cycle[1] > end_cycle[0] && history_cycle[2] > end_cycle[1],
                     "history after each end");
       end
       // Three trains armed and no byte: no end while the gate is open or within three cycles of its
