@@ -16,7 +16,7 @@ RUNS := $(CONFIGS:%=signoff-%)
 # alone, outside the job slots of the make that runs them side by side
 ALONE := env -u MAKEFLAGS -u MFLAGS
 
-.PHONY: all setup netlists gds layout layout-eye $(DELAY_CORNERS:%=delay-table-%) lane zq logic delay stage drift burst scan test unit signoff $(RUNS) clean
+.PHONY: all setup netlists gds layout layout-eye $(DELAY_CORNERS:%=delay-table-%) lane zq logic flow delay stage drift burst scan test unit signoff $(RUNS) clean
 all: netlists
 
 # Python packages the benches and tests import
@@ -37,6 +37,10 @@ zq: setup netlists
 # Training logic: the Verilator bench around the model and the Icarus reset test
 logic: setup
 	$(PYTHON) bench/logic.py
+
+# Logic through the stock OpenROAD flow, timed at the slow and fast corners (LANES=2 or 4 for a trial build)
+flow: setup
+	$(PYTHON) bench/flow.py $(if $(LANES),--lanes $(LANES))
 
 # Strobe path: trim by dly_cal on the master, then every code and the supply split
 delay: setup netlists
