@@ -52,6 +52,12 @@ set_max_delay $clk2x_period -ignore_clock_latency -from [get_clocks clk2x] -to $
 set_max_delay $clk_period -ignore_clock_latency -from [get_clocks clk] -to $rx_clocks
 set_false_path -hold -from [get_clocks {clk clk2x}] -to $rx_clocks
 
+# Centring decisions: read_centre loads every input of a decision into its snapshot registers with the
+# request and writes the result into the bit's state four clk cycles later (DECIDE_CYCLES), the sequencer
+# waiting meanwhile, so paths from the snapshot have four cycles for setup and none for hold
+set_multicycle_path -setup 4 -from [get_cells {ctrl.centre.snapshot_*}]
+set_multicycle_path -hold 3 -from [get_cells {ctrl.centre.snapshot_*}]
+
 # Register port and controller data: the controller's clk flops, 30% of the period for their clock to
 # output and the wire
 set controller_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*] wr_data[*]}]

@@ -319,7 +319,14 @@ module dapod_ctrl #(
     .pass(bit_pass[scan_bit]), .row(scan_row)
   );
 
-  assign open_slot = (state == PHASE_GATE) ? gate_slot_probe : gate_slot_trained;
+  // The gate phase as a flop of its own, a cycle after the state, which keeps the phase decode out of the
+  // clk2x path through gate_timer's slot select; no probe is issued in a phase's first cycle
+  logic in_gate;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) in_gate <= 1'b0;
+    else in_gate <= (state == PHASE_GATE);
+  end
+  assign open_slot = in_gate ? gate_slot_probe : gate_slot_trained;
 
   // Codes at the pins
   always_comb begin

@@ -135,33 +135,41 @@ module dapod_regs #(
     return (edge_code < 0) ? 8'd0 : (edge_code > TOP_CODE) ? 8'(TOP_CODE) : edge_code[7:0];
   endfunction
 
+  // Read data a cycle after the address, from a register: the controller takes it on the next clk rise
+  logic [31:0] read_value;
+
   always_comb begin
     logic [2:0] index;
     index = reg_addr[2:0];
-    reg_rdata = '0;
+    read_value = '0;
     case (reg_addr)
-      CONTROL:     reg_rdata = '0;
-      INTERVAL:    reg_rdata = {maintain_enable, 11'd0, maintain_interval};
-      TRAFFIC:     reg_rdata = {12'd0, traffic_gap, traffic_trains, 3'd0, traffic_bursts, 1'b0, traffic_pattern,
+      CONTROL:     read_value = '0;
+      INTERVAL:    read_value = {maintain_enable, 11'd0, maintain_interval};
+      TRAFFIC:     read_value = {12'd0, traffic_gap, traffic_trains, 3'd0, traffic_bursts, 1'b0, traffic_pattern,
                                 traffic_write};
-      SCAN:        reg_rdata = {21'd0, scan_bit, 1'b0, scan_reference};
-      STATUS:      reg_rdata = {12'd0, phase, 1'b0, fail_bit, fail_phase, 1'b0, cal_done, cal_fail,
+      SCAN:        read_value = {21'd0, scan_bit, 1'b0, scan_reference};
+      STATUS:      read_value = {12'd0, phase, 1'b0, fail_bit, fail_phase, 1'b0, cal_done, cal_fail,
                                 timeout, train_fail, zq_fail, busy, done};
-      CODES:       reg_rdata = {2'd0, pd_code, 2'd0, pu_code, 2'd0, dly_trim, 1'b0, vref_code};
-      CALIBRATION: reg_rdata = {code_1p5ui, code_1ui, 7'd0, codes_per_ui};
-      GATE:        reg_rdata = {9'd0, ref_width_min, 3'd0, code_delay, 2'd0, open_slot};
-      SCAN_LOW:    reg_rdata = scan_row[31:0];
-      SCAN_HIGH:   reg_rdata = {23'd0, scan_row[40:32]};
+      CODES:       read_value = {2'd0, pd_code, 2'd0, pu_code, 2'd0, dly_trim, 1'b0, vref_code};
+      CALIBRATION: read_value = {code_1p5ui, code_1ui, 7'd0, codes_per_ui};
+      GATE:        read_value = {9'd0, ref_width_min, 3'd0, code_delay, 2'd0, open_slot};
+      SCAN_LOW:    read_value = scan_row[31:0];
+      SCAN_HIGH:   read_value = {23'd0, scan_row[40:32]};
       default: begin
         if (reg_addr[7:3] == BITS[7:3] && 32'(index) < N)
-          reg_rdata = {on_line(right_edge[index]), on_line(left_edge[index]), 3'd0, from_fail[index],
+          read_value = {on_line(right_edge[index]), on_line(left_edge[index]), 3'd0, from_fail[index],
                        offset[index], slip[index], dly_code[index]};
         else if (reg_addr[7:3] == ERRORS[7:3] && 32'(index) < N)
-          reg_rdata = {12'd0, wraps[index], error_count[index]};
+          read_value = {12'd0, wraps[index], error_count[index]};
         else if (reg_addr[7:4] == CYCLES[7:4] && 32'(reg_addr[3:0]) < PHASES)
-          reg_rdata = {12'd0, phase_cycles[reg_addr[3:0]]};
+          read_value = {12'd0, phase_cycles[reg_addr[3:0]]};
       end
     endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reg_rdata <= '0;
+    else reg_rdata <= read_value;
   end
 
 endmodule

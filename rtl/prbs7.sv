@@ -62,14 +62,19 @@ module prbs7 #(
       if (!(first_word && n < 7)) stream_errors[n] = bits[n + 7] ^ bits[n + 1] ^ bits[n];
   end
 
+
+  // A word's errors are counted in a pipeline behind its check, one stage for its mismatches, one for
+  // their number and one for the sum, a word a cycle; the count saturates
+  logic [15:0] mismatch_held;
+  logic [4:0]  errors_held;
+  logic        mismatch_due, errors_due;
+  logic [16:0] error_sum;
+  assign error_sum = 17'(error_count) + 17'(errors_held);
+
   always_comb begin
     bit_errors = '0;
-    for (int n = 0; n < 16; n++) bit_errors += 5'(word[n] ^ expected[n]);
+    for (int n = 0; n < 16; n++) bit_errors += 5'(mismatch_held[n]);
   end
-
-  // the count saturates
-  logic [16:0] error_sum;
-  assign error_sum = 17'(error_count) + 17'(bit_errors);
 
   // The expected state and the word history are written before they are read: no reset
   always_ff @(posedge clk) begin
@@ -85,17 +90,30 @@ module prbs7 #(
       clean       <= 1'b1;
       word_stream <= 1'b1;
       error_count <= '0;
+      mismatch_held <= '0;
+      errors_held   <= '0;
+      mismatch_due  <= 1'b0;
+      errors_due    <= 1'b0;
     end else if (reseed) begin
-      stream_ok   <= 1'b1;
-      clean       <= 1'b1;
+      stream_ok    <= 1'b1;
+      clean        <= 1'b1;
+      mismatch_due <= 1'b0;
+      errors_due   <= 1'b0;
     end else begin
+      mismatch_due <= 1'b0;
+      errors_due   <= mismatch_due;
+      if (mismatch_due) errors_held <= bit_errors;
+      if (errors_due) error_count <= error_sum[16] ? 16'hFFFF : error_sum[15:0];
       if (word_valid) begin
         word_stream <= (stream_errors == '0);
         if (head_prbs) begin
           if (!first_word) stream_ok <= stream_ok && word_stream;
-          if (!first_word && bit_errors != '0) clean <= 1'b0;
+          if (!first_word && word != expected[15:0]) clean <= 1'b0;
           // a train's first word holds bits from before the burst unless the offset is 0
-          if (!first_word || align == '0) error_count <= error_sum[16] ? 16'hFFFF : error_sum[15:0];
+          if (!first_word || align == '0) begin
+            mismatch_held <= word ^ expected[15:0];
+            mismatch_due  <= 1'b1;
+          end
         end
       end
       if (train_end) begin

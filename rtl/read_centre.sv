@@ -171,8 +171,8 @@ module read_centre #(
     end
   end
 
-  bit_state_t held;
-  assign held = bit_state_t'(snapshot_state);
+  bit_state_t snapshot_held;
+  assign snapshot_held = bit_state_t'(snapshot_state);
 
   // Sweep decision
   always_comb begin
@@ -189,7 +189,7 @@ module read_centre #(
     // the eye half a UI from the fail window's middle: below it ends at the window's start - 1, above it
     // starts at its end + 1, and it is one UI less the fail window wide
     base       = 11'(take_below ? snapshot_fail_start : snapshot_fail_end);
-    sweep_next        = held;
+    sweep_next        = snapshot_held;
     sweep_next.missed = 1'b1;
     sweep_next.lost   = 1'b0;
     if (snapshot_lowest_found) begin
@@ -214,34 +214,34 @@ module read_centre #(
     logic signed [10:0] seen_left, seen_right, width, anchor, other, unit, centre, shift;
     logic signed [10:0] left, right;
     logic left_live, right_live, found;
-    left_live  = live(held.left);
-    right_live = live(held.right);
+    left_live  = live(snapshot_held.left);
+    right_live = live(snapshot_held.right);
     // one code inside the last failing probe on each side
-    seen_left  = held.left - 11'(TRACK_SPAN) + 11'(snapshot_left_fail);
-    seen_right = held.right - 11'(TRACK_SPAN) - 11'sd1 + 11'(snapshot_right_fail);
-    width      = 11'($unsigned(8'(held.right - held.left + 11'sd1)));
+    seen_left  = snapshot_held.left - 11'(TRACK_SPAN) + 11'(snapshot_left_fail);
+    seen_right = snapshot_held.right - 11'(TRACK_SPAN) - 11'sd1 + 11'(snapshot_right_fail);
+    width      = 11'($unsigned(8'(snapshot_held.right - snapshot_held.left + 11'sd1)));
     // with one edge in range the other lies the eye's width from it
     anchor     = left_live ? seen_left : seen_right;
     other      = left_live ? anchor + (width - 11'sd1) : anchor - (width - 11'sd1);
     unit       = 11'(snapshot_codes_per_ui);
     found      = left_live || right_live;
-    left       = left_live ? seen_left : right_live ? other : held.left;
-    right      = right_live ? seen_right : left_live ? other : held.right;
+    left       = left_live ? seen_left : right_live ? other : snapshot_held.left;
+    right      = right_live ? seen_right : left_live ? other : snapshot_held.right;
     // the middle; from the left edge alone it rounds up, as left + width / 2
     centre     = (left + right + 11'(left_live && !right_live)) >>> 1;
     if (left_live && right_live && right - left + 11'sd1 < 11'(snapshot_min_width)) found = 1'b0;
     // Wrap by one UI the other way, the alignment moving with it; a line shorter than a UI and the
     // margin has no room for the wrap, and the centre then stays where the edges put it
-    track_next = held;
+    track_next = snapshot_held;
     shift      = '0;
     if (centre < 11'(snapshot_wrap_margin) && centre + unit <= TOP_CODE) begin
       shift            = unit;
-      track_next.align = held.align + 4'd1;
-      track_next.wraps = held.wraps + 4'd1;
+      track_next.align = snapshot_held.align + 4'd1;
+      track_next.wraps = snapshot_held.wraps + 4'd1;
     end else if (centre > TOP_CODE - 11'(snapshot_wrap_margin) && centre - unit >= 0) begin
       shift            = -unit;
-      track_next.align = held.align - 4'd1;
-      track_next.wraps = held.wraps + 4'd1;
+      track_next.align = snapshot_held.align - 4'd1;
+      track_next.wraps = snapshot_held.wraps + 4'd1;
     end
     centre = centre + shift;
     track_next.left  = left + shift;
@@ -249,7 +249,7 @@ module read_centre #(
     track_next.code  = centre[7:0];
     if (centre < 0 || centre > TOP_CODE) found = 1'b0;
     // nothing found: the bit keeps its codes
-    if (!found) track_next = held;
+    if (!found) track_next = snapshot_held;
     track_next.missed = !found;
     // An edge is lost when no probe of its span failed, or the probe nearest the eye's middle did
     track_next.lost = (left_live && (snapshot_left_fail == 5'd0 || snapshot_left_fail == 5'(SPAN_POINTS)))

@@ -66,13 +66,18 @@ module vref_search #(
   end
 
   // References at which each bit was wide, and the bit with the fewest (the lower on a tie)
+  // Each bit's width is registered as it is judged and counted a cycle later, so the width and the
+  // fewest-references compare are not one path
   logic [N-1:0][6:0] wide_rows;
   logic [6:0]        wide_now, fewest;
   logic              row_wide;
   logic [7:0]        narrowest;
-  assign wide_now = wide_rows[judged] + 7'(wide);
+  logic              counted, counted_last, counted_wide;
+  logic [2:0]        counted_bit;
+  logic [7:0]        counted_width;
+  assign wide_now = wide_rows[counted_bit] + 7'(counted_wide);
 
-  assign busy     = judging || row_next;
+  assign busy     = judging || counted || row_next;
   assign row_done = judging && judged == 3'(N - 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -86,28 +91,40 @@ module vref_search #(
       row_wide      <= 1'b0;
       narrowest     <= '0;
       row_width_min <= '0;
+      counted       <= 1'b0;
+      counted_last  <= 1'b0;
+      counted_wide  <= 1'b0;
+      counted_bit   <= '0;
+      counted_width <= '0;
     end else if (clear) begin
       judging   <= 1'b0;
       judged    <= '0;
       wide_rows <= '0;
+      counted   <= 1'b0;
     end else begin
       if (sample && row_last) begin
         judging  <= 1'b1;
         judged   <= '0;
         row_held <= row_code;
       end
+      counted       <= judging;
+      counted_last  <= row_done;
+      counted_wide  <= wide;
+      counted_bit   <= judged;
+      counted_width <= bit_width;
       if (judging) begin
-        wide_rows[judged] <= wide_now;
-        if (judged == '0 || wide_now < fewest) begin
+        if (row_done) judging <= 1'b0;
+        else judged <= judged + 3'd1;
+      end
+      if (counted) begin
+        wide_rows[counted_bit] <= wide_now;
+        if (counted_bit == '0 || wide_now < fewest) begin
           fewest   <= wide_now;
-          fail_bit <= judged;
+          fail_bit <= counted_bit;
         end
-        if (judged == '0 || bit_width < narrowest) narrowest <= bit_width;
-        row_wide <= (judged == '0 || row_wide) && wide;
-        if (row_done) begin
-          judging       <= 1'b0;
-          row_width_min <= (bit_width < narrowest) ? bit_width : narrowest;
-        end else judged <= judged + 3'd1;
+        if (counted_bit == '0 || counted_width < narrowest) narrowest <= counted_width;
+        row_wide <= (counted_bit == '0 || row_wide) && counted_wide;
+        if (counted_last) row_width_min <= (counted_width < narrowest) ? counted_width : narrowest;
       end
     end
   end
@@ -137,7 +154,7 @@ module vref_search #(
       rows_started <= 1'b0;
       widest_found <= 1'b0;
     end else begin
-      row_next <= row_done;
+      row_next <= counted && counted_last;
       if (row_next) begin
         if (!rows_started || row_wide != run_pass) begin
           // close the run before this row; it is whole if it did not start the search

@@ -1,0 +1,35 @@
+# Logic: setup at the slow corner after the logic was shared
+
+The first run of the flow bench on the shared byte logic (bench/flow.py's flow at N = 8, four cores beside
+other work, 26.7 minutes of wall time) routed with no violation but missed setup at the slow corner
+(sky130_fd_sc_hd__ss_100C_1v60 with the 5% derate) by 13.19 ns in clk, 3.73 ns in clk2x and 0.32 ns on the
+FIFO entries' crossing, and the repair that tried to close them took the design to 20,021 cells against
+15,970 after synthesis.
+
+## Causes
+
+| Group | Path | Cause |
+|---|---|---|
+| clk, −13.19 ns | the centring engine's bit select through the selected bit's state, the sweep or track decision (about 70 cells deep) and back into the bit's state | sharing one engine put an 8:1 state mux in front of the decision, and the decision was taken and written in one cycle |
+| clk2x, −3.73 ns | the sequencer's phase through the gate slot select and gate_timer's 64:1 pending mux into rx_framer's train end | a clk-domain decode feeding clk2x logic, with half a clk cycle for all of it |
+| clk2x | the sequencer's phase through each receive path's alignment into the aligned word | the alignment for the receive paths was decoded from the phase combinationally |
+| FIFO crossing, −0.32 ns | an entry through the read mux and the 16-bit shift into the aligned word | the shift sat on the one-clk2x-period crossing path |
+| clk, −5.1 ns (before the clock tree, once the above were mended) | the train queue's state through the DQ's PRBS advance and the word's 16-bit popcount into the saturating error count | the count was summed in the cycle the word came |
+
+## Fixes
+
+- read_centre takes every input of a decision into snapshot registers with the request and writes the
+  result DECIDE_CYCLES = 4 cycles later; the sequencer waits on the engine's pending flag before it reads
+  the bits' state. flow/dapod.sdc gives the paths from the snapshot registers four cycles for setup
+  (`set_multicycle_path` from `ctrl.centre.snapshot_*`). A first try named the state snapshot `held`, and
+  Yosys kept that name for its registers, so the constraint missed them and the run kept the same −13 ns.
+- The receive paths' alignment is a register in dapod_ctrl, and the gate phase's decode for the slot select
+  is a flop of its own.
+- gate_timer gives rx_framer each read's slot one clk2x cycle late from a register; the gate itself still
+  opens at the slot.
+- rx_gearbox takes each popped byte into a register before the 8:16 shift, so the crossing path is one entry
+  mux long; rx_framer's word and end toggles follow a cycle late to match.
+- prbs7 counts a word's errors in a pipeline behind its check: the mismatches, their number, then the sum.
+
+The logic bench passes every case after each change (`python3 bench/logic.py --jobs 4`). Phase cycles move
+by a few: centring 15,469, re-centring 3,277.
