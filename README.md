@@ -269,7 +269,8 @@ receive path and PRBS check) and shares the rest: one centring engine that the b
 reference-row evaluator over per-bit point counters, the word alignment on the receive paths' own shift
 (one offset a train), one PRBS generator and train queue for the byte, and a margin scan that stores one
 bit's row (`doc/notes/logic-size.md`). A plain Yosys mapping of rtl/ (read_slang, flattened, typical
-sky130hd Liberty) gives 14,871 cells, against 38,522 before.
+sky130hd Liberty) gives 15,201 cells with 3,434 flops, against 38,522 and 5,161 before; the pipeline stages
+that the slow corner needs (`doc/notes/logic-timing.md`) are counted in it.
 
 Sharing lengthens the centring, the word alignment and the re-centring. The sequencer's budgets in clk
 cycles, with the cycles each phase took in the logic bench's nominal and re-trim cases (model, `python3 bench/logic.py --jobs 3`):
@@ -278,11 +279,11 @@ cycles, with the cycles each phase took in the logic bench's nominal and re-trim
 |---|---|---|---|
 | long ZQ | 2 × 7 steps × 32 = 448 | 386 | 896 |
 | short ZQ | 64 | 30 | 128 |
-| reference search | 74 codes × 42 points × 12 ≈ 37,300 | 37,312 | 72,000 |
-| centring on 0x55, on PRBS | 8 bits × 161 codes × 12 ≈ 15,500 each | 15,464 each | 30,800 |
+| reference search | 74 codes × 42 points × 12 ≈ 37,300 | 37,313 | 72,000 |
+| centring on 0x55, on PRBS | 8 bits × 161 codes × 12 ≈ 15,500 each | 15,469 each | 30,800 |
 | word alignment | 16 offsets × 12 = 192 (one train before) | 200 | 384 |
-| re-centring | 8 bits × 34 points × 12 ≈ 3,300 (2,000 before) | 3,272 | 6,600 |
-| training, phases 1 to 7 | | 69,892 (42,663 before) | |
+| re-centring | 8 bits × 34 points × 12 ≈ 3,300 (2,000 before) | 3,277 | 6,600 |
+| training, phases 1 to 7 | | 69,904 (42,663 before) | |
 
 A re-centring now lasts 33 µs against 4 µs, during which the drift run's fastest ramp (0.5 °C per
 200 µs maintenance interval) moves the temperature by 0.08 °C; the drift run moves temperature and

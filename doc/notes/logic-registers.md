@@ -2,7 +2,9 @@
 
 The byte logic (`rtl/dapod_top.sv`) is driven through a 32-bit register port on clk. A write to the control
 register starts training, a maintenance, a margin-scan row or a traffic train; the status register shows
-the sequencer's phase and, after a failure, the failing phase and bit. Addresses are word numbers.
+the sequencer's phase and, after a failure, the failing phase and bit. Addresses are word numbers. Read
+data comes from a register, a clk rise after the address (the read mux does not fit between the port's
+budgets at the slow corner, `doc/notes/logic-timing.md`).
 
 | Address | Register | Fields |
 |---|---|---|

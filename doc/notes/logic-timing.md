@@ -30,6 +30,11 @@ FIFO entries' crossing, and the repair that tried to close them took the design 
 - rx_gearbox takes each popped byte into a register before the 8:16 shift, so the crossing path is one entry
   mux long; rx_framer's word and end toggles follow a cycle late to match.
 - prbs7 counts a word's errors in a pipeline behind its check: the mismatches, their number, then the sum.
+- vref_search's evaluator registers each bit's width as it judges it and counts it a cycle later, so the
+  width and the fewest-references compare are not one path (−4.3 ns before the tree, once the above were
+  mended).
+- The register port's read data comes from a register a clk rise after the address: the read mux between
+  the port's 3 ns input and output budgets missed by 1.3 ns before the tree.
 
 The logic bench passes every case after each change (`python3 bench/logic.py --jobs 4`). Phase cycles move
 by a few: centring 15,469, re-centring 3,277.
