@@ -25,10 +25,13 @@ module gate_timer #(
   logic [63:0] pending;
   logic [3:0]  hold;
   logic        open_now;
+  logic [5:0]  slot_select;
 
   // The first clk2x rise after a clk rise sees clk_phase change; clk-domain levels are stable there
   assign first_half = (clk_phase != phase_before);
-  assign open_now   = pending[open_slot];
+  // The slot is taken into clk2x at the same edge as a read command enters pending, so a slot that changes
+  // with a read applies to that read and to none before it, and the clk-domain select is off the path
+  assign open_now   = pending[slot_select];
 
   always_ff @(posedge clk2x or negedge rst_n) begin
     if (!rst_n) begin
@@ -37,7 +40,9 @@ module gate_timer #(
       hold         <= '0;
       gate         <= 1'b0;
       slot         <= 1'b0;
+      slot_select  <= '0;
     end else begin
+      slot_select  <= open_slot;
       phase_before <= clk_phase;
       pending      <= {pending[62:0], first_half & cmd_read};
       // registered for rx_framer, which arms the read's burst a cycle later: its bytes come 25 ns after
