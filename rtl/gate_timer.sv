@@ -25,13 +25,15 @@ module gate_timer #(
   logic [63:0] pending;
   logic [3:0]  hold;
   logic        open_now;
-  logic [5:0]  slot_select;
+  logic        read_in;
 
   // The first clk2x rise after a clk rise sees clk_phase change; clk-domain levels are stable there
   assign first_half = (clk_phase != phase_before);
-  // The slot is taken into clk2x at the same edge as a read command enters pending, so a slot that changes
-  // with a read applies to that read and to none before it, and the clk-domain select is off the path
-  assign open_now   = pending[slot_select];
+  // Each read enters pending at its slot and moves one place a clk2x cycle to place 0, where it opens the
+  // gate: the slot is applied as the read enters, so a slot that changes with a read applies to that read
+  // and to none before it, and the gate's own path starts at a flop
+  assign read_in  = first_half & cmd_read;
+  assign open_now = pending[0];
 
   always_ff @(posedge clk2x or negedge rst_n) begin
     if (!rst_n) begin
@@ -40,11 +42,10 @@ module gate_timer #(
       hold         <= '0;
       gate         <= 1'b0;
       slot         <= 1'b0;
-      slot_select  <= '0;
     end else begin
-      slot_select  <= open_slot;
       phase_before <= clk_phase;
-      pending      <= {pending[62:0], first_half & cmd_read};
+      for (int k = 0; k < 64; k++)
+        pending[k] <= ((k < 63) ? pending[(k < 63) ? k + 1 : k] : 1'b0) | (read_in && open_slot == 6'(k));
       // registered for rx_framer, which arms the read's burst a cycle later: its bytes come 25 ns after
       slot <= open_now;
       if (open_now) begin
