@@ -8,7 +8,8 @@ export PLATFORM = sky130hd
 
 # Design
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+RTL_DIR ?= $(PROJECT_ROOT)/rtl
+export VERILOG_FILES = $(sort $(wildcard $(RTL_DIR)/*.sv))
 export VERILOG_TOP_PARAMS = N $(LANES)
 export SDC_FILE = $(PROJECT_ROOT)/flow/dapod.sdc
 export DAPOD_SDC = $(SDC_FILE)
@@ -41,4 +42,4 @@ export DAPOD_MET1_ADJUSTMENT ?= 0.6
 export DAPOD_MET2_ADJUSTMENT ?= 0.4
 export DAPOD_UPPER_ADJUSTMENT ?= 0.15
 export POST_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/post_grt.tcl
-export DAPOD_ANTENNA_MARGIN ?= 20
+export DAPOD_ANTENNA_MARGIN ?= 50
