@@ -52,8 +52,8 @@ module dapod_harness #(
   task automatic read_register(input logic [7:0] address, output logic [31:0] value);
     @(negedge clk);
     reg_addr = address;
-    // the registers give their read data a clk rise after the address
-    @(negedge clk);
+    // the registers give their read data two clk rises after the address
+    repeat (2) @(negedge clk);
     value = reg_rdata;
   endtask
 

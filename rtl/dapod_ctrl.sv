@@ -215,8 +215,17 @@ module dapod_ctrl #(
   logic [15:0] width_product, margin_product;
   assign width_product  = 16'(codes_per_ui) * 16'd77;    // 0.30 UI
   assign margin_product = 16'(codes_per_ui) * 16'd26;    // 0.10 UI
-  assign min_width   = width_product[15:8];
-  assign wrap_margin = margin_product[15:8];
+  // Registered: codes per UI changes only with a calibration or a re-trim, and the products would
+  // otherwise sit on the window searches' paths
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      min_width   <= '0;
+      wrap_margin <= '0;
+    end else begin
+      min_width   <= width_product[15:8];
+      wrap_margin <= margin_product[15:8];
+    end
+  end
 
   logic        sweep_clear, sweep_decide, use_parity;
   logic        sweep_sample, sweep_row_end;

@@ -135,14 +135,20 @@ module dapod_regs #(
     return (edge_code < 0) ? 8'd0 : (edge_code > TOP_CODE) ? 8'(TOP_CODE) : edge_code[7:0];
   endfunction
 
-  // Read data a cycle after the address, from a register: the controller takes it on the next clk rise
+  // Read data two clk rises after the address: the address is registered, then the data, so the read mux
+  // sits between two registers
   logic [31:0] read_value;
+  logic [7:0]  read_address;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) read_address <= '0;
+    else read_address <= reg_addr;
+  end
 
   always_comb begin
     logic [2:0] index;
-    index = reg_addr[2:0];
+    index = read_address[2:0];
     read_value = '0;
-    case (reg_addr)
+    case (read_address)
       CONTROL:     read_value = '0;
       INTERVAL:    read_value = {maintain_enable, 11'd0, maintain_interval};
       TRAFFIC:     read_value = {12'd0, traffic_gap, traffic_trains, 3'd0, traffic_bursts, 1'b0, traffic_pattern,
@@ -156,13 +162,13 @@ module dapod_regs #(
       SCAN_LOW:    read_value = scan_row[31:0];
       SCAN_HIGH:   read_value = {23'd0, scan_row[40:32]};
       default: begin
-        if (reg_addr[7:3] == BITS[7:3] && 32'(index) < N)
+        if (read_address[7:3] == BITS[7:3] && 32'(index) < N)
           read_value = {on_line(right_edge[index]), on_line(left_edge[index]), 3'd0, from_fail[index],
                        offset[index], slip[index], dly_code[index]};
-        else if (reg_addr[7:3] == ERRORS[7:3] && 32'(index) < N)
+        else if (read_address[7:3] == ERRORS[7:3] && 32'(index) < N)
           read_value = {12'd0, wraps[index], error_count[index]};
-        else if (reg_addr[7:4] == CYCLES[7:4] && 32'(reg_addr[3:0]) < PHASES)
-          read_value = {12'd0, phase_cycles[reg_addr[3:0]]};
+        else if (read_address[7:4] == CYCLES[7:4] && 32'(read_address[3:0]) < PHASES)
+          read_value = {12'd0, phase_cycles[read_address[3:0]]};
       end
     endcase
   end

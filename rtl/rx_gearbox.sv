@@ -82,6 +82,13 @@ module rx_gearbox (
   end
   always_ff @(posedge clk2x) if (pop) taken <= entry[read_binary[1:0]];
 
+  // Shift of the aligned word, taken into clk2x from the quasi-static slip and offset
+  logic [4:0] shift;
+  always_ff @(posedge clk2x or negedge rst_n) begin
+    if (!rst_n) shift <= 5'd16;
+    else shift <= 5'(16 - {offset, slip});
+  end
+
   // 8:16, a cycle after the pop
   always_ff @(posedge clk2x or negedge rst_n) begin
     if (!rst_n) begin
@@ -95,7 +102,7 @@ module rx_gearbox (
         logic [31:0] pair;
         pair         = {taken, first_byte, raw_word};
         raw_word     <= pair[31:16];
-        aligned_word <= pair[5'(16 - {offset, slip}) +: 16];
+        aligned_word <= pair[shift +: 16];
       end
     end
   end
