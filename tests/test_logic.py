@@ -71,7 +71,7 @@ def test_rx_gearbox_swap_is_caught(tmp_path):
     copy = tmp_path / "rx_gearbox.sv"
     text = (RTL / "rx_gearbox.sv").read_text()
     word = "pair[5'(16 - {offset, 1'b0}) +: 16]"
-    swapped = text.replace("aligned_word <= pair[5'(16 - {offset, slip}) +: 16];",
+    swapped = text.replace("aligned_word <= pair[shift +: 16];",
                            f"aligned_word <= slip ? ((({word} & 16'h5555) << 1) | (({word} >> 1) & 16'h5555))"
                            f" : {word};")
     assert swapped != text
