@@ -14,12 +14,12 @@ the platform's nominal rules).
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog with packages |
 | VERILOG_TOP_PARAMS | N $(LANES), 8 unless a trial sets LANES | the byte; N = 2 and 4 are trial builds only |
 | SYNTH_ARGS | -noabc | Yosys's own abc pass maps the adders as ripple chains |
-| ABC_CLOCK_PERIOD_IN_PS | 5000 | the flow reads `set clk_period 10.0` from the SDC as 10 ps otherwise |
+| ABC_CLOCK_PERIOD_IN_PS | 5000 | the flow reads `set clk_period 10.0` from the SDC as 10 ps otherwise (trial 1 ran so, with the same 14,197 cells) |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, the kit's ss_100C_1v60 and ff_n40C_1v95 | repair at both corners; ss_100C_1v60 is the kit's slow view, below the specification's 1.71 V |
-| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1, 0.05 ns | the flow's last slack stands a little off the bench's |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1, 0.05 ns | the bench times each corner in a session of its own, a little off the flow's two-corner session |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the rx_clk delay cells, then the SDC again with the tree built, then repair |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.55 | see the trials |
-| Global routing adjustment (flow/fastroute.tcl) | met1 0.6, met2 0.4, met3 to met5 0.15 | met1 and met2 carried 89% of the wire at the platform's 0.2 on every layer |
+| Global routing adjustment (flow/fastroute.tcl) | met1 0.6, met2 0.4, met3 to met5 0.15 | met1 and met2 carried 86% of the wire at the platform's 0.2 on every layer |
 | POST_GLOBAL_ROUTE_TCL | flow/post_grt.tcl, antenna ratio margin 50% | diodes before detailed routing; each repair after it repeats the router's pin access |
 | POST_FINAL_REPORT_TCL | flow/final_netlist.tcl | a netlist that keeps the antenna diodes, which the flow's 6_final.v leaves out while its parasitics name them |
 | NUM_CORES | nproc unless set | |
@@ -91,6 +91,14 @@ antenna repair after it about three, two of them in the router's pin access, whi
 2 spent nine minutes in three repairs. The margin of 20% in trial 3 left one repair, and trial 4 at twice
 the cells still found 43 antennas after routing, so the margin went to 50% for trial 5, which inserted
 diodes on 166 nets before routing and still found 6 antennas after it and 1 after that repair.
+
+Two more trials at N = 2 with the settings of trial 5 moved the floorplan, and neither routed. At 55%
+utilisation and density 0.70 (trial 6) the first global route ended with 1,937 tracks of overflow, met1
+and met2 at 80% and 79% of their derated tracks, after 3.5 minutes to the clock tree and 4.0 in global
+routing (1,031 CPU s, 8.2 minutes). At 30% and 0.45 (trial 7) the first global route had no overflow at
+32% usage, but the incremental route after the timing repair stopped with congestion (GRT-0116) after 3.9
+minutes in global routing (992 CPU s, 8.2 minutes); that run was not pursued. So the floorplan stays at
+40% and 0.55.
 
 Time grows faster than the cells: from 14,197 to 24,530 synthesised cells (1.7 times) the flow took 1.74
 times the wall time and 1.78 times the CPU, floorplan to clock tree twice as long.
