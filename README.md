@@ -262,7 +262,7 @@ Plots from the model at tt: `doc/plots/training_trace.png` (drift run) and `doc/
 (reference code against delay code), both from earlier models of the first cuts and not redrawn; the
 training trace there shows maintenances ending in train_fail, which the drift runs above do not.
 
-### Logic size and sequencer budgets
+### Logic size, flow and sequencer budgets
 
 The byte's logic keeps per bit only what a bit needs of its own (codes, slip, offset, window edges, its
 receive path and PRBS check) and shares the rest: one centring engine that the bits take in turn, one
@@ -271,6 +271,15 @@ reference-row evaluator over per-bit point counters, the word alignment on the r
 bit's row (`doc/notes/logic-size.md`). A plain Yosys mapping of rtl/ (read_slang, flattened, typical
 sky130hd Liberty) gives 15,201 cells with 3,434 flops, against 38,522 and 5,161 before; the pipeline stages
 that the slow corner needs (`doc/notes/logic-timing.md`) are counted in it.
+
+The logic goes through the stock OpenROAD flow for sky130hd (`make flow`, bench `flow`:
+`flow/run_flow.sh` with `flow/config.mk` and `flow/dapod.sdc`; `doc/notes/flow-trials.md`). The flow
+repairs at the kit's slow and fast Liberty (ss_100C_1v60, below the specification's 1.71 V, and
+ff_n40C_1v95), and bench `flow` times the routed design with OpenSTA at each, one corner a session, with
+the 5% derate. clk (10 ns), clk2x (5 ns) and each DQ's rx_clk (5 ns) are clocked; each rx_clk reaches
+clk2x only through its FIFO's entries and Gray write pointer, each held to one clk2x period.
+
+@@FLOW_TABLE@@
 
 Sharing lengthens the centring, the word alignment and the re-centring. The sequencer's budgets in clk
 cycles, with the cycles each phase took in the logic bench's nominal and re-trim cases (model, `python3 bench/logic.py --jobs 3`):
@@ -423,8 +432,9 @@ input pair, which suits the 60 to 80% common mode, 363 to 386 ps at best over 40
 `rtl/` holds the byte's logic in synthesisable SystemVerilog, one module a file: the sequencer
 `dapod_ctrl` (delay calibration, long ZQ, read gate, reference search, read centring on 0x55, word
 alignment and centring on PRBS, then periodic short ZQ, one re-trim step and re-centring), `dly_cal`,
-`zq_fsm`, `gate_train`, `vref_search`, `read_centre`, `prbs7`, `margin_scan`, the gearboxes,
-`dly_decode`, the registers (`doc/notes/logic-registers.md`) and the top `dapod_top`. `model/` plays
+`zq_fsm`, `gate_train`, `gate_timer`, `vref_search` with `width_track`, `read_centre` with `window_track`,
+`train_queue`, `train_check` with `prbs7`, `margin_scan`, the gearboxes and `rx_framer`, `dly_decode`, the
+registers (`doc/notes/logic-registers.md`) and the top `dapod_top`. `model/` plays
 the PHY and the DRAM side of the byte at `dapod_top`'s ports, as equations
 (`doc/notes/model-equations.md`): eight DQ with up to 150 ps of skew, the strobe delay against code,
 trim, temperature and supply, the master, the legs and ZQ, the reference, and the channel as its
@@ -446,6 +456,7 @@ the self-checking Verilator bench around the model and the Icarus reset test.
 | `make zq` | Long ZQ calibration by `zq_fsm` on the transistor comparator, then Ron and RTT60, at `CORNER`. |
 | `make delay`, `make stage` | The delay bench (trim by `dly_cal`, the stepped master runs, every code, supply split, dly_bias alone, read trains) on the extracted stage and the one-stage bench's current search on the schematic, at `CORNER`. |
 | `make logic` | The logic bench and the reset test. |
+| `make flow` | The logic through OpenROAD-flow-scripts for sky130hd (`flow/run_flow.sh`), then the routed design timed at the slow and fast corners; `LANES=2` or `4` for a smaller trial build. About 20 minutes on 8 cores. |
 | `make drift` | The model bench at `CORNER` with the training trace (`doc/plots/training_trace.png`). |
 | `make burst` | The receive path alone at `CORNER` (tt by default) at the codes trained on the model: an isolated 16-bit read burst, a two-burst gate probe and two single bursts one idle clk cycle apart, each read behind the two-clock preamble and ending in the half-clock postamble, every word read and compared (`CODES=file` takes the codes from a file, `JOBS` the runs at once). |
 | `make scan` | The margin map of the byte from the model (`doc/plots/margin_map.png`), then the reference row on the transistor read path: every fourth delay code at the trained reference, each a short read burst of the receive path alone, side by side on `JOBS` cores, compared with the model's row. |
@@ -453,8 +464,9 @@ the self-checking Verilator bench around the model and the Icarus reset test.
 Both `make lane` and `make test` do their own set-up: they install the Python packages the benches
 import (numpy, scipy, matplotlib and pytest) and build the cell netlists. The tools the project
 needs on the machine are ngspice, xschem, Icarus Verilog (iverilog, vvp, and ngspice's d_cosim code
-model), Verilator 5, KLayout with its Python module (`PYTHON_EXE`), Magic and Netgen, the SKY130 kit
-under `PDK_ROOT`, and `signoff`, the sign-off command. Only a run
+model), Verilator 5, KLayout with its Python module (`PYTHON_EXE`), Magic and Netgen, Yosys and OpenROAD
+with OpenROAD-flow-scripts (`FLOW_HOME`), the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off
+command (the flow's constraints source its `sdc.tcl` from /opt/signoff). Only a run
 whose last line reads SIGNOFF PASS is signed off. While rows stay open the run ends in SIGNOFF OPEN,
 and `signoff/pending` lists each one with its reason.
 
@@ -466,6 +478,7 @@ and `signoff/pending` lists each one with its reason.
 | `layout/` | the layout script of dly_stage, the one block drawn |
 | `spice/` | SPICE levels above the cells: ser_tree, pod_driver, dly_line, dly_master, strobe_path (the byte load dqs_load), des_tree, rx_dq, zq_cal, slice |
 | `rtl/` | the byte's training logic; `rtl/bench/` its Verilator and Icarus benches |
+| `flow/` | the OpenROAD flow script of the logic, its configuration, constraints and hook scripts |
 | `model/` | the behavioural model of the byte and its parameter reader |
 | `channel/` | our RLGC channel model, its .ac bench and the loss and pulse checks |
 | `bench/` | the bench DRAM model, block benches, the model flow and the lane script |
