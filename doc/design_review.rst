@@ -374,8 +374,8 @@ Review of the slice before the drawn stage
 The slice after the whole-burst and read-train work was read as netlists, logic and model, with short
 decks of dly_bias stepped through its trims in one transient, DC runs over the corners and crossings,
 start-up ramps and gate_timer alone in Icarus; DR-36 comes from a trial of the stock flow on the logic.
-DR-31, DR-33, DR-34 and DR-35 are built with the drawn stage; DR-32 and DR-36 are open and come with
-the gapped reads and the flow.
+DR-31, DR-33, DR-34 and DR-35 are built with the drawn stage, DR-32 and DR-36 with the gapped reads,
+the shared logic and the flow.
 
 .. list-table::
    :header-rows: 1
@@ -466,8 +466,18 @@ the gapped reads and the flow.
      - The stock OpenROAD flow on rtl/ (39,513 cells) was still in detailed routing after 58
        minutes.
      - serious
-     - The logic at most 20,000 cells and the flow's settings from trial runs.
-     - Not built; comes with the flow. Listed in signoff/pending.
+     - The logic keeps per bit only its codes, alignment, edges and receive and check path: one
+       centring engine that the bits take in turn (re-centring too), per-bit point counters with
+       one evaluator for the reference search, the word alignment on the receive paths' own
+       shift, one PRBS generator and train queue, one scan row (doc/notes/logic-size.md); a plain
+       mapping gives 15,201 cells against 38,522. The flow (flow/run_flow.sh) repairs at the
+       kit's slow and fast Liberty, with the global router's layer adjustment on met1 and met2 and
+       a 50% antenna margin before detailed routing, chosen from seven trials
+       (doc/notes/flow-trials.md). The shared engine's one-cycle decision (21.5 ns at the slow
+       corner) and eight more path families missed setup by up to 13.3 ns in the first routed
+       run, so the decisions are taken from a snapshot over four cycles, a multicycle path in the
+       constraints, and the other paths are registered (doc/notes/logic-timing.md).
+     - @@DR36_COVER@@
 
 Wire loads and rows on the extraction
 -------------------------------------

@@ -38,3 +38,14 @@ FIFO entries' crossing, and the repair that tried to close them took the design 
 
 The logic bench passes every case after each change (`python3 bench/logic.py --jobs 4`). Phase cycles move
 by a few: centring 15,469, re-centring 3,277.
+
+## Attempts at row setup_slack_slow
+
+| Attempt | Change | Setup at the slow corner |
+|---|---|---|
+| 1 | the decision snapshot and its multicycle path, registered alignment and slot for rx_framer, the gearbox's byte register, the error-count pipeline, the reference evaluator's second stage, registered read data | −0.66 ns on 233 endpoints after the repair that follows global routing (the gearboxes' shift from the clk-domain alignment, the window search's enable from the min_width product, reg_rdata from reg_addr); the run was stopped there |
+| 2 | each read entering gate_timer's pending at its slot, min_width and wrap_margin registered, the gearboxes' shift registered in clk2x, the read address registered | −0.32 ns on 41 endpoints after the repair that follows global routing: the reference evaluator's width compare into counted_wide, and the FIFOs' read pointers stepped on every DQ's ready in one clk2x cycle |
+
+Attempt 2 is the logic that CI runs; its figure there is the row's. The paths left are the evaluator's
+8:1 width mux with the subtraction from codes per UI and the compare, in one clk cycle, and the byte-wide
+AND of the eight FIFOs' ready flags into each read pointer's step, in one clk2x cycle.
