@@ -260,7 +260,7 @@ def main():
     parser.add_argument("--root", default=".", help="project root holding flow/ and rtl/")
     parser.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR/flow, else ROOT/build/flow)")
     parser.add_argument("--lanes", type=int, default=8, help="dapod_top's N (fewer only for a trial build)")
-    parser.add_argument("--cores", type=int, default=None, help="NUM_CORES of the flow (default: nproc)")
+    parser.add_argument("--cores", type=int, default=None, help="NUM_CORES of the flow (default: the machine's cores, nproc --all)")
     parser.add_argument("--timing-only", action="store_true",
                         help="read and time a flow that has already run in the folder, without running it")
     args = parser.parse_args()

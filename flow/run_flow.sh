@@ -13,7 +13,8 @@ work=$(cd "$work" && pwd)
 
 # Yosys's abc hangs where TERM is unset and TMPDIR is long
 export TMPDIR=/tmp
-export NUM_CORES=${NUM_CORES:-$(nproc)}
+# signoff runs its benches with OMP_NUM_THREADS=1, which nproc honours, so the flow counts the machine's cores
+export NUM_CORES=${NUM_CORES:-$(nproc --all)}
 export PROJECT_ROOT=$project
 
 make -C "$FLOW_HOME" DESIGN_CONFIG="$project/flow/config.mk" WORK_HOME="$work" \

@@ -221,14 +221,15 @@ The row took 8,491 CPU s and the whole target 56 minutes of wall time.
 |---|---|---|---|---|
 | Logic bench: failed checks, ZQ open flagged, unknowns after reset | 0, 1, 0 (100 cases, no listed miss) | | | bench `logic` (Verilator and Icarus, model parameters of `tests/cases/model_params_example.txt`), `python3 bench/logic.py --jobs 3`, 281 CPU s |
 | Logic bench: two reads 0, 1, 2, 3, 4 and 5 idle clk cycles apart after training, PRBS and stored data, every bit checked | 19 cases, 58,368 bits, 0 errors, 0 words missing; slip and offset 1/0, 0/0 and 0/1 covered (every setting the bench trains) | | | same |
-| Row strobe_margin: worst bit over the drift run (at least 0.17 UI) | 0.297 UI (DQ1) | 0.244 UI (DQ5) | 0.345 UI (DQ1) | bench `model` in CI: model fitted to block runs (dly_stage extracted) and read trains |
-| Where the worst margin falls | step 201, 100 °C, VDD 1.71 V | step 201, 100 °C, VDD 1.71 V | step 118, 59 °C | same |
+| Row strobe_margin: worst bit over the drift run (at least 0.17 UI), the shared logic | 0.297 UI (DQ1) | 0.249 UI (DQ7) | 0.348 UI (DQ0) | bench `model` in CI: model fitted to block runs (dly_stage extracted) and read trains, training and drift by the present rtl/ |
+| Where the worst margin falls | step 201, 100 °C, VDD 1.71 V | step 201, 100 °C, VDD 1.71 V | step 68, 34 °C | same |
 | Wraps in the drift run, drift steps with a fail flag | 3, 0 of 208 | 0, 0 | 4, 0 | same |
 | Model's dly_cal lock, transistor dly_cal lock (searched in the model bench) | 32, 32 | 58, 58 | 17, 17 | same |
 | Locks over the grid (0 and 100 °C, nominal and low supplies) | 32 to 34 | 49 to 58 | 17 | same |
 | Line range at the lock in the fit | 1.36 UI | 1.42 UI | 1.24 UI | same |
 | Slicer offset in the model: 3 sigma of seeds 1 to 20 at the read swing's middle | 23.1 mV | 24.2 mV | 23.7 mV | same |
-| Model bench CPU and wall time (three jobs) | 586 s, 579 s | 564 s, 546 s | 608 s, 581 s | same |
+| Margin after training; PRBS errors in the drift run | 0.411 UI; 0 | 0.426 UI; 0 | 0.382 UI; 0 | same |
+| Model bench CPU and wall time (three jobs, beside the rest of CI) | 580 s, 674 s | 575 s, 684 s | 588 s, 686 s | same |
 
 The model times the strobe path on read trains through the DRAM's driver, channel and pads at the
 transistor lock, and carries each train's settling edge by edge and its spread in the margin
@@ -253,7 +254,9 @@ Isolated read bursts come back whole: before training the sequencer sets the DRA
 read preamble with one toggle, whose falling edge samples the first bit of a DQ that the strobe
 insertion has slipped by one bit (`doc/notes/logic-isolated-bursts.md`). A re-centring that loses a
 tracked edge after a jump sweeps again as in training (`doc/notes/logic-recentre-jump.md`).
-The drift run's worst bit takes the 5% core step at 100 °C, which moves the strobe path by more than
+On the shared logic the drift run's worst margins are 0.297, 0.249 and 0.348 UI at tt, ss and ff, against
+0.297, 0.244 and 0.345 UI on the logic before it (CI runs of each); the longer re-centring costs no margin
+that the run shows. The drift run's worst bit takes the 5% core step at 100 °C, which moves the strobe path by more than
 the architecture's 35 ps. At ff the line has 1.24 to 1.25 UI of range at the lock, under the 1.3 UI that
 the architecture asks for every wrap; the drift run's four wraps there still landed inside the line,
 and no maintenance at any corner ends with train_fail (`doc/notes/strobe-master-replica.md`,
