@@ -477,7 +477,13 @@ the shared logic and the flow.
        corner) and eight more path families missed setup by up to 13.3 ns in the first routed
        run, so the decisions are taken from a snapshot over four cycles, a multicycle path in the
        constraints, and the other paths are registered (doc/notes/logic-timing.md).
-     - @@DR36_COVER@@
+     - Bench `flow` (routed layout, the flow's own extraction; `doc/notes/flow-trials.md`): the
+       first routed run on the shared logic, 20,021 cells, 0 route and 0 antenna violations, hold
+       +0.48 and +0.10 ns at slow and fast, setup +0.31 ns at fast and −13.19 ns at slow, 26.7
+       minutes on four cores beside other work; the logic as committed, −0.32 ns at slow on 41
+       endpoints after the repair that follows global routing (the reference search's evaluator and
+       the FIFOs' read-pointer step). Setup at the slow corner is listed in signoff/pending; the
+       logic bench passes every case on the committed logic.
 
 Wire loads and rows on the extraction
 -------------------------------------

@@ -282,7 +282,20 @@ ff_n40C_1v95), and bench `flow` times the routed design with OpenSTA at each, on
 the 5% derate. clk (10 ns), clk2x (5 ns) and each DQ's rx_clk (5 ns) are clocked; each rx_clk reaches
 clk2x only through its FIFO's entries and Gray write pointer, each held to one clk2x period.
 
-@@FLOW_TABLE@@
+| Figure | First routed run on the shared logic | The logic as committed |
+|---|---|---|
+| Run | `python3 bench/flow.py` before the timing fixes, NUM_CORES 4 beside other work | `python3 bench/flow.py`, stopped after global routing beside other work; bench `flow` in CI |
+| Cells synthesised, routed (standard cells but tap, fill and decap) | 15,970, 20,021 | 17,245, not read (the run was stopped in detailed routing) |
+| Core area | 0.421 mm² | not read |
+| Setup slack slow, fast (rows, at least 0) | −13.19, +0.31 ns | −0.32 ns on 41 endpoints after the repair that follows global routing; the CI run of this logic had not finished when this was written |
+| Hold slack slow, fast (rows, at least 0) | +0.48, +0.10 ns | not read |
+| Route and antenna violations after detailed routing (rows, 0) | 0, 0 | not read |
+| CPU, wall | 4,842 s, 26.7 min | not read |
+
+The flow's trials (`doc/notes/flow-trials.md`) ran 20.1 minutes on 8 threads beside other work at 20,238
+routed cells. Setup at the slow corner is the one row the logic misses: the reference search's evaluator
+and the FIFOs' read-pointer step are still one cycle long each at ss_100C_1v60 (`doc/notes/logic-timing.md`,
+two recorded attempts; listed). No run of the flow alone on an idle machine was made.
 
 Sharing lengthens the centring, the word alignment and the re-centring. The sequencer's budgets in clk
 cycles, with the cycles each phase took in the logic bench's nominal and re-trim cases (model, `python3 bench/logic.py --jobs 3`):
