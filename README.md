@@ -377,10 +377,17 @@ verification table (CPU at one corner; all from that run but the delay bench at 
 | delay | 20 min | 1,084 s | 1,110 s | 1,586 s |
 | model | 15 min | 586 s | 564 s | 608 s |
 | lane, with its model run | 40 min | 1,338 s | 1,220 s | 1,354 s |
-| logic | 10 min, no corner | 214 s | | |
+| logic | 10 min, no corner | 299 to 302 s (100 cases, two CI runs of the present logic that did not finish) | | |
 | stage (signoff/dly_stage.toml) | 2 min | | 82 s | |
 | burst (make target, not in CI) | 10 min | 321 s, its three transistor runs (602 s with the training) | | |
-| flow | 20 min on 8 cores | not built | | |
+| flow | 20 min on 8 cores | 26.7 min and 4,842 CPU s on four cores beside other work (first routed run on the shared logic); not yet measured alone or in a whole CI run | | |
+
+Two CI runs of the shared logic with the flow were started and did not finish here: in the first the flow
+bench ran on one thread (signoff runs its benches with OMP_NUM_THREADS=1, which nproc honours; the flow
+script now counts the machine's cores) and was stopped after 34 minutes, in detailed routing; the second
+was still in the flow's placement 17 minutes in, beside the simulations at a load of about 22. In them the
+unit tests (736) passed, dly_stage signed off (SIGNOFF PASS), and the lane, model, logic, zq and delay
+benches gave the figures above; whether a whole run keeps within 60 minutes with the flow is not known yet.
 
 The delay bench at ff is over its plan by its trim search, one master run a trim from 63 down to the
 lock at 17 (574 s of it in CI, `doc/notes/delay-bench-cost.md`); it is listed. The architecture aims
