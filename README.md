@@ -285,12 +285,12 @@ clk2x only through its FIFO's entries and Gray write pointer, each held to one c
 | Figure | First routed run on the shared logic | The logic as committed |
 |---|---|---|
 | Run | `python3 bench/flow.py` before the timing fixes, NUM_CORES 4 beside other work | `python3 bench/flow.py`, stopped after global routing beside other work; bench `flow` in CI |
-| Cells synthesised, routed (standard cells but tap, fill and decap) | 15,970, 20,021 | 17,245, not read (the run was stopped in detailed routing) |
-| Core area | 0.421 mm² | not read |
-| Setup slack slow, fast (rows, at least 0) | −13.19, +0.31 ns | −0.32 ns on 41 endpoints after the repair that follows global routing; the CI run of this logic had not finished when this was written |
-| Hold slack slow, fast (rows, at least 0) | +0.48, +0.10 ns | not read |
-| Route and antenna violations after detailed routing (rows, 0) | 0, 0 | not read |
-| CPU, wall | 4,842 s, 26.7 min | not read |
+| Cells synthesised, routed (standard cells but tap, fill and decap) | 15,970, 20,021 | 17,245, 19,265 |
+| Core area | 0.421 mm² | 0.464 mm² |
+| Setup slack slow, fast (rows, at least 0) | −13.19, +0.31 ns | −0.32 ns on 41 endpoints after the repair that follows global routing; in CI −0.144, +0.360 ns |
+| Hold slack slow, fast (rows, at least 0) | +0.48, +0.10 ns | +0.292, +0.113 ns |
+| Route and antenna violations after detailed routing (rows, 0) | 0, 0 | 0, 0 |
+| CPU, wall | 4,842 s, 26.7 min | 4,645 s, 27.7 min in CI beside the simulations |
 
 The flow's trials (`doc/notes/flow-trials.md`) ran 20.1 minutes on 8 threads beside other work at 20,238
 routed cells. Setup at the slow corner is the one row the logic misses: the reference search's evaluator
